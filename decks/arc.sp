@@ -1,0 +1,19 @@
+* zulu-drift arc @CELL@ @ARC@ @CORNER@
+.lib @MODELS@ @PROCESS@
+.include @NETLIST@
+.temp @TEMP@
+.option method=gear reltol=1e-4
+
+Vvpwr vpwr 0 @VDD@
+Vvgnd vgnd 0 0
+Vin @INNODE@ 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)
+@SIDES@
+
+Xdut @NODES@ @LIBCELL@
+Cload @OUTNODE@ 0 1f
+
+.control
+set num_threads=1
+@STEPS@
+.endc
+.end

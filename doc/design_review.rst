@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed against the requirements before design work, and again by a second reading of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows for parts that are not built yet name the issue that builds them, and the part stands in ``signoff/pending`` until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - ebufn_2 disable arc with a pure capacitor load: nothing moves Z once the driver is released, so there is no crossing
+     - serious
+     - 10 kOhm to the opposite rail beside the load, delay to a 10% move from the driven rail, checked by a second simulation
+     - issue 3 (ebufn_2); discovery already finds the enable and disable arcs (``discover-3.5``, ``discover-3.6``)
+   * - 2
+     - leakage taken from the discovery session, whose 100 kOhm pulls carry far more current than the leakage and which has no corner
+     - serious
+     - leakage is an operating point per input state at each corner, on that corner's netlist, with the output open
+     - ``char-2.3`` (no resistor or pull source in the leakage deck); sign-off arcs check at 25 C and 125 C (factor 1.35)
+   * - 3
+     - H undefined for a fresh device and zero-width H axis under continuous stress
+     - serious
+     - H = 0 where there is no band; H axis from 0 to the largest H of any calibration
+     - issue for the PSB engine (build step 4)
+   * - 4
+     - NMOS-fault test would fail a correct build at slow slew, where a weaker PMOS moves the switching point
+     - serious
+     - judge at the fastest slew and second-largest load, fall change under a fifth of the rise change, in ps
+     - issue for ``age_cell``; ``spec:fault:nmos_shift`` is pending
+   * - 5
+     - H-zero fault rests on a listed miss, and the Markov chains were too fast for the 0.1 s relaxation to matter
+     - serious
+     - P10 = 0.02 per ms; a tcltest at 5% on the P1 = 2/3 relaxation case; case and fault stay pending if the clean PSB misses
+     - issue for the PSB engine; ``spec:fault:h_zero`` is pending
+   * - 6
+     - floating output stress is not a function of the inputs (ebufn_2 with TE_B high)
+     - serious
+     - the mission gives the probability that a floating output is held high; discovery keeps both pull solves
+     - both pulls are in the bias table now (``discover-4.8``); stress extraction in a later issue
+   * - 7
+     - PSB grid ending at one week clamps every stressed device of a ten-year mission
+     - serious
+     - log-spaced axes up to ten years of continuous stress; a trajectory leaving the grid is an error
+     - issue for the PSB engine
+   * - 8
+     - H below one bin width cannot be resolved on the binned map
+     - serious
+     - H measured on the binned map; the axis holds 0 and then starts at one bin width
+     - issue for the PSB engine
+   * - 9
+     - MIS skew window never closes when delay is measured from the wrong input
+     - serious
+     - later input on the series edge, earlier on the parallel edge, each against its own single-input delay; open ends reported
+     - issue for multiple-input switching
+   * - 10
+     - transient count three times the estimate with separate edges and midpoints
+     - serious
+     - both edges in one transient, one session per arc
+     - ``char-2.1`` (one ``tran`` per point with both edges); counts in ``reports/benchmark.md``
+   * - 11
+     - three refinement passes could grow an axis to 49 points and CI to 100,000 runs
+     - serious
+     - two passes, at most 13 points an axis, in the main job only; CI uses the committed grids
+     - ``table-3.3``, ``table-3.8``, ``char-4.5`` to ``char-4.7``; ``reports/refinement.md``
+   * - 12
+     - one phase space per Markov minute costs 18,720 phase spaces for one day
+     - serious
+     - one pattern per scenario from one seeded minute
+     - issue for the scenario study
+   * - 13
+     - derate ratio has a pole where fresh delay is near zero or negative
+     - minor
+     - ageing stored in ps, ratio only where the fresh delay is at least 10 ps
+     - issue for the aged library; inv_1 at 1.5 ns and 0.5 fF already has a fall delay of -6 ps
+   * - 14
+     - fast periodic inputs lose their duty cycle on a 1 ms base
+     - minor
+     - periodic only where on and off times are at least 5 ms, else lumped
+     - issue for ``define_mission``
+   * - 15
+     - CI had no fresh 125 C corner, so derates would be taken against 25 C
+     - minor
+     - fresh_tt_125C_1v80 is in the CI sample and in the sign-off configuration
+     - ``flows/ci.tcl`` and ``signoff/zulu-drift.toml``; ``char-4.7``
+
+Second review
+-------------
+
+These cases were found by reading the plan. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - clamped grid points pull the interpolated PSB transient shift below the state under continuous stress, about 7% a minute
+     - serious
+     - scale the transient axis at each permanent shift and H to what the map holds there, so no grid point is clamped
+     - not built; ``spec:psb:tran_axis_scaling`` is pending
+   * - 2
+     - a mission period that does not fit 60 s is aged with the wrong duty cycle (0.01 Hz at 50% becomes 83% or 17%)
+     - serious
+     - step through the minutes of the common period, refuse periods that do not close within a stated count, check one such mission against FST
+     - not built; ``spec:stress:mission_period`` is pending
+   * - 3
+     - the timed-path gate could not run in CI, because the only path needed all six cells
+     - serious
+     - a CI path through the built cells (``designs/path_ci.v``) is timed and simulated at both corners and fails above 10%; the six-cell path stays in the main job
+     - ``flows/path.tcl`` in ``make check``; ``path-*`` tests
+   * - 4
+     - the Liberty MIS adjustment has one ratio for both edges, no load and no named base delay, and is never played back
+     - serious
+     - separate rise and fall ratios by skew and load naming the input they scale, played back from the written Liberty
+     - not built; ``spec:mis:liberty_adjustment`` is pending
+   * - 5
+     - MIS playback only at table loads can miss by 17% between loads
+     - serious
+     - play back between table loads too and add load points until 5% or 2 ps is met
+     - not built; ``spec:mis:playback`` is pending
+   * - 6
+     - the worst PSB error is sampled only at the end of each run, always at the same phase of the worst-case cycle
+     - serious
+     - compare both engines at every 60 s boundary and report the largest errors
+     - not built; ``spec:proof:psb_vs_fst`` is pending

@@ -1,0 +1,13 @@
+set cells {inv_1 nand3_1}
+set corners {fresh_tt_025C_1v80 fresh_tt_125C_1v80}
+
+foreach cell $cells {
+    read_netlist cells/$cell.sp
+    discover_arcs $cell
+}
+char_cell $cells -corner $corners -grid committed
+foreach corner $corners {
+    write_liberty build/lib/$corner/zulu_drift__$corner.lib -corner $corner
+}
+write_counts build/reports/counts_ci.txt "make check"
+puts [report_counts]

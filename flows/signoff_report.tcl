@@ -1,0 +1,6 @@
+set home [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $home lib]
+package require zulu_drift
+
+lassign $argv jsonpath outpath command
+::zd::report::signoff_summary $jsonpath [file join [file dirname $jsonpath] models] $outpath $command

@@ -1,0 +1,442 @@
+namespace eval ::zd::kit {
+    variable name ""
+    variable root ""
+    variable header {}
+    variable libtext ""
+
+    # project cell name -> namesake in sky130_fd_sc_hd
+    variable namesakes {
+        inv_1   sky130_fd_sc_hd__inv_1
+        inv_4   sky130_fd_sc_hd__inv_4
+        nand3_1 sky130_fd_sc_hd__nand3_1
+        aoi22_1 sky130_fd_sc_hd__a22oi_1
+        mux2_1  sky130_fd_sc_hd__mux2_1
+        ebufn_2 sky130_fd_sc_hd__ebufn_2
+    }
+
+    variable supplies {
+        VPWR primary_power
+        VGND primary_ground
+        VPB  nwell
+        VNB  pwell
+    }
+}
+
+# KIT SELECTION
+
+proc ::zd::kit::use {kitname} {
+    variable name
+    variable root
+    variable header
+    variable libtext
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so kit '$kitname' cannot be found"
+    }
+    set dir [file join $::env(PDK_ROOT) $kitname]
+    set models [file join $dir libs.tech combined sky130.lib.spice]
+    if {![file isfile $models]} {
+        error "unknown kit '$kitname': no $models"
+    }
+    set name $kitname
+    set root $dir
+    set header {}
+    set libtext ""
+    return $kitname
+}
+
+proc ::zd::kit::require {} {
+    variable name
+    if {$name eq ""} {
+        use sky130A
+    }
+    return $name
+}
+
+proc ::zd::kit::models {} {
+    variable root
+    require
+    return [file join $root libs.tech combined sky130.lib.spice]
+}
+
+proc ::zd::kit::reference_liberty {} {
+    variable root
+    require
+    set path [file join $root libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    if {![file isfile $path]} {
+        error "kit Liberty missing: $path"
+    }
+    return $path
+}
+
+proc ::zd::kit::lef {} {
+    variable root
+    require
+    set path [file join $root libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    if {![file isfile $path]} {
+        error "kit LEF missing: $path"
+    }
+    return $path
+}
+
+proc ::zd::kit::namesake {cell} {
+    variable namesakes
+    if {![dict exists $namesakes $cell]} {
+        error "cell '$cell' is not in the project's cell set ([join [dict keys $namesakes] {, }])"
+    }
+    return [dict get $namesakes $cell]
+}
+
+proc ::zd::kit::project_name {libcell} {
+    variable namesakes
+    dict for {short full} $namesakes {
+        if {$full eq $libcell} {
+            return $short
+        }
+    }
+    error "no project cell has the namesake '$libcell'"
+}
+
+proc ::zd::kit::supply_role {port} {
+    variable supplies
+    if {[dict exists $supplies $port]} {
+        return [dict get $supplies $port]
+    }
+    return ""
+}
+
+# CORNERS
+
+# fresh_tt_025C_1v80, aged_MISSION_tt_125C_1v80
+proc ::zd::kit::corner {cornername} {
+    set pattern {^(fresh|aged_[A-Za-z0-9]+)_(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$}
+    if {![regexp $pattern $cornername -> state process negative temp volts decivolts]} {
+        error "corner name '$cornername' does not read as STATE_PROCESS_TEMPC_VvVV"
+    }
+    set temp [scan $temp %d]
+    if {$negative eq "n"} {
+        set temp [expr {-$temp}]
+    }
+    set vdd [expr {$volts + double("0.$decivolts")}]
+    set mission ""
+    if {[string match aged_* $state]} {
+        set mission [string range $state 5 end]
+        set state aged
+    }
+    return [dict create name $cornername state $state mission $mission \
+                process $process temp $temp vdd $vdd]
+}
+
+# LIBERTY READER
+
+# Tokens of a Liberty text: strings, words, punctuation. Comments and
+# backslash continuations are dropped.
+proc ::zd::kit::tokens {text} {
+    set result {}
+    set length [string length $text]
+    set i 0
+    while {$i < $length} {
+        set c [string index $text $i]
+        if {[string is space $c] || $c eq "\\"} {
+            incr i
+            continue
+        }
+        if {$c eq "/" && [string index $text [expr {$i + 1}]] eq "*"} {
+            set close [string first "*/" $text [expr {$i + 2}]]
+            if {$close < 0} {
+                error "unterminated comment in Liberty text"
+            }
+            set i [expr {$close + 2}]
+            continue
+        }
+        if {$c eq "\""} {
+            set close [string first "\"" $text [expr {$i + 1}]]
+            if {$close < 0} {
+                error "unterminated string in Liberty text"
+            }
+            lappend result [list S [string range $text [expr {$i + 1}] [expr {$close - 1}]]]
+            set i [expr {$close + 1}]
+            continue
+        }
+        if {[string first $c "(){}:;,"] >= 0} {
+            lappend result [list P $c]
+            incr i
+            continue
+        }
+        if {![regexp -indices -start $i -- {[A-Za-z0-9_.+\-!&|*\[\]'^]+} $text span]
+            || [lindex $span 0] != $i} {
+            error "unexpected character '$c' in Liberty text at offset $i"
+        }
+        lappend result [list W [string range $text $i [lindex $span 1]]]
+        set i [expr {[lindex $span 1] + 1}]
+    }
+    return $result
+}
+
+# Parse tokens into a list of statements:
+#   {attr NAME VALUE} {complex NAME ARGS} {group NAME ARGS BODY}
+proc ::zd::kit::parse {text} {
+    set tokens [tokens $text]
+    set position 0
+    set body [ParseBody $tokens position]
+    if {$position != [llength $tokens]} {
+        error "unbalanced '\}' in Liberty text"
+    }
+    return $body
+}
+
+proc ::zd::kit::ParseBody {tokens positionVar} {
+    upvar 1 $positionVar position
+    set statements {}
+    set count [llength $tokens]
+    while {$position < $count} {
+        lassign [lindex $tokens $position] kind value
+        if {$kind eq "P" && $value eq "\}"} {
+            return $statements
+        }
+        if {$kind ne "W"} {
+            error "Liberty statement starts with '$value'"
+        }
+        set stmtname $value
+        incr position
+        lassign [lindex $tokens $position] kind value
+        if {$kind eq "P" && $value eq ":"} {
+            incr position
+            lassign [lindex $tokens $position] vkind attrvalue
+            if {$vkind ni {W S}} {
+                error "attribute '$stmtname' has no value"
+            }
+            incr position
+            lassign [lindex $tokens $position] kind value
+            if {$kind ne "P" || $value ne ";"} {
+                error "attribute '$stmtname' is not closed by ';'"
+            }
+            incr position
+            lappend statements [list attr $stmtname $attrvalue]
+            continue
+        }
+        if {$kind ne "P" || $value ne "("} {
+            error "statement '$stmtname' is neither an attribute nor a group"
+        }
+        incr position
+        set arguments {}
+        while 1 {
+            if {$position >= $count} {
+                error "statement '$stmtname' ends inside its arguments"
+            }
+            lassign [lindex $tokens $position] kind value
+            incr position
+            if {$kind eq "P" && $value eq ")"} {
+                break
+            }
+            if {$kind eq "P" && $value eq ","} {
+                continue
+            }
+            if {$kind eq "P"} {
+                error "unexpected '$value' in the arguments of '$stmtname'"
+            }
+            lappend arguments $value
+        }
+        lassign [lindex $tokens $position] kind value
+        if {$kind eq "P" && $value eq "\{"} {
+            incr position
+            set inner [ParseBody $tokens position]
+            lassign [lindex $tokens $position] kind value
+            if {$kind ne "P" || $value ne "\}"} {
+                error "group '$stmtname' is not closed"
+            }
+            incr position
+            lappend statements [list group $stmtname $arguments $inner]
+            continue
+        }
+        if {$kind eq "P" && $value eq ";"} {
+            incr position
+        }
+        lappend statements [list complex $stmtname $arguments]
+    }
+    return $statements
+}
+
+proc ::zd::kit::find_groups {statements groupname {argument *}} {
+    set found {}
+    foreach statement $statements {
+        if {[lindex $statement 0] eq "group" && [lindex $statement 1] eq $groupname
+            && [string match $argument [lindex $statement 2 0]]} {
+            lappend found $statement
+        }
+    }
+    return $found
+}
+
+proc ::zd::kit::attribute {statements attrname} {
+    foreach statement $statements {
+        if {[lindex $statement 0] eq "attr" && [lindex $statement 1] eq $attrname} {
+            return [lindex $statement 2]
+        }
+    }
+    error "Liberty attribute '$attrname' not found"
+}
+
+proc ::zd::kit::numbers {text} {
+    set values {}
+    foreach item [split $text ", "] {
+        if {$item eq ""} {
+            continue
+        }
+        if {![string is double -strict $item]} {
+            error "'$item' is not a number"
+        }
+        lappend values [expr {double($item)}]
+    }
+    return $values
+}
+
+# KIT LIBERTY HEADER
+
+proc ::zd::kit::LibraryText {} {
+    variable libtext
+    if {$libtext eq ""} {
+        set handle [open [reference_liberty] r]
+        set libtext [read $handle]
+        close $handle
+    }
+    return $libtext
+}
+
+# Statements of the library group before its first cell.
+proc ::zd::kit::header {} {
+    variable header
+    if {[llength $header]} {
+        return $header
+    }
+    set text [LibraryText]
+    set open [string first "\{" $text]
+    set firstcell [string first "cell (" $text]
+    if {$open < 0 || $firstcell < 0} {
+        error "kit Liberty has no library group or no cell"
+    }
+    set header [parse [string range $text [expr {$open + 1}] [expr {$firstcell - 1}]]]
+    return $header
+}
+
+# Thresholds, units and derate, as the kit states them.
+proc ::zd::kit::header_values {} {
+    set statements [header]
+    set keys {
+        time_unit voltage_unit leakage_power_unit current_unit pulling_resistance_unit
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library delay_model default_max_transition
+    }
+    set values {}
+    foreach key $keys {
+        dict set values $key [attribute $statements $key]
+    }
+    foreach statement $statements {
+        if {[lindex $statement 0] eq "complex" && [lindex $statement 1] eq "capacitive_load_unit"} {
+            dict set values capacitive_load_unit [lindex $statement 2]
+        }
+    }
+    if {![dict exists $values capacitive_load_unit]} {
+        error "kit Liberty header has no capacitive_load_unit"
+    }
+    return $values
+}
+
+proc ::zd::kit::template {kind templatename} {
+    set found [find_groups [header] $kind $templatename]
+    if {[llength $found] != 1} {
+        error "kit Liberty header has no $kind '$templatename'"
+    }
+    return [lindex $found 0]
+}
+
+# NAMESAKE CELL DATA
+
+proc ::zd::kit::cell_group {libcell} {
+    set text [LibraryText]
+    set start [string first "cell (\"$libcell\")" $text]
+    if {$start < 0} {
+        error "kit Liberty has no cell '$libcell'"
+    }
+    set next [string first "\n    cell (" $text [expr {$start + 10}]]
+    if {$next < 0} {
+        set next [expr {[string length $text] - 1}]
+        set chunk [string range $text $start $next]
+        set chunk [string range $chunk 0 [string last "\}" $chunk]-1]
+    } else {
+        set chunk [string range $text $start $next]
+    }
+    set parsed [parse $chunk]
+    set found [find_groups $parsed cell $libcell]
+    if {[llength $found] != 1} {
+        error "kit cell '$libcell' did not parse as one group"
+    }
+    return [lindex $found 0 3]
+}
+
+# Slew and load indices of the namesake's first delay table on OUTPIN.
+proc ::zd::kit::namesake_indices {libcell outpin} {
+    set body [cell_group $libcell]
+    set pins [find_groups $body pin $outpin]
+    if {[llength $pins] != 1} {
+        error "kit cell '$libcell' has no pin '$outpin'"
+    }
+    foreach timing [find_groups [lindex $pins 0 3] timing] {
+        foreach table [find_groups [lindex $timing 3] cell_rise] {
+            set slews {}
+            set loads {}
+            foreach statement [lindex $table 3] {
+                if {[lindex $statement 0] ne "complex"} {
+                    continue
+                }
+                switch -- [lindex $statement 1] {
+                    index_1 {set slews [numbers [lindex $statement 2 0]]}
+                    index_2 {set loads [numbers [lindex $statement 2 0]]}
+                }
+            }
+            if {[llength $slews] < 2 || [llength $loads] < 2} {
+                error "kit cell '$libcell' pin '$outpin' has a delay table without two indices"
+            }
+            return [list $slews $loads]
+        }
+    }
+    error "kit cell '$libcell' pin '$outpin' has no cell_rise table"
+}
+
+# Namesake arcs, structure only: {related_pin sense type when} per timing group.
+proc ::zd::kit::namesake_arcs {libcell} {
+    set body [cell_group $libcell]
+    set arcs {}
+    foreach pin [find_groups $body pin] {
+        set pinname [lindex $pin 2 0]
+        foreach timing [find_groups [lindex $pin 3] timing] {
+            set statements [lindex $timing 3]
+            set when ""
+            catch {set when [attribute $statements when]}
+            set type combinational
+            catch {set type [attribute $statements timing_type]}
+            lappend arcs [dict create pin $pinname related_pin [attribute $statements related_pin] \
+                              timing_sense [attribute $statements timing_sense] \
+                              timing_type $type when $when]
+        }
+    }
+    return $arcs
+}
+
+proc ::zd::kit::namesake_area {libcell} {
+    set handle [open [lef] r]
+    set text [read $handle]
+    close $handle
+    set pattern "MACRO $libcell\n"
+    set start [string first $pattern $text]
+    if {$start < 0} {
+        error "kit LEF has no macro '$libcell'"
+    }
+    set stop [string first "END $libcell" $text $start]
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text $start $stop] -> width height]} {
+        error "kit LEF macro '$libcell' has no SIZE"
+    }
+    return [expr {$width * $height}]
+}

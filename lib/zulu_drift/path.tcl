@@ -1,0 +1,767 @@
+namespace eval ::zd::path {
+    variable sta sta
+    variable bound 0.10             ;# whole timed paths
+    variable slew 0.1               ;# ns
+    variable load 0.005             ;# pF
+    variable start_ns 0.1
+    variable settle_ns 0.5
+    variable settle_ns_per_stage 0.3
+    variable settle_ns_per_pf 60.0
+    variable settle_fraction 0.01
+    variable time_tolerance 1e-5    ;# ns, rounding of a six-digit report
+    variable scriptdir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sta]
+}
+
+# STRUCTURAL VERILOG
+
+proc ::zd::path::read_verilog {path} {
+    if {![file isfile $path]} {
+        error "Verilog netlist '$path' does not exist"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all -line {//.*$} $text "" text
+
+    set name {[A-Za-z_][A-Za-z0-9_]*}
+    if {![regexp "^\\s*module\\s+($name)\\s*\\((\[^)\]*)\\)\\s*;(.*)\\mendmodule\\s*\$" $text -> module portlist body]} {
+        error "$path: expected exactly one module with a port list"
+    }
+    set ports {}
+    foreach port [split $portlist ,] {
+        set port [string trim $port]
+        if {![regexp "^$name\$" $port]} {
+            error "$path: port '$port' is not a plain name"
+        }
+        lappend ports $port
+    }
+
+    set declared {}
+    set inputs {}
+    set outputs {}
+    set instances {}
+    foreach statement [split $body ";"] {
+        set statement [string trim [regsub -all {\s+} $statement " "]]
+        if {$statement eq ""} {
+            continue
+        }
+        if {[regexp {^(input|output|wire) (.*)$} $statement -> kind names]} {
+            foreach net [split $names ,] {
+                set net [string trim $net]
+                if {![regexp "^$name\$" $net]} {
+                    error "$path: '$net' in '$statement' is not a plain net name (buses are not read)"
+                }
+                if {[dict exists $declared $net]} {
+                    if {$kind ne "wire" && [dict get $declared $net] ne "wire"} {
+                        error "$path: net '$net' is declared twice"
+                    }
+                    if {$kind eq "wire"} {
+                        continue
+                    }
+                }
+                dict set declared $net $kind
+                switch -- $kind {
+                    input {lappend inputs $net}
+                    output {lappend outputs $net}
+                }
+            }
+            continue
+        }
+        if {![regexp "^($name) ($name) ?\\((.*)\\)\$" $statement -> cell instance connections]} {
+            error "$path: cannot read the statement '$statement'"
+        }
+        if {[dict exists $instances $instance]} {
+            error "$path: instance '$instance' appears twice"
+        }
+        set pattern {\.\s*([A-Za-z_][A-Za-z0-9_]*)\s*\(\s*([^()]*?)\s*\)}
+        set rest [regsub -all $pattern $connections ""]
+        if {[string trim $rest ", "] ne ""} {
+            error "$path: instance '$instance' has connections that are not by name: '$rest'"
+        }
+        set pins {}
+        foreach {- pin net} [regexp -all -inline $pattern $connections] {
+            if {[dict exists $pins $pin]} {
+                error "$path: instance '$instance' connects pin '$pin' twice"
+            }
+            if {$net eq ""} {
+                continue
+            }
+            if {[regexp {^1'[bB]([01])$} $net -> bit]} {
+                set net "1'b$bit"
+            } elseif {![regexp "^$name\$" $net]} {
+                error "$path: instance '$instance' pin '$pin' connects '$net', which is neither a net nor 1'b0/1'b1"
+            }
+            dict set pins $pin $net
+        }
+        dict set instances $instance [dict create cell $cell pins $pins]
+    }
+
+    foreach port $ports {
+        if {![dict exists $declared $port] || [dict get $declared $port] eq "wire"} {
+            error "$path: port '$port' has no input or output declaration"
+        }
+    }
+    dict for {net kind} $declared {
+        if {$kind ne "wire" && $net ni $ports} {
+            error "$path: $kind '$net' is not in the port list"
+        }
+    }
+    dict for {instance item} $instances {
+        dict for {pin net} [dict get $item pins] {
+            if {![constant $net] && ![dict exists $declared $net]} {
+                error "$path: instance '$instance' pin '$pin' uses the undeclared net '$net'"
+            }
+        }
+    }
+    return [dict create file $path module $module inputs $inputs outputs $outputs instances $instances]
+}
+
+proc ::zd::path::constant {net} {
+    return [expr {$net in {1'b0 1'b1}}]
+}
+
+# LIBERTY CELLS
+
+# Pins, arc senses and table index ranges of every cell in a Liberty file.
+proc ::zd::path::liberty_cells {path} {
+    if {![file isfile $path]} {
+        error "Liberty '$path' does not exist"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set libraries [::zd::kit::find_groups [::zd::kit::parse $text] library]
+    if {[llength $libraries] != 1} {
+        error "$path holds [llength $libraries] library groups, not one"
+    }
+    set cells {}
+    foreach cell [::zd::kit::find_groups [lindex $libraries 0 3] cell] {
+        set cellname [lindex $cell 2 0]
+        set inputs {}
+        set outputs {}
+        set senses {}
+        set slews {}
+        set loads {}
+        foreach pin [::zd::kit::find_groups [lindex $cell 3] pin] {
+            set pinname [lindex $pin 2 0]
+            set direction [::zd::kit::attribute [lindex $pin 3] direction]
+            switch -- $direction {
+                input {lappend inputs $pinname}
+                output {lappend outputs $pinname}
+                default {error "$path: cell $cellname pin $pinname has direction '$direction'"}
+            }
+            foreach timing [::zd::kit::find_groups [lindex $pin 3] timing] {
+                set statements [lindex $timing 3]
+                set related [::zd::kit::attribute $statements related_pin]
+                set sense [::zd::kit::attribute $statements timing_sense]
+                if {[dict exists $senses $pinname $related] && [dict get $senses $pinname $related] ne $sense} {
+                    set sense non_unate
+                }
+                dict set senses $pinname $related $sense
+                foreach key {cell_rise cell_fall} {
+                    foreach table [::zd::kit::find_groups $statements $key] {
+                        foreach statement [lindex $table 3] {
+                            if {[lindex $statement 0] ne "complex"} {
+                                continue
+                            }
+                            switch -- [lindex $statement 1] {
+                                index_1 {lappend slews {*}[::zd::kit::numbers [lindex $statement 2 0]]}
+                                index_2 {lappend loads {*}[::zd::kit::numbers [lindex $statement 2 0]]}
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        set record [dict create inputs $inputs outputs $outputs senses $senses]
+        if {[llength $slews] && [llength $loads]} {
+            dict set record slews [list [tcl::mathfunc::min {*}$slews] [tcl::mathfunc::max {*}$slews]]
+            dict set record loads [list [tcl::mathfunc::min {*}$loads] [tcl::mathfunc::max {*}$loads]]
+        }
+        dict set cells $cellname $record
+    }
+    return $cells
+}
+
+# PATH TRACE
+
+# Stages from the single input to the single output, found backwards from the
+# output through each stage's only switching input.
+proc ::zd::path::trace {design cells} {
+    set path [dict get $design file]
+    foreach kind {inputs outputs} {
+        if {[llength [dict get $design $kind]] != 1} {
+            error "$path: a timed path needs one primary input and one primary output, not [join [dict get $design $kind] {, }]"
+        }
+    }
+    set input [lindex [dict get $design inputs] 0]
+    set output [lindex [dict get $design outputs] 0]
+
+    set drivers {}
+    dict for {instance item} [dict get $design instances] {
+        set cell [dict get $item cell]
+        if {![dict exists $cells $cell]} {
+            error "$path: instance '$instance' uses '$cell', which the Liberty does not hold"
+        }
+        set pins [dict get $item pins]
+        dict for {pin net} $pins {
+            if {$pin ni [concat [dict get $cells $cell inputs] [dict get $cells $cell outputs]]} {
+                error "$path: instance '$instance' connects '$pin', which $cell does not have"
+            }
+        }
+        foreach pin [dict get $cells $cell inputs] {
+            if {![dict exists $pins $pin]} {
+                error "$path: input $pin of instance '$instance' is not connected"
+            }
+        }
+        foreach pin [dict get $cells $cell outputs] {
+            if {![dict exists $pins $pin]} {
+                continue
+            }
+            set net [dict get $pins $pin]
+            if {[constant $net] || $net eq $input} {
+                error "$path: instance '$instance' drives '$net'"
+            }
+            if {[dict exists $drivers $net]} {
+                error "$path: net '$net' has two drivers"
+            }
+            dict set drivers $net [list $instance $pin]
+        }
+    }
+
+    set stages {}
+    set net $output
+    while {$net ne $input} {
+        if {[llength $stages] > [dict size [dict get $design instances]]} {
+            error "$path: the path from '$output' back to '$input' loops"
+        }
+        if {![dict exists $drivers $net]} {
+            error "$path: net '$net' has no driver on the way back from '$output' to '$input'"
+        }
+        lassign [dict get $drivers $net] instance outpin
+        set cell [dict get $design instances $instance cell]
+        set switching {}
+        dict for {pin source} [dict get $design instances $instance pins] {
+            if {$pin in [dict get $cells $cell inputs] && ![constant $source]} {
+                lappend switching $pin $source
+            }
+        }
+        if {[llength $switching] != 2} {
+            error "$path: instance '$instance' has [expr {[llength $switching] / 2}] switching inputs; side inputs of a timed path must be tied to 1'b0 or 1'b1"
+        }
+        lassign $switching pin source
+        if {![dict exists $cells $cell senses $outpin $pin]} {
+            error "$path: $cell has no arc from $pin to $outpin"
+        }
+        set sense [dict get $cells $cell senses $outpin $pin]
+        if {$sense ni {positive_unate negative_unate}} {
+            error "$path: the arc $pin to $outpin of $cell is $sense, so the path edge is not defined"
+        }
+        set stages [linsert $stages 0 [dict create instance $instance cell $cell pin $pin \
+            outpin $outpin net $net sense $sense]]
+        set net $source
+    }
+    if {![llength $stages]} {
+        error "$path: '$input' reaches '$output' through no cell"
+    }
+    return $stages
+}
+
+# Edge at each stage output for an input edge.
+proc ::zd::path::edges {stages first} {
+    set edge $first
+    set result {}
+    foreach stage $stages {
+        if {[dict get $stage sense] eq "negative_unate"} {
+            set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+        }
+        lappend result $edge
+    }
+    return $result
+}
+
+# OPENSTA
+
+proc ::zd::path::fill {path mapping} {
+    if {![file isfile $path]} {
+        error "template '$path' does not exist"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set pairs {}
+    dict for {key value} $mapping {
+        lappend pairs "@$key@" $value
+    }
+    set text [string map $pairs $text]
+    if {[regexp {@[A-Z_]+@} $text leftover]} {
+        error "template '$path' has no value for $leftover"
+    }
+    return $text
+}
+
+proc ::zd::path::sta_script {design liberty slew load} {
+    variable scriptdir
+    return [fill [file join $scriptdir path.tcl] [dict create \
+        LIBERTY [file normalize $liberty] VERILOG [file normalize [dict get $design file]] \
+        TOP [dict get $design module] INPUT [lindex [dict get $design inputs] 0] \
+        OUTPUT [lindex [dict get $design outputs] 0] SLEW $slew LOAD $load]]
+}
+
+proc ::zd::path::run_sta {script rundir} {
+    variable sta
+    set program [auto_execok $sta]
+    if {$program eq ""} {
+        error "OpenSTA ('$sta') is not on PATH"
+    }
+    file mkdir $rundir
+    set scriptfile [file join $rundir sta.tcl]
+    set handle [open $scriptfile w]
+    puts -nonewline $handle $script
+    close $handle
+    set failed [catch {exec {*}$program -no_init -no_splash -exit $scriptfile 2>@1} output options]
+    set log [file join $rundir sta.log]
+    set handle [open $log w]
+    puts $handle $output
+    close $handle
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        set reason [expr {[lindex $code 0] eq "CHILDSTATUS" ? "exited with status [lindex $code 2]" : "failed ($output)"}]
+        set first [lsearch -inline -regexp [split $output \n] {(?i)^\s*(warning|error)\M}]
+        error "OpenSTA $reason[expr {$first ne "" ? ": [string trim $first]" : ""}], see $log"
+    }
+    return $output
+}
+
+# Rise and fall path reports of an OpenSTA run: arrival (ns) and the arrival
+# at each stage output. Every line must be understood.
+proc ::zd::path::parse_sta {text input output stages} {
+    set sections {}
+    set order {}
+    set current ""
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {[regexp -nocase {^\s*(warning|error)\M} $line]} {
+            error "OpenSTA reported '[string trim $line]'"
+        }
+        if {[regexp {^ZD-PATH (\S+)$} $line -> name]} {
+            lappend order $name
+            set current $name
+            dict set sections $name {}
+            continue
+        }
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {$current ni {rise fall}} {
+            error "OpenSTA line outside a path report: '[string trim $line]'"
+        }
+        dict lappend sections $current $line
+    }
+    if {$order ne {rise fall end}} {
+        error "OpenSTA output holds the sections '[join $order {, }]', not rise, fall and end, so it is truncated or garbled"
+    }
+    set result {}
+    foreach edge {rise fall} {
+        dict set result $edge [ParseReport $edge [dict get $sections $edge] $input $output $stages]
+    }
+    return $result
+}
+
+proc ::zd::path::ParseReport {edge lines input output stages} {
+    variable time_tolerance
+    set number {-?[0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?}
+    set symbol(rise) "^"
+    set symbol(fall) v
+    set found {}
+    set rows {}
+    foreach line $lines {
+        if {[regexp {^Startpoint: (\S+) \(input port\)$} $line -> name]} {
+            dict set found startpoint $name
+        } elseif {[regexp {^Endpoint: (\S+) \(output port\)$} $line -> name]} {
+            dict set found endpoint $name
+        } elseif {[regexp {^Path Group: unconstrained$} $line] || [regexp {^Path Type: max$} $line]
+                  || [regexp {^\s*Delay\s+Time\s+Description$} $line] || [regexp {^-+$} $line]
+                  || $line eq "(Path is unconstrained)"} {
+            continue
+        } elseif {[regexp "^\\s*($number)\\s+data arrival time\$" $line -> value]} {
+            if {[dict exists $found arrival]} {
+                error "OpenSTA $edge report gives two arrival times"
+            }
+            dict set found arrival $value
+        } elseif {[regexp "^\\s*($number)\\s+($number)\\s+(\[\\^v\])\\s+(.+)\$" $line -> delay time mark description]} {
+            lappend rows [list $delay $time $mark $description]
+        } else {
+            error "OpenSTA $edge report line not understood: '[string trim $line]'"
+        }
+    }
+    foreach {key wanted} [list startpoint $input endpoint $output] {
+        if {![dict exists $found $key]} {
+            error "OpenSTA $edge report has no $key"
+        }
+        if {[dict get $found $key] ne $wanted} {
+            error "OpenSTA $edge report has the $key '[dict get $found $key]', not '$wanted'"
+        }
+    }
+    if {![dict exists $found arrival]} {
+        error "OpenSTA $edge report has no data arrival time"
+    }
+
+    # expected rows, from the launch to the output port
+    set expected [list [list "$input ($input)" $symbol($edge)]]
+    foreach stage $stages outedge [edges $stages $edge] {
+        lappend expected [list "[dict get $stage instance]/[dict get $stage outpin] ([dict get $stage cell])" $symbol($outedge)]
+    }
+    lappend expected [list "$output ($output)" $symbol($outedge)]
+    if {[lindex $rows 0 3] eq "input external delay"} {
+        if {[lindex $rows 0 2] ne $symbol($edge) || abs([lindex $rows 0 1]) > $time_tolerance} {
+            error "OpenSTA $edge report launches at [lindex $rows 0 1] ns with edge '[lindex $rows 0 2]'"
+        }
+        set rows [lrange $rows 1 end]
+    }
+    if {[llength $rows] != [llength $expected]} {
+        error "OpenSTA $edge report has [llength $rows] path rows, the path has [llength $expected]"
+    }
+    set previous 0.0
+    set times {}
+    foreach row $rows want $expected {
+        lassign $row delay time mark description
+        lassign $want wanted wantedmark
+        if {$description ne $wanted || $mark ne $wantedmark} {
+            error "OpenSTA $edge report row '$mark $description' where the path has '$wantedmark $wanted'"
+        }
+        if {abs($previous + $delay - $time) > $time_tolerance} {
+            error "OpenSTA $edge report row '$description' adds $delay ns to $previous ns and gives $time ns"
+        }
+        set previous $time
+        lappend times $time
+    }
+    set arrival [dict get $found arrival]
+    if {abs($arrival - $previous) > $time_tolerance} {
+        error "OpenSTA $edge report arrival $arrival ns differs from the last row at $previous ns"
+    }
+    return [dict create arrival [expr {double($arrival)}] stages [lrange $times 1 end-1]]
+}
+
+# STA delays of a design: dict rise/fall -> {arrival stages}.
+proc ::zd::path::sta_delays {design stages liberty slew load rundir} {
+    set output [run_sta [sta_script $design $liberty $slew $load] $rundir]
+    return [parse_sta $output [lindex [dict get $design inputs] 0] [lindex [dict get $design outputs] 0] $stages]
+}
+
+# SPICE DECK
+
+proc ::zd::path::node {net} {
+    switch -- $net {
+        1'b1 {return vpwr}
+        1'b0 {return vgnd}
+    }
+    return [string tolower $net]
+}
+
+proc ::zd::path::subckt_ports {path cellname} {
+    if {![file isfile $path]} {
+        error "netlist '$path' does not exist"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    foreach line [::zd::netlist::logical_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cellname} {
+            return [lrange $words 2 end]
+        }
+    }
+    error "netlist '$path' has no subcircuit $cellname"
+}
+
+proc ::zd::path::netlist_file {cornername cellname} {
+    return [file join $::zd::builddir netlist $cornername $cellname.sp]
+}
+
+# Instance lines of every cell of the design, in the port order of the
+# corner's netlists.
+proc ::zd::path::instance_lines {design cells cornername} {
+    set seen {}
+    dict for {instance item} [dict get $design instances] {
+        foreach net [dict values [dict get $item pins]] {
+            if {[constant $net]} {
+                continue
+            }
+            set lower [node $net]
+            if {$lower in {vpwr vgnd 0}} {
+                error "net '$net' clashes with a supply node of the deck"
+            }
+            if {[dict exists $seen $lower] && [dict get $seen $lower] ne $net} {
+                error "nets '[dict get $seen $lower]' and '$net' differ only in case"
+            }
+            dict set seen $lower $net
+        }
+    }
+    set lines {}
+    set includes {}
+    dict for {instance item} [dict get $design instances] {
+        set cell [dict get $item cell]
+        set file [netlist_file $cornername $cell]
+        if {".include $file" ni $includes} {
+            lappend includes ".include $file"
+        }
+        set nodes {}
+        foreach port [subckt_ports $file $cell] {
+            switch -- [::zd::kit::supply_role $port] {
+                primary_power - nwell {lappend nodes vpwr}
+                primary_ground - pwell {lappend nodes vgnd}
+                default {
+                    if {[dict exists $item pins $port]} {
+                        lappend nodes [node [dict get $item pins $port]]
+                    } elseif {$port in [dict get $cells $cell outputs]} {
+                        lappend nodes [string tolower "open_${instance}_$port"]
+                    } else {
+                        error "port $port of $cell has no connection on instance '$instance'"
+                    }
+                }
+            }
+        }
+        lappend lines "X$instance [join $nodes] $cell"
+    }
+    return [list $includes $lines]
+}
+
+proc ::zd::path::Ns {value} {
+    return "[format %.6g $value]n"
+}
+
+proc ::zd::path::times {stages slew load} {
+    variable start_ns
+    variable settle_ns
+    variable settle_ns_per_stage
+    variable settle_ns_per_pf
+    set thresholds [::zd::char::thresholds]
+    set rise [::zd::char::ramp_ns $slew $thresholds rise]
+    set fall [::zd::char::ramp_ns $slew $thresholds fall]
+    set window [expr {max($rise, $fall) + $settle_ns + $settle_ns_per_stage * [llength $stages] + $settle_ns_per_pf * $load}]
+    set t1 [expr {round(($start_ns + $window) * 1e4) / 1e4}]
+    set t2 [expr {round(($t1 + $window) * 1e4) / 1e4}]
+    set step [expr {min(0.002, max(0.0002, min($rise, $fall) / 100.0))}]
+    return [dict create t0 $start_ns t1 $t1 t2 $t2 rise $rise fall $fall step $step]
+}
+
+proc ::zd::path::deck {design cells stages cornername slew load} {
+    set corner [::zd::kit::corner $cornername]
+    set vdd [dict get $corner vdd]
+    set thresholds [::zd::char::thresholds]
+    set times [times $stages $slew $load]
+    dict with times {}
+    set innode [node [lindex [dict get $design inputs] 0]]
+    set outnode [node [lindex [dict get $design outputs] 0]]
+    lassign [instance_lines $design $cells $cornername] includes instances
+
+    foreach edge {rise fall} {
+        set inhalf($edge) [expr {[dict get $thresholds input_threshold_pct_$edge] * $vdd}]
+        set outhalf($edge) [expr {[dict get $thresholds output_threshold_pct_$edge] * $vdd}]
+    }
+    set measures {}
+    foreach edge {rise fall} after [list "" "td=[Ns $t1] "] {
+        set index 1
+        foreach stage $stages outedge [edges $stages $edge] {
+            lappend measures [format "meas tran stage_%s_%d trig v(%s) val=%s %s%s=1 targ v(%s) val=%s %s%s=1" \
+                $edge $index $innode $inhalf($edge) $after $edge [node [dict get $stage net]] \
+                $outhalf($outedge) $after $outedge]
+            incr index
+        }
+        set final($edge) $outedge
+    }
+    set pwl [list 0 0 [Ns $t0] 0 [Ns [expr {$t0 + $rise}]] $vdd [Ns $t1] $vdd [Ns [expr {$t1 + $fall}]] 0]
+    return [fill [file join $::zd::spice::deckdir path.sp] [dict create \
+        DESIGN [dict get $design module] CORNER $cornername MODELS [::zd::kit::models] \
+        PROCESS [dict get $corner process] INCLUDES [join $includes \n] TEMP [dict get $corner temp] \
+        VDD $vdd INNODE $innode OUTNODE $outnode PWL [join $pwl] LOAD [format %.6gp $load] \
+        INSTANCES [join $instances \n] STEP [Ns [expr {$step / 10.0}]] STOP [Ns [expr {$t2 + 0.01}]] \
+        MAXSTEP [Ns $step] T1 [Ns $t1] T2 [Ns $t2] \
+        INHALF_RISE $inhalf(rise) INHALF_FALL $inhalf(fall) \
+        OUTHALF_RISE $outhalf($final(rise)) OUTHALF_FALL $outhalf($final(fall)) \
+        OUTEDGE_RISE $final(rise) OUTEDGE_FALL $final(fall) STAGES [join $measures \n]]]
+}
+
+# Simulated delays (ns) per input edge, with the output settled before the
+# next edge.
+proc ::zd::path::spice_delays {output stages cornername} {
+    variable settle_fraction
+    set vdd [dict get [::zd::kit::corner $cornername] vdd]
+    set blocks [::zd::spice::blocks $output]
+    set result {}
+    foreach edge {rise fall} {
+        set final [lindex [edges $stages $edge] end]
+        set level [expr {$final eq "rise" ? $vdd : 0.0}]
+        set settled [::zd::spice::value $blocks path level_$edge]
+        if {abs($settled - $level) > $settle_fraction * $vdd} {
+            error [format "path output at %.4f V, not settled to %.2f V after the %s input edge" $settled $level $edge]
+        }
+        set arrivals {}
+        for {set index 1} {$index <= [llength $stages]} {incr index} {
+            lappend arrivals [expr {[::zd::spice::value $blocks path stage_${edge}_$index] * 1e9}]
+        }
+        set delay [expr {[::zd::spice::value $blocks path delay_$edge] * 1e9}]
+        if {$delay <= 0} {
+            error "simulated $edge path delay is $delay ns"
+        }
+        dict set result $edge [dict create arrival $delay stages $arrivals]
+    }
+    return $result
+}
+
+# COMPARISON
+
+proc ::zd::path::relative_error {sta spice} {
+    foreach value [list $sta $spice] {
+        if {![string is double -strict $value]} {
+            error "path delay '$value' is not a number"
+        }
+    }
+    if {$spice <= 0} {
+        error "simulated path delay $spice ns is not positive"
+    }
+    return [expr {($sta - $spice) / double($spice)}]
+}
+
+# Edge with the largest error magnitude: {edge error}.
+proc ::zd::path::worst {errors} {
+    set result {}
+    dict for {edge value} $errors {
+        if {![string is double -strict $value]} {
+            error "error '$value' of the $edge edge is not a number"
+        }
+        if {![llength $result] || abs($value) > abs([lindex $result 1])} {
+            set result [list $edge $value]
+        }
+    }
+    if {![llength $result]} {
+        error "no path errors to compare"
+    }
+    return $result
+}
+
+proc ::zd::path::within {error bound} {
+    return [expr {abs($error) <= $bound}]
+}
+
+# CHECK
+
+proc ::zd::path::check {verilog cornernames slew load} {
+    variable bound
+    variable sta
+    if {[auto_execok $sta] eq ""} {
+        error "OpenSTA ('$sta') is not on PATH"
+    }
+    foreach {label value} [list slew $slew load $load] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$label must be a positive number, not '$value'"
+        }
+    }
+    if {![llength $cornernames]} {
+        error "check_path needs at least one corner"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set design [read_verilog $verilog]
+    set designname [dict get $design module]
+
+    # STA and decks
+    set jobs {}
+    set plans {}
+    foreach cornername $cornernames {
+        ::zd::kit::corner $cornername
+        set liberty [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]
+        if {![file isfile $liberty]} {
+            error "no Liberty for $cornername: $liberty does not exist"
+        }
+        set cells [liberty_cells $liberty]
+        set stages [trace $design $cells]
+        set first [dict get $cells [dict get [lindex $stages 0] cell]]
+        set last [dict get $cells [dict get [lindex $stages end] cell]]
+        if {![dict exists $first slews] || $slew < [lindex [dict get $first slews] 0] || $slew > [lindex [dict get $first slews] 1]} {
+            error "slew $slew ns lies outside the tables of [dict get [lindex $stages 0] cell] in $liberty"
+        }
+        if {![dict exists $last loads] || $load < [lindex [dict get $last loads] 0] || $load > [lindex [dict get $last loads] 1]} {
+            error "load $load pF lies outside the tables of [dict get [lindex $stages end] cell] in $liberty"
+        }
+        set rundir [file join $::zd::builddir runs path $designname $cornername]
+        set timed [sta_delays $design $stages $liberty $slew $load $rundir]
+        set tag "path $designname $cornername"
+        lappend jobs [dict create tag $tag dir [file join $rundir spice] transients 1 \
+            deck [deck $design $cells $stages $cornername $slew $load]]
+        lappend plans [list $cornername $tag $stages $timed $liberty]
+    }
+
+    # simulation, one session per corner
+    set results [::zd::spice::run_jobs $jobs]
+
+    set outcome {}
+    set failures {}
+    foreach plan $plans {
+        lassign $plan cornername tag stages timed liberty
+        set simulated [spice_delays [::zd::spice::output_of $results $tag] $stages $cornername]
+        set errors {}
+        foreach edge {rise fall} {
+            set sta [dict get $timed $edge arrival]
+            set spice [dict get $simulated $edge arrival]
+            dict set errors $edge [relative_error $sta $spice]
+            puts [format "%s %s %s input: sta %.4f ns, spice %.4f ns, error %+.2f%%" \
+                $designname $cornername $edge $sta $spice [expr {100 * [dict get $errors $edge]}]]
+        }
+        lassign [worst $errors] worstedge worsterror
+        set pass [within $worsterror $bound]
+        set verdict [format "%s %s: %s, worst |error| %.2f%% on the %s input edge, bound %g%%" \
+            $designname $cornername [expr {$pass ? "pass" : "FAIL"}] [expr {100 * abs($worsterror)}] \
+            $worstedge [expr {100 * $bound}]]
+        puts $verdict
+        WriteReport $cornername $design $stages $liberty $slew $load $timed $simulated $errors $verdict
+        if {!$pass} {
+            lappend failures $verdict
+        }
+        dict set outcome $cornername [dict create errors $errors worst [list $worstedge $worsterror] \
+            pass $pass sta $timed spice $simulated]
+    }
+    if {[llength $failures]} {
+        error "path check failed:\n[join $failures \n]"
+    }
+    return $outcome
+}
+
+proc ::zd::path::WriteReport {cornername design stages liberty slew load timed simulated errors verdict} {
+    set designname [dict get $design module]
+    set lines [list "path check of $designname ([dict get $design file]) at $cornername" \
+        "run: [::zd::report::run_label "check_path [dict get $design file] -corner $cornername"]" \
+        "Liberty: $liberty" \
+        "input slew $slew ns, output load $load pF, [llength $stages] stages" "" \
+        [format "%-6s %12s %12s %10s" "input" "sta (ns)" "spice (ns)" "error (%)"]]
+    foreach edge {rise fall} {
+        lappend lines [format "%-6s %12.5f %12.5f %+10.2f" $edge [dict get $timed $edge arrival] \
+            [dict get $simulated $edge arrival] [expr {100 * [dict get $errors $edge]}]]
+    }
+    lappend lines "" "arrival at each stage output (ns), sta / spice" \
+        [format "%-10s %-6s %-18s %-18s" "instance" "pin" "rising input" "falling input"]
+    set index 0
+    foreach stage $stages {
+        lappend lines [format "%-10s %-6s %8.5f %8.5f  %8.5f %8.5f" [dict get $stage instance] [dict get $stage pin] \
+            [lindex [dict get $timed rise stages] $index] [lindex [dict get $simulated rise stages] $index] \
+            [lindex [dict get $timed fall stages] $index] [lindex [dict get $simulated fall stages] $index]]
+        incr index
+    }
+    lappend lines "" $verdict
+    ::zd::report::WriteLines [file join $::zd::builddir reports path_$cornername.txt] $lines
+}
+
+# USER COMMAND
+
+# check_path DESIGN -corner CORNERS ?-slew NS? ?-load PF?
+proc check_path {args} {
+    lassign [::zd::commands::options $args [dict create corner {} slew $::zd::path::slew load $::zd::path::load]] positional options
+    if {[llength $positional] != 1 || ![llength [dict get $options corner]]} {
+        error "usage: check_path DESIGN -corner CORNERS ?-slew NS? ?-load PF?"
+    }
+    return [::zd::path::check [lindex $positional 0] [dict get $options corner] \
+                [dict get $options slew] [dict get $options load]]
+}

@@ -1,0 +1,1 @@
+package ifneeded zulu_drift 0.1 [list source [file join $dir zulu_drift.tcl]]

@@ -1,0 +1,211 @@
+namespace eval ::zd::spice {
+    variable workers 0
+    variable running 0
+    variable queue {}
+    variable results {}
+    variable counts {sessions 0 transients 0 operating_points 0 seconds 0.0}
+    variable deckdir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] decks]
+}
+
+proc ::zd::spice::set_workers {count} {
+    variable workers
+    if {![string is integer -strict $count] || $count < 1} {
+        error "worker count must be a positive integer, not '$count'"
+    }
+    set workers $count
+}
+
+proc ::zd::spice::worker_count {} {
+    variable workers
+    if {$workers > 0} {
+        return $workers
+    }
+    if {[info exists ::env(ZD_JOBS)] && $::env(ZD_JOBS) ne ""} {
+        set_workers $::env(ZD_JOBS)
+        return $workers
+    }
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} {
+        set cores 1
+    }
+    set workers $cores
+    return $workers
+}
+
+# DECK TEMPLATES
+
+proc ::zd::spice::fill {templatename mapping} {
+    variable deckdir
+    set path [file join $deckdir $templatename]
+    if {![file isfile $path]} {
+        error "deck template '$templatename' not found in $deckdir"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set pairs {}
+    dict for {key value} $mapping {
+        lappend pairs "@$key@" $value
+    }
+    set text [string map $pairs $text]
+    if {[regexp {@[A-Z_]+@} $text leftover]} {
+        error "deck template '$templatename' has no value for $leftover"
+    }
+    return $text
+}
+
+proc ::zd::spice::format_number {value} {
+    return [format %.6g $value]
+}
+
+# POOL
+
+# Each job is a dict: tag, dir, deck, transients, ops. Every job gets a fresh
+# run folder and one ngspice process with one thread.
+proc ::zd::spice::run_jobs {jobs} {
+    variable queue
+    variable running
+    variable results
+    variable counts
+    set queue $jobs
+    set results {}
+    set running 0
+    set limit [worker_count]
+    set started [clock milliseconds]
+    while {[llength $queue] || $running} {
+        while {$running < $limit && [llength $queue]} {
+            set job [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            Start $job
+        }
+        vwait ::zd::spice::running
+    }
+    dict incr counts sessions [llength $jobs]
+    dict set counts seconds [expr {[dict get $counts seconds] + ([clock milliseconds] - $started) / 1000.0}]
+    foreach job $jobs {
+        dict incr counts transients [expr {[dict exists $job transients] ? [dict get $job transients] : 0}]
+        dict incr counts operating_points [expr {[dict exists $job ops] ? [dict get $job ops] : 0}]
+    }
+    return $results
+}
+
+proc ::zd::spice::Start {job} {
+    variable running
+    set dir [dict get $job dir]
+    file delete -force $dir
+    file mkdir $dir
+    set handle [open [file join $dir deck.sp] w]
+    puts -nonewline $handle [dict get $job deck]
+    close $handle
+    set command [list env OMP_NUM_THREADS=1 sh -c "cd '$dir' && exec ngspice -b deck.sp 2>&1"]
+    set pipe [open |$command r]
+    fconfigure $pipe -blocking 0 -translation auto
+    incr running
+    fileevent $pipe readable [list ::zd::spice::Collect $pipe $job ""]
+}
+
+proc ::zd::spice::Collect {pipe job sofar} {
+    variable results
+    variable running
+    append sofar [read $pipe]
+    if {![eof $pipe]} {
+        fileevent $pipe readable [list ::zd::spice::Collect $pipe $job $sofar]
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set status 1
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        }
+    }
+    set log [file join [dict get $job dir] run.log]
+    set handle [open $log w]
+    puts -nonewline $handle $sofar
+    close $handle
+    dict set results [dict get $job tag] [dict create status $status output $sofar log $log]
+    incr running -1
+}
+
+# Output of one job, or an error naming its log when ngspice failed.
+proc ::zd::spice::output_of {results tag} {
+    if {![dict exists $results $tag]} {
+        error "no ngspice result for '$tag'"
+    }
+    set result [dict get $results $tag]
+    if {[dict get $result status] != 0} {
+        error "ngspice failed for '$tag' (exit [dict get $result status]), see [dict get $result log]"
+    }
+    foreach line [split [dict get $result output] "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
+            error "ngspice reported '[string trim $line]' for '$tag', see [dict get $result log]"
+        }
+    }
+    return [dict get $result output]
+}
+
+# OUTPUT PARSING
+
+# Blocks of ngspice output after each 'ZD-MARK label' echo. Each block is a
+# dict of name -> value from "name = value" lines, plus the names of
+# measurements that ngspice reports as failed.
+proc ::zd::spice::blocks {output} {
+    set blocks {}
+    set label ""
+    foreach line [split $output "\n"] {
+        if {[regexp {^ZD-MARK\s+(.+?)\s*$} $line -> next]} {
+            set label $next
+            if {[dict exists $blocks $label]} {
+                error "ngspice output repeats the block '$label'"
+            }
+            dict set blocks $label {values {} failed {}}
+            continue
+        }
+        if {$label eq ""} {
+            continue
+        }
+        if {[regexp {^\s*meas\s+\S+\s+(\S+)\s.*failed!?\s*$} $line -> name]} {
+            dict with blocks $label {lappend failed [string tolower $name]}
+            continue
+        }
+        if {[regexp {^\s*([A-Za-z][A-Za-z0-9_().#:\-]*)\s*=\s*(\S+)} $line -> name value]} {
+            set value [string trimright $value ,]
+            if {![string is double -strict $value]} {
+                error "ngspice line in block '$label' does not parse: '[string trim $line]'"
+            }
+            set name [string tolower $name]
+            set values [dict get $blocks $label values]
+            if {[dict exists $values $name]} {
+                error "ngspice block '$label' gives '$name' twice"
+            }
+            dict set blocks $label values $name [expr {double($value)}]
+        }
+    }
+    return $blocks
+}
+
+# Value NAME of block LABEL; a failed or missing measurement is an error.
+proc ::zd::spice::value {blocks label name} {
+    if {![dict exists $blocks $label]} {
+        error "ngspice output has no block '$label'"
+    }
+    set name [string tolower $name]
+    if {$name in [dict get $blocks $label failed]} {
+        error "measurement '$name' failed in block '$label'"
+    }
+    if {![dict exists $blocks $label values $name]} {
+        error "measurement '$name' missing in block '$label'"
+    }
+    return [dict get $blocks $label values $name]
+}
+
+proc ::zd::spice::counts {} {
+    variable counts
+    return $counts
+}
+
+proc ::zd::spice::reset_counts {} {
+    variable counts
+    set counts {sessions 0 transients 0 operating_points 0 seconds 0.0}
+}

@@ -1,0 +1,297 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require zulu_drift
+source [file join $root tests support.tcl]
+
+set cases [file join $root tests cases]
+set corner [::zd::kit::corner fresh_tt_025C_1v80]
+set vdd [dict get $corner vdd]
+set thresholds [::zd::char::thresholds]
+read_netlist [file join $root cells inv_1.sp]
+set cell [dict get $::zd::cells inv_1]
+set inverting [lindex [::zd::discover::arcs_of A Y {1 0}] 0]
+set following [lindex [::zd::discover::arcs_of A Y {0 1}] 0]
+
+# Block set of one point (slew 0.1 ns, load 0.01 pF) whose first output
+# edge falls. An override with an empty value drops that name.
+proc synthetic_blocks {overrides} {
+    set values {d1 30e-12 d2 40e-12 s1 20e-12 s2 35e-12 q1 -4e-15 q2 3.8e-15
+                e1 -2e-15 e2 -9e-14 i1 -2e-10 i2 -2e-12 v1 0.001 v2 1.799}
+    dict for {name value} $overrides {
+        if {$value eq ""} {
+            dict unset values $name
+        } else {
+            dict set values $name $value
+        }
+    }
+    return [dict create p0 [dict create values $values failed {}]]
+}
+
+proc figures {blocks arc} {
+    lindex [::zd::char::arc_figures $blocks $arc $::corner {{0.1 0.01}}] 0
+}
+
+proc pick {record keys} {
+    lmap key $keys {dict get $record $key}
+}
+
+# RAMPS AND WINDOWS
+
+test char-1.1 {0.1 ns slew is a 0.1/0.6 ns ramp} -body {
+    list [::zd::char::ramp_ns 0.1 $thresholds rise] [::zd::char::ramp_ns 0.1 $thresholds fall]
+} -match near -result [list [expr {0.1 / 0.6}] [expr {0.1 / 0.6}]]
+
+test char-1.2 {windows grow with load} -body {
+    set small [::zd::char::point_times 0.1 0.001 $thresholds]
+    set large [::zd::char::point_times 0.1 0.1 $thresholds]
+    list [expr {[dict get $large t1] - [dict get $large t0] > [dict get $small t1] - [dict get $small t0]}] \
+        [expr {[dict get $large t2] - [dict get $large t1] > [dict get $small t2] - [dict get $small t1]}]
+} -result {1 1}
+
+test char-1.3 {windows hold the ramp, settling and 60 ns per pF} -body {
+    set times [::zd::char::point_times 0.1 0.01 $thresholds]
+    pick $times {t0 t1 t2}
+} -match near -result {0.05 1.1167 2.1834}
+
+# ARC AND LEAKAGE DECKS
+
+test char-2.1 {arc deck: one tran per point, both input edges in each PWL} -body {
+    set points {{0.01 0.0005} {0.1 0.01} {1.5 0.18}}
+    set deck [::zd::char::arc_deck $cell $inverting $corner $points]
+    set trans [regexp -all -line {^tran\s} $deck]
+    set edges {}
+    foreach {- pwl} [regexp -all -inline -line {^alter @vin\[pwl\] = \[(.*)\]$} $deck] {
+        set levels {}
+        set previous -1
+        foreach {time level} $pwl {
+            set time [::zd::netlist::number $time]
+            if {$time <= $previous} {
+                error "PWL times do not increase: $pwl"
+            }
+            set previous $time
+            lappend levels $level
+        }
+        lappend edges $levels
+    }
+    list $trans $edges
+} -result {3 {{0 0 1.8 1.8 0} {0 0 1.8 1.8 0} {0 0 1.8 1.8 0}}}
+
+test char-2.2 {arc deck measures the first edge before the second} -body {
+    set deck [::zd::char::arc_deck $cell $inverting $corner {{0.1 0.01}}]
+    list [regexp -line {^meas tran d1 trig v\(a\) val=0.9 rise=1 targ v\(y\) val=0.9 fall=1$} $deck] \
+        [regexp -line {^meas tran d2 trig v\(a\) val=0.9 td=1.1167n fall=1 targ v\(y\) val=0.9 td=1.1167n rise=1$} $deck]
+} -result {1 1}
+
+test char-2.3 {leakage deck has no resistor and no source on the output} -body {
+    set deck [::zd::char::leakage_deck $cell $corner]
+    set offending {}
+    foreach line [split $deck \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {![llength $words] || [string index [lindex $words 0] 0] in {* .}} {
+            continue
+        }
+        set element [string index [lindex $words 0] 0]
+        if {$element eq "r" || [string match *pull* $line]} {
+            lappend offending $line
+        } elseif {$element in {v i c} && "y" in [lrange $words 1 2]} {
+            lappend offending $line
+        }
+    }
+    list [regexp -all -line {^op$} $deck] $offending
+} -result {2 {}}
+
+# ARC FIGURES
+
+test char-3.1 {negative_unate: d1 is cell_fall, d2 is cell_rise} -body {
+    pick [figures [synthetic_blocks {}] $inverting] {cell_fall cell_rise fall_transition rise_transition}
+} -match near -result {0.030 0.040 0.020 0.035}
+
+test char-3.2 {positive_unate: d1 is cell_rise, d2 is cell_fall} -body {
+    pick [figures [synthetic_blocks {v1 1.799 v2 0.001}] $following] {cell_rise cell_fall rise_transition fall_transition}
+} -match near -result {0.030 0.040 0.020 0.035}
+
+test char-3.3 {energy less static power, load CV2 only on the rising edge} -body {
+    # windows 1.0667 ns each
+    # fall: 2e-15*1.8 - 2e-10*1.8*1.0667e-9
+    # rise: 9e-14*1.8 - 2e-12*1.8*1.0667e-9 - 0.01e-12*1.8*1.8
+    pick [figures [synthetic_blocks {}] $inverting] {fall_power rise_power}
+} -match near -result {3.599615988e-3 0.12959999615988}
+
+test char-3.4 {input capacitance from the charge of each edge} -body {
+    pick [figures [synthetic_blocks {}] $inverting] {rise_capacitance fall_capacitance}
+} -match near -result [list [expr {4e-15 / 1.8 * 1e12}] [expr {3.8e-15 / 1.8 * 1e12}]]
+
+test char-3.5 {missing measurement fails} -body {
+    figures [synthetic_blocks {e2 {}}] $inverting
+} -returnCodes error -result {measurement 'e2' missing in block 'p0'}
+
+test char-3.6 {failed measurement fails} -body {
+    set blocks [synthetic_blocks {}]
+    dict set blocks p0 failed d2
+    figures $blocks $inverting
+} -returnCodes error -result {measurement 'd2' failed in block 'p0'}
+
+test char-3.7 {output just past 1% of its low rail fails} -body {
+    figures [synthetic_blocks {v1 0.0181}] $inverting
+} -returnCodes error -match glob -result {output at 0.0181 V, not settled to 0.00 V at the end of window v1*}
+
+test char-3.8 {output just inside 1% of its low rail passes} -body {
+    dict get [figures [synthetic_blocks {v1 0.0179}] $inverting] cell_fall
+} -match near -result 0.030
+
+test char-3.9 {output just past 1% of its high rail fails} -body {
+    figures [synthetic_blocks {v2 1.7819}] $inverting
+} -returnCodes error -match glob -result {output at 1.7819 V, not settled to 1.80 V at the end of window v2*}
+
+test char-3.10 {output just inside 1% of its high rail passes} -body {
+    dict get [figures [synthetic_blocks {v2 1.7821}] $inverting] cell_rise
+} -match near -result 0.040
+
+test char-3.11 {negative capacitance fails} -body {
+    figures [synthetic_blocks {q1 4e-15}] $inverting
+} -returnCodes error -match glob -result {point 0 gives an input capacitance of -0.00222*}
+
+# GRIDS
+
+test char-4.1 {grid file reads} -body {
+    ::zd::char::read_grid [file join $cases good.grid]
+} -result {slews {0.01 0.0531329 0.282311 1.5} loads {0.0005 0.00356533 0.0254232}}
+
+test char-4.2 {unknown line fails} -body {
+    ::zd::char::read_grid [file join $cases unknown_line.grid]
+} -returnCodes error -match glob -result {grid file '*unknown_line.grid' has an unknown line 'points 12'}
+
+test char-4.3 {non-increasing axis fails} -body {
+    ::zd::char::read_grid [file join $cases non_increasing.grid]
+} -returnCodes error -match glob -result {*slews axis is not strictly increasing at 0.0531329}
+
+test char-4.4 {missing grid file fails} -body {
+    ::zd::char::read_grid [file join $cases no_such.grid]
+} -returnCodes error -match glob -result {grid file '*no_such.grid' does not exist}
+
+# Cells of the CI flow, read from the flow itself.
+set ci_flow [read_text [file join $root flows ci.tcl]]
+regexp -line {^set cells \{(.*)\}$} $ci_flow -> ci_cells
+
+test char-4.5 {every CI cell has a committed grid of at most 13 points an axis} -body {
+    set result {}
+    foreach cellname $ci_cells {
+        set grid [::zd::char::read_grid [::zd::char::grid_file $cellname]]
+        lappend result [expr {[llength [dict get $grid slews]] <= 13 && [llength [dict get $grid loads]] <= 13}]
+    }
+    list [llength $ci_cells] [lsort -unique $result]
+} -result {2 1}
+
+test char-4.6 {every committed grid holds at most 13 points an axis} -body {
+    set files [glob -nocomplain -directory [file join $root grids] *.grid]
+    set large {}
+    foreach path $files {
+        set grid [::zd::char::read_grid $path]
+        foreach key {slews loads} {
+            if {[llength [dict get $grid $key]] > 13} {
+                lappend large "[file tail $path] $key"
+            }
+        }
+    }
+    list [expr {[llength $files] >= [llength $ci_cells]}] $large
+} -result {1 {}}
+
+test char-4.7 {CI characterises on committed grids and does not refine} -body {
+    list [regexp -line {^\s*char_cell\s.*-grid\s+committed\M} $ci_flow] [regexp {refine_grid} $ci_flow]
+} -result {1 0}
+
+# SECOND SIMULATION OF A MIDPOINT
+
+use_test_build $root char
+set_workers 2
+set grid {slews {0.0531329 0.282311} loads {0.00356533 0.0254232}}
+set centre_slew [expr {(0.0531329 + 0.282311) / 2.0}]
+set centre_load [expr {(0.00356533 + 0.0254232) / 2.0}]
+
+# Own deck at the centre point: two inverters, one per input edge, each with
+# one straight ramp. Thresholds come from the kit header, not from arc_deck.
+proc centre_deck {} {
+    set header [::zd::kit::header_values]
+    foreach edge {rise fall} {
+        set span [expr {([dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]) / 100.0}]
+        set stop($edge) [format %.6g [expr {0.1 + $::centre_slew / [dict get $header slew_derate_from_library] / $span}]]
+        set input($edge) [expr {[dict get $header input_threshold_pct_$edge] / 100.0 * $::vdd}]
+        set output($edge) [expr {[dict get $header output_threshold_pct_$edge] / 100.0 * $::vdd}]
+    }
+    set load [format %.6g [expr {$::centre_load * 1e-12}]]
+    return [join [list \
+        "* inv_1 centre point" \
+        ".lib [::zd::kit::models] [dict get $::corner process]" \
+        ".include [file join $::root cells inv_1.sp]" \
+        ".temp [dict get $::corner temp]" \
+        ".option method=gear reltol=1e-4" \
+        "Vvpwr vpwr 0 $::vdd" \
+        "Vvgnd vgnd 0 0" \
+        "Vup in_up 0 pwl(0 0 0.1n 0 $stop(rise)n $::vdd)" \
+        "Vdown in_down 0 pwl(0 $::vdd 0.1n $::vdd $stop(fall)n 0)" \
+        "Xup in_up vgnd vgnd vpwr vpwr out_fall sky130_fd_sc_hd__inv_1" \
+        "Xdown in_down vgnd vgnd vpwr vpwr out_rise sky130_fd_sc_hd__inv_1" \
+        "Cup out_fall 0 $load" \
+        "Cdown out_rise 0 $load" \
+        ".tran 0.05p 2n 0 0.5p" \
+        ".meas tran own_fall trig v(in_up) val=$input(rise) rise=1 targ v(out_fall) val=$output(fall) fall=1" \
+        ".meas tran own_rise trig v(in_down) val=$input(fall) fall=1 targ v(out_rise) val=$output(rise) rise=1" \
+        ".control" "set num_threads=1" ".endc" \
+        ".end"] \n]
+}
+
+test char-5.1 {inv_1 characterised with midpoints, own deck alongside} -body {
+    dict set ::zd::discovered inv_1 [dict create inputs A outputs Y functions {Y !A} three_states {} \
+        arcs [::zd::discover::arcs_of A Y {1 0}]]
+    set owndir [file join $::zd::builddir own]
+    file mkdir $owndir
+    set handle [open [file join $owndir deck.sp] w]
+    puts $handle [centre_deck]
+    close $handle
+
+    # the own session runs while the pool works
+    set pipe [open [list | env OMP_NUM_THREADS=1 sh -c "cd '$owndir' && exec ngspice -b deck.sp 2>&1"] r]
+    set collected [::zd::char::run inv_1 fresh_tt_025C_1v80 [dict create inv_1 $grid] 1]
+    set own_log [read $pipe]
+    close $pipe
+
+    set figures {}
+    foreach item [dict get $collected "fresh_tt_025C_1v80 inv_1"] {
+        if {[lindex $item 0] eq "arc"} {
+            set figures [lindex $item 2]
+        }
+    }
+    set own {}
+    foreach name {own_rise own_fall} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $own_log -> value]} {
+            error "own deck gives no $name, see [file join $owndir deck.sp]"
+        }
+        dict set own $name [expr {$value * 1e9}]
+    }
+    llength $figures
+} -result 9
+
+foreach key {cell_rise cell_fall} name {own_rise own_fall} {
+    test char-5.2.$key "reported $key error at the centre is at least 1 ps" -body {
+        foreach item [::zd::char::midpoint_errors $figures $grid] {
+            lassign $item slew load table simulated interpolated
+            if {$slew == $centre_slew && $load == $centre_load && $table eq $key} {
+                set reported($key) [expr {$simulated - $interpolated}]
+            }
+        }
+        expr {abs($reported($key)) >= 0.001}
+    } -result 1
+
+    test char-5.3.$key "$key error agrees with the own deck within 0.3 ps" -body {
+        set corners [lmap point [::zd::char::grid_points $grid] {
+            dict get [::zd::char::figure_at $figures {*}$point] $key
+        }]
+        set interpolated [expr {([lindex $corners 0] + [lindex $corners 1] + [lindex $corners 2] + [lindex $corners 3]) / 4.0}]
+        set own_error [expr {[dict get $own $name] - $interpolated}]
+        set difference [expr {abs($own_error - $reported($key))}]
+        expr {$difference <= 0.0003 ? "within 0.3 ps" :
+              [format "own deck %.3f ps, reported %.3f ps" [expr {$own_error * 1000}] [expr {$reported($key) * 1000}]]}
+    } -result {within 0.3 ps}
+}
+
+cleanupTests

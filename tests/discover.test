@@ -1,0 +1,239 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require zulu_drift
+source [file join $root tests support.tcl]
+
+# LOGIC HELPERS
+
+# Truth table of a Liberty function over INPUTS, first input most significant.
+proc truth_of {function inputs} {
+    if {![regexp {^[A-Za-z0-9_!&|*+^() ]+$} $function]} {
+        error "function '$function' has characters the test cannot evaluate"
+    }
+    set count [llength $inputs]
+    set result {}
+    for {set index 0} {$index < (1 << $count)} {incr index} {
+        set text $function
+        foreach input $inputs position [lsearch -all $inputs *] {
+            set bit [expr {($index >> ($count - 1 - $position)) & 1}]
+            regsub -all "\\m${input}\\M" $text $bit text
+        }
+        if {[regexp {[A-Za-z_]} $text]} {
+            error "function '$function' names a pin outside '$inputs'"
+        }
+        lappend result [expr [string map {& && | || * && + ||} $text] ? 1 : 0]
+    }
+    return $result
+}
+
+# Number of product terms and literals of a sum of products.
+proc sop_size {function} {
+    if {$function in {0 1}} {
+        return {0 0}
+    }
+    set terms [split [string map {( "" ) ""} $function] |]
+    set literals 0
+    foreach term $terms {
+        incr literals [llength [split [string trim $term] &]]
+    }
+    return [list [llength $terms] $literals]
+}
+
+proc arc_keys {arcs} {
+    lmap arc $arcs {
+        list [dict get $arc related_pin] [dict get $arc timing_type] [dict get $arc timing_sense] [dict get $arc when]
+    }
+}
+
+proc namesake_function {libcell pinname} {
+    set pins [::zd::kit::find_groups [::zd::kit::cell_group $libcell] pin $pinname]
+    return [::zd::kit::attribute [lindex $pins 0 3] function]
+}
+
+# OUTPUT LEVELS
+
+test discover-1.1 {driven high in both solves} -body {
+    ::zd::discover::classify 1.8 1.735 1.8
+} -result 1
+
+test discover-1.2 {driven low in both solves} -body {
+    ::zd::discover::classify 0.025 0.0 1.8
+} -result 0
+
+test discover-1.3 {floating output follows both pulls} -body {
+    ::zd::discover::classify 1.8 0.0 1.8
+} -result z
+
+test discover-1.4 {11% below the high rail in both solves fails} -body {
+    ::zd::discover::classify [expr {0.89 * 1.8}] [expr {0.89 * 1.8}] 1.8
+} -returnCodes error -match glob -result {output sits at 1.602 V pulled up and 1.602 V pulled down*}
+
+test discover-1.5 {9% below the high rail is still driven} -body {
+    ::zd::discover::classify [expr {0.91 * 1.8}] [expr {0.91 * 1.8}] 1.8
+} -result 1
+
+test discover-1.6 {11% above the low rail in both solves fails} -body {
+    ::zd::discover::classify [expr {0.11 * 1.8}] [expr {0.11 * 1.8}] 1.8
+} -returnCodes error -match glob -result {output sits at 0.198 V*}
+
+test discover-1.7 {float whose pull-down solve sits at 11% fails} -body {
+    ::zd::discover::classify 1.8 [expr {0.11 * 1.8}] 1.8
+} -returnCodes error -match glob -result {output sits at 1.800 V pulled up and 0.198 V pulled down*}
+
+test discover-1.8 {float whose pull-down solve sits at 9% is floating} -body {
+    ::zd::discover::classify 1.8 [expr {0.09 * 1.8}] 1.8
+} -result z
+
+test discover-1.9 {non-numeric level fails} -body {
+    ::zd::discover::classify 1.8 abc 1.8
+} -returnCodes error -result {output level 'abc' is not a number}
+
+# MINIMAL SUM OF PRODUCTS
+
+test discover-2.1 {inverter} -body {
+    ::zd::discover::sop A {0} {}
+} -result !A
+
+test discover-2.2 {nand3: three single-literal terms} -body {
+    set function [::zd::discover::sop {A B C} {0 1 2 3 4 5 6} {}]
+    list [truth_of $function {A B C}] [sop_size $function]
+} -result {{1 1 1 1 1 1 1 0} {3 3}}
+
+test discover-2.3 {xor2: two terms of two literals} -body {
+    set function [::zd::discover::sop {A B} {1 2} {}]
+    list [truth_of $function {A B}] [sop_size $function]
+} -result {{0 1 1 0} {2 4}}
+
+test discover-2.4 {three-state float vectors are don't cares} -body {
+    # ebufn: Z follows A while TE_B is low and floats while it is high
+    ::zd::discover::sop {A TE_B} {2} {1 3}
+} -result A
+
+test discover-2.5 {don't cares merge terms of an and-or function} -body {
+    # ones of (A&B)|C, with the vector A=1 B=0 C=0 free
+    set function [::zd::discover::sop {A B C} {1 3 5 6 7} {4}]
+    list [truth_of $function {A B C}] [sop_size $function]
+} -result {{0 1 0 1 1 1 1 1} {2 2}}
+
+test discover-2.6 {constant 0} -body {
+    ::zd::discover::sop {A B} {} {}
+} -result 0
+
+test discover-2.7 {constant 1} -body {
+    ::zd::discover::sop {A B} {0 1 2 3} {}
+} -result 1
+
+test discover-2.8 {constant 1 through don't cares} -body {
+    ::zd::discover::sop {A B} {0} {1 2 3}
+} -result 1
+
+# ARCS FROM TRUTH TABLES
+
+test discover-3.1 {inverter: one negative_unate arc without when} -body {
+    arc_keys [::zd::discover::arcs_of A Y {1 0}]
+} -result {{A combinational negative_unate {}}}
+
+test discover-3.2 {and-or: one arc per side state, with when} -body {
+    # Y = (A&B)|C
+    set arcs [::zd::discover::arcs_of {A B C} Y {0 1 0 1 0 1 1 1}]
+    arc_keys $arcs
+} -result {{A combinational positive_unate {}} {B combinational positive_unate {}} {C combinational positive_unate !A&!B} {C combinational positive_unate !A&B} {C combinational positive_unate A&!B}}
+
+test discover-3.3 {mux: select has both senses under different side states} -body {
+    # X = S ? A1 : A0, inputs A0 A1 S
+    set arcs [::zd::discover::arcs_of {A0 A1 S} X {0 0 0 1 1 0 1 1}]
+    lmap arc $arcs {
+        if {[dict get $arc related_pin] ne "S"} continue
+        list [dict get $arc timing_sense] [dict get $arc side]
+    }
+} -result {{positive_unate {A0 0 A1 1}} {negative_unate {A0 1 A1 0}}}
+
+test discover-3.4 {mux: data inputs are positive_unate, one arc per side state} -body {
+    set arcs [::zd::discover::arcs_of {A0 A1 S} X {0 0 0 1 1 0 1 1}]
+    lmap arc $arcs {
+        if {[dict get $arc related_pin] eq "S"} continue
+        list [dict get $arc related_pin] [dict get $arc timing_sense] [dict get $arc when]
+    }
+} -result {{A0 positive_unate !A1&!S} {A0 positive_unate A1&!S} {A1 positive_unate !A0&S} {A1 positive_unate A0&S}}
+
+test discover-3.5 {tri-state buffer with an active-low enable} -body {
+    # Z = A while TE_B is low, floating while TE_B is high
+    arc_keys [::zd::discover::arcs_of {A TE_B} Z {0 z 1 z}]
+} -result {{A combinational positive_unate {}} {TE_B three_state_enable negative_unate !A} {TE_B three_state_enable negative_unate A} {TE_B three_state_disable positive_unate !A} {TE_B three_state_disable positive_unate A}}
+
+test discover-3.6 {tri-state enable arcs agree with the kit's ebufn_2} -body {
+    set kit [lmap arc [::zd::kit::namesake_arcs sky130_fd_sc_hd__ebufn_2] {
+        list [dict get $arc related_pin] [dict get $arc timing_type] [dict get $arc timing_sense]
+    }]
+    set found [lsort -unique [lmap key [arc_keys [::zd::discover::arcs_of {A TE_B} Z {0 z 1 z}]] {lrange $key 0 2}]]
+    list [lsort $kit] $found
+} -result {{{A combinational positive_unate} {TE_B three_state_disable positive_unate} {TE_B three_state_enable negative_unate}} {{A combinational positive_unate} {TE_B three_state_disable positive_unate} {TE_B three_state_enable negative_unate}}}
+
+# DISCOVERY WITH NGSPICE
+
+use_test_build $root discover
+set vdd 1.8
+
+# One session per cell, reused by the tests below.
+test discover-4.1 {discovery of inv_1 and nand3_1} -body {
+    foreach cellname {inv_1 nand3_1} {
+        read_netlist [file join $root cells $cellname.sp]
+        lappend counts [discover_arcs $cellname]
+    }
+    set counts
+} -result {1 3}
+
+foreach {cellname count} {inv_1 1 nand3_1 3} number {2 3} {
+    test discover-4.$number "$cellname: every namesake arc is discovered" -body {
+        set found [lmap arc [dict get $::zd::discovered $cellname arcs] {
+            list [dict get $arc related_pin] [dict get $arc timing_sense] [dict get $arc timing_type]
+        }]
+        set missing {}
+        foreach arc [::zd::kit::namesake_arcs [::zd::kit::namesake $cellname]] {
+            set key [list [dict get $arc related_pin] [dict get $arc timing_sense] [dict get $arc timing_type]]
+            if {$key ni $found} {
+                lappend missing $key
+            }
+        }
+        list [llength $found] $missing
+    } -result [list $count {}]
+}
+
+foreach {cellname output} {inv_1 Y nand3_1 Y} number {4 5} {
+    test discover-4.$number "$cellname: function equals the namesake's" -body {
+        set discovery [dict get $::zd::discovered $cellname]
+        set inputs [dict get $discovery inputs]
+        set function [dict get $discovery functions $output]
+        set reference [namesake_function [::zd::kit::namesake $cellname] $output]
+        list [expr {[truth_of $function $inputs] eq [truth_of $reference $inputs]}] \
+            [dict exists $discovery three_states $output]
+    } -result {1 0}
+}
+
+test discover-4.6 {nand3_1 truth table from the simulation} -body {
+    dict get $::zd::discovered nand3_1 truth Y
+} -result {1 1 1 1 1 1 1 0}
+
+test discover-4.7 {inv_1 bias: PMOS gate-source voltage -VDD with A low, 0 with A high} -body {
+    set cell [dict get $::zd::cells inv_1]
+    set bias [dict get $::zd::discovered inv_1 bias]
+    set pmos [lindex [lmap {devicename device} [dict get $cell devices] {
+        if {[dict get $device type] ne "p"} continue
+        set devicename
+    }] 0]
+    set result {}
+    foreach vector {0 1} {
+        foreach pull {up down} {
+            set levels [dict get $bias $vector $pull $pmos]
+            lappend result [expr {[dict get $levels vg] - [dict get $levels vs]}]
+        }
+    }
+    set result
+} -match near -result [list -$vdd -$vdd 0.0 0.0]
+
+test discover-4.8 {bias table file lists every device, vector and pull} -body {
+    set lines [split [string trim [read_text [file join $::zd::builddir discover nand3_1 bias.csv]]] \n]
+    list [lindex $lines 0] [expr {[llength $lines] - 1}]
+} -result {vector,pull,device,type,vd,vg,vs,vb 96}
+
+cleanupTests

@@ -1,0 +1,356 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set home [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $home lib]
+package require zulu_drift
+
+# SCRATCH AREA
+
+close [file tempfile probe]
+set scratch [file join [file dirname $probe] zd-path-test-[pid]]
+file delete $probe
+file mkdir $scratch
+set corner fresh_tt_025C_1v80
+set liberty [file join $scratch build lib $corner zulu_drift__$corner.lib]
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# One Liberty build at one corner, shared by the tests that need it. A failed
+# build fails every such test.
+unset -nocomplain built
+proc built_liberty {} {
+    global built scratch corner liberty home
+    if {![info exists built]} {
+        set failed [catch {
+            set_build_dir [file join $scratch build]
+            foreach cell {inv_1 nand3_1} {
+                read_netlist [file join $home cells $cell.sp]
+                discover_arcs $cell
+            }
+            char_cell {inv_1 nand3_1} -corner $corner -grid namesake
+            write_liberty $liberty -corner $corner
+        } message]
+        set built [list $failed $message]
+    }
+    lassign $built failed message
+    if {$failed} {
+        error "Liberty build failed: $message"
+    }
+    set_build_dir [file join $scratch build]
+    return $liberty
+}
+
+# Slew, load and entry at ROW, COLUMN of one delay table of CELL, read from
+# the Liberty text.
+proc liberty_entry {text cell key row column} {
+    set start [string first "cell (\"$cell\")" $text]
+    set pattern [string map [list KEY $key] {KEY \("[^"]*"\) \{\s*index_1 \("([^"]*)"\) ;\s*index_2 \("([^"]*)"\) ;\s*values \(([^;]*)\) ;}]
+    if {$start < 0 || ![regexp -start $start $pattern $text -> slews loads values]} {
+        error "no $key table for $cell"
+    }
+    set rows [lmap {- line} [regexp -all -inline {"([^"]*)"} $values] {split [string map {" " ""} $line] ,}]
+    return [list [lindex [split [string map {" " ""} $slews] ,] $row] \
+                 [lindex [split [string map {" " ""} $loads] ,] $column] [lindex $rows $row $column]]
+}
+
+# CELLS AND A TWO-STAGE PATH
+
+set cells {
+    sky130_fd_sc_hd__inv_1 {inputs A outputs Y senses {Y {A negative_unate}}}
+    sky130_fd_sc_hd__nand3_1 {inputs {A B C} outputs Y
+        senses {Y {A negative_unate B negative_unate C negative_unate}}}
+}
+
+set two_verilog [write_text [file join $scratch two.v] {// Two-stage path for the report parser.
+module two (in, out);
+  input in;
+  output out;
+  wire n1;
+  sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(n1));
+  sky130_fd_sc_hd__nand3_1 u2 (.A(n1), .B(1'b1), .C(1'b1), .Y(out));
+endmodule
+}]
+proc two_stages {} {
+    return [::zd::path::trace [::zd::path::read_verilog $::two_verilog] $::cells]
+}
+
+set report {ZD-PATH rise
+Startpoint: in (input port)
+Endpoint: out (output port)
+Path Group: unconstrained
+Path Type: max
+
+      Delay        Time   Description
+-----------------------------------------------------------------
+   0.000000    0.000000 ^ input external delay
+   0.000000    0.000000 ^ in (in)
+   0.035054    0.035054 v u1/Y (sky130_fd_sc_hd__inv_1)
+   0.048839    0.083893 ^ u2/Y (sky130_fd_sc_hd__nand3_1)
+   0.000000    0.083893 ^ out (out)
+               0.083893   data arrival time
+-----------------------------------------------------------------
+(Path is unconstrained)
+
+
+ZD-PATH fall
+Startpoint: in (input port)
+Endpoint: out (output port)
+Path Group: unconstrained
+Path Type: max
+
+      Delay        Time   Description
+-----------------------------------------------------------------
+   0.000000    0.000000 v input external delay
+   0.000000    0.000000 v in (in)
+   0.049598    0.049598 ^ u1/Y (sky130_fd_sc_hd__inv_1)
+   0.065752    0.115349 v u2/Y (sky130_fd_sc_hd__nand3_1)
+   0.000000    0.115349 v out (out)
+               0.115349   data arrival time
+-----------------------------------------------------------------
+(Path is unconstrained)
+
+
+ZD-PATH end
+}
+
+proc parse_report {text} {
+    return [::zd::path::parse_sta $text in out [two_stages]]
+}
+
+# BOUND
+
+test path-bound-1.1 {an error just under 10% passes} -body {
+    ::zd::path::within [::zd::path::relative_error 1.0999 1.0] 0.10
+} -result 1
+
+test path-bound-1.2 {an error just past 10% fails} -body {
+    ::zd::path::within [::zd::path::relative_error 1.1001 1.0] 0.10
+} -result 0
+
+test path-bound-1.3 {a negative error just past 10% fails} -body {
+    ::zd::path::within [::zd::path::relative_error 0.8999 1.0] 0.10
+} -result 0
+
+test path-bound-1.4 {a negative error just under 10% passes} -body {
+    ::zd::path::within [::zd::path::relative_error 0.9001 1.0] 0.10
+} -result 1
+
+test path-bound-1.5 {the error is taken against the simulation} -body {
+    format %.6f [::zd::path::relative_error 0.33 0.30]
+} -result 0.100000
+
+test path-bound-1.6 {a zero simulated delay fails} -body {
+    ::zd::path::relative_error 0.3 0.0
+} -returnCodes error -result {simulated path delay 0.0 ns is not positive}
+
+# WORST EDGE
+
+test path-worst-2.1 {the larger fall error is picked after a smaller rise error} -body {
+    ::zd::path::worst {rise 0.02 fall -0.05}
+} -result {fall -0.05}
+
+test path-worst-2.2 {the larger rise error is picked before a smaller fall error} -body {
+    ::zd::path::worst {rise -0.05 fall 0.02}
+} -result {rise -0.05}
+
+test path-worst-2.3 {a passing edge does not hide a failing one in either order} -body {
+    list [::zd::path::within [lindex [::zd::path::worst {rise 0.03 fall 0.12}] 1] 0.10] \
+         [::zd::path::within [lindex [::zd::path::worst {rise 0.12 fall 0.03}] 1] 0.10]
+} -result {0 0}
+
+test path-worst-2.4 {a garbled error fails} -body {
+    ::zd::path::worst {rise 0.02 fall n/a}
+} -returnCodes error -result {error 'n/a' of the fall edge is not a number}
+
+# STRUCTURE
+
+test path-trace-3.1 {the CI path has seven stages and uses every NAND3 input} -body {
+    set stages [::zd::path::trace [::zd::path::read_verilog [file join $home designs path_ci.v]] $cells]
+    list [llength $stages] [lsort -unique [lmap stage $stages {
+        if {[string match *nand3* [dict get $stage cell]]} {dict get $stage pin} else continue
+    }]]
+} -result {7 {A B C}}
+
+test path-trace-3.2 {the CI path drives fanouts of two and three} -body {
+    set design [::zd::path::read_verilog [file join $home designs path_ci.v]]
+    set fanout {}
+    dict for {instance item} [dict get $design instances] {
+        dict incr fanout [dict get $item pins A]
+        foreach pin {B C} {
+            if {[dict exists $item pins $pin] && ![::zd::path::constant [dict get $item pins $pin]]} {
+                dict incr fanout [dict get $item pins $pin]
+            }
+        }
+    }
+    lmap net {n1 n2 n3 n4 n5 n6} {dict get $fanout $net}
+} -result {2 1 3 1 2 1}
+
+test path-trace-3.3 {a side input left open fails} -setup {
+    set path [write_text [file join $scratch open.v] {// Open side input.
+module open (in, out);
+  input in;
+  output out;
+  sky130_fd_sc_hd__nand3_1 u1 (.A(in), .B(1'b1), .Y(out));
+endmodule
+}]
+} -body {
+    ::zd::path::trace [::zd::path::read_verilog $path] $cells
+} -returnCodes error -match glob -result {*input C of instance 'u1' is not connected}
+
+test path-trace-3.4 {two switching inputs on one stage fail} -setup {
+    set path [write_text [file join $scratch fork.v] {// Reconvergent inputs.
+module fork (in, out);
+  input in;
+  output out;
+  wire n1;
+  sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(n1));
+  sky130_fd_sc_hd__nand3_1 u2 (.A(n1), .B(in), .C(1'b1), .Y(out));
+endmodule
+}]
+} -body {
+    ::zd::path::trace [::zd::path::read_verilog $path] $cells
+} -returnCodes error -match glob -result {*instance 'u2' has 2 switching inputs*}
+
+test path-trace-3.5 {an undeclared net fails} -setup {
+    set path [write_text [file join $scratch implicit.v] {// Implicit wire.
+module implicit (in, out);
+  input in;
+  output out;
+  sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(n1));
+  sky130_fd_sc_hd__inv_1 u2 (.A(n1), .Y(out));
+endmodule
+}]
+} -body {
+    ::zd::path::read_verilog $path
+} -returnCodes error -match glob -result {*uses the undeclared net 'n1'}
+
+# OPENSTA REPORT
+
+test path-report-4.1 {a complete report gives both arrivals and the stage times} -body {
+    set parsed [parse_report $report]
+    list [dict get $parsed rise arrival] [dict get $parsed rise stages] \
+         [dict get $parsed fall arrival] [dict get $parsed fall stages]
+} -result {0.083893 {0.035054 0.083893} 0.115349 {0.049598 0.115349}}
+
+test path-report-4.2 {a report cut before the fall path fails} -body {
+    parse_report [string range $report 0 [string first "ZD-PATH fall" $report]-1]
+} -returnCodes error -match glob -result {*sections 'rise', not rise, fall and end*}
+
+test path-report-4.3 {a report cut inside the fall path fails} -body {
+    parse_report [string range $report 0 [string first "v u2/Y" $report]-1]
+} -returnCodes error -match glob -result {OpenSTA*}
+
+test path-report-4.4 {a garbled delay fails} -body {
+    parse_report [string map {"0.048839    0.083893 ^ u2/Y" "0.04#839    0.083893 ^ u2/Y"} $report]
+} -returnCodes error -match glob -result {OpenSTA rise report line not understood: *}
+
+test path-report-4.5 {an arrival that the rows do not add up to fails} -body {
+    parse_report [string map {"0.083893   data arrival time" "0.093893   data arrival time"} $report]
+} -returnCodes error -match glob -result {OpenSTA rise report arrival 0.093893 ns differs*}
+
+test path-report-4.6 {an OpenSTA warning line fails} -body {
+    parse_report "Warning 201: two.v line 5, instance u1 port D not found.\n$report"
+} -returnCodes error -result {OpenSTA reported 'Warning 201: two.v line 5, instance u1 port D not found.'}
+
+test path-report-4.7 {an OpenSTA error line fails} -body {
+    parse_report "$report\nError: cannot read file missing.lib."
+} -returnCodes error -result {OpenSTA reported 'Error: cannot read file missing.lib.'}
+
+test path-report-4.8 {a swapped output edge fails} -body {
+    parse_report [string map {"^ u2/Y" "v u2/Y"} $report]
+} -returnCodes error -match glob -result {OpenSTA rise report row 'v u2/Y *}
+
+test path-report-4.9 {a report without paths fails} -body {
+    parse_report "ZD-PATH rise\nNo paths found.\nZD-PATH fall\nNo paths found.\nZD-PATH end\n"
+} -returnCodes error -result {OpenSTA rise report line not understood: 'No paths found.'}
+
+test path-report-4.10 {empty OpenSTA output fails} -body {
+    parse_report ""
+} -returnCodes error -match glob -result {*not rise, fall and end*}
+
+# MISSING INPUTS
+
+test path-missing-5.1 {a missing OpenSTA fails with a clear error} -setup {
+    set saved $::zd::path::sta
+    set ::zd::path::sta zd-no-such-sta
+} -body {
+    check_path [file join $home designs path_ci.v] -corner $corner
+} -cleanup {
+    set ::zd::path::sta $saved
+} -returnCodes error -result {OpenSTA ('zd-no-such-sta') is not on PATH}
+
+test path-missing-5.2 {a missing Liberty fails with a clear error} -setup {
+    set_build_dir [file join $scratch empty]
+} -body {
+    check_path [file join $home designs path_ci.v] -corner $corner
+} -cleanup {
+    set_build_dir [file join $scratch build]
+} -returnCodes error -match glob -result "no Liberty for $corner: * does not exist"
+
+test path-missing-5.3 {a missing design fails} -body {
+    check_path [file join $scratch nothing.v] -corner $corner
+} -returnCodes error -match glob -result {Verilog netlist '*nothing.v' does not exist}
+
+# OPENSTA RUNS
+
+test path-sta-6.1 {a one-stage path gives the Liberty table entry of the right edge} -body {
+    set lib [built_liberty]
+    set text [read_text $lib]
+    lassign [liberty_entry $text sky130_fd_sc_hd__inv_1 cell_rise 3 3] slew load cellrise
+    lassign [liberty_entry $text sky130_fd_sc_hd__inv_1 cell_fall 3 3] - - cellfall
+    set path [write_text [file join $scratch one.v] {// One inverter.
+module one (in, out);
+  input in;
+  output out;
+  sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(out));
+endmodule
+}]
+    set design [::zd::path::read_verilog $path]
+    set stages [::zd::path::trace $design [::zd::path::liberty_cells $lib]]
+    set timed [::zd::path::sta_delays $design $stages $lib $slew $load [file join $scratch sta one]]
+    list [expr {abs([dict get $timed rise arrival] - $cellfall) <= 1e-5}] \
+         [expr {abs([dict get $timed fall arrival] - $cellrise) <= 1e-5}] \
+         [expr {abs($cellrise - $cellfall) > 1e-3}]
+} -result {1 1 1}
+
+test path-sta-6.2 {a real OpenSTA warning fails the run} -body {
+    set lib [built_liberty]
+    set path [write_text [file join $scratch warn.v] {// Port that the inverter does not have.
+module two (in, out);
+  input in;
+  output out;
+  wire n1;
+  sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(n1), .D(in));
+  sky130_fd_sc_hd__nand3_1 u2 (.A(n1), .B(1'b1), .C(1'b1), .Y(out));
+endmodule
+}]
+    set design [::zd::path::read_verilog $two_verilog]
+    dict set design file $path
+    ::zd::path::sta_delays $design [two_stages] $lib 0.1 0.005 [file join $scratch sta warn]
+} -returnCodes error -match glob -result {OpenSTA reported 'Warning*port D not found.'}
+
+# WHOLE CHECK
+
+test path-check-7.1 {the CI path passes at 25C and writes its report} -body {
+    built_liberty
+    set outcome [check_path [file join $home designs path_ci.v] -corner $corner]
+    set text [read_text [file join $scratch build reports path_$corner.txt]]
+    list [dict get $outcome $corner pass] [regexp {path_ci fresh_tt_025C_1v80: pass} $text]
+} -result {1 1}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,81 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require zulu_drift
+set cases [file join $root tests cases]
+
+# MEDIAN
+
+test report-1.1 {median of an odd count, given unsorted} {
+    ::zd::report::median {7 1 3}
+} 3
+test report-1.2 {median of an even count, in both orders} {
+    list [::zd::report::median {1 2 10 4}] [::zd::report::median {10 4 2 1}]
+} {3.0 3.0}
+test report-1.3 {median of no values fails} -body {
+    ::zd::report::median {}
+} -returnCodes error -match glob -result {median of no values}
+test report-1.4 {median of a garbled value fails} -body {
+    ::zd::report::median {1 x 3}
+} -returnCodes error -match glob -result {'x' is not a number}
+
+# HISTOGRAM
+
+test report-2.1 {a value on a bin edge goes to the upper bin, one just below stays} {
+    ::zd::report::histogram {4.999 5.0 0.0 0.5 12} {0.5 1 2 3 4 5}
+} {1 1 0 0 0 1 2}
+test report-2.2 {a garbled value fails} -body {
+    ::zd::report::histogram {1 nan?} {1 2}
+} -returnCodes error -match glob -result {*not a number}
+
+# SIGN-OFF REPORT READING
+
+test report-3.1 {arc errors against the slowest ngspice value, sign kept} {
+    set errors [dict get [::zd::report::arc_errors [::zd::report::read_json [file join $cases report_small.json]]] combinational]
+    lmap item $errors {format %.3f [lindex $item 1]}
+} {3.000 -4.000}
+test report-3.2 {a report without an arcs check fails} -body {
+    ::zd::report::arc_errors {verdict PASS checks {} figures {}}
+} -returnCodes error -match glob -result {*no arcs items}
+test report-3.3 {a delay item without figures fails} -body {
+    ::zd::report::arc_errors {checks {arcs {items {{name c/k/delay/A-Y/rise status pass}}}}}
+} -returnCodes error -match glob -result {*no table_ps or ngspice_ps}
+test report-3.4 {a missing report fails} -body {
+    ::zd::report::read_json [file join $cases no_such_report.json]
+} -returnCodes error -match glob -result {*does not exist}
+test report-3.5 {a report that is not JSON fails} -body {
+    ::zd::report::read_json [file join $cases reference_small.csv]
+} -returnCodes error -match glob -result {*not JSON*}
+
+# KIT MEDIAN BREAKDOWN
+
+# Hand calculation: cellx cell_fall errors are 10, 30 and 4 percent, so the
+# median is 10; cellx as a whole adds 25 percent (50 against 40), giving 17.5.
+test report-4.1 {per-table medians against a hand calculation} {
+    set rows [::zd::report::reference_errors [file join $cases reference_small.csv]]
+    list [::zd::report::median [dict get $rows "cellx cell_fall"]] \
+        [::zd::report::median [concat [dict get $rows "cellx cell_fall"] [dict get $rows "cellx cell_rise"]]] \
+        [::zd::report::median [dict get $rows "celly cell_rise"]]
+} {10.0 17.5 50.0}
+test report-4.2 {a garbled reference row fails} -setup {
+    set path [file join [::tcltest::temporaryDirectory] garbled.csv]
+    set handle [open $path w]
+    puts $handle "cell,arc,timing_type,table,index,own_ps,kit_ps\ncellx,A-Y,combinational,cell_fall,0 0,ninety,100"
+    close $handle
+} -body {
+    ::zd::report::reference_errors $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {reference row does not parse*}
+test report-4.3 {a reference table with another header fails} -setup {
+    set path [file join [::tcltest::temporaryDirectory] header.csv]
+    set handle [open $path w]
+    puts $handle "cell,own_ps,kit_ps\ncellx,1,2"
+    close $handle
+} -body {
+    ::zd::report::reference_errors $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*unexpected header}
+
+cleanupTests

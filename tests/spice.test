@@ -1,0 +1,165 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require zulu_drift
+source [file join $root tests support.tcl]
+
+set cases [file join $root tests cases]
+set discover_text [read_text [file join $cases discover_inv_1.out]]
+set arc_text [read_text [file join $cases arc_inv_1.out]]
+set failed_text [read_text [file join $cases meas_failed.out]]
+
+# BLOCKS PARSER
+
+test spice-1.1 {operating point blocks of a discovery run} -body {
+    set blocks [::zd::spice::blocks $discover_text]
+    list [dict keys $blocks] \
+        [::zd::spice::value $blocks "0 up" v(y)] \
+        [::zd::spice::value $blocks "1 down" V(Y)]
+} -result {{{0 up} {0 down} {1 up} {1 down}} 1.8 3.896892e-7}
+
+test spice-1.2 {measurements of an arc run} -body {
+    set blocks [::zd::spice::blocks $arc_text]
+    lmap name {d1 d2 q1 e2 i1 v2} {::zd::spice::value $blocks p0 $name}
+} -match near -result {3.57699e-11 4.785981e-11 -3.85475e-15 -9.23424e-15 -2.820366e-10 1.8}
+
+test spice-1.3 {a failed meas line makes its value fail} -body {
+    set blocks [::zd::spice::blocks $failed_text]
+    ::zd::spice::value $blocks p0 d2
+} -returnCodes error -result {measurement 'd2' failed in block 'p0'}
+
+test spice-1.4 {measurements next to a failed one still read} -body {
+    set blocks [::zd::spice::blocks $failed_text]
+    list [::zd::spice::value $blocks p0 d1] [::zd::spice::value $blocks p0 v1]
+} -match near -result {7.344776e-11 1.799618}
+
+test spice-1.5 {missing block fails} -body {
+    ::zd::spice::value [::zd::spice::blocks $arc_text] p1 d1
+} -returnCodes error -result {ngspice output has no block 'p1'}
+
+test spice-1.6 {missing name fails} -body {
+    ::zd::spice::value [::zd::spice::blocks $arc_text] p0 d3
+} -returnCodes error -result {measurement 'd3' missing in block 'p0'}
+
+test spice-1.7 {garbled value fails} -body {
+    ::zd::spice::blocks "ZD-MARK p0\nd1 = abc\n"
+} -returnCodes error -match glob -result {*block 'p0' does not parse: 'd1 = abc'}
+
+test spice-1.8 {repeated name fails} -body {
+    ::zd::spice::blocks "ZD-MARK p0\nd1 = 1e-11\nd1 = 2e-11\n"
+} -returnCodes error -result {ngspice block 'p0' gives 'd1' twice}
+
+test spice-1.9 {repeated block fails} -body {
+    ::zd::spice::blocks "ZD-MARK p0\nd1 = 1e-11\nZD-MARK p0\nd1 = 2e-11\n"
+} -returnCodes error -result {ngspice output repeats the block 'p0'}
+
+test spice-1.10 {values before the first mark are not kept} -body {
+    dict keys [::zd::spice::blocks "d1 = 1e-11\nZD-MARK p0\nd2 = 2e-11\n"]
+} -result p0
+
+# NGSPICE RESULTS
+
+test spice-2.1 {non-zero exit status fails} -body {
+    ::zd::spice::output_of {t {status 1 output {ZD-MARK p0} log run.log}} t
+} -returnCodes error -result {ngspice failed for 't' (exit 1), see run.log}
+
+test spice-2.2 {an Error line fails} -body {
+    ::zd::spice::output_of [dict create t [dict create status 0 output $failed_text log run.log]] t
+} -returnCodes error -match glob -result {ngspice reported 'Error: measure  d2  trig(TRIG) : out of interval'*}
+
+test spice-2.3 {clean output is returned} -body {
+    ::zd::spice::output_of [dict create t [dict create status 0 output $discover_text log run.log]] t
+} -result $discover_text
+
+test spice-2.4 {missing result fails} -body {
+    ::zd::spice::output_of {} t
+} -returnCodes error -result {no ngspice result for 't'}
+
+# POOL
+
+# Decks without the PDK models, so each session takes well under a second.
+set good_deck {* pool check
+V1 in 0 1.8
+R1 in out 1k
+R2 out 0 2k
+.control
+set num_threads=1
+op
+echo ZD-MARK a
+print v(out)
+.endc
+.end
+}
+set broken_deck {* pool check, unknown subcircuit
+V1 in 0 1.8
+X1 in out nosuchcell
+.control
+set num_threads=1
+op
+.endc
+.end
+}
+
+test spice-3.1 {pool runs each deck in its own folder} -setup {
+    set dir [use_test_build $root spice]
+} -body {
+    set results [::zd::spice::run_jobs [list \
+        [dict create tag good dir [file join $dir good] deck $good_deck ops 1] \
+        [dict create tag broken dir [file join $dir broken] deck $broken_deck ops 1]]]
+    set blocks [::zd::spice::blocks [::zd::spice::output_of $results good]]
+    list [format %.4f [::zd::spice::value $blocks a v(out)]] \
+        [dict get $results broken status] \
+        [file isfile [file join $dir good run.log]] [file isfile [file join $dir broken deck.sp]]
+} -result {1.2000 1 1 1}
+
+test spice-3.2 {failed deck reports its log} -body {
+    ::zd::spice::output_of $results broken
+} -returnCodes error -match glob -result {ngspice failed for 'broken' (exit 1), see *broken*run.log}
+
+# DECK TEMPLATES
+
+test spice-4.1 {template key left without a value fails} -body {
+    ::zd::spice::fill leakage.sp {CELL inv_1 CORNER c MODELS m PROCESS tt NETLIST n
+        TEMP 25 VDD 1.8 SOURCES {} NODES {} LIBCELL x}
+} -returnCodes error -result {deck template 'leakage.sp' has no value for @STEPS@}
+
+test spice-4.2 {complete mapping fills every key} -body {
+    set text [::zd::spice::fill leakage.sp {CELL inv_1 CORNER c MODELS m PROCESS tt NETLIST n
+        TEMP 25 VDD 1.8 SOURCES {} NODES {} LIBCELL x STEPS op}]
+    list [regexp {@[A-Z_]+@} $text] [string match "*\nop\n*" $text]
+} -result {0 1}
+
+test spice-4.3 {unknown template fails} -body {
+    ::zd::spice::fill nosuch.sp {}
+} -returnCodes error -match glob -result {deck template 'nosuch.sp' not found*}
+
+# WORKERS
+
+test spice-5.1 {worker count from ZD_JOBS} -setup {
+    set saved [array get ::env ZD_JOBS]
+    set ::zd::spice::workers 0
+} -body {
+    set ::env(ZD_JOBS) 3
+    ::zd::spice::worker_count
+} -cleanup {
+    unset -nocomplain ::env(ZD_JOBS)
+    array set ::env $saved
+    set ::zd::spice::workers 0
+} -result 3
+
+test spice-5.2 {non-numeric ZD_JOBS fails} -setup {
+    set saved [array get ::env ZD_JOBS]
+    set ::zd::spice::workers 0
+} -body {
+    set ::env(ZD_JOBS) two
+    ::zd::spice::worker_count
+} -cleanup {
+    unset -nocomplain ::env(ZD_JOBS)
+    array set ::env $saved
+    set ::zd::spice::workers 0
+} -returnCodes error -result {worker count must be a positive integer, not 'two'}
+
+test spice-5.3 {zero workers fail} -body {
+    set_workers 0
+} -returnCodes error -result {worker count must be a positive integer, not '0'}
+
+cleanupTests

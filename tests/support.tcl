@@ -1,0 +1,40 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+# NUMERIC MATCH
+
+# Lists of numbers that agree to rounding. The absolute term is far below
+# any value the tests compare, so femto-scale numbers are still checked.
+proc ::tcltest::near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got]} {
+            return 0
+        }
+        if {abs($want - $got) > 1e-9 * abs($want) + 1e-24} {
+            return 0
+        }
+    }
+    return 1
+}
+::tcltest::customMatch near ::tcltest::near
+
+# FILES
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Run folders of a test file, kept apart from the flows' own build outputs.
+proc use_test_build {root name} {
+    set dir [file join $root build tests $name]
+    file delete -force $dir
+    file mkdir $dir
+    set_build_dir $dir
+    return $dir
+}

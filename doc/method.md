@@ -1,0 +1,46 @@
+# Characterisation method
+
+We characterise each cell from its own transistor netlist with ngspice 45 and the sky130A models in `libs.tech/combined/sky130.lib.spice`. The netlists in `cells/` carry the W and L of the sky130_fd_sc_hd namesakes, with `sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__nfet_01v8`, and no diffusion areas or parasitics. They are plain netlists, so the kit median bound is 25%. The subcircuit names and port order are the namesakes', so a written library can stand in for the kit's in an STA or Yosys script.
+
+## Arc discovery
+
+Port directions come from the topology alone. A port that reaches only gates is an input, one that reaches a drain or source is an output, and VPWR, VGND, VPB and VNB are supplies by name. A port on both a gate and a channel, or on a device body, is refused.
+
+One ngspice session solves an operating point for every input vector at tt, 25 C and 1.80 V. Each output is solved twice, with a 100 kOhm pull to VDD and with one to ground:
+
+- within 10% of the same rail in both solves, the output is driven to that rail;
+- at the pull's rail in each solve, the output floats;
+- anything else stops discovery for that cell with the vector named.
+
+The function is the minimal sum of products over the driven vectors, with floating vectors as don't cares (Quine-McCluskey primes and an exact cover). A three-state condition is the sum of products of the floating vectors. For every input and every assignment of the other inputs we toggle the input and look at the output. A toggle between two driven levels is a combinational arc, positive or negative unate by direction. A toggle between driven and floating gives three_state_enable and three_state_disable arcs. Each sensitising side state is one arc whose `when` is that side state. Where an input has exactly one sensitising side state (inv_1, nand3_1) the arc has no `when`.
+
+The same session prints every net for every vector and pull. Those voltages are kept as the bias table (`build/discover/CELL/bias.csv`) for stress extraction. The pulls make the session unfit for leakage, which is measured separately.
+
+## Delay, slew and power
+
+Thresholds, units, derate and table templates are read from the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. Delay is taken at 50%, slew from 20% to 80% with a derate of 1.0, so a table slew `s` is driven as a straight ramp of `s/0.6` from rail to rail. The namesake's slew and load indices (never its values) seed the grid.
+
+Each arc is one ngspice session. Every grid point is one transient with both input edges: the input rises at 0.05 ns, waits for the output to settle, falls, and waits again. The settling window is the ramp plus 0.3 ns plus 60 ns/pF of load. Before each edge the output must be within 1% of its rail, or the cell fails. The time step is limited to a hundredth of the input ramp, between 0.2 ps and 2 ps. Against runs with a ten times smaller step this moved delays by under 0.02 ps and slews by under 0.1 ps (inv_1, 25 C, 7 x 7 grid).
+
+From each transient we take:
+
+| figure | measurement |
+|---|---|
+| cell_rise, cell_fall | input 50% to output 50% |
+| rise_transition, fall_transition | output 20% to 80% |
+| rise_power, fall_power | energy from VPWR (VPB included) over the edge's window, less the static power at the window's end, and less C_L·VDD² on the rising edge |
+| rise and fall capacitance | input source charge over the swing, at the middle slew and smallest load of the first arc of that pin |
+
+Leakage is an operating point per input state at the corner's temperature, with the output open and no pull. A missing crossing, a failed measurement or a non-converged run fails the cell. Nothing is defaulted.
+
+## Grid refinement
+
+Sign-off compares tables between grid points as well as on them, so the grid gains points where bilinear interpolation would miss. In the main job, `refine_grid` simulates the midpoint of every slew interval, every load interval and every cell of the grid, for every arc at both fresh corners. A midpoint whose delay or slew differs from the interpolated value by more than 2.5% or 1 ps, whichever is larger, is added to its axis. The largest misses are added first, with at most two passes and at most 13 points an axis. The resulting index lists are committed in `grids/`, and CI characterises on them without refining again. The residual midpoint errors of the final grid are in `reports/refinement.md`.
+
+## Checks that the project owns
+
+The sign-off command reads every Liberty file, checks the logic, re-simulates delays and slews on and between grid points, compares capacitance, leakage and energy within a factor of 1.35, and computes the kit median. We add the checks it leaves to the project:
+
+- A timed path through inv_1 and nand3_1 (`designs/path_ci.v`) is timed in OpenSTA and simulated at transistor level at both corners. The worst path delay error must be at most 10%.
+- Yosys maps `designs/map_small.v` onto each written library, and the mapped netlist is proved equal to the RTL.
+- The refinement's midpoint error is compared at one point with an independent deck (`tests/char.test`).
