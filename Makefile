@@ -6,7 +6,10 @@ SIGNOFF_CONFIG := signoff/zulu-drift.toml
 # Main job: every built cell and corner on refined grids, with reports.
 library:
 	$(ZULU) flows/library.tcl
+	mkdir -p reports/liberty
+	cp build/lib/*/*.lib reports/liberty/
 	$(ZULU) flows/path.tcl
+	cat build/reports/path_fresh_tt_025C_1v80.txt build/reports/path_fresh_tt_125C_1v80.txt > reports/path.txt
 	$(ZULU) flows/map.tcl
 	signoff run $(SIGNOFF_CONFIG)
 	tclsh flows/signoff_report.tcl build/signoff/zulu-drift/report.json reports/signoff.md "make library"

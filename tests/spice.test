@@ -130,7 +130,7 @@ test spice-4.2 {complete mapping fills every key} -body {
 
 test spice-4.3 {unknown template fails} -body {
     ::zd::spice::fill nosuch.sp {}
-} -returnCodes error -match glob -result {deck template 'nosuch.sp' not found*}
+} -returnCodes error -match glob -result {deck template 'nosuch.sp' does not exist}
 
 # WORKERS
 

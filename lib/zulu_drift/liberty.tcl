@@ -79,7 +79,8 @@ proc ::zd::liberty::table_lines {tablename templatename grid rows indent} {
 proc ::zd::liberty::header_lines {libname corner templates} {
     set values [::zd::kit::header_values]
     set cornername [dict get $corner name]
-    set lines [list "library (\"$libname\") \{"]
+    set lines [list "/* Written by zulu-drift write_liberty for $cornername from the project's own ngspice runs. */" \
+                   "library (\"$libname\") \{"]
     lappend lines "    technology (\"cmos\") ;"
     foreach key {delay_model time_unit voltage_unit leakage_power_unit current_unit pulling_resistance_unit} {
         lappend lines "    $key : \"[dict get $values $key]\" ;"

@@ -124,21 +124,7 @@ proc ::zd::mapping::mapping_liberty {liberty path} {
 proc ::zd::mapping::fill {name mapping} {
     variable scriptdir
     set path [file join $scriptdir $name]
-    if {![file isfile $path]} {
-        error "Yosys script template '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set pairs {}
-    dict for {key value} $mapping {
-        lappend pairs "@$key@" $value
-    }
-    set text [string map $pairs $text]
-    if {[regexp {@[A-Z_]+@} $text leftover]} {
-        error "Yosys script template '$path' has no value for $leftover"
-    }
-    return $text
+    return [::zd::spice::fill_file $path $mapping "Yosys script template '$path'"]
 }
 
 # Warning and error lines of a Yosys log, ABC's included, less the known notes.

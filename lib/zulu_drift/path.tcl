@@ -284,21 +284,7 @@ proc ::zd::path::edges {stages first} {
 # OPENSTA
 
 proc ::zd::path::fill {path mapping} {
-    if {![file isfile $path]} {
-        error "template '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set pairs {}
-    dict for {key value} $mapping {
-        lappend pairs "@$key@" $value
-    }
-    set text [string map $pairs $text]
-    if {[regexp {@[A-Z_]+@} $text leftover]} {
-        error "template '$path' has no value for $leftover"
-    }
-    return $text
+    return [::zd::spice::fill_file $path $mapping "template '$path'"]
 }
 
 proc ::zd::path::sta_script {design liberty slew load} {
@@ -734,7 +720,7 @@ proc ::zd::path::WriteReport {cornername design stages liberty slew load timed s
     set designname [dict get $design module]
     set lines [list "path check of $designname ([dict get $design file]) at $cornername" \
         "run: [::zd::report::run_label "check_path [dict get $design file] -corner $cornername"]" \
-        "Liberty: $liberty" \
+        "Liberty: [::zd::report::relative $liberty]" \
         "input slew $slew ns, output load $load pF, [llength $stages] stages" "" \
         [format "%-6s %12s %12s %10s" "input" "sta (ns)" "spice (ns)" "error (%)"]]
     foreach edge {rise fall} {

@@ -70,6 +70,16 @@ proc ::zd::report::counts {path command} {
     WriteLines $path $lines
 }
 
+# Path as seen from the project root, for committed reports.
+proc ::zd::report::relative {path} {
+    set full [file normalize $path]
+    set root [file normalize $::zd::home]
+    if {[string first "$root/" $full] == 0} {
+        return [string range $full [string length "$root/"] end]
+    }
+    return $full
+}
+
 proc ::zd::report::WriteLines {path lines} {
     file mkdir [file dirname $path]
     set handle [open $path w]

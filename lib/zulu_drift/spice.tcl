@@ -33,11 +33,11 @@ proc ::zd::spice::worker_count {} {
 
 # DECK TEMPLATES
 
-proc ::zd::spice::fill {templatename mapping} {
-    variable deckdir
-    set path [file join $deckdir $templatename]
+# Text of the template at PATH with every @KEY@ replaced; DESCRIPTION names
+# it in errors.
+proc ::zd::spice::fill_file {path mapping description} {
     if {![file isfile $path]} {
-        error "deck template '$templatename' not found in $deckdir"
+        error "$description does not exist"
     }
     set handle [open $path r]
     set text [read $handle]
@@ -48,9 +48,14 @@ proc ::zd::spice::fill {templatename mapping} {
     }
     set text [string map $pairs $text]
     if {[regexp {@[A-Z_]+@} $text leftover]} {
-        error "deck template '$templatename' has no value for $leftover"
+        error "$description has no value for $leftover"
     }
     return $text
+}
+
+proc ::zd::spice::fill {templatename mapping} {
+    variable deckdir
+    return [fill_file [file join $deckdir $templatename] $mapping "deck template '$templatename'"]
 }
 
 proc ::zd::spice::format_number {value} {

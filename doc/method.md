@@ -35,12 +35,12 @@ Leakage is an operating point per input state at the corner's temperature, with 
 
 ## Grid refinement
 
-Sign-off compares tables between grid points as well as on them, so the grid gains points where bilinear interpolation would miss. In the main job, `refine_grid` simulates the midpoint of every slew interval, every load interval and every cell of the grid, for every arc at both fresh corners. A midpoint whose delay or slew differs from the interpolated value by more than 2.5% or 1 ps, whichever is larger, is added to its axis. The largest misses are added first, with at most two passes and at most 13 points an axis. The resulting index lists are committed in `grids/`, and CI characterises on them without refining again. The residual midpoint errors of the final grid are in `reports/refinement.md`.
+Sign-off compares tables between grid points as well as on them, so the grid gains points where bilinear interpolation would miss. In the main job, `refine_grid` simulates the midpoint of every slew interval, every load interval and every cell of the grid, for every arc at both fresh corners. A midpoint whose delay or slew differs from the interpolated value by more than 2.5% or 1 ps, whichever is larger, is added to its axis. The largest misses are added first, with at most two passes and at most 13 points an axis. The resulting index lists are committed in `grids/`, and CI characterises on them without refining again. The residual midpoint errors of the final grid are in `reports/refinement.md`. Signoff's `rebuilt` check holds the committed Liberty samples in `reports/liberty/` to what CI builds, within 1% or 0.5 ps.
 
 ## Checks that the project owns
 
 The sign-off command reads every Liberty file, checks the logic, re-simulates delays and slews on and between grid points, compares capacitance, leakage and energy within a factor of 1.35, and computes the kit median. We add the checks it leaves to the project:
 
 - A timed path through inv_1 and nand3_1 (`designs/path_ci.v`) is timed in OpenSTA and simulated at transistor level at both corners. The worst path delay error must be at most 10%.
-- Yosys maps `designs/map_small.v` onto each written library, and the mapped netlist is proved equal to the RTL.
+- Yosys maps `designs/map_small.v` onto each written library, and the mapped netlist is proved equal to the RTL. ABC in Yosys 0.69 refuses a library of only an inverter and a three-input NAND, so the copy that ABC reads adds a two-input view of nand3_1 (its A and B arcs, C tied high) and a buffer too slow and large to be picked. After mapping, the two-input view is put back as nand3_1 with C tied high, a buffer left in the netlist fails the check, and the proof uses only the written library's functions.
 - The refinement's midpoint error is compared at one point with an independent deck (`tests/char.test`).
