@@ -4,7 +4,8 @@ proc ::zd::report::run_label {command} {
     set commit "uncommitted"
     if {![catch {exec git -C $::zd::home rev-parse --short HEAD} hash]} {
         set commit $hash
-        if {![catch {exec git -C $::zd::home status --porcelain} dirty] && $dirty ne ""} {
+        # a run's own reports do not make the tree count as changed
+        if {![catch {exec git -C $::zd::home status --porcelain -- . :!reports} dirty] && $dirty ne ""} {
             append commit " with local changes"
         }
     }
