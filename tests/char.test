@@ -100,6 +100,10 @@ test char-2.3 {leakage deck has no resistor and no source on the output} -body {
     list [regexp -all -line {^op$} $deck] $offending
 } -result {2 {}}
 
+test char-2.4 {leakage deck lowers gmin to 1e-15 S} -body {
+    regexp -all -line {^\.option gmin=1e-15$} [::zd::char::leakage_deck $cell $corner]
+} -result 1
+
 # ARC FIGURES
 
 test char-3.1 {negative_unate: d1 is cell_fall, d2 is cell_rise} -body {
