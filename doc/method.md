@@ -31,7 +31,7 @@ From each transient we take:
 | rise_power, fall_power | energy from VPWR (VPB included) over the edge's window, less the static power at the window's end, and less C_L·VDD² on the rising edge |
 | rise and fall capacitance | input source charge over the swing, at the middle slew and smallest load of the first arc of that pin |
 
-Leakage is an operating point per input state at the corner's temperature, with the output open and no pull. A missing crossing, a failed measurement or a non-converged run fails the cell. Nothing is defaulted.
+Leakage is an operating point per input state at the corner's temperature, with the output open and no pull. Its deck lowers gmin to 1e-15 S. At ngspice's default of 1e-12 S, the conductance across each junction gave inv_1 3.46 pW with A low at 25 C, where the cell itself leaks 0.225 pW. A missing crossing, a failed measurement or a non-converged run fails the cell. Nothing is defaulted.
 
 ## Grid refinement
 
