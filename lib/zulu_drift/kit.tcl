@@ -86,16 +86,6 @@ proc ::zd::kit::namesake {cell} {
     return [dict get $namesakes $cell]
 }
 
-proc ::zd::kit::project_name {libcell} {
-    variable namesakes
-    dict for {short full} $namesakes {
-        if {$full eq $libcell} {
-            return $short
-        }
-    }
-    error "no project cell has the namesake '$libcell'"
-}
-
 proc ::zd::kit::supply_role {port} {
     variable supplies
     if {[dict exists $supplies $port]} {
@@ -362,12 +352,10 @@ proc ::zd::kit::cell_group {libcell} {
     }
     set next [string first "\n    cell (" $text [expr {$start + 10}]]
     if {$next < 0} {
-        set next [expr {[string length $text] - 1}]
-        set chunk [string range $text $start $next]
-        set chunk [string range $chunk 0 [string last "\}" $chunk]-1]
-    } else {
-        set chunk [string range $text $start $next]
+        # the last cell ends at the library's closing brace
+        set next [string last "\}" $text]
     }
+    set chunk [string range $text $start [expr {$next - 1}]]
     set parsed [parse $chunk]
     set found [find_groups $parsed cell $libcell]
     if {[llength $found] != 1} {

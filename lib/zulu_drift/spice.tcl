@@ -58,10 +58,6 @@ proc ::zd::spice::fill {templatename mapping} {
     return [fill_file [file join $deckdir $templatename] $mapping "deck template '$templatename'"]
 }
 
-proc ::zd::spice::format_number {value} {
-    return [format %.6g $value]
-}
-
 # POOL
 
 # Each job is a dict: tag, dir, deck, transients, ops. Every job gets a fresh
@@ -208,9 +204,4 @@ proc ::zd::spice::value {blocks label name} {
 proc ::zd::spice::counts {} {
     variable counts
     return $counts
-}
-
-proc ::zd::spice::reset_counts {} {
-    variable counts
-    set counts {sessions 0 transients 0 operating_points 0 seconds 0.0}
 }
