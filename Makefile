@@ -1,18 +1,21 @@
 ZULU := bin/zulu-drift
 SIGNOFF_CONFIG := signoff/zulu-drift.toml
+LIBRARY_CONFIG := signoff/zulu-drift-library.toml
 
 .PHONY: library check tests clean
 
-# Main job: every built cell and corner on refined grids, with reports.
+# Main job: every cell and corner on refined grids, with reports.
 library:
 	$(ZULU) flows/library.tcl
 	mkdir -p reports/liberty
-	cp build/lib/*/*.lib reports/liberty/
-	$(ZULU) flows/path.tcl
+	cp build/sample/*/*.lib reports/liberty/
+	$(ZULU) flows/path.tcl designs/path_chain.v
 	cat build/reports/path_fresh_tt_025C_1v80.txt build/reports/path_fresh_tt_125C_1v80.txt > reports/path.txt
 	$(ZULU) flows/map.tcl
-	signoff run $(SIGNOFF_CONFIG)
-	tclsh flows/signoff_report.tcl build/signoff/zulu-drift/report.json reports/signoff.md "make library"
+	$(ZULU) flows/disable.tcl
+	cat build/reports/disable_fresh_tt_025C_1v80.txt build/reports/disable_fresh_tt_125C_1v80.txt > reports/disable.txt
+	signoff run $(LIBRARY_CONFIG)
+	tclsh flows/signoff_report.tcl build/signoff/zulu-drift-library/report.json reports/signoff.md "make library"
 
 # CI: the fixed sample on committed grids, the tests, own checks and sign-off.
 check:

@@ -11,6 +11,7 @@ Vin @INNODE@ 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)
 
 Xdut @NODES@ @LIBCELL@
 Cload @OUTNODE@ 0 1f
+@EXTRAS@
 
 .control
 set num_threads=1

@@ -18,7 +18,8 @@ step() {
 
 step build bin/zulu-drift flows/ci.tcl
 step tests tclsh tests/all.tcl
-step path bin/zulu-drift flows/path.tcl
+step path bin/zulu-drift flows/path.tcl designs/path_ci.v
+step disable bin/zulu-drift flows/disable.tcl
 step mapping bin/zulu-drift flows/map.tcl
 step signoff sh -c 'signoff run signoff/zulu-drift.toml > build/check/signoff.txt 2>&1; status=$?; cat build/check/signoff.txt; exit $status'
 tclsh flows/summary.tcl "$summary" build/check/tcltest.txt

@@ -1,4 +1,4 @@
-set cells {inv_1 nand3_1}
+set cells {inv_1 nand3_1 ebufn_2}
 set corners {fresh_tt_025C_1v80 fresh_tt_125C_1v80}
 
 foreach cell $cells {

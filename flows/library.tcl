@@ -1,4 +1,5 @@
-set cells {inv_1 nand3_1}
+set cells {inv_1 inv_4 nand3_1 aoi22_1 mux2_1 ebufn_2}
+set sample {inv_1 nand3_1 ebufn_2}
 set corners {fresh_tt_025C_1v80 fresh_tt_125C_1v80}
 
 # DISCOVERY
@@ -6,6 +7,7 @@ foreach cell $cells {
     read_netlist cells/$cell.sp
     discover_arcs $cell
 }
+write_arc_report reports/arcs.md "make library"
 
 # GRID REFINEMENT
 foreach item [refine_grid $cells -corner $corners] {
@@ -14,9 +16,12 @@ foreach item [refine_grid $cells -corner $corners] {
 }
 
 # CHARACTERISATION AND LIBERTY
+# The CI sample is written from the same runs, so the committed samples can be
+# held to what CI builds on the committed grids.
 char_cell $cells -corner $corners -grid committed -midpoints
 foreach corner $corners {
     write_liberty build/lib/$corner/zulu_drift__$corner.lib -corner $corner
+    write_liberty build/sample/$corner/zulu_drift__$corner.lib -corner $corner -cells $sample
 }
 
 # REPORTS

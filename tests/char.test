@@ -153,7 +153,7 @@ test char-3.10 {output just inside 1% of its high rail passes} -body {
 
 test char-3.11 {negative capacitance fails} -body {
     figures [synthetic_blocks {q1 4e-15}] $inverting
-} -returnCodes error -match glob -result {point 0 gives an input capacitance of -0.00222*}
+} -returnCodes error -match glob -result {point 0 gives a rise input capacitance of -0.00222*}
 
 # GRIDS
 
@@ -277,7 +277,7 @@ test char-5.1 {inv_1 characterised with midpoints, own deck alongside} -body {
 
 foreach key {cell_rise cell_fall} name {own_rise own_fall} {
     test char-5.2.$key "reported $key error at the centre is at least 1 ps" -body {
-        foreach item [::zd::char::midpoint_errors $figures $grid] {
+        foreach item [::zd::char::midpoint_errors $figures $grid {cell_rise cell_fall rise_transition fall_transition}] {
             lassign $item slew load table simulated interpolated
             if {$slew == $centre_slew && $load == $centre_load && $table eq $key} {
                 set reported($key) [expr {$simulated - $interpolated}]

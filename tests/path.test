@@ -37,11 +37,11 @@ proc built_liberty {} {
     if {![info exists built]} {
         set failed [catch {
             set_build_dir [file join $scratch build]
-            foreach cell {inv_1 nand3_1} {
+            foreach cell {inv_1 nand3_1 ebufn_2} {
                 read_netlist [file join $home cells $cell.sp]
                 discover_arcs $cell
             }
-            char_cell {inv_1 nand3_1} -corner $corner -grid namesake
+            char_cell {inv_1 nand3_1 ebufn_2} -corner $corner -grid namesake
             write_liberty $liberty -corner $corner
         } message]
         set built [list $failed $message]
@@ -73,6 +73,7 @@ set cells {
     sky130_fd_sc_hd__inv_1 {inputs A outputs Y senses {Y {A negative_unate}}}
     sky130_fd_sc_hd__nand3_1 {inputs {A B C} outputs Y
         senses {Y {A negative_unate B negative_unate C negative_unate}}}
+    sky130_fd_sc_hd__ebufn_2 {inputs {A TE_B} outputs Z senses {Z {A positive_unate TE_B non_unate}}}
 }
 
 set two_verilog [write_text [file join $scratch two.v] {// Two-stage path for the report parser.
@@ -178,12 +179,12 @@ test path-worst-2.4 {a garbled error fails} -body {
 
 # STRUCTURE
 
-test path-trace-3.1 {the CI path has seven stages and uses every NAND3 input} -body {
+test path-trace-3.1 {the CI path has eight stages and uses every NAND3 input} -body {
     set stages [::zd::path::trace [::zd::path::read_verilog [file join $home designs path_ci.v]] $cells]
     list [llength $stages] [lsort -unique [lmap stage $stages {
         if {[string match *nand3* [dict get $stage cell]]} {dict get $stage pin} else continue
     }]]
-} -result {7 {A B C}}
+} -result {8 {A B C}}
 
 test path-trace-3.2 {the CI path drives fanouts of two and three} -body {
     set design [::zd::path::read_verilog [file join $home designs path_ci.v]]

@@ -3,6 +3,8 @@ namespace eval ::zd::char {
     variable settle_ns 0.3
     variable settle_ns_per_pf 60.0
     variable settle_fraction 0.01   ;# output must sit within 1% of its rail before the next edge
+    variable pull_ohms 10e3         ;# disable arcs: pull to the opposite rail
+    variable release_fraction 0.1   ;# disable arcs: output move that ends the delay
 }
 
 # THRESHOLDS
@@ -82,20 +84,110 @@ proc ::zd::char::namesake_grid {cell} {
 
 # ARC DECK
 
-proc ::zd::char::edges {arc} {
-    if {[dict get $arc timing_type] ne "combinational"} {
-        error "[dict get $arc timing_type] arcs are not characterised yet"
+proc ::zd::char::Opposite {edge} {
+    return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+# How an arc is simulated: the two input edges of each transient, the output
+# level at the end of each window, the Liberty tables each window gives, the
+# output's starting level (enable arcs) and the pull that a released output
+# sees (disable arcs). Three-state tables follow Liberty: rise is Z to 1 on
+# enable and 0 to Z on disable. A disable arc's transition is the released
+# output's 20% to 80% time under the pull.
+proc ::zd::char::arc_plan {arc} {
+    set type [dict get $arc timing_type]
+    set sense [dict get $arc timing_sense]
+    if {$sense ni {positive_unate negative_unate}} {
+        error "arc [arc_name $arc] has the sense '$sense'"
     }
-    if {[dict get $arc timing_sense] eq "positive_unate"} {
-        return {rise fall}
+    set positive [expr {$sense eq "positive_unate"}]
+    set plan [dict create type $type initial "" pull ""]
+    switch -- $type {
+        combinational {
+            set out1 [expr {$positive ? "rise" : "fall"}]
+            set out2 [Opposite $out1]
+            dict set plan inputs {rise fall}
+            dict set plan levels [list [expr {$out1 eq "rise"}] [expr {$out2 eq "rise"}]]
+            dict set plan windows [list \
+                [dict create edge $out1 delay cell_$out1 slew ${out1}_transition power ${out1}_power charged [expr {$out1 eq "rise"}]] \
+                [dict create edge $out2 delay cell_$out2 slew ${out2}_transition power ${out2}_power charged [expr {$out2 eq "rise"}]]]
+        }
+        three_state_enable {
+            set driven [Driven $arc]
+            set on [expr {$positive ? "rise" : "fall"}]
+            set out [expr {$driven ? "rise" : "fall"}]
+            dict set plan inputs [list $on [Opposite $on]]
+            # the released output floats, and the turning-off driver couples
+            # 76 mV into 5 fF on ebufn_2, so its level is not checked
+            dict set plan levels [list $driven ""]
+            dict set plan initial [expr {1 - $driven}]
+            # window 2 releases the output, which the pure capacitor holds
+            dict set plan windows [list \
+                [dict create edge $out delay cell_$out slew ${out}_transition power ${out}_power charged $driven] \
+                [dict create edge hold power [Opposite $out]_power charged 0]]
+        }
+        three_state_disable {
+            set driven [Driven $arc]
+            set off [expr {$positive ? "rise" : "fall"}]
+            set table [expr {$driven ? "fall" : "rise"}]
+            dict set plan inputs [list $off [Opposite $off]]
+            dict set plan levels [list [expr {1 - $driven}] $driven]
+            dict set plan pull [expr {1 - $driven}]
+            dict set plan windows [list [dict create edge release delay cell_$table slew ${table}_transition \
+                                             driven $driven pulled [expr {$driven ? "fall" : "rise"}]] \
+                                       [dict create edge [expr {$driven ? "rise" : "fall"}]]]
+        }
+        default {
+            error "arc [arc_name $arc] has the timing_type '$type', which is not characterised"
+        }
     }
-    return {fall rise}
+    return $plan
+}
+
+proc ::zd::char::Driven {arc} {
+    set driven [dict get $arc driven]
+    if {$driven ni {0 1}} {
+        error "three-state arc [arc_name $arc] has no driven level"
+    }
+    return $driven
+}
+
+# Liberty tables an arc gives, in writing order.
+proc ::zd::char::table_keys {arc} {
+    set keys {}
+    foreach window [dict get [arc_plan $arc] windows] {
+        foreach kind {delay slew} {
+            if {[dict exists $window $kind]} {
+                lappend keys [dict get $window $kind]
+            }
+        }
+    }
+    set order {cell_rise rise_transition cell_fall fall_transition}
+    return [lsort -command [list ::zd::char::OrderIn $order] $keys]
+}
+
+proc ::zd::char::power_keys {arc} {
+    set keys {}
+    foreach window [dict get [arc_plan $arc] windows] {
+        if {[dict exists $window power]} {
+            lappend keys [dict get $window power]
+        }
+    }
+    return [lsort -decreasing $keys]
+}
+
+proc ::zd::char::OrderIn {order a b} {
+    return [expr {[lsearch -exact $order $a] - [lsearch -exact $order $b]}]
 }
 
 proc ::zd::char::arc_name {arc} {
     set name "[dict get $arc related_pin]-[dict get $arc pin]"
     dict for {input value} [dict get $arc side] {
         append name "_$input$value"
+    }
+    switch -- [dict get $arc timing_type] {
+        three_state_enable {append name _enable}
+        three_state_disable {append name _disable}
     }
     return $name
 }
@@ -113,28 +205,74 @@ proc ::zd::char::point_times {slew load thresholds} {
     return [dict create ramp $ramp t0 $t0 t1 $t1 t2 $t2 step $step]
 }
 
+proc ::zd::char::Levels {thresholds vdd} {
+    foreach edge {rise fall} {
+        dict set levels inhalf_$edge [expr {[dict get $thresholds input_threshold_pct_$edge] * $vdd}]
+        dict set levels outhalf_$edge [expr {[dict get $thresholds output_threshold_pct_$edge] * $vdd}]
+        dict set levels low_$edge [expr {[dict get $thresholds slew_lower_threshold_pct_$edge] * $vdd}]
+        dict set levels high_$edge [expr {[dict get $thresholds slew_upper_threshold_pct_$edge] * $vdd}]
+    }
+    return $levels
+}
+
+# Delay of a released output: from the input threshold to the output moving
+# release_fraction of VDD away from its driven rail.
+proc ::zd::char::release_measure {name innode outnode inedge driven vdd thresholds delay} {
+    variable release_fraction
+    set inhalf [expr {[dict get $thresholds input_threshold_pct_$inedge] * $vdd}]
+    if {$driven} {
+        set level [expr {(1.0 - $release_fraction) * $vdd}]
+        set direction fall
+    } else {
+        set level [expr {$release_fraction * $vdd}]
+        set direction rise
+    }
+    set td [expr {$delay > 0 ? "td=[Ns $delay] " : ""}]
+    return "meas tran $name trig v($innode) val=$inhalf $td$inedge=1 targ v($outnode) val=[format %.6g $level] $td$direction=1"
+}
+
+# Pull of a disable arc: an ideal switch that closes as the input crosses its
+# threshold on the disabling edge, so the output starts at its driven rail.
+# A resistor left on throughout holds ebufn_2's Z at 1.18 V against the
+# 1.80 V rail, already past a 10% move before the edge.
+proc ::zd::char::pull_lines {plan innode outnode vdd thresholds} {
+    variable pull_ohms
+    set edge [lindex [dict get $plan inputs] 0]
+    set threshold [expr {[dict get $thresholds input_threshold_pct_$edge] * $vdd}]
+    set rail [expr {[dict get $plan pull] ? "vpwr" : "vgnd"}]
+    if {$edge eq "rise"} {
+        set control "$innode 0"
+        set vt $threshold
+    } else {
+        set control "0 $innode"
+        set vt [expr {-$threshold}]
+    }
+    return [list "Spull $outnode $rail $control zd_pull" \
+                ".model zd_pull sw vt=[format %.6g $vt] vh=0 ron=[format %g $pull_ohms] roff=1e12"]
+}
+
 proc ::zd::char::arc_deck {cell arc corner points} {
     set thresholds [thresholds]
     set vdd [dict get $corner vdd]
+    set plan [arc_plan $arc]
     set input [dict get $arc related_pin]
     set output [dict get $arc pin]
     set innode [::zd::discover::top_node $input]
     set outnode [::zd::discover::top_node $output]
-    lassign [edges $arc] first second
     set sides {}
     dict for {side value} [dict get $arc side] {
         lappend sides "Vside_[string tolower $side] [::zd::discover::top_node $side] 0 [expr {$value * $vdd}]"
     }
     set nodes [lmap port [dict get $cell ports] {::zd::discover::top_node $port}]
-
-    set inhalf_rise [expr {[dict get $thresholds input_threshold_pct_rise] * $vdd}]
-    set inhalf_fall [expr {[dict get $thresholds input_threshold_pct_fall] * $vdd}]
-    set outhalf(rise) [expr {[dict get $thresholds output_threshold_pct_rise] * $vdd}]
-    set outhalf(fall) [expr {[dict get $thresholds output_threshold_pct_fall] * $vdd}]
-    set low(rise) [expr {[dict get $thresholds slew_lower_threshold_pct_rise] * $vdd}]
-    set high(rise) [expr {[dict get $thresholds slew_upper_threshold_pct_rise] * $vdd}]
-    set low(fall) [expr {[dict get $thresholds slew_lower_threshold_pct_fall] * $vdd}]
-    set high(fall) [expr {[dict get $thresholds slew_upper_threshold_pct_fall] * $vdd}]
+    set levels [Levels $thresholds $vdd]
+    lassign [dict get $plan inputs] in1 in2
+    set extras {}
+    if {[dict get $plan initial] ne ""} {
+        lappend extras ".ic v($outnode)=[expr {[dict get $plan initial] * $vdd}]"
+    }
+    if {[dict get $plan pull] ne ""} {
+        lappend extras {*}[pull_lines $plan $innode $outnode $vdd $thresholds]
+    }
 
     set steps {}
     set index 0
@@ -142,21 +280,29 @@ proc ::zd::char::arc_deck {cell arc corner points} {
         lassign $point slew load
         set times [point_times $slew $load $thresholds]
         dict with times {}
-        set fallramp [ramp_ns $slew $thresholds fall]
-        set pwl [list 0 0 ${t0}n 0 [Ns [expr {$t0 + $ramp}]] $vdd ${t1}n $vdd \
-                     [Ns [expr {$t1 + $fallramp}]] 0]
+        set start [expr {$in1 eq "rise" ? 0 : $vdd}]
+        set other [expr {$vdd - $start}]
+        set ramp1 [ramp_ns $slew $thresholds $in1]
+        set ramp2 [ramp_ns $slew $thresholds $in2]
+        set pwl [list 0 $start ${t0}n $start [Ns [expr {$t0 + $ramp1}]] $other ${t1}n $other \
+                     [Ns [expr {$t1 + $ramp2}]] $start]
         lappend steps "alter @vin\[pwl\] = \[ [join $pwl] \]" \
             "alter cload = [expr {$load * 1e-12}]" \
             "tran [Ns [expr {$step / 10.0}]] [Ns [expr {$t2 + 0.01}]] 0 [Ns $step]" \
             "echo ZD-MARK p$index"
-        # edge 1: input rises; edge 2: input falls
-        set dir1 [expr {$first eq "rise" ? "rise" : "fall"}]
-        set dir2 [expr {$second eq "rise" ? "rise" : "fall"}]
+        foreach window [dict get $plan windows] number {1 2} inedge [list $in1 $in2] delay [list 0 $t1] {
+            set td [expr {$delay > 0 ? "td=${delay}n " : ""}]
+            set edge [dict get $window edge]
+            if {$edge in {rise fall}} {
+                lappend steps "meas tran d$number trig v($innode) val=[dict get $levels inhalf_$inedge] $td$inedge=1 targ v($outnode) val=[dict get $levels outhalf_$edge] $td$edge=1"
+                lappend steps [SlewMeasure s$number $outnode $edge [dict get $levels low_$edge] [dict get $levels high_$edge] $delay]
+            } elseif {$edge eq "release"} {
+                set pulled [dict get $window pulled]
+                lappend steps [release_measure d$number $innode $outnode $inedge [dict get $window driven] $vdd $thresholds $delay]
+                lappend steps [SlewMeasure s$number $outnode $pulled [dict get $levels low_$pulled] [dict get $levels high_$pulled] $delay]
+            }
+        }
         lappend steps \
-            "meas tran d1 trig v($innode) val=$inhalf_rise rise=1 targ v($outnode) val=$outhalf($first) $dir1=1" \
-            "meas tran d2 trig v($innode) val=$inhalf_fall td=${t1}n fall=1 targ v($outnode) val=$outhalf($second) td=${t1}n $dir2=1" \
-            [SlewMeasure s1 $outnode $first $low($first) $high($first) 0] \
-            [SlewMeasure s2 $outnode $second $low($second) $high($second) $t1] \
             "meas tran q1 integ i(vin) from=${t0}n to=${t1}n" \
             "meas tran q2 integ i(vin) from=${t1}n to=${t2}n" \
             "meas tran e1 integ i(vvpwr) from=${t0}n to=${t1}n" \
@@ -172,7 +318,7 @@ proc ::zd::char::arc_deck {cell arc corner points} {
         MODELS [::zd::kit::models] PROCESS [dict get $corner process] \
         NETLIST [netlist_path $cell $corner] TEMP [dict get $corner temp] VDD $vdd \
         INNODE $innode SIDES [join $sides \n] NODES [join $nodes] LIBCELL [dict get $cell libcell] \
-        OUTNODE $outnode STEPS [join $steps \n]]]
+        OUTNODE $outnode EXTRAS [join $extras \n] STEPS [join $steps \n]]]
 }
 
 proc ::zd::char::Ns {value} {
@@ -188,10 +334,10 @@ proc ::zd::char::SlewMeasure {name node edge low high delay} {
 
 # Per-point figures from an arc session, in library units (ns, pF, pJ).
 proc ::zd::char::arc_figures {blocks arc corner points} {
+    variable settle_fraction
     set vdd [dict get $corner vdd]
     set thresholds [thresholds]
-    variable settle_fraction
-    lassign [edges $arc] first second
+    set plan [arc_plan $arc]
     set figures {}
     set index 0
     foreach point $points {
@@ -199,54 +345,125 @@ proc ::zd::char::arc_figures {blocks arc corner points} {
         set label p$index
         set get [list ::zd::spice::value $blocks $label]
         set times [point_times $slew $load $thresholds]
-        set window1 [expr {([dict get $times t1] - [dict get $times t0]) * 1e-9}]
-        set window2 [expr {([dict get $times t2] - [dict get $times t1]) * 1e-9}]
+        set spans [list [expr {([dict get $times t1] - [dict get $times t0]) * 1e-9}] \
+                        [expr {([dict get $times t2] - [dict get $times t1]) * 1e-9}]]
 
         # settled levels before each next edge
-        set level1 [expr {$first eq "rise" ? $vdd : 0.0}]
-        set level2 [expr {$second eq "rise" ? $vdd : 0.0}]
-        foreach {name level} [list v1 $level1 v2 $level2] {
+        foreach name {v1 v2} level [dict get $plan levels] {
+            if {$level eq ""} {
+                continue
+            }
             set value [{*}$get $name]
-            if {abs($value - $level) > $settle_fraction * $vdd} {
+            set target [expr {$level * $vdd}]
+            if {abs($value - $target) > $settle_fraction * $vdd} {
                 error [format "output at %.4f V, not settled to %.2f V at the end of window %s of point %d (slew %g ns, load %g pF)" \
-                    $value $level $name $index $slew $load]
+                    $value $target $name $index $slew $load]
             }
         }
 
         set record [dict create slew $slew load $load]
-        dict set record cell_$first [expr {[{*}$get d1] * 1e9}]
-        dict set record cell_$second [expr {[{*}$get d2] * 1e9}]
-        dict set record ${first}_transition [expr {[{*}$get s1] * 1e9}]
-        dict set record ${second}_transition [expr {[{*}$get s2] * 1e9}]
-        foreach key {rise_transition fall_transition} {
-            if {[dict get $record $key] <= 0} {
-                error "point $index gives a $key of [dict get $record $key] ns"
+        foreach window [dict get $plan windows] number {1 2} span $spans inedge [dict get $plan inputs] {
+            if {[dict exists $window delay]} {
+                dict set record [dict get $window delay] [expr {[{*}$get d$number] * 1e9}]
             }
-        }
-
-        # supply energy less static power and the load's CV2
-        foreach edge [list $first $second] number {1 2} window [list $window1 $window2] {
-            set charge [{*}$get e$number]
-            set static [expr {-[{*}$get i$number] * $vdd}]
-            set energy [expr {-$charge * $vdd - $static * $window}]
-            if {$edge eq "rise"} {
-                set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            if {[dict exists $window slew]} {
+                set key [dict get $window slew]
+                set value [expr {[{*}$get s$number] * 1e9}]
+                if {$value <= 0} {
+                    error "point $index gives a $key of $value ns"
+                }
+                dict set record $key $value
             }
-            dict set record ${edge}_power [expr {$energy * 1e12}]
-        }
 
-        # input charge over swing: edge 1 raises the input
-        set rise_cap [expr {-[{*}$get q1] / $vdd * 1e12}]
-        set fall_cap [expr {[{*}$get q2] / $vdd * 1e12}]
-        if {$rise_cap <= 0 || $fall_cap <= 0} {
-            error "point $index gives an input capacitance of $rise_cap / $fall_cap pF"
+            # supply energy less static power and the load's CV2
+            if {[dict exists $window power]} {
+                set charge [{*}$get e$number]
+                set static [expr {-[{*}$get i$number] * $vdd}]
+                set energy [expr {-$charge * $vdd - $static * $span}]
+                if {[dict get $window charged]} {
+                    set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+                }
+                dict set record [dict get $window power] [expr {$energy * 1e12}]
+            }
+
+            # input charge over swing
+            set charge [{*}$get q$number]
+            set capacitance [expr {($inedge eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
+            if {$capacitance <= 0} {
+                error "point $index gives a $inedge input capacitance of $capacitance pF"
+            }
+            dict set record ${inedge}_capacitance $capacitance
         }
-        dict set record rise_capacitance $rise_cap
-        dict set record fall_capacitance $fall_cap
         lappend figures $record
         incr index
     }
     return $figures
+}
+
+# THREE-STATE OUTPUT CAPACITANCE
+
+# The output is driven by a ramp source in each listed input state, normally
+# every state in which the output floats, and the charge it takes over the
+# swing gives the capacitance.
+proc ::zd::char::tristate_deck {cell corner output vectors slew} {
+    set vdd [dict get $corner vdd]
+    set thresholds [thresholds]
+    set inputs [::zd::netlist::ports_by_direction $cell input]
+    set outnode [::zd::discover::top_node $output]
+    set sources [lmap input $inputs {format "Vin_%s %s 0 0" [string tolower $input] [::zd::discover::top_node $input]}]
+    set nodes [lmap port [dict get $cell ports] {::zd::discover::top_node $port}]
+    set times [point_times $slew 0 $thresholds]
+    dict with times {}
+    set rise [ramp_ns $slew $thresholds rise]
+    set fall [ramp_ns $slew $thresholds fall]
+    set pwl [list 0 0 ${t0}n 0 [Ns [expr {$t0 + $rise}]] $vdd ${t1}n $vdd [Ns [expr {$t1 + $fall}]] 0]
+    set steps {}
+    foreach vector $vectors {
+        if {[string length $vector] != [llength $inputs] || ![regexp {^[01]+$} $vector]} {
+            error "[dict get $cell name]: input state '$vector' does not give a level to each of [join $inputs {, }]"
+        }
+        foreach input $inputs value [split $vector ""] {
+            lappend steps "alter @vin_[string tolower $input]\[dc\] = [expr {$value * $vdd}]"
+        }
+        lappend steps "tran [Ns [expr {$step / 10.0}]] [Ns [expr {$t2 + 0.01}]] 0 [Ns $step]" \
+            "echo ZD-MARK $vector" \
+            "meas tran q1 integ i(vout) from=${t0}n to=${t1}n" \
+            "meas tran q2 integ i(vout) from=${t1}n to=${t2}n"
+    }
+    return [::zd::spice::fill tristate.sp [dict create \
+        CELL [dict get $cell name] OUTPUT $output CORNER [dict get $corner name] MODELS [::zd::kit::models] \
+        PROCESS [dict get $corner process] NETLIST [netlist_path $cell $corner] \
+        TEMP [dict get $corner temp] VDD $vdd SOURCES [join $sources \n] OUTNODE $outnode \
+        PWL [join $pwl] NODES [join $nodes] LIBCELL [dict get $cell libcell] STEPS [join $steps \n]]]
+}
+
+# Rise and fall capacitance (pF), each the mean over the listed states.
+proc ::zd::char::tristate_figures {blocks corner vectors} {
+    set vdd [dict get $corner vdd]
+    set rises {}
+    set falls {}
+    foreach vector $vectors {
+        set rise [expr {-[::zd::spice::value $blocks $vector q1] / $vdd * 1e12}]
+        set fall [expr {[::zd::spice::value $blocks $vector q2] / $vdd * 1e12}]
+        if {$rise <= 0 || $fall <= 0} {
+            error "input state $vector gives an output capacitance of $rise / $fall pF"
+        }
+        lappend rises $rise
+        lappend falls $fall
+    }
+    return [dict create rise [::zd::liberty::mean $rises] fall [::zd::liberty::mean $falls] vectors $vectors]
+}
+
+proc ::zd::char::floating_vectors {discovery output} {
+    set vectors {}
+    set index 0
+    foreach level [dict get $discovery truth $output] {
+        if {$level eq "z"} {
+            lappend vectors [::zd::discover::vector_name [dict get $discovery inputs] $index]
+        }
+        incr index
+    }
+    return $vectors
 }
 
 # NETLISTS OF A CORNER
@@ -367,6 +584,18 @@ proc ::zd::char::run {cellnames cornernames grids midpoints} {
             lappend jobs [dict create tag $tag dir $dir ops [expr {1 << [llength [::zd::netlist::ports_by_direction $cell input]]}] \
                 deck [leakage_deck $cell $corner]]
             lappend plan [list leakage $tag $cornername $cellname]
+
+            # three-state outputs, driver off
+            set discovery [dict get $::zd::discovered $cellname]
+            set capslew [lindex [dict get $grid slews] [expr {[llength [dict get $grid slews]] / 2}]]
+            foreach output [dict keys [dict get $discovery three_states]] {
+                set vectors [floating_vectors $discovery $output]
+                set tag "$cornername $cellname tristate $output"
+                set dir [file join $::zd::builddir runs $cornername $cellname tristate_$output]
+                lappend jobs [dict create tag $tag dir $dir transients [llength $vectors] \
+                    deck [tristate_deck $cell $corner $output $vectors $capslew]]
+                lappend plan [list tristate $tag $cornername $cellname $output $vectors]
+            }
         }
     }
     set results [::zd::spice::run_jobs $jobs]
@@ -378,13 +607,21 @@ proc ::zd::char::run {cellnames cornernames grids midpoints} {
         set corner [::zd::kit::corner $cornername]
         if {[catch {
             set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag]]
-            if {$kind eq "arc"} {
-                lassign $item kind tag cornername cellname arc points
-                set figures [arc_figures $blocks $arc $corner $points]
-                dict lappend collected "$cornername $cellname" [list arc $arc $figures]
-            } else {
-                set figures [leakage_figures $blocks [dict get $::zd::cells $cellname] $corner]
-                dict lappend collected "$cornername $cellname" [list leakage $figures]
+            switch -- $kind {
+                arc {
+                    lassign $item kind tag cornername cellname arc points
+                    set figures [arc_figures $blocks $arc $corner $points]
+                    dict lappend collected "$cornername $cellname" [list arc $arc $figures]
+                }
+                leakage {
+                    set figures [leakage_figures $blocks [dict get $::zd::cells $cellname] $corner]
+                    dict lappend collected "$cornername $cellname" [list leakage $figures]
+                }
+                tristate {
+                    lassign $item kind tag cornername cellname output vectors
+                    set figures [tristate_figures $blocks $corner $vectors]
+                    dict lappend collected "$cornername $cellname" [list tristate $output $figures]
+                }
             }
         } message]} {
             lappend failures "$tag: $message"
@@ -418,9 +655,8 @@ proc ::zd::char::tables {figures grid key} {
 }
 
 # Interpolation error at each midpoint: list of {slew load table simulated interpolated excess}.
-proc ::zd::char::midpoint_errors {figures grid} {
+proc ::zd::char::midpoint_errors {figures grid tablekeys} {
     set result {}
-    set tablekeys {cell_rise cell_fall rise_transition fall_transition}
     foreach key $tablekeys {
         set table($key) [tables $figures $grid $key]
     }
@@ -437,41 +673,50 @@ proc ::zd::char::midpoint_errors {figures grid} {
 }
 
 # Store one cell-corner result: tables on the grid, pin capacitance at the
-# middle slew and smallest load, leakage per state.
+# middle slew and smallest load, leakage per state, and the capacitance of
+# each three-state output with its driver off.
 proc ::zd::char::assemble {cellname cornername grid items} {
-    set cell [dict get $::zd::cells $cellname]
     set slews [dict get $grid slews]
     set capslew [lindex $slews [expr {[llength $slews] / 2}]]
     set capload [lindex [dict get $grid loads] 0]
     set arcs {}
     set pincaps {}
+    set outcaps {}
     set leakage {}
-    set midpoints {}
     foreach item $items {
-        if {[lindex $item 0] eq "leakage"} {
-            set leakage [lindex $item 1]
-            continue
+        switch -- [lindex $item 0] {
+            leakage {
+                set leakage [lindex $item 1]
+                continue
+            }
+            tristate {
+                dict set outcaps [lindex $item 1] [lindex $item 2]
+                continue
+            }
         }
         lassign $item kind arc figures
+        set tablekeys [table_keys $arc]
         set tables {}
-        foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        foreach key [concat $tablekeys [power_keys $arc]] {
             dict set tables $key [tables $figures $grid $key]
         }
         dict set arc tables $tables
         set gridcount [expr {[llength $slews] * [llength [dict get $grid loads]]}]
         if {[llength $figures] > $gridcount} {
-            dict set arc midpoint_errors [midpoint_errors $figures $grid]
+            dict set arc midpoint_errors [midpoint_errors $figures $grid $tablekeys]
         }
         lappend arcs $arc
+
+        # the pull of a disable arc loads the output, so its input charge is not used
         set pin [dict get $arc related_pin]
-        if {![dict exists $pincaps $pin]} {
+        if {![dict exists $pincaps $pin] && [dict get $arc timing_type] ne "three_state_disable"} {
             set record [figure_at $figures $capslew $capload]
             dict set pincaps $pin [dict create rise [dict get $record rise_capacitance] \
                 fall [dict get $record fall_capacitance] slew $capslew load $capload]
         }
     }
     return [dict create cell $cellname corner $cornername grid $grid arcs $arcs \
-                pincaps $pincaps leakage $leakage]
+                pincaps $pincaps outcaps $outcaps leakage $leakage]
 }
 
 proc ::zd::char::save {result} {

@@ -121,7 +121,8 @@ proc refine_grid {args} {
                     if {[lindex $item 0] ne "arc"} {
                         continue
                     }
-                    foreach error [::zd::char::midpoint_errors [lindex $item 2] $grid] {
+                    lassign $item - arc figures
+                    foreach error [::zd::char::midpoint_errors $figures $grid [::zd::char::table_keys $arc]] {
                         lassign $error slew load key simulated interpolated excess
                         set worst [expr {max($worst, $excess)}]
                         set onslew [expr {$slew in [dict get $grid slews]}]
@@ -155,17 +156,29 @@ proc refine_grid {args} {
     return $history
 }
 
+# write_liberty FILE -corner NAME ?-cells CELLS?
 proc write_liberty {args} {
-    lassign [::zd::commands::options $args {corner {}}] positional options
+    lassign [::zd::commands::options $args {corner {} cells {}}] positional options
     if {[llength $positional] != 1 || [dict get $options corner] eq ""} {
-        error "usage: write_liberty FILE -corner NAME"
+        error "usage: write_liberty FILE -corner NAME ?-cells CELLS?"
     }
     set cornername [dict get $options corner]
     if {![dict exists $::zd::characterised $cornername]} {
         error "no cell is characterised at $cornername"
     }
-    return [::zd::liberty::write [lindex $positional 0] $cornername \
-                [dict values [dict get $::zd::characterised $cornername]]]
+    set characterised [dict get $::zd::characterised $cornername]
+    set cellnames [dict get $options cells]
+    if {![llength $cellnames]} {
+        set cellnames [dict keys $characterised]
+    }
+    set results {}
+    foreach cellname $cellnames {
+        if {![dict exists $characterised $cellname]} {
+            error "$cellname is not characterised at $cornername"
+        }
+        lappend results [dict get $characterised $cellname]
+    }
+    return [::zd::liberty::write [lindex $positional 0] $cornername $results]
 }
 
 proc report_counts {} {
@@ -174,6 +187,10 @@ proc report_counts {} {
 
 proc write_refinement_report {path command} {
     return [::zd::report::refinement $path $command]
+}
+
+proc write_arc_report {path command} {
+    return [::zd::report::arcs $path $command]
 }
 
 proc write_counts {path command} {

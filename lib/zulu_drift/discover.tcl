@@ -235,9 +235,16 @@ proc ::zd::discover::arcs_of {inputs output truth} {
                 dict lappend found [list three_state_disable $disable] [list $side $final]
             }
         }
+        # an input with one sensitising side state over all its arcs needs no when
+        set sidestates {}
+        dict for {key states} $found {
+            foreach state $states {
+                dict set sidestates [lindex $state 0] 1
+            }
+        }
+        set single [expr {[dict size $sidestates] == 1}]
         dict for {key states} $found {
             lassign $key type sense
-            set single [expr {[llength $states] == 1}]
             foreach state $states {
                 lassign $state side final
                 set when [expr {$single ? "" : [condition $side]}]
@@ -396,4 +403,93 @@ proc ::zd::discover::write_bias {cell discovery path} {
         }
     }
     close $handle
+}
+
+# NAMESAKE COMPARISON
+
+# Truth of a Liberty condition (!, &, |, parentheses, 1 and 0) for an input
+# assignment; an empty condition always holds.
+proc ::zd::discover::holds {condition assignment} {
+    if {[string trim $condition] eq ""} {
+        return 1
+    }
+    if {![regexp {^[A-Za-z0-9_!&|() ]+$} $condition]} {
+        error "condition '$condition' has characters outside !, &, |, parentheses and names"
+    }
+    set text $condition
+    dict for {input value} $assignment {
+        regsub -all "\\m${input}\\M" $text $value text
+    }
+    if {[regexp {[A-Za-z_]} $text]} {
+        error "condition '$condition' names a pin outside [join [dict keys $assignment] {, }]"
+    }
+    return [expr [string map {& && | || ! !} $text] ? 1 : 0]
+}
+
+# Discovered arcs against the namesake's, one row per related_pin, sense and
+# type: {pin related sense type kit ours covered note}. A namesake arc is
+# covered when every side state that its when allows, and in which the input
+# toggles the output, is the side state of one discovered arc.
+proc ::zd::discover::compare_namesake {cell discovery namesakearcs} {
+    set keys {}
+    foreach arc [concat $namesakearcs [dict get $discovery arcs]] {
+        set key [list [dict get $arc pin] [dict get $arc related_pin] [dict get $arc timing_sense] [dict get $arc timing_type]]
+        if {$key ni $keys} {
+            lappend keys $key
+        }
+    }
+    set rows {}
+    foreach key $keys {
+        lassign $key pin related sense type
+        set kit {}
+        set ours {}
+        foreach arc $namesakearcs {
+            if {[list [dict get $arc pin] [dict get $arc related_pin] [dict get $arc timing_sense] [dict get $arc timing_type]] eq $key} {
+                lappend kit $arc
+            }
+        }
+        foreach arc [dict get $discovery arcs] {
+            if {[list [dict get $arc pin] [dict get $arc related_pin] [dict get $arc timing_sense] [dict get $arc timing_type]] eq $key} {
+                lappend ours $arc
+            }
+        }
+        set sides [lmap arc $ours {dict get $arc side}]
+        set covered 1
+        foreach arc $kit {
+            foreach side [sensitising_sides $discovery $pin $related $sense $type] {
+                set assignment $side
+                dict set assignment $related 0
+                if {[holds [dict get $arc when] $assignment] && $side ni $sides} {
+                    set covered 0
+                }
+            }
+        }
+        if {![llength $kit]} {
+            set note "no namesake arc of this pin, sense and type"
+        } elseif {![llength $ours]} {
+            set note "not discovered"
+        } elseif {[llength $ours] > [llength $kit]} {
+            set note "split by side state, one arc with its when for each"
+        } elseif {[llength [lsearch -all -inline -not [lmap arc $ours {dict get $arc when}] ""]]
+                  && ![llength [lsearch -all -inline -not [lmap arc $kit {dict get $arc when}] ""]]} {
+            set note "same count, ours with its side state as when"
+        } else {
+            set note "same count"
+        }
+        lappend rows [list $pin $related $sense $type [llength $kit] [llength $ours] $covered $note]
+    }
+    return $rows
+}
+
+# Side states (dicts without the related input) in which toggling RELATED
+# gives an arc of this sense and type, from the truth table.
+proc ::zd::discover::sensitising_sides {discovery pin related sense type} {
+    set result {}
+    foreach arc [arcs_of [dict get $discovery inputs] $pin [dict get $discovery truth $pin]] {
+        if {[dict get $arc related_pin] eq $related && [dict get $arc timing_sense] eq $sense
+            && [dict get $arc timing_type] eq $type} {
+            lappend result [dict get $arc side]
+        }
+    }
+    return $result
 }

@@ -182,6 +182,15 @@ proc ::zd::liberty::cell_lines {result} {
         if {[dict exists $discovery three_states $output]} {
             lappend lines "            three_state : \"[dict get $discovery three_states $output]\" ;"
         }
+        if {[dict exists $discovery three_states $output]} {
+            if {![dict exists $result outcaps $output]} {
+                error "$cellname: three-state output $output has no capacitance measured with its driver off"
+            }
+            set caps [dict get $result outcaps $output]
+            lappend lines "            capacitance : [number [expr {([dict get $caps rise] + [dict get $caps fall]) / 2.0}]] ;" \
+                "            rise_capacitance : [number [dict get $caps rise]] ;" \
+                "            fall_capacitance : [number [dict get $caps fall]] ;"
+        }
         lappend lines "            max_capacitance : [number [lindex [dict get $grid loads] end]] ;" \
             "            related_power_pin : \"VPWR\" ;" \
             "            related_ground_pin : \"VGND\" ;"
@@ -197,16 +206,20 @@ proc ::zd::liberty::cell_lines {result} {
             if {[dict get $arc when] ne ""} {
                 lappend lines "                when : \"[dict get $arc when]\" ;"
             }
-            foreach key {cell_rise rise_transition cell_fall fall_transition} {
+            foreach key [::zd::char::table_keys $arc] {
                 lappend lines {*}[table_lines $key $delay_template $grid [dict get $tables $key] 16]
             }
             lappend lines "            \}"
+            set powerkeys [::zd::char::power_keys $arc]
+            if {![llength $powerkeys]} {
+                continue
+            }
             lappend lines "            internal_power () \{" \
                 "                related_pin : \"[dict get $arc related_pin]\" ;"
             if {[dict get $arc when] ne ""} {
                 lappend lines "                when : \"[dict get $arc when]\" ;"
             }
-            foreach key {rise_power fall_power} {
+            foreach key $powerkeys {
                 lappend lines {*}[table_lines $key $power_template $grid [dict get $tables $key] 16]
             }
             lappend lines "            \}"
