@@ -18,13 +18,13 @@ First review
    * - 1
      - ebufn_2 disable arc with a pure capacitor load: nothing moves Z once the driver is released, so there is no crossing
      - serious
-     - 10 kOhm to the opposite rail beside the load, delay to a 10% move from the driven rail, checked by a second simulation
-     - issue 3 (ebufn_2); discovery already finds the enable and disable arcs (``discover-3.5``, ``discover-3.6``)
+     - 10 kOhm to the opposite rail beside the load, delay to a 10% move from the driven rail, checked by a second simulation. The pull is switched in at the input's threshold crossing (row 1 of the review of the built cells)
+     - ``char-6.3`` to ``char-6.9``, ``char-7.1`` to ``char-7.4`` (a move just past and just short of 10%); ``check_disable`` in ``make check`` and ``make library`` (``reports/disable.txt``); ``disable-4.2`` to ``disable-4.4`` (traded and doubled tables fail)
    * - 2
      - leakage taken from the discovery session, whose 100 kOhm pulls carry far more current than the leakage and which has no corner
      - serious
      - leakage is an operating point per input state at each corner, on that corner's netlist, with the output open
-     - ``char-2.3`` (no resistor or pull source in the leakage deck); sign-off arcs check at 25 C and 125 C (factor 1.35)
+     - ``char-2.3`` (no resistor or pull source in the leakage deck); sign-off arcs check at 25 C and 125 C (factor 1.35) on all six cells in ``make library`` and on the CI sample in ``make check``
    * - 3
      - H undefined for a fresh device and zero-width H axis under continuous stress
      - serious
@@ -44,7 +44,7 @@ First review
      - floating output stress is not a function of the inputs (ebufn_2 with TE_B high)
      - serious
      - the mission gives the probability that a floating output is held high; discovery keeps both pull solves
-     - both pulls are in the bias table now (``discover-4.8``); stress extraction in a later issue
+     - both pulls are in the bias table (``discover-4.8``). With TE_B and A high, X4 of ebufn_2 sees -1.80 V from gate to source in the pull-up solve and -0.36 V in the pull-down solve (``discover-4.19``); stress extraction is a later issue
    * - 7
      - PSB grid ending at one week clamps every stressed device of a ten-year mission
      - serious
@@ -63,8 +63,8 @@ First review
    * - 10
      - transient count three times the estimate with separate edges and midpoints
      - serious
-     - both edges in one transient, one session per arc
-     - ``char-2.1`` (one ``tran`` per point with both edges); counts in ``reports/benchmark.md``
+     - both edges in one transient, one session per arc; discovery gives 28 arcs for the six cells
+     - ``char-2.1`` (one ``tran`` per point with both edges); ``discover-4.1`` (arc counts 1, 1, 3, 12, 6 and 5); counts in ``reports/benchmark.md``
    * - 11
      - three refinement passes could grow an axis to 49 points and CI to 100,000 runs
      - serious
@@ -135,3 +135,38 @@ These cases were found by reading the plan. Each held for the plan as written.
      - serious
      - compare both engines at every 60 s boundary and report the largest errors
      - not built; ``spec:proof:psb_vs_fst`` is pending
+
+Review of the built cells
+-------------------------
+
+These cases were found by simulating the plan's methods on the six cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - a 10 kOhm pull held on the disable arc's output throughout: enabled ebufn_2 holds Z at 1.176 V against it when driving high and 0.251 V when driving low, so Z is already past a 10% move from its rail before the disabling edge
+     - serious
+     - the pull is an ideal switch that closes as the input crosses its threshold on the disabling edge, so Z starts at its driven rail; the check's own deck switches a behavioural source at the computed crossing time instead
+     - ``char-6.8``, ``char-6.9``; ``check_disable``
+   * - 2
+     - a released output on a pure capacitor is moved by the turning-off driver (76 mV into 5 fF on ebufn_2), so a 1% settling test at the end of an enable arc's second window fails a correct run
+     - minor
+     - that window's level is not tested; its energy is still taken
+     - ``char-6.10``
+   * - 3
+     - a disable arc with cell tables and no transition tables draws an OpenSTA warning (missing rise_transition)
+     - minor
+     - the released output's 20% to 80% time under the pull is written as the transition; it is checked by the same second simulation
+     - sign-off liberty check (no warning); ``check_disable``
+   * - 4
+     - an enable and a disable arc of the same side state shared one run folder and result tag, so one overwrote the other
+     - serious
+     - three-state arc names end in ``_enable`` or ``_disable``
+     - ``char-6.7``, ``char-6.8``; ``make library``

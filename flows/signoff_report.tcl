@@ -3,4 +3,6 @@ lappend auto_path [file join $home lib]
 package require zulu_drift
 
 lassign $argv jsonpath outpath command
-::zd::report::signoff_summary $jsonpath [file join [file dirname $jsonpath] models] $outpath $command
+set libraries [glob -nocomplain build/lib/*/*.lib]
+set disables [glob -nocomplain build/reports/disable_*.csv]
+::zd::report::signoff_summary $jsonpath [file join [file dirname $jsonpath] models] $libraries $disables $outpath $command

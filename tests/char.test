@@ -155,6 +155,94 @@ test char-3.11 {negative capacitance fails} -body {
     figures [synthetic_blocks {q1 4e-15}] $inverting
 } -returnCodes error -match glob -result {point 0 gives a rise input capacitance of -0.00222*}
 
+# THREE-STATE ARCS
+
+read_netlist [file join $root cells ebufn_2.sp]
+set ebufn [dict get $::zd::cells ebufn_2]
+foreach item [::zd::discover::arcs_of {A TE_B} Z {0 z 1 z}] {
+    if {[dict get $item timing_type] ne "combinational"} {
+        set three([dict get $item timing_type],[dict get $item driven]) $item
+    }
+}
+
+proc plan_summary {arc} {
+    set plan [::zd::char::arc_plan $arc]
+    set first [lindex [dict get $plan windows] 0]
+    list [dict get $plan inputs] [dict get $plan initial] [dict get $plan pull] \
+        [expr {[dict exists $first delay] ? [dict get $first delay] : ""}] \
+        [expr {[dict exists $first slew] ? [dict get $first slew] : ""}]
+}
+
+test char-6.1 {enable to high: TE_B falls first, Z starts low, cell_rise} -body {
+    plan_summary $three(three_state_enable,1)
+} -result {{fall rise} 0 {} cell_rise rise_transition}
+
+test char-6.2 {enable to low: Z starts high, cell_fall} -body {
+    plan_summary $three(three_state_enable,0)
+} -result {{fall rise} 1 {} cell_fall fall_transition}
+
+test char-6.3 {disable from low is 0 to Z: pull to VDD, cell_rise} -body {
+    plan_summary $three(three_state_disable,0)
+} -result {{rise fall} {} 1 cell_rise rise_transition}
+
+test char-6.4 {disable from high is 1 to Z: pull to ground, cell_fall} -body {
+    plan_summary $three(three_state_disable,1)
+} -result {{rise fall} {} 0 cell_fall fall_transition}
+
+test char-6.5 {an active-high enable enables on the rising edge and disables on the falling one} -body {
+    set result {}
+    foreach item [::zd::discover::arcs_of {A EN} Z {z 0 z 1}] {
+        if {[dict get $item timing_type] ne "combinational" && [dict get $item driven] == 1} {
+            lappend result [dict get $item timing_type] [lindex [plan_summary $item] 0]
+        }
+    }
+    set result
+} -result {three_state_enable {rise fall} three_state_disable {fall rise}}
+
+test char-6.6 {tables of each arc type, in writing order} -body {
+    list [::zd::char::table_keys $inverting] [::zd::char::table_keys $three(three_state_enable,1)] \
+        [::zd::char::table_keys $three(three_state_disable,1)] [::zd::char::power_keys $three(three_state_enable,0)] \
+        [::zd::char::power_keys $three(three_state_disable,0)]
+} -result {{cell_rise rise_transition cell_fall fall_transition} {cell_rise rise_transition} {cell_fall fall_transition} {rise_power fall_power} {}}
+
+test char-6.7 {enable deck: Z starts at the other rail, TE_B starts high, no pull} -body {
+    set deck [::zd::char::arc_deck $ebufn $three(three_state_enable,1) $corner {{0.1 0.01}}]
+    list [regexp -line {^\.ic v\(z\)=0\.0$} $deck] [regexp -line {^alter @vin\[pwl\] = \[ 0 1.8 0.05n 1.8 } $deck] \
+        [regexp -line {^Spull} $deck] \
+        [regexp -line {^meas tran d1 trig v\(te_b\) val=0.9 fall=1 targ v\(z\) val=0.9 rise=1$} $deck]
+} -result {1 1 0 1}
+
+test char-6.8 {disable deck: switch to ground closes at TE_B's 50% crossing, 10% move from VDD} -body {
+    set deck [::zd::char::arc_deck $ebufn $three(three_state_disable,1) $corner {{0.1 0.01}}]
+    list [regexp -line {^Spull z vgnd te_b 0 zd_pull$} $deck] \
+        [regexp -line {^\.model zd_pull sw vt=0\.9 vh=0 ron=10000 roff=1e12$} $deck] \
+        [regexp -line {^meas tran d1 trig v\(te_b\) val=0.9 rise=1 targ v\(z\) val=1.62 fall=1$} $deck] \
+        [regexp -line {^\.ic} $deck]
+} -result {1 1 1 0}
+
+test char-6.9 {a falling disabling edge closes the switch below the threshold} -body {
+    set plan [dict create inputs {fall rise} pull 1]
+    ::zd::char::pull_lines $plan en z 1.8 $thresholds
+} -result {{Spull z vpwr 0 en zd_pull} {.model zd_pull sw vt=-0.9 vh=0 ron=10000 roff=1e12}}
+
+test char-6.10 {enable figures: d1 is cell_rise, the released window is not held to a rail} -body {
+    pick [figures [synthetic_blocks {v1 1.799 v2 1.72 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1)] {cell_rise rise_transition}
+} -match near -result {0.030 0.020}
+
+test char-6.11 {enable figures: Z short of its driven rail at the end of window 1 fails} -body {
+    figures [synthetic_blocks {v1 1.75 v2 1.799 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1)
+} -returnCodes error -match glob -result {output at 1.7500 V, not settled to 1.80 V at the end of window v1*}
+
+test char-6.12 {enable energy: load CV2 taken from the enabling window only} -body {
+    # rise: 2e-15*1.8 - 2e-10*1.8*1.0667e-9 - 0.01e-12*1.8*1.8; fall: 9e-14*1.8 - 2e-12*1.8*1.0667e-9
+    pick [figures [synthetic_blocks {v1 1.799 v2 1.799 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1)] {rise_power fall_power}
+} -match near -result {-0.028800384012 0.16199999615988}
+
+test char-6.13 {disable figures: Z pulled to the other rail in window 1, driven again in window 2} -body {
+    list [pick [figures [synthetic_blocks {v1 0.001 v2 1.799}] $three(three_state_disable,1)] {cell_fall fall_transition}] \
+        [catch {figures [synthetic_blocks {v1 0.05 v2 1.799}] $three(three_state_disable,1)}]
+} -match glob -result {{0.03* 0.02*} 1}
+
 # GRIDS
 
 test char-4.1 {grid file reads} -body {
@@ -184,7 +272,7 @@ test char-4.5 {every CI cell has a committed grid of at most 13 points an axis} 
         lappend result [expr {[llength [dict get $grid slews]] <= 13 && [llength [dict get $grid loads]] <= 13}]
     }
     list [llength $ci_cells] [lsort -unique $result]
-} -result {2 1}
+} -result {3 1}
 
 test char-4.6 {every committed grid holds at most 13 points an axis} -body {
     set files [glob -nocomplain -directory [file join $root grids] *.grid]
@@ -297,5 +385,104 @@ foreach key {cell_rise cell_fall} name {own_rise own_fall} {
               [format "own deck %.3f ps, reported %.3f ps" [expr {$own_error * 1000}] [expr {$reported($key) * 1000}]]}
     } -result {within 0.3 ps}
 }
+
+# RELEASE CRITERION
+
+# The disable measurement on a drawn waveform: Z leaves its driven rail at
+# 1.2 ns and settles at LEVEL (a fraction of VDD) by 1.3 ns.
+proc release_run {driven level} {
+    set start [expr {$driven ? $::vdd : 0.0}]
+    set final [expr {$level * $::vdd}]
+    set measure [::zd::char::release_measure d1 in out rise $driven $::vdd $::thresholds 0]
+    set deck [join [list "* release criterion" \
+        "Vin in 0 pwl(0 0 1n 0 1.1n $::vdd)" \
+        "Vout out 0 pwl(0 $start 1.2n $start 1.3n $final 5n $final)" \
+        ".control" "set num_threads=1" "tran 1p 2n" "echo ZD-MARK release" $measure ".endc" ".end"] \n]
+    set tag "release $driven $level"
+    set results [::zd::spice::run_jobs [list [dict create tag $tag deck $deck \
+        dir [file join $::zd::builddir runs release [string map {" " _} $tag]]]]]
+    set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag]]
+    return [format %.4f [expr {[::zd::spice::value $blocks release d1] * 1e9}]]
+}
+
+test char-7.1 {released from high: a move of 10.1% of VDD is a crossing} -body {
+    # 1.2 ns plus 0.1 ns times 10/10.1, less the input's 1.05 ns crossing
+    release_run 1 0.899
+} -result [format %.4f [expr {1.2 + 0.1 * 10.0 / 10.1 - 1.05}]]
+
+test char-7.2 {released from high: a move of 9.9% of VDD is none} -body {
+    release_run 1 0.901
+} -returnCodes error -match glob -result {ngspice reported 'Error: measure  d1  trig(TARG) : out of interval'*}
+
+test char-7.3 {released from low: a move of 10.1% of VDD is a crossing} -body {
+    release_run 0 0.101
+} -result [format %.4f [expr {1.2 + 0.1 * 10.0 / 10.1 - 1.05}]]
+
+test char-7.4 {released from low: a move of 9.9% of VDD is none} -body {
+    release_run 0 0.099
+} -returnCodes error -match glob -result {ngspice reported 'Error: measure  d1  trig(TARG) : out of interval'*}
+
+# THREE-STATE OUTPUT CAPACITANCE
+
+::zd::char::write_netlist $ebufn $corner
+
+# Charge of the first ramp of Z, in pF of charge over swing, per input state.
+proc ramp_charge {vectors} {
+    set tag "tristate [join $vectors _]"
+    set results [::zd::spice::run_jobs [list [dict create tag $tag \
+        dir [file join $::zd::builddir runs [string map {" " _} $tag]] \
+        deck [::zd::char::tristate_deck $::ebufn $::corner Z $vectors 0.1224740]]]]
+    set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag]]
+    return [lmap vector $vectors {expr {-[::zd::spice::value $blocks $vector q1] / $::vdd * 1e12}}]
+}
+
+# Second simulation: Z charged from ground by a 10 uA source with the driver
+# off; capacitance is current times the time to reach VDD, over VDD.
+proc current_charge {vector} {
+    lassign [split $vector ""] a teb
+    set deck [join [list "* ebufn_2 Z charged by a current source" \
+        ".lib [::zd::kit::models] tt" \
+        ".include [::zd::char::netlist_path $::ebufn $::corner]" \
+        ".temp 25" ".option method=gear reltol=1e-4" \
+        "Vvpwr vpwr 0 $::vdd" "Va a 0 [expr {$a * $::vdd}]" "Vteb te_b 0 [expr {$teb * $::vdd}]" \
+        "Xdut a te_b 0 0 vpwr vpwr z sky130_fd_sc_hd__ebufn_2" \
+        "Icharge 0 z 10u" ".ic v(z)=0" \
+        ".control" "set num_threads=1" "tran 0.1p 2n 0 1p" "echo ZD-MARK charge" \
+        "meas tran full when v(z)=$::vdd rise=1" ".endc" ".end"] \n]
+    set tag "current $vector"
+    set results [::zd::spice::run_jobs [list [dict create tag $tag deck $deck \
+        dir [file join $::zd::builddir runs current_$vector]]]]
+    set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag]]
+    return [expr {10e-6 * [::zd::spice::value $blocks charge full] / $::vdd * 1e12}]
+}
+
+test char-8.1 {driver-off capacitance of Z within 5% of a current-source charge} -body {
+    set ramp [ramp_charge {01 11}]
+    set current [lmap vector {01 11} {current_charge $vector}]
+    set result {}
+    foreach value $ramp other $current vector {01 11} {
+        set error [expr {abs($value - $other) / $other}]
+        lappend result [expr {$error <= 0.05 ? "within" : [format "%s: ramp %.5f pF, current %.5f pF" $vector $value $other]}]
+    }
+    set result
+} -result {within within}
+
+test char-8.2 {Z taken with TE_B low, driver on, is far from the driver-off value} -body {
+    # the driver fights the ramp, so the charge is larger or of the other sign
+    lassign [ramp_charge {01 11}] off_low off_high
+    lassign [ramp_charge {00 10}] on_low on_high
+    lmap on [list $on_low $on_high] off [list $off_low $off_high] {
+        set ratio [expr {$on / $off}]
+        expr {$ratio < 0.5 || $ratio > 2.0}
+    }
+} -result {1 1}
+
+test char-8.3 {an input state of the wrong width fails before any run} -body {
+    ::zd::char::tristate_deck $ebufn $corner Z {011} 0.1224740
+} -returnCodes error -result {ebufn_2: input state '011' does not give a level to each of A, TE_B}
+
+test char-8.4 {floating states of ebufn_2 from its truth table} -body {
+    ::zd::char::floating_vectors [dict create inputs {A TE_B} truth {Z {0 z 1 z}}] Z
+} -result {01 11}
 
 cleanupTests

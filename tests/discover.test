@@ -88,6 +88,14 @@ test discover-1.9 {non-numeric level fails} -body {
     ::zd::discover::classify 1.8 abc 1.8
 } -returnCodes error -result {output level 'abc' is not a number}
 
+test discover-1.10 {float whose pull-up solve sits 11% below the high rail fails} -body {
+    ::zd::discover::classify [expr {0.89 * 1.8}] 0.0 1.8
+} -returnCodes error -match glob -result {output sits at 1.602 V pulled up and 0.000 V pulled down*}
+
+test discover-1.11 {float whose pull-up solve sits 9% below the high rail is floating} -body {
+    ::zd::discover::classify [expr {0.91 * 1.8}] 0.0 1.8
+} -result z
+
 # MINIMAL SUM OF PRODUCTS
 
 test discover-2.1 {inverter} -body {
@@ -169,21 +177,32 @@ test discover-3.6 {tri-state enable arcs agree with the kit's ebufn_2} -body {
     list [lsort $kit] $found
 } -result {{{A combinational positive_unate} {TE_B three_state_disable positive_unate} {TE_B three_state_enable negative_unate}} {{A combinational positive_unate} {TE_B three_state_disable positive_unate} {TE_B three_state_enable negative_unate}}}
 
+test discover-3.7 {mux: each select arc carries its own side state as when} -body {
+    set arcs [::zd::discover::arcs_of {A0 A1 S} X {0 0 0 1 1 0 1 1}]
+    lmap arc $arcs {
+        if {[dict get $arc related_pin] ne "S"} continue
+        list [dict get $arc timing_sense] [dict get $arc when]
+    }
+} -result {{positive_unate !A0&A1} {negative_unate A0&!A1}}
+
 # DISCOVERY WITH NGSPICE
 
 use_test_build $root discover
 set vdd 1.8
 
 # One session per cell, reused by the tests below.
-test discover-4.1 {discovery of inv_1 and nand3_1} -body {
-    foreach cellname {inv_1 nand3_1} {
+test discover-4.1 {discovery of the six cells} -body {
+    foreach cellname {inv_1 inv_4 nand3_1 aoi22_1 mux2_1 ebufn_2} {
         read_netlist [file join $root cells $cellname.sp]
         lappend counts [discover_arcs $cellname]
     }
     set counts
-} -result {1 3}
+} -result {1 1 3 12 6 5}
 
-foreach {cellname count} {inv_1 1 nand3_1 3} number {2 3} {
+# Numbers 4.2 to 4.8 stay as they were; doc/design_review.rst cites discover-4.8.
+foreach {cellname count} {
+    inv_1 1 nand3_1 3 inv_4 1 aoi22_1 12 mux2_1 6 ebufn_2 5
+} number {2 3 9 10 11 12} {
     test discover-4.$number "$cellname: every namesake arc is discovered" -body {
         set found [lmap arc [dict get $::zd::discovered $cellname arcs] {
             list [dict get $arc related_pin] [dict get $arc timing_sense] [dict get $arc timing_type]
@@ -199,7 +218,9 @@ foreach {cellname count} {inv_1 1 nand3_1 3} number {2 3} {
     } -result [list $count {}]
 }
 
-foreach {cellname output} {inv_1 Y nand3_1 Y} number {4 5} {
+foreach {cellname output three_state} {
+    inv_1 Y 0 nand3_1 Y 0 inv_4 Y 0 aoi22_1 Y 0 mux2_1 X 0 ebufn_2 Z 1
+} number {4 5 13 14 15 16} {
     test discover-4.$number "$cellname: function equals the namesake's" -body {
         set discovery [dict get $::zd::discovered $cellname]
         set inputs [dict get $discovery inputs]
@@ -207,7 +228,7 @@ foreach {cellname output} {inv_1 Y nand3_1 Y} number {4 5} {
         set reference [namesake_function [::zd::kit::namesake $cellname] $output]
         list [expr {[truth_of $function $inputs] eq [truth_of $reference $inputs]}] \
             [dict exists $discovery three_states $output]
-    } -result {1 0}
+    } -result [list 1 $three_state]
 }
 
 test discover-4.6 {nand3_1 truth table from the simulation} -body {
@@ -235,5 +256,58 @@ test discover-4.8 {bias table file lists every device, vector and pull} -body {
     set lines [split [string trim [read_text [file join $::zd::builddir discover nand3_1 bias.csv]]] \n]
     list [lindex $lines 0] [expr {[llength $lines] - 1}]
 } -result {vector,pull,device,type,vd,vg,vs,vb 96}
+
+test discover-4.17 {ebufn_2 truth table and three_state from the simulation} -body {
+    set discovery [dict get $::zd::discovered ebufn_2]
+    list [dict get $discovery inputs] [dict get $discovery truth Z] [dict get $discovery three_states Z]
+} -result {{A TE_B} {0 z 1 z} TE_B}
+
+test discover-4.18 {every namesake row is covered, and differing counts are split by side state} -body {
+    set faults {}
+    foreach cellname {inv_1 inv_4 nand3_1 aoi22_1 mux2_1 ebufn_2} {
+        set rows [::zd::discover::compare_namesake [dict get $::zd::cells $cellname] \
+                      [dict get $::zd::discovered $cellname] \
+                      [::zd::kit::namesake_arcs [::zd::kit::namesake $cellname]]]
+        foreach row $rows {
+            lassign $row pin related sense type kitcount ourcount covered note
+            if {!$covered || !$kitcount || !$ourcount
+                || ($kitcount != $ourcount && $note ne "split by side state, one arc with its when for each")} {
+                lappend faults [list $cellname {*}$row]
+            }
+        }
+    }
+    set faults
+} -result {}
+
+# Voltages within 50 mV
+proc within_50_millivolts {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got] || abs($want - $got) > 0.05} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch within_50_millivolts within_50_millivolts
+
+test discover-4.19 {ebufn_2 floating with A high: X4 follows Z up, and stops a threshold short of it down} -body {
+    # X4 is a PMOS from Z to pu with gate ab; TE_B high floats Z. Held low,
+    # pu cannot follow Z through the PMOS and settles near 0.36 V, where X6
+    # and X10 leak as much as X4 and X8 conduct.
+    set bias [dict get $::zd::discovered ebufn_2 bias]
+    lmap pull {up down} {
+        set levels [dict get $bias 11 $pull X4]
+        set source [expr {max([dict get $levels vd], [dict get $levels vs])}]
+        expr {round(([dict get $levels vg] - $source) * 100) / 100.0}
+    }
+} -match within_50_millivolts -result [list -$vdd -0.36]
+
+test discover-4.20 {mux whose transmission gates both conduct with S high fails at mid-rail} -body {
+    set cell [::zd::netlist::read [file join $root tests cases mux_fight.sp] mux2_1]
+    ::zd::discover::run $cell [file join $::zd::builddir runs discover mux_fight]
+} -returnCodes error -match glob -result {mux2_1 output X at inputs !A0&A1&S: output sits at * near no rail and not floating}
 
 cleanupTests

@@ -167,4 +167,75 @@ test liberty-2.8 {no characterised cell at the corner fails} -body {
     write_liberty [file join $::zd::builddir none.lib] -corner fresh_tt_025C_1v95
 } -returnCodes error -result {no cell is characterised at fresh_tt_025C_1v95}
 
+# THREE-STATE CELL
+
+read_netlist [file join $root cells ebufn_2.sp]
+dict set ::zd::discovered ebufn_2 [dict create inputs {A TE_B} outputs Z functions {Z A} three_states {Z TE_B} \
+    truth {Z {0 z 1 z}} arcs [::zd::discover::arcs_of {A TE_B} Z {0 z 1 z}]]
+
+proc three_state_result {outcaps} {
+    set arcs {}
+    foreach arc [dict get $::zd::discovered ebufn_2 arcs] {
+        set tables {}
+        foreach key [concat [::zd::char::table_keys $arc] [::zd::char::power_keys $arc]] {
+            dict set tables $key [dict get $::tables $key]
+        }
+        dict set arc tables $tables
+        lappend arcs $arc
+    }
+    return [dict create cell ebufn_2 corner fresh_tt_025C_1v80 grid $::grid arcs $arcs \
+        pincaps {A {rise 0.0014 fall 0.0015} TE_B {rise 0.0034 fall 0.0035}} \
+        outcaps $outcaps leakage {!A&!TE_B 0.004 !A&TE_B 0.002 A&!TE_B 0.003 A&TE_B 0.004}]
+}
+
+proc timing_summary {pin} {
+    lmap timing [::zd::kit::find_groups $pin timing] {
+        set statements [lindex $timing 3]
+        set when ""
+        catch {set when [::zd::kit::attribute $statements when]}
+        list [::zd::kit::attribute $statements timing_type] $when \
+            [lmap statement $statements {if {[lindex $statement 0] eq "group"} {lindex $statement 1} else continue}]
+    }
+}
+
+test liberty-3.1 {three-state output: condition and driver-off capacitance on Z} -setup {
+    dict set ::zd::characterised fresh_tt_025C_1v80 ebufn_2 [three_state_result {Z {rise 0.0028 fall 0.0026 vectors {01 11}}}]
+} -body {
+    set pin [group_of [group_of [liberty_of fresh_tt_025C_1v80] cell sky130_fd_sc_hd__ebufn_2] pin Z]
+    lmap key {direction three_state capacitance rise_capacitance fall_capacitance} {::zd::kit::attribute $pin $key}
+} -cleanup {
+    dict unset ::zd::characterised fresh_tt_025C_1v80 ebufn_2
+} -result {output TE_B 0.0027 0.0028 0.0026}
+
+test liberty-3.2 {enable arcs hold the tables of their own edge, disable arcs no power} -setup {
+    dict set ::zd::characterised fresh_tt_025C_1v80 ebufn_2 [three_state_result {Z {rise 0.0028 fall 0.0026 vectors {01 11}}}]
+} -body {
+    set pin [group_of [group_of [liberty_of fresh_tt_025C_1v80] cell sky130_fd_sc_hd__ebufn_2] pin Z]
+    list [timing_summary $pin] [llength [::zd::kit::find_groups $pin internal_power]]
+} -cleanup {
+    dict unset ::zd::characterised fresh_tt_025C_1v80 ebufn_2
+} -result {{{combinational {} {cell_rise rise_transition cell_fall fall_transition}} {three_state_enable !A {cell_fall fall_transition}} {three_state_enable A {cell_rise rise_transition}} {three_state_disable !A {cell_rise rise_transition}} {three_state_disable A {cell_fall fall_transition}}} 3}
+
+test liberty-3.3 {a three-state output without its driver-off capacitance fails} -setup {
+    dict set ::zd::characterised fresh_tt_025C_1v80 ebufn_2 [three_state_result {}]
+} -body {
+    liberty_of fresh_tt_025C_1v80
+} -cleanup {
+    dict unset ::zd::characterised fresh_tt_025C_1v80 ebufn_2
+} -returnCodes error -result {ebufn_2: three-state output Z has no capacitance measured with its driver off}
+
+test liberty-3.4 {-cells writes only the named cells, in their order} -setup {
+    dict set ::zd::characterised fresh_tt_025C_1v80 ebufn_2 [three_state_result {Z {rise 0.0028 fall 0.0026 vectors {01 11}}}]
+} -body {
+    set path [file join $::zd::builddir sample.lib]
+    write_liberty $path -corner fresh_tt_025C_1v80 -cells {ebufn_2 inv_1}
+    lmap cell [::zd::kit::find_groups [lindex [::zd::kit::parse [read_text $path]] 0 3] cell] {lindex $cell 2 0}
+} -cleanup {
+    dict unset ::zd::characterised fresh_tt_025C_1v80 ebufn_2
+} -result {sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__inv_1}
+
+test liberty-3.5 {-cells naming a cell not characterised fails} -body {
+    write_liberty [file join $::zd::builddir sample.lib] -corner fresh_tt_025C_1v80 -cells {mux2_1}
+} -returnCodes error -result {mux2_1 is not characterised at fresh_tt_025C_1v80}
+
 cleanupTests

@@ -31,15 +31,52 @@ test report-2.2 {a garbled value fails} -body {
 # SIGN-OFF REPORT READING
 
 test report-3.1 {arc errors against the slowest ngspice value, sign kept} {
-    set errors [dict get [::zd::report::arc_errors [::zd::report::read_json [file join $cases report_small.json]]] combinational]
+    set errors [dict get [::zd::report::arc_errors [::zd::report::read_json [file join $cases report_small.json]] {cellx/A-Y combinational}] combinational]
     lmap item $errors {format %.3f [lindex $item 1]}
 } {3.000 -4.000}
 test report-3.2 {a report without an arcs check fails} -body {
-    ::zd::report::arc_errors {verdict PASS checks {} figures {}}
+    ::zd::report::arc_errors {verdict PASS checks {} figures {}} {}
 } -returnCodes error -match glob -result {*no arcs items}
 test report-3.3 {a delay item without figures fails} -body {
-    ::zd::report::arc_errors {checks {arcs {items {{name c/k/delay/A-Y/rise status pass}}}}}
+    ::zd::report::arc_errors {checks {arcs {items {{name c/k/delay/A-Y/rise status pass}}}}} {c/A-Y combinational}
 } -returnCodes error -match glob -result {*no table_ps or ngspice_ps}
+test report-3.6 {items go to the class of their arc, when included} -body {
+    set items {
+        {name c/k/delay/A-Z/rise table_ps 103 ngspice_ps {100}}
+        {name c/k/slew/TE_B-Z@!A/fall/bend2 table_ps 48 ngspice_ps {50}}
+    }
+    set errors [::zd::report::arc_errors [dict create checks [dict create arcs [dict create items $items]]] \
+        {c/A-Z combinational c/TE_B-Z@!A three_state_enable c/TE_B-Z@A three_state_enable}]
+    lmap {class list} $errors {list $class [format %.1f [lindex $list 0 1]]}
+} -result {{combinational 3.0} {three_state_enable -4.0}}
+test report-3.7 {an item of an arc that no Liberty holds fails} -body {
+    ::zd::report::arc_errors {checks {arcs {items {{name c/k/delay/B-Z/rise table_ps 1 ngspice_ps {1}}}}}} {c/A-Z combinational}
+} -returnCodes error -result {arcs item 'c/k/delay/B-Z/rise' names an arc that no Liberty file holds}
+
+# DISABLE CHECK TABLES
+
+proc write_case {name text} {
+    set path [file join [::tcltest::temporaryDirectory] $name]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+test report-3.8 {disable rows read with their error} -body {
+    set path [write_case disable_good.csv "arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct\nebufn when A cell_fall,delay,1.5,0.01,0.0166,0.0165,0.6061"]
+    lmap item [::zd::report::disable_errors [list $path]] {lindex $item 1}
+} -cleanup {
+    file delete $path
+} -result 0.6061
+test report-3.9 {a garbled disable row fails} -body {
+    set path [write_case disable_bad.csv "arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct\nebufn,delay,1.5,0.01,0.0166,0.0165,n/a"]
+    ::zd::report::disable_errors [list $path]
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {disable check row does not parse*}
+test report-3.10 {a missing disable table fails} -body {
+    ::zd::report::disable_errors [list [file join $cases no_such.csv]]
+} -returnCodes error -match glob -result {*does not exist}
 test report-3.4 {a missing report fails} -body {
     ::zd::report::read_json [file join $cases no_such_report.json]
 } -returnCodes error -match glob -result {*does not exist}

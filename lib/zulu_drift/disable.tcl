@@ -244,44 +244,28 @@ proc ::zd::disable::figures {output arc header corner points driven} {
 
 # CHECK
 
-proc ::zd::disable::check {cornernames} {
-    if {![llength $cornernames]} {
-        error "check_disable needs at least one corner"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
+# Simulate every arc at its own points and compare: one dict per entry with
+# arc, figure, slew, load, liberty, simulated, error, pass and ongrid.
+proc ::zd::disable::compare_arcs {cornername header arcs pointlists} {
+    set corner [::zd::kit::corner $cornername]
     set jobs {}
     set plans {}
-    foreach cornername $cornernames {
-        set corner [::zd::kit::corner $cornername]
-        set liberty [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]
-        lassign [liberty_arcs $liberty] header arcs
-        if {![llength $arcs]} {
-            error "$liberty holds no three_state_disable arc to check"
-        }
-        foreach arc $arcs {
-            set points [points [dict get $arc slews] [dict get $arc loads]]
-            lassign [deck $arc $header $corner $points] text driven
-            set name "[dict get $arc cell] [dict get $arc related_pin] [dict get $arc when] [dict get $arc table]"
-            set tag "disable $cornername $name"
-            set dir [file join $::zd::builddir runs disable $cornername [dict get $arc cell] \
-                [string map {! n & _ " " _} "[dict get $arc when]_[dict get $arc table]"]]
-            lappend jobs [dict create tag $tag dir $dir transients [llength $points] deck $text]
-            lappend plans [list $cornername $tag $arc $header $points $driven $liberty]
-        }
+    foreach arc $arcs points $pointlists {
+        lassign [deck $arc $header $corner $points] text driven
+        set name "[dict get $arc cell] [dict get $arc related_pin] [dict get $arc when] [dict get $arc table]"
+        set tag "disable $cornername $name"
+        set dir [file join $::zd::builddir runs disable $cornername [dict get $arc cell] \
+            [string map {! n & _ " " _} "[dict get $arc when]_[dict get $arc table]"]]
+        lappend jobs [dict create tag $tag dir $dir transients [llength $points] deck $text]
+        lappend plans [list $tag $arc $points $driven]
     }
     set results [::zd::spice::run_jobs $jobs]
 
-    set outcome {}
-    set failures {}
-    set lines {}
+    set entries {}
     foreach plan $plans {
-        lassign $plan cornername tag arc header points driven liberty
-        set corner [::zd::kit::corner $cornername]
+        lassign $plan tag arc points driven
         set simulated [figures [::zd::spice::output_of $results $tag] $arc $header $corner $points $driven]
         set label "[dict get $arc cell] [dict get $arc related_pin] to [dict get $arc pin] when [dict get $arc when] [dict get $arc table]"
-        dict lappend lines $cornername "" $label [format "%-10s %-10s %-11s %10s %10s %9s %-5s" slew load figure liberty simulated "error" ""]
         foreach record $simulated {
             set slew [dict get $record slew]
             set load [dict get $record load]
@@ -289,31 +273,71 @@ proc ::zd::disable::check {cornernames} {
                 set table [::zd::table::bilinear [dict get $arc slews] [dict get $arc loads] [dict get $arc $key] $slew $load]
                 lassign [compare $table [dict get $record $figure]] error pass
                 set ongrid [expr {$slew in [dict get $arc slews] && $load in [dict get $arc loads]}]
-                dict lappend outcome $cornername [dict create arc $label figure $figure slew $slew load $load \
+                lappend entries [dict create arc $label figure $figure slew $slew load $load \
                     liberty $table simulated [dict get $record $figure] error $error pass $pass ongrid $ongrid]
-                set line [format "%-10.5g %-10.5g %-11s %10.5f %10.5f %+8.2f%% %s" $slew $load \
-                    [expr {$ongrid ? $figure : "$figure*"}] $table [dict get $record $figure] [expr {100 * $error}] [expr {$pass ? "" : "FAIL"}]]
-                dict lappend lines $cornername $line
-                if {!$pass} {
-                    lappend failures "$cornername $label $figure at slew $slew ns, load $load pF: [format %+.2f%% [expr {100 * $error}]]"
-                }
             }
         }
     }
+    return $entries
+}
+
+proc ::zd::disable::check {cornernames} {
+    if {![llength $cornernames]} {
+        error "check_disable needs at least one corner"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set inputs {}
     foreach cornername $cornernames {
+        ::zd::kit::corner $cornername
+        set liberty [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]
+        lassign [liberty_arcs $liberty] header arcs
+        if {![llength $arcs]} {
+            error "$liberty holds no three_state_disable arc to check"
+        }
+        dict set inputs $cornername [list $liberty $header $arcs]
+    }
+
+    set outcome {}
+    set failures {}
+    dict for {cornername input} $inputs {
+        lassign $input liberty header arcs
+        set pointlists [lmap arc $arcs {points [dict get $arc slews] [dict get $arc loads]}]
+        set entries [compare_arcs $cornername $header $arcs $pointlists]
+        dict set outcome $cornername $entries
+        set lines {}
+        set previous ""
         set worst 0.0
-        foreach item [dict get $outcome $cornername] {
-            set worst [expr {max($worst, abs([dict get $item error]))}]
+        foreach entry $entries {
+            lassign [lmap key {arc figure slew load liberty simulated error pass ongrid} {dict get $entry $key}] \
+                label figure slew load table simulated error pass ongrid
+            if {$label ne $previous} {
+                lappend lines "" $label [format "%-10s %-10s %-11s %10s %10s %9s" slew load figure liberty simulated "error"]
+                set previous $label
+            }
+            lappend lines [format "%-10.5g %-10.5g %-11s %10.5f %10.5f %+8.2f%% %s" $slew $load \
+                [expr {$ongrid ? $figure : "$figure*"}] $table $simulated [expr {100 * $error}] [expr {$pass ? "" : "FAIL"}]]
+            set worst [expr {max($worst, abs($error))}]
+            if {!$pass} {
+                lappend failures "$cornername $label $figure at slew $slew ns, load $load pF: [format %+.2f%% [expr {100 * $error}]]"
+            }
         }
         set report [list "disable-arc check at $cornername" \
             "run: [::zd::report::run_label "check_disable -corner $cornername"]" \
-            "Liberty: [::zd::report::relative [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]]" \
+            "Liberty: [::zd::report::relative $liberty]" \
             "Each entry is simulated again with a deck of its own (decks/disable.sp): the pull is a behavioural source switched in at the computed threshold crossing, and the delay is read from the output's own crossing time." \
             "Bound: 5% or 2 ps, whichever is larger. Entries marked * lie between grid points and are read by bilinear interpolation." \
-            {*}[dict get $lines $cornername] "" \
-            [format "worst error %.2f%% over %d entries" [expr {100 * $worst}] [llength [dict get $outcome $cornername]]]]
+            {*}$lines "" [format "worst error %.2f%% over %d entries" [expr {100 * $worst}] [llength $entries]]]
         ::zd::report::WriteLines [file join $::zd::builddir reports disable_$cornername.txt] $report
-        puts [lindex $report end]
+        set rows [list "arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct"]
+        foreach entry $entries {
+            lappend rows [join [list [string map {, ;} [dict get $entry arc]] [dict get $entry figure] \
+                [dict get $entry slew] [dict get $entry load] [format %.6g [dict get $entry liberty]] \
+                [format %.6g [dict get $entry simulated]] [format %.4f [expr {100 * [dict get $entry error]}]]] ,]
+        }
+        ::zd::report::WriteLines [file join $::zd::builddir reports disable_$cornername.csv] $rows
+        puts "$cornername: [lindex $report end]"
     }
     if {[llength $failures]} {
         error "disable check failed:\n[join $failures \n]"

@@ -10,10 +10,11 @@ The tool is a Tcl 8.6 package driven by scripts of characteriser-style commands:
 | `discover_arcs CELL` | one ngspice session with an operating point for every input vector and both output pulls; gives the truth table, function, arcs with `when`, and the per-state bias table |
 | `char_cell CELLS -corner CORNERS` | NLDM delay, slew and internal power tables, pin capacitance and leakage per state, on the committed grids |
 | `refine_grid CELLS -corner CORNERS` | adds grid points where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps (main job only) |
-| `write_liberty FILE -corner NAME` | one Liberty file per corner, header matched to the kit's tt Liberty |
-| `check_path`, `check_mapping` | the timed-path check against transistor-level runs and the Yosys mapping check |
+| `write_liberty FILE -corner NAME ?-cells CELLS?` | one Liberty file per corner, header matched to the kit's tt Liberty |
+| `write_arc_report FILE LABEL` | discovered arcs against each namesake's Liberty, structure only |
+| `check_path`, `check_mapping`, `check_disable` | the timed-path check against transistor-level runs, the Yosys mapping check, and the second simulation of three-state disable tables |
 
-`define_mission` and `age_cell` are not built yet; `signoff/pending` lists them with every other part of the specification that is still open.
+`define_mission` and `age_cell` are not built yet. `signoff/pending` lists them with every other part of the specification that is still open.
 
 ## Requirements
 
@@ -29,11 +30,13 @@ Every package named in the specification is served on this machine, so no substi
 Two commands do all the work on a fresh machine:
 
 ```
-make library    # main job: refined grids, every built cell at both fresh corners, checks, sign-off, reports
-make check      # tests: the CI sample on committed grids, tcltest, path and mapping checks, signoff run
+make library    # main job: refined grids, all six cells at both fresh corners, checks, sign-off, reports
+make check      # tests: the CI sample on committed grids, tcltest, path, disable and mapping checks, signoff run
 ```
 
 `.ci/run` installs the Debian packages, runs `make check`, prints `signoff/pending` and the sign-off verdict, and ends with a line `N passed, N failed`.
+
+Sign-off has two configurations. `signoff/zulu-drift.toml` judges the CI sample (inv_1, nand3_1 and ebufn_2), and its `rebuilt` check holds the committed samples in `reports/liberty/` to what CI builds. `signoff/zulu-drift-library.toml` judges all six cells in `make library`.
 
 ## Corners and cells
 
@@ -42,7 +45,16 @@ make check      # tests: the CI sample on committed grids, tcltest, path and map
 | fresh_tt_025C_1v80 | 1.80 V | 25 C | yes, median within 25% (plain netlist) |
 | fresh_tt_125C_1v80 | 1.80 V | 125 C | no, the kit ships no 125 C tt library |
 
-Built cells are inv_1 and nand3_1, named as their sky130_fd_sc_hd namesakes. They use `sky130_fd_pr__pfet_01v8` where the namesakes use the high-threshold PMOS, so rise arcs are faster than the kit's tables.
+Every cell is named as its sky130_fd_sc_hd namesake, with the namesake's port order and transistor sizes. The cells use `sky130_fd_pr__pfet_01v8` where the namesakes use the high-threshold PMOS, so rise arcs are faster than the kit's tables.
+
+| cell | Liberty cell | function | arcs | notes |
+|---|---|---|---|---|
+| inv_1 | sky130_fd_sc_hd__inv_1 | Y = !A | 1 | |
+| inv_4 | sky130_fd_sc_hd__inv_4 | Y = !A | 1 | four fingers, as in the kit |
+| nand3_1 | sky130_fd_sc_hd__nand3_1 | Y = !(A&B&C) | 3 | A nearest the output |
+| aoi22_1 | sky130_fd_sc_hd__a22oi_1 | Y = !((A1&A2)\|(B1&B2)) | 12 | the hd library's AND-OR-INVERT 2-2 cell |
+| mux2_1 | sky130_fd_sc_hd__mux2_1 | X = S ? A1 : A0 | 6 | own transmission-gate topology |
+| ebufn_2 | sky130_fd_sc_hd__ebufn_2 | Z = A, three_state TE_B | 5 | enable and disable arcs, Z capacitance with the driver off |
 
 ## Layout
 

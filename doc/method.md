@@ -12,7 +12,7 @@ One ngspice session solves an operating point for every input vector at tt, 25 C
 - at the pull's rail in each solve, the output floats;
 - anything else stops discovery for that cell with the vector named.
 
-The function is the minimal sum of products over the driven vectors, with floating vectors as don't cares (Quine-McCluskey primes and an exact cover). A three-state condition is the sum of products of the floating vectors. For every input and every assignment of the other inputs we toggle the input and look at the output. A toggle between two driven levels is a combinational arc, positive or negative unate by direction. A toggle between driven and floating gives three_state_enable and three_state_disable arcs. Each sensitising side state is one arc whose `when` is that side state. Where an input has exactly one sensitising side state (inv_1, nand3_1) the arc has no `when`.
+The function is the minimal sum of products over the driven vectors, with floating vectors as don't cares (Quine-McCluskey primes and an exact cover). A three-state condition is the sum of products of the floating vectors. For every input and every assignment of the other inputs we toggle the input and look at the output. A toggle between two driven levels is a combinational arc, positive or negative unate by direction. A toggle between driven and floating gives three_state_enable and three_state_disable arcs. Each sensitising side state is one arc whose `when` is that side state. Where an input has exactly one sensitising side state over all its arcs (inv_1, nand3_1, the A input of ebufn_2) the arc has no `when`. The select input of mux2_1 has one side state for each sense, so both its arcs carry a `when`.
 
 The same session prints every net for every vector and pull. Those voltages are kept as the bias table (`build/discover/CELL/bias.csv`) for stress extraction. The pulls make the session unfit for leakage, which is measured separately.
 
@@ -31,6 +31,16 @@ From each transient we take:
 | rise_power, fall_power | energy from VPWR (VPB included) over the edge's window, less the static power at the window's end, and less C_L·VDD² on the rising edge |
 | rise and fall capacitance | input source charge over the swing, at the middle slew and smallest load of the first arc of that pin |
 
+## Three-state arcs
+
+ebufn_2 gives two enable and two disable arcs from TE_B, one for each level of A. Each is written with its side state as `when` and holds the tables of its own output edge, following Liberty's convention: an enable arc's rise tables are Z to 1 and its fall tables Z to 0, and a disable arc's rise tables are 0 to Z and its fall tables 1 to Z.
+
+- An enable arc starts with TE_B high and Z held at the other rail by `.ic`, so the output starts where sign-off starts it. The first edge enables and is measured like a combinational edge (50% to 50%, 20% to 80%). The second edge releases Z onto the capacitor, and only its energy is used, because the turning-off driver moves the floating node (76 mV into 5 fF).
+- A disable arc starts enabled. A 10 kOhm switch to the opposite rail closes as TE_B crosses its 50% threshold on the disabling edge, and the delay runs from that crossing to Z moving 10% of VDD away from its driven rail. A resistor held on throughout would not do, because the enabled driver holds Z at 1.176 V against it (0.251 V when driving low), already past the 10% move. The transition is the released output's 20% to 80% time under the pull. It describes the test load as much as the cell, but OpenSTA warns about a disable table without one.
+- The capacitance of Z is taken with the driver off. A ramp source drives Z in every input state in which discovery found it floating, and the charge over the swing is averaged over those states.
+
+Sign-off simulates the enable arcs but not the disable arcs. `check_disable` therefore simulates every disable table again with a deck of its own (`decks/disable.sp`). There the pull is a behavioural current switched in at the computed crossing time, and the delay is read from the output's own crossing time. It compares the row of the largest slew and the column of the middle load, on grid points and between them, against 5% or 2 ps. Against a 10 uA current-source charge of Z, the driver-off capacitance agrees within 5% (`char-8.1`).
+
 Leakage is an operating point per input state at the corner's temperature, with the output open and no pull. Its deck lowers gmin to 1e-15 S. At ngspice's default of 1e-12 S, the conductance across each junction gave inv_1 3.46 pW with A low at 25 C, where the cell itself leaks 0.225 pW. A missing crossing, a failed measurement or a non-converged run fails the cell. Nothing is defaulted.
 
 ## Grid refinement
@@ -41,6 +51,8 @@ Sign-off compares tables between grid points as well as on them, so the grid gai
 
 The sign-off command reads every Liberty file, checks the logic, re-simulates delays and slews on and between grid points, compares capacitance, leakage and energy within a factor of 1.35, and computes the kit median. We add the checks it leaves to the project:
 
-- A timed path through inv_1 and nand3_1 (`designs/path_ci.v`) is timed in OpenSTA and simulated at transistor level at both corners. The worst path delay error must be at most 10%.
-- Yosys maps `designs/map_small.v` onto each written library, and the mapped netlist is proved equal to the RTL. ABC in Yosys 0.69 refuses a library of only an inverter and a three-input NAND, so the copy that ABC reads adds a two-input view of nand3_1 (its A and B arcs, C tied high) and a buffer too slow and large to be picked. After mapping, the two-input view is put back as nand3_1 with C tied high, a buffer left in the netlist fails the check, and the proof uses only the written library's functions.
+- A timed path is timed in OpenSTA and simulated at transistor level at both corners. The worst path delay error must be at most 10%. CI times `designs/path_ci.v` through inv_1, nand3_1 and ebufn_2, and the main job times `designs/path_chain.v` through all six cells, with side inputs tied to non-controlling levels.
+- `check_disable` compares the disable tables with a second simulation, as described above.
+- `write_arc_report` compares the discovered arcs with each namesake's Liberty (`reports/arcs.md`). Every namesake arc must have discovered arcs of the same related pin, sense and type that cover the side states its `when` allows. Our arcs outnumber the namesake's only where we split an arc by side state.
+- Yosys maps `designs/map_small.v` onto each written library, and the mapped netlist is proved equal to the RTL. ABC in Yosys 0.69 refuses a library of only an inverter and a three-input NAND, which is still what the CI sample offers it (ABC ignores the three-state buffer), so the copy that ABC reads adds a two-input view of nand3_1 (its A and B arcs, C tied high) and a buffer too slow and large to be picked. After mapping, the two-input view is put back as nand3_1 with C tied high, a buffer left in the netlist fails the check, and the proof uses only the written library's functions.
 - The refinement's midpoint error is compared at one point with an independent deck (`tests/char.test`).
