@@ -73,7 +73,7 @@ test report-3.9 {a garbled disable row fails} -body {
     ::zd::report::disable_errors [list $path]
 } -cleanup {
     file delete $path
-} -returnCodes error -match glob -result {disable check row does not parse*}
+} -returnCodes error -match glob -result {disable check table row does not parse*}
 test report-3.10 {a missing disable table fails} -body {
     ::zd::report::disable_errors [list [file join $cases no_such.csv]]
 } -returnCodes error -match glob -result {*does not exist}
@@ -103,7 +103,7 @@ test report-4.2 {a garbled reference row fails} -setup {
     ::zd::report::reference_errors $path
 } -cleanup {
     file delete $path
-} -returnCodes error -match glob -result {reference row does not parse*}
+} -returnCodes error -match glob -result {reference table row does not parse*}
 test report-4.3 {a reference table with another header fails} -setup {
     set path [file join [::tcltest::temporaryDirectory] header.csv]
     set handle [open $path w]

@@ -12,17 +12,7 @@ namespace eval ::zd::disable {
 # pin, related_pin, sense, when, table (cell_rise or cell_fall), slews, loads,
 # delays and transitions.
 proc ::zd::disable::liberty_arcs {path} {
-    if {![file isfile $path]} {
-        error "Liberty '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set libraries [::zd::kit::find_groups [::zd::kit::parse $text] library]
-    if {[llength $libraries] != 1} {
-        error "$path holds [llength $libraries] library groups, not one"
-    }
-    set library [lindex $libraries 0 3]
+    set library [lindex [::zd::kit::read_liberty $path] 1 3]
     set header {}
     foreach key {input_threshold_pct_rise input_threshold_pct_fall slew_lower_threshold_pct_rise
                  slew_upper_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall

@@ -246,6 +246,21 @@ proc ::zd::kit::ParseBody {tokens positionVar} {
     return $statements
 }
 
+# Text and library group of a Liberty file that holds exactly one library.
+proc ::zd::kit::read_liberty {path} {
+    if {![file isfile $path]} {
+        error "Liberty '$path' does not exist"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set libraries [find_groups [parse $text] library]
+    if {[llength $libraries] != 1} {
+        error "$path holds [llength $libraries] library groups, not one"
+    }
+    return [list $text [lindex $libraries 0]]
+}
+
 proc ::zd::kit::find_groups {statements groupname {argument *}} {
     set found {}
     foreach statement $statements {

@@ -28,17 +28,7 @@ proc ::zd::mapping::top_module {path} {
 }
 
 proc ::zd::mapping::library {liberty} {
-    if {![file isfile $liberty]} {
-        error "Liberty '$liberty' does not exist"
-    }
-    set handle [open $liberty r]
-    set text [read $handle]
-    close $handle
-    set libraries [::zd::kit::find_groups [::zd::kit::parse $text] library]
-    if {[llength $libraries] != 1} {
-        error "$liberty holds [llength $libraries] library groups, not one"
-    }
-    return [list $text [lindex $libraries 0]]
+    return [::zd::kit::read_liberty $liberty]
 }
 
 # MAPPING LIBERTY

@@ -125,18 +125,9 @@ proc ::zd::path::constant {net} {
 
 # Pins, arc senses and table index ranges of every cell in a Liberty file.
 proc ::zd::path::liberty_cells {path} {
-    if {![file isfile $path]} {
-        error "Liberty '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set libraries [::zd::kit::find_groups [::zd::kit::parse $text] library]
-    if {[llength $libraries] != 1} {
-        error "$path holds [llength $libraries] library groups, not one"
-    }
+    set library [lindex [::zd::kit::read_liberty $path] 1]
     set cells {}
-    foreach cell [::zd::kit::find_groups [lindex $libraries 0 3] cell] {
+    foreach cell [::zd::kit::find_groups [lindex $library 3] cell] {
         set cellname [lindex $cell 2 0]
         set inputs {}
         set outputs {}

@@ -197,13 +197,7 @@ proc ::zd::report::arc_classes {paths} {
     }
     set classes {}
     foreach path $paths {
-        if {![file isfile $path]} {
-            error "Liberty '$path' does not exist"
-        }
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
-        foreach library [::zd::kit::find_groups [::zd::kit::parse $text] library] {
+        foreach library [list [lindex [::zd::kit::read_liberty $path] 1]] {
             foreach cell [::zd::kit::find_groups [lindex $library 3] cell] {
                 foreach pin [::zd::kit::find_groups [lindex $cell 3] pin] {
                     foreach timing [::zd::kit::find_groups [lindex $pin 3] timing] {
@@ -256,25 +250,38 @@ proc ::zd::report::arc_errors {report classes} {
     return $result
 }
 
+# Rows of a CSV file with the expected header, each split into its fields.
+proc ::zd::report::ReadTable {path header description} {
+    if {![file isfile $path]} {
+        error "$description '$path' does not exist"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[lindex $lines 0] ne $header} {
+        error "$description '$path' has an unexpected header"
+    }
+    set count [llength [split $header ,]]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != $count} {
+            error "$description row does not parse: '$line'"
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
 # Relative errors (%) of the disable check's entries, from its CSV files.
 proc ::zd::report::disable_errors {paths} {
     set result {}
     foreach path $paths {
-        if {![file isfile $path]} {
-            error "disable check table '$path' does not exist"
-        }
-        set handle [open $path r]
-        set lines [split [string trim [read $handle]] \n]
-        close $handle
-        if {[lindex $lines 0] ne "arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct"} {
-            error "disable check table '$path' has an unexpected header"
-        }
-        foreach line [lrange $lines 1 end] {
-            set fields [split $line ,]
-            if {[llength $fields] != 7 || ![string is double -strict [lindex $fields 6]]} {
-                error "disable check row does not parse: '$line'"
-            }
+        foreach fields [ReadTable $path arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct "disable check table"] {
             lassign $fields arc figure slew load table simulated error
+            if {![string is double -strict $error]} {
+                error "disable check table row does not parse: '[join $fields ,]'"
+            }
             lappend result [list "[file rootname [file tail $path]] $arc $figure $slew $load" $error $table $simulated]
         }
     }
@@ -286,24 +293,11 @@ proc ::zd::report::disable_errors {paths} {
 
 # Reference rows of one corner: cell -> list of relative errors (%).
 proc ::zd::report::reference_errors {path} {
-    if {![file isfile $path]} {
-        error "reference table '$path' does not exist"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[lindex $lines 0] ne "cell,arc,timing_type,table,index,own_ps,kit_ps"} {
-        error "reference table '$path' has an unexpected header"
-    }
     set result {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 7} {
-            error "reference row does not parse: '$line'"
-        }
+    foreach fields [ReadTable $path cell,arc,timing_type,table,index,own_ps,kit_ps "reference table"] {
         lassign $fields cell arc type table index own kit
         if {![string is double -strict $own] || ![string is double -strict $kit] || $kit == 0} {
-            error "reference row does not parse: '$line'"
+            error "reference table row does not parse: '[join $fields ,]'"
         }
         dict lappend result "$cell $table" [expr {100.0 * abs($own - $kit) / abs($kit)}]
     }
