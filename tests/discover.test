@@ -310,4 +310,58 @@ test discover-4.20 {mux whose transmission gates both conduct with S high fails 
     ::zd::discover::run $cell [file join $::zd::builddir runs discover mux_fight]
 } -returnCodes error -match glob -result {mux2_1 output X at inputs !A0&A1&S: output sits at * near no rail and not floating}
 
+# NAMESAKE COMPARISON
+
+set tristate [dict create inputs {A TE_B} truth {Z {0 z 1 z}} arcs [::zd::discover::arcs_of {A TE_B} Z {0 z 1 z}]]
+
+test discover-5.1 {a namesake arc whose side states are all discovered is covered} -body {
+    set kit [list [dict create pin Z related_pin TE_B timing_sense negative_unate timing_type three_state_enable when ""]]
+    lmap row [::zd::discover::compare_namesake {} $tristate $kit] {
+        if {[lindex $row 1] ne "TE_B" || [lindex $row 3] ne "three_state_enable"} continue
+        lrange $row 4 end
+    }
+} -result {{1 2 1 {split by side state, one arc with its when for each}}}
+
+test discover-5.2 {a side state that the namesake allows and discovery lacks is not covered} -body {
+    set partial $tristate
+    dict set partial arcs [lmap arc [dict get $tristate arcs] {
+        if {[dict get $arc when] eq "!A" && [dict get $arc timing_type] eq "three_state_enable"} continue
+        set arc
+    }]
+    set kit [list [dict create pin Z related_pin TE_B timing_sense negative_unate timing_type three_state_enable when ""]]
+    lmap row [::zd::discover::compare_namesake {} $partial $kit] {
+        if {[lindex $row 1] ne "TE_B" || [lindex $row 3] ne "three_state_enable"} continue
+        lrange $row 4 6
+    }
+} -result {{1 1 0}}
+
+test discover-5.3 {a namesake when that allows only a discovered side state is covered} -body {
+    set partial $tristate
+    dict set partial arcs [lmap arc [dict get $tristate arcs] {
+        if {[dict get $arc when] eq "!A" && [dict get $arc timing_type] eq "three_state_enable"} continue
+        set arc
+    }]
+    set kit [list [dict create pin Z related_pin TE_B timing_sense negative_unate timing_type three_state_enable when "A"]]
+    lmap row [::zd::discover::compare_namesake {} $partial $kit] {
+        if {[lindex $row 1] ne "TE_B" || [lindex $row 3] ne "three_state_enable"} continue
+        lrange $row 4 6
+    }
+} -result {{1 1 1}}
+
+test discover-5.4 {a namesake arc that discovery lacks is listed as not discovered} -body {
+    set kit [list [dict create pin Z related_pin B timing_sense positive_unate timing_type combinational when ""]]
+    lmap row [::zd::discover::compare_namesake {} $tristate $kit] {
+        if {[lindex $row 1] ne "B"} continue
+        list [lindex $row 4] [lindex $row 5] [lindex $row 7]
+    }
+} -result {{1 0 {not discovered}}}
+
+test discover-5.5 {a when with other operators fails} -body {
+    ::zd::discover::holds {A^B} {A 1 B 0}
+} -returnCodes error -result {condition 'A^B' has characters outside !, &, |, parentheses and names}
+
+test discover-5.6 {a when naming another pin fails} -body {
+    ::zd::discover::holds {A&C} {A 1 B 0}
+} -returnCodes error -result {condition 'A&C' names a pin outside A, B}
+
 cleanupTests
