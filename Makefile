@@ -1,12 +1,14 @@
 ZULU := bin/zulu-drift
 SIGNOFF_CONFIG := signoff/zulu-drift.toml
 LIBRARY_CONFIG := signoff/zulu-drift-library.toml
+GRIDS := refined
 
 .PHONY: library check tests clean
 
-# Main job: every cell and corner on refined grids, with reports.
+# Main job: every cell and corner on refined grids, with reports. GRIDS=committed
+# characterises on the committed grids without refining them again.
 library:
-	$(ZULU) flows/library.tcl
+	$(ZULU) flows/library.tcl $(GRIDS)
 	mkdir -p reports/liberty
 	cp build/sample/*/*.lib reports/liberty/
 	$(ZULU) flows/path.tcl designs/path_chain.v
@@ -15,7 +17,7 @@ library:
 	$(ZULU) flows/disable.tcl
 	cat build/reports/disable_fresh_tt_025C_1v80.txt build/reports/disable_fresh_tt_125C_1v80.txt > reports/disable.txt
 	signoff run $(LIBRARY_CONFIG)
-	tclsh flows/signoff_report.tcl build/signoff/zulu-drift-library/report.json reports/signoff.md "make library"
+	tclsh flows/signoff_report.tcl build/signoff/zulu-drift-library/report.json reports/signoff.md "make library$(if $(filter committed,$(GRIDS)), GRIDS=committed)"
 
 # CI: the fixed sample on committed grids, the tests, own checks and sign-off.
 check:

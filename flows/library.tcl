@@ -2,17 +2,26 @@ set cells {inv_1 inv_4 nand3_1 aoi22_1 mux2_1 ebufn_2}
 set sample {inv_1 nand3_1 ebufn_2}
 set corners {fresh_tt_025C_1v80 fresh_tt_125C_1v80}
 
+# Grids are refined again unless the committed ones are asked for.
+set grids [expr {[llength $argv] ? [lindex $argv 0] : "refined"}]
+if {$grids ni {refined committed}} {
+    error "flows/library.tcl: grids are 'refined' or 'committed', not '$grids'"
+}
+set label [expr {$grids eq "refined" ? "make library" : "make library GRIDS=committed"}]
+
 # DISCOVERY
 foreach cell $cells {
     read_netlist cells/$cell.sp
     discover_arcs $cell
 }
-write_arc_report reports/arcs.md "make library"
+write_arc_report reports/arcs.md $label
 
 # GRID REFINEMENT
-foreach item [refine_grid $cells -corner $corners] {
-    lassign $item pass cell slews loads worst
-    puts [format "refine pass %d %s: %d x %d grid, worst excess %.2f ps" $pass $cell $slews $loads [expr {$worst * 1000}]]
+if {$grids eq "refined"} {
+    foreach item [refine_grid $cells -corner $corners] {
+        lassign $item pass cell slews loads worst
+        puts [format "refine pass %d %s: %d x %d grid, worst excess %.2f ps" $pass $cell $slews $loads [expr {$worst * 1000}]]
+    }
 }
 
 # CHARACTERISATION AND LIBERTY
@@ -25,6 +34,6 @@ foreach corner $corners {
 }
 
 # REPORTS
-write_refinement_report reports/refinement.md "make library"
-write_counts build/reports/counts_library.txt "make library"
+write_refinement_report reports/refinement.md $label
+write_counts build/reports/counts_library.txt $label
 puts [report_counts]

@@ -412,7 +412,7 @@ test char-7.1 {released from high: a move of 10.1% of VDD is a crossing} -body {
 
 test char-7.2 {released from high: a move of 9.9% of VDD is none} -body {
     release_run 1 0.901
-} -returnCodes error -match glob -result {ngspice reported 'Error: measure  d1  trig(TARG) : out of interval'*}
+} -returnCodes error -result {measurement 'd1' failed in block 'release'}
 
 test char-7.3 {released from low: a move of 10.1% of VDD is a crossing} -body {
     release_run 0 0.101
@@ -420,7 +420,7 @@ test char-7.3 {released from low: a move of 10.1% of VDD is a crossing} -body {
 
 test char-7.4 {released from low: a move of 9.9% of VDD is none} -body {
     release_run 0 0.099
-} -returnCodes error -match glob -result {ngspice reported 'Error: measure  d1  trig(TARG) : out of interval'*}
+} -returnCodes error -result {measurement 'd1' failed in block 'release'}
 
 # THREE-STATE OUTPUT CAPACITANCE
 
@@ -484,5 +484,28 @@ test char-8.3 {an input state of the wrong width fails before any run} -body {
 test char-8.4 {floating states of ebufn_2 from its truth table} -body {
     ::zd::char::floating_vectors [dict create inputs {A TE_B} truth {Z {0 z 1 z}}] Z
 } -result {01 11}
+
+# ABORTED TRANSIENTS
+
+# inv_4 at 0.32025025 pF puts the falling input edge at 21.565 ns for a
+# 1.2 ns slew and at 22.065 ns for 1.5 ns, where ngspice 45 aborts both
+# transients with "timestep too small". At 1.5 ns, a deck that moved only the
+# falling edge by 0.1 ps gave cell_rise 1.03707 ns.
+test char-9.1 {an aborted transient is run again once with longer windows} -body {
+    read_netlist [file join $root cells inv_4.sp]
+    dict set ::zd::discovered inv_4 [dict create inputs A outputs Y functions {Y !A} three_states {} \
+        arcs [::zd::discover::arcs_of A Y {1 0}]]
+    set before [dict get [::zd::spice::counts] retried]
+    set grid4 {slews {1.2 1.5} loads {0.3 0.32025025}}
+    set collected [::zd::char::run inv_4 fresh_tt_025C_1v80 [dict create inv_4 $grid4] 0]
+    foreach item [dict get $collected "fresh_tt_025C_1v80 inv_4"] {
+        if {[lindex $item 0] eq "arc"} {
+            set figures [lindex $item 2]
+        }
+    }
+    set rise [dict get [::zd::char::figure_at $figures 1.5 0.32025025] cell_rise]
+    list [expr {[dict get [::zd::spice::counts] retried] - $before}] [llength $figures] \
+        [expr {abs($rise - 1.03707) <= 0.0005}]
+} -result {2 4 1}
 
 cleanupTests

@@ -63,8 +63,36 @@ test spice-2.1 {non-zero exit status fails} -body {
 } -returnCodes error -result {ngspice failed for 't' (exit 1), see run.log}
 
 test spice-2.2 {an Error line fails} -body {
-    ::zd::spice::output_of [dict create t [dict create status 0 output $failed_text log run.log]] t
-} -returnCodes error -match glob -result {ngspice reported 'Error: measure  d2  trig(TRIG) : out of interval'*}
+    ::zd::spice::output_of [dict create t [dict create status 0 output "ZD-MARK p0\nError: unknown subckt: xdut\n" log run.log]] t
+} -returnCodes error -match glob -result {ngspice reported 'Error: unknown subckt: xdut'*}
+
+test spice-2.5 {a failed measurement's Error line is left to its block} -body {
+    set output [::zd::spice::output_of [dict create t [dict create status 0 output $failed_text log run.log]] t]
+    ::zd::spice::value [::zd::spice::blocks $output] p0 d2
+} -returnCodes error -result {measurement 'd2' failed in block 'p0'}
+
+test spice-2.6 {an Error line alone marks its measurement failed} -body {
+    ::zd::spice::value [::zd::spice::blocks "ZD-MARK p0\nError: measure  d2  trig(TRIG) : out of interval\nd1 = 1e-11\n"] p0 d2
+} -returnCodes error -result {measurement 'd2' failed in block 'p0'}
+
+test spice-2.7 {a transient aborted in its block fails every value of the block} -body {
+    set blocks [::zd::spice::blocks "ZD-MARK p0\nd1 = 1e-11\nZD-MARK p1\ndoAnalyses: TRAN:  Timestep too small; time = 2.2065e-08, timestep = 2.5e-24: trouble with node \"vin#branch\"\nd1 = 2e-11\n"]
+    list [::zd::spice::aborted $blocks] [::zd::spice::value $blocks p0 d1] [catch {::zd::spice::value $blocks p1 d1} message] $message
+} -result {p1 1e-11 1 {ngspice aborted the transient of block 'p1' (timestep too small)}}
+
+test spice-2.8 {exit 1 with an aborted transient is taken only where asked} -body {
+    set output "ZD-MARK p0\ndoAnalyses: TRAN:  Timestep too small; time = 7e-09\n"
+    set results [dict create t [dict create status 1 output $output log run.log]]
+    list [catch {::zd::spice::output_of $results t} message] $message [::zd::spice::output_of $results t 1]
+} -result [list 1 {ngspice failed for 't' (exit 1), see run.log} "ZD-MARK p0\ndoAnalyses: TRAN:  Timestep too small; time = 7e-09\n"]
+
+test spice-2.9 {exit 1 without an aborted transient fails even where aborts are taken} -body {
+    ::zd::spice::output_of {t {status 1 output {ZD-MARK p0} log run.log}} t 1
+} -returnCodes error -result {ngspice failed for 't' (exit 1), see run.log}
+
+test spice-2.10 {another exit status fails even with an aborted transient} -body {
+    ::zd::spice::output_of [dict create t [dict create status 139 output "ZD-MARK p0\nTimestep too small\n" log run.log]] t 1
+} -returnCodes error -result {ngspice failed for 't' (exit 139), see run.log}
 
 test spice-2.3 {clean output is returned} -body {
     ::zd::spice::output_of [dict create t [dict create status 0 output $discover_text log run.log]] t

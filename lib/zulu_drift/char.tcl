@@ -5,6 +5,7 @@ namespace eval ::zd::char {
     variable settle_fraction 0.01   ;# output must sit within 1% of its rail before the next edge
     variable pull_ohms 10e3         ;# disable arcs: pull to the opposite rail
     variable release_fraction 0.1   ;# disable arcs: output move that ends the delay
+    variable retry_extend_ns 0.0003 ;# longer windows for a transient that ngspice aborted
 }
 
 # THRESHOLDS
@@ -192,12 +193,17 @@ proc ::zd::char::arc_name {arc} {
     return $name
 }
 
-proc ::zd::char::point_times {slew load thresholds} {
+# Edge times of one point (ns). EXTEND lengthens each window, for a point
+# run again after ngspice aborted it.
+proc ::zd::char::point_times {slew load thresholds {extend 0}} {
     variable start_ns
     variable settle_ns
     variable settle_ns_per_pf
+    if {$extend eq ""} {
+        set extend 0
+    }
     set ramp [ramp_ns $slew $thresholds rise]
-    set window [expr {$ramp + $settle_ns + $settle_ns_per_pf * $load}]
+    set window [expr {$ramp + $settle_ns + $settle_ns_per_pf * $load + $extend}]
     set t0 $start_ns
     set t1 [expr {round(($t0 + $window) * 1e4) / 1e4}]
     set t2 [expr {round(($t1 + $window) * 1e4) / 1e4}]
@@ -277,8 +283,8 @@ proc ::zd::char::arc_deck {cell arc corner points} {
     set steps {}
     set index 0
     foreach point $points {
-        lassign $point slew load
-        set times [point_times $slew $load $thresholds]
+        lassign $point slew load extend
+        set times [point_times $slew $load $thresholds $extend]
         dict with times {}
         set start [expr {$in1 eq "rise" ? 0 : $vdd}]
         set other [expr {$vdd - $start}]
@@ -286,10 +292,11 @@ proc ::zd::char::arc_deck {cell arc corner points} {
         set ramp2 [ramp_ns $slew $thresholds $in2]
         set pwl [list 0 $start ${t0}n $start [Ns [expr {$t0 + $ramp1}]] $other ${t1}n $other \
                      [Ns [expr {$t1 + $ramp2}]] $start]
+        # the mark goes before the tran, so an aborted transient lands in its own block
         lappend steps "alter @vin\[pwl\] = \[ [join $pwl] \]" \
             "alter cload = [expr {$load * 1e-12}]" \
-            "tran [Ns [expr {$step / 10.0}]] [Ns [expr {$t2 + 0.01}]] 0 [Ns $step]" \
-            "echo ZD-MARK p$index"
+            "echo ZD-MARK p$index" \
+            "tran [Ns [expr {$step / 10.0}]] [Ns [expr {$t2 + 0.01}]] 0 [Ns $step]"
         foreach window [dict get $plan windows] number {1 2} inedge [list $in1 $in2] delay [list 0 $t1] {
             set td [expr {$delay > 0 ? "td=${delay}n " : ""}]
             set edge [dict get $window edge]
@@ -341,10 +348,10 @@ proc ::zd::char::arc_figures {blocks arc corner points} {
     set figures {}
     set index 0
     foreach point $points {
-        lassign $point slew load
+        lassign $point slew load extend
         set label p$index
         set get [list ::zd::spice::value $blocks $label]
-        set times [point_times $slew $load $thresholds]
+        set times [point_times $slew $load $thresholds $extend]
         set spans [list [expr {([dict get $times t1] - [dict get $times t0]) * 1e-9}] \
                         [expr {([dict get $times t2] - [dict get $times t1]) * 1e-9}]]
 
@@ -425,8 +432,8 @@ proc ::zd::char::tristate_deck {cell corner output vectors slew} {
         foreach input $inputs value [split $vector ""] {
             lappend steps "alter @vin_[string tolower $input]\[dc\] = [expr {$value * $vdd}]"
         }
-        lappend steps "tran [Ns [expr {$step / 10.0}]] [Ns [expr {$t2 + 0.01}]] 0 [Ns $step]" \
-            "echo ZD-MARK $vector" \
+        lappend steps "echo ZD-MARK $vector" \
+            "tran [Ns [expr {$step / 10.0}]] [Ns [expr {$t2 + 0.01}]] 0 [Ns $step]" \
             "meas tran q1 integ i(vout) from=${t0}n to=${t1}n" \
             "meas tran q2 integ i(vout) from=${t1}n to=${t2}n"
     }
@@ -599,6 +606,7 @@ proc ::zd::char::run {cellnames cornernames grids midpoints} {
         }
     }
     set results [::zd::spice::run_jobs $jobs]
+    set retried [retry_aborted $plan $results]
 
     set collected {}
     set failures {}
@@ -606,10 +614,19 @@ proc ::zd::char::run {cellnames cornernames grids midpoints} {
         lassign $item kind tag cornername cellname
         set corner [::zd::kit::corner $cornername]
         if {[catch {
-            set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag]]
+            set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag [expr {$kind eq "arc"}]]]
             switch -- $kind {
                 arc {
                     lassign $item kind tag cornername cellname arc points
+                    if {[dict exists $retried $tag]} {
+                        lassign [dict get $retried $tag] indices again againblocks
+                        set number 0
+                        foreach index $indices point $again {
+                            dict set blocks p$index [dict get $againblocks p$number]
+                            lset points $index $point
+                            incr number
+                        }
+                    }
                     set figures [arc_figures $blocks $arc $corner $points]
                     dict lappend collected "$cornername $cellname" [list arc $arc $figures]
                 }
@@ -631,6 +648,47 @@ proc ::zd::char::run {cellnames cornernames grids midpoints} {
         error "characterisation failed:\n[join $failures \n]"
     }
     return $collected
+}
+
+# ngspice now and then aborts a transient with "timestep too small" where a
+# time point falls within rounding of a PWL corner (inv_4 at 22.065 ns). Each
+# such point is run once more with its windows 0.3 ps longer, which moves the
+# corners; a second abort fails the cell. Returns tag -> {indices points blocks}.
+proc ::zd::char::retry_aborted {plan results} {
+    variable retry_extend_ns
+    set jobs {}
+    set pending {}
+    foreach item $plan {
+        lassign $item kind tag cornername cellname arc points
+        if {$kind ne "arc" || [catch {::zd::spice::blocks [::zd::spice::output_of $results $tag 1]} blocks]} {
+            continue
+        }
+        set indices [lmap label [::zd::spice::aborted $blocks] {string range $label 1 end}]
+        if {![llength $indices]} {
+            continue
+        }
+        set again [lmap index $indices {list {*}[lrange [lindex $points $index] 0 1] $retry_extend_ns}]
+        set cell [dict get $::zd::cells $cellname]
+        set corner [::zd::kit::corner $cornername]
+        lappend jobs [dict create tag "$tag again" transients [llength $again] \
+            dir [file join $::zd::builddir runs $cornername $cellname "[arc_name $arc]_again"] \
+            deck [arc_deck $cell $arc $corner $again]]
+        dict set pending $tag [list $indices $again]
+        puts "$tag: ngspice aborted [llength $indices] transients, run again with windows [expr {$retry_extend_ns * 1000}] ps longer"
+    }
+    if {![llength $jobs]} {
+        return {}
+    }
+    set results [::zd::spice::run_jobs $jobs]
+    set retried {}
+    dict for {tag item} $pending {
+        if {[catch {::zd::spice::blocks [::zd::spice::output_of $results "$tag again" 1]} blocks]} {
+            error "$tag: the transients run again failed: $blocks"
+        }
+        dict set retried $tag [list {*}$item $blocks]
+    }
+    ::zd::spice::count_retries [llength [concat {*}[lmap {tag item} $pending {lindex $item 0}]]]
+    return $retried
 }
 
 proc ::zd::char::figure_at {figures slew load} {

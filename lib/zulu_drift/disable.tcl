@@ -187,8 +187,8 @@ proc ::zd::disable::deck {arc header corner points} {
         lappend steps "alter @vin\[pwl\] = \[ 0 $start ${start_ns}n $start [format %.6g [expr {$start_ns + $ramp}]]n [expr {$vdd - $start}] \]" \
             "alter cload = [expr {$load * 1e-12}]" \
             "alter vton dc = [format %.9g [expr {$crossing * 1e-9}]]" \
-            "tran [format %.6g [expr {$step / 10.0}]]n [format %.6g $stop]n 0 [format %.6g $step]n" \
             "echo ZD-MARK p$index" \
+            "tran [format %.6g [expr {$step / 10.0}]]n [format %.6g $stop]n 0 [format %.6g $step]n" \
             "meas tran before find v([string tolower $output]) at=${start_ns}n" \
             "meas tran moved when v([string tolower $output])=[format %.6g $level] $outedge=1" \
             "meas tran early when v([string tolower $output])=[format %.6g [expr {$driven ? $high : $low}]] $outedge=1" \

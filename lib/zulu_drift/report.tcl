@@ -106,6 +106,7 @@ proc ::zd::report::counts {path command} {
         "ngspice sessions: [dict get $counts sessions]" \
         "transients: [dict get $counts transients]" \
         "operating points: [dict get $counts operating_points]" \
+        "transients run again after an ngspice abort: [dict get $counts retried]" \
         "workers: [::zd::spice::worker_count]" \
         [format "ngspice wall time: %.0f s" [dict get $counts seconds]]]
     WriteLines $path $lines

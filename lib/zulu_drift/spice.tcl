@@ -3,7 +3,7 @@ namespace eval ::zd::spice {
     variable running 0
     variable queue {}
     variable results {}
-    variable counts {sessions 0 transients 0 operating_points 0 seconds 0.0}
+    variable counts {sessions 0 transients 0 operating_points 0 seconds 0.0 retried 0}
     variable deckdir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] decks]
 }
 
@@ -129,16 +129,27 @@ proc ::zd::spice::Collect {pipe job sofar} {
     incr running -1
 }
 
-# Output of one job, or an error naming its log when ngspice failed.
-proc ::zd::spice::output_of {results tag} {
+# Output of one job, or an error naming its log when ngspice failed. With
+# ABORTS, exit status 1 is taken when ngspice printed an aborted transient,
+# because it then exits 1 after finishing the session; the aborted blocks fail
+# on their own.
+proc ::zd::spice::output_of {results tag {aborts 0}} {
     if {![dict exists $results $tag]} {
         error "no ngspice result for '$tag'"
     }
     set result [dict get $results $tag]
-    if {[dict get $result status] != 0} {
+    set explained [expr {$aborts && [dict get $result status] == 1
+                         && [string first "Timestep too small" [dict get $result output]] >= 0}]
+    if {[dict get $result status] != 0 && !$explained} {
         error "ngspice failed for '$tag' (exit [dict get $result status]), see [dict get $result log]"
     }
     foreach line [split [dict get $result output] "\n"] {
+        # a failed measurement is judged in its own block, and after an
+        # aborted last transient ngspice also reports an empty netlist
+        if {[regexp {^\s*Error: measure\s} $line]
+            || ($explained && [regexp {^\s*Error: incomplete or empty netlist} $line])} {
+            continue
+        }
         if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
             error "ngspice reported '[string trim $line]' for '$tag', see [dict get $result log]"
         }
@@ -149,8 +160,9 @@ proc ::zd::spice::output_of {results tag} {
 # OUTPUT PARSING
 
 # Blocks of ngspice output after each 'ZD-MARK label' echo. Each block is a
-# dict of name -> value from "name = value" lines, plus the names of
-# measurements that ngspice reports as failed.
+# dict of name -> value from "name = value" lines, the names of measurements
+# that ngspice reports as failed, and whether ngspice aborted a transient in
+# the block (timestep too small).
 proc ::zd::spice::blocks {output} {
     set blocks {}
     set label ""
@@ -160,13 +172,18 @@ proc ::zd::spice::blocks {output} {
             if {[dict exists $blocks $label]} {
                 error "ngspice output repeats the block '$label'"
             }
-            dict set blocks $label {values {} failed {}}
+            dict set blocks $label {values {} failed {} aborted 0}
             continue
         }
         if {$label eq ""} {
             continue
         }
-        if {[regexp {^\s*meas\s+\S+\s+(\S+)\s.*failed!?\s*$} $line -> name]} {
+        if {[regexp {Timestep too small} $line]} {
+            dict set blocks $label aborted 1
+            continue
+        }
+        if {[regexp {^\s*meas\s+\S+\s+(\S+)\s.*failed!?\s*$} $line -> name]
+            || [regexp {^\s*Error: measure\s+(\S+)} $line -> name]} {
             dict with blocks $label {lappend failed [string tolower $name]}
             continue
         }
@@ -192,6 +209,9 @@ proc ::zd::spice::value {blocks label name} {
         error "ngspice output has no block '$label'"
     }
     set name [string tolower $name]
+    if {[dict exists $blocks $label aborted] && [dict get $blocks $label aborted]} {
+        error "ngspice aborted the transient of block '$label' (timestep too small)"
+    }
     if {$name in [dict get $blocks $label failed]} {
         error "measurement '$name' failed in block '$label'"
     }
@@ -199,6 +219,21 @@ proc ::zd::spice::value {blocks label name} {
         error "measurement '$name' missing in block '$label'"
     }
     return [dict get $blocks $label values $name]
+}
+
+proc ::zd::spice::aborted {blocks} {
+    set labels {}
+    dict for {label block} $blocks {
+        if {[dict exists $block aborted] && [dict get $block aborted]} {
+            lappend labels $label
+        }
+    }
+    return $labels
+}
+
+proc ::zd::spice::count_retries {count} {
+    variable counts
+    dict incr counts retried $count
 }
 
 proc ::zd::spice::counts {} {
