@@ -17,8 +17,13 @@ foreach cell $cells {
 write_arc_report reports/arcs.md $label
 
 # GRID REFINEMENT
+# ebufn_2's enable arc bends at slow TE_B edges, where the pull-up turns on
+# before the 50% crossing. At 13 points an axis, 18 of its midpoints at 125 C
+# missed 5% or 2 ps (up to 12.8%, 4.4 ps), so its axes may hold 17.
 if {$grids eq "refined"} {
-    foreach item [refine_grid $cells -corner $corners] {
+    set history [refine_grid [lsearch -all -inline -not $cells ebufn_2] -corner $corners]
+    lappend history {*}[refine_grid ebufn_2 -corner $corners -points 17]
+    foreach item $history {
         lassign $item pass cell slews loads worst
         puts [format "refine pass %d %s: %d x %d grid, worst excess %.2f ps" $pass $cell $slews $loads [expr {$worst * 1000}]]
     }

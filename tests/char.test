@@ -265,28 +265,45 @@ test char-4.4 {missing grid file fails} -body {
 set ci_flow [read_text [file join $root flows ci.tcl]]
 regexp -line {^set cells \{(.*)\}$} $ci_flow -> ci_cells
 
-test char-4.5 {every CI cell has a committed grid of at most 13 points an axis} -body {
+test char-4.5 {every CI cell has a committed grid of at most 17 points an axis} -body {
     set result {}
     foreach cellname $ci_cells {
         set grid [::zd::char::read_grid [::zd::char::grid_file $cellname]]
-        lappend result [expr {[llength [dict get $grid slews]] <= 13 && [llength [dict get $grid loads]] <= 13}]
+        lappend result [expr {[llength [dict get $grid slews]] <= 17 && [llength [dict get $grid loads]] <= 17}]
     }
     list [llength $ci_cells] [lsort -unique $result]
 } -result {3 1}
 
-test char-4.6 {every committed grid holds at most 13 points an axis} -body {
+# Axis limits that the library flow gives by cell, 13 where it names none.
+set library_flow [read_text [file join $root flows library.tcl]]
+set point_limits {}
+foreach {- cellname limit} [regexp -all -inline -line {refine_grid (\w+) -corner \$corners -points (\d+)} $library_flow] {
+    dict set point_limits $cellname $limit
+}
+
+test char-4.6 {every committed grid holds at most its flow's points an axis} -body {
     set files [glob -nocomplain -directory [file join $root grids] *.grid]
     set large {}
     foreach path $files {
         set grid [::zd::char::read_grid $path]
+        set cellname [file rootname [file tail $path]]
+        set limit [expr {[dict exists $point_limits $cellname] ? [dict get $point_limits $cellname] : 13}]
         foreach key {slews loads} {
-            if {[llength [dict get $grid $key]] > 13} {
+            if {[llength [dict get $grid $key]] > $limit} {
                 lappend large "[file tail $path] $key"
             }
         }
     }
     list [expr {[llength $files] >= [llength $ci_cells]}] $large
 } -result {1 {}}
+
+test char-4.8 {the limit of -points is checked before any run} -body {
+    refine_grid inv_1 -corner fresh_tt_025C_1v80 -points 1
+} -returnCodes error -result {refine_grid: -points must be an integer of at least 2, not '1'}
+
+test char-4.9 {refine_grid without -corner fails before any run} -body {
+    refine_grid inv_1
+} -returnCodes error -result {usage: refine_grid CELLS -corner CORNERS ?-points N?}
 
 test char-4.7 {CI characterises on committed grids and does not refine} -body {
     list [regexp -line {^\s*char_cell\s.*-grid\s+committed\M} $ci_flow] [regexp {refine_grid} $ci_flow]

@@ -30,6 +30,18 @@ test report-2.2 {a garbled value fails} -body {
 
 # SIGN-OFF REPORT READING
 
+proc arc_errors_of {items classes} {
+    ::zd::report::arc_errors [dict create checks [dict create arcs [dict create items $items]]] $classes
+}
+
+proc write_case {name text} {
+    set path [file join [::tcltest::temporaryDirectory] $name]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+
 test report-3.1 {arc errors against the slowest ngspice value, sign kept} {
     set errors [dict get [::zd::report::arc_errors [::zd::report::read_json [file join $cases report_small.json]] {cellx/A-Y combinational}] combinational]
     lmap item $errors {format %.3f [lindex $item 1]}
@@ -45,23 +57,48 @@ test report-3.6 {items go to the class of their arc, when included} -body {
         {name c/k/delay/A-Z/rise table_ps 103 ngspice_ps {100}}
         {name c/k/slew/TE_B-Z@!A/fall/bend2 table_ps 48 ngspice_ps {50}}
     }
-    set errors [::zd::report::arc_errors [dict create checks [dict create arcs [dict create items $items]]] \
-        {c/A-Z combinational c/TE_B-Z@!A three_state_enable c/TE_B-Z@A three_state_enable}]
+    set errors [arc_errors_of $items {c/A-Z combinational c/TE_B-Z@!A {three_state_enable three_state_disable}}]
     lmap {class list} $errors {list $class [format %.1f [lindex $list 0 1]]}
 } -result {{combinational 3.0} {three_state_enable -4.0}}
+test report-3.11 {an enable arc is found whichever order its disable twin was read in} -body {
+    set items {{name c/k/delay/TE_B-Z@A/rise table_ps 103 ngspice_ps {100}}}
+    list [dict keys [arc_errors_of $items {c/TE_B-Z@A {three_state_disable three_state_enable}}]] \
+         [dict keys [arc_errors_of $items {c/TE_B-Z@A {three_state_enable three_state_disable}}]]
+} -result {three_state_enable three_state_enable}
+test report-3.12 {an item whose key holds only a disable arc fails} -body {
+    arc_errors_of {{name c/k/delay/TE_B-Z@A/rise table_ps 1 ngspice_ps {1}}} {c/TE_B-Z@A three_state_disable}
+} -returnCodes error -result {arcs item 'c/k/delay/TE_B-Z@A/rise' names 0 simulated arc types ()}
+test report-3.13 {arc classes of a written Liberty keep both types of a shared key} -body {
+    set path [write_case classes.lib {library ("l") {
+    cell ("c") {
+        pin ("Z") {
+            direction : "output" ;
+            timing () {
+                related_pin : "TE_B" ;
+                timing_type : "three_state_enable" ;
+                when : "A" ;
+            }
+            timing () {
+                related_pin : "TE_B" ;
+                timing_type : "three_state_disable" ;
+                when : "A" ;
+            }
+            timing () {
+                related_pin : "A" ;
+            }
+        }
+    }
+}}]
+    ::zd::report::arc_classes [list $path]
+} -cleanup {
+    file delete $path
+} -result {c/TE_B-Z@A {three_state_enable three_state_disable} c/A-Z combinational}
 test report-3.7 {an item of an arc that no Liberty holds fails} -body {
     ::zd::report::arc_errors {checks {arcs {items {{name c/k/delay/B-Z/rise table_ps 1 ngspice_ps {1}}}}}} {c/A-Z combinational}
 } -returnCodes error -result {arcs item 'c/k/delay/B-Z/rise' names an arc that no Liberty file holds}
 
 # DISABLE CHECK TABLES
 
-proc write_case {name text} {
-    set path [file join [::tcltest::temporaryDirectory] $name]
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-    return $path
-}
 test report-3.8 {disable rows read with their error} -body {
     set path [write_case disable_good.csv "arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct\nebufn when A cell_fall,delay,1.5,0.01,0.0166,0.0165,0.6061"]
     lmap item [::zd::report::disable_errors [list $path]] {lindex $item 1}

@@ -98,11 +98,25 @@ proc char_cell {args} {
 }
 
 # Grid refinement of the main job: midpoints against bilinear
-# interpolation, at most two passes and 13 points an axis.
+# interpolation, at most two passes and 13 points an axis unless -points
+# gives another limit.
+# refine_grid CELLS -corner CORNERS ?-points N?
 proc refine_grid {args} {
-    lassign [::zd::commands::options $args {corner {}}] positional options
+    lassign [::zd::commands::options $args [dict create corner {} points $::zd::table::axis_limit]] positional options
     set cellnames [concat {*}$positional]
     set cornernames [dict get $options corner]
+    set limit [dict get $options points]
+    if {![llength $cellnames] || ![llength $cornernames]} {
+        error "usage: refine_grid CELLS -corner CORNERS ?-points N?"
+    }
+    if {![string is integer -strict $limit] || $limit < 2} {
+        error "refine_grid: -points must be an integer of at least 2, not '$limit'"
+    }
+    foreach cellname $cellnames {
+        if {![dict exists $::zd::cells $cellname]} {
+            error "read_netlist must read $cellname before refine_grid"
+        }
+    }
     set grids {}
     foreach cellname $cellnames {
         dict set grids $cellname [::zd::char::namesake_grid [dict get $::zd::cells $cellname]]
@@ -137,8 +151,8 @@ proc refine_grid {args} {
                 }
             }
             set newgrid [dict create \
-                slews [::zd::table::refine_axis [dict get $grid slews] $slewcandidates] \
-                loads [::zd::table::refine_axis [dict get $grid loads] $loadcandidates]]
+                slews [::zd::table::refine_axis [dict get $grid slews] $slewcandidates $limit] \
+                loads [::zd::table::refine_axis [dict get $grid loads] $loadcandidates $limit]]
             lappend history [list $pass $cellname [llength [dict get $grid slews]] [llength [dict get $grid loads]] $worst]
             if {$newgrid ne $grid} {
                 set changed 1
@@ -151,7 +165,7 @@ proc refine_grid {args} {
     }
     foreach cellname $cellnames {
         ::zd::char::write_grid [::zd::char::grid_file $cellname] $cellname [dict get $grids $cellname] \
-            "refine_grid at [join $cornernames {, }]"
+            "refine_grid at [join $cornernames {, }], at most $limit points an axis"
     }
     return $history
 }
