@@ -170,3 +170,18 @@ These cases were found by simulating the plan's methods on the six cells.
      - serious
      - three-state arc names end in ``_enable`` or ``_disable``
      - ``char-6.7``, ``char-6.8``; ``make library``
+   * - 5
+     - ngspice 45 aborts a transient with "timestep too small" where a time point falls within rounding of a PWL corner: inv_4 at 0.32025 pF with a 1.5 ns slew stops at the falling edge (22.065 ns), and the whole cell failed in ``make library``
+     - serious
+     - each aborted transient is run once more with its windows 0.3 ps longer, which moves the corners; a second abort fails the cell. ngspice exits 1 after such an abort, which is accepted only when an abort was printed, and every value of an aborted block fails
+     - ``char-9.1`` (two aborted inv_4 points run again, one within 0.5 ps of a deck that moved only the edge); ``spice-2.5`` to ``spice-2.10``; retries counted in ``reports/benchmark.md``
+   * - 6
+     - at 13 points an axis, 18 midpoints of ebufn_2's enable arc (A high) at 125 C missed 5% or 2 ps, up to 12.8% (4.4 ps) at 0.863 ns and 7.1 fF, because the pull-up turns on before TE_B's 50% crossing at slow edges; sign-off's own between-point samples passed
+     - serious
+     - ebufn_2's axes may hold 17 points (``refine_grid -points``), with the reason in ``flows/library.tcl``
+     - ``reports/refinement.md``; ``char-4.6``, ``char-4.8``
+   * - 7
+     - an enable and a disable arc of the same side state share sign-off's item name (``TE_B-Z@A``), so the histogram counted the enable items as disable ones and dropped the enable class
+     - minor
+     - every type under a key is kept, and sign-off's items take the simulated one
+     - ``report-3.11`` to ``report-3.13``

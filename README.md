@@ -34,6 +34,8 @@ make library    # main job: refined grids, all six cells at both fresh corners, 
 make check      # tests: the CI sample on committed grids, tcltest, path, disable and mapping checks, signoff run
 ```
 
+`make library GRIDS=committed` characterises on the committed grids in `grids/` without refining them again.
+
 `.ci/run` installs the Debian packages, runs `make check`, prints `signoff/pending` and the sign-off verdict, and ends with a line `N passed, N failed`.
 
 Sign-off has two configurations. `signoff/zulu-drift.toml` judges the CI sample (inv_1, nand3_1 and ebufn_2), and its `rebuilt` check holds the committed samples in `reports/liberty/` to what CI builds. `signoff/zulu-drift-library.toml` judges all six cells in `make library`.

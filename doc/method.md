@@ -43,9 +43,11 @@ Sign-off simulates the enable arcs but not the disable arcs. `check_disable` the
 
 Leakage is an operating point per input state at the corner's temperature, with the output open and no pull. Its deck lowers gmin to 1e-15 S. At ngspice's default of 1e-12 S, the conductance across each junction gave inv_1 3.46 pW with A low at 25 C, where the cell itself leaks 0.225 pW. A missing crossing, a failed measurement or a non-converged run fails the cell. Nothing is defaulted.
 
+ngspice 45 now and then aborts a transient with "timestep too small" where a time point falls within rounding of a PWL corner (33 of 31,413 transients in `make library GRIDS=committed` at commit 8865f30). Such a point is run once more with each window 0.3 ps longer, which moves the corners, and a second abort fails the cell.
+
 ## Grid refinement
 
-Sign-off compares tables between grid points as well as on them, so the grid gains points where bilinear interpolation would miss. In the main job, `refine_grid` simulates the midpoint of every slew interval, every load interval and every cell of the grid, for every arc at both fresh corners. A midpoint whose delay or slew differs from the interpolated value by more than 2.5% or 1 ps, whichever is larger, is added to its axis. The largest misses are added first, with at most two passes and at most 13 points an axis. The resulting index lists are committed in `grids/`, and CI characterises on them without refining again. The residual midpoint errors of the final grid are in `reports/refinement.md`. Signoff's `rebuilt` check holds the committed Liberty samples in `reports/liberty/` to what CI builds, within 1% or 0.5 ps.
+Sign-off compares tables between grid points as well as on them, so the grid gains points where bilinear interpolation would miss. In the main job, `refine_grid` simulates the midpoint of every slew interval, every load interval and every cell of the grid, for every arc at both fresh corners. A midpoint whose delay or slew differs from the interpolated value by more than 2.5% or 1 ps, whichever is larger, is added to its axis. The largest misses are added first, with at most two passes and at most 13 points an axis. ebufn_2 may have 17, because its enable arc bends at slow TE_B edges, where the pull-up turns on before the 50% crossing. With 13 points, 18 of its midpoints at 125 C missed 5% or 2 ps. The resulting index lists are committed in `grids/`, and CI characterises on them without refining again. The residual midpoint errors of the final grid are in `reports/refinement.md`. Signoff's `rebuilt` check holds the committed Liberty samples in `reports/liberty/` to what CI builds, within 1% or 0.5 ps.
 
 ## Checks that the project owns
 
