@@ -55,6 +55,24 @@ test disable-3.7 {a zero simulated delay fails} -body {
     ::zd::disable::compare 0.01 0.0
 } -returnCodes error -result {simulated disable delay 0.0 ns is not positive}
 
+# WORST ENTRY
+
+test disable-3.8 {the larger negative error is the worst, after a smaller positive one} -body {
+    dict get [::zd::disable::worst {{figure delay error 0.02} {figure transition error -0.05}}] figure
+} -result transition
+
+test disable-3.9 {the larger negative error is the worst, before a smaller positive one} -body {
+    dict get [::zd::disable::worst {{figure transition error -0.05} {figure delay error 0.02}}] figure
+} -result transition
+
+test disable-3.10 {no entries fail} -body {
+    ::zd::disable::worst {}
+} -returnCodes error -result {no disable entries to compare}
+
+test disable-3.11 {a garbled error fails} -body {
+    ::zd::disable::worst {{figure delay error n/a}}
+} -returnCodes error -result {disable entry error 'n/a' is not a number}
+
 # SECOND SIMULATION OF A BUILT LIBERTY
 
 use_test_build $root disable

@@ -271,6 +271,24 @@ proc ::zd::disable::compare_arcs {cornername header arcs pointlists} {
     return $entries
 }
 
+# Entry with the largest error magnitude.
+proc ::zd::disable::worst {entries} {
+    set result {}
+    foreach entry $entries {
+        set error [dict get $entry error]
+        if {![string is double -strict $error]} {
+            error "disable entry error '$error' is not a number"
+        }
+        if {$result eq "" || abs($error) > abs([dict get $result error])} {
+            set result $entry
+        }
+    }
+    if {$result eq ""} {
+        error "no disable entries to compare"
+    }
+    return $result
+}
+
 proc ::zd::disable::check {cornernames} {
     if {![llength $cornernames]} {
         error "check_disable needs at least one corner"
@@ -298,7 +316,6 @@ proc ::zd::disable::check {cornernames} {
         dict set outcome $cornername $entries
         set lines {}
         set previous ""
-        set worst 0.0
         foreach entry $entries {
             lassign [lmap key {arc figure slew load liberty simulated error pass ongrid} {dict get $entry $key}] \
                 label figure slew load table simulated error pass ongrid
@@ -308,7 +325,6 @@ proc ::zd::disable::check {cornernames} {
             }
             lappend lines [format "%-10.5g %-10.5g %-11s %10.5f %10.5f %+8.2f%% %s" $slew $load \
                 [expr {$ongrid ? $figure : "$figure*"}] $table $simulated [expr {100 * $error}] [expr {$pass ? "" : "FAIL"}]]
-            set worst [expr {max($worst, abs($error))}]
             if {!$pass} {
                 lappend failures "$cornername $label $figure at slew $slew ns, load $load pF: [format %+.2f%% [expr {100 * $error}]]"
             }
@@ -318,7 +334,7 @@ proc ::zd::disable::check {cornernames} {
             "Liberty: [::zd::report::relative $liberty]" \
             "Each entry is simulated again with a deck of its own (decks/disable.sp): the pull is a behavioural source switched in at the computed threshold crossing, and the delay is read from the output's own crossing time." \
             "Bound: 5% or 2 ps, whichever is larger. Entries marked * lie between grid points and are read by bilinear interpolation." \
-            {*}$lines "" [format "worst error %.2f%% over %d entries" [expr {100 * $worst}] [llength $entries]]]
+            {*}$lines "" [format "worst error %.2f%% over %d entries" [expr {100 * abs([dict get [worst $entries] error])}] [llength $entries]]]
         ::zd::report::WriteLines [file join $::zd::builddir reports disable_$cornername.txt] $report
         set rows [list "arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct"]
         foreach entry $entries {

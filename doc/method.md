@@ -43,7 +43,7 @@ Sign-off simulates the enable arcs but not the disable arcs. `check_disable` the
 
 Leakage is an operating point per input state at the corner's temperature, with the output open and no pull. Its deck lowers gmin to 1e-15 S. At ngspice's default of 1e-12 S, the conductance across each junction gave inv_1 3.46 pW with A low at 25 C, where the cell itself leaks 0.225 pW. A missing crossing, a failed measurement or a non-converged run fails the cell. Nothing is defaulted.
 
-ngspice 45 now and then aborts a transient with "timestep too small" where a time point falls within rounding of a PWL corner (33 of 31,413 transients in `make library GRIDS=committed` at commit 8865f30). Such a point is run once more with each window 0.3 ps longer, which moves the corners, and a second abort fails the cell.
+ngspice 45 now and then aborts a transient with "timestep too small" where a time point falls within rounding of a PWL corner (43 of 36,063 transients in `make library GRIDS=committed` at commit ee9c8e3). Such a point is run once more with each window 0.3 ps longer, which moves the corners, and a second abort fails the cell.
 
 ## Grid refinement
 
