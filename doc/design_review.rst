@@ -185,3 +185,8 @@ These cases were found by simulating the plan's methods on the six cells.
      - minor
      - every type under a key is kept, and sign-off's items take the simulated one
      - ``report-3.11`` to ``report-3.13``
+   * - 8
+     - OpenSTA adds the driver-off capacitance of ebufn_2's Z (2.8 fF) to the load of the net it drives, while the tables take the index as the external load, as sign-off's re-simulation does, so STA reads them 2.8 fF high. The CI path gained +6.7% (rise, 25 C) with one ebufn_2 stage, against under 1% for the inverter and NAND3 path alone
+     - serious
+     - none yet. Indexing by total load, as the kit indexes its ebufn_2 (first load 3.25 fF, which is 0.5 fF plus its Z capacitance of 2.75 fF), would move the tables away from what sign-off's arcs check simulates. This was reasoned, not run. ``signoff/pending`` holds the row
+     - the path check in ``make check`` and ``make library`` (``reports/path.txt``) bounds the effect at 10%

@@ -37,7 +37,7 @@ ebufn_2 gives two enable and two disable arcs from TE_B, one for each level of A
 
 - An enable arc starts with TE_B high and Z held at the other rail by `.ic`, so the output starts where sign-off starts it. The first edge enables and is measured like a combinational edge (50% to 50%, 20% to 80%). The second edge releases Z onto the capacitor, and only its energy is used, because the turning-off driver moves the floating node (76 mV into 5 fF).
 - A disable arc starts enabled. A 10 kOhm switch to the opposite rail closes as TE_B crosses its 50% threshold on the disabling edge, and the delay runs from that crossing to Z moving 10% of VDD away from its driven rail. A resistor held on throughout would not do, because the enabled driver holds Z at 1.176 V against it (0.251 V when driving low), already past the 10% move. The transition is the released output's 20% to 80% time under the pull. It describes the test load as much as the cell, but OpenSTA warns about a disable table without one.
-- The capacitance of Z is taken with the driver off. A ramp source drives Z in every input state in which discovery found it floating, and the charge over the swing is averaged over those states.
+- The capacitance of Z is taken with the driver off. A ramp source drives Z in every input state in which discovery found it floating, and the charge over the swing is averaged over those states. OpenSTA adds this capacitance to the load of the net that Z drives, while the tables, like sign-off's re-simulation, take their index as the external load. STA therefore reads ebufn_2's tables 2.8 fF high, which added 6.7% to the CI path. This stands open in `signoff/pending`.
 
 Sign-off simulates the enable arcs but not the disable arcs. `check_disable` therefore simulates every disable table again with a deck of its own (`decks/disable.sp`). There the pull is a behavioural current switched in at the computed crossing time, and the delay is read from the output's own crossing time. It compares the row of the largest slew and the column of the middle load, on grid points and between them, against 5% or 2 ps. Against a 10 uA current-source charge of Z, the driver-off capacitance agrees within 5% (`char-8.1`).
 
