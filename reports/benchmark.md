@@ -8,7 +8,7 @@ CI must end within 60 minutes on two cores. We keep the budget as counts, becaus
 | main job | all six cells at both fresh corners on the committed grids, every midpoint simulated | 114 | 36,063 | 160 | 43 | 8 | 1,662 s | 30 min for all of `make library GRIDS=committed` |
 | refinement of ebufn_2 | two passes from the namesake's 7 x 7 grid, at most 17 points an axis | 29 | 7,948 | 24 | 0 | 8 | 708 s | 12 min |
 
-The CI row is `.ci/run` on a clean clone of commit e29044b with an empty HOME, held to two cores by `taskset -c 0,1`. Of its 18 min, the characterisation took 11.5 min, the tcltest suites 5.7 min (their own ngspice sessions are not in the counts above), and the path, disable and mapping checks and `signoff run` together under 2 min. The main-job row is `make library GRIDS=committed` at commit ee9c8e3 on eight cores. The refinement row is the `refine_grid ebufn_2 -points 17` call of `flows/library.tcl`, run on its own at commit 8865f30.
+The CI row is `.ci/run` on a clean clone of commit e29044b with an empty HOME, held to two cores by `taskset -c 0,1`. Of its 18 min, the characterisation took 11.5 min, the tcltest suites 5.7 min (their own ngspice sessions are not in the counts above), and the path, disable and mapping checks and `signoff run` together under 2 min. The main-job row is `make library GRIDS=committed` at commit ee9c8e3 on eight cores. The refinement row is the `refine_grid ebufn_2 -points 17` call of `flows/library.tcl`, run on its own at commit 918e6e2.
 
 Refining all six cells from the namesakes' grids, as plain `make library` does, took 42 minutes on six workers at commit 7a292ba (two passes with every midpoint, both corners). That run's final characterisation then stopped on an aborted inv_4 transient, which is why the reruns above exist.
 
