@@ -57,19 +57,7 @@ proc ::zd::disable::Table {statements name} {
     if {![llength $found]} {
         return {}
     }
-    set slews {}
-    set loads {}
-    set rows {}
-    foreach statement [lindex $found 0 3] {
-        if {[lindex $statement 0] ne "complex"} {
-            continue
-        }
-        switch -- [lindex $statement 1] {
-            index_1 {set slews [::zd::kit::numbers [lindex $statement 2 0]]}
-            index_2 {set loads [::zd::kit::numbers [lindex $statement 2 0]]}
-            values {set rows [lmap row [lindex $statement 2] {::zd::kit::numbers $row}]}
-        }
-    }
+    lassign [::zd::kit::table_data [lindex $found 0]] slews loads rows
     if {[llength $slews] < 2 || [llength $loads] < 2 || [llength $rows] != [llength $slews]} {
         error "table $name is not a two-axis table"
     }

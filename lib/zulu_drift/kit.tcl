@@ -388,17 +388,7 @@ proc ::zd::kit::namesake_indices {libcell outpin} {
     }
     foreach timing [find_groups [lindex $pins 0 3] timing] {
         foreach table [find_groups [lindex $timing 3] cell_rise] {
-            set slews {}
-            set loads {}
-            foreach statement [lindex $table 3] {
-                if {[lindex $statement 0] ne "complex"} {
-                    continue
-                }
-                switch -- [lindex $statement 1] {
-                    index_1 {set slews [numbers [lindex $statement 2 0]]}
-                    index_2 {set loads [numbers [lindex $statement 2 0]]}
-                }
-            }
+            lassign [table_data $table] slews loads
             if {[llength $slews] < 2 || [llength $loads] < 2} {
                 error "kit cell '$libcell' pin '$outpin' has a delay table without two indices"
             }
@@ -406,6 +396,24 @@ proc ::zd::kit::namesake_indices {libcell outpin} {
         }
     }
     error "kit cell '$libcell' pin '$outpin' has no cell_rise table"
+}
+
+# {index_1 index_2 rows} of one parsed table group; a missing part is empty.
+proc ::zd::kit::table_data {table} {
+    set slews {}
+    set loads {}
+    set rows {}
+    foreach statement [lindex $table 3] {
+        if {[lindex $statement 0] ne "complex"} {
+            continue
+        }
+        switch -- [lindex $statement 1] {
+            index_1 {set slews [numbers [lindex $statement 2 0]]}
+            index_2 {set loads [numbers [lindex $statement 2 0]]}
+            values {set rows [lmap row [lindex $statement 2] {numbers $row}]}
+        }
+    }
+    return [list $slews $loads $rows]
 }
 
 # Namesake arcs, structure only: {related_pin sense type when} per timing group.

@@ -27,10 +27,6 @@ proc ::zd::mapping::top_module {path} {
     return [lindex $names 1]
 }
 
-proc ::zd::mapping::library {liberty} {
-    return [::zd::kit::read_liberty $liberty]
-}
-
 # MAPPING LIBERTY
 
 # ABC refuses a Liberty with fewer than three cell classes, crashes without a
@@ -42,7 +38,7 @@ proc ::zd::mapping::library {liberty} {
 proc ::zd::mapping::mapping_liberty {liberty path} {
     variable tied_cell
     variable buffer_cell
-    lassign [library $liberty] text group
+    lassign [::zd::kit::read_liberty $liberty] text group
     set nand3 [::zd::kit::namesake nand3_1]
     set found [::zd::kit::find_groups [lindex $group 3] cell $nand3]
     if {[llength $found] != 1} {
@@ -212,7 +208,7 @@ proc ::zd::mapping::check_cells {counts cellnames} {
 proc ::zd::mapping::synthesise {rtl liberty rundir} {
     variable scriptdir
     set top [top_module $rtl]
-    lassign [library $liberty] text group
+    lassign [::zd::kit::read_liberty $liberty] text group
     set cellnames [lmap cell [::zd::kit::find_groups [lindex $group 3] cell] {lindex $cell 2 0}]
     set mappinglib [mapping_liberty $liberty [file join $rundir mapping.lib]]
     set mapped [file join $rundir mapped.v]
@@ -255,7 +251,7 @@ proc ::zd::mapping::prove {rtl mapped liberty top rundir} {
 
 proc ::zd::mapping::check {rtl liberty} {
     set top [top_module $rtl]
-    library $liberty
+    ::zd::kit::read_liberty $liberty
     set rundir [file join $::zd::builddir runs map $top [file rootname [file tail $liberty]]]
     set result [synthesise $rtl $liberty $rundir]
     prove $rtl [dict get $result mapped] $liberty $top $rundir
