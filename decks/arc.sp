@@ -16,5 +16,6 @@ Cload @OUTNODE@ 0 1f
 .control
 set num_threads=1
 @STEPS@
+echo ZD-END
 .endc
 .end

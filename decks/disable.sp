@@ -19,5 +19,6 @@ Bpull @OUTNODE@ @RAIL@ i=(v(@OUTNODE@)-v(@RAIL@))/10e3*u(time-v(ton))
 .control
 set num_threads=1
 @STEPS@
+echo ZD-END
 .endc
 .end

@@ -15,5 +15,6 @@ Xdut @NODES@ @LIBCELL@
 .control
 set num_threads=1
 @STEPS@
+echo ZD-END
 .endc
 .end

@@ -251,15 +251,43 @@ test char-4.1 {grid file reads} -body {
 
 test char-4.2 {unknown line fails} -body {
     ::zd::char::read_grid [file join $cases unknown_line.grid]
-} -returnCodes error -match glob -result {grid file '*unknown_line.grid' has an unknown line 'points 12'}
+} -returnCodes error -match glob -result {*unknown_line.grid line 3: unknown line 'points 12'}
 
 test char-4.3 {non-increasing axis fails} -body {
     ::zd::char::read_grid [file join $cases non_increasing.grid]
-} -returnCodes error -match glob -result {*slews axis is not strictly increasing at 0.0531329}
+} -returnCodes error -match glob -result {*non_increasing.grid line 1: slews axis is not strictly increasing at 0.0531329}
 
 test char-4.4 {missing grid file fails} -body {
     ::zd::char::read_grid [file join $cases no_such.grid]
 } -returnCodes error -match glob -result {grid file '*no_such.grid' does not exist}
+
+test char-4.10 {a negative load fails with its line} -body {
+    ::zd::char::read_grid [file join $cases negative_load.grid]
+} -returnCodes error -match glob -result {*negative_load.grid line 3: loads value '-0.0005' is not a positive number}
+
+test char-4.11 {a zero slew fails with its line} -body {
+    ::zd::char::read_grid [file join $cases zero_slew.grid]
+} -returnCodes error -match glob -result {*zero_slew.grid line 2: slews value '0' is not a positive number}
+
+test char-4.12 {a second slews line fails instead of replacing the first} -body {
+    ::zd::char::read_grid [file join $cases duplicate_slews.grid]
+} -returnCodes error -match glob -result {*duplicate_slews.grid line 4: second slews line (the first is line 2)}
+
+test char-4.13 {an unbalanced brace fails with the file, line and value} -body {
+    ::zd::char::read_grid [file join $cases unbalanced_brace.grid]
+} -returnCodes error -match glob -result {*unbalanced_brace.grid line 2: slews value '\{0.0531329' is not a positive number}
+
+test char-4.14 {a grid file with no loads line fails} -body {
+    ::zd::char::read_grid [file join $cases no_loads.grid]
+} -returnCodes error -match glob -result {*no_loads.grid: no loads line}
+
+test char-4.15 {a written grid reads back, and no partial file stays} -setup {
+    set dir [use_test_build $root grids]
+} -body {
+    set path [file join $dir inv_1.grid]
+    ::zd::char::write_grid $path inv_1 {slews {0.01 0.1} loads {0.001 0.01}} test
+    list [::zd::char::read_grid $path] [glob -nocomplain -directory $dir *.partial]
+} -result {{slews {0.01 0.1} loads {0.001 0.01}} {}}
 
 # Cells of the CI flow, read from the flow itself.
 set ci_flow [read_text [file join $root flows ci.tcl]]
@@ -299,11 +327,13 @@ test char-4.6 {every committed grid holds at most its flow's points an axis} -bo
 
 test char-4.8 {the limit of -points is checked before any run} -body {
     refine_grid inv_1 -corner fresh_tt_025C_1v80 -points 1
-} -returnCodes error -result {refine_grid: -points must be an integer of at least 2, not '1'}
+} -returnCodes error -result {refine_grid: -points: '1' is not an integer of at least 2
+usage: refine_grid CELLS -corner CORNERS ?-points N?}
 
 test char-4.9 {refine_grid without -corner fails before any run} -body {
     refine_grid inv_1
-} -returnCodes error -result {usage: refine_grid CELLS -corner CORNERS ?-points N?}
+} -returnCodes error -result {refine_grid: option '-corner' is required
+usage: refine_grid CELLS -corner CORNERS ?-points N?}
 
 test char-4.7 {CI characterises on committed grids and does not refine} -body {
     list [regexp -line {^\s*char_cell\s.*-grid\s+committed\M} $ci_flow] [regexp {refine_grid} $ci_flow]
@@ -414,7 +444,7 @@ proc release_run {driven level} {
     set deck [join [list "* release criterion" \
         "Vin in 0 pwl(0 0 1n 0 1.1n $::vdd)" \
         "Vout out 0 pwl(0 $start 1.2n $start 1.3n $final 5n $final)" \
-        ".control" "set num_threads=1" "tran 1p 2n" "echo ZD-MARK release" $measure ".endc" ".end"] \n]
+        ".control" "set num_threads=1" "tran 1p 2n" "echo ZD-MARK release" $measure "echo ZD-END" ".endc" ".end"] \n]
     set tag "release $driven $level"
     set results [::zd::spice::run_jobs [list [dict create tag $tag deck $deck \
         dir [file join $::zd::builddir runs release [string map {" " _} $tag]]]]]
@@ -465,7 +495,7 @@ proc current_charge {vector} {
         "Xdut a te_b 0 0 vpwr vpwr z sky130_fd_sc_hd__ebufn_2" \
         "Icharge 0 z 10u" ".ic v(z)=0" \
         ".control" "set num_threads=1" "tran 0.1p 2n 0 1p" "echo ZD-MARK charge" \
-        "meas tran full when v(z)=$::vdd rise=1" ".endc" ".end"] \n]
+        "meas tran full when v(z)=$::vdd rise=1" "echo ZD-END" ".endc" ".end"] \n]
     set tag "current $vector"
     set results [::zd::spice::run_jobs [list [dict create tag $tag deck $deck \
         dir [file join $::zd::builddir runs current_$vector]]]]

@@ -364,4 +364,27 @@ test discover-5.6 {a when naming another pin fails} -body {
     ::zd::discover::holds {A&C} {A 1 B 0}
 } -returnCodes error -result {condition 'A&C' names a pin outside A, B}
 
+# DEGENERATE CELLS
+
+test discover-6.1 {an output tied low through an always-on device fails discovery, naming its level} -body {
+    set cell [::zd::netlist::read [file join $root tests cases tied_output.sp] inv_1]
+    ::zd::discover::run $cell [file join $::zd::builddir runs discover tied_output]
+} -returnCodes error -result {inv_1 output Y never toggles: it is 0 at every input state}
+
+test discover-6.2 {an input that changes no output fails discovery, naming the input} -body {
+    set cell [::zd::netlist::read [file join $root tests cases unused_input.sp] nand3_1]
+    ::zd::discover::run $cell [file join $::zd::builddir runs discover unused_input]
+} -returnCodes error -result {nand3_1 input C changes no output at any state of the other inputs, so it has no arc}
+
+test discover-6.3 {an output floating at every state is named as never driven} -body {
+    set cell [dict create name cellx inputs A nets {A Y} devices {} ports {A Y} \
+        pins {A {direction input} Y {direction output}}]
+    set blocks {}
+    foreach label {{0 up} {0 down} {1 up} {1 down}} {
+        set level [expr {[lindex $label 1] eq "up" ? 1.8 : 0.0}]
+        dict set blocks $label [dict create values [dict create v(a) 0.0 v(y) $level] failed {} aborted 0]
+    }
+    ::zd::discover::analyse $cell $blocks 1.8
+} -returnCodes error -result {cellx output Y is never driven: it floats at every input state}
+
 cleanupTests

@@ -50,9 +50,18 @@ test kit-2.4 {corner names} -body {
     list [::zd::kit::corner fresh_tt_025C_1v80] [dict get [::zd::kit::corner fresh_tt_125C_1v80] temp]
 } -result {{name fresh_tt_025C_1v80 state fresh mission {} process tt temp 25 vdd 1.8} 125}
 
-test kit-2.5 {garbled corner name fails} -body {
-    ::zd::kit::corner tt_025C_1v80
-} -returnCodes error -match glob -result {corner name 'tt_025C_1v80' does not read*}
+test kit-2.5 {a mistyped corner is refused and the declared ones listed} -body {
+    ::zd::kit::corner fresh_tt_027C_1v80
+} -returnCodes error -result {corner 'fresh_tt_027C_1v80' is not declared (declared: fresh_tt_025C_1v80, fresh_tt_125C_1v80)}
+
+test kit-2.6 {every declared corner's name spells its own fields} -body {
+    lmap name [::zd::kit::corner_names] {expr {[::zd::kit::corner_label [::zd::kit::corner $name]] eq $name}}
+} -result {1 1}
+
+test kit-2.7 {corner names of aged and cold corners} -body {
+    list [::zd::kit::corner_label {process tt vdd 1.8 temp 125 mission office}] \
+        [::zd::kit::corner_label {process ss vdd 1.6 temp -40 mission {}}]
+} -result {aged_office_tt_125C_1v80 fresh_ss_n040C_1v60}
 
 # NAMESAKE DATA
 

@@ -163,9 +163,14 @@ test liberty-2.7 {non-numeric table value fails} -setup {
     characterise fresh_tt_025C_1v80 $arc
 } -returnCodes error -result {Liberty value 'slow' is not a number}
 
-test liberty-2.8 {no characterised cell at the corner fails} -body {
-    write_liberty [file join $::zd::builddir none.lib] -corner fresh_tt_025C_1v95
-} -returnCodes error -result {no cell is characterised at fresh_tt_025C_1v95}
+test liberty-2.8 {no characterised cell at the corner fails} -setup {
+    set saved $::zd::characterised
+    set ::zd::characterised {}
+} -body {
+    write_liberty [file join $::zd::builddir none.lib] -corner fresh_tt_125C_1v80
+} -cleanup {
+    set ::zd::characterised $saved
+} -returnCodes error -result {write_liberty: no cell is characterised at fresh_tt_125C_1v80}
 
 # THREE-STATE CELL
 
@@ -235,7 +240,8 @@ test liberty-3.4 {-cells writes only the named cells, in their order} -setup {
 } -result {sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__inv_1}
 
 test liberty-3.5 {-cells naming a cell not characterised fails} -body {
+    read_netlist [file join $root cells mux2_1.sp]
     write_liberty [file join $::zd::builddir sample.lib] -corner fresh_tt_025C_1v80 -cells {mux2_1}
-} -returnCodes error -result {mux2_1 is not characterised at fresh_tt_025C_1v80}
+} -returnCodes error -result {write_liberty: mux2_1 is not characterised at fresh_tt_025C_1v80}
 
 cleanupTests

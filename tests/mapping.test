@@ -105,7 +105,8 @@ test mapping-log-2.4 {the warning count at the end of a log is a finding} -body 
 
 test mapping-missing-3.1 {a missing Liberty fails with a clear error} -body {
     check_mapping $rtl -liberty [file join $scratch none.lib]
-} -returnCodes error -match glob -result {Liberty '*none.lib' does not exist}
+} -returnCodes error -match glob -result {check_mapping: -liberty: no file '*none.lib'
+usage: check_mapping DESIGN -liberty FILE}
 
 test mapping-missing-3.2 {a missing Yosys fails with a clear error} -setup {
     set saved $::zd::mapping::yosys
@@ -123,8 +124,9 @@ test mapping-missing-3.3 {a Liberty without the NAND3 fails} -body {
 } -returnCodes error -match glob -result {*other.lib has no cell sky130_fd_sc_hd__nand3_1 to map with}
 
 test mapping-missing-3.4 {a missing RTL fails} -body {
-    check_mapping [file join $scratch none.v] -liberty [file join $scratch none.lib]
-} -returnCodes error -match glob -result {RTL '*none.v' does not exist}
+    check_mapping [file join $scratch none.v] -liberty [built_liberty]
+} -returnCodes error -match glob -result {check_mapping: DESIGN: no file '*none.v'
+usage: check_mapping DESIGN -liberty FILE}
 
 # YOSYS RUNS
 

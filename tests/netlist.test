@@ -83,7 +83,7 @@ test netlist-3.1 {unterminated subcircuit fails} -body {
 
 test netlist-3.2 {device line with three nodes fails} -body {
     ::zd::netlist::read [file join $cases three_nodes.sp] inv_1
-} -returnCodes error -match glob -result {*a device needs four nodes and a model*XMN*}
+} -returnCodes error -match glob -result {*three_nodes.sp line *: a device needs four nodes and a model*XMN*}
 
 test netlist-3.3 {unknown device model fails} -body {
     ::zd::netlist::read [file join $cases unknown_model.sp] inv_1
@@ -104,5 +104,31 @@ test netlist-3.6 {missing netlist file fails} -body {
 test netlist-3.7 {cell outside the project's set fails} -body {
     ::zd::netlist::read [file join $root cells inv_1.sp] inv_9
 } -returnCodes error -match glob -result {cell 'inv_9' is not in the project's cell set*}
+
+test netlist-3.8 {a negative width fails with its line} -body {
+    ::zd::netlist::read [file join $cases negative_width.sp] inv_1
+} -returnCodes error -match glob -result {*negative_width.sp line 3: device XMN has w=-0.65, not a positive size}
+
+test netlist-3.9 {a zero length on a continuation line fails with the statement's line} -body {
+    ::zd::netlist::read [file join $cases zero_length.sp] inv_1
+} -returnCodes error -match glob -result {*zero_length.sp line 4: device XMP has l=0, not a positive size}
+
+test netlist-3.10 {a cell with no input is refused before any run} -body {
+    ::zd::netlist::read [file join $cases no_input.sp] inv_1
+} -returnCodes error -match glob -result {*no_input.sp: the cell has no input port, and zulu-drift characterises cells with at least one input and one output}
+
+test netlist-3.11 {a channel-only data input is named as a pass-gate input} -body {
+    ::zd::netlist::read [file join $cases pass_gate.sp] mux2_1
+} -returnCodes error -match glob -result {*pass_gate.sp: port 'A0' touches only channels and no channel path from it reaches a supply, so the cell never drives it. It reads as a pass-gate data input, and pass-gate inputs are not characterised}
+
+test netlist-3.12 {a size that is not a SPICE number fails with its line} -body {
+    ::zd::netlist::read [file join $cases bad_number.sp] inv_1
+} -returnCodes error -match glob -result {*bad_number.sp line 3: '0.6.5' is not a SPICE number}
+
+test netlist-3.13 {every project cell reaches a supply from each output} -body {
+    lmap cell {inv_1 inv_4 nand3_1 aoi22_1 mux2_1 ebufn_2} {
+        llength [::zd::netlist::ports_by_direction [::zd::netlist::read [file join $root cells $cell.sp] $cell] output]
+    }
+} -result {1 1 1 1 1 1}
 
 cleanupTests

@@ -304,7 +304,8 @@ test path-missing-5.2 {a missing Liberty fails with a clear error} -setup {
 
 test path-missing-5.3 {a missing design fails} -body {
     check_path [file join $scratch nothing.v] -corner $corner
-} -returnCodes error -match glob -result {Verilog netlist '*nothing.v' does not exist}
+} -returnCodes error -match glob -result {check_path: DESIGN: no file '*nothing.v'
+usage: check_path DESIGN -corner CORNERS ?-slew NS? ?-load PF?}
 
 # OPENSTA RUNS
 

@@ -81,10 +81,10 @@ test spice-2.7 {a transient aborted in its block fails every value of the block}
 } -result {p1 1e-11 1 {ngspice aborted the transient of block 'p1' (timestep too small)}}
 
 test spice-2.8 {exit 1 with an aborted transient is taken only where asked} -body {
-    set output "ZD-MARK p0\ndoAnalyses: TRAN:  Timestep too small; time = 7e-09\n"
+    set output "ZD-MARK p0\ndoAnalyses: TRAN:  Timestep too small; time = 7e-09\nZD-END\n"
     set results [dict create t [dict create status 1 output $output log run.log]]
     list [catch {::zd::spice::output_of $results t} message] $message [::zd::spice::output_of $results t 1]
-} -result [list 1 {ngspice failed for 't' (exit 1), see run.log} "ZD-MARK p0\ndoAnalyses: TRAN:  Timestep too small; time = 7e-09\n"]
+} -result [list 1 {ngspice failed for 't' (exit 1), see run.log} "ZD-MARK p0\ndoAnalyses: TRAN:  Timestep too small; time = 7e-09\nZD-END\n"]
 
 test spice-2.9 {exit 1 without an aborted transient fails even where aborts are taken} -body {
     ::zd::spice::output_of {t {status 1 output {ZD-MARK p0} log run.log}} t 1
@@ -114,6 +114,7 @@ set num_threads=1
 op
 echo ZD-MARK a
 print v(out)
+echo ZD-END
 .endc
 .end
 }
@@ -123,6 +124,7 @@ X1 in out nosuchcell
 .control
 set num_threads=1
 op
+echo ZD-END
 .endc
 .end
 }
@@ -188,6 +190,57 @@ test spice-5.2 {non-numeric ZD_JOBS fails} -setup {
 
 test spice-5.3 {zero workers fail} -body {
     set_workers 0
-} -returnCodes error -result {worker count must be a positive integer, not '0'}
+} -returnCodes error -result {set_workers: COUNT: '0' is not an integer of at least 1
+usage: set_workers COUNT}
+
+# CUT AND GARBLED OUTPUT
+
+set leakage_text [read_text [file join $cases leakage_inv_1.out]]
+
+test spice-6.1 {a whole leakage output reads both states} -body {
+    set blocks [::zd::spice::blocks [::zd::spice::output_of [dict create t [dict create status 0 output $leakage_text log run.log]] t]]
+    list [::zd::spice::value $blocks 0 i(vvpwr)] [::zd::spice::value $blocks 1 i(vvpwr)]
+} -result {-1.25011e-13 -2.80238e-10}
+
+# Cut inside the last number, the value reads as -2.80238e-1 A, 1e9 times
+# the real one, so only the missing end marker shows the cut.
+test spice-6.2 {leakage output cut inside its last number fails with exit 0} -body {
+    ::zd::spice::output_of [dict create t [dict create status 0 output [read_text [file join $cases leakage_cut.out]] log run.log]] t
+} -returnCodes error -result {ngspice output for 't' has no end marker ZD-END, so it is cut or empty, see run.log}
+
+test spice-6.3 {output cut between two blocks fails} -body {
+    ::zd::spice::output_of [dict create t [dict create status 0 output [read_text [file join $cases leakage_between.out]] log run.log]] t
+} -returnCodes error -result {ngspice output for 't' has no end marker ZD-END, so it is cut or empty, see run.log}
+
+test spice-6.4 {empty output with exit 0 fails} -body {
+    ::zd::spice::output_of {t {status 0 output {} log run.log}} t
+} -returnCodes error -result {ngspice output for 't' has no end marker ZD-END, so it is cut or empty, see run.log}
+
+test spice-6.5 {an end marker given twice fails} -body {
+    ::zd::spice::output_of [dict create t [dict create status 0 output "ZD-MARK p0\nd1 = 1e-11\nZD-END\nZD-END\n" log run.log]] t
+} -returnCodes error -result {ngspice output for 't' repeats its end marker ZD-END, see run.log}
+
+test spice-6.6 {nan, a cut exponent and an empty field do not parse} -body {
+    lmap value {nan 5.04e {} inf 1e-11x} {
+        catch {::zd::spice::blocks "ZD-MARK p0\nd1 = $value\n"} message
+        set message
+    }
+} -result [list {ngspice line in block 'p0' does not parse: 'd1 = nan'} \
+    {ngspice line in block 'p0' does not parse: 'd1 = 5.04e'} \
+    {ngspice line in block 'p0' does not parse: 'd1 ='} \
+    {ngspice line in block 'p0' does not parse: 'd1 = inf'} \
+    {ngspice line in block 'p0' does not parse: 'd1 = 1e-11x'}]
+
+test spice-6.7 {lines after the end marker belong to no block} -body {
+    dict get [::zd::spice::blocks "ZD-MARK p0\nd1 = 1e-11\nZD-END\nd2 = 2e-11\n"] p0 values
+} -result {d1 1e-11}
+
+test spice-6.8 {every deck template ends its control block with the end marker} -body {
+    lmap path [lsort [glob [file join $root decks *.sp]]] {
+        set lines [split [read_text $path] \n]
+        set close [lsearch -exact $lines .endc]
+        list [file tail $path] [lindex $lines [expr {$close - 1}]]
+    }
+} -result {{arc.sp {echo ZD-END}} {disable.sp {echo ZD-END}} {discover.sp {echo ZD-END}} {leakage.sp {echo ZD-END}} {path.sp {echo ZD-END}} {tristate.sp {echo ZD-END}}}
 
 cleanupTests

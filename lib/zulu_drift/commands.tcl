@@ -1,52 +1,339 @@
-namespace eval ::zd::commands {}
+namespace eval ::zd::commands {
+    # COMMAND TABLE
+    # Each command: a one-line summary, its arguments as DISPLAY kind pairs
+    # (?DISPLAY? when optional), its options as -key {DISPLAY kind default},
+    # and the programs it runs. A default of "required" makes the option
+    # required, and one that starts with :: names the variable that holds it.
+    variable table {
+        help {
+            summary {list the commands, or give one command's usage}
+            arguments {?COMMAND? word}
+        }
+        use_kit {
+            summary {select the process kit under PDK_ROOT}
+            arguments {KIT word}
+        }
+        set_workers {
+            summary {number of ngspice runs at a time}
+            arguments {COUNT count}
+        }
+        set_build_dir {
+            summary {folder for run folders, netlists, Liberty and reports}
+            arguments {DIR output}
+        }
+        read_netlist {
+            summary {read a cell's subcircuit, named after the file}
+            arguments {FILE file}
+        }
+        discover_arcs {
+            summary {truth table, function, three-state condition, arcs and bias table of a read cell}
+            arguments {CELL cell}
+            programs ngspice
+        }
+        char_cell {
+            summary {NLDM tables, pin capacitance, leakage and internal power of read cells}
+            arguments {CELLS cells}
+            options {
+                -corner {CORNERS corners required}
+                -grid {committed|namesake|FILE grid committed}
+                -midpoints {{} flag 0}
+            }
+            programs ngspice
+        }
+        refine_grid {
+            summary {grow each cell's committed grid where bilinear interpolation misses its midpoints}
+            arguments {CELLS cells}
+            options {
+                -corner {CORNERS corners required}
+                -points {N points ::zd::table::axis_limit}
+            }
+            programs ngspice
+        }
+        write_liberty {
+            summary {one Liberty file of the cells characterised at a corner}
+            arguments {FILE output}
+            options {
+                -corner {CORNER corner required}
+                -cells {CELLS cells {}}
+            }
+        }
+        check_path {
+            summary {time a single-input path in OpenSTA and simulate it in ngspice}
+            arguments {DESIGN file}
+            options {
+                -corner {CORNERS corners required}
+                -slew {NS positive ::zd::path::slew}
+                -load {PF positive ::zd::path::load}
+            }
+            programs {ngspice sta}
+        }
+        check_disable {
+            summary {simulate every disable table of the written Liberty again with a deck of its own}
+            options {
+                -corner {CORNERS corners required}
+            }
+            programs ngspice
+        }
+        check_mapping {
+            summary {map an RTL design with a written Liberty in Yosys and prove it equivalent}
+            arguments {DESIGN file}
+            options {
+                -liberty {FILE file required}
+            }
+            programs yosys
+        }
+        report_counts {
+            summary {ngspice sessions, transients, operating points, reruns and seconds so far}
+        }
+        write_counts {
+            summary {write the run counts, labelled with the command that made them}
+            arguments {FILE output LABEL text}
+        }
+        write_refinement_report {
+            summary {write the grid refinement report}
+            arguments {FILE output LABEL text}
+        }
+        write_arc_report {
+            summary {write the discovered arcs beside each namesake's Liberty arcs}
+            arguments {FILE output LABEL text}
+        }
+    }
+    variable found_programs {}
+}
 
-proc ::zd::commands::options {arguments allowed} {
-    set result {}
+# COMMAND LAYER
+
+proc ::zd::commands::spec {name} {
+    variable table
+    if {![dict exists $table $name]} {
+        error "unknown command '$name' (commands: [join [lsort [dict keys $table]] {, }])"
+    }
+    set spec [dict merge {summary {} arguments {} options {} programs {}} [dict get $table $name]]
+    return $spec
+}
+
+proc ::zd::commands::usage {name} {
+    set spec [spec $name]
+    set words [list $name]
+    foreach {display kind} [dict get $spec arguments] {
+        lappend words $display
+    }
+    dict for {key option} [dict get $spec options] {
+        lassign $option display kind default
+        set word [string trim "$key $display"]
+        lappend words [expr {$default eq "required" ? $word : "?$word?"}]
+    }
+    return [join $words]
+}
+
+proc ::zd::commands::help {{name {}}} {
+    variable table
+    if {$name ne ""} {
+        return "[usage $name]\n    [dict get [spec $name] summary]"
+    }
+    return [join [lmap command [dict keys $table] {help $command}] \n]
+}
+
+# Programs that NAMES run, each found on PATH once; a missing one is named.
+proc ::zd::commands::require_programs {programs users} {
+    variable found_programs
+    foreach program $programs {
+        if {$program in $found_programs} {
+            continue
+        }
+        if {[auto_execok $program] eq ""} {
+            error "$program is not on PATH, and [join $users {, }] needs it"
+        }
+        lappend found_programs $program
+    }
+}
+
+# Programs of every table command named in a flow script, checked before the
+# script runs so that a missing one stops it ahead of any simulation.
+proc ::zd::commands::require_script_programs {path} {
+    variable table
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set needs {}
+    foreach name [dict keys $table] {
+        if {[regexp "\\m$name\\M" $text]} {
+            foreach program [dict get [spec $name] programs] {
+                dict lappend needs $program $name
+            }
+        }
+    }
+    dict for {program users} $needs {
+        require_programs [list $program] [list "[join $users {, }] in $path"]
+    }
+}
+
+proc ::zd::commands::check_value {kind value} {
+    switch -- $kind {
+        word - text {
+            if {[string trim $value] eq ""} {
+                error "an empty value"
+            }
+        }
+        output {
+            if {[string trim $value] eq ""} {
+                error "an empty file name"
+            }
+        }
+        file {
+            if {![file isfile $value]} {
+                error "no file '$value'"
+            }
+        }
+        count - points {
+            set least [expr {$kind eq "count" ? 1 : 2}]
+            if {![string is integer -strict $value] || $value < $least} {
+                error "'$value' is not an integer of at least $least"
+            }
+        }
+        positive {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "'$value' is not a positive number"
+            }
+        }
+        cell - cells {
+            if {![llength $value]} {
+                error "no cell named"
+            }
+            if {$kind eq "cell" && [llength $value] != 1} {
+                error "one cell, not '$value'"
+            }
+            foreach cellname $value {
+                if {![dict exists $::zd::cells $cellname]} {
+                    set read [expr {[dict size $::zd::cells] ? [join [dict keys $::zd::cells] {, }] : "none"}]
+                    error "cell '$cellname' is not read (read_netlist reads it first; read: $read)"
+                }
+            }
+        }
+        corner - corners {
+            if {![llength $value]} {
+                error "no corner named"
+            }
+            if {$kind eq "corner" && [llength $value] != 1} {
+                error "one corner, not '$value'"
+            }
+            foreach cornername $value {
+                ::zd::kit::corner $cornername
+            }
+        }
+        grid {
+            if {$value ni {committed namesake} && ![file isfile $value]} {
+                error "'$value' is neither committed, namesake nor a grid file"
+            }
+        }
+        default {
+            error "unknown argument kind '$kind'"
+        }
+    }
+}
+
+# Arguments of command NAME checked against the table before any work:
+# a dict of the lower-case argument names and option keys to their values.
+proc ::zd::commands::parse {name words} {
+    set spec [spec $name]
+    set fail [list apply {{name message} {
+        error "$name: $message\nusage: [::zd::commands::usage $name]"
+    }} $name]
+    set options [dict get $spec options]
+    set values {}
     set positional {}
-    while {[llength $arguments]} {
-        set word [lindex $arguments 0]
-        set arguments [lrange $arguments 1 end]
-        if {[string index $word 0] ne "-"} {
+    while {[llength $words]} {
+        set words [lassign $words word]
+        if {[string index $word 0] ne "-" || [string is double -strict $word]} {
             lappend positional $word
             continue
         }
-        set key [string range $word 1 end]
-        if {![dict exists $allowed $key]} {
-            error "unknown option '$word' (allowed: [join [lmap k [dict keys $allowed] {string cat - $k}] {, }])"
+        if {![dict exists $options $word]} {
+            {*}$fail "unknown option '$word'"
         }
-        if {[dict get $allowed $key] eq "flag"} {
-            dict set result $key 1
+        lassign [dict get $options $word] display kind
+        set key [string range $word 1 end]
+        if {$kind eq "flag"} {
+            dict set values $key 1
             continue
         }
-        if {![llength $arguments]} {
-            error "option '$word' needs a value"
+        if {![llength $words]} {
+            {*}$fail "option '$word' needs a value"
         }
-        dict set result $key [lindex $arguments 0]
-        set arguments [lrange $arguments 1 end]
+        set words [lassign $words value]
+        if {[catch {check_value $kind $value} message]} {
+            {*}$fail "$word: $message"
+        }
+        dict set values $key $value
     }
-    dict for {key kind} $allowed {
-        if {![dict exists $result $key]} {
-            dict set result $key [expr {$kind eq "flag" ? 0 : $kind}]
+    dict for {word option} $options {
+        lassign $option display kind default
+        set key [string range $word 1 end]
+        if {![dict exists $values $key]} {
+            if {$default eq "required"} {
+                {*}$fail "option '$word' is required"
+            }
+            if {[string match ::* $default]} {
+                set default [set $default]
+            }
+            dict set values $key $default
         }
     }
-    return [list $positional $result]
+
+    # arguments: a list kind takes every remaining word
+    foreach {display kind} [dict get $spec arguments] {
+        set optional [string match {\?*\?} $display]
+        set key [string tolower [string trim $display ?]]
+        if {$kind in {cells corners}} {
+            set value [concat {*}$positional]
+            set positional {}
+        } elseif {[llength $positional]} {
+            set positional [lassign $positional value]
+        } elseif {$optional} {
+            dict set values $key {}
+            continue
+        } else {
+            {*}$fail "$display is missing"
+        }
+        if {[catch {check_value $kind $value} message]} {
+            {*}$fail "$display: $message"
+        }
+        dict set values $key $value
+    }
+    if {[llength $positional]} {
+        {*}$fail "unexpected argument '[lindex $positional 0]'"
+    }
+    require_programs [dict get $spec programs] [list $name]
+    return $values
 }
 
 # USER COMMANDS
 
-proc use_kit {kitname} {
-    return [::zd::kit::use $kitname]
+proc help {args} {
+    set values [::zd::commands::parse help $args]
+    set text [::zd::commands::help [dict get $values command]]
+    puts $text
+    return $text
 }
 
-proc set_workers {count} {
-    ::zd::spice::set_workers $count
+proc use_kit {args} {
+    set values [::zd::commands::parse use_kit $args]
+    return [::zd::kit::use [dict get $values kit]]
 }
 
-proc set_build_dir {path} {
-    set ::zd::builddir [file normalize $path]
+proc set_workers {args} {
+    set values [::zd::commands::parse set_workers $args]
+    ::zd::spice::set_workers [dict get $values count]
 }
 
-proc read_netlist {path} {
+proc set_build_dir {args} {
+    set values [::zd::commands::parse set_build_dir $args]
+    set ::zd::builddir [file normalize [dict get $values dir]]
+}
+
+proc read_netlist {args} {
+    set values [::zd::commands::parse read_netlist $args]
+    set path [dict get $values file]
     ::zd::kit::require
     set cellname [file rootname [file tail $path]]
     set cell [::zd::netlist::read $path $cellname]
@@ -54,10 +341,9 @@ proc read_netlist {path} {
     return $cellname
 }
 
-proc discover_arcs {cellname} {
-    if {![dict exists $::zd::cells $cellname]} {
-        error "read_netlist must read $cellname before discover_arcs"
-    }
+proc discover_arcs {args} {
+    set values [::zd::commands::parse discover_arcs $args]
+    set cellname [dict get $values cell]
     set cell [dict get $::zd::cells $cellname]
     set rundir [file join $::zd::builddir runs discover $cellname]
     set discovery [::zd::discover::run $cell $rundir]
@@ -66,26 +352,22 @@ proc discover_arcs {cellname} {
     return [llength [dict get $discovery arcs]]
 }
 
-# char_cell CELLS -corner CORNERS ?-grid committed|namesake? ?-midpoints?
 proc char_cell {args} {
-    lassign [::zd::commands::options $args {corner {} grid committed midpoints flag}] positional options
-    set cellnames [concat {*}$positional]
-    set cornernames [dict get $options corner]
-    if {![llength $cellnames] || ![llength $cornernames]} {
-        error "usage: char_cell CELLS -corner CORNERS ?-grid committed|namesake? ?-midpoints?"
-    }
+    set values [::zd::commands::parse char_cell $args]
+    set cellnames [dict get $values cells]
+    set cornernames [dict get $values corner]
     set grids {}
     foreach cellname $cellnames {
-        if {![dict exists $::zd::cells $cellname]} {
-            error "read_netlist must read $cellname before char_cell"
+        if {![dict exists $::zd::discovered $cellname]} {
+            error "char_cell: discover_arcs $cellname must run first"
         }
-        switch -- [dict get $options grid] {
+        switch -- [dict get $values grid] {
             committed {dict set grids $cellname [::zd::char::read_grid [::zd::char::grid_file $cellname]]}
             namesake {dict set grids $cellname [::zd::char::namesake_grid [dict get $::zd::cells $cellname]]}
-            default {error "-grid is committed or namesake, not '[dict get $options grid]'"}
+            default {dict set grids $cellname [::zd::char::read_grid [dict get $values grid]]}
         }
     }
-    set collected [::zd::char::run $cellnames $cornernames $grids [dict get $options midpoints]]
+    set collected [::zd::char::run $cellnames $cornernames $grids [dict get $values midpoints]]
     foreach cornername $cornernames {
         foreach cellname $cellnames {
             set result [::zd::char::assemble $cellname $cornername [dict get $grids $cellname] \
@@ -99,29 +381,22 @@ proc char_cell {args} {
 
 # Grid refinement of the main job: midpoints against bilinear
 # interpolation, at most two passes and 13 points an axis unless -points
-# gives another limit.
-# refine_grid CELLS -corner CORNERS ?-points N?
+# gives another limit. A cell's grid file is written only from a run that
+# simulated its midpoints.
 proc refine_grid {args} {
-    lassign [::zd::commands::options $args [dict create corner {} points $::zd::table::axis_limit]] positional options
-    set cellnames [concat {*}$positional]
-    set cornernames [dict get $options corner]
-    set limit [dict get $options points]
-    if {![llength $cellnames] || ![llength $cornernames]} {
-        error "usage: refine_grid CELLS -corner CORNERS ?-points N?"
-    }
-    if {![string is integer -strict $limit] || $limit < 2} {
-        error "refine_grid: -points must be an integer of at least 2, not '$limit'"
-    }
-    foreach cellname $cellnames {
-        if {![dict exists $::zd::cells $cellname]} {
-            error "read_netlist must read $cellname before refine_grid"
-        }
-    }
+    set values [::zd::commands::parse refine_grid $args]
+    set cellnames [dict get $values cells]
+    set cornernames [dict get $values corner]
+    set limit [dict get $values points]
     set grids {}
     foreach cellname $cellnames {
+        if {![dict exists $::zd::discovered $cellname]} {
+            error "refine_grid: discover_arcs $cellname must run first"
+        }
         dict set grids $cellname [::zd::char::namesake_grid [dict get $::zd::cells $cellname]]
     }
     set history {}
+    set checked {}
     for {set pass 1} {$pass <= $::zd::table::refine_passes} {incr pass} {
         set collected [::zd::char::run $cellnames $cornernames $grids 1]
         set changed 0
@@ -138,6 +413,7 @@ proc refine_grid {args} {
                     lassign $item - arc figures
                     foreach error [::zd::char::midpoint_errors $figures $grid [::zd::char::table_keys $arc]] {
                         lassign $error slew load key simulated interpolated excess
+                        dict incr checked $cellname
                         set worst [expr {max($worst, $excess)}]
                         set onslew [expr {$slew in [dict get $grid slews]}]
                         set onload [expr {$load in [dict get $grid loads]}]
@@ -164,49 +440,70 @@ proc refine_grid {args} {
         }
     }
     foreach cellname $cellnames {
+        if {![dict exists $checked $cellname]} {
+            error "refine_grid: no midpoint of $cellname was simulated, so [::zd::char::grid_file $cellname] is left as it is"
+        }
+    }
+    foreach cellname $cellnames {
         ::zd::char::write_grid [::zd::char::grid_file $cellname] $cellname [dict get $grids $cellname] \
             "refine_grid at [join $cornernames {, }], at most $limit points an axis"
     }
     return $history
 }
 
-# write_liberty FILE -corner NAME ?-cells CELLS?
 proc write_liberty {args} {
-    lassign [::zd::commands::options $args {corner {} cells {}}] positional options
-    if {[llength $positional] != 1 || [dict get $options corner] eq ""} {
-        error "usage: write_liberty FILE -corner NAME ?-cells CELLS?"
-    }
-    set cornername [dict get $options corner]
+    set values [::zd::commands::parse write_liberty $args]
+    set cornername [dict get $values corner]
     if {![dict exists $::zd::characterised $cornername]} {
-        error "no cell is characterised at $cornername"
+        error "write_liberty: no cell is characterised at $cornername"
     }
     set characterised [dict get $::zd::characterised $cornername]
-    set cellnames [dict get $options cells]
+    set cellnames [dict get $values cells]
     if {![llength $cellnames]} {
         set cellnames [dict keys $characterised]
     }
     set results {}
     foreach cellname $cellnames {
         if {![dict exists $characterised $cellname]} {
-            error "$cellname is not characterised at $cornername"
+            error "write_liberty: $cellname is not characterised at $cornername"
         }
         lappend results [dict get $characterised $cellname]
     }
-    return [::zd::liberty::write [lindex $positional 0] $cornername $results]
+    return [::zd::liberty::write [dict get $values file] $cornername $results]
 }
 
-proc report_counts {} {
+proc check_path {args} {
+    set values [::zd::commands::parse check_path $args]
+    return [::zd::path::check [dict get $values design] [dict get $values corner] \
+                [dict get $values slew] [dict get $values load]]
+}
+
+proc check_disable {args} {
+    set values [::zd::commands::parse check_disable $args]
+    return [::zd::disable::check [dict get $values corner]]
+}
+
+proc check_mapping {args} {
+    set values [::zd::commands::parse check_mapping $args]
+    return [::zd::mapping::check [dict get $values design] [dict get $values liberty]]
+}
+
+proc report_counts {args} {
+    ::zd::commands::parse report_counts $args
     return [::zd::spice::counts]
 }
 
-proc write_refinement_report {path command} {
-    return [::zd::report::refinement $path $command]
+proc write_counts {args} {
+    set values [::zd::commands::parse write_counts $args]
+    return [::zd::report::counts [dict get $values file] [dict get $values label]]
 }
 
-proc write_arc_report {path command} {
-    return [::zd::report::arcs $path $command]
+proc write_refinement_report {args} {
+    set values [::zd::commands::parse write_refinement_report $args]
+    return [::zd::report::refinement [dict get $values file] [dict get $values label]]
 }
 
-proc write_counts {path command} {
-    return [::zd::report::counts $path $command]
+proc write_arc_report {args} {
+    set values [::zd::commands::parse write_arc_report $args]
+    return [::zd::report::arcs [dict get $values file] [dict get $values label]]
 }

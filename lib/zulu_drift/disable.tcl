@@ -281,9 +281,6 @@ proc ::zd::disable::check {cornernames} {
     if {![llength $cornernames]} {
         error "check_disable needs at least one corner"
     }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
     set inputs {}
     foreach cornername $cornernames {
         ::zd::kit::corner $cornername
@@ -337,15 +334,4 @@ proc ::zd::disable::check {cornernames} {
         error "disable check failed:\n[join $failures \n]"
     }
     return $outcome
-}
-
-# USER COMMAND
-
-# check_disable -corner CORNERS
-proc check_disable {args} {
-    lassign [::zd::commands::options $args {corner {}}] positional options
-    if {[llength $positional] || ![llength [dict get $options corner]]} {
-        error "usage: check_disable -corner CORNERS"
-    }
-    return [::zd::disable::check [dict get $options corner]]
 }

@@ -374,13 +374,22 @@ proc ::zd::discover::analyse {cell blocks vdd} {
             incr index
         }
         if {![llength $driven]} {
-            error "[dict get $cell name] output $output is never driven"
+            error "[dict get $cell name] output $output is never driven: it floats at every input state"
+        }
+        set levels [lsort -unique [dict get $truth $output]]
+        if {[llength $levels] == 1} {
+            error "[dict get $cell name] output $output never toggles: it is $levels at every input state"
         }
         dict set functions $output [sop $inputs $ones $floats]
         if {[llength $floats]} {
             dict set three_states $output [sop $inputs $floats {}]
         }
         lappend arcs {*}[arcs_of $inputs $output [dict get $truth $output]]
+    }
+    foreach input $inputs {
+        if {![llength [lmap arc $arcs {expr {[dict get $arc related_pin] eq $input ? 1 : [continue]}}]]} {
+            error "[dict get $cell name] input $input changes no output at any state of the other inputs, so it has no arc"
+        }
     }
     return [dict create inputs $inputs outputs $outputs truth $truth functions $functions \
                 three_states $three_states arcs $arcs bias $bias vdd $vdd]

@@ -96,24 +96,43 @@ proc ::zd::kit::supply_role {port} {
 
 # CORNERS
 
-# fresh_tt_025C_1v80, aged_MISSION_tt_125C_1v80
+# The one declaration of the corners: name -> process section, VDD (V),
+# temperature (C) and, for an aged corner, its mission.
+namespace eval ::zd::kit {
+    variable corners {
+        fresh_tt_025C_1v80 {process tt vdd 1.80 temp 25 mission {}}
+        fresh_tt_125C_1v80 {process tt vdd 1.80 temp 125 mission {}}
+    }
+}
+
+proc ::zd::kit::corner_names {} {
+    variable corners
+    return [dict keys $corners]
+}
+
 proc ::zd::kit::corner {cornername} {
-    set pattern {^(fresh|aged_[A-Za-z0-9]+)_(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$}
-    if {![regexp $pattern $cornername -> state process negative temp volts decivolts]} {
-        error "corner name '$cornername' does not read as STATE_PROCESS_TEMPC_VvVV"
+    variable corners
+    if {![dict exists $corners $cornername]} {
+        error "corner '$cornername' is not declared (declared: [join [dict keys $corners] {, }])"
     }
-    set temp [scan $temp %d]
-    if {$negative eq "n"} {
-        set temp [expr {-$temp}]
+    set fields [dict get $corners $cornername]
+    set state [expr {[dict get $fields mission] eq "" ? "fresh" : "aged"}]
+    return [dict create name $cornername state $state mission [dict get $fields mission] \
+                process [dict get $fields process] temp [dict get $fields temp] \
+                vdd [expr {double([dict get $fields vdd])}]]
+}
+
+# A corner's name as its fields spell it: fresh_tt_025C_1v80,
+# aged_MISSION_tt_125C_1v80.
+proc ::zd::kit::corner_label {corner} {
+    set temp [dict get $corner temp]
+    set degrees [format %03d [expr {abs($temp)}]]
+    if {$temp < 0} {
+        set degrees n$degrees
     }
-    set vdd [expr {$volts + double("0.$decivolts")}]
-    set mission ""
-    if {[string match aged_* $state]} {
-        set mission [string range $state 5 end]
-        set state aged
-    }
-    return [dict create name $cornername state $state mission $mission \
-                process $process temp $temp vdd $vdd]
+    set volts [string map {. v} [format %.2f [dict get $corner vdd]]]
+    set state [expr {[dict get $corner mission] eq "" ? "fresh" : "aged_[dict get $corner mission]"}]
+    return "${state}_[dict get $corner process]_${degrees}C_$volts"
 }
 
 # LIBERTY READER

@@ -262,14 +262,3 @@ proc ::zd::mapping::check {rtl liberty} {
     puts "$top on [file tail $liberty]: [join $parts {, }] ([dict get $result total] cells), equivalent to the RTL"
     return $result
 }
-
-# USER COMMAND
-
-# check_mapping DESIGN -liberty FILE
-proc check_mapping {args} {
-    lassign [::zd::commands::options $args {liberty {}}] positional options
-    if {[llength $positional] != 1 || [dict get $options liberty] eq ""} {
-        error "usage: check_mapping DESIGN -liberty FILE"
-    }
-    return [::zd::mapping::check [lindex $positional 0] [dict get $options liberty]]
-}

@@ -25,9 +25,13 @@ proc ::zd::netlist::number {text} {
 
 # NETLIST READER
 
-proc ::zd::netlist::logical_lines {text} {
+# Statements of a SPICE text with the number of the line each starts on;
+# comments dropped and continuations joined.
+proc ::zd::netlist::numbered_lines {text} {
     set lines {}
+    set number 0
     foreach raw [split $text "\n"] {
+        incr number
         set line [string trim $raw]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
@@ -38,14 +42,18 @@ proc ::zd::netlist::logical_lines {text} {
         }
         if {[string index $line 0] eq "+"} {
             if {![llength $lines]} {
-                error "continuation line before any statement"
+                error "line $number: continuation line before any statement"
             }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
             continue
         }
-        lappend lines $line
+        lappend lines [list $number $line]
     }
     return $lines
+}
+
+proc ::zd::netlist::logical_lines {text} {
+    return [lmap item [numbered_lines $text] {lindex $item 1}]
 }
 
 proc ::zd::netlist::read {path cellname} {
@@ -63,19 +71,24 @@ proc ::zd::netlist::read {path cellname} {
     set ports {}
     set devices {}
     set order {}
-    foreach line [logical_lines $text] {
+    if {[catch {numbered_lines $text} lines]} {
+        error "$path $lines"
+    }
+    foreach item $lines {
+        lassign $item number line
+        set at "$path line $number"
         set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
         if {$head eq ".subckt"} {
             if {$inside} {
-                error "$path: nested .subckt"
+                error "$at: nested .subckt"
             }
             if {[lindex $words 1] eq $libcell} {
                 set inside 1
                 set found 1
                 foreach word [lrange $words 2 end] {
                     if {[string first = $word] >= 0} {
-                        error "$path: subcircuit parameters are not supported ($word)"
+                        error "$at: subcircuit parameters are not supported ($word)"
                     }
                     lappend ports $word
                 }
@@ -86,7 +99,7 @@ proc ::zd::netlist::read {path cellname} {
         }
         if {$head eq ".ends"} {
             if {!$inside} {
-                error "$path: .ends without .subckt"
+                error "$at: .ends without .subckt"
             }
             set inside 0
             continue
@@ -94,40 +107,48 @@ proc ::zd::netlist::read {path cellname} {
         if {$inside != 1} {
             if {[string index $head 0] ne "."} {
                 if {!$inside} {
-                    error "$path: element outside a subcircuit: $line"
+                    error "$at: element outside a subcircuit: $line"
                 }
             }
             continue
         }
         if {[string index $head 0] ne "x"} {
-            error "$path: only X instances of kit devices are read, not '$line'"
+            error "$at: only X instances of kit devices are read, not '$line'"
         }
         set positional {}
         set parameters {}
+        set raw {}
         foreach word [lrange $words 1 end] {
             if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $word -> key value]} {
-                dict set parameters [string tolower $key] [number $value]
+                if {[catch {number $value} scaled]} {
+                    error "$at: $scaled"
+                }
+                dict set parameters [string tolower $key] $scaled
+                dict set raw [string tolower $key] $value
             } elseif {[llength $parameters]} {
-                error "$path: node after parameters in '$line'"
+                error "$at: node after parameters in '$line'"
             } else {
                 lappend positional $word
             }
         }
         if {[llength $positional] != 5} {
-            error "$path: a device needs four nodes and a model: '$line'"
+            error "$at: a device needs four nodes and a model: '$line'"
         }
         lassign $positional drain gate source bulk model
         if {![dict exists $device_models $model]} {
-            error "$path: unknown device model '$model' in '$line'"
+            error "$at: unknown device model '$model' in '$line'"
         }
         foreach key {w l} {
             if {![dict exists $parameters $key]} {
-                error "$path: device [lindex $words 0] has no $key"
+                error "$at: device [lindex $words 0] has no $key"
+            }
+            if {[dict get $parameters $key] <= 0} {
+                error "$at: device [lindex $words 0] has $key=[dict get $raw $key], not a positive size"
             }
         }
         set devicename [lindex $words 0]
         if {[dict exists $devices $devicename]} {
-            error "$path: device '$devicename' appears twice"
+            error "$at: device '$devicename' appears twice"
         }
         dict set devices $devicename [dict create type [dict get $device_models $model] model $model \
             d $drain g $gate s $source b $bulk \
@@ -190,6 +211,22 @@ proc ::zd::netlist::classify_ports {path ports devices} {
             error "$path: port '$port' connects to no device"
         }
     }
+
+    # an output must reach a supply through channels
+    set supplies [lmap {port pin} $pins {expr {[dict get $pin direction] eq "supply" ? $port : [continue]}}]
+    foreach {port pin} $pins {
+        if {[dict get $pin direction] ne "output"} {
+            continue
+        }
+        if {![llength [lmap net [channel_group $port $devices] {expr {$net in $supplies ? $net : [continue]}}]]} {
+            error "$path: port '$port' touches only channels and no channel path from it reaches a supply, so the cell never drives it. It reads as a pass-gate data input, and pass-gate inputs are not characterised"
+        }
+    }
+    foreach direction {input output} {
+        if {![llength [lmap {port pin} $pins {expr {[dict get $pin direction] eq $direction ? $port : [continue]}}]]} {
+            error "$path: the cell has no $direction port, and zulu-drift characterises cells with at least one input and one output"
+        }
+    }
     foreach role {primary_power primary_ground nwell pwell} {
         set present 0
         dict for {port pin} $pins {
@@ -202,6 +239,32 @@ proc ::zd::netlist::classify_ports {path ports devices} {
         }
     }
     return $pins
+}
+
+# Nets joined to NET through device channels (drain to source), stopping at
+# the supplies.
+proc ::zd::netlist::channel_group {net devices} {
+    set group [list $net]
+    set frontier [list $net]
+    while {[llength $frontier]} {
+        set next {}
+        foreach member $frontier {
+            if {[::zd::kit::supply_role $member] ne ""} {
+                continue
+            }
+            dict for {devicename device} $devices {
+                foreach {here there} {d s s d} {
+                    set other [dict get $device $there]
+                    if {[dict get $device $here] eq $member && $other ni $group} {
+                        lappend group $other
+                        lappend next $other
+                    }
+                }
+            }
+        }
+        set frontier $next
+    }
+    return $group
 }
 
 proc ::zd::netlist::ports_by_direction {cell direction} {

@@ -730,15 +730,3 @@ proc ::zd::path::WriteReport {cornername design stages liberty slew load timed s
     lappend lines "" $verdict
     ::zd::report::WriteLines [file join $::zd::builddir reports path_$cornername.txt] $lines
 }
-
-# USER COMMAND
-
-# check_path DESIGN -corner CORNERS ?-slew NS? ?-load PF?
-proc check_path {args} {
-    lassign [::zd::commands::options $args [dict create corner {} slew $::zd::path::slew load $::zd::path::load]] positional options
-    if {[llength $positional] != 1 || ![llength [dict get $options corner]]} {
-        error "usage: check_path DESIGN -corner CORNERS ?-slew NS? ?-load PF?"
-    }
-    return [::zd::path::check [lindex $positional 0] [dict get $options corner] \
-                [dict get $options slew] [dict get $options load]]
-}

@@ -4,6 +4,7 @@ namespace eval ::zd::spice {
     variable queue {}
     variable results {}
     variable counts {sessions 0 transients 0 operating_points 0 seconds 0.0 retried 0}
+    variable end_marker ZD-END      ;# last line of every deck's control block
     variable deckdir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] decks]
 }
 
@@ -134,6 +135,7 @@ proc ::zd::spice::Collect {pipe job sofar} {
 # because it then exits 1 after finishing the session; the aborted blocks fail
 # on their own.
 proc ::zd::spice::output_of {results tag {aborts 0}} {
+    variable end_marker
     if {![dict exists $results $tag]} {
         error "no ngspice result for '$tag'"
     }
@@ -154,6 +156,11 @@ proc ::zd::spice::output_of {results tag {aborts 0}} {
             error "ngspice reported '[string trim $line]' for '$tag', see [dict get $result log]"
         }
     }
+    set ends [llength [lsearch -all -exact [split [dict get $result output] "\n"] $end_marker]]
+    if {$ends != 1} {
+        set what [expr {$ends ? "repeats its end marker $end_marker" : "has no end marker $end_marker, so it is cut or empty"}]
+        error "ngspice output for '$tag' $what, see [dict get $result log]"
+    }
     return [dict get $result output]
 }
 
@@ -164,9 +171,13 @@ proc ::zd::spice::output_of {results tag {aborts 0}} {
 # that ngspice reports as failed, and whether ngspice aborted a transient in
 # the block (timestep too small).
 proc ::zd::spice::blocks {output} {
+    variable end_marker
     set blocks {}
     set label ""
     foreach line [split $output "\n"] {
+        if {$line eq $end_marker} {
+            break
+        }
         if {[regexp {^ZD-MARK\s+(.+?)\s*$} $line -> next]} {
             set label $next
             if {[dict exists $blocks $label]} {
@@ -187,9 +198,9 @@ proc ::zd::spice::blocks {output} {
             dict with blocks $label {lappend failed [string tolower $name]}
             continue
         }
-        if {[regexp {^\s*([A-Za-z][A-Za-z0-9_().#:\-]*)\s*=\s*(\S+)} $line -> name value]} {
+        if {[regexp {^\s*([A-Za-z][A-Za-z0-9_().#:\-]*)\s*=\s*(\S*)} $line -> name value]} {
             set value [string trimright $value ,]
-            if {![string is double -strict $value]} {
+            if {![is_number $value]} {
                 error "ngspice line in block '$label' does not parse: '[string trim $line]'"
             }
             set name [string tolower $name]
@@ -201,6 +212,12 @@ proc ::zd::spice::blocks {output} {
         }
     }
     return $blocks
+}
+
+# A whole decimal number as ngspice prints it; nan, inf, a cut exponent or an
+# empty field is not one.
+proc ::zd::spice::is_number {token} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token]
 }
 
 # Value NAME of block LABEL; a failed or missing measurement is an error.

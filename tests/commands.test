@@ -1,0 +1,155 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require zulu_drift
+source [file join $root tests support.tcl]
+
+set cases [file join $root tests cases]
+set tclsh [info nameofexecutable]
+
+# Run bin/zulu-drift on a flow script from the repository root: exit status
+# and standard error.
+proc run_flow {environment script args} {
+    global root tclsh
+    set here [pwd]
+    cd $root
+    set failed [catch {exec env {*}$environment $tclsh [file join $root bin zulu-drift] $script {*}$args} output options]
+    cd $here
+    set code 0
+    if {$failed} {
+        set errorcode [dict get $options -errorcode]
+        set code [expr {[lindex $errorcode 0] eq "CHILDSTATUS" ? [lindex $errorcode 2] : -1}]
+    }
+    return [list $code $output]
+}
+
+# HELP AND USAGE
+
+test commands-1.1 {help lists every user command with its usage} -body {
+    set text [::zd::commands::help]
+    lmap name {read_netlist discover_arcs char_cell refine_grid write_liberty check_path check_disable check_mapping} {
+        regexp -line "^$name\\M" $text
+    }
+} -result {1 1 1 1 1 1 1 1}
+
+test commands-1.2 {usage of one command from the table} -body {
+    ::zd::commands::usage write_liberty
+} -result {write_liberty FILE -corner CORNER ?-cells CELLS?}
+
+test commands-1.3 {help of an unknown command lists the known ones} -body {
+    help nosuch_command
+} -returnCodes error -match glob -result {unknown command 'nosuch_command' (commands: char_cell, check_disable, *)}
+
+test commands-1.4 {every table command is defined} -body {
+    lmap name [dict keys $::zd::commands::table] {
+        expr {[llength [info commands ::$name]] ? [continue] : $name}
+    }
+} -result {}
+
+# OPTION CHECKS
+
+test commands-2.1 {an unknown option fails with the usage} -body {
+    check_disable -corners fresh_tt_025C_1v80
+} -returnCodes error -result {check_disable: unknown option '-corners'
+usage: check_disable -corner CORNERS}
+
+test commands-2.2 {an option without its value fails} -body {
+    check_disable -corner
+} -returnCodes error -result {check_disable: option '-corner' needs a value
+usage: check_disable -corner CORNERS}
+
+test commands-2.3 {a mistyped corner is refused and the declared corners listed} -body {
+    check_disable -corner fresh_tt_027C_1v80
+} -returnCodes error -result {check_disable: -corner: corner 'fresh_tt_027C_1v80' is not declared (declared: fresh_tt_025C_1v80, fresh_tt_125C_1v80)
+usage: check_disable -corner CORNERS}
+
+test commands-2.4 {-points 1 is one short of the least} -body {
+    ::zd::commands::check_value points 1
+} -returnCodes error -result {'1' is not an integer of at least 2}
+
+test commands-2.5 {-points 2 is taken} -body {
+    ::zd::commands::check_value points 2
+} -result {}
+
+test commands-2.6 {a zero or negative slew is refused} -body {
+    lmap value {0 -0.1 abc} {catch {::zd::commands::check_value positive $value} message; set message}
+} -result {{'0' is not a positive number} {'-0.1' is not a positive number} {'abc' is not a positive number}}
+
+test commands-2.7 {an argument too many fails} -body {
+    write_counts a.txt label extra
+} -returnCodes error -result {write_counts: unexpected argument 'extra'
+usage: write_counts FILE LABEL}
+
+test commands-2.8 {a cell that was never read is refused with the ones that were} -body {
+    discover_arcs inv_9
+} -returnCodes error -match glob -result {discover_arcs: CELL: cell 'inv_9' is not read (read_netlist reads it first; read: *)
+usage: discover_arcs CELL}
+
+test commands-2.9 {a variable default is read when the command runs} -body {
+    ::zd::commands::parse refine_grid {}
+} -returnCodes error -result {refine_grid: option '-corner' is required
+usage: refine_grid CELLS -corner CORNERS ?-points N?}
+
+test commands-2.10 {a missing grid file is refused before any run} -body {
+    ::zd::commands::check_value grid [file join $cases no_such.grid]
+} -returnCodes error -match glob -result {'*no_such.grid' is neither committed, namesake nor a grid file}
+
+# COMMITTED GRIDS
+
+test commands-3.1 {refine_grid without -corner fails and leaves the committed grid as it is} -body {
+    set before [read_text [file join $root grids inv_1.grid]]
+    read_netlist [file join $root cells inv_1.sp]
+    set failed [catch {refine_grid inv_1} message]
+    list $failed [expr {[read_text [file join $root grids inv_1.grid]] eq $before}]
+} -result {1 1}
+
+test commands-3.2 {refine_grid from a run that simulated no midpoint writes no grid} -setup {
+    set dir [use_test_build $root commands_refine]
+    file mkdir [file join $dir grids]
+    file copy [file join $root grids inv_1.grid] [file join $dir grids inv_1.grid]
+    set savedhome $::zd::home
+    set ::zd::home $dir
+    set saveddiscovered $::zd::discovered
+    read_netlist [file join $root cells inv_1.sp]
+    dict set ::zd::discovered inv_1 [dict create inputs A outputs Y functions {Y !A} three_states {} arcs {}]
+} -body {
+    set failed [catch {refine_grid inv_1 -corner fresh_tt_025C_1v80} message]
+    list $failed $message [expr {[read_text [file join $dir grids inv_1.grid]] eq [read_text [file join $root grids inv_1.grid]]}]
+} -cleanup {
+    set ::zd::home $savedhome
+    set ::zd::discovered $saveddiscovered
+} -match glob -result {1 {refine_grid: no midpoint of inv_1 was simulated, so * is left as it is} 1}
+
+# FLOW SCRIPTS
+
+test commands-4.1 {an error names the flow script and the line of the failing command} -setup {
+    set dir [use_test_build $root commands_corner]
+} -body {
+    run_flow {} [file join $cases bad_corner_flow.tcl] $dir
+} -match glob -result {1 {Error: *bad_corner_flow.tcl line 4, char_cell: -corner: corner 'fresh_tt_027C_1v80' is not declared*}}
+
+test commands-4.2 {a flow stops before any run when ngspice is not on PATH} -setup {
+    set dir [use_test_build $root commands_path]
+    set empty [file join $dir empty]
+    file mkdir $empty
+} -body {
+    lassign [run_flow [list PATH=$empty] [file join $cases cut_leakage_flow.tcl] $dir] code output
+    list $code $output [file exists [file join $dir runs]]
+} -match glob -result {1 {Error: ngspice is not on PATH, and discover_arcs, char_cell in *cut_leakage_flow.tcl needs it} 0}
+
+# The fake ngspice exits 0 with the leakage output cut inside its last number
+# (-2.80238e-1 A for -2.80238e-10 A), which once gave a Liberty leakage 1e9
+# times too large.
+test commands-4.3 {cut ngspice output fails the flow and no Liberty file is written} -setup {
+    set dir [use_test_build $root commands_cut]
+    set fake [file join $dir bin]
+    file mkdir $fake
+    file copy [file join $cases ngspice_cut_leakage.sh] [file join $fake ngspice]
+    file attributes [file join $fake ngspice] -permissions 0755
+} -body {
+    lassign [run_flow [list PATH=$fake:$::env(PATH) ZD_REAL_NGSPICE=[auto_execok ngspice]] \
+                 [file join $cases cut_leakage_flow.tcl] $dir] code output
+    list $code [regexp {line 4, characterisation failed:\nfresh_tt_025C_1v80 inv_1 leakage: ngspice output for 'fresh_tt_025C_1v80 inv_1 leakage' has no end marker ZD-END, so it is cut or empty} $output] \
+        [glob -nocomplain -directory $dir -type f */*.lib *.lib]
+} -result {1 1 {}}
+
+cleanupTests
