@@ -190,3 +190,68 @@ These cases were found by simulating the plan's methods on the six cells.
      - serious
      - none yet. Indexing by total load, as the kit indexes its ebufn_2 (first load 3.25 fF, which is 0.5 fF plus its Z capacitance of 2.75 fF), would move the tables away from what sign-off's arcs check simulates. This was reasoned, not run. ``signoff/pending`` holds the row
      - the path check in ``make check`` and ``make library`` (``reports/path.txt``) bounds the effect at 10%
+
+Review of the first landing
+---------------------------
+
+The first landing was run as a new user would run it, with bad inputs and faults, and its command layer was read beside OpenSTA's. Each fault below is repaired at its cause and kept as a failing-input case in ``tests/cases/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - an ngspice that exits 0 with its leakage output cut inside the last number gave a Liberty leakage of 5.04e+09 nW instead of 0.504 nW, with exit 0
+     - serious
+     - every deck echoes ``ZD-END`` as the last line of its control block, and output without exactly one is refused. A value must be a whole decimal number, so ``nan``, ``inf``, a cut exponent or an empty field fails
+     - ``spice-6.1`` to ``spice-6.8`` (output cut inside a number, between blocks, empty, marker twice); ``commands-4.3`` (a fake ngspice cuts the leakage output; the flow fails at its line and no Liberty file is written)
+   * - 2
+     - ngspice missing from PATH gave "exit 127, see run.log"
+     - minor
+     - each command lists the programs it runs in the command table, and ``bin/zulu-drift`` checks those of every command in the flow script before the script starts
+     - ``commands-4.2``
+   * - 3
+     - an output tied to a rail through an always-on device passed discovery with no arcs, and write_liberty later failed on a missing key
+     - serious
+     - discovery fails on an output that is one level at every input state, naming the level, and on an input that changes no output
+     - ``discover-6.1``, ``discover-6.2``
+   * - 4
+     - a cell with no input failed on a block label mismatch inside the analyser
+     - minor
+     - read_netlist refuses a cell without an input or an output port
+     - ``netlist-3.10``
+   * - 5
+     - a pass-gate data input was classified as an output and blamed as "never driven"
+     - minor
+     - read_netlist follows each channel-only port through device channels, and one that reaches no supply is named as a pass-gate data input, which is not characterised
+     - ``netlist-3.11``, ``netlist-3.13``; ``discover-6.3`` for an output that floats at every state
+   * - 6
+     - a mistyped corner (``fresh_tt_027C_1v80``) gave a Liberty file at 27 C with exit 0
+     - serious
+     - corners are declared once in ``kit.tcl`` (name, process, VDD, temperature, mission), and every command that takes a corner refuses another name and lists the declared ones
+     - ``kit-2.5`` to ``kit-2.7``, ``commands-2.3``, ``commands-4.1``
+   * - 7
+     - a zero or negative grid value failed 343 s later on a measure error, a second ``slews`` line replaced the first, and an open brace failed without naming the file
+     - minor
+     - grid files are read by words with the file, line and value in every error
+     - ``char-4.2`` to ``char-4.4``, ``char-4.10`` to ``char-4.15``
+   * - 8
+     - a negative W or L reached ngspice as "could not find a valid modelname"
+     - minor
+     - read_netlist refuses a W or L that is not a positive number, with its line
+     - ``netlist-3.8`` to ``netlist-3.12``
+   * - 9
+     - ``refine_grid inv_1`` without ``-corner`` overwrote the committed 13 x 13 grid with the 7 x 7 namesake grid
+     - serious
+     - required options and cell names are checked from the command table before any work, a grid is written only from a run that simulated its midpoints, and it is written beside the old one and then renamed
+     - ``commands-3.1``, ``commands-3.2``, ``char-4.9``
+   * - 10
+     - errors never named the flow script's line
+     - minor
+     - ``bin/zulu-drift`` prints ``Error: FILE line N, MESSAGE`` from the Tcl error trace, as OpenSTA's ``sta_error`` does
+     - ``commands-4.1``, ``commands-4.3``

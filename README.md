@@ -14,6 +14,8 @@ The tool is a Tcl 8.6 package driven by scripts of characteriser-style commands:
 | `write_arc_report FILE LABEL` | discovered arcs against each namesake's Liberty, structure only |
 | `check_path`, `check_mapping`, `check_disable` | the timed-path check against transistor-level runs, the Yosys mapping check, and the second simulation of three-state disable tables |
 
+Every command's usage, options and the programs it runs are kept in one table in `lib/zulu_drift/commands.tcl`. `help` in a script, or `bin/zulu-drift -help`, prints them. Options and cell and corner names are checked before any run, and the programs that a script's commands need are looked up on PATH before the script starts. An error gives the script and the line of the failing command (`Error: flows/ci.tcl line 9, ...`).
+
 `define_mission` and `age_cell` are not built yet. `signoff/pending` lists them with every other part of the specification that is still open.
 
 ## Requirements
@@ -41,6 +43,8 @@ make check      # tests: the CI sample on committed grids, tcltest, path, disabl
 Sign-off has two configurations. `signoff/zulu-drift.toml` judges the CI sample (inv_1, nand3_1 and ebufn_2), and its `rebuilt` check holds the committed samples in `reports/liberty/` to what CI builds. `signoff/zulu-drift-library.toml` judges all six cells in `make library`.
 
 ## Corners and cells
+
+Corners are declared once, in `lib/zulu_drift/kit.tcl`, and every command refuses any other corner name.
 
 | corner | VDD | temperature | compared with the kit |
 |---|---|---|---|
