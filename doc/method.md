@@ -4,13 +4,15 @@ We characterise each cell from its own transistor netlist with ngspice 45 and th
 
 ## Arc discovery
 
-Port directions come from the topology alone. A port that reaches only gates is an input, one that reaches a drain or source is an output, and VPWR, VGND, VPB and VNB are supplies by name. A port on both a gate and a channel, or on a device body, is refused.
+Port directions come from the topology alone. A port that reaches only gates is an input, one that reaches a drain or source is an output, and VPWR, VGND, VPB and VNB are supplies by name. A port on both a gate and a channel, or on a device body, is refused. So is a channel-only port from which no path through device channels reaches a supply, because the cell never drives it. Such a port is a pass-gate data input, and pass-gate inputs are not characterised. A cell needs at least one input and one output, and every W and L must be a positive number.
 
 One ngspice session solves an operating point for every input vector at tt, 25 C and 1.80 V. Each output is solved twice, with a 100 kOhm pull to VDD and with one to ground:
 
 - within 10% of the same rail in both solves, the output is driven to that rail;
 - at the pull's rail in each solve, the output floats;
 - anything else stops discovery for that cell with the vector named.
+
+Discovery also stops on an output that is one level at every input state and on an input that changes no output, because neither gives an arc to characterise.
 
 The function is the minimal sum of products over the driven vectors, with floating vectors as don't cares (Quine-McCluskey primes and an exact cover). A three-state condition is the sum of products of the floating vectors. For every input and every assignment of the other inputs we toggle the input and look at the output. A toggle between two driven levels is a combinational arc, positive or negative unate by direction. A toggle between driven and floating gives three_state_enable and three_state_disable arcs. Each sensitising side state is one arc whose `when` is that side state. Where an input has exactly one sensitising side state over all its arcs (inv_1, nand3_1, the A input of ebufn_2) the arc has no `when`. The select input of mux2_1 has one side state for each sense, so both its arcs carry a `when`.
 
@@ -41,7 +43,7 @@ ebufn_2 gives two enable and two disable arcs from TE_B, one for each level of A
 
 Sign-off simulates the enable arcs but not the disable arcs. `check_disable` therefore simulates every disable table again with a deck of its own (`decks/disable.sp`). There the pull is a behavioural current switched in at the computed crossing time, and the delay is read from the output's own crossing time. It compares the row of the largest slew and the column of the middle load, on grid points and between them, against 5% or 2 ps. Against a 10 uA current-source charge of Z, the driver-off capacitance agrees within 5% (`char-8.1`).
 
-Leakage is an operating point per input state at the corner's temperature, with the output open and no pull. Its deck lowers gmin to 1e-15 S. At ngspice's default of 1e-12 S, the conductance across each junction gave inv_1 3.46 pW with A low at 25 C, where the cell itself leaks 0.225 pW. A missing crossing, a failed measurement or a non-converged run fails the cell. Nothing is defaulted.
+Leakage is an operating point per input state at the corner's temperature, with the output open and no pull. Its deck lowers gmin to 1e-15 S. At ngspice's default of 1e-12 S, the conductance across each junction gave inv_1 3.46 pW with A low at 25 C, where the cell itself leaks 0.225 pW. A missing crossing, a failed measurement or a non-converged run fails the cell. Nothing is defaulted. Every deck echoes `ZD-END` as the last line of its control block, and output that lacks it is taken as cut and refused, even when ngspice exits 0. A value must be a whole decimal number, so `nan`, `inf`, a cut exponent or an empty field fails.
 
 ngspice 45 now and then aborts a transient with "timestep too small" where a time point falls within rounding of a PWL corner (43 of 36,063 transients in `make library GRIDS=committed` at commit ee9c8e3). Such a point is run once more with each window 0.3 ps longer, which moves the corners, and a second abort fails the cell.
 
