@@ -1,11 +1,8 @@
 namespace eval ::zd::char {
-    variable start_ns 0.05
-    variable settle_ns 0.3
-    variable settle_ns_per_pf 60.0
-    variable settle_fraction 0.01   ;# output must sit within 1% of its rail before the next edge
     variable pull_ohms 10e3         ;# disable arcs: pull to the opposite rail
     variable release_fraction 0.1   ;# disable arcs: output move that ends the delay
     variable retry_extend_ns 0.0003 ;# longer windows for a transient that ngspice aborted
+    namespace import ::zd::timing::Ns
 }
 
 # THRESHOLDS
@@ -196,9 +193,7 @@ proc ::zd::char::arc_name {arc} {
 # Edge times of one point (ns). EXTEND lengthens each window, for a point
 # run again after ngspice aborted it.
 proc ::zd::char::point_times {slew load thresholds {extend 0}} {
-    variable start_ns
-    variable settle_ns
-    variable settle_ns_per_pf
+    namespace upvar ::zd::timing arc_start_ns start_ns arc_settle_ns settle_ns settle_ns_per_pf settle_ns_per_pf
     if {$extend eq ""} {
         set extend 0
     }
@@ -328,10 +323,6 @@ proc ::zd::char::arc_deck {cell arc corner points} {
         OUTNODE $outnode EXTRAS [join $extras \n] STEPS [join $steps \n]]]
 }
 
-proc ::zd::char::Ns {value} {
-    return "[format %.6g $value]n"
-}
-
 proc ::zd::char::SlewMeasure {name node edge low high delay} {
     if {$edge eq "rise"} {
         return "meas tran $name trig v($node) val=$low td=${delay}n rise=1 targ v($node) val=$high td=${delay}n rise=1"
@@ -341,7 +332,7 @@ proc ::zd::char::SlewMeasure {name node edge low high delay} {
 
 # Per-point figures from an arc session, in library units (ns, pF, pJ).
 proc ::zd::char::arc_figures {blocks arc corner points} {
-    variable settle_fraction
+    namespace upvar ::zd::timing settle_fraction settle_fraction
     set vdd [dict get $corner vdd]
     set thresholds [thresholds]
     set plan [arc_plan $arc]

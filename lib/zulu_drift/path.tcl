@@ -3,13 +3,9 @@ namespace eval ::zd::path {
     variable bound 0.10             ;# whole timed paths
     variable slew 0.1               ;# ns
     variable load 0.005             ;# pF
-    variable start_ns 0.1
-    variable settle_ns 0.5
-    variable settle_ns_per_stage 0.3
-    variable settle_ns_per_pf 60.0
-    variable settle_fraction 0.01
     variable time_tolerance 1e-5    ;# ns, rounding of a six-digit report
     variable scriptdir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sta]
+    namespace import ::zd::timing::Ns
 }
 
 # STRUCTURAL VERILOG
@@ -505,15 +501,9 @@ proc ::zd::path::instance_lines {design cells cornername} {
     return [list $includes $lines]
 }
 
-proc ::zd::path::Ns {value} {
-    return "[format %.6g $value]n"
-}
-
 proc ::zd::path::times {stages slew load} {
-    variable start_ns
-    variable settle_ns
-    variable settle_ns_per_stage
-    variable settle_ns_per_pf
+    namespace upvar ::zd::timing path_start_ns start_ns path_settle_ns settle_ns \
+        path_settle_ns_per_stage settle_ns_per_stage settle_ns_per_pf settle_ns_per_pf
     set thresholds [::zd::char::thresholds]
     set rise [::zd::char::ramp_ns $slew $thresholds rise]
     set fall [::zd::char::ramp_ns $slew $thresholds fall]
@@ -564,7 +554,7 @@ proc ::zd::path::deck {design cells stages cornername slew load} {
 # Simulated delays (ns) per input edge, with the output settled before the
 # next edge.
 proc ::zd::path::spice_delays {output stages cornername} {
-    variable settle_fraction
+    namespace upvar ::zd::timing settle_fraction settle_fraction
     set vdd [dict get [::zd::kit::corner $cornername] vdd]
     set blocks [::zd::spice::blocks $output]
     set result {}

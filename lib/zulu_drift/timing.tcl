@@ -1,0 +1,20 @@
+namespace eval ::zd::timing {
+    variable settle_ns_per_pf 60.0
+    variable settle_fraction 0.01   ;# output must sit within 1% of its rail before the next edge
+
+    # arc decks, one cell
+    variable arc_start_ns 0.05
+    variable arc_settle_ns 0.3
+
+    # path decks, a chain of cells
+    variable path_start_ns 0.1
+    variable path_settle_ns 0.5
+    variable path_settle_ns_per_stage 0.3
+
+    namespace export Ns
+}
+
+# Time for a SPICE deck, in ns with six significant digits.
+proc ::zd::timing::Ns {value} {
+    return "[format %.6g $value]n"
+}
