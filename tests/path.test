@@ -86,7 +86,7 @@ module two (in, out);
 endmodule
 }]
 proc two_stages {} {
-    return [::zd::path::trace [::zd::path::read_verilog $::two_verilog] $::cells]
+    return [::zd::path::trace [::zd::verilog::read_verilog $::two_verilog] $::cells]
 }
 
 set report {ZD-PATH rise
@@ -180,25 +180,11 @@ test path-worst-2.4 {a garbled error fails} -body {
 # STRUCTURE
 
 test path-trace-3.1 {the CI path has eight stages and uses every NAND3 input} -body {
-    set stages [::zd::path::trace [::zd::path::read_verilog [file join $home designs path_ci.v]] $cells]
+    set stages [::zd::path::trace [::zd::verilog::read_verilog [file join $home designs path_ci.v]] $cells]
     list [llength $stages] [lsort -unique [lmap stage $stages {
         if {[string match *nand3* [dict get $stage cell]]} {dict get $stage pin} else continue
     }]]
 } -result {8 {A B C}}
-
-test path-trace-3.2 {the CI path drives fanouts of two and three} -body {
-    set design [::zd::path::read_verilog [file join $home designs path_ci.v]]
-    set fanout {}
-    dict for {instance item} [dict get $design instances] {
-        dict incr fanout [dict get $item pins A]
-        foreach pin {B C} {
-            if {[dict exists $item pins $pin] && ![::zd::path::constant [dict get $item pins $pin]]} {
-                dict incr fanout [dict get $item pins $pin]
-            }
-        }
-    }
-    lmap net {n1 n2 n3 n4 n5 n6} {dict get $fanout $net}
-} -result {2 1 3 1 2 1}
 
 test path-trace-3.3 {a side input left open fails} -setup {
     set path [write_text [file join $scratch open.v] {// Open side input.
@@ -209,7 +195,7 @@ module open (in, out);
 endmodule
 }]
 } -body {
-    ::zd::path::trace [::zd::path::read_verilog $path] $cells
+    ::zd::path::trace [::zd::verilog::read_verilog $path] $cells
 } -returnCodes error -match glob -result {*input C of instance 'u1' is not connected}
 
 test path-trace-3.4 {two switching inputs on one stage fail} -setup {
@@ -223,21 +209,8 @@ module fork (in, out);
 endmodule
 }]
 } -body {
-    ::zd::path::trace [::zd::path::read_verilog $path] $cells
+    ::zd::path::trace [::zd::verilog::read_verilog $path] $cells
 } -returnCodes error -match glob -result {*instance 'u2' has 2 switching inputs*}
-
-test path-trace-3.5 {an undeclared net fails} -setup {
-    set path [write_text [file join $scratch implicit.v] {// Implicit wire.
-module implicit (in, out);
-  input in;
-  output out;
-  sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(n1));
-  sky130_fd_sc_hd__inv_1 u2 (.A(n1), .Y(out));
-endmodule
-}]
-} -body {
-    ::zd::path::read_verilog $path
-} -returnCodes error -match glob -result {*uses the undeclared net 'n1'}
 
 # OPENSTA REPORT
 
@@ -320,7 +293,7 @@ module one (in, out);
   sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(out));
 endmodule
 }]
-    set design [::zd::path::read_verilog $path]
+    set design [::zd::verilog::read_verilog $path]
     set stages [::zd::path::trace $design [::zd::path::liberty_cells $lib]]
     set timed [::zd::path::sta_delays $design $stages $lib $slew $load [file join $scratch sta one]]
     list [expr {abs([dict get $timed rise arrival] - $cellfall) <= 1e-5}] \
@@ -339,7 +312,7 @@ module two (in, out);
   sky130_fd_sc_hd__nand3_1 u2 (.A(n1), .B(1'b1), .C(1'b1), .Y(out));
 endmodule
 }]
-    set design [::zd::path::read_verilog $two_verilog]
+    set design [::zd::verilog::read_verilog $two_verilog]
     dict set design file $path
     ::zd::path::sta_delays $design [two_stages] $lib 0.1 0.005 [file join $scratch sta warn]
 } -returnCodes error -match glob -result {OpenSTA reported 'Warning*port D not found.'}

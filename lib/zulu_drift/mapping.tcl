@@ -12,14 +12,7 @@ namespace eval ::zd::mapping {
 # INPUTS
 
 proc ::zd::mapping::top_module {path} {
-    if {![file isfile $path]} {
-        error "RTL '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all -line {//.*$} $text "" text
+    set text [::zd::verilog::uncommented $path RTL]
     set names [regexp -all -inline {\mmodule\s+([A-Za-z_][A-Za-z0-9_]*)} $text]
     if {[llength $names] != 2} {
         error "RTL '$path' must hold exactly one module, not [expr {[llength $names] / 2}]"

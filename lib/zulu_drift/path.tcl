@@ -8,115 +8,6 @@ namespace eval ::zd::path {
     namespace import ::zd::timing::Ns
 }
 
-# STRUCTURAL VERILOG
-
-proc ::zd::path::read_verilog {path} {
-    if {![file isfile $path]} {
-        error "Verilog netlist '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all -line {//.*$} $text "" text
-
-    set name {[A-Za-z_][A-Za-z0-9_]*}
-    if {![regexp "^\\s*module\\s+($name)\\s*\\((\[^)\]*)\\)\\s*;(.*)\\mendmodule\\s*\$" $text -> module portlist body]} {
-        error "$path: expected exactly one module with a port list"
-    }
-    set ports {}
-    foreach port [split $portlist ,] {
-        set port [string trim $port]
-        if {![regexp "^$name\$" $port]} {
-            error "$path: port '$port' is not a plain name"
-        }
-        lappend ports $port
-    }
-
-    set declared {}
-    set inputs {}
-    set outputs {}
-    set instances {}
-    foreach statement [split $body ";"] {
-        set statement [string trim [regsub -all {\s+} $statement " "]]
-        if {$statement eq ""} {
-            continue
-        }
-        if {[regexp {^(input|output|wire) (.*)$} $statement -> kind names]} {
-            foreach net [split $names ,] {
-                set net [string trim $net]
-                if {![regexp "^$name\$" $net]} {
-                    error "$path: '$net' in '$statement' is not a plain net name (buses are not read)"
-                }
-                if {[dict exists $declared $net]} {
-                    if {$kind ne "wire" && [dict get $declared $net] ne "wire"} {
-                        error "$path: net '$net' is declared twice"
-                    }
-                    if {$kind eq "wire"} {
-                        continue
-                    }
-                }
-                dict set declared $net $kind
-                switch -- $kind {
-                    input {lappend inputs $net}
-                    output {lappend outputs $net}
-                }
-            }
-            continue
-        }
-        if {![regexp "^($name) ($name) ?\\((.*)\\)\$" $statement -> cell instance connections]} {
-            error "$path: cannot read the statement '$statement'"
-        }
-        if {[dict exists $instances $instance]} {
-            error "$path: instance '$instance' appears twice"
-        }
-        set pattern {\.\s*([A-Za-z_][A-Za-z0-9_]*)\s*\(\s*([^()]*?)\s*\)}
-        set rest [regsub -all $pattern $connections ""]
-        if {[string trim $rest ", "] ne ""} {
-            error "$path: instance '$instance' has connections that are not by name: '$rest'"
-        }
-        set pins {}
-        foreach {- pin net} [regexp -all -inline $pattern $connections] {
-            if {[dict exists $pins $pin]} {
-                error "$path: instance '$instance' connects pin '$pin' twice"
-            }
-            if {$net eq ""} {
-                continue
-            }
-            if {[regexp {^1'[bB]([01])$} $net -> bit]} {
-                set net "1'b$bit"
-            } elseif {![regexp "^$name\$" $net]} {
-                error "$path: instance '$instance' pin '$pin' connects '$net', which is neither a net nor 1'b0/1'b1"
-            }
-            dict set pins $pin $net
-        }
-        dict set instances $instance [dict create cell $cell pins $pins]
-    }
-
-    foreach port $ports {
-        if {![dict exists $declared $port] || [dict get $declared $port] eq "wire"} {
-            error "$path: port '$port' has no input or output declaration"
-        }
-    }
-    dict for {net kind} $declared {
-        if {$kind ne "wire" && $net ni $ports} {
-            error "$path: $kind '$net' is not in the port list"
-        }
-    }
-    dict for {instance item} $instances {
-        dict for {pin net} [dict get $item pins] {
-            if {![constant $net] && ![dict exists $declared $net]} {
-                error "$path: instance '$instance' pin '$pin' uses the undeclared net '$net'"
-            }
-        }
-    }
-    return [dict create file $path module $module inputs $inputs outputs $outputs instances $instances]
-}
-
-proc ::zd::path::constant {net} {
-    return [expr {$net in {1'b0 1'b1}}]
-}
-
 # LIBERTY CELLS
 
 # Pins, arc senses and table index ranges of every cell in a Liberty file.
@@ -207,7 +98,7 @@ proc ::zd::path::trace {design cells} {
                 continue
             }
             set net [dict get $pins $pin]
-            if {[constant $net] || $net eq $input} {
+            if {[::zd::verilog::constant $net] || $net eq $input} {
                 error "$path: instance '$instance' drives '$net'"
             }
             if {[dict exists $drivers $net]} {
@@ -230,7 +121,7 @@ proc ::zd::path::trace {design cells} {
         set cell [dict get $design instances $instance cell]
         set switching {}
         dict for {pin source} [dict get $design instances $instance pins] {
-            if {$pin in [dict get $cells $cell inputs] && ![constant $source]} {
+            if {$pin in [dict get $cells $cell inputs] && ![::zd::verilog::constant $source]} {
                 lappend switching $pin $source
             }
         }
@@ -459,7 +350,7 @@ proc ::zd::path::instance_lines {design cells cornername} {
     set seen {}
     dict for {instance item} [dict get $design instances] {
         foreach net [dict values [dict get $item pins]] {
-            if {[constant $net]} {
+            if {[::zd::verilog::constant $net]} {
                 continue
             }
             set lower [node $net]
@@ -632,7 +523,7 @@ proc ::zd::path::check {verilog cornernames slew load} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
-    set design [read_verilog $verilog]
+    set design [::zd::verilog::read_verilog $verilog]
     set designname [dict get $design module]
 
     # STA and decks
