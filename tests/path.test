@@ -76,7 +76,7 @@ set cells {
     sky130_fd_sc_hd__ebufn_2 {inputs {A TE_B} outputs Z senses {Z {A positive_unate TE_B non_unate}}}
 }
 
-set two_verilog [write_text [file join $scratch two.v] {// Two-stage path for the report parser.
+set two_verilog [write_text [file join $scratch two.v] {// Inverter into a NAND3.
 module two (in, out);
   input in;
   output out;
@@ -87,49 +87,6 @@ endmodule
 }]
 proc two_stages {} {
     return [::zd::path::trace [::zd::verilog::read_verilog $::two_verilog] $::cells]
-}
-
-set report {ZD-PATH rise
-Startpoint: in (input port)
-Endpoint: out (output port)
-Path Group: unconstrained
-Path Type: max
-
-      Delay        Time   Description
------------------------------------------------------------------
-   0.000000    0.000000 ^ input external delay
-   0.000000    0.000000 ^ in (in)
-   0.035054    0.035054 v u1/Y (sky130_fd_sc_hd__inv_1)
-   0.048839    0.083893 ^ u2/Y (sky130_fd_sc_hd__nand3_1)
-   0.000000    0.083893 ^ out (out)
-               0.083893   data arrival time
------------------------------------------------------------------
-(Path is unconstrained)
-
-
-ZD-PATH fall
-Startpoint: in (input port)
-Endpoint: out (output port)
-Path Group: unconstrained
-Path Type: max
-
-      Delay        Time   Description
------------------------------------------------------------------
-   0.000000    0.000000 v input external delay
-   0.000000    0.000000 v in (in)
-   0.049598    0.049598 ^ u1/Y (sky130_fd_sc_hd__inv_1)
-   0.065752    0.115349 v u2/Y (sky130_fd_sc_hd__nand3_1)
-   0.000000    0.115349 v out (out)
-               0.115349   data arrival time
------------------------------------------------------------------
-(Path is unconstrained)
-
-
-ZD-PATH end
-}
-
-proc parse_report {text} {
-    return [::zd::path::parse_sta $text in out [two_stages]]
 }
 
 # BOUND
@@ -212,59 +169,15 @@ endmodule
     ::zd::path::trace [::zd::verilog::read_verilog $path] $cells
 } -returnCodes error -match glob -result {*instance 'u2' has 2 switching inputs*}
 
-# OPENSTA REPORT
-
-test path-report-4.1 {a complete report gives both arrivals and the stage times} -body {
-    set parsed [parse_report $report]
-    list [dict get $parsed rise arrival] [dict get $parsed rise stages] \
-         [dict get $parsed fall arrival] [dict get $parsed fall stages]
-} -result {0.083893 {0.035054 0.083893} 0.115349 {0.049598 0.115349}}
-
-test path-report-4.2 {a report cut before the fall path fails} -body {
-    parse_report [string range $report 0 [string first "ZD-PATH fall" $report]-1]
-} -returnCodes error -match glob -result {*sections 'rise', not rise, fall and end*}
-
-test path-report-4.3 {a report cut inside the fall path fails} -body {
-    parse_report [string range $report 0 [string first "v u2/Y" $report]-1]
-} -returnCodes error -match glob -result {OpenSTA*}
-
-test path-report-4.4 {a garbled delay fails} -body {
-    parse_report [string map {"0.048839    0.083893 ^ u2/Y" "0.04#839    0.083893 ^ u2/Y"} $report]
-} -returnCodes error -match glob -result {OpenSTA rise report line not understood: *}
-
-test path-report-4.5 {an arrival that the rows do not add up to fails} -body {
-    parse_report [string map {"0.083893   data arrival time" "0.093893   data arrival time"} $report]
-} -returnCodes error -match glob -result {OpenSTA rise report arrival 0.093893 ns differs*}
-
-test path-report-4.6 {an OpenSTA warning line fails} -body {
-    parse_report "Warning 201: two.v line 5, instance u1 port D not found.\n$report"
-} -returnCodes error -result {OpenSTA reported 'Warning 201: two.v line 5, instance u1 port D not found.'}
-
-test path-report-4.7 {an OpenSTA error line fails} -body {
-    parse_report "$report\nError: cannot read file missing.lib."
-} -returnCodes error -result {OpenSTA reported 'Error: cannot read file missing.lib.'}
-
-test path-report-4.8 {a swapped output edge fails} -body {
-    parse_report [string map {"^ u2/Y" "v u2/Y"} $report]
-} -returnCodes error -match glob -result {OpenSTA rise report row 'v u2/Y *}
-
-test path-report-4.9 {a report without paths fails} -body {
-    parse_report "ZD-PATH rise\nNo paths found.\nZD-PATH fall\nNo paths found.\nZD-PATH end\n"
-} -returnCodes error -result {OpenSTA rise report line not understood: 'No paths found.'}
-
-test path-report-4.10 {empty OpenSTA output fails} -body {
-    parse_report ""
-} -returnCodes error -match glob -result {*not rise, fall and end*}
-
 # MISSING INPUTS
 
 test path-missing-5.1 {a missing OpenSTA fails with a clear error} -setup {
-    set saved $::zd::path::sta
-    set ::zd::path::sta zd-no-such-sta
+    set saved $::zd::sta::program
+    set ::zd::sta::program zd-no-such-sta
 } -body {
     check_path [file join $home designs path_ci.v] -corner $corner
 } -cleanup {
-    set ::zd::path::sta $saved
+    set ::zd::sta::program $saved
 } -returnCodes error -result {OpenSTA ('zd-no-such-sta') is not on PATH}
 
 test path-missing-5.2 {a missing Liberty fails with a clear error} -setup {
@@ -295,7 +208,7 @@ endmodule
 }]
     set design [::zd::verilog::read_verilog $path]
     set stages [::zd::path::trace $design [::zd::path::liberty_cells $lib]]
-    set timed [::zd::path::sta_delays $design $stages $lib $slew $load [file join $scratch sta one]]
+    set timed [::zd::sta::delays $design $stages $lib $slew $load [file join $scratch sta one]]
     list [expr {abs([dict get $timed rise arrival] - $cellfall) <= 1e-5}] \
          [expr {abs([dict get $timed fall arrival] - $cellrise) <= 1e-5}] \
          [expr {abs($cellrise - $cellfall) > 1e-3}]
@@ -314,7 +227,7 @@ endmodule
 }]
     set design [::zd::verilog::read_verilog $two_verilog]
     dict set design file $path
-    ::zd::path::sta_delays $design [two_stages] $lib 0.1 0.005 [file join $scratch sta warn]
+    ::zd::sta::delays $design [two_stages] $lib 0.1 0.005 [file join $scratch sta warn]
 } -returnCodes error -match glob -result {OpenSTA reported 'Warning*port D not found.'}
 
 # WHOLE CHECK

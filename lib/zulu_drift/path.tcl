@@ -1,10 +1,7 @@
 namespace eval ::zd::path {
-    variable sta sta
     variable bound 0.10             ;# whole timed paths
     variable slew 0.1               ;# ns
     variable load 0.005             ;# pF
-    variable time_tolerance 1e-5    ;# ns, rounding of a six-digit report
-    variable scriptdir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sta]
     namespace import ::zd::timing::Ns
 }
 
@@ -159,161 +156,6 @@ proc ::zd::path::edges {stages first} {
     return $result
 }
 
-# OPENSTA
-
-proc ::zd::path::fill {path mapping} {
-    return [::zd::spice::fill_file $path $mapping "template '$path'"]
-}
-
-proc ::zd::path::sta_script {design liberty slew load} {
-    variable scriptdir
-    return [fill [file join $scriptdir path.tcl] [dict create \
-        LIBERTY [file normalize $liberty] VERILOG [file normalize [dict get $design file]] \
-        TOP [dict get $design module] INPUT [lindex [dict get $design inputs] 0] \
-        OUTPUT [lindex [dict get $design outputs] 0] SLEW $slew LOAD $load]]
-}
-
-proc ::zd::path::run_sta {script rundir} {
-    variable sta
-    set program [auto_execok $sta]
-    if {$program eq ""} {
-        error "OpenSTA ('$sta') is not on PATH"
-    }
-    file mkdir $rundir
-    set scriptfile [file join $rundir sta.tcl]
-    set handle [open $scriptfile w]
-    puts -nonewline $handle $script
-    close $handle
-    set failed [catch {exec {*}$program -no_init -no_splash -exit $scriptfile 2>@1} output options]
-    set log [file join $rundir sta.log]
-    set handle [open $log w]
-    puts $handle $output
-    close $handle
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        set reason [expr {[lindex $code 0] eq "CHILDSTATUS" ? "exited with status [lindex $code 2]" : "failed ($output)"}]
-        set first [lsearch -inline -regexp [split $output \n] {(?i)^\s*(warning|error)\M}]
-        error "OpenSTA $reason[expr {$first ne "" ? ": [string trim $first]" : ""}], see $log"
-    }
-    return $output
-}
-
-# Rise and fall path reports of an OpenSTA run: arrival (ns) and the arrival
-# at each stage output. Every line must be understood.
-proc ::zd::path::parse_sta {text input output stages} {
-    set sections {}
-    set order {}
-    set current ""
-    foreach line [split $text \n] {
-        set line [string trimright $line]
-        if {[regexp -nocase {^\s*(warning|error)\M} $line]} {
-            error "OpenSTA reported '[string trim $line]'"
-        }
-        if {[regexp {^ZD-PATH (\S+)$} $line -> name]} {
-            lappend order $name
-            set current $name
-            dict set sections $name {}
-            continue
-        }
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {$current ni {rise fall}} {
-            error "OpenSTA line outside a path report: '[string trim $line]'"
-        }
-        dict lappend sections $current $line
-    }
-    if {$order ne {rise fall end}} {
-        error "OpenSTA output holds the sections '[join $order {, }]', not rise, fall and end, so it is truncated or garbled"
-    }
-    set result {}
-    foreach edge {rise fall} {
-        dict set result $edge [ParseReport $edge [dict get $sections $edge] $input $output $stages]
-    }
-    return $result
-}
-
-proc ::zd::path::ParseReport {edge lines input output stages} {
-    variable time_tolerance
-    set number {-?[0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?}
-    set symbol(rise) "^"
-    set symbol(fall) v
-    set found {}
-    set rows {}
-    foreach line $lines {
-        if {[regexp {^Startpoint: (\S+) \(input port\)$} $line -> name]} {
-            dict set found startpoint $name
-        } elseif {[regexp {^Endpoint: (\S+) \(output port\)$} $line -> name]} {
-            dict set found endpoint $name
-        } elseif {[regexp {^Path Group: unconstrained$} $line] || [regexp {^Path Type: max$} $line]
-                  || [regexp {^\s*Delay\s+Time\s+Description$} $line] || [regexp {^-+$} $line]
-                  || $line eq "(Path is unconstrained)"} {
-            continue
-        } elseif {[regexp "^\\s*($number)\\s+data arrival time\$" $line -> value]} {
-            if {[dict exists $found arrival]} {
-                error "OpenSTA $edge report gives two arrival times"
-            }
-            dict set found arrival $value
-        } elseif {[regexp "^\\s*($number)\\s+($number)\\s+(\[\\^v\])\\s+(.+)\$" $line -> delay time mark description]} {
-            lappend rows [list $delay $time $mark $description]
-        } else {
-            error "OpenSTA $edge report line not understood: '[string trim $line]'"
-        }
-    }
-    foreach {key wanted} [list startpoint $input endpoint $output] {
-        if {![dict exists $found $key]} {
-            error "OpenSTA $edge report has no $key"
-        }
-        if {[dict get $found $key] ne $wanted} {
-            error "OpenSTA $edge report has the $key '[dict get $found $key]', not '$wanted'"
-        }
-    }
-    if {![dict exists $found arrival]} {
-        error "OpenSTA $edge report has no data arrival time"
-    }
-
-    # expected rows, from the launch to the output port
-    set expected [list [list "$input ($input)" $symbol($edge)]]
-    foreach stage $stages outedge [edges $stages $edge] {
-        lappend expected [list "[dict get $stage instance]/[dict get $stage outpin] ([dict get $stage cell])" $symbol($outedge)]
-    }
-    lappend expected [list "$output ($output)" $symbol($outedge)]
-    if {[lindex $rows 0 3] eq "input external delay"} {
-        if {[lindex $rows 0 2] ne $symbol($edge) || abs([lindex $rows 0 1]) > $time_tolerance} {
-            error "OpenSTA $edge report launches at [lindex $rows 0 1] ns with edge '[lindex $rows 0 2]'"
-        }
-        set rows [lrange $rows 1 end]
-    }
-    if {[llength $rows] != [llength $expected]} {
-        error "OpenSTA $edge report has [llength $rows] path rows, the path has [llength $expected]"
-    }
-    set previous 0.0
-    set times {}
-    foreach row $rows want $expected {
-        lassign $row delay time mark description
-        lassign $want wanted wantedmark
-        if {$description ne $wanted || $mark ne $wantedmark} {
-            error "OpenSTA $edge report row '$mark $description' where the path has '$wantedmark $wanted'"
-        }
-        if {abs($previous + $delay - $time) > $time_tolerance} {
-            error "OpenSTA $edge report row '$description' adds $delay ns to $previous ns and gives $time ns"
-        }
-        set previous $time
-        lappend times $time
-    }
-    set arrival [dict get $found arrival]
-    if {abs($arrival - $previous) > $time_tolerance} {
-        error "OpenSTA $edge report arrival $arrival ns differs from the last row at $previous ns"
-    }
-    return [dict create arrival [expr {double($arrival)}] stages [lrange $times 1 end-1]]
-}
-
-# STA delays of a design: dict rise/fall -> {arrival stages}.
-proc ::zd::path::sta_delays {design stages liberty slew load rundir} {
-    set output [run_sta [sta_script $design $liberty $slew $load] $rundir]
-    return [parse_sta $output [lindex [dict get $design inputs] 0] [lindex [dict get $design outputs] 0] $stages]
-}
-
 # SPICE DECK
 
 proc ::zd::path::node {net} {
@@ -431,7 +273,7 @@ proc ::zd::path::deck {design cells stages cornername slew load} {
         set final($edge) $outedge
     }
     set pwl [list 0 0 [Ns $t0] 0 [Ns [expr {$t0 + $rise}]] $vdd [Ns $t1] $vdd [Ns [expr {$t1 + $fall}]] 0]
-    return [fill [file join $::zd::spice::deckdir path.sp] [dict create \
+    return [::zd::spice::fill path.sp [dict create \
         DESIGN [dict get $design module] CORNER $cornername MODELS [::zd::kit::models] \
         PROCESS [dict get $corner process] INCLUDES [join $includes \n] TEMP [dict get $corner temp] \
         VDD $vdd INNODE $innode OUTNODE $outnode PWL [join $pwl] LOAD [format %.6gp $load] \
@@ -508,9 +350,9 @@ proc ::zd::path::within {error bound} {
 
 proc ::zd::path::check {verilog cornernames slew load} {
     variable bound
-    variable sta
-    if {[auto_execok $sta] eq ""} {
-        error "OpenSTA ('$sta') is not on PATH"
+    set program $::zd::sta::program
+    if {[auto_execok $program] eq ""} {
+        error "OpenSTA ('$program') is not on PATH"
     }
     foreach {label value} [list slew $slew load $load] {
         if {![string is double -strict $value] || $value <= 0} {
@@ -546,7 +388,7 @@ proc ::zd::path::check {verilog cornernames slew load} {
             error "load $load pF lies outside the tables of [dict get [lindex $stages end] cell] in $liberty"
         }
         set rundir [file join $::zd::builddir runs path $designname $cornername]
-        set timed [sta_delays $design $stages $liberty $slew $load $rundir]
+        set timed [::zd::sta::delays $design $stages $liberty $slew $load $rundir]
         set tag "path $designname $cornername"
         lappend jobs [dict create tag $tag dir [file join $rundir spice] transients 1 \
             deck [deck $design $cells $stages $cornername $slew $load]]

@@ -9,6 +9,6 @@ namespace eval ::zd {
     variable builddir [file join [pwd] build]
 }
 
-foreach part {kit netlist spice timing discover table char liberty report verilog path disable mapping commands} {
+foreach part {kit netlist spice timing discover table char liberty report verilog sta path disable mapping commands} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

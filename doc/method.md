@@ -53,7 +53,7 @@ Sign-off compares tables between grid points as well as on them, so the grid gai
 
 The sign-off command reads every Liberty file, checks the logic, re-simulates delays and slews on and between grid points, compares capacitance, leakage and energy within a factor of 1.35, and computes the kit median. We add the checks it leaves to the project:
 
-- A timed path is timed in OpenSTA and simulated at transistor level at both corners. The worst path delay error must be at most 10%. CI times `designs/path_ci.v` through inv_1, nand3_1 and ebufn_2, and the main job times `designs/path_chain.v` through all six cells, with side inputs tied to non-controlling levels.
+- A timed path is timed in OpenSTA and simulated at transistor level at both corners. The worst path delay error must be at most 10%. CI times `designs/path_ci.v` through inv_1, nand3_1 and ebufn_2, and the main job times `designs/path_chain.v` through all six cells, with side inputs tied to non-controlling levels. The STA side is read from `report_checks -format json`. OpenSTA 3.1.0 writes those arrivals in seconds to four significant digits and without edges, so the script also lists every point of the same path from `find_timing_paths`, with its edge and its arrival in ns to six decimals, and the parser fails unless the two agree.
 - `check_disable` compares the disable tables with a second simulation, as described above.
 - `write_arc_report` compares the discovered arcs with each namesake's Liberty (`reports/arcs.md`). Every namesake arc must have discovered arcs of the same related pin, sense and type that cover the side states its `when` allows. Our arcs outnumber the namesake's only where we split an arc by side state.
 - Yosys maps `designs/map_small.v` onto each written library, and the mapped netlist is proved equal to the RTL. ABC in Yosys 0.69 refuses a library of only an inverter and a three-input NAND, which is still what the CI sample offers it (ABC ignores the three-state buffer), so the copy that ABC reads adds a two-input view of nand3_1 (its A and B arcs, C tied high) and a buffer too slow and large to be picked. After mapping, the two-input view is put back as nand3_1 with C tied high, a buffer left in the netlist fails the check, and the proof uses only the written library's functions.
