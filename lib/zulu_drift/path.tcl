@@ -1,124 +1,8 @@
 namespace eval ::zd::path {
-    variable sta sta
     variable bound 0.10             ;# whole timed paths
     variable slew 0.1               ;# ns
     variable load 0.005             ;# pF
-    variable start_ns 0.1
-    variable settle_ns 0.5
-    variable settle_ns_per_stage 0.3
-    variable settle_ns_per_pf 60.0
-    variable settle_fraction 0.01
-    variable time_tolerance 1e-5    ;# ns, rounding of a six-digit report
-    variable scriptdir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sta]
-}
-
-# STRUCTURAL VERILOG
-
-proc ::zd::path::read_verilog {path} {
-    if {![file isfile $path]} {
-        error "Verilog netlist '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all -line {//.*$} $text "" text
-
-    set name {[A-Za-z_][A-Za-z0-9_]*}
-    if {![regexp "^\\s*module\\s+($name)\\s*\\((\[^)\]*)\\)\\s*;(.*)\\mendmodule\\s*\$" $text -> module portlist body]} {
-        error "$path: expected exactly one module with a port list"
-    }
-    set ports {}
-    foreach port [split $portlist ,] {
-        set port [string trim $port]
-        if {![regexp "^$name\$" $port]} {
-            error "$path: port '$port' is not a plain name"
-        }
-        lappend ports $port
-    }
-
-    set declared {}
-    set inputs {}
-    set outputs {}
-    set instances {}
-    foreach statement [split $body ";"] {
-        set statement [string trim [regsub -all {\s+} $statement " "]]
-        if {$statement eq ""} {
-            continue
-        }
-        if {[regexp {^(input|output|wire) (.*)$} $statement -> kind names]} {
-            foreach net [split $names ,] {
-                set net [string trim $net]
-                if {![regexp "^$name\$" $net]} {
-                    error "$path: '$net' in '$statement' is not a plain net name (buses are not read)"
-                }
-                if {[dict exists $declared $net]} {
-                    if {$kind ne "wire" && [dict get $declared $net] ne "wire"} {
-                        error "$path: net '$net' is declared twice"
-                    }
-                    if {$kind eq "wire"} {
-                        continue
-                    }
-                }
-                dict set declared $net $kind
-                switch -- $kind {
-                    input {lappend inputs $net}
-                    output {lappend outputs $net}
-                }
-            }
-            continue
-        }
-        if {![regexp "^($name) ($name) ?\\((.*)\\)\$" $statement -> cell instance connections]} {
-            error "$path: cannot read the statement '$statement'"
-        }
-        if {[dict exists $instances $instance]} {
-            error "$path: instance '$instance' appears twice"
-        }
-        set pattern {\.\s*([A-Za-z_][A-Za-z0-9_]*)\s*\(\s*([^()]*?)\s*\)}
-        set rest [regsub -all $pattern $connections ""]
-        if {[string trim $rest ", "] ne ""} {
-            error "$path: instance '$instance' has connections that are not by name: '$rest'"
-        }
-        set pins {}
-        foreach {- pin net} [regexp -all -inline $pattern $connections] {
-            if {[dict exists $pins $pin]} {
-                error "$path: instance '$instance' connects pin '$pin' twice"
-            }
-            if {$net eq ""} {
-                continue
-            }
-            if {[regexp {^1'[bB]([01])$} $net -> bit]} {
-                set net "1'b$bit"
-            } elseif {![regexp "^$name\$" $net]} {
-                error "$path: instance '$instance' pin '$pin' connects '$net', which is neither a net nor 1'b0/1'b1"
-            }
-            dict set pins $pin $net
-        }
-        dict set instances $instance [dict create cell $cell pins $pins]
-    }
-
-    foreach port $ports {
-        if {![dict exists $declared $port] || [dict get $declared $port] eq "wire"} {
-            error "$path: port '$port' has no input or output declaration"
-        }
-    }
-    dict for {net kind} $declared {
-        if {$kind ne "wire" && $net ni $ports} {
-            error "$path: $kind '$net' is not in the port list"
-        }
-    }
-    dict for {instance item} $instances {
-        dict for {pin net} [dict get $item pins] {
-            if {![constant $net] && ![dict exists $declared $net]} {
-                error "$path: instance '$instance' pin '$pin' uses the undeclared net '$net'"
-            }
-        }
-    }
-    return [dict create file $path module $module inputs $inputs outputs $outputs instances $instances]
-}
-
-proc ::zd::path::constant {net} {
-    return [expr {$net in {1'b0 1'b1}}]
+    namespace import ::zd::timing::Ns
 }
 
 # LIBERTY CELLS
@@ -211,7 +95,7 @@ proc ::zd::path::trace {design cells} {
                 continue
             }
             set net [dict get $pins $pin]
-            if {[constant $net] || $net eq $input} {
+            if {[::zd::verilog::constant $net] || $net eq $input} {
                 error "$path: instance '$instance' drives '$net'"
             }
             if {[dict exists $drivers $net]} {
@@ -234,7 +118,7 @@ proc ::zd::path::trace {design cells} {
         set cell [dict get $design instances $instance cell]
         set switching {}
         dict for {pin source} [dict get $design instances $instance pins] {
-            if {$pin in [dict get $cells $cell inputs] && ![constant $source]} {
+            if {$pin in [dict get $cells $cell inputs] && ![::zd::verilog::constant $source]} {
                 lappend switching $pin $source
             }
         }
@@ -270,161 +154,6 @@ proc ::zd::path::edges {stages first} {
         lappend result $edge
     }
     return $result
-}
-
-# OPENSTA
-
-proc ::zd::path::fill {path mapping} {
-    return [::zd::spice::fill_file $path $mapping "template '$path'"]
-}
-
-proc ::zd::path::sta_script {design liberty slew load} {
-    variable scriptdir
-    return [fill [file join $scriptdir path.tcl] [dict create \
-        LIBERTY [file normalize $liberty] VERILOG [file normalize [dict get $design file]] \
-        TOP [dict get $design module] INPUT [lindex [dict get $design inputs] 0] \
-        OUTPUT [lindex [dict get $design outputs] 0] SLEW $slew LOAD $load]]
-}
-
-proc ::zd::path::run_sta {script rundir} {
-    variable sta
-    set program [auto_execok $sta]
-    if {$program eq ""} {
-        error "OpenSTA ('$sta') is not on PATH"
-    }
-    file mkdir $rundir
-    set scriptfile [file join $rundir sta.tcl]
-    set handle [open $scriptfile w]
-    puts -nonewline $handle $script
-    close $handle
-    set failed [catch {exec {*}$program -no_init -no_splash -exit $scriptfile 2>@1} output options]
-    set log [file join $rundir sta.log]
-    set handle [open $log w]
-    puts $handle $output
-    close $handle
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        set reason [expr {[lindex $code 0] eq "CHILDSTATUS" ? "exited with status [lindex $code 2]" : "failed ($output)"}]
-        set first [lsearch -inline -regexp [split $output \n] {(?i)^\s*(warning|error)\M}]
-        error "OpenSTA $reason[expr {$first ne "" ? ": [string trim $first]" : ""}], see $log"
-    }
-    return $output
-}
-
-# Rise and fall path reports of an OpenSTA run: arrival (ns) and the arrival
-# at each stage output. Every line must be understood.
-proc ::zd::path::parse_sta {text input output stages} {
-    set sections {}
-    set order {}
-    set current ""
-    foreach line [split $text \n] {
-        set line [string trimright $line]
-        if {[regexp -nocase {^\s*(warning|error)\M} $line]} {
-            error "OpenSTA reported '[string trim $line]'"
-        }
-        if {[regexp {^ZD-PATH (\S+)$} $line -> name]} {
-            lappend order $name
-            set current $name
-            dict set sections $name {}
-            continue
-        }
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {$current ni {rise fall}} {
-            error "OpenSTA line outside a path report: '[string trim $line]'"
-        }
-        dict lappend sections $current $line
-    }
-    if {$order ne {rise fall end}} {
-        error "OpenSTA output holds the sections '[join $order {, }]', not rise, fall and end, so it is truncated or garbled"
-    }
-    set result {}
-    foreach edge {rise fall} {
-        dict set result $edge [ParseReport $edge [dict get $sections $edge] $input $output $stages]
-    }
-    return $result
-}
-
-proc ::zd::path::ParseReport {edge lines input output stages} {
-    variable time_tolerance
-    set number {-?[0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?}
-    set symbol(rise) "^"
-    set symbol(fall) v
-    set found {}
-    set rows {}
-    foreach line $lines {
-        if {[regexp {^Startpoint: (\S+) \(input port\)$} $line -> name]} {
-            dict set found startpoint $name
-        } elseif {[regexp {^Endpoint: (\S+) \(output port\)$} $line -> name]} {
-            dict set found endpoint $name
-        } elseif {[regexp {^Path Group: unconstrained$} $line] || [regexp {^Path Type: max$} $line]
-                  || [regexp {^\s*Delay\s+Time\s+Description$} $line] || [regexp {^-+$} $line]
-                  || $line eq "(Path is unconstrained)"} {
-            continue
-        } elseif {[regexp "^\\s*($number)\\s+data arrival time\$" $line -> value]} {
-            if {[dict exists $found arrival]} {
-                error "OpenSTA $edge report gives two arrival times"
-            }
-            dict set found arrival $value
-        } elseif {[regexp "^\\s*($number)\\s+($number)\\s+(\[\\^v\])\\s+(.+)\$" $line -> delay time mark description]} {
-            lappend rows [list $delay $time $mark $description]
-        } else {
-            error "OpenSTA $edge report line not understood: '[string trim $line]'"
-        }
-    }
-    foreach {key wanted} [list startpoint $input endpoint $output] {
-        if {![dict exists $found $key]} {
-            error "OpenSTA $edge report has no $key"
-        }
-        if {[dict get $found $key] ne $wanted} {
-            error "OpenSTA $edge report has the $key '[dict get $found $key]', not '$wanted'"
-        }
-    }
-    if {![dict exists $found arrival]} {
-        error "OpenSTA $edge report has no data arrival time"
-    }
-
-    # expected rows, from the launch to the output port
-    set expected [list [list "$input ($input)" $symbol($edge)]]
-    foreach stage $stages outedge [edges $stages $edge] {
-        lappend expected [list "[dict get $stage instance]/[dict get $stage outpin] ([dict get $stage cell])" $symbol($outedge)]
-    }
-    lappend expected [list "$output ($output)" $symbol($outedge)]
-    if {[lindex $rows 0 3] eq "input external delay"} {
-        if {[lindex $rows 0 2] ne $symbol($edge) || abs([lindex $rows 0 1]) > $time_tolerance} {
-            error "OpenSTA $edge report launches at [lindex $rows 0 1] ns with edge '[lindex $rows 0 2]'"
-        }
-        set rows [lrange $rows 1 end]
-    }
-    if {[llength $rows] != [llength $expected]} {
-        error "OpenSTA $edge report has [llength $rows] path rows, the path has [llength $expected]"
-    }
-    set previous 0.0
-    set times {}
-    foreach row $rows want $expected {
-        lassign $row delay time mark description
-        lassign $want wanted wantedmark
-        if {$description ne $wanted || $mark ne $wantedmark} {
-            error "OpenSTA $edge report row '$mark $description' where the path has '$wantedmark $wanted'"
-        }
-        if {abs($previous + $delay - $time) > $time_tolerance} {
-            error "OpenSTA $edge report row '$description' adds $delay ns to $previous ns and gives $time ns"
-        }
-        set previous $time
-        lappend times $time
-    }
-    set arrival [dict get $found arrival]
-    if {abs($arrival - $previous) > $time_tolerance} {
-        error "OpenSTA $edge report arrival $arrival ns differs from the last row at $previous ns"
-    }
-    return [dict create arrival [expr {double($arrival)}] stages [lrange $times 1 end-1]]
-}
-
-# STA delays of a design: dict rise/fall -> {arrival stages}.
-proc ::zd::path::sta_delays {design stages liberty slew load rundir} {
-    set output [run_sta [sta_script $design $liberty $slew $load] $rundir]
-    return [parse_sta $output [lindex [dict get $design inputs] 0] [lindex [dict get $design outputs] 0] $stages]
 }
 
 # SPICE DECK
@@ -463,7 +192,7 @@ proc ::zd::path::instance_lines {design cells cornername} {
     set seen {}
     dict for {instance item} [dict get $design instances] {
         foreach net [dict values [dict get $item pins]] {
-            if {[constant $net]} {
+            if {[::zd::verilog::constant $net]} {
                 continue
             }
             set lower [node $net]
@@ -505,15 +234,9 @@ proc ::zd::path::instance_lines {design cells cornername} {
     return [list $includes $lines]
 }
 
-proc ::zd::path::Ns {value} {
-    return "[format %.6g $value]n"
-}
-
 proc ::zd::path::times {stages slew load} {
-    variable start_ns
-    variable settle_ns
-    variable settle_ns_per_stage
-    variable settle_ns_per_pf
+    namespace upvar ::zd::timing path_start_ns start_ns path_settle_ns settle_ns \
+        path_settle_ns_per_stage settle_ns_per_stage settle_ns_per_pf settle_ns_per_pf
     set thresholds [::zd::char::thresholds]
     set rise [::zd::char::ramp_ns $slew $thresholds rise]
     set fall [::zd::char::ramp_ns $slew $thresholds fall]
@@ -550,7 +273,7 @@ proc ::zd::path::deck {design cells stages cornername slew load} {
         set final($edge) $outedge
     }
     set pwl [list 0 0 [Ns $t0] 0 [Ns [expr {$t0 + $rise}]] $vdd [Ns $t1] $vdd [Ns [expr {$t1 + $fall}]] 0]
-    return [fill [file join $::zd::spice::deckdir path.sp] [dict create \
+    return [::zd::spice::fill path.sp [dict create \
         DESIGN [dict get $design module] CORNER $cornername MODELS [::zd::kit::models] \
         PROCESS [dict get $corner process] INCLUDES [join $includes \n] TEMP [dict get $corner temp] \
         VDD $vdd INNODE $innode OUTNODE $outnode PWL [join $pwl] LOAD [format %.6gp $load] \
@@ -564,7 +287,7 @@ proc ::zd::path::deck {design cells stages cornername slew load} {
 # Simulated delays (ns) per input edge, with the output settled before the
 # next edge.
 proc ::zd::path::spice_delays {output stages cornername} {
-    variable settle_fraction
+    namespace upvar ::zd::timing settle_fraction settle_fraction
     set vdd [dict get [::zd::kit::corner $cornername] vdd]
     set blocks [::zd::spice::blocks $output]
     set result {}
@@ -627,9 +350,9 @@ proc ::zd::path::within {error bound} {
 
 proc ::zd::path::check {verilog cornernames slew load} {
     variable bound
-    variable sta
-    if {[auto_execok $sta] eq ""} {
-        error "OpenSTA ('$sta') is not on PATH"
+    set program $::zd::sta::program
+    if {[auto_execok $program] eq ""} {
+        error "OpenSTA ('$program') is not on PATH"
     }
     foreach {label value} [list slew $slew load $load] {
         if {![string is double -strict $value] || $value <= 0} {
@@ -642,7 +365,7 @@ proc ::zd::path::check {verilog cornernames slew load} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
-    set design [read_verilog $verilog]
+    set design [::zd::verilog::read_verilog $verilog]
     set designname [dict get $design module]
 
     # STA and decks
@@ -665,7 +388,7 @@ proc ::zd::path::check {verilog cornernames slew load} {
             error "load $load pF lies outside the tables of [dict get [lindex $stages end] cell] in $liberty"
         }
         set rundir [file join $::zd::builddir runs path $designname $cornername]
-        set timed [sta_delays $design $stages $liberty $slew $load $rundir]
+        set timed [::zd::sta::delays $design $stages $liberty $slew $load $rundir]
         set tag "path $designname $cornername"
         lappend jobs [dict create tag $tag dir [file join $rundir spice] transients 1 \
             deck [deck $design $cells $stages $cornername $slew $load]]
