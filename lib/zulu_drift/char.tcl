@@ -40,12 +40,7 @@ proc ::zd::char::grid_file {cellname} {
 # Index lists of a grid file: a slews line (ns) and a loads line (pF), each
 # given once, with positive, strictly increasing values.
 proc ::zd::char::read_grid {path} {
-    if {![file isfile $path]} {
-        error "grid file '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::zd::read_text $path "grid file"]
     set grid {}
     set number 0
     foreach line [split $text "\n"] {

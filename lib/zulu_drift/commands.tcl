@@ -196,29 +196,21 @@ proc ::zd::commands::check_value {kind value} {
                 error "'$value' is not a positive number"
             }
         }
-        cell - cells {
+        cell - cells - corner - corners {
+            set noun [string trimright $kind s]
             if {![llength $value]} {
-                error "no cell named"
+                error "no $noun named"
             }
-            if {$kind eq "cell" && [llength $value] != 1} {
-                error "one cell, not '$value'"
+            if {$kind eq $noun && [llength $value] != 1} {
+                error "one $noun, not '$value'"
             }
-            foreach cellname $value {
-                if {![dict exists $::zd::cells $cellname]} {
+            foreach name $value {
+                if {$noun eq "corner"} {
+                    ::zd::kit::corner $name
+                } elseif {![dict exists $::zd::cells $name]} {
                     set read [expr {[dict size $::zd::cells] ? [join [dict keys $::zd::cells] {, }] : "none"}]
-                    error "cell '$cellname' is not read (read_netlist reads it first; read: $read)"
+                    error "cell '$name' is not read (read_netlist reads it first; read: $read)"
                 }
-            }
-        }
-        corner - corners {
-            if {![llength $value]} {
-                error "no corner named"
-            }
-            if {$kind eq "corner" && [llength $value] != 1} {
-                error "one corner, not '$value'"
-            }
-            foreach cornername $value {
-                ::zd::kit::corner $cornername
             }
         }
         grid {

@@ -267,12 +267,7 @@ proc ::zd::kit::ParseBody {tokens positionVar} {
 
 # Text and library group of a Liberty file that holds exactly one library.
 proc ::zd::kit::read_liberty {path} {
-    if {![file isfile $path]} {
-        error "Liberty '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::zd::read_text $path Liberty]
     set libraries [find_groups [parse $text] library]
     if {[llength $libraries] != 1} {
         error "$path holds [llength $libraries] library groups, not one"

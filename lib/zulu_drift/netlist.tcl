@@ -58,12 +58,7 @@ proc ::zd::netlist::logical_lines {text} {
 
 proc ::zd::netlist::read {path cellname} {
     variable device_models
-    if {![file isfile $path]} {
-        error "netlist '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [::read $handle]
-    close $handle
+    set text [::zd::read_text $path netlist]
 
     set libcell [::zd::kit::namesake $cellname]
     set inside 0

@@ -167,12 +167,7 @@ proc ::zd::path::node {net} {
 }
 
 proc ::zd::path::subckt_ports {path cellname} {
-    if {![file isfile $path]} {
-        error "netlist '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::zd::read_text $path netlist]
     foreach line [::zd::netlist::logical_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cellname} {

@@ -173,12 +173,7 @@ proc ::zd::report::histogram {values edges} {
 
 proc ::zd::report::read_json {path} {
     package require json
-    if {![file isfile $path]} {
-        error "sign-off report '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::zd::read_text $path "sign-off report"]
     if {[catch {::json::json2dict $text} report]} {
         error "sign-off report '$path' is not JSON: $report"
     }
@@ -261,12 +256,7 @@ proc ::zd::report::arc_errors {report classes} {
 
 # Rows of a CSV file with the expected header, each split into its fields.
 proc ::zd::report::ReadTable {path header description} {
-    if {![file isfile $path]} {
-        error "$description '$path' does not exist"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [split [string trim [::zd::read_text $path $description]] \n]
     if {[lindex $lines 0] ne $header} {
         error "$description '$path' has an unexpected header"
     }

@@ -3,12 +3,7 @@ namespace eval ::zd::verilog {}
 # Text of a Verilog file without its comments. KIND names the file in the
 # error for a missing one.
 proc ::zd::verilog::uncommented {path kind} {
-    if {![file isfile $path]} {
-        error "$kind '$path' does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::zd::read_text $path $kind]
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all -line {//.*$} $text "" text
     return $text

@@ -9,6 +9,18 @@ namespace eval ::zd {
     variable builddir [file join [pwd] build]
 }
 
+# Whole text of a file; DESCRIPTION names the file in the error for a
+# missing one.
+proc ::zd::read_text {path description} {
+    if {![file isfile $path]} {
+        error "$description '$path' does not exist"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 foreach part {kit netlist spice timing discover table char liberty report verilog sta path disable mapping commands} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
