@@ -93,6 +93,14 @@ test commands-2.10 {a missing grid file is refused before any run} -body {
     ::zd::commands::check_value grid [file join $cases no_such.grid]
 } -returnCodes error -match glob -result {'*no_such.grid' is neither committed, namesake nor a grid file}
 
+test commands-2.11 {char_cell of a cell not yet discovered fails before any run} -setup {
+    set dir [use_test_build $root commands_undiscovered]
+} -body {
+    read_netlist [file join $root cells nand3_1.sp]
+    list [catch {char_cell nand3_1 -corner fresh_tt_025C_1v80 -grid namesake} message] $message \
+        [file exists [file join $dir runs]]
+} -result {1 {discover_arcs nand3_1 must run before its characterisation} 0}
+
 # COMMITTED GRIDS
 
 test commands-3.1 {refine_grid without -corner fails and leaves the committed grid as it is} -body {

@@ -575,7 +575,7 @@ proc ::zd::char::run {cellnames cornernames grids midpoints} {
         foreach cellname $cellnames {
             set cell [dict get $::zd::cells $cellname]
             if {![dict exists $::zd::discovered $cellname]} {
-                error "discover_arcs $cellname must run before char_cell"
+                error "discover_arcs $cellname must run before its characterisation"
             }
             write_netlist $cell $corner
             set grid [dict get $grids $cellname]

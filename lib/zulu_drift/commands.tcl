@@ -108,8 +108,7 @@ proc ::zd::commands::spec {name} {
     if {![dict exists $table $name]} {
         error "unknown command '$name' (commands: [join [lsort [dict keys $table]] {, }])"
     }
-    set spec [dict merge {summary {} arguments {} options {} programs {}} [dict get $table $name]]
-    return $spec
+    return [dict merge {summary {} arguments {} options {} programs {}} [dict get $table $name]]
 }
 
 proc ::zd::commands::usage {name} {
@@ -152,9 +151,7 @@ proc ::zd::commands::require_programs {programs users} {
 # script runs so that a missing one stops it ahead of any simulation.
 proc ::zd::commands::require_script_programs {path} {
     variable table
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::zd::read_text $path "flow script"]
     set needs {}
     foreach name [dict keys $table] {
         if {[regexp "\\m$name\\M" $text]} {
@@ -170,14 +167,9 @@ proc ::zd::commands::require_script_programs {path} {
 
 proc ::zd::commands::check_value {kind value} {
     switch -- $kind {
-        word - text {
+        word - text - output {
             if {[string trim $value] eq ""} {
                 error "an empty value"
-            }
-        }
-        output {
-            if {[string trim $value] eq ""} {
-                error "an empty file name"
             }
         }
         file {
@@ -350,9 +342,6 @@ proc char_cell {args} {
     set cornernames [dict get $values corner]
     set grids {}
     foreach cellname $cellnames {
-        if {![dict exists $::zd::discovered $cellname]} {
-            error "char_cell: discover_arcs $cellname must run first"
-        }
         switch -- [dict get $values grid] {
             committed {dict set grids $cellname [::zd::char::read_grid [::zd::char::grid_file $cellname]]}
             namesake {dict set grids $cellname [::zd::char::namesake_grid [dict get $::zd::cells $cellname]]}
@@ -382,9 +371,6 @@ proc refine_grid {args} {
     set limit [dict get $values points]
     set grids {}
     foreach cellname $cellnames {
-        if {![dict exists $::zd::discovered $cellname]} {
-            error "refine_grid: discover_arcs $cellname must run first"
-        }
         dict set grids $cellname [::zd::char::namesake_grid [dict get $::zd::cells $cellname]]
     }
     set history {}
