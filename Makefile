@@ -9,6 +9,7 @@ GRIDS := refined
 # characterises on the committed grids without refining them again.
 library:
 	$(ZULU) flows/library.tcl $(GRIDS)
+	$(ZULU) flows/stress.tcl
 	mkdir -p reports/liberty
 	cp build/sample/*/*.lib reports/liberty/
 	$(ZULU) flows/path.tcl designs/path_chain.v

@@ -44,7 +44,7 @@ First review
      - floating output stress is not a function of the inputs (ebufn_2 with TE_B high)
      - serious
      - the mission gives the probability that a floating output is held high; discovery keeps both pull solves
-     - both pulls are in the bias table (``discover-4.8``). With TE_B and A high, X4 of ebufn_2 sees -1.80 V from gate to source in the pull-up solve and -0.36 V in the pull-down solve (``discover-4.19``); stress extraction is a later issue
+     - both pulls are in the bias table (``discover-4.8``). With TE_B and A high, X4 of ebufn_2 sees -1.80 V from gate to source in the pull-up solve and -0.36 V in the pull-down solve (``discover-4.19``). The stressed-device table takes the pull-up solve for Z held high and the pull-down solve for Z held low (``stress-1.6``, ``stress-1.7``), and X4's stress probability under a lumped A and TE_B is 0.5 with Z always held high and 0.25 with Z always held low (``mission-6.6``)
    * - 7
      - PSB grid ending at one week clamps every stressed device of a ten-year mission
      - serious
@@ -84,7 +84,7 @@ First review
      - fast periodic inputs lose their duty cycle on a 1 ms base
      - minor
      - periodic only where on and off times are at least 5 ms, else lumped
-     - issue for ``define_mission``
+     - ``mission-3.3`` to ``mission-3.6`` (high and low times of 5 ms are periodic, 4 ms lumped)
    * - 15
      - CI had no fresh 125 C corner, so derates would be taken against 25 C
      - minor
@@ -114,7 +114,7 @@ These cases were found by reading the plan. Each held for the plan as written.
      - a mission period that does not fit 60 s is aged with the wrong duty cycle (0.01 Hz at 50% becomes 83% or 17%)
      - serious
      - step through the minutes of the common period, refuse periods that do not close within a stated count, check one such mission against FST
-     - not built; ``spec:stress:mission_period`` is pending
+     - minute patterns over the common period, refused beyond 60 minutes (``mission-3.8`` to ``mission-3.10``, ``mission-3.14``, ``mission-5.7``); the FST check is not built, and ``spec:stress:mission_period`` is pending for it
    * - 3
      - the timed-path gate could not run in CI, because the only path needed all six cells
      - serious
@@ -135,6 +135,61 @@ These cases were found by reading the plan. Each held for the plan as written.
      - serious
      - compare both engines at every 60 s boundary and report the largest errors
      - not built; ``spec:proof:psb_vs_fst`` is pending
+
+Review of the ageing steps
+--------------------------
+
+The plan and the work orders for stress extraction and both ageing engines were read together for faults between them, and each case was checked with a small calculation on a stand-in map (3 bins a decade, density rising as the capture time to the power 0.2). Rows are numbered on from the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 16
+     - a hard step in capture time makes PSB lag FST by about 10% after 1 hour of continuous stress
+     - serious
+     - conversions use the stress and relaxation equations with virtual times, bisecting on log time
+     - issue for the PSB engine; ``spec:psb:engine`` is pending
+   * - 17
+     - a per-pattern H axis has zero width for continuous stress, and the worst case leaves it at minute 11
+     - serious
+     - one H axis for every phase space, from 0 to the largest H of any calibration, with H measured on the emission profile normalised by the capture profile
+     - issue for the PSB engine
+   * - 18
+     - continuous stress runs along the top of the scaled transient axis, so refusing every clamp stops every continuous run
+     - serious
+     - at the top of the transient axis the next state is clamped within a stated tolerance and counted per scenario
+     - issue for the PSB engine; ``spec:psb:tran_axis_scaling`` is pending
+   * - 19
+     - stress figures from a Boolean-difference formula disagree with the waveform: aoi22_1's lower pull-up device gives 625 against 468 transitions a second under ``balanced``, and 0.703 against 0.750 stress probability under ``clock_10hz_25pct``
+     - serious
+     - stress probability and transition density are counted from the built waveform
+     - ``mission-6.1`` to ``mission-6.5`` against hand figures: inv_1 0.5 and 500 a second under ``balanced`` within 4 sigma of the counted span, 0.75 and 20 under ``clock_10hz_25pct`` exactly; aoi22_1 X5 and X7 0.75 and 20 under ``clock_10hz_25pct``, X5 0.375 and 468.75 under ``balanced``
+   * - 20
+     - a lumped waveform held as a Tcl list of level and length pairs takes about 5.8 GB a day and 41 GB a week
+     - serious
+     - a waveform is a description (one period, or the seed, sources and stress truth table) that is expanded at most a minute at a time; the generator is SplitMix64, fixed by its steps in the method notes
+     - ``mission-5.3`` (more than 60,000 ms at once is refused), ``mission-5.4`` (a ten-year lumped waveform is under 200 characters), ``mission-4.1`` (the generator's first key against a Python implementation), ``mission-4.5`` (any millisecond drawn without the ones before it). The equality of the Tcl and C expansions waits for the C extension (``spec:c_extension``)
+   * - 21
+     - 1e5 single steps drift 8e-4 from one run-length update at a capture time of 1e12 s
+     - minor
+     - updates use expm1
+     - issue for the FST engine; ``spec:fst:engine`` is pending
+   * - 22
+     - a ten-year mission with A always low ends exactly on the top of the ten-year axes
+     - minor
+     - axes reach 10% beyond ten years of continuous stress
+     - issue for the PSB engine; ``mission-1.2`` and ``mission-1.3`` hold missions to ten years
+   * - 23
+     - run through the mission builder, the 100 Hz scenarios at 10% and 90% duty would become lumped
+     - minor
+     - scenarios define their waveforms directly on the 1 ms base; the 5 ms rule is for missions
+     - issue for the scenario study
 
 Review of the built cells
 -------------------------

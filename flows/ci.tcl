@@ -5,6 +5,10 @@ foreach cell $cells {
     read_netlist cells/$cell.sp
     discover_arcs $cell
 }
+foreach mission {balanced idle_low clock_10hz_25pct} {
+    source missions/$mission.tcl
+}
+write_stress_report build/reports/stress_ci.md "make check"
 char_cell $cells -corner $corners -grid committed
 foreach corner $corners {
     write_liberty build/lib/$corner/zulu_drift__$corner.lib -corner $corner

@@ -32,6 +32,7 @@ proc ::tcltest::cleanupTestsHook {} {
 
 # RUN
 
+set ::env(ZD_TEST_SUITE) 1
 ::tcltest::configure -testdir $tests -file *.test {*}$argv
 set channel [::tcltest::outputChannel]
 chan push $channel ::copy

@@ -310,6 +310,18 @@ test discover-4.20 {mux whose transmission gates both conduct with S high fails 
     ::zd::discover::run $cell [file join $::zd::builddir runs discover mux_fight]
 } -returnCodes error -match glob -result {mux2_1 output X at inputs !A0&A1&S: output sits at * near no rail and not floating}
 
+test discover-4.21 {committed discovery outputs in tests/cases equal this run's} -body {
+    # tests/cases/discovery_outputs.tcl writes them again after a deck or netlist change
+    lmap cellname {inv_1 inv_4 nand3_1 aoi22_1 mux2_1 ebufn_2} {
+        set fresh [read_text [file join $::zd::builddir runs discover $cellname run.log]]
+        expr {$fresh eq [read_text [file join $root tests cases discover_$cellname.out]] ? "$cellname same" : "$cellname differs"}
+    }
+} -result {{inv_1 same} {inv_4 same} {nand3_1 same} {aoi22_1 same} {mux2_1 same} {ebufn_2 same}}
+
+test discover-4.22 {discover_arcs writes the stressed-device table beside the bias table} -body {
+    split [string trim [read_text [file join $::zd::builddir discover aoi22_1 stress.csv]]] \n
+} -result {device,function X1,!A2 X2,!A1 {X5,(!A1&!B2) | (!A2&!B2)} {X7,(!A1&!B1) | (!A2&!B1)}}
+
 # NAMESAKE COMPARISON
 
 set tristate [dict create inputs {A TE_B} truth {Z {0 z 1 z}} arcs [::zd::discover::arcs_of {A TE_B} Z {0 z 1 z}]]

@@ -38,3 +38,15 @@ proc use_test_build {root name} {
     set_build_dir $dir
     return $dir
 }
+
+# COUNTS
+
+# cleanupTests, then a failing exit when the file is run on its own, as a
+# sign-off fault command does. Under tests/all.tcl the totals decide.
+proc finish_tests {} {
+    set failed $::tcltest::numTests(Failed)
+    cleanupTests
+    if {$failed && ![info exists ::env(ZD_TEST_SUITE)]} {
+        exit 1
+    }
+}

@@ -30,6 +30,27 @@ namespace eval ::zd::commands {
             arguments {CELL cell}
             programs ngspice
         }
+        define_mission {
+            summary {a mission profile: signal probabilities, or per-input frequency and duty cycle, with duration and temperature}
+            arguments {NAME word}
+            options {
+                -duration {TIME duration required}
+                -temperature {C number required}
+                -probability {{{PIN P ...}} pairs {}}
+                -default_probability {P probability {}}
+                -frequency {{{PIN HZ ...}} pairs {}}
+                -duty {{{PIN D ...}} pairs {}}
+                -float_high {P probability 0.5}
+                -seed {N seed 1}
+            }
+        }
+        report_stress {
+            summary {stress function, waveform class, stress probability and transition density of every PMOS of a discovered cell under a mission}
+            arguments {CELL cell}
+            options {
+                -mission {NAME mission required}
+            }
+        }
         char_cell {
             summary {NLDM tables, pin capacitance, leakage and internal power of read cells}
             arguments {CELLS cells}
@@ -91,6 +112,10 @@ namespace eval ::zd::commands {
         }
         write_refinement_report {
             summary {write the grid refinement report}
+            arguments {FILE output LABEL text}
+        }
+        write_stress_report {
+            summary {write every discovered cell's stress functions and its stress figures under every defined mission}
             arguments {FILE output LABEL text}
         }
         write_arc_report {
@@ -184,7 +209,7 @@ proc ::zd::commands::check_value {kind value} {
             }
         }
         positive {
-            if {![string is double -strict $value] || $value <= 0} {
+            if {![::zd::spice::is_number $value] || $value <= 0} {
                 error "'$value' is not a positive number"
             }
         }
@@ -203,6 +228,33 @@ proc ::zd::commands::check_value {kind value} {
                     set read [expr {[dict size $::zd::cells] ? [join [dict keys $::zd::cells] {, }] : "none"}]
                     error "cell '$name' is not read (read_netlist reads it first; read: $read)"
                 }
+            }
+        }
+        number {
+            if {![::zd::spice::is_number $value]} {
+                error "'$value' is not a number"
+            }
+        }
+        probability {
+            ::zd::mission::check probability $value
+        }
+        duration {
+            ::zd::mission::duration $value
+        }
+        seed {
+            if {![regexp {^(0|[1-9][0-9]*)$} $value] || $value >= 2**64} {
+                error "'$value' is not a whole number below 2^64"
+            }
+        }
+        pairs {
+            if {[catch {llength $value} count] || $count == 0 || $count % 2} {
+                error "'$value' is not a list of pin and value pairs"
+            }
+        }
+        mission {
+            if {![dict exists $::zd::missions $value]} {
+                set defined [expr {[dict size $::zd::missions] ? [join [dict keys $::zd::missions] {, }] : "none"}]
+                error "mission '$value' is not defined (define_mission defines it first; defined: $defined)"
             }
         }
         grid {
@@ -332,8 +384,28 @@ proc discover_arcs {args} {
     set rundir [file join $::zd::builddir runs discover $cellname]
     set discovery [::zd::discover::run $cell $rundir]
     ::zd::discover::write_bias $cell $discovery [file join $::zd::builddir discover $cellname bias.csv]
+    dict set discovery stress [::zd::stress::table $cell $discovery]
+    ::zd::stress::write_table [dict get $discovery stress] [file join $::zd::builddir discover $cellname stress.csv]
     dict set ::zd::discovered $cellname $discovery
     return [llength [dict get $discovery arcs]]
+}
+
+proc define_mission {args} {
+    set values [::zd::commands::parse define_mission $args]
+    set name [dict get $values name]
+    if {[catch {::zd::mission::define $name $values} mission]} {
+        error "define_mission $name: $mission"
+    }
+    dict set ::zd::missions $name $mission
+    return $name
+}
+
+proc report_stress {args} {
+    set values [::zd::commands::parse report_stress $args]
+    set cellname [dict get $values cell]
+    set figures [::zd::waveform::figures $cellname [dict get $values mission]]
+    puts [join [::zd::report::stress_lines $cellname [dict get $values mission] $figures] \n]
+    return [dict get $figures rows]
 }
 
 proc char_cell {args} {
@@ -479,6 +551,11 @@ proc write_counts {args} {
 proc write_refinement_report {args} {
     set values [::zd::commands::parse write_refinement_report $args]
     return [::zd::report::refinement [dict get $values file] [dict get $values label]]
+}
+
+proc write_stress_report {args} {
+    set values [::zd::commands::parse write_stress_report $args]
+    return [::zd::report::stress [dict get $values file] [dict get $values label]]
 }
 
 proc write_arc_report {args} {

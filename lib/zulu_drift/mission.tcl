@@ -1,0 +1,208 @@
+namespace eval ::zd::mission {
+    variable units {s 1000 min 60000 h 3600000 d 86400000 w 604800000 y 31536000000}
+    variable longest 315360000000   ;# ten years of 365 days, in ms
+    variable periodic_least 5       ;# ms, least high and low time of a periodic input
+    variable pattern_ms 60000       ;# one phase-space step
+    variable patterns_most 60       ;# minute patterns of one common period
+}
+
+# DURATIONS
+
+# A time such as 30s, 4min, 1h, 1d, 1w or 10y (365 days) in whole ms.
+proc ::zd::mission::duration {text} {
+    variable units
+    variable longest
+    if {![regexp {^\s*([0-9.eE+]+)\s*(s|min|h|d|w|y)\s*$} $text -> number unit]
+        || ![::zd::spice::is_number $number]} {
+        error "duration '$text' is not a number followed by s, min, h, d, w or y"
+    }
+    set exact [expr {$number * [dict get $units $unit]}]
+    set milliseconds [expr {wide(round($exact))}]
+    if {$milliseconds <= 0} {
+        error "duration '$text' is not positive"
+    }
+    if {abs($exact - $milliseconds) > 1e-6 * max(1.0, $exact)} {
+        error "duration '$text' is not a whole number of milliseconds"
+    }
+    if {$milliseconds > $longest} {
+        error "duration '$text' is longer than ten years (3650 days), the reach of the ageing engines"
+    }
+    return $milliseconds
+}
+
+# DEFINITION
+
+# Pin-value pairs of one option, each value checked by KIND; a dict.
+proc ::zd::mission::pairs {option text kind} {
+    if {[catch {llength $text} count] || $count % 2} {
+        error "$option '$text' is not a list of pin and value pairs"
+    }
+    set result {}
+    foreach {pin value} $text {
+        if {[dict exists $result $pin]} {
+            error "$option names pin $pin twice"
+        }
+        if {[catch {check $kind $value} message]} {
+            error "$option $pin: $message"
+        }
+        dict set result $pin [expr {double($value)}]
+    }
+    return $result
+}
+
+proc ::zd::mission::check {kind value} {
+    if {![::zd::spice::is_number $value]} {
+        error "'$value' is not a number"
+    }
+    switch -- $kind {
+        probability {
+            if {$value < 0 || $value > 1} {
+                error "probability $value is outside 0 to 1"
+            }
+        }
+        duty {
+            if {$value <= 0 || $value >= 1} {
+                error "duty cycle $value is outside 0 to 1, exclusive"
+            }
+        }
+        frequency {
+            if {$value <= 0} {
+                error "frequency $value Hz is not positive"
+            }
+        }
+    }
+}
+
+# A mission from define_mission's parsed options. A pin may be given as *
+# in -frequency and -duty, standing for every input not named otherwise.
+proc ::zd::mission::define {name values} {
+    set probabilities [pairs -probability [dict get $values probability] probability]
+    set frequencies [pairs -frequency [dict get $values frequency] frequency]
+    set duties [pairs -duty [dict get $values duty] duty]
+    set default [dict get $values default_probability]
+    if {$default ne ""} {
+        check probability $default
+        set default [expr {double($default)}]
+    }
+    if {[dict exists $probabilities *]} {
+        error "-probability names pin *, which -default_probability gives"
+    }
+    foreach pin [dict keys $probabilities] {
+        if {[dict exists $frequencies $pin]} {
+            error "pin $pin has both a probability and a frequency"
+        }
+    }
+    foreach pin [dict keys $duties] {
+        if {![dict exists $frequencies $pin]} {
+            error "pin $pin has a duty cycle but no frequency"
+        }
+    }
+    foreach pin [dict keys $frequencies] {
+        if {![dict exists $duties $pin]} {
+            error "pin $pin has a frequency but no duty cycle"
+        }
+    }
+    if {$default ne "" && [dict exists $frequencies *]} {
+        error "-default_probability and the frequency of pin * both give every input not named"
+    }
+    if {![dict size $probabilities] && ![dict size $frequencies] && $default eq ""} {
+        error "no signal probability or frequency is given"
+    }
+    set seed [dict get $values seed]
+    if {![regexp {^(0|[1-9][0-9]*)$} $seed]} {
+        error "seed '$seed' is not a whole number"
+    }
+    if {$seed >= 2**64} {
+        error "seed $seed is outside 0 to 2^64 - 1"
+    }
+    return [dict create name $name duration [duration [dict get $values duration]] \
+                duration_text [dict get $values duration] \
+                temperature [expr {double([dict get $values temperature])}] \
+                probabilities $probabilities frequencies $frequencies duties $duties \
+                default_probability $default float_high [expr {double([dict get $values float_high])}] \
+                seed [expr {$seed + 0}]]
+}
+
+# APPLICATION TO A CELL
+
+proc ::zd::mission::gcd {a b} {
+    while {$b != 0} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
+}
+
+proc ::zd::mission::lcm {a b} {
+    return [expr {$a / [gcd $a $b] * $b}]
+}
+
+# Each input of CELLNAME as a source of the 1 ms base: periodic
+# {kind periodic frequency F duty D period P high H} with P and H in whole
+# ms, or lumped {kind lumped probability P stream S}. The three-state
+# output, if any, is a lumped source with the float_high probability, or a
+# constant one where that is 0 or 1. Streams follow the input order and
+# then the output.
+proc ::zd::mission::apply {mission cellname inputs floating_outputs} {
+    variable periodic_least
+    variable pattern_ms
+    variable patterns_most
+    set name [dict get $mission name]
+    set probabilities [dict get $mission probabilities]
+    set frequencies [dict get $mission frequencies]
+    set duties [dict get $mission duties]
+    foreach pin [concat [dict keys $probabilities] [dict keys $frequencies]] {
+        if {$pin ne "*" && $pin ni $inputs} {
+            error "mission $name names pin $pin, which is not an input of $cellname (inputs: [join $inputs {, }])"
+        }
+    }
+    set sources {}
+    set stream 0
+    set common 1
+    foreach input $inputs {
+        if {[dict exists $probabilities $input]} {
+            set source [dict create kind lumped probability [dict get $probabilities $input]]
+        } elseif {[dict exists $frequencies $input] || [dict exists $frequencies *]} {
+            set key [expr {[dict exists $frequencies $input] ? $input : "*"}]
+            set frequency [dict get $frequencies $key]
+            set duty [dict get $duties $key]
+            set period [expr {1000.0 / $frequency}]
+            set high [expr {$duty * $period}]
+            set low [expr {$period - $high}]
+            # half a nanosecond of slack keeps 5 ms that rounding sets at 4.999...
+            if {$high >= $periodic_least - 1e-6 && $low >= $periodic_least - 1e-6} {
+                set period [expr {wide(round($period))}]
+                set high [expr {wide(round($high))}]
+                set source [dict create kind periodic frequency $frequency duty $duty \
+                                period $period high $high]
+                set common [lcm $common $period]
+            } else {
+                set source [dict create kind lumped probability $duty frequency $frequency duty $duty]
+            }
+        } elseif {[dict get $mission default_probability] ne ""} {
+            set source [dict create kind lumped probability [dict get $mission default_probability]]
+        } else {
+            error "mission $name gives input $input of $cellname neither a probability nor a frequency, and has no default probability"
+        }
+        if {[dict get $source kind] eq "lumped"} {
+            dict set source stream $stream
+        }
+        incr stream
+        dict set sources $input $source
+    }
+    foreach output $floating_outputs {
+        set high [dict get $mission float_high]
+        if {$high == 0.0 || $high == 1.0} {
+            dict set sources $output [dict create kind constant level [expr {int($high)}]]
+        } else {
+            dict set sources $output [dict create kind lumped probability $high stream $stream]
+        }
+        incr stream
+    }
+    set stepped [lcm $common $pattern_ms]
+    if {$stepped > $patterns_most * $pattern_ms} {
+        error [format "mission %s on %s: the common period of its periodic inputs and 60 s is %s min, which does not close within %d minutes" \
+                   $name $cellname [expr {$stepped / $pattern_ms}] $patterns_most]
+    }
+    return [dict create mission $name seed [dict get $mission seed] duration [dict get $mission duration] \
+                sources $sources common $common patterns [expr {$stepped / $pattern_ms}]]
+}

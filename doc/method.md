@@ -16,7 +16,7 @@ Discovery also stops on an output that is one level at every input state and on 
 
 The function is the minimal sum of products over the driven vectors, with floating vectors as don't cares (Quine-McCluskey primes and an exact cover). A three-state condition is the sum of products of the floating vectors. For every input and every assignment of the other inputs we toggle the input and look at the output. A toggle between two driven levels is a combinational arc, positive or negative unate by direction. A toggle between driven and floating gives three_state_enable and three_state_disable arcs. Each sensitising side state is one arc whose `when` is that side state. Where an input has exactly one sensitising side state over all its arcs (inv_1, nand3_1, the A input of ebufn_2) the arc has no `when`. The select input of mux2_1 has one side state for each sense, so both its arcs carry a `when`.
 
-The same session prints every net for every vector and pull. Those voltages are kept as the bias table (`build/discover/CELL/bias.csv`) for stress extraction. The pulls make the session unfit for leakage, which is measured separately.
+The same session prints every net for every vector and pull. Those voltages are kept as the bias table (`build/discover/CELL/bias.csv`), from which stress is extracted. The pulls make the session unfit for leakage, which is measured separately.
 
 ## Delay, slew and power
 
@@ -50,6 +50,62 @@ ngspice 45 now and then aborts a transient with "timestep too small" where a tim
 ## Grid refinement
 
 Sign-off compares tables between grid points as well as on them, so the grid gains points where bilinear interpolation would miss. In the main job, `refine_grid` simulates the midpoint of every slew interval, every load interval and every cell of the grid, for every arc at both fresh corners. A midpoint whose delay or slew differs from the interpolated value by more than 2.5% or 1 ps, whichever is larger, is added to its axis. The largest misses are added first, with at most two passes and at most 13 points an axis. ebufn_2 may have 17, because its enable arc bends at slow TE_B edges, where the pull-up turns on before the 50% crossing. With 13 points, 18 of its midpoints at 125 C missed 5% or 2 ps. The resulting index lists are committed in `grids/`, and CI characterises on them without refining again. The residual midpoint errors of the final grid are in `reports/refinement.md`. Signoff's `rebuilt` check holds the committed Liberty samples in `reports/liberty/` to what CI builds, within 1% or 0.5 ps.
+
+## Stress extraction
+
+A PMOS is under NBTI stress in an input state when its gate is at least VDD/2 below its source and that source is within 10% of VDD. The source is the higher of the two channel terminals, so a device drawn with drain and source swapped, or a transmission-gate PMOS, is judged the same way. Both voltages are read from the discovery bias table. A stacked device whose source node is pulled low is therefore not stressed (X5 of aoi22_1 with B2 low but A1 and A2 high), and neither is a transmission gate passing a low level (XT0P of mux2_1 with S and A0 low is stressed, with A0 high it is not). NMOS devices are never in the table.
+
+Where every output is driven, the pull-up and pull-down solves must give the same stress for every PMOS, and discovery stops with the device and vector named when they do not. Where the output floats (ebufn_2 with TE_B high), a device beside the output sees whatever holds the bus. With A high, X4 has its gate 1.80 V below its source when Z is held high and 0.36 V below when Z is held low. The pull-up solve then stands for the output held high and the pull-down solve for the output held low, and the output's name becomes a variable of the stress function. The mission gives the probability that a floating output is held high. Only one three-state output per cell is handled, because the discovery session pulls all outputs together.
+
+`discover_arcs` writes each PMOS's stress function, a minimal sum of products in Liberty syntax, to `build/discover/CELL/stress.csv`. For X4 of ebufn_2 it is `(A&Z) | (A&!TE_B)`. `reports/stress.md` lists the functions of all six cells.
+
+## Mission profiles
+
+A mission gives each input either a signal probability, with inputs independent, or a frequency and duty cycle. It also gives a duration, a temperature, the probability that a floating output is held high, and a seed.
+
+| option of `define_mission` | meaning | accepted |
+|---|---|---|
+| `-duration TIME` | mission length in s, min, h, d, w or y (365 days) | a whole number of ms, at most ten years |
+| `-temperature C` | ageing temperature | a number |
+| `-probability {PIN P ...}` | signal probability of named inputs | 0 to 1 |
+| `-default_probability P` | probability of every input not named | 0 to 1 |
+| `-frequency {PIN HZ ...}` with `-duty {PIN D ...}` | periodic inputs; the pin `*` stands for every input not named | HZ above 0, D strictly between 0 and 1 |
+| `-float_high P` | probability that a floating output is held high | 0 to 1, default 0.5 |
+| `-seed N` | seed of the lumped inputs | 0 to 2^64 - 1, default 1 |
+
+A pin given both a probability and a frequency, a frequency without a duty cycle or the reverse, a default probability beside a frequency for `*`, and a mission with no probability or frequency at all are refused when the mission is defined. A pin that the cell lacks, and an input that the mission leaves without a source, are refused when the mission is applied to a cell.
+
+The three committed missions in `missions/` are ten years at 125 C with float_high 0.5:
+
+| mission | inputs | seed |
+|---|---|---|
+| balanced | every input P1 = 0.5 | 1 |
+| idle_low | every input P1 = 0.1 | 2 |
+| clock_10hz_25pct | every input 10 Hz at 25% duty | 3 |
+
+## Stress waveforms
+
+Every input becomes a source on the 1 ms base of the full switching-trap engine:
+
+- An input given by frequency and duty cycle whose high and low times are both at least 5 ms is periodic. Its period and high time are rounded to whole milliseconds, every period starts high, and every periodic input starts at time zero. The rounded duty cycle is reported.
+- Any other input is lumped as in the phase-space paper (section "Evaluation", subsection "Model setup"). Each millisecond is high as a whole with the input's probability, or with its duty cycle where it was given by frequency, drawn from a stream of its own.
+- The level that holds a floating output is a lumped source with the float_high probability, or a constant where that is 0 or 1.
+
+A device's waveform is its stress function evaluated on its sources millisecond by millisecond, so devices that share inputs stay consistent. It is held as a description, never as a list of every millisecond, because a lumped day would take about 5.8 GB as a Tcl list of level and length pairs. A waveform whose sources are all periodic is one period (the least common multiple of its sources' periods) as a run-length list starting at time zero. Any other waveform is the seed, its sources and the stress truth table over the variables that the function depends on. Tcl expands at most 60,000 ms at a time, and any minute can be expanded without the ones before it.
+
+The generator is SplitMix64, fixed by these steps so that a C expansion gives the same bits as the Tcl one. All sums and products are modulo 2^64, and gamma is 0x9e3779b97f4a7c15:
+
+1. mix(z): z ^= z >> 30, z *= 0xbf58476d1ce4e5b9, z ^= z >> 27, z *= 0x94d049bb133111eb, z ^= z >> 31.
+2. Streams are numbered from 0 over the cell's inputs in port order, then the three-state output. Stream s of a mission with seed N has the key mix(N + (s + 1) gamma).
+3. Millisecond t, counted from 0, is high when the top 53 bits of mix(key + (t + 1) gamma), divided by 2^53, are below the probability.
+
+With seed 0, the key of stream 0 is 0xe220a8397b1dcdaf, as an independent Python implementation of these steps also gives.
+
+Stress probability and transition density are counted from the built waveform, over one period for a periodic waveform (with the wrap into the next period) and over the first 10 seeded minutes (600,000 ms) for a lumped one. For a lumped input at P1 = 0.5 the standard error over that span is 0.00065 in probability and 0.65 transitions a second. A Boolean-difference formula is not used, because lumped inputs switch in the same millisecond and periodic inputs start in phase. For the lower pull-up device of aoi22_1 the formula gives 625 transitions a second under `balanced` where the waveform gives 468.75, and 0.703 stress probability under `clock_10hz_25pct` where the waveform gives 0.75. `report_stress CELL -mission NAME` prints the figures with each device's class and rounded duty cycle.
+
+## Minute patterns
+
+The phase-space engine steps a mission 60 s at a time. A periodic waveform is cut minute by minute over the common period of the mission's periodic inputs and 60 s, one pattern a minute, so an 80 s period (0.0125 Hz) gives four patterns. A mission whose common period with 60 s does not close within 60 minutes is refused. This includes most periods that had to be rounded, because 3 Hz, rounded to 333 ms, closes only after 111 minutes. A lumped waveform gets its first seeded minute as its one pattern. The check of this rule against the full trap model comes with the phase-space engine.
 
 ## Checks that the project owns
 
