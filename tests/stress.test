@@ -204,4 +204,10 @@ test stress-3.7 {stress table file: header and one row per PMOS} -body {
     split [string trim [read_text $path]] \n
 } -result {device,function X3,!A X2,!TE_B X6,!TE_B X10,!TE_B {X4,(A&Z) | (A&!TE_B)} {X8,(A&Z) | (A&!TE_B)}}
 
+test stress-3.8 {a cell with two three-state outputs is refused} -body {
+    lassign [discovery_of ebufn_2] cell discovery
+    dict set discovery three_states {Z TE_B Z2 TE_B}
+    ::zd::stress::table $cell $discovery
+} -returnCodes error -result {ebufn_2 has three-state outputs Z, Z2, and the discovery pulls hold them together, so stress is taken for one at most}
+
 finish_tests
