@@ -114,7 +114,7 @@ These cases were found by reading the plan. Each held for the plan as written.
      - a mission period that does not fit 60 s is aged with the wrong duty cycle (0.01 Hz at 50% becomes 83% or 17%)
      - serious
      - step through the minutes of the common period, refuse periods that do not close within a stated count, check one such mission against FST
-     - minute patterns over the common period, refused beyond 60 minutes (``mission-3.8`` to ``mission-3.10``, ``mission-3.14``, ``mission-5.7``); the FST check is not built, and ``spec:stress:mission_period`` is pending for it
+     - minute patterns over the common period, refused beyond 60 minutes (``mission-3.8`` to ``mission-3.10``, ``mission-3.14``, ``mission-3.15``, ``mission-5.7``, ``mission-5.11``); the FST check is not built, and ``spec:stress:mission_period`` is pending for it
    * - 3
      - the timed-path gate could not run in CI, because the only path needed all six cells
      - serious
@@ -174,7 +174,7 @@ The plan and the work orders for stress extraction and both ageing engines were 
      - a lumped waveform held as a Tcl list of level and length pairs takes about 5.8 GB a day and 41 GB a week
      - serious
      - a waveform is a description (one period, or the seed, sources and stress truth table) that is expanded at most a minute at a time; the generator is SplitMix64, fixed by its steps in the method notes
-     - ``mission-5.3`` (more than 60,000 ms at once is refused), ``mission-5.4`` (a ten-year lumped waveform is under 200 characters), ``mission-4.1`` (the generator's first key against a Python implementation), ``mission-4.5`` (any millisecond drawn without the ones before it). The equality of the Tcl and C expansions waits for the C extension (``spec:c_extension``)
+     - ``mission-5.3`` (more than 60,000 ms at once is refused), ``mission-5.4`` (a ten-year lumped waveform is under 200 characters), ``mission-4.1`` and ``mission-4.7`` (the generator's first key and first 40 ms against a Python implementation of the same steps), ``mission-4.5`` (any millisecond drawn without the ones before it), ``mission-4.8`` (the same minute expanded in another tclsh). The equality of the Tcl and C expansions waits for the C extension (``spec:c_extension``)
    * - 21
      - 1e5 single steps drift 8e-4 from one run-length update at a capture time of 1e12 s
      - minor

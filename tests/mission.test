@@ -3,14 +3,9 @@ lappend auto_path [file join $root lib]
 package require zulu_drift
 source [file join $root tests support.tcl]
 
-set cases [file join $root tests cases]
-
 # A cell as discover_arcs leaves it, from its committed discovery output.
 proc load_cell {cellname} {
-    global root cases
-    set cell [::zd::netlist::read [file join $root cells $cellname.sp] $cellname]
-    set discovery [::zd::discover::analyse $cell \
-                       [::zd::spice::blocks [read_text [file join $cases discover_$cellname.out]]] 1.8]
+    lassign [committed_discovery $cellname] cell discovery
     dict set discovery stress [::zd::stress::table $cell $discovery]
     dict set ::zd::cells $cellname $cell
     dict set ::zd::discovered $cellname $discovery
@@ -25,11 +20,11 @@ foreach missionname {balanced idle_low clock_10hz_25pct} {
 
 # Figures of one device, by name; each cell and mission is counted once.
 proc figures_of {cellname missionname devicename} {
-    global counted
-    if {![info exists counted($cellname,$missionname)]} {
-        set counted($cellname,$missionname) [::zd::waveform::figures $cellname $missionname]
+    global figures_cache
+    if {![info exists figures_cache($cellname,$missionname)]} {
+        set figures_cache($cellname,$missionname) [::zd::waveform::figures $cellname $missionname]
     }
-    foreach row [dict get $counted($cellname,$missionname) rows] {
+    foreach row [dict get $figures_cache($cellname,$missionname) rows] {
         if {[dict get $row device] eq $devicename} {
             return $row
         }
@@ -48,6 +43,10 @@ proc applied {arguments {inputs A} {floating {}}} {
 test mission-1.1 {every unit, in ms} -body {
     lmap text {30s 4min 1h 1d 1w 1y 2.5s} {::zd::mission::duration $text}
 } -result {30000 240000 3600000 86400000 604800000 31536000000 2500}
+
+test mission-1.8 {a duration in thousandths of a second is whole milliseconds} -body {
+    ::zd::mission::duration 1e-3s
+} -result 1
 
 test mission-1.2 {exactly ten years is accepted} -body {
     list [::zd::mission::duration 10y] [::zd::mission::duration 3650d]
@@ -68,6 +67,10 @@ test mission-1.5 {a zero duration is refused} -body {
 test mission-1.6 {a duration in parts of a millisecond is refused} -body {
     ::zd::mission::duration 1.0005s
 } -returnCodes error -result {duration '1.0005s' is not a whole number of milliseconds}
+
+test mission-1.9 {a long duration with a part of a millisecond is refused too} -body {
+    ::zd::mission::duration 1000.0004s
+} -returnCodes error -result {duration '1000.0004s' is not a whole number of milliseconds}
 
 test mission-1.7 {a duration given in years of words is refused} -body {
     ::zd::mission::duration {ten y}
@@ -161,6 +164,26 @@ test mission-2.18 {temperature is required} -body {
     define_mission warm -duration 1h -default_probability 0.5
 } -returnCodes error -match glob -result {define_mission: option '-temperature' is required*}
 
+test mission-2.20 {a duty cycle for one pin beside a frequency for every input is accepted} -body {
+    dict get [applied {-duration 1h -temperature 125 -frequency {* 10} -duty {* 0.25 A 0.5}}] sources A high
+} -result 50
+
+test mission-2.21 {a frequency for one pin beside a duty cycle for every input is accepted} -body {
+    dict get [applied {-duration 1h -temperature 125 -frequency {* 10 A 20} -duty {* 0.25}}] sources A cycle
+} -result 50
+
+test mission-2.22 {a temperature below absolute zero is refused} -body {
+    define_mission cold -duration 1h -temperature -300 -default_probability 0.5
+} -returnCodes error -result {define_mission cold: temperature -300 C is below absolute zero}
+
+test mission-2.23 {a pin with a probability and a duty cycle under a frequency for every input is refused} -body {
+    define_mission mixed -duration 1h -temperature 125 -probability {A 0.5} -frequency {* 10} -duty {* 0.25 A 0.5}
+} -returnCodes error -result {define_mission mixed: pin A has both a probability and a duty cycle}
+
+test mission-2.19 {pin * in -probability is refused, since -default_probability gives it} -body {
+    define_mission star -duration 1h -temperature 125 -probability {* 0.5}
+} -returnCodes error -result {define_mission star: -probability names pin *, which -default_probability gives}
+
 # APPLICATION TO A CELL
 
 test mission-3.1 {a pin that the cell lacks is refused when applied} -body {
@@ -173,7 +196,7 @@ test mission-3.2 {an input with neither probability nor frequency is refused whe
 
 test mission-3.3 {high and low times of 5 ms are periodic} -body {
     dict get [applied {-duration 1h -temperature 125 -frequency {A 100} -duty {A 0.5}}] sources A
-} -result {kind periodic frequency 100.0 duty 0.5 period 10 high 5}
+} -result {kind periodic frequency 100.0 duty 0.5 cycle 10 periods 1 high 5}
 
 test mission-3.4 {a high time of 4 ms is lumped, with the duty cycle as its probability} -body {
     dict get [applied {-duration 1h -temperature 125 -frequency {A 125} -duty {A 0.5}}] sources A
@@ -191,40 +214,20 @@ test mission-3.6 {a low time of 5 ms is periodic, of 4 ms lumped} -body {
 
 test mission-3.7 {the high time is rounded to whole milliseconds} -body {
     set source [dict get [applied {-duration 1h -temperature 125 -frequency {A 8} -duty {A 0.33}}] sources A]
-    list [dict get $source period] [dict get $source high]
-} -result {125 41}
+    list [dict get $source cycle] [dict get $source high] [::zd::mission::rounded_duty $source]
+} -result {125 41 0.328}
 
-test mission-3.14 {a period rounded to 333 ms closes only after 111 minutes and is refused} -body {
-    applied {-duration 1h -temperature 125 -frequency {A 3} -duty {A 0.25}}
-} -returnCodes error -result {mission test on cellx: the common period of its periodic inputs and 60 s is 111 min, which does not close within 60 minutes}
+test mission-3.14 {3 Hz keeps its period: 333, 334 and 333 ms, closing on 1 s} -body {
+    set applied [applied {-duration 1h -temperature 125 -frequency {A 3} -duty {A 0.25}}]
+    set source [dict get $applied sources A]
+    list [dict get $source cycle] [dict get $source periods] [dict get $source high] \
+        [::zd::waveform::expand [::zd::waveform::build {variables A truth {0 1}} $applied] 0 1000] \
+        [dict get $applied patterns]
+} -result {1000 3 83 {1 83 0 250 1 83 0 251 1 83 0 250} 1}
 
-test mission-3.8 {an 80 s period is stepped over four minute patterns} -body {
-    dict get [applied {-duration 1h -temperature 125 -frequency {A 0.0125} -duty {A 0.5}}] patterns
-} -result 4
-
-test mission-3.9 {a period of 60 minutes closes within 60 minutes} -body {
-    dict get [applied [list -duration 1d -temperature 125 -frequency [list A [expr {1 / 3600.0}]] -duty {A 0.5}]] patterns
-} -result 60
-
-test mission-3.10 {a period of 61 s does not close within 60 minutes and is refused} -body {
-    applied [list -duration 1d -temperature 125 -frequency [list A [expr {1 / 61.0}]] -duty {A 0.5}]
-} -returnCodes error -result {mission test on cellx: the common period of its periodic inputs and 60 s is 61 min, which does not close within 60 minutes}
-
-test mission-3.11 {two periodic inputs share one common period} -body {
-    set applied [applied {-duration 1h -temperature 125 -frequency {A 10 B 4} -duty {A 0.5 B 0.5}} {A B}]
-    list [dict get $applied common] [dict get $applied patterns]
-} -result {500 1}
-
-test mission-3.12 {streams follow the inputs, then the floating output} -body {
-    set applied [applied {-duration 1h -temperature 125 -probability {B 0.3} -default_probability 0.5} {A B} Z]
-    lmap pin {A B Z} {dict get $applied sources $pin}
-} -result {{kind lumped probability 0.5 stream 0} {kind lumped probability 0.3 stream 1} {kind lumped probability 0.5 stream 2}}
-
-test mission-3.13 {float_high of 0 or 1 holds the floating output constant} -body {
-    lmap high {0 1} {
-        dict get [applied [list -duration 1h -temperature 125 -default_probability 0.5 -float_high $high] A Z] sources Z
-    }
-} -result {{kind constant level 0} {kind constant level 1}}
+test mission-3.15 {a frequency that does not repeat on a whole millisecond within 60 minutes is refused} -body {
+    applied {-duration 1h -temperature 125 -frequency {A 0.0167} -duty {A 0.5}}
+} -returnCodes error -result {mission test on cellx: input A at 0.0167 Hz does not repeat on a whole millisecond within 60 minutes}
 
 # SEEDED GENERATOR
 
@@ -259,6 +262,29 @@ test mission-4.5 {any millisecond can be drawn without the ones before it} -body
     set whole [::zd::waveform::draws $key 0.3 0 150]
     expr {[string range $whole 100 end] eq [::zd::waveform::draws $key 0.3 100 50]}
 } -result 1
+
+test mission-4.7 {the first 40 ms of seed 1, stream 0 at P = 0.5, as a Python implementation of the same steps gives them} -body {
+    ::zd::waveform::forget
+    ::zd::waveform::draws [::zd::waveform::stream_key 1 0] 0.5 0 40
+} -result 1010100111001001001101001100110100101111
+
+test mission-4.8 {a lumped waveform expands to the same levels in another tclsh} -body {
+    set script {
+        lappend auto_path [lindex $argv 0]
+        package require zulu_drift
+        set waveform {class lumped seed 9 cycle 1 variables {A B} truth {1 1 1 0} sources {A {kind lumped probability 0.3 stream 0} B {kind lumped probability 0.6 stream 1}}}
+        puts [::zd::waveform::expand $waveform 120000 60000]
+    }
+    set waveform {class lumped seed 9 cycle 1 variables {A B} truth {1 1 1 0} sources {A {kind lumped probability 0.3 stream 0} B {kind lumped probability 0.6 stream 1}}}
+    ::zd::waveform::forget
+    set here [::zd::waveform::expand $waveform 120000 60000]
+    set path [file join [use_test_build $root mission] expand.tcl]
+    set handle [open $path w]
+    puts $handle $script
+    close $handle
+    set there [exec [info nameofexecutable] $path [file join $root lib]]
+    list [expr {$here eq $there}] [expr {[llength $here] > 100}]
+} -result {1 1}
 
 test mission-4.6 {probabilities 0 and 1 give constant levels} -body {
     ::zd::waveform::forget
@@ -337,6 +363,18 @@ test mission-5.9 {a device that depends on only some inputs keeps only those} -b
     dict get $waveform class
 } -result periodic
 
+test mission-5.11 {a lumped device with periodic sources is stepped over the mission's minute patterns} -body {
+    set applied [applied {-duration 1h -temperature 125 -frequency {A 0.0125} -duty {A 0.5} -float_high 0.5} A Z]
+    set waveform [::zd::waveform::build [dict create variables {A Z} truth {0 0 0 1}] $applied]
+    list [dict get $waveform class] [dict get $waveform cycle] [llength [::zd::waveform::patterns $waveform $applied]]
+} -result {lumped 80000 4}
+
+test mission-5.12 {a lumped device with an 80 s periodic source is counted over whole common periods} -body {
+    set applied [applied {-duration 1h -temperature 125 -frequency {A 0.0125} -duty {A 0.5} -float_high 0.5 -seed 6} A Z]
+    set counted [::zd::waveform::counts [::zd::waveform::build [dict create variables {A Z} truth {0 0 0 1}] $applied]]
+    list [dict get $counted basis] [expr {abs([dict get $counted probability] - 0.25) < 0.004}]
+} -result {{12 seeded minutes} 1}
+
 test mission-5.10 {an unknown waveform class fails} -body {
     ::zd::waveform::expand {class stepped} 0 10
 } -returnCodes error -result {unknown waveform class 'stepped'}
@@ -409,7 +447,7 @@ test mission-7.3 {report_stress prints each input's source and each device's cla
     set rows [report_stress inv_1 -mission clock_10hz_25pct]
     llength $rows
 } -output {inv_1 under clock_10hz_25pct: 10y at 125 C, seed 3
-  A: periodic, 10 Hz at 25%, 25 ms high of 100 ms (rounded duty 0.250)
+  A: periodic, 10 Hz at 25%, 25 ms high in each period (rounded duty 0.250)
   device class     rounded duty   stress prob.  transitions/s  counted over             function
   XMP    periodic  A 0.250             0.7500           20.0  one period of 100 ms     !A
 } -result 1

@@ -6,12 +6,8 @@ source [file join $root tests support.tcl]
 set cases [file join $root tests cases]
 set vdd 1.8
 
-# Discovery of CELLNAME from its committed discovery output, without ngspice.
 proc discovery_of {cellname} {
-    global root cases vdd
-    set cell [::zd::netlist::read [file join $root cells $cellname.sp] $cellname]
-    set blocks [::zd::spice::blocks [read_text [file join $cases discover_$cellname.out]]]
-    return [list $cell [::zd::discover::analyse $cell $blocks $vdd]]
+    return [committed_discovery $cellname]
 }
 
 # Truth of a Liberty expression over VARIABLES, first most significant.
@@ -19,14 +15,7 @@ proc truth_over {expression variables} {
     set count [llength $variables]
     set result {}
     for {set index 0} {$index < (1 << $count)} {incr index} {
-        set text $expression
-        foreach variable $variables position [lsearch -all $variables *] {
-            regsub -all "\\m${variable}\\M" $text [expr {($index >> ($count - 1 - $position)) & 1}] text
-        }
-        if {[regexp {[A-Za-z_]} $text]} {
-            error "expression '$expression' names a pin outside '$variables'"
-        }
-        lappend result [expr [string map {& && | || ! !} $text] ? 1 : 0]
+        lappend result [::zd::discover::holds $expression [::zd::discover::assignment $variables $index]]
     }
     return $result
 }
@@ -191,15 +180,16 @@ test stress-3.5 {a garbled bias value fails, naming device, vector and solve} -b
     ::zd::stress::table $cell $discovery
 } -returnCodes error -result {nand3_1 PMOS XPB at inputs !A&B&C, up solve: vs 'garbled' is not a number}
 
-test stress-3.6 {a cut discovery output fails before any table} -body {
+test stress-3.6 {a discovery output cut short leaves no bias table to take stress from} -body {
+    set cell [::zd::netlist::read [file join $root cells aoi22_1.sp] aoi22_1]
     set text [read_text [file join $cases discover_aoi22_1.out]]
-    set cut [string range $text 0 [expr {[string length $text] / 2}]]
-    ::zd::spice::output_of [dict create t [dict create status 0 output $cut log run.log]] t
-} -returnCodes error -match glob -result {ngspice output for 't' has no end marker ZD-END, so it is cut or empty*}
+    set cut [string range $text 0 [string first "ZD-MARK 1000 up" $text]-1]
+    ::zd::discover::analyse $cell [::zd::spice::blocks $cut] $vdd
+} -returnCodes error -result {ngspice output has no block '1000 up'}
 
 test stress-3.7 {stress table file: header and one row per PMOS} -body {
     lassign [discovery_of ebufn_2] cell discovery
-    set path [file join $root build tests stress ebufn_2 stress.csv]
+    set path [file join [use_test_build $root stress] ebufn_2 stress.csv]
     ::zd::stress::write_table [::zd::stress::table $cell $discovery] $path
     split [string trim [read_text $path]] \n
 } -result {device,function X3,!A X2,!TE_B X6,!TE_B X10,!TE_B {X4,(A&Z) | (A&!TE_B)} {X8,(A&Z) | (A&!TE_B)}}

@@ -50,3 +50,16 @@ proc finish_tests {} {
         exit 1
     }
 }
+
+# COMMITTED DISCOVERY
+
+set ::project_root [file dirname [file dirname [file normalize [info script]]]]
+
+# A cell and its discovery, with the stressed-device table, from the
+# committed discovery output in tests/cases; no ngspice is run.
+proc committed_discovery {cellname} {
+    set cell [::zd::netlist::read [file join $::project_root cells $cellname.sp] $cellname]
+    set output [read_text [file join $::project_root tests cases discover_$cellname.out]]
+    set discovery [::zd::discover::analyse $cell [::zd::spice::blocks $output] 1.8]
+    return [list $cell $discovery]
+}

@@ -12,7 +12,7 @@ namespace eval ::zd::mission {
 proc ::zd::mission::duration {text} {
     variable units
     variable longest
-    if {![regexp {^\s*([0-9.eE+]+)\s*(s|min|h|d|w|y)\s*$} $text -> number unit]
+    if {![regexp {^\s*(\S+?)\s*(s|min|h|d|w|y)\s*$} $text -> number unit]
         || ![::zd::spice::is_number $number]} {
         error "duration '$text' is not a number followed by s, min, h, d, w or y"
     }
@@ -21,7 +21,7 @@ proc ::zd::mission::duration {text} {
     if {$milliseconds <= 0} {
         error "duration '$text' is not positive"
     }
-    if {abs($exact - $milliseconds) > 1e-6 * max(1.0, $exact)} {
+    if {abs($exact - $milliseconds) > 1e-6} {
         error "duration '$text' is not a whole number of milliseconds"
     }
     if {$milliseconds > $longest} {
@@ -34,9 +34,6 @@ proc ::zd::mission::duration {text} {
 
 # Pin-value pairs of one option, each value checked by KIND; a dict.
 proc ::zd::mission::pairs {option text kind} {
-    if {[catch {llength $text} count] || $count % 2} {
-        error "$option '$text' is not a list of pin and value pairs"
-    }
     set result {}
     foreach {pin value} $text {
         if {[dict exists $result $pin]} {
@@ -81,7 +78,6 @@ proc ::zd::mission::define {name values} {
     set duties [pairs -duty [dict get $values duty] duty]
     set default [dict get $values default_probability]
     if {$default ne ""} {
-        check probability $default
         set default [expr {double($default)}]
     }
     if {[dict exists $probabilities *]} {
@@ -91,14 +87,17 @@ proc ::zd::mission::define {name values} {
         if {[dict exists $frequencies $pin]} {
             error "pin $pin has both a probability and a frequency"
         }
+        if {[dict exists $duties $pin]} {
+            error "pin $pin has both a probability and a duty cycle"
+        }
     }
     foreach pin [dict keys $duties] {
-        if {![dict exists $frequencies $pin]} {
+        if {![dict exists $frequencies $pin] && ![dict exists $frequencies *]} {
             error "pin $pin has a duty cycle but no frequency"
         }
     }
     foreach pin [dict keys $frequencies] {
-        if {![dict exists $duties $pin]} {
+        if {![dict exists $duties $pin] && ![dict exists $duties *]} {
             error "pin $pin has a frequency but no duty cycle"
         }
     }
@@ -108,19 +107,15 @@ proc ::zd::mission::define {name values} {
     if {![dict size $probabilities] && ![dict size $frequencies] && $default eq ""} {
         error "no signal probability or frequency is given"
     }
-    set seed [dict get $values seed]
-    if {![regexp {^(0|[1-9][0-9]*)$} $seed]} {
-        error "seed '$seed' is not a whole number"
-    }
-    if {$seed >= 2**64} {
-        error "seed $seed is outside 0 to 2^64 - 1"
+    if {[dict get $values temperature] < -273.15} {
+        error "temperature [dict get $values temperature] C is below absolute zero"
     }
     return [dict create name $name duration [duration [dict get $values duration]] \
                 duration_text [dict get $values duration] \
                 temperature [expr {double([dict get $values temperature])}] \
                 probabilities $probabilities frequencies $frequencies duties $duties \
                 default_probability $default float_high [expr {double([dict get $values float_high])}] \
-                seed [expr {$seed + 0}]]
+                seed [dict get $values seed]]
 }
 
 # APPLICATION TO A CELL
@@ -136,12 +131,61 @@ proc ::zd::mission::lcm {a b} {
     return [expr {$a / [gcd $a $b] * $b}]
 }
 
-# Each input of CELLNAME as a source of the 1 ms base: periodic
-# {kind periodic frequency F duty D period P high H} with P and H in whole
-# ms, or lumped {kind lumped probability P stream S}. The three-state
-# output, if any, is a lumped source with the float_high probability, or a
-# constant one where that is 0 or 1. Streams follow the input order and
-# then the output.
+# A periodic input on the 1 ms base: the least count of periods that spans
+# a whole number of milliseconds is its cycle, and period K of a cycle of
+# C ms and N periods starts at round(K C / N) ms. Only the high time is
+# rounded, so 3 Hz keeps 333, 334 and 333 ms periods and closes on 1 s.
+proc ::zd::mission::periodic_source {pin frequency duty} {
+    variable pattern_ms
+    variable patterns_most
+    set longest [expr {$patterns_most * $pattern_ms}]
+    for {set periods 1} {$periods * 1000.0 / $frequency <= $longest + 1e-6} {incr periods} {
+        set exact [expr {$periods * 1000.0 / $frequency}]
+        if {abs($exact - round($exact)) <= 1e-6} {
+            return [dict create kind periodic frequency $frequency duty $duty \
+                        cycle [expr {wide(round($exact))}] periods $periods \
+                        high [expr {wide(round($duty * 1000.0 / $frequency))}]]
+        }
+    }
+    error [format "input %s at %g Hz does not repeat on a whole millisecond within %d minutes" \
+               $pin $frequency $patterns_most]
+}
+
+proc ::zd::mission::period_start {source index} {
+    set cycle [dict get $source cycle]
+    set periods [dict get $source periods]
+    return [expr {(2 * $index * $cycle + $periods) / (2 * $periods)}]
+}
+
+proc ::zd::mission::rounded_duty {source} {
+    return [expr {double([dict get $source high]) * [dict get $source periods] / [dict get $source cycle]}]
+}
+
+# Level of a periodic source at TIME ms, and the time at which it next changes.
+proc ::zd::mission::periodic_level {source time} {
+    set cycle [dict get $source cycle]
+    set periods [dict get $source periods]
+    set phase [expr {$time % $cycle}]
+    set index [expr {$phase * $periods / $cycle}]
+    while {$index + 1 < $periods && [period_start $source [expr {$index + 1}]] <= $phase} {
+        incr index
+    }
+    while {[period_start $source $index] > $phase} {
+        incr index -1
+    }
+    set start [period_start $source $index]
+    set base [expr {$time - $phase}]
+    if {$phase - $start < [dict get $source high]} {
+        return [list 1 [expr {$base + $start + [dict get $source high]}]]
+    }
+    return [list 0 [expr {$base + [period_start $source [expr {$index + 1}]]}]]
+}
+
+# Each input of CELLNAME as a source of the 1 ms base: periodic (see
+# periodic_source) or lumped {kind lumped probability P stream S}. The
+# three-state output, if any, is a lumped source with the float_high
+# probability, or a constant where that is 0 or 1. Streams follow the input
+# order and then the output.
 proc ::zd::mission::apply {mission cellname inputs floating_outputs} {
     variable periodic_least
     variable pattern_ms
@@ -150,7 +194,7 @@ proc ::zd::mission::apply {mission cellname inputs floating_outputs} {
     set probabilities [dict get $mission probabilities]
     set frequencies [dict get $mission frequencies]
     set duties [dict get $mission duties]
-    foreach pin [concat [dict keys $probabilities] [dict keys $frequencies]] {
+    foreach pin [concat [dict keys $probabilities] [dict keys $frequencies] [dict keys $duties]] {
         if {$pin ne "*" && $pin ni $inputs} {
             error "mission $name names pin $pin, which is not an input of $cellname (inputs: [join $inputs {, }])"
         }
@@ -162,19 +206,16 @@ proc ::zd::mission::apply {mission cellname inputs floating_outputs} {
         if {[dict exists $probabilities $input]} {
             set source [dict create kind lumped probability [dict get $probabilities $input]]
         } elseif {[dict exists $frequencies $input] || [dict exists $frequencies *]} {
-            set key [expr {[dict exists $frequencies $input] ? $input : "*"}]
-            set frequency [dict get $frequencies $key]
-            set duty [dict get $duties $key]
-            set period [expr {1000.0 / $frequency}]
-            set high [expr {$duty * $period}]
-            set low [expr {$period - $high}]
-            # half a nanosecond of slack keeps 5 ms that rounding sets at 4.999...
+            set frequency [dict get $frequencies [expr {[dict exists $frequencies $input] ? $input : "*"}]]
+            set duty [dict get $duties [expr {[dict exists $duties $input] ? $input : "*"}]]
+            set high [expr {$duty * 1000.0 / $frequency}]
+            set low [expr {(1.0 - $duty) * 1000.0 / $frequency}]
+            # a nanosecond of slack keeps a 5 ms time that floating point sets at 4.999...
             if {$high >= $periodic_least - 1e-6 && $low >= $periodic_least - 1e-6} {
-                set period [expr {wide(round($period))}]
-                set high [expr {wide(round($high))}]
-                set source [dict create kind periodic frequency $frequency duty $duty \
-                                period $period high $high]
-                set common [lcm $common $period]
+                if {[catch {periodic_source $input $frequency $duty} source]} {
+                    error "mission $name on $cellname: $source"
+                }
+                set common [lcm $common [dict get $source cycle]]
             } else {
                 set source [dict create kind lumped probability $duty frequency $frequency duty $duty]
             }
@@ -200,8 +241,12 @@ proc ::zd::mission::apply {mission cellname inputs floating_outputs} {
     }
     set stepped [lcm $common $pattern_ms]
     if {$stepped > $patterns_most * $pattern_ms} {
-        error [format "mission %s on %s: the common period of its periodic inputs and 60 s is %s min, which does not close within %d minutes" \
-                   $name $cellname [expr {$stepped / $pattern_ms}] $patterns_most]
+        set cycles [lmap {pin source} $sources {
+            if {[dict get $source kind] ne "periodic"} continue
+            format "%s %d ms" $pin [dict get $source cycle]
+        }]
+        error [format "mission %s on %s: its periodic inputs (%s) and 60 s have a common period of %s min, which does not close within %d minutes" \
+                   $name $cellname [join $cycles {, }] [expr {$stepped / $pattern_ms}] $patterns_most]
     }
     return [dict create mission $name seed [dict get $mission seed] duration [dict get $mission duration] \
                 sources $sources common $common patterns [expr {$stepped / $pattern_ms}]]

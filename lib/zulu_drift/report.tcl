@@ -105,10 +105,9 @@ proc ::zd::report::arcs {path command} {
 proc ::zd::report::source_text {source} {
     switch -- [dict get $source kind] {
         periodic {
-            return [format "periodic, %g Hz at %g%%, %d ms high of %d ms (rounded duty %.3f)" \
+            return [format "periodic, %g Hz at %g%%, %d ms high in each period (rounded duty %.3f)" \
                         [dict get $source frequency] [expr {100 * [dict get $source duty]}] \
-                        [dict get $source high] [dict get $source period] \
-                        [expr {double([dict get $source high]) / [dict get $source period]}]]
+                        [dict get $source high] [::zd::mission::rounded_duty $source]]
         }
         lumped {
             set text [format "lumped, P1 %g" [dict get $source probability]]

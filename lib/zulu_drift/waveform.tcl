@@ -35,9 +35,7 @@ proc ::zd::waveform::draws {key probability start count} {
     set bits ""
     set z [expr {($key + ($start + 1) * $gamma) & 0xFFFFFFFFFFFFFFFF}]
     for {set t 0} {$t < $count} {incr t} {
-        set x [expr {(($z ^ ($z >> 30)) * 0xbf58476d1ce4e5b9) & 0xFFFFFFFFFFFFFFFF}]
-        set x [expr {(($x ^ ($x >> 27)) * 0x94d049bb133111eb) & 0xFFFFFFFFFFFFFFFF}]
-        append bits [expr {(($x ^ ($x >> 31)) >> 11) * 1.1102230246251565e-16 < $probability}]
+        append bits [expr {([mix $z] >> 11) * 1.1102230246251565e-16 < $probability}]
         set z [expr {($z + $gamma) & 0xFFFFFFFFFFFFFFFF}]
     }
     set cache($id) $bits
@@ -52,8 +50,9 @@ proc ::zd::waveform::forget {} {
 # DEVICE WAVEFORMS
 # A waveform is a description that is expanded a minute at a time:
 #   periodic {class periodic cycle C runs {LEVEL MS ...}}, one cycle from t = 0
-#   lumped   {class lumped seed N variables V truth T sources {VAR SOURCE ...}}
-# Only the variables that the stress function depends on are kept.
+#   lumped   {class lumped seed N cycle C variables V truth T sources {VAR SOURCE ...}}
+# Only the variables that the stress function depends on are kept. The
+# cycle of a lumped waveform is that of its periodic sources, 1 without any.
 
 proc ::zd::waveform::support {variables truth} {
     set count [llength $variables]
@@ -101,28 +100,35 @@ proc ::zd::waveform::build {entry applied} {
         dict set sources $variable $source
     }
     if {$lumped} {
-        return [dict create class lumped seed [dict get $applied seed] variables $kept \
-                    truth $table sources $sources]
+        return [dict create class lumped seed [dict get $applied seed] cycle [cycle $sources] \
+                    variables $kept truth $table sources $sources]
     }
     return [periodic $kept $table $sources]
 }
 
-# One cycle of a waveform whose sources are periodic or constant, as runs.
-proc ::zd::waveform::periodic {variables truth sources} {
+proc ::zd::waveform::cycle {sources} {
     set cycle 1
     dict for {variable source} $sources {
         if {[dict get $source kind] eq "periodic"} {
-            set cycle [::zd::mission::lcm $cycle [dict get $source period]]
+            set cycle [::zd::mission::lcm $cycle [dict get $source cycle]]
         }
     }
+    return $cycle
+}
+
+# One cycle of a waveform whose sources are periodic or constant, as runs.
+proc ::zd::waveform::periodic {variables truth sources} {
+    set cycle [cycle $sources]
     set edges [list 0]
     dict for {variable source} $sources {
         if {[dict get $source kind] ne "periodic"} {
             continue
         }
-        set period [dict get $source period]
-        for {set start 0} {$start < $cycle} {incr start $period} {
-            lappend edges $start [expr {$start + [dict get $source high]}]
+        for {set base 0} {$base < $cycle} {incr base [dict get $source cycle]} {
+            for {set index 0} {$index < [dict get $source periods]} {incr index} {
+                set start [expr {$base + [::zd::mission::period_start $source $index]}]
+                lappend edges $start [expr {$start + [dict get $source high]}]
+            }
         }
     }
     set edges [lsort -integer -unique $edges]
@@ -144,7 +150,7 @@ proc ::zd::waveform::level_at {variables truth sources time} {
     foreach variable $variables {
         set source [dict get $sources $variable]
         switch -- [dict get $source kind] {
-            periodic {set bit [expr {$time % [dict get $source period] < [dict get $source high]}]}
+            periodic {set bit [lindex [::zd::mission::periodic_level $source $time] 0]}
             constant {set bit [dict get $source level]}
             default {error "a lumped source has no level at a given time"}
         }
@@ -209,15 +215,12 @@ proc ::zd::waveform::bits {waveform start count} {
                 lappend strings [draws $key [dict get $source probability] $start $count]
             }
             periodic {
-                set period [dict get $source period]
-                set high [dict get $source high]
                 set text ""
                 set time $start
                 set end [expr {$start + $count}]
                 while {$time < $end} {
-                    set phase [expr {$time % $period}]
-                    set level [expr {$phase < $high}]
-                    set next [expr {min($end, $time - $phase + ($level ? $high : $period))}]
+                    lassign [::zd::mission::periodic_level $source $time] level next
+                    set next [expr {min($end, $next)}]
                     append text [string repeat $level [expr {$next - $time}]]
                     set time $next
                 }
@@ -255,7 +258,8 @@ proc ::zd::waveform::runs_of {bits} {
 
 # Stress probability and transitions a second, counted from the waveform:
 # over one cycle for a periodic waveform, with the wrap into the next cycle,
-# and over the first count_minutes seeded minutes for a lumped one.
+# and over the first count_minutes seeded minutes for a lumped one, rounded
+# up to whole cycles of its periodic sources and 60 s.
 proc ::zd::waveform::counts {waveform} {
     variable count_minutes
     variable expand_most
@@ -272,7 +276,9 @@ proc ::zd::waveform::counts {waveform} {
         }
         set basis "one period of $span ms"
     } else {
-        set span [expr {$count_minutes * $expand_most}]
+        set stepped [expr {[::zd::mission::lcm [dict get $waveform cycle] $expand_most] / $expand_most}]
+        set minutes [expr {(($count_minutes + $stepped - 1) / $stepped) * $stepped}]
+        set span [expr {$minutes * $expand_most}]
         set stressed 0
         set transitions 0
         set last {}
@@ -287,7 +293,7 @@ proc ::zd::waveform::counts {waveform} {
                 incr stressed [expr {$level * $length}]
             }
         }
-        set basis "$count_minutes seeded minutes"
+        set basis "$minutes seeded minutes"
     }
     return [dict create probability [expr {double($stressed) / $span}] \
                 density [expr {$transitions * 1000.0 / $span}] \
@@ -296,12 +302,15 @@ proc ::zd::waveform::counts {waveform} {
 
 # MINUTE PATTERNS
 
-# The 60 s step patterns of the phase-space engine, as runs: a periodic
-# waveform minute by minute over the common period of the mission's inputs
-# and 60 s, a lumped one as its first seeded minute.
+# The 60 s step patterns of the phase-space engine, as runs: minute by
+# minute over the common period of the mission's periodic inputs and 60 s,
+# and a lumped waveform without periodic sources as its first seeded minute.
 proc ::zd::waveform::patterns {waveform applied} {
     set minute_ms $::zd::mission::pattern_ms
-    set count [expr {[dict get $waveform class] eq "periodic" ? [dict get $applied patterns] : 1}]
+    set count [dict get $applied patterns]
+    if {[dict get $waveform class] eq "lumped" && [dict get $waveform cycle] == 1} {
+        set count 1
+    }
     set result {}
     for {set minute 0} {$minute < $count} {incr minute} {
         lappend result [expand $waveform [expr {$minute * $minute_ms}] $minute_ms]
@@ -328,7 +337,7 @@ proc ::zd::waveform::figures {cellname missionname} {
         foreach variable [support [dict get $entry variables] [dict get $entry truth]] {
             set source [dict get $applied sources $variable]
             if {[dict get $source kind] eq "periodic"} {
-                lappend duties $variable [expr {double([dict get $source high]) / [dict get $source period]}]
+                lappend duties $variable [::zd::mission::rounded_duty $source]
             }
         }
         lappend rows [dict merge [dict create device $devicename function [dict get $entry function] \

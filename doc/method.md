@@ -66,10 +66,10 @@ A mission gives each input either a signal probability, with inputs independent,
 | option of `define_mission` | meaning | accepted |
 |---|---|---|
 | `-duration TIME` | mission length in s, min, h, d, w or y (365 days) | a whole number of ms, at most ten years |
-| `-temperature C` | ageing temperature | a number |
+| `-temperature C` | ageing temperature | a number, not below absolute zero |
 | `-probability {PIN P ...}` | signal probability of named inputs | 0 to 1 |
 | `-default_probability P` | probability of every input not named | 0 to 1 |
-| `-frequency {PIN HZ ...}` with `-duty {PIN D ...}` | periodic inputs; the pin `*` stands for every input not named | HZ above 0, D strictly between 0 and 1 |
+| `-frequency {PIN HZ ...}` with `-duty {PIN D ...}` | periodic inputs; the pin `*` stands for every input not named in the same option | HZ above 0, D strictly between 0 and 1 |
 | `-float_high P` | probability that a floating output is held high | 0 to 1, default 0.5 |
 | `-seed N` | seed of the lumped inputs | 0 to 2^64 - 1, default 1 |
 
@@ -87,11 +87,11 @@ The three committed missions in `missions/` are ten years at 125 C with float_hi
 
 Every input becomes a source on the 1 ms base of the full switching-trap engine:
 
-- An input given by frequency and duty cycle whose high and low times are both at least 5 ms is periodic. Its period and high time are rounded to whole milliseconds, every period starts high, and every periodic input starts at time zero. The rounded duty cycle is reported.
+- An input given by frequency and duty cycle whose high and low times are both at least 5 ms is periodic. Its high time is rounded to whole milliseconds, every period starts high, and every periodic input starts at time zero. The period itself is kept: the input's cycle is the least number of periods that spans a whole number of milliseconds, and period k of a cycle of C ms and n periods starts at round(k C / n) ms. So 3 Hz has periods of 333, 334 and 333 ms and repeats every second. The rounded duty cycle (high time over the mean period) is reported.
 - Any other input is lumped as in the phase-space paper (section "Evaluation", subsection "Model setup"). Each millisecond is high as a whole with the input's probability, or with its duty cycle where it was given by frequency, drawn from a stream of its own.
-- The level that holds a floating output is a lumped source with the float_high probability, or a constant where that is 0 or 1.
+- The level that holds a floating output is a lumped source with the float_high probability, or a constant where that is 0 or 1. It stands for a bus that other drivers set while this one is off, so it is drawn each millisecond like a lumped input and not held over a whole floating interval. A device that depends on it is therefore lumped even under a periodic mission (X4 of ebufn_2 under `clock_10hz_25pct`).
 
-A device's waveform is its stress function evaluated on its sources millisecond by millisecond, so devices that share inputs stay consistent. It is held as a description, never as a list of every millisecond, because a lumped day would take about 5.8 GB as a Tcl list of level and length pairs. A waveform whose sources are all periodic is one period (the least common multiple of its sources' periods) as a run-length list starting at time zero. Any other waveform is the seed, its sources and the stress truth table over the variables that the function depends on. Tcl expands at most 60,000 ms at a time, and any minute can be expanded without the ones before it.
+A device's waveform is its stress function evaluated on its sources millisecond by millisecond, so devices that share inputs stay consistent. It is held as a description, never as a list of every millisecond, because a lumped day would take about 5.8 GB as a Tcl list of level and length pairs. A waveform whose sources are all periodic is one cycle (the least common multiple of its sources' cycles) as a run-length list starting at time zero. Any other waveform is the seed, its sources and the stress truth table over the variables that the function depends on. Tcl expands at most 60,000 ms at a time, and any minute can be expanded without the ones before it.
 
 The generator is SplitMix64, fixed by these steps so that a C expansion gives the same bits as the Tcl one. All sums and products are modulo 2^64, and gamma is 0x9e3779b97f4a7c15:
 
@@ -101,11 +101,11 @@ The generator is SplitMix64, fixed by these steps so that a C expansion gives th
 
 With seed 0, the key of stream 0 is 0xe220a8397b1dcdaf, as an independent Python implementation of these steps also gives.
 
-Stress probability and transition density are counted from the built waveform, over one period for a periodic waveform (with the wrap into the next period) and over the first 10 seeded minutes (600,000 ms) for a lumped one. For a lumped input at P1 = 0.5 the standard error over that span is 0.00065 in probability and 0.65 transitions a second. A Boolean-difference formula is not used, because lumped inputs switch in the same millisecond and periodic inputs start in phase. For the lower pull-up device of aoi22_1 the formula gives 625 transitions a second under `balanced` where the waveform gives 468.75, and 0.703 stress probability under `clock_10hz_25pct` where the waveform gives 0.75. `report_stress CELL -mission NAME` prints the figures with each device's class and rounded duty cycle.
+Stress probability and transition density are counted from the built waveform, over one cycle for a periodic waveform (with the wrap into the next cycle) and over the first 10 seeded minutes (600,000 ms) for a lumped one. A lumped waveform with periodic sources is counted over whole cycles of those sources and 60 s, so an 80 s source is counted over 12 minutes. For a lumped input at P1 = 0.5 the standard error over 10 minutes is 0.00065 in probability and 0.65 transitions a second. A Boolean-difference formula is not used, because lumped inputs switch in the same millisecond and periodic inputs start in phase. For the lower pull-up device of aoi22_1 the formula gives 625 transitions a second under `balanced` where the waveform gives 468.75, and 0.703 stress probability under `clock_10hz_25pct` where the waveform gives 0.75. `report_stress CELL -mission NAME` prints the figures with each device's class and rounded duty cycle.
 
 ## Minute patterns
 
-The phase-space engine steps a mission 60 s at a time. A periodic waveform is cut minute by minute over the common period of the mission's periodic inputs and 60 s, one pattern a minute, so an 80 s period (0.0125 Hz) gives four patterns. A mission whose common period with 60 s does not close within 60 minutes is refused. This includes most periods that had to be rounded, because 3 Hz, rounded to 333 ms, closes only after 111 minutes. A lumped waveform gets its first seeded minute as its one pattern. The check of this rule against the full trap model comes with the phase-space engine.
+The phase-space engine steps a mission 60 s at a time. A waveform is cut minute by minute over the common period of the mission's periodic inputs and 60 s, one pattern a minute, so an 80 s period (0.0125 Hz) gives four patterns. This holds for a lumped waveform with periodic sources too, each minute drawn from the seeded streams. A mission whose common period with 60 s does not close within 60 minutes is refused (a 61 s period closes after 61 minutes), and so is an input whose periods do not land on a whole millisecond within 60 minutes (0.0167 Hz). A lumped waveform without periodic sources gets its first seeded minute as its one pattern. The check of this rule against the full trap model comes with the phase-space engine.
 
 ## Checks that the project owns
 
