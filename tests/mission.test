@@ -286,6 +286,17 @@ test mission-4.8 {a lumped waveform expands to the same levels in another tclsh}
     list [expr {$here eq $there}] [expr {[llength $here] > 100}]
 } -result {1 1}
 
+test mission-4.9 {the store of drawn minutes is emptied at its limit, and draws stay the same} -body {
+    ::zd::waveform::forget
+    set key [::zd::waveform::stream_key 7 0]
+    set first [::zd::waveform::draws $key 0.5 0 100]
+    for {set start 100} {[array size ::zd::waveform::cache] < $::zd::waveform::cache_most} {incr start 100} {
+        ::zd::waveform::draws $key 0.5 $start 100
+    }
+    ::zd::waveform::draws $key 0.5 $start 100
+    list [array size ::zd::waveform::cache] [expr {[::zd::waveform::draws $key 0.5 0 100] eq $first}]
+} -result {1 1}
+
 test mission-4.6 {probabilities 0 and 1 give constant levels} -body {
     ::zd::waveform::forget
     set key [::zd::waveform::stream_key 7 0]

@@ -3,6 +3,7 @@ namespace eval ::zd::waveform {
     variable expand_most 60000      ;# ms that Tcl expands at once
     variable count_minutes 10       ;# seeded minutes a lumped waveform is counted over
     variable cache                  ;# lumped draws by key, probability, start and count
+    variable cache_most 256         ;# entries, about 15 MB of minutes
     array set cache {}
 }
 
@@ -28,9 +29,13 @@ proc ::zd::waveform::stream_key {seed stream} {
 proc ::zd::waveform::draws {key probability start count} {
     variable gamma
     variable cache
+    variable cache_most
     set id "$key $probability $start $count"
     if {[info exists cache($id)]} {
         return $cache($id)
+    }
+    if {[array size cache] >= $cache_most} {
+        array unset cache
     }
     set bits ""
     set z [expr {($key + ($start + 1) * $gamma) & 0xFFFFFFFFFFFFFFFF}]
