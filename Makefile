@@ -3,13 +3,14 @@ SIGNOFF_CONFIG := signoff/zulu-drift.toml
 LIBRARY_CONFIG := signoff/zulu-drift-library.toml
 GRIDS := refined
 
-.PHONY: library check tests clean
+.PHONY: library check tests nbti clean
 
 # Main job: every cell and corner on refined grids, with reports. GRIDS=committed
 # characterises on the committed grids without refining them again.
-library:
+library: nbti
 	$(ZULU) flows/library.tcl $(GRIDS)
 	$(ZULU) flows/stress.tcl
+	$(ZULU) flows/ageing.tcl
 	mkdir -p reports/liberty
 	cp build/sample/*/*.lib reports/liberty/
 	$(ZULU) flows/path.tcl designs/path_chain.v
@@ -21,11 +22,15 @@ library:
 	tclsh flows/signoff_report.tcl build/signoff/zulu-drift-library/report.json reports/signoff.md "make library$(if $(filter committed,$(GRIDS)), GRIDS=committed)"
 
 # CI: the fixed sample on committed grids, the tests, own checks and sign-off.
-check:
+check: nbti
 	sh flows/check.sh
 
-tests:
+tests: nbti
 	tclsh tests/all.tcl
+
+# The trap arithmetic, a Tcl extension built with stubs into build/nbti.
+nbti:
+	$(MAKE) -C src/nbti
 
 clean:
 	rm -rf build

@@ -174,12 +174,12 @@ The plan and the work orders for stress extraction and both ageing engines were 
      - a lumped waveform held as a Tcl list of level and length pairs takes about 5.8 GB a day and 41 GB a week
      - serious
      - a waveform is a description (one period, or the seed, sources and stress truth table) that is expanded at most a minute at a time; the generator is SplitMix64, fixed by its steps in the method notes
-     - ``mission-5.3`` (more than 60,000 ms at once is refused), ``mission-5.4`` (a ten-year lumped waveform is under 200 characters), ``mission-4.1`` and ``mission-4.7`` (the generator's first key and first 40 ms against a Python implementation of the same steps), ``mission-4.5`` (any millisecond drawn without the ones before it), ``mission-4.8`` (the same minute expanded in another tclsh). The equality of the Tcl and C expansions waits for the C extension (``spec:c_extension``)
+     - ``mission-5.3`` (more than 60,000 ms at once is refused), ``mission-5.4`` (a ten-year lumped waveform is under 200 characters), ``mission-4.1`` and ``mission-4.7`` (the generator's first key and first 40 ms against a Python implementation of the same steps), ``mission-4.5`` (any millisecond drawn without the ones before it), ``mission-4.8`` (the same minute expanded in another tclsh).; ``fst-3.1`` to ``fst-3.3`` (the C expansion gives the Tcl bits over the first 100,000 ms of four lumped descriptions, from a later start, and for a periodic waveform); ``fst-2.9`` (a lumped run split in two calls equals one call). The one-week lumped run held a peak resident set of the figure in ``reports/benchmark.md``
    * - 21
      - 1e5 single steps drift 8e-4 from one run-length update at a capture time of 1e12 s
      - minor
      - updates use expm1
-     - issue for the FST engine; ``spec:fst:engine`` is pending
+     - ``fst-2.2`` (1e5 single steps at 1e12 s against one update and the series of the closed form, 1e-9 relative); ``fst-2.1`` and ``fst-2.3`` on the project's map
    * - 22
      - a ten-year mission with A always low ends exactly on the top of the ten-year axes
      - minor

@@ -9,6 +9,19 @@ foreach mission {balanced idle_low clock_10hz_25pct} {
     source missions/$mission.tcl
 }
 write_stress_report build/reports/stress_ci.md "make check"
+
+# FULL SWITCHING-TRAP AGEING
+# The lumped ten-year missions are refused by this engine, so the sample is
+# aged under the periodic mission and an hour of the balanced one.
+source missions/balanced_1h.tcl
+write_trap_map_report build/reports/trap_map.md "make check"
+foreach cell $cells {
+    foreach mission {clock_10hz_25pct balanced_1h} {
+        age_cell $cell -mission $mission -engine fst -list_refused
+    }
+}
+write_ageing_report build/reports/ageing_ci.md "make check"
+
 char_cell $cells -corner $corners -grid committed
 foreach corner $corners {
     write_liberty build/lib/$corner/zulu_drift__$corner.lib -corner $corner

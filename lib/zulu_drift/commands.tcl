@@ -51,6 +51,15 @@ namespace eval ::zd::commands {
                 -mission {NAME mission required}
             }
         }
+        age_cell {
+            summary {ΔVth_perm, ΔVth_tran and the last minute's largest shift of every PMOS of a discovered cell under a mission}
+            arguments {CELL cell}
+            options {
+                -mission {NAME mission required}
+                -engine {psb|fst engine psb}
+                -list_refused {{} flag 0}
+            }
+        }
         char_cell {
             summary {NLDM tables, pin capacitance, leakage and internal power of read cells}
             arguments {CELLS cells}
@@ -120,6 +129,15 @@ namespace eval ::zd::commands {
         }
         write_arc_report {
             summary {write the discovered arcs beside each namesake's Liberty arcs}
+            arguments {FILE output LABEL text}
+        }
+        write_trap_map_report {
+            summary {write the synthetic trap map's figures and draw its heat map beside the report}
+            arguments {FILE output LABEL text}
+            programs gnuplot
+        }
+        write_ageing_report {
+            summary {write every device's shifts from age_cell, with the missions that the engine refused}
             arguments {FILE output LABEL text}
         }
     }
@@ -249,6 +267,11 @@ proc ::zd::commands::check_value {kind value} {
         pairs {
             if {[catch {llength $value} count] || $count == 0 || $count % 2} {
                 error "'$value' is not a list of pin and value pairs"
+            }
+        }
+        engine {
+            if {$value ni {psb fst}} {
+                error "'$value' is neither psb nor fst"
             }
         }
         mission {
@@ -408,6 +431,23 @@ proc report_stress {args} {
     return [dict get $figures rows]
 }
 
+proc age_cell {args} {
+    set values [::zd::commands::parse age_cell $args]
+    set cellname [dict get $values cell]
+    if {[dict get $values engine] eq "psb"} {
+        error "age_cell $cellname: the phase-space engine is not built yet, and -engine fst runs the full switching-trap engine"
+    }
+    # a mission that the engine refuses is kept for write_ageing_report
+    if {[catch {::zd::fst::age $cellname [dict get $values mission]} result options]} {
+        if {![dict get $values list_refused] || [dict get $options -errorcode] ne {ZD FST LUMPED_TOO_LONG}} {
+            return -options $options $result
+        }
+        puts "fst $cellname [dict get $values mission]: refused, $result"
+        return {}
+    }
+    return $result
+}
+
 proc char_cell {args} {
     set values [::zd::commands::parse char_cell $args]
     set cellnames [dict get $values cells]
@@ -556,6 +596,16 @@ proc write_refinement_report {args} {
 proc write_stress_report {args} {
     set values [::zd::commands::parse write_stress_report $args]
     return [::zd::report::stress [dict get $values file] [dict get $values label]]
+}
+
+proc write_trap_map_report {args} {
+    set values [::zd::commands::parse write_trap_map_report $args]
+    return [::zd::report::trap_map [dict get $values file] [dict get $values label]]
+}
+
+proc write_ageing_report {args} {
+    set values [::zd::commands::parse write_ageing_report $args]
+    return [::zd::report::ageing [dict get $values file] [dict get $values label]]
 }
 
 proc write_arc_report {args} {

@@ -1,0 +1,382 @@
+namespace eval ::zd::fst {
+    # SYNTHETIC TRAP MAP
+    # Design choices of the map, not measurements. The copula's rho of 0.57
+    # gives a correlation of about 0.50 between the log times, because the
+    # tilted capture density weakens what the copula puts in.
+    variable seed 1
+    variable transient_traps 10000
+    variable permanent_traps 2000
+    variable copula_rho 0.57
+    variable density_exponent 0.2   ;# capture density in log time rises as tau^0.2
+    variable log_low -6             ;# log10 s
+    variable log_high 12
+    variable per_decade 3
+    variable ten_year_total 45.0    ;# mV after ten years of continuous stress
+    variable permanent_share 0.3
+    variable exponent_range {0.15 0.25}
+    variable temperature 125.0      ;# C, the map's corner
+    variable vdd 1.8
+    variable ten_years_ms 315360000000
+    variable week_ms 604800000
+    variable minute_ms 60000
+    variable loaded {}              ;# map file -> engine map name
+    variable map_format 1
+}
+
+# ENGINE LIBRARY
+
+proc ::zd::fst::library_path {} {
+    return [file join $::zd::home build nbti libnbti[info sharedlibextension]]
+}
+
+proc ::zd::fst::require_engine {} {
+    if {[llength [info commands ::nbti::run]]} {
+        return
+    }
+    set path [library_path]
+    if {![file isfile $path]} {
+        error "the NBTI extension $path is not built (make nbti builds it)"
+    }
+    load $path Nbti
+}
+
+# BINS
+
+proc ::zd::fst::bin_count {} {
+    variable log_low
+    variable log_high
+    variable per_decade
+    return [expr {($log_high - $log_low) * $per_decade}]
+}
+
+# Time constant of each bin, at its centre in log time, in s.
+proc ::zd::fst::centres {{count {}}} {
+    variable log_low
+    variable per_decade
+    if {$count eq ""} {
+        set count [bin_count]
+    }
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result [expr {10.0 ** ($log_low + ($index + 0.5) / double($per_decade))}]
+    }
+    return $result
+}
+
+# CLOSED FORMS
+# Continuous stress from a fresh device: every bin at 1 - exp(-t/tauc).
+
+proc ::zd::fst::continuous_shift {tauc transient permanent seconds} {
+    set emission [expr {[llength $transient] / [llength $tauc]}]
+    set tran 0.0
+    set perm 0.0
+    foreach tau $tauc amplitude $permanent row [lsearch -all $tauc *] {
+        set occupied [expr {1.0 - exp(-$seconds / $tau)}]
+        set perm [expr {$perm + $amplitude * $occupied}]
+        set start [expr {$row * $emission}]
+        foreach value [lrange $transient $start [expr {$start + $emission - 1}]] {
+            set tran [expr {$tran + $value * $occupied}]
+        }
+    }
+    return [list $perm $tran]
+}
+
+# Least-squares slope of log shift against log time, 3 points a decade.
+proc ::zd::fst::fit_exponent {tauc transient permanent {from 1.0} {to 1e8}} {
+    set xs {}
+    set ys {}
+    set decades [expr {round(log10($to / $from))}]
+    for {set step 0} {$step <= 3 * $decades} {incr step} {
+        set seconds [expr {$from * 10.0 ** ($step / 3.0)}]
+        lassign [continuous_shift $tauc $transient $permanent $seconds] perm tran
+        lappend xs [expr {log10($seconds)}]
+        lappend ys [expr {log10($perm + $tran)}]
+    }
+    return [slope $xs $ys]
+}
+
+proc ::zd::fst::slope {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || [llength $ys] != $count} {
+        error "a slope needs at least two points and as many values as times"
+    }
+    set meanx [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set meany [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set top 0.0
+    set bottom 0.0
+    foreach x $xs y $ys {
+        set top [expr {$top + ($x - $meanx) * ($y - $meany)}]
+        set bottom [expr {$bottom + ($x - $meanx) ** 2}]
+    }
+    return [expr {$top / $bottom}]
+}
+
+# GENERATION
+
+# The map of SEED: traps drawn and binned by the extension, then scaled so
+# that ten years of continuous stress give ten_year_total, of which
+# permanent_share is permanent.
+proc ::zd::fst::generate {{seedvalue {}}} {
+    variable seed
+    variable transient_traps
+    variable permanent_traps
+    variable copula_rho
+    variable density_exponent
+    variable log_low
+    variable log_high
+    variable per_decade
+    variable ten_year_total
+    variable permanent_share
+    variable exponent_range
+    variable ten_years_ms
+    variable temperature
+    variable vdd
+    require_engine
+    if {$seedvalue eq ""} {
+        set seedvalue $seed
+    }
+    set drawn [::nbti::generate $seedvalue $transient_traps $permanent_traps $copula_rho \
+                   $density_exponent $log_low $log_high $per_decade]
+    set tauc [centres]
+    set seconds [expr {$ten_years_ms / 1000.0}]
+    lassign [continuous_shift $tauc [dict get $drawn transient] [dict get $drawn permanent] $seconds] perm tran
+    set transcale [expr {$ten_year_total * (1.0 - $permanent_share) / $tran}]
+    set permscale [expr {$ten_year_total * $permanent_share / $perm}]
+    set transient [lmap value [dict get $drawn transient] {expr {$value * $transcale}}]
+    set permanent [lmap value [dict get $drawn permanent] {expr {$value * $permscale}}]
+    set exponent [fit_exponent $tauc $transient $permanent]
+    lassign $exponent_range least most
+    if {$exponent < $least || $exponent > $most} {
+        error [format "the trap map of seed %s has a time exponent of %.3f from 1 s to 1e8 s, outside %g to %g" \
+                   $seedvalue $exponent $least $most]
+    }
+    return [dict create seed $seedvalue traps [list $transient_traps $permanent_traps] \
+                copula_rho $copula_rho density_exponent $density_exponent \
+                log10_range [list $log_low $log_high] per_decade $per_decade corner [list $temperature $vdd] \
+                transient $transient permanent $permanent correlation [dict get $drawn correlation] \
+                exponent $exponent transient_scale $transcale permanent_scale $permscale]
+}
+
+# MAP FILE
+
+proc ::zd::fst::write_map {path map} {
+    variable map_format
+    set count [bin_count]
+    set lines [list \
+        "# zulu-drift trap map, synthetic: drawn by ::zd::fst::generate in lib/zulu_drift/fst.tcl with the extension in src/nbti, not measured data" \
+        "format $map_format"]
+    foreach key {seed traps copula_rho density_exponent correlation log10_range per_decade corner} {
+        lappend lines "$key [dict get $map $key]"
+    }
+    lappend lines "permanent [dict get $map permanent]"
+    for {set row 0} {$row < $count} {incr row} {
+        lappend lines "transient $row [lrange [dict get $map transient] [expr {$row * $count}] [expr {($row + 1) * $count - 1}]]"
+    }
+    lappend lines end
+    file mkdir [file dirname $path]
+    set partial $path.[pid]
+    set handle [open $partial w]
+    puts $handle [join $lines \n]
+    close $handle
+    file rename -force $partial $path
+    return $path
+}
+
+# A map file read and checked line by line, then loaded into the engine
+# under its normalised path. Every error names the file and line.
+proc ::zd::fst::read_map {path} {
+    variable map_format
+    variable loaded
+    require_engine
+    set text [::zd::read_text $path "trap map"]
+    set fields {}
+    set transient {}
+    set rows 0
+    set number 0
+    set ended 0
+    set count {}
+    foreach line [split $text \n] {
+        incr number
+        set where "trap map $path line $number"
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        if {$ended} {
+            error "$where: text after the end line"
+        }
+        if {[catch {llength $line}]} {
+            error "$where: not a list of words"
+        }
+        set words [lassign $line key]
+        switch -- $key {
+            format - seed - copula_rho - density_exponent - correlation - per_decade {
+                if {[llength $words] != 1} {
+                    error "$where: $key takes one value"
+                }
+                dict set fields $key [lindex $words 0]
+            }
+            traps - log10_range - corner {
+                if {[llength $words] != 2} {
+                    error "$where: $key takes two values"
+                }
+                dict set fields $key $words
+            }
+            permanent {
+                dict set fields permanent $words
+            }
+            transient {
+                set words [lassign $words row]
+                if {$row ne $rows} {
+                    error "$where: transient row '$row' where row $rows comes next"
+                }
+                lappend transient {*}$words
+                incr rows
+            }
+            end {
+                set ended 1
+            }
+            default {
+                error "$where: unknown key '$key'"
+            }
+        }
+        foreach value $words {
+            if {![::zd::spice::is_number $value]} {
+                error "$where: '$value' is not a number"
+            }
+        }
+    }
+    if {!$ended} {
+        error "trap map $path has no end line, so it is cut short"
+    }
+    foreach key {format seed log10_range per_decade corner permanent} {
+        if {![dict exists $fields $key]} {
+            error "trap map $path has no $key line"
+        }
+    }
+    if {[dict get $fields format] != $map_format} {
+        error "trap map $path is of format [dict get $fields format], where $map_format is read"
+    }
+    lassign [dict get $fields log10_range] low high
+    set count [expr {round(($high - $low) * [dict get $fields per_decade])}]
+    set permanent [dict get $fields permanent]
+    if {[llength $permanent] != $count} {
+        error "trap map $path has [llength $permanent] permanent bins, where its range holds $count"
+    }
+    if {$rows != $count || [llength $transient] != $count * $count} {
+        error "trap map $path has $rows transient rows of [expr {$rows ? [llength $transient] / $rows : 0}] bins, where its range holds $count of $count"
+    }
+    foreach value [concat $permanent $transient] {
+        if {$value < 0} {
+            error "trap map $path has a negative amplitude, $value mV"
+        }
+    }
+    set tauc {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend tauc [expr {10.0 ** ($low + ($index + 0.5) / double([dict get $fields per_decade]))}]
+    }
+    set name [file normalize $path]
+    ::nbti::map create $name $tauc $tauc $transient $permanent
+    dict set loaded $name 1
+    return [dict merge $fields [dict create name $name tauc $tauc transient $transient bins $count]]
+}
+
+# The project's map under the build folder. It is written from the
+# generator once in each process and then read back, so a map left by an
+# older generator is never used.
+proc ::zd::fst::map_path {} {
+    return [file join $::zd::builddir nbti trap_map.txt]
+}
+
+proc ::zd::fst::current_map {} {
+    variable loaded
+    set path [map_path]
+    set name [file normalize $path]
+    if {[dict exists $loaded $name]} {
+        return $name
+    }
+    write_map $path [generate]
+    return [dict get [read_map $path] name]
+}
+
+# AGEING
+
+# Every PMOS of a discovered cell through the engine under a mission. A
+# never-stressed device gets zero. All waveforms are built and checked
+# before any run, so a refused mission runs nothing.
+proc ::zd::fst::age {cellname missionname} {
+    variable temperature
+    variable week_ms
+    variable minute_ms
+    if {![dict exists $::zd::discovered $cellname stress]} {
+        error "$cellname is not discovered (discover_arcs $cellname first)"
+    }
+    set mission [dict get $::zd::missions $missionname]
+    if {[dict get $mission temperature] != $temperature} {
+        error "mission $missionname is at [dict get $mission temperature] C, and the trap map is defined at $temperature C only"
+    }
+    set discovery [dict get $::zd::discovered $cellname]
+    set applied [::zd::mission::apply $mission $cellname [dict get $discovery inputs] \
+                     [dict keys [dict get $discovery three_states]]]
+    set duration [dict get $mission duration]
+    set plans {}
+    set refused {}
+    dict for {devicename entry} [dict get $discovery stress] {
+        if {1 ni [dict get $entry truth]} {
+            dict set plans $devicename {}
+            continue
+        }
+        set waveform [::zd::waveform::build $entry $applied]
+        if {[dict get $waveform class] eq "lumped" && $duration > $week_ms} {
+            lappend refused $devicename
+        }
+        dict set plans $devicename $waveform
+    }
+    if {[llength $refused]} {
+        set message [format "%s under %s: %s %s a lumped waveform, and the mission's %s (%s ms) is longer than one week (%s ms), as far as the full switching-trap engine draws lumped milliseconds; the phase-space engine serves longer missions" \
+                         $cellname $missionname [join $refused {, }] [expr {[llength $refused] > 1 ? "have" : "has"}] \
+                         [dict get $mission duration_text] $duration $week_ms]
+        dict set ::zd::aged $cellname $missionname fst [dict create refused $message rows {}]
+        return -code error -errorcode {ZD FST LUMPED_TOO_LONG} $message
+    }
+
+    set map [current_map]
+    set done {}
+    set rows {}
+    dict for {devicename waveform} $plans {
+        set entry [dict get $discovery stress $devicename]
+        if {$waveform eq ""} {
+            lappend rows [dict create device $devicename function [dict get $entry function] class never \
+                              permanent 0.0 transient 0.0 total 0.0 peak 0.0 seconds 0.0 updates 0]
+            continue
+        }
+        if {![dict exists $done $waveform]} {
+            set started [clock microseconds]
+            set result [::nbti::run $map $waveform 0 $duration -track $minute_ms]
+            set seconds [expr {([clock microseconds] - $started) / 1e6}]
+            dict set done $waveform [dict create permanent [dict get $result permanent] \
+                transient [dict get $result transient] peak [dict get $result peak] \
+                seconds $seconds updates [dict get $result updates]]
+            puts [format "fst %s %s %s: %s waveform, %.3f s" $cellname $devicename $missionname \
+                      [dict get $waveform class] $seconds]
+        }
+        set figures [dict get $done $waveform]
+        lappend rows [dict merge [dict create device $devicename function [dict get $entry function] \
+                                      class [dict get $waveform class]] $figures \
+                          [dict create total [expr {[dict get $figures permanent] + [dict get $figures transient]}]]]
+    }
+    dict set ::zd::aged $cellname $missionname fst [dict create refused {} rows $rows]
+    write_results [file join $::zd::builddir ageing $cellname $missionname.fst.csv] $rows
+    return $rows
+}
+
+proc ::zd::fst::write_results {path rows} {
+    file mkdir [file dirname $path]
+    set handle [open $path.partial w]
+    puts $handle "device,class,permanent_mV,transient_mV,total_mV,last_minute_peak_mV"
+    foreach row $rows {
+        puts $handle [format "%s,%s,%.9g,%.9g,%.9g,%.9g" [dict get $row device] [dict get $row class] \
+                          [dict get $row permanent] [dict get $row transient] [dict get $row total] [dict get $row peak]]
+    }
+    close $handle
+    file rename -force $path.partial $path
+}

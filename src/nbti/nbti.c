@@ -1,0 +1,1190 @@
+#include <tcl.h>
+#include <errno.h>
+#include <math.h>
+#include <stdint.h>
+#include <stdlib.h>
+#include <string.h>
+
+#define GAMMA 0x9e3779b97f4a7c15ULL
+#define STEP_S 1e-3                /* one FST step */
+#define WEEK_MS 604800000LL        /* longest lumped waveform */
+#define CACHED_RUNS 256            /* run lengths with stored factors */
+#define CHUNK_MS 65536             /* lumped milliseconds drawn at once */
+
+#ifndef TCL_SIZE_MAX
+typedef int Tcl_Size;
+#endif
+
+/* SEEDED GENERATOR */
+/* SplitMix64, by the same steps as the Tcl waveforms (doc/method.md). */
+
+static uint64_t Mix(uint64_t z)
+{
+    z = (z ^ (z >> 30)) * 0xbf58476d1ce4e5b9ULL;
+    z = (z ^ (z >> 27)) * 0x94d049bb133111ebULL;
+    return z ^ (z >> 31);
+}
+
+static uint64_t StreamKey(uint64_t seed, uint64_t stream)
+{
+    return Mix(seed + (stream + 1) * GAMMA);
+}
+
+static double Draw(uint64_t key, uint64_t index)
+{
+    return (double)(Mix(key + (index + 1) * GAMMA) >> 11) * 0x1p-53;
+}
+
+/* TRAP MAP */
+
+typedef struct Map {
+    int capture;            /* capture-time bins */
+    int emission;           /* emission-time bins */
+    double *tauc;           /* s */
+    double *taue;           /* s */
+    double *transient;      /* mV, capture-major */
+    double *permanent;      /* mV */
+    double *stress;         /* -expm1(-n dt/tauc), n = 1..CACHED_RUNS */
+    double *relax;          /* exp(-n dt/taue), n = 1..CACHED_RUNS */
+    double *scratch;        /* factors of a longer run */
+} Map;
+
+typedef struct Registry {
+    Tcl_HashTable maps;
+} Registry;
+
+static void FreeMap(Map *map)
+{
+    if (map == NULL) {
+        return;
+    }
+    ckfree((char *)map->tauc);
+    ckfree((char *)map->taue);
+    ckfree((char *)map->transient);
+    ckfree((char *)map->permanent);
+    ckfree((char *)map->stress);
+    ckfree((char *)map->relax);
+    ckfree((char *)map->scratch);
+    ckfree((char *)map);
+}
+
+static void DeleteRegistry(ClientData clientData, Tcl_Interp *interp)
+{
+    Registry *registry = (Registry *)clientData;
+    Tcl_HashSearch search;
+    Tcl_HashEntry *entry;
+    (void)interp;
+    for (entry = Tcl_FirstHashEntry(&registry->maps, &search); entry != NULL;
+         entry = Tcl_NextHashEntry(&search)) {
+        FreeMap((Map *)Tcl_GetHashValue(entry));
+    }
+    Tcl_DeleteHashTable(&registry->maps);
+    ckfree((char *)registry);
+}
+
+static int Occupancies(const Map *map)
+{
+    return map->capture * map->emission + map->capture;
+}
+
+static int FindMap(Tcl_Interp *interp, Registry *registry, Tcl_Obj *name, Map **map)
+{
+    Tcl_HashEntry *entry = Tcl_FindHashEntry(&registry->maps, Tcl_GetString(name));
+    if (entry == NULL) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("no trap map '%s' is loaded", Tcl_GetString(name)));
+        return TCL_ERROR;
+    }
+    *map = (Map *)Tcl_GetHashValue(entry);
+    return TCL_OK;
+}
+
+/* Positive finite numbers of a list, COUNT of them or any count above 0. */
+static int GetDoubles(Tcl_Interp *interp, Tcl_Obj *list, const char *what, int count,
+                      int positive, double **values, int *found)
+{
+    Tcl_Size size;
+    Tcl_Obj **items;
+    double *result;
+    if (Tcl_ListObjGetElements(interp, list, &size, &items) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    if (count >= 0 && size != count) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s holds %d values, where %d are needed",
+                                               what, (int)size, count));
+        return TCL_ERROR;
+    }
+    if (size == 0) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s is empty", what));
+        return TCL_ERROR;
+    }
+    result = (double *)ckalloc(sizeof(double) * size);
+    for (Tcl_Size index = 0; index < size; index++) {
+        if (Tcl_GetDoubleFromObj(NULL, items[index], &result[index]) != TCL_OK
+            || !isfinite(result[index]) || result[index] < 0.0
+            || (positive && result[index] <= 0.0)) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s value %d, '%s', is not a %s number",
+                                                   what, (int)index + 1, Tcl_GetString(items[index]),
+                                                   positive ? "positive" : "non-negative"));
+            ckfree((char *)result);
+            return TCL_ERROR;
+        }
+    }
+    *values = result;
+    if (found != NULL) {
+        *found = (int)size;
+    }
+    return TCL_OK;
+}
+
+static void FillFactors(Map *map)
+{
+    int nc = map->capture, ne = map->emission;
+    for (int run = 1; run <= CACHED_RUNS; run++) {
+        double seconds = run * STEP_S;
+        for (int i = 0; i < nc; i++) {
+            map->stress[(run - 1) * nc + i] = -expm1(-seconds / map->tauc[i]);
+        }
+        for (int j = 0; j < ne; j++) {
+            map->relax[(run - 1) * ne + j] = exp(-seconds / map->taue[j]);
+        }
+    }
+}
+
+/* nbti::map create NAME TAUC TAUE TRANSIENT PERMANENT | delete NAME | names */
+static int MapCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    Registry *registry = (Registry *)clientData;
+    const char *verb;
+    if (objc < 2) {
+        Tcl_WrongNumArgs(interp, 1, objv, "create|delete|names ?arg ...?");
+        return TCL_ERROR;
+    }
+    verb = Tcl_GetString(objv[1]);
+    if (strcmp(verb, "create") == 0) {
+        Map *map;
+        int nc, ne, isNew;
+        Tcl_HashEntry *entry;
+        if (objc != 7) {
+            Tcl_WrongNumArgs(interp, 2, objv, "NAME TAUC TAUE TRANSIENT PERMANENT");
+            return TCL_ERROR;
+        }
+        map = (Map *)ckalloc(sizeof(Map));
+        memset(map, 0, sizeof(Map));
+        if (GetDoubles(interp, objv[3], "capture-time list", -1, 1, &map->tauc, &nc) != TCL_OK
+            || GetDoubles(interp, objv[4], "emission-time list", -1, 1, &map->taue, &ne) != TCL_OK) {
+            FreeMap(map);
+            return TCL_ERROR;
+        }
+        map->capture = nc;
+        map->emission = ne;
+        if (GetDoubles(interp, objv[5], "transient amplitude list", nc * ne, 0, &map->transient, NULL) != TCL_OK
+            || GetDoubles(interp, objv[6], "permanent amplitude list", nc, 0, &map->permanent, NULL) != TCL_OK) {
+            FreeMap(map);
+            return TCL_ERROR;
+        }
+        map->stress = (double *)ckalloc(sizeof(double) * CACHED_RUNS * nc);
+        map->relax = (double *)ckalloc(sizeof(double) * CACHED_RUNS * ne);
+        map->scratch = (double *)ckalloc(sizeof(double) * (nc + ne));
+        FillFactors(map);
+        entry = Tcl_CreateHashEntry(&registry->maps, Tcl_GetString(objv[2]), &isNew);
+        if (!isNew) {
+            FreeMap((Map *)Tcl_GetHashValue(entry));
+        }
+        Tcl_SetHashValue(entry, map);
+        Tcl_SetObjResult(interp, objv[2]);
+        return TCL_OK;
+    }
+    if (strcmp(verb, "delete") == 0) {
+        Tcl_HashEntry *entry;
+        if (objc != 3) {
+            Tcl_WrongNumArgs(interp, 2, objv, "NAME");
+            return TCL_ERROR;
+        }
+        entry = Tcl_FindHashEntry(&registry->maps, Tcl_GetString(objv[2]));
+        if (entry != NULL) {
+            FreeMap((Map *)Tcl_GetHashValue(entry));
+            Tcl_DeleteHashEntry(entry);
+        }
+        return TCL_OK;
+    }
+    if (strcmp(verb, "names") == 0) {
+        Tcl_Obj *result = Tcl_NewListObj(0, NULL);
+        Tcl_HashSearch search;
+        for (Tcl_HashEntry *entry = Tcl_FirstHashEntry(&registry->maps, &search); entry != NULL;
+             entry = Tcl_NextHashEntry(&search)) {
+            Tcl_ListObjAppendElement(NULL, result,
+                                     Tcl_NewStringObj(Tcl_GetHashKey(&registry->maps, entry), -1));
+        }
+        Tcl_SetObjResult(interp, result);
+        return TCL_OK;
+    }
+    Tcl_SetObjResult(interp, Tcl_ObjPrintf("unknown map verb '%s': create, delete or names", verb));
+    return TCL_ERROR;
+}
+
+/* OCCUPANCY UPDATES */
+/* Occupancy holds the transient bins, capture-major, then the permanent
+   bins. A stress run of n ms moves every bin towards 1 with its capture
+   time and a relaxation run moves transient bins towards 0 with their
+   emission time; permanent bins only capture. */
+
+typedef struct Track {
+    int64_t from;           /* first ms of the tracked window, or -1 */
+    double peak;            /* largest total shift seen in the window */
+    int seen;
+} Track;
+
+typedef struct Counts {
+    double updates;         /* bin updates */
+} Counts;
+
+static const double *StressFactors(Map *map, int64_t run)
+{
+    if (run <= CACHED_RUNS) {
+        return map->stress + (run - 1) * map->capture;
+    }
+    for (int i = 0; i < map->capture; i++) {
+        map->scratch[i] = -expm1(-(double)run * STEP_S / map->tauc[i]);
+    }
+    return map->scratch;
+}
+
+static const double *RelaxFactors(Map *map, int64_t run)
+{
+    if (run <= CACHED_RUNS) {
+        return map->relax + (run - 1) * map->emission;
+    }
+    for (int j = 0; j < map->emission; j++) {
+        map->scratch[map->capture + j] = exp(-(double)run * STEP_S / map->taue[j]);
+    }
+    return map->scratch + map->capture;
+}
+
+static void ApplyRun(Map *map, double *occupancy, int level, int64_t run, Counts *counts)
+{
+    int nc = map->capture, ne = map->emission;
+    if (level) {
+        const double *grow = StressFactors(map, run);
+        double *permanent = occupancy + nc * ne;
+        for (int i = 0; i < nc; i++) {
+            double factor = grow[i];
+            double *row = occupancy + i * ne;
+            for (int j = 0; j < ne; j++) {
+                row[j] += (1.0 - row[j]) * factor;
+            }
+            permanent[i] += (1.0 - permanent[i]) * factor;
+        }
+        counts->updates += nc * ne + nc;
+    } else {
+        const double *keep = RelaxFactors(map, run);
+        for (int i = 0; i < nc; i++) {
+            double *row = occupancy + i * ne;
+            for (int j = 0; j < ne; j++) {
+                row[j] *= keep[j];
+            }
+        }
+        counts->updates += nc * ne;
+    }
+}
+
+static void Shifts(const Map *map, const double *occupancy, double *permanent, double *transient)
+{
+    int nc = map->capture, ne = map->emission;
+    double sum = 0.0;
+    for (int k = 0; k < nc * ne; k++) {
+        sum += map->transient[k] * occupancy[k];
+    }
+    *transient = sum;
+    sum = 0.0;
+    for (int i = 0; i < nc; i++) {
+        sum += map->permanent[i] * occupancy[nc * ne + i];
+    }
+    *permanent = sum;
+}
+
+static void Observe(const Map *map, const double *occupancy, Track *track)
+{
+    double permanent, transient;
+    Shifts(map, occupancy, &permanent, &transient);
+    if (!track->seen || permanent + transient > track->peak) {
+        track->peak = permanent + transient;
+    }
+    track->seen = 1;
+}
+
+/* WAVEFORMS */
+
+typedef struct Source {
+    int kind;               /* 0 lumped, 1 periodic, 2 constant */
+    double probability;
+    uint64_t key;
+    int64_t cycle, periods, high;
+    int level;
+} Source;
+
+typedef struct Waveform {
+    int lumped;
+    int64_t cycle;          /* periodic: one cycle in ms */
+    int runCount;
+    int *levels;
+    int64_t *lengths;
+    int sourceCount;
+    Source *sources;
+    unsigned char *truth;
+} Waveform;
+
+static void FreeWaveform(Waveform *waveform)
+{
+    ckfree((char *)waveform->levels);
+    ckfree((char *)waveform->lengths);
+    ckfree((char *)waveform->sources);
+    ckfree((char *)waveform->truth);
+}
+
+static int DictValue(Tcl_Interp *interp, Tcl_Obj *dict, const char *key, const char *what, Tcl_Obj **value)
+{
+    Tcl_Obj *keyObj = Tcl_NewStringObj(key, -1);
+    int code;
+    Tcl_IncrRefCount(keyObj);
+    code = Tcl_DictObjGet(interp, dict, keyObj, value);
+    Tcl_DecrRefCount(keyObj);
+    if (code != TCL_OK) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s is not a dictionary", what));
+        return TCL_ERROR;
+    }
+    if (*value == NULL) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s has no %s", what, key));
+        return TCL_ERROR;
+    }
+    return TCL_OK;
+}
+
+static int DictCount(Tcl_Interp *interp, Tcl_Obj *dict, const char *key, const char *what,
+                     Tcl_WideInt least, Tcl_WideInt *result)
+{
+    Tcl_Obj *value;
+    if (DictValue(interp, dict, key, what, &value) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    if (Tcl_GetWideIntFromObj(NULL, value, result) != TCL_OK || *result < least) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s has %s '%s', which is not a whole number of at least %lld",
+                                               what, key, Tcl_GetString(value), (long long)least));
+        return TCL_ERROR;
+    }
+    return TCL_OK;
+}
+
+static int GetSeed(Tcl_Interp *interp, Tcl_Obj *value, uint64_t *seed)
+{
+    const char *text = Tcl_GetString(value);
+    char *end;
+    unsigned long long number;
+    errno = 0;
+    number = strtoull(text, &end, 10);
+    if (*text == '\0' || *text == '-' || *text == '+' || *end != '\0' || errno == ERANGE) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("seed '%s' is not a whole number below 2^64", text));
+        return TCL_ERROR;
+    }
+    *seed = (uint64_t)number;
+    return TCL_OK;
+}
+
+static int ParsePeriodic(Tcl_Interp *interp, Tcl_Obj *description, Waveform *waveform)
+{
+    Tcl_Obj *runs, **items;
+    Tcl_Size count;
+    Tcl_WideInt cycle, total = 0;
+    if (DictCount(interp, description, "cycle", "periodic waveform", 1, &cycle) != TCL_OK
+        || DictValue(interp, description, "runs", "periodic waveform", &runs) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    if (Tcl_ListObjGetElements(NULL, runs, &count, &items) != TCL_OK || count == 0 || count % 2) {
+        Tcl_SetObjResult(interp, Tcl_NewStringObj("periodic waveform runs are not a list of level and length pairs", -1));
+        return TCL_ERROR;
+    }
+    waveform->cycle = cycle;
+    waveform->runCount = (int)(count / 2);
+    waveform->levels = (int *)ckalloc(sizeof(int) * waveform->runCount);
+    waveform->lengths = (int64_t *)ckalloc(sizeof(int64_t) * waveform->runCount);
+    for (int run = 0; run < waveform->runCount; run++) {
+        Tcl_WideInt level, length;
+        if (Tcl_GetWideIntFromObj(NULL, items[2 * run], &level) != TCL_OK || (level != 0 && level != 1)) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("periodic waveform run %d has level '%s', where a level is 0 or 1",
+                                                   run + 1, Tcl_GetString(items[2 * run])));
+            return TCL_ERROR;
+        }
+        if (Tcl_GetWideIntFromObj(NULL, items[2 * run + 1], &length) != TCL_OK || length < 1) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("periodic waveform run %d has length '%s' ms, which is not a positive whole number",
+                                                   run + 1, Tcl_GetString(items[2 * run + 1])));
+            return TCL_ERROR;
+        }
+        waveform->levels[run] = (int)level;
+        waveform->lengths[run] = length;
+        total += length;
+    }
+    if (total != cycle) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("periodic waveform runs add up to %lld ms, not its cycle of %lld ms",
+                                               (long long)total, (long long)cycle));
+        return TCL_ERROR;
+    }
+    return TCL_OK;
+}
+
+static int ParseSource(Tcl_Interp *interp, Tcl_Obj *description, const char *variable,
+                       uint64_t seed, Source *source)
+{
+    Tcl_Obj *kind, *value;
+    char what[96];
+    const char *name;
+    snprintf(what, sizeof(what), "source %.64s", variable);
+    if (DictValue(interp, description, "kind", what, &kind) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    name = Tcl_GetString(kind);
+    if (strcmp(name, "lumped") == 0) {
+        Tcl_WideInt stream;
+        source->kind = 0;
+        if (DictValue(interp, description, "probability", what, &value) != TCL_OK) {
+            return TCL_ERROR;
+        }
+        if (Tcl_GetDoubleFromObj(NULL, value, &source->probability) != TCL_OK
+            || !(source->probability >= 0.0 && source->probability <= 1.0)) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s has probability '%s', outside 0 to 1", what, Tcl_GetString(value)));
+            return TCL_ERROR;
+        }
+        if (DictCount(interp, description, "stream", what, 0, &stream) != TCL_OK) {
+            return TCL_ERROR;
+        }
+        source->key = StreamKey(seed, (uint64_t)stream);
+        return TCL_OK;
+    }
+    if (strcmp(name, "periodic") == 0) {
+        Tcl_WideInt cycle, periods, high;
+        source->kind = 1;
+        if (DictCount(interp, description, "cycle", what, 1, &cycle) != TCL_OK
+            || DictCount(interp, description, "periods", what, 1, &periods) != TCL_OK
+            || DictCount(interp, description, "high", what, 0, &high) != TCL_OK) {
+            return TCL_ERROR;
+        }
+        if (periods > cycle || high * periods > cycle) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s has %lld periods of %lld ms high in a cycle of %lld ms",
+                                                   what, (long long)periods, (long long)high, (long long)cycle));
+            return TCL_ERROR;
+        }
+        source->cycle = cycle;
+        source->periods = periods;
+        source->high = high;
+        return TCL_OK;
+    }
+    if (strcmp(name, "constant") == 0) {
+        Tcl_WideInt level;
+        source->kind = 2;
+        if (DictCount(interp, description, "level", what, 0, &level) != TCL_OK || level > 1) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s has a level other than 0 or 1", what));
+            return TCL_ERROR;
+        }
+        source->level = (int)level;
+        return TCL_OK;
+    }
+    Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s is of kind '%s', not lumped, periodic or constant", what, name));
+    return TCL_ERROR;
+}
+
+static int ParseLumped(Tcl_Interp *interp, Tcl_Obj *description, Waveform *waveform)
+{
+    Tcl_Obj *seedObj, *variables, *truth, *sources, **names, **bits;
+    Tcl_Size count, size;
+    uint64_t seed;
+    if (DictValue(interp, description, "seed", "lumped waveform", &seedObj) != TCL_OK
+        || GetSeed(interp, seedObj, &seed) != TCL_OK
+        || DictValue(interp, description, "variables", "lumped waveform", &variables) != TCL_OK
+        || DictValue(interp, description, "truth", "lumped waveform", &truth) != TCL_OK
+        || DictValue(interp, description, "sources", "lumped waveform", &sources) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    if (Tcl_ListObjGetElements(NULL, variables, &count, &names) != TCL_OK || count > 16) {
+        Tcl_SetObjResult(interp, Tcl_NewStringObj("lumped waveform variables are not a list of at most 16 names", -1));
+        return TCL_ERROR;
+    }
+    if (Tcl_ListObjGetElements(NULL, truth, &size, &bits) != TCL_OK || size != ((Tcl_Size)1 << count)) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("lumped waveform truth table has %d entries, where %d variables need %d",
+                                               (int)size, (int)count, 1 << count));
+        return TCL_ERROR;
+    }
+    waveform->lumped = 1;
+    waveform->sourceCount = (int)count;
+    waveform->sources = (Source *)ckalloc(sizeof(Source) * (count ? count : 1));
+    waveform->truth = (unsigned char *)ckalloc(size);
+    for (Tcl_Size index = 0; index < size; index++) {
+        int bit;
+        if (Tcl_GetIntFromObj(NULL, bits[index], &bit) != TCL_OK || (bit != 0 && bit != 1)) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("lumped waveform truth entry %d is '%s', where a level is 0 or 1",
+                                                   (int)index, Tcl_GetString(bits[index])));
+            return TCL_ERROR;
+        }
+        waveform->truth[index] = (unsigned char)bit;
+    }
+    for (Tcl_Size index = 0; index < count; index++) {
+        Tcl_Obj *source;
+        if (Tcl_DictObjGet(NULL, sources, names[index], &source) != TCL_OK || source == NULL) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("lumped waveform has no source for variable %s", Tcl_GetString(names[index])));
+            return TCL_ERROR;
+        }
+        if (ParseSource(interp, source, Tcl_GetString(names[index]), seed, &waveform->sources[index]) != TCL_OK) {
+            return TCL_ERROR;
+        }
+    }
+    return TCL_OK;
+}
+
+static int ParseWaveform(Tcl_Interp *interp, Tcl_Obj *description, Waveform *waveform)
+{
+    Tcl_Obj *kind;
+    const char *name;
+    memset(waveform, 0, sizeof(Waveform));
+    if (DictValue(interp, description, "class", "waveform", &kind) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    name = Tcl_GetString(kind);
+    if (strcmp(name, "periodic") == 0) {
+        return ParsePeriodic(interp, description, waveform);
+    }
+    if (strcmp(name, "lumped") == 0) {
+        return ParseLumped(interp, description, waveform);
+    }
+    Tcl_SetObjResult(interp, Tcl_ObjPrintf("waveform class '%s' is neither periodic nor lumped", name));
+    return TCL_ERROR;
+}
+
+static int64_t PeriodStart(const Source *source, int64_t index)
+{
+    return (2 * index * source->cycle + source->periods) / (2 * source->periods);
+}
+
+static int PeriodicLevel(const Source *source, int64_t time)
+{
+    int64_t phase = time % source->cycle;
+    int64_t index = phase * source->periods / source->cycle;
+    while (index + 1 < source->periods && PeriodStart(source, index + 1) <= phase) {
+        index++;
+    }
+    while (PeriodStart(source, index) > phase) {
+        index--;
+    }
+    return phase - PeriodStart(source, index) < source->high;
+}
+
+/* Levels of milliseconds START to START+COUNT-1 of a lumped waveform. */
+static void LumpedBits(const Waveform *waveform, int64_t start, int64_t count, unsigned char *bits)
+{
+    for (int64_t t = 0; t < count; t++) {
+        uint64_t time = (uint64_t)(start + t);
+        unsigned index = 0;
+        for (int s = 0; s < waveform->sourceCount; s++) {
+            const Source *source = &waveform->sources[s];
+            int bit;
+            switch (source->kind) {
+            case 0:
+                bit = Draw(source->key, time) < source->probability;
+                break;
+            case 1:
+                bit = PeriodicLevel(source, (int64_t)time);
+                break;
+            default:
+                bit = source->level;
+            }
+            index = (index << 1) | (unsigned)bit;
+        }
+        bits[t] = waveform->truth[index];
+    }
+}
+
+static void PeriodicBits(const Waveform *waveform, int64_t start, int64_t count, unsigned char *bits)
+{
+    int64_t position = start % waveform->cycle, filled = 0;
+    int run = 0;
+    while (position >= waveform->lengths[run]) {
+        position -= waveform->lengths[run++];
+    }
+    while (filled < count) {
+        int64_t take = waveform->lengths[run] - position;
+        if (take > count - filled) {
+            take = count - filled;
+        }
+        memset(bits + filled, waveform->levels[run], (size_t)take);
+        filled += take;
+        position = 0;
+        run = (run + 1) % waveform->runCount;
+    }
+}
+
+/* INTEGRATION */
+
+/* Runs of BITS applied one update a run; the window of TRACK is observed
+   at each run end inside it. TIME is the ms of bits[0]. */
+static void ApplyBits(Map *map, double *occupancy, const unsigned char *bits, int64_t count,
+                      int64_t time, Track *track, Counts *counts)
+{
+    int64_t at = 0;
+    while (at < count) {
+        int64_t end = at + 1;
+        while (end < count && bits[end] == bits[at]) {
+            end++;
+        }
+        ApplyRun(map, occupancy, bits[at], end - at, counts);
+        if (track->from >= 0 && time + end >= track->from) {
+            Observe(map, occupancy, track);
+        }
+        at = end;
+    }
+}
+
+/* Runs of a periodic waveform from ms START for COUNT ms, each run cut
+   where the track window begins. */
+static void StepPeriodic(Map *map, double *occupancy, const Waveform *waveform, int64_t start,
+                         int64_t count, Track *track, Counts *counts)
+{
+    int64_t position = start % waveform->cycle, time = start, end = start + count;
+    int run = 0;
+    if (track->from == start) {
+        Observe(map, occupancy, track);
+    }
+    while (position >= waveform->lengths[run]) {
+        position -= waveform->lengths[run++];
+    }
+    while (time < end) {
+        int level = waveform->levels[run];
+        int64_t take = 0;
+        /* runs of one level are joined, also across the cycle's end */
+        while (time + take < end && waveform->levels[run] == level) {
+            int64_t part = waveform->lengths[run] - position;
+            if (part > end - time - take) {
+                part = end - time - take;
+            }
+            if (track->from > time + take && track->from < time + take + part) {
+                part = track->from - time - take;
+            }
+            take += part;
+            position += part;
+            if (position == waveform->lengths[run]) {
+                position = 0;
+                run = (run + 1) % waveform->runCount;
+            }
+            if (time + take == track->from) {
+                break;
+            }
+        }
+        ApplyRun(map, occupancy, level, take, counts);
+        time += take;
+        if (track->from >= 0 && time >= track->from) {
+            Observe(map, occupancy, track);
+        }
+    }
+}
+
+/* One cycle composed into the affine map P -> a P + b of every bin, held
+   as log a and b, and raised to CYCLES cycles in one update. */
+static void RaiseCycles(Map *map, double *occupancy, const Waveform *waveform, int64_t cycles, Counts *counts)
+{
+    int nc = map->capture, ne = map->emission, bins = nc * ne + nc;
+    double *logs = (double *)ckalloc(sizeof(double) * bins);
+    double *offsets = (double *)ckalloc(sizeof(double) * bins);
+    double *rates = (double *)ckalloc(sizeof(double) * ne);
+    double *keeps = (double *)ckalloc(sizeof(double) * ne);
+    for (int k = 0; k < bins; k++) {
+        logs[k] = 0.0;
+        offsets[k] = 0.0;
+    }
+    for (int run = 0; run < waveform->runCount; run++) {
+        double seconds = (double)waveform->lengths[run] * STEP_S;
+        if (waveform->levels[run]) {
+            for (int i = 0; i < nc; i++) {
+                double rate = seconds / map->tauc[i];
+                double keep = exp(-rate), grow = -expm1(-rate);
+                for (int j = 0; j < ne; j++) {
+                    offsets[i * ne + j] = keep * offsets[i * ne + j] + grow;
+                    logs[i * ne + j] -= rate;
+                }
+                offsets[nc * ne + i] = keep * offsets[nc * ne + i] + grow;
+                logs[nc * ne + i] -= rate;
+            }
+        } else {
+            for (int j = 0; j < ne; j++) {
+                rates[j] = seconds / map->taue[j];
+                keeps[j] = exp(-rates[j]);
+            }
+            for (int i = 0; i < nc; i++) {
+                double *offsetRow = offsets + i * ne, *logRow = logs + i * ne;
+                for (int j = 0; j < ne; j++) {
+                    offsetRow[j] *= keeps[j];
+                    logRow[j] -= rates[j];
+                }
+            }
+        }
+        counts->updates += bins;
+    }
+    for (int k = 0; k < bins; k++) {
+        double scale, sum;
+        if (logs[k] == 0.0) {
+            sum = (double)cycles;
+            scale = 1.0;
+        } else {
+            sum = expm1((double)cycles * logs[k]) / expm1(logs[k]);
+            scale = exp((double)cycles * logs[k]);
+        }
+        occupancy[k] = scale * occupancy[k] + offsets[k] * sum;
+    }
+    counts->updates += bins;
+    ckfree((char *)logs);
+    ckfree((char *)offsets);
+    ckfree((char *)rates);
+    ckfree((char *)keeps);
+}
+
+static void RunPeriodic(Map *map, double *occupancy, const Waveform *waveform, int64_t start,
+                        int64_t count, Track *track, Counts *counts)
+{
+    int64_t end = start + count;
+    int64_t fast = track->from >= 0 ? track->from : end;
+    int64_t time = start;
+    int64_t head = (waveform->cycle - start % waveform->cycle) % waveform->cycle;
+    if (fast - time > head + waveform->cycle) {
+        int64_t cycles;
+        if (head) {
+            StepPeriodic(map, occupancy, waveform, time, head, track, counts);
+            time += head;
+        }
+        cycles = (fast - time) / waveform->cycle;
+        RaiseCycles(map, occupancy, waveform, cycles, counts);
+        time += cycles * waveform->cycle;
+    }
+    if (time < end) {
+        StepPeriodic(map, occupancy, waveform, time, end - time, track, counts);
+    }
+}
+
+/* Lumped milliseconds drawn a chunk at a time; a chunk also ends where
+   the track window begins. A run cut by a chunk edge is two updates, which
+   is the same integration to rounding. */
+static void RunLumped(Map *map, double *occupancy, const Waveform *waveform, int64_t start,
+                      int64_t count, Track *track, Counts *counts)
+{
+    unsigned char *bits = (unsigned char *)ckalloc(CHUNK_MS);
+    int64_t time = start, end = start + count;
+    while (time < end) {
+        int64_t take = end - time < CHUNK_MS ? end - time : CHUNK_MS;
+        if (track->from > time && track->from < time + take) {
+            take = track->from - time;
+        }
+        LumpedBits(waveform, time, take, bits);
+        ApplyBits(map, occupancy, bits, take, time, track, counts);
+        time += take;
+    }
+    ckfree((char *)bits);
+}
+
+static int GetOccupancy(Tcl_Interp *interp, const Map *map, Tcl_Obj *list, double *occupancy)
+{
+    Tcl_Size size;
+    Tcl_Obj **items;
+    int bins = Occupancies(map);
+    if (Tcl_ListObjGetElements(NULL, list, &size, &items) != TCL_OK || size != bins) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("an occupancy of this map holds %d values", bins));
+        return TCL_ERROR;
+    }
+    for (int k = 0; k < bins; k++) {
+        if (Tcl_GetDoubleFromObj(NULL, items[k], &occupancy[k]) != TCL_OK
+            || !(occupancy[k] >= 0.0 && occupancy[k] <= 1.0)) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("occupancy value %d, '%s', is not a number from 0 to 1",
+                                                   k + 1, Tcl_GetString(items[k])));
+            return TCL_ERROR;
+        }
+    }
+    return TCL_OK;
+}
+
+static Tcl_Obj *OccupancyObj(const Map *map, const double *occupancy)
+{
+    int bins = Occupancies(map);
+    Tcl_Obj **items = (Tcl_Obj **)ckalloc(sizeof(Tcl_Obj *) * bins);
+    Tcl_Obj *result;
+    for (int k = 0; k < bins; k++) {
+        items[k] = Tcl_NewDoubleObj(occupancy[k]);
+    }
+    result = Tcl_NewListObj(bins, items);
+    ckfree((char *)items);
+    return result;
+}
+
+static void PutDouble(Tcl_Obj *dict, const char *key, double value)
+{
+    Tcl_DictObjPut(NULL, dict, Tcl_NewStringObj(key, -1), Tcl_NewDoubleObj(value));
+}
+
+/* nbti::run MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS? */
+static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    Registry *registry = (Registry *)clientData;
+    Map *map;
+    Waveform waveform;
+    Tcl_WideInt start, count, window = 0;
+    double *occupancy;
+    Track track = {-1, 0.0, 0};
+    Counts counts = {0.0};
+    Tcl_Obj *result, *initial = NULL;
+    double permanent, transient;
+    int code = TCL_ERROR;
+    if (objc < 5 || objc % 2 == 0) {
+        Tcl_WrongNumArgs(interp, 1, objv, "MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS?");
+        return TCL_ERROR;
+    }
+    if (FindMap(interp, registry, objv[1], &map) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    if (Tcl_GetWideIntFromObj(NULL, objv[3], &start) != TCL_OK || start < 0) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("start '%s' ms is not a whole number of at least 0", Tcl_GetString(objv[3])));
+        return TCL_ERROR;
+    }
+    if (Tcl_GetWideIntFromObj(NULL, objv[4], &count) != TCL_OK || count < 1) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("duration '%s' ms is not a positive whole number", Tcl_GetString(objv[4])));
+        return TCL_ERROR;
+    }
+    for (int arg = 5; arg < objc; arg += 2) {
+        const char *option = Tcl_GetString(objv[arg]);
+        if (strcmp(option, "-occupancy") == 0) {
+            initial = objv[arg + 1];
+        } else if (strcmp(option, "-track") == 0) {
+            if (Tcl_GetWideIntFromObj(NULL, objv[arg + 1], &window) != TCL_OK || window < 1) {
+                Tcl_SetObjResult(interp, Tcl_ObjPrintf("-track '%s' ms is not a positive whole number", Tcl_GetString(objv[arg + 1])));
+                return TCL_ERROR;
+            }
+        } else {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("unknown option '%s': -occupancy or -track", option));
+            return TCL_ERROR;
+        }
+    }
+    if (ParseWaveform(interp, objv[2], &waveform) != TCL_OK) {
+        FreeWaveform(&waveform);
+        return TCL_ERROR;
+    }
+    if (waveform.lumped && start + count > WEEK_MS) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf(
+            "a lumped waveform to %lld ms is longer than one week (%lld ms), and the full switching-trap engine draws every millisecond of it; the phase-space engine serves longer missions",
+            (long long)(start + count), (long long)WEEK_MS));
+        FreeWaveform(&waveform);
+        return TCL_ERROR;
+    }
+    occupancy = (double *)ckalloc(sizeof(double) * Occupancies(map));
+    memset(occupancy, 0, sizeof(double) * Occupancies(map));
+    if (initial != NULL && GetOccupancy(interp, map, initial, occupancy) != TCL_OK) {
+        goto done;
+    }
+    if (window) {
+        track.from = start + count - (window < count ? window : count);
+        if (track.from == start) {
+            Observe(map, occupancy, &track);
+        }
+    }
+    if (waveform.lumped) {
+        RunLumped(map, occupancy, &waveform, start, count, &track, &counts);
+    } else {
+        RunPeriodic(map, occupancy, &waveform, start, count, &track, &counts);
+    }
+    Shifts(map, occupancy, &permanent, &transient);
+    result = Tcl_NewDictObj();
+    PutDouble(result, "permanent", permanent);
+    PutDouble(result, "transient", transient);
+    if (window) {
+        PutDouble(result, "peak", track.peak);
+    }
+    PutDouble(result, "updates", counts.updates);
+    Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("occupancy", -1), OccupancyObj(map, occupancy));
+    Tcl_SetObjResult(interp, result);
+    code = TCL_OK;
+done:
+    ckfree((char *)occupancy);
+    FreeWaveform(&waveform);
+    return code;
+}
+
+/* nbti::apply MAP OCCUPANCY LEVEL MS: one run-length update */
+static int ApplyCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    Registry *registry = (Registry *)clientData;
+    Map *map;
+    Tcl_WideInt level, run;
+    double *occupancy;
+    Counts counts = {0.0};
+    if (objc != 5) {
+        Tcl_WrongNumArgs(interp, 1, objv, "MAP OCCUPANCY LEVEL MS");
+        return TCL_ERROR;
+    }
+    if (FindMap(interp, registry, objv[1], &map) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    if (Tcl_GetWideIntFromObj(NULL, objv[3], &level) != TCL_OK || (level != 0 && level != 1)) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("level '%s' is neither 0 nor 1", Tcl_GetString(objv[3])));
+        return TCL_ERROR;
+    }
+    if (Tcl_GetWideIntFromObj(NULL, objv[4], &run) != TCL_OK || run < 1) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("run length '%s' ms is not a positive whole number", Tcl_GetString(objv[4])));
+        return TCL_ERROR;
+    }
+    occupancy = (double *)ckalloc(sizeof(double) * Occupancies(map));
+    if (GetOccupancy(interp, map, objv[2], occupancy) != TCL_OK) {
+        ckfree((char *)occupancy);
+        return TCL_ERROR;
+    }
+    ApplyRun(map, occupancy, (int)level, run, &counts);
+    Tcl_SetObjResult(interp, OccupancyObj(map, occupancy));
+    ckfree((char *)occupancy);
+    return TCL_OK;
+}
+
+/* nbti::shift MAP OCCUPANCY: {permanent transient} in mV */
+static int ShiftCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    Registry *registry = (Registry *)clientData;
+    Map *map;
+    double *occupancy, permanent, transient;
+    Tcl_Obj *pair[2];
+    if (objc != 3) {
+        Tcl_WrongNumArgs(interp, 1, objv, "MAP OCCUPANCY");
+        return TCL_ERROR;
+    }
+    if (FindMap(interp, registry, objv[1], &map) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    occupancy = (double *)ckalloc(sizeof(double) * Occupancies(map));
+    if (GetOccupancy(interp, map, objv[2], occupancy) != TCL_OK) {
+        ckfree((char *)occupancy);
+        return TCL_ERROR;
+    }
+    Shifts(map, occupancy, &permanent, &transient);
+    pair[0] = Tcl_NewDoubleObj(permanent);
+    pair[1] = Tcl_NewDoubleObj(transient);
+    Tcl_SetObjResult(interp, Tcl_NewListObj(2, pair));
+    ckfree((char *)occupancy);
+    return TCL_OK;
+}
+
+/* nbti::expand WAVEFORM START COUNT: levels as a string of 0 and 1 */
+static int ExpandCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    Waveform waveform;
+    Tcl_WideInt start, count;
+    unsigned char *bits;
+    Tcl_Obj *result;
+    (void)clientData;
+    if (objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "WAVEFORM START COUNT");
+        return TCL_ERROR;
+    }
+    if (Tcl_GetWideIntFromObj(NULL, objv[2], &start) != TCL_OK || start < 0
+        || Tcl_GetWideIntFromObj(NULL, objv[3], &count) != TCL_OK || count < 1 || count > 10000000) {
+        Tcl_SetObjResult(interp, Tcl_NewStringObj("start must be at least 0 ms and count 1 to 10000000 ms", -1));
+        return TCL_ERROR;
+    }
+    if (ParseWaveform(interp, objv[1], &waveform) != TCL_OK) {
+        FreeWaveform(&waveform);
+        return TCL_ERROR;
+    }
+    bits = (unsigned char *)ckalloc((size_t)count);
+    if (waveform.lumped) {
+        LumpedBits(&waveform, start, count, bits);
+    } else {
+        PeriodicBits(&waveform, start, count, bits);
+    }
+    for (Tcl_WideInt t = 0; t < count; t++) {
+        bits[t] = (unsigned char)('0' + bits[t]);
+    }
+    result = Tcl_NewStringObj((const char *)bits, (Tcl_Size)count);
+    ckfree((char *)bits);
+    FreeWaveform(&waveform);
+    Tcl_SetObjResult(interp, result);
+    return TCL_OK;
+}
+
+/* MAP GENERATION */
+
+static int Bin(double value, double low, double perDecade, int bins)
+{
+    int index = (int)floor((value - low) * perDecade);
+    if (index < 0) {
+        index = 0;
+    }
+    if (index > bins - 1) {
+        index = bins - 1;
+    }
+    /* an edge belongs to the bin above it, as low + k / perDecade gives it */
+    while (index + 1 < bins && value >= low + (index + 1) / perDecade) {
+        index++;
+    }
+    while (index > 0 && value < low + index / perDecade) {
+        index--;
+    }
+    return index;
+}
+
+static int GetRange(Tcl_Interp *interp, Tcl_Obj *const objv[], double *low, double *high,
+                    double *perDecade, int *bins)
+{
+    double span;
+    if (Tcl_GetDoubleFromObj(interp, objv[0], low) != TCL_OK
+        || Tcl_GetDoubleFromObj(interp, objv[1], high) != TCL_OK
+        || Tcl_GetDoubleFromObj(interp, objv[2], perDecade) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    span = (*high - *low) * *perDecade;
+    if (!(*high > *low) || !(*perDecade > 0) || fabs(span - floor(span + 0.5)) > 1e-9 || span > 10000) {
+        Tcl_SetObjResult(interp, Tcl_NewStringObj("the range must hold a whole number of bins", -1));
+        return TCL_ERROR;
+    }
+    *bins = (int)floor(span + 0.5);
+    return TCL_OK;
+}
+
+/* nbti::bin LOG10TAU LOW HIGH PER_DECADE */
+static int BinCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    double value, low, high, perDecade;
+    int bins;
+    (void)clientData;
+    if (objc != 5) {
+        Tcl_WrongNumArgs(interp, 1, objv, "LOG10TAU LOW HIGH PER_DECADE");
+        return TCL_ERROR;
+    }
+    if (Tcl_GetDoubleFromObj(interp, objv[1], &value) != TCL_OK
+        || GetRange(interp, objv + 2, &low, &high, &perDecade, &bins) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    if (!(value >= low && value <= high)) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("log10 time %.10g is outside %g to %g", value, low, high));
+        return TCL_ERROR;
+    }
+    Tcl_SetObjResult(interp, Tcl_NewIntObj(Bin(value, low, perDecade, bins)));
+    return TCL_OK;
+}
+
+/* A log10 time from a uniform draw, with a density in log time that rises
+   as the time to the power EXPONENT. */
+static double TiltedLog(double uniform, double low, double high, double exponent)
+{
+    double x = low + log10(1.0 + uniform * (pow(10.0, exponent * (high - low)) - 1.0)) / exponent;
+    return x > high ? high : x;
+}
+
+/* nbti::generate SEED TRANSIENT PERMANENT RHO EXPONENT LOW HIGH PER_DECADE */
+static int GenerateCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    uint64_t seed, keyTransient, keyPermanent;
+    Tcl_WideInt transientCount, permanentCount;
+    double rho, exponent, low, high, perDecade;
+    double sumC = 0, sumE = 0, sumCC = 0, sumEE = 0, sumCE = 0;
+    double *transient, *permanent;
+    int bins;
+    Tcl_Obj *result, *list;
+    (void)clientData;
+    if (objc != 9) {
+        Tcl_WrongNumArgs(interp, 1, objv, "SEED TRANSIENT PERMANENT RHO EXPONENT LOW HIGH PER_DECADE");
+        return TCL_ERROR;
+    }
+    if (GetSeed(interp, objv[1], &seed) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    if (Tcl_GetWideIntFromObj(NULL, objv[2], &transientCount) != TCL_OK || transientCount < 2
+        || Tcl_GetWideIntFromObj(NULL, objv[3], &permanentCount) != TCL_OK || permanentCount < 1) {
+        Tcl_SetObjResult(interp, Tcl_NewStringObj("trap counts must be whole numbers, at least 2 transient and 1 permanent", -1));
+        return TCL_ERROR;
+    }
+    if (Tcl_GetDoubleFromObj(interp, objv[4], &rho) != TCL_OK
+        || Tcl_GetDoubleFromObj(interp, objv[5], &exponent) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    if (!(rho > -1.0 && rho < 1.0) || !(exponent > 0.0)) {
+        Tcl_SetObjResult(interp, Tcl_NewStringObj("rho must lie strictly between -1 and 1 and the exponent above 0", -1));
+        return TCL_ERROR;
+    }
+    if (GetRange(interp, objv + 6, &low, &high, &perDecade, &bins) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    transient = (double *)ckalloc(sizeof(double) * bins * bins);
+    permanent = (double *)ckalloc(sizeof(double) * bins);
+    memset(transient, 0, sizeof(double) * bins * bins);
+    memset(permanent, 0, sizeof(double) * bins);
+    keyTransient = StreamKey(seed, 0);
+    keyPermanent = StreamKey(seed, 1);
+
+    /* transient traps: a Gaussian copula ties the two log times */
+    for (Tcl_WideInt trap = 0; trap < transientCount; trap++) {
+        uint64_t base = 3 * (uint64_t)trap;
+        double radius = sqrt(-2.0 * log(1.0 - Draw(keyTransient, base)));
+        double angle = 2.0 * M_PI * Draw(keyTransient, base + 1);
+        double first = radius * cos(angle), second = radius * sin(angle);
+        double tied = rho * first + sqrt(1.0 - rho * rho) * second;
+        double capture = TiltedLog(0.5 * erfc(-first / M_SQRT2), low, high, exponent);
+        double emission = low + 0.5 * erfc(-tied / M_SQRT2) * (high - low);
+        double amplitude = -log(1.0 - Draw(keyTransient, base + 2));
+        if (emission > high) {
+            emission = high;
+        }
+        transient[Bin(capture, low, perDecade, bins) * bins + Bin(emission, low, perDecade, bins)] += amplitude;
+        sumC += capture;
+        sumE += emission;
+        sumCC += capture * capture;
+        sumEE += emission * emission;
+        sumCE += capture * emission;
+    }
+
+    /* permanent traps: capture time only */
+    for (Tcl_WideInt trap = 0; trap < permanentCount; trap++) {
+        uint64_t base = 2 * (uint64_t)trap;
+        double capture = TiltedLog(Draw(keyPermanent, base), low, high, exponent);
+        permanent[Bin(capture, low, perDecade, bins)] += -log(1.0 - Draw(keyPermanent, base + 1));
+    }
+
+    result = Tcl_NewDictObj();
+    list = Tcl_NewListObj(0, NULL);
+    for (int k = 0; k < bins * bins; k++) {
+        Tcl_ListObjAppendElement(NULL, list, Tcl_NewDoubleObj(transient[k]));
+    }
+    Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("transient", -1), list);
+    list = Tcl_NewListObj(0, NULL);
+    for (int k = 0; k < bins; k++) {
+        Tcl_ListObjAppendElement(NULL, list, Tcl_NewDoubleObj(permanent[k]));
+    }
+    Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("permanent", -1), list);
+    {
+        double n = (double)transientCount;
+        double covariance = sumCE / n - (sumC / n) * (sumE / n);
+        double spreadC = sumCC / n - (sumC / n) * (sumC / n);
+        double spreadE = sumEE / n - (sumE / n) * (sumE / n);
+        PutDouble(result, "correlation", covariance / sqrt(spreadC * spreadE));
+    }
+    Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("bins", -1), Tcl_NewIntObj(bins));
+    ckfree((char *)transient);
+    ckfree((char *)permanent);
+    Tcl_SetObjResult(interp, result);
+    return TCL_OK;
+}
+
+/* PACKAGE */
+
+int Nbti_Init(Tcl_Interp *interp)
+{
+    Registry *registry;
+    if (Tcl_InitStubs(interp, "8.6", 0) == NULL) {
+        return TCL_ERROR;
+    }
+    registry = (Registry *)ckalloc(sizeof(Registry));
+    Tcl_InitHashTable(&registry->maps, TCL_STRING_KEYS);
+    Tcl_SetAssocData(interp, "nbti", DeleteRegistry, registry);
+    Tcl_CreateObjCommand(interp, "::nbti::map", MapCmd, registry, NULL);
+    Tcl_CreateObjCommand(interp, "::nbti::run", RunCmd, registry, NULL);
+    Tcl_CreateObjCommand(interp, "::nbti::apply", ApplyCmd, registry, NULL);
+    Tcl_CreateObjCommand(interp, "::nbti::shift", ShiftCmd, registry, NULL);
+    Tcl_CreateObjCommand(interp, "::nbti::expand", ExpandCmd, NULL, NULL);
+    Tcl_CreateObjCommand(interp, "::nbti::bin", BinCmd, NULL, NULL);
+    Tcl_CreateObjCommand(interp, "::nbti::generate", GenerateCmd, NULL, NULL);
+    return Tcl_PkgProvide(interp, "nbti", "0.1");
+}

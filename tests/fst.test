@@ -1,0 +1,469 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require zulu_drift
+source [file join $root tests support.tcl]
+
+use_test_build $root fst
+::zd::fst::require_engine
+set mapname [::zd::fst::current_map]
+set map [::zd::fst::read_map [::zd::fst::map_path]]
+set bins [dict get $map bins]
+set cells [expr {$bins * $bins + $bins}]
+
+proc load_cell {cellname} {
+    lassign [committed_discovery $cellname] cell discovery
+    dict set discovery stress [::zd::stress::table $cell $discovery]
+    dict set ::zd::cells $cellname $cell
+    dict set ::zd::discovered $cellname $discovery
+}
+foreach cellname {inv_1 nand3_1 ebufn_2} {
+    load_cell $cellname
+}
+foreach missionname {balanced idle_low clock_10hz_25pct balanced_1h} {
+    source [file join $root missions $missionname.tcl]
+}
+
+# Largest relative difference of two lists of numbers, with FLOOR as the
+# least magnitude that a difference is taken relative to.
+proc worst_relative {expected actual {floor 1e-300}} {
+    if {[llength $expected] != [llength $actual]} {
+        error "[llength $expected] values against [llength $actual]"
+    }
+    set worst 0.0
+    foreach want $expected got $actual {
+        set difference [expr {abs($want - $got) / max(abs($want), $floor)}]
+        set worst [expr {max($worst, $difference)}]
+    }
+    return $worst
+}
+
+proc fresh {} {
+    return [lrepeat $::cells 0.0]
+}
+
+proc waveform_of {cellname missionname devicename} {
+    set discovery [dict get $::zd::discovered $cellname]
+    set applied [::zd::mission::apply [dict get $::zd::missions $missionname] $cellname \
+                     [dict get $discovery inputs] [dict keys [dict get $discovery three_states]]]
+    return [::zd::waveform::build [dict get $discovery stress $devicename] $applied]
+}
+
+# One-bin map: capture 10 s, emission 100 s, 2 mV transient, 1 mV permanent.
+::nbti::map create onebin {10.0} {100.0} {2.0} {1.0}
+
+# MAP GENERATION
+
+test fst-1.1 {the map seeded twice is the same, and another seed differs} -body {
+    set first [::zd::fst::generate 1]
+    set again [::zd::fst::generate 1]
+    set other [::zd::fst::generate 2]
+    list [expr {[dict get $first transient] eq [dict get $again transient]}] \
+        [expr {[dict get $first permanent] eq [dict get $again permanent]}] \
+        [expr {[dict get $first transient] eq [dict get $other transient]}] \
+        [expr {[dict get $first permanent] eq [dict get $other permanent]}]
+} -result {1 1 0 0}
+
+test fst-1.2 {the committed seed gives the map that is loaded} -body {
+    set generated [::zd::fst::generate]
+    list [dict get $generated seed] [expr {[worst_relative [dict get $generated transient] [dict get $map transient]] < 1e-15}]
+} -result {1 1}
+
+test fst-1.3 {range ends and bin edges land in their stated bins} -body {
+    set third [expr {1.0 / 3}]
+    list [::nbti::bin -6 -6 12 3] [::nbti::bin 12 -6 12 3] \
+        [::nbti::bin [expr {-6 + $third}] -6 12 3] [::nbti::bin [expr {-6 + $third - 1e-12}] -6 12 3] \
+        [::nbti::bin [expr {-6 + 53 / 3.0}] -6 12 3] [::nbti::bin [expr {-6 + 53 / 3.0 - 1e-12}] -6 12 3] \
+        [::nbti::bin 0 -6 12 3] [::nbti::bin [expr {-1e-12}] -6 12 3]
+} -result {0 53 1 0 53 52 18 17}
+
+test fst-1.4 {a time outside the range is refused} -body {
+    ::nbti::bin 12.000001 -6 12 3
+} -returnCodes error -result {log10 time 12.000001 is outside -6 to 12}
+
+test fst-1.5 {ten-year total, permanent share and exponent of the map} -body {
+    set tauc [dict get $map tauc]
+    lassign [::zd::fst::continuous_shift $tauc [dict get $map transient] [dict get $map permanent] 315360000.0] perm tran
+    set exponent [::zd::fst::fit_exponent $tauc [dict get $map transient] [dict get $map permanent]]
+    list [format %.9f [expr {$perm + $tran}]] [format %.9f [expr {$perm / ($perm + $tran)}]] \
+        [expr {$exponent >= 0.15 && $exponent <= 0.25}] [expr {abs([dict get $map correlation] - 0.5) < 0.02}]
+} -result {45.000000000 0.300000000 1 1}
+
+test fst-1.6 {an exponent just past either end of the accepted range is refused} -body {
+    set exponent [dict get [::zd::fst::generate] exponent]
+    set saved $::zd::fst::exponent_range
+    set results {}
+    foreach range [list [list [expr {$exponent + 1e-6}] 0.25] [list 0.15 [expr {$exponent - 1e-6}]] \
+                       [list [expr {$exponent - 1e-6}] [expr {$exponent + 1e-6}]]] {
+        set ::zd::fst::exponent_range $range
+        lappend results [catch {::zd::fst::generate} message]
+    }
+    set ::zd::fst::exponent_range $saved
+    set results
+} -result {1 1 0}
+
+test fst-1.7 {the slope fit on a known power law} -body {
+    format %.12f [::zd::fst::slope {0 1 2 3} {1.0 1.2 1.4 1.6}]
+} -result 0.200000000000
+
+test fst-1.8 {a slope of one point is refused} -body {
+    ::zd::fst::slope {1} {2}
+} -returnCodes error -result {a slope needs at least two points and as many values as times}
+
+# INTEGRATION
+
+test fst-2.1 {a run of n equal milliseconds against n single steps, stress and relaxation} -body {
+    set single [fresh]
+    for {set step 0} {$step < 400} {incr step} {
+        set single [::nbti::apply $mapname $single 1 1]
+    }
+    set once [::nbti::apply $mapname [fresh] 1 400]
+    set stress [worst_relative $single $once]
+    set relaxed $once
+    for {set step 0} {$step < 300} {incr step} {
+        set relaxed [::nbti::apply $mapname $relaxed 0 1]
+    }
+    set relax [worst_relative $relaxed [::nbti::apply $mapname $once 0 300]]
+    list [expr {$stress < 1e-9}] [expr {$relax < 1e-9}] [expr {[lindex $once 0] > 0}]
+} -result {1 1 1}
+
+test fst-2.2 {1e5 single steps at a capture time of 1e12 s equal one update} -body {
+    ::nbti::map create slow {1e12} {1e12} {1.0} {1.0}
+    set occupancy {0.0 0.0}
+    for {set step 0} {$step < 100000} {incr step} {
+        set occupancy [::nbti::apply slow $occupancy 1 1]
+    }
+    set once [::nbti::apply slow {0.0 0.0} 1 100000]
+    # 1 - exp(-x) by its series, because the subtraction loses half the digits at x = 1e-10
+    set x [expr {100.0 / 1e12}]
+    set exact [expr {$x - $x * $x / 2.0}]
+    list [expr {[worst_relative $once $occupancy] < 1e-9}] [expr {abs([lindex $once 0] - $exact) / $exact < 1e-9}]
+} -result {1 1}
+
+test fst-2.3 {n periods raised against n periods stepped} -body {
+    set waveform {class periodic cycle 5 runs {1 3 0 2}}
+    set raised [::nbti::run $mapname $waveform 0 [expr {5 * 2000}]]
+    set stepped [fresh]
+    for {set period 0} {$period < 2000} {incr period} {
+        set stepped [::nbti::apply $mapname [::nbti::apply $mapname $stepped 1 3] 0 2]
+    }
+    list [expr {[worst_relative $stepped [dict get $raised occupancy]] < 1e-9}] \
+        [expr {[dict get $raised updates] < 10 * $cells}]
+} -result {1 1}
+
+test fst-2.4 {one bin under stress and relaxation against the closed forms} -body {
+    set stressed [::nbti::run onebin {class periodic cycle 1 runs {1 1}} 0 30000]
+    set relaxed [::nbti::run onebin {class periodic cycle 1 runs {0 1}} 0 50000 -occupancy [dict get $stressed occupancy]]
+    set captured [expr {1.0 - exp(-30.0 / 10.0)}]
+    list [worst_relative [list $captured $captured] [dict get $stressed occupancy]] < 1e-12 \
+        [worst_relative [list [expr {$captured * exp(-50.0 / 100.0)}] $captured] [dict get $relaxed occupancy]] < 1e-12 \
+        [format %.12f [dict get $relaxed permanent]] [format %.12f [dict get $relaxed transient]]
+} -match glob -result [list * < 1e-12 * < 1e-12 [format %.12f [expr {1.0 - exp(-3.0)}]] [format %.12f [expr {2.0 * (1.0 - exp(-3.0)) * exp(-0.5)}]]]
+
+test fst-2.5 {30 s stress and 30 s relaxation on one bin against its geometric series} -body {
+    set a [expr {exp(-30.0 / 10.0) * exp(-30.0 / 100.0)}]
+    set b [expr {(1.0 - exp(-30.0 / 10.0)) * exp(-30.0 / 100.0)}]
+    set results {}
+    foreach periods {1 7 60 1440} {
+        set run [::nbti::run onebin {class periodic cycle 60000 runs {1 30000 0 30000}} 0 [expr {$periods * 60000}]]
+        set series [expr {$b * (1.0 - $a ** $periods) / (1.0 - $a)}]
+        lappend results [expr {abs([lindex [dict get $run occupancy] 0] - $series) / $series < 1e-9}]
+    }
+    set results
+} -result {1 1 1 1}
+
+test fst-2.6 {the 1 hour continuous-stress shift against a sum of closed forms} -body {
+    set run [::nbti::run $mapname {class periodic cycle 1 runs {1 1}} 0 3600000]
+    set engine [expr {[dict get $run permanent] + [dict get $run transient]}]
+    set tauc [dict get $map tauc]
+    lassign [::zd::fst::continuous_shift $tauc [dict get $map transient] [dict get $map permanent] 3600.0] perm tran
+    set closed [expr {$perm + $tran}]
+
+    # the same sum with the capture and emission axes traded
+    set traded {}
+    for {set column 0} {$column < $bins} {incr column} {
+        for {set row 0} {$row < $bins} {incr row} {
+            lappend traded [lindex [dict get $map transient] [expr {$row * $bins + $column}]]
+        }
+    }
+    lassign [::zd::fst::continuous_shift $tauc $traded [dict get $map permanent] 3600.0] perm2 tran2
+    list [expr {abs($engine - $closed) / $closed < 1e-9}] [expr {abs($perm2 + $tran2 - $closed) / $closed > 0.1}] \
+        [expr {$engine > 1.0 && $engine < 45.0}]
+} -result {1 1 1}
+
+test fst-2.7 {the last minute's largest shift of a 30 s / 30 s pattern is at its last stress end} -body {
+    set waveform {class periodic cycle 60000 runs {1 30000 0 30000}}
+    set tracked [::nbti::run $mapname $waveform 0 120000 -track 60000]
+    set atpeak [::nbti::run $mapname $waveform 0 90000]
+    set peak [expr {[dict get $atpeak permanent] + [dict get $atpeak transient]}]
+    list [expr {abs([dict get $tracked peak] - $peak) / $peak < 1e-12}] \
+        [expr {[dict get $tracked peak] > [dict get $tracked permanent] + [dict get $tracked transient]}]
+} -result {1 1}
+
+test fst-2.8 {a window that starts inside a relaxation run sees the state at its start} -body {
+    set waveform {class periodic cycle 1 runs {0 1}}
+    set tracked [::nbti::run onebin $waveform 0 100000 -track 55000 -occupancy {1.0 1.0}]
+    set start [::nbti::run onebin $waveform 0 45000 -occupancy {1.0 1.0}]
+    set atstart [expr {[dict get $start permanent] + [dict get $start transient]}]
+    list [expr {abs([dict get $tracked peak] - $atstart) / $atstart < 1e-9}] \
+        [expr {$atstart > [dict get $tracked permanent] + [dict get $tracked transient]}]
+} -result {1 1}
+
+test fst-2.9 {a lumped run in one call equals two calls that carry the occupancy} -body {
+    set waveform [waveform_of nand3_1 balanced XPC]
+    set whole [::nbti::run $mapname $waveform 0 200000]
+    set first [::nbti::run $mapname $waveform 0 70001]
+    set second [::nbti::run $mapname $waveform 70001 129999 -occupancy [dict get $first occupancy]]
+    expr {[worst_relative [dict get $whole occupancy] [dict get $second occupancy] 1e-12] < 1e-9}
+} -result 1
+
+test fst-2.10 {a lumped run equals its expanded levels applied run by run} -body {
+    set waveform [waveform_of ebufn_2 balanced X4]
+    set run [::nbti::run $mapname $waveform 0 3000]
+    set occupancy [fresh]
+    foreach {level length} [::zd::waveform::runs_of [::zd::waveform::bits $waveform 0 3000]] {
+        set occupancy [::nbti::apply $mapname $occupancy $level $length]
+    }
+    expr {[worst_relative $occupancy [dict get $run occupancy] 1e-12] < 1e-9}
+} -result 1
+
+test fst-2.11 {a periodic run started inside its cycle equals the stepped runs} -body {
+    set waveform {class periodic cycle 7 runs {1 2 0 4 1 1}}
+    set run [::nbti::run $mapname $waveform 5 703]
+    set occupancy [fresh]
+    foreach {level length} [::zd::waveform::expand_periodic $waveform 5 703] {
+        set occupancy [::nbti::apply $mapname $occupancy $level $length]
+    }
+    expr {[worst_relative $occupancy [dict get $run occupancy] 1e-12] < 1e-9}
+} -result 1
+
+test fst-2.12 {the last-minute peak of a lumped run against the stepped states} -body {
+    set waveform [waveform_of inv_1 balanced XMP]
+    set tracked [::nbti::run $mapname $waveform 0 5000 -track 2000]
+    set occupancy [fresh]
+    set time 0
+    set peak {}
+    foreach {level length} [::zd::waveform::runs_of [::zd::waveform::bits $waveform 0 5000]] {
+        # the window starts at 3000 ms, inside a run or on its edge
+        if {$time < 3000 && $time + $length > 3000} {
+            set occupancy [::nbti::apply $mapname $occupancy $level [expr {3000 - $time}]]
+            set length [expr {$length - (3000 - $time)}]
+            set time 3000
+            set peak [tcl::mathop::+ {*}[::nbti::shift $mapname $occupancy]]
+        }
+        set occupancy [::nbti::apply $mapname $occupancy $level $length]
+        incr time $length
+        if {$time >= 3000} {
+            set total [tcl::mathop::+ {*}[::nbti::shift $mapname $occupancy]]
+            set peak [expr {$peak eq "" ? $total : max($peak, $total)}]
+        }
+    }
+    list [expr {abs([dict get $tracked peak] - $peak) / $peak < 1e-9}] \
+        [expr {[dict get $tracked peak] >= [dict get $tracked permanent] + [dict get $tracked transient]}]
+} -result {1 1}
+
+# EXPANSION
+
+test fst-3.1 {C and Tcl expansions of lumped descriptions give the same bits over 100,000 ms} -body {
+    set results {}
+    foreach {cellname missionname devicename} {
+        ebufn_2 balanced X4
+        ebufn_2 clock_10hz_25pct X4
+        nand3_1 idle_low XPC
+        inv_1 balanced XMP
+    } {
+        set waveform [waveform_of $cellname $missionname $devicename]
+        set tcl [::zd::waveform::bits $waveform 0 60000][::zd::waveform::bits $waveform 60000 40000]
+        set c [::nbti::expand $waveform 0 100000]
+        lappend results [dict get $waveform class] [expr {$tcl eq $c}] [string length $c]
+    }
+    ::zd::waveform::forget
+    set results
+} -result {lumped 1 100000 lumped 1 100000 lumped 1 100000 lumped 1 100000}
+
+test fst-3.2 {C and Tcl expansions agree from a later start} -body {
+    set waveform [waveform_of ebufn_2 clock_10hz_25pct X8]
+    set start 86399000
+    expr {[::zd::waveform::bits $waveform $start 5000] eq [::nbti::expand $waveform $start 5000]}
+} -result 1
+
+test fst-3.3 {a periodic waveform expands to its runs} -body {
+    set waveform [waveform_of inv_1 clock_10hz_25pct XMP]
+    set runs [::zd::waveform::expand $waveform 30 1000]
+    set bits ""
+    foreach {level length} $runs {
+        append bits [string repeat $level $length]
+    }
+    expr {$bits eq [::nbti::expand $waveform 30 1000]}
+} -result 1
+
+# REFUSALS
+
+test fst-4.1 {a waveform level other than 0 or 1 is refused} -body {
+    ::nbti::run onebin {class periodic cycle 3 runs {1 1 2 2}} 0 10
+} -returnCodes error -result {periodic waveform run 2 has level '2', where a level is 0 or 1}
+
+test fst-4.2 {a zero or negative run length is refused} -body {
+    list [catch {::nbti::run onebin {class periodic cycle 1 runs {1 1 0 0}} 0 10} first] $first \
+        [catch {::nbti::run onebin {class periodic cycle 1 runs {1 -1 0 2}} 0 10} second] $second \
+        [catch {::nbti::apply onebin {0 0} 1 0} third] $third
+} -result {1 {periodic waveform run 2 has length '0' ms, which is not a positive whole number} 1 {periodic waveform run 1 has length '-1' ms, which is not a positive whole number} 1 {run length '0' ms is not a positive whole number}}
+
+test fst-4.3 {runs that do not add up to the cycle are refused} -body {
+    ::nbti::run onebin {class periodic cycle 5 runs {1 2 0 2}} 0 10
+} -returnCodes error -result {periodic waveform runs add up to 4 ms, not its cycle of 5 ms}
+
+test fst-4.4 {a lumped waveform one millisecond past a week is refused, and one ending on the week runs} -body {
+    set waveform [waveform_of inv_1 balanced XMP]
+    set week 604800000
+    list [catch {::nbti::run onebin $waveform [expr {$week - 1000}] 1001} message] $message \
+        [catch {::nbti::run onebin $waveform [expr {$week - 1000}] 1000}]
+} -result {1 {a lumped waveform to 604800001 ms is longer than one week (604800000 ms), and the full switching-trap engine draws every millisecond of it; the phase-space engine serves longer missions} 0}
+
+test fst-4.5 {an apply level other than 0 or 1 is refused} -body {
+    ::nbti::apply onebin {0 0} 2 5
+} -returnCodes error -result {level '2' is neither 0 nor 1}
+
+test fst-4.6 {an occupancy of the wrong length or outside 0 to 1 is refused} -body {
+    list [catch {::nbti::apply onebin {0 0 0} 1 5} first] $first [catch {::nbti::apply onebin {0 1.5} 1 5} second] $second
+} -result {1 {an occupancy of this map holds 2 values} 1 {occupancy value 2, '1.5', is not a number from 0 to 1}}
+
+test fst-4.7 {an unknown waveform class and a lumped source of unknown kind are refused} -body {
+    list [catch {::nbti::run onebin {class random} 0 10} first] $first \
+        [catch {::nbti::run onebin {class lumped seed 1 cycle 1 variables A truth {1 0} sources {A {kind noisy}}} 0 10} second] $second
+} -result {1 {waveform class 'random' is neither periodic nor lumped} 1 {source A is of kind 'noisy', not lumped, periodic or constant}}
+
+test fst-4.8 {a map that is not loaded is refused} -body {
+    ::nbti::run nomap {class periodic cycle 1 runs {1 1}} 0 10
+} -returnCodes error -result {no trap map 'nomap' is loaded}
+
+# Map files written from the loaded one with one change.
+proc map_variant {name edit} {
+    set text [read_text [::zd::fst::map_path]]
+    set path [file join [file dirname [::zd::fst::map_path]] $name]
+    set handle [open $path w]
+    puts -nonewline $handle [apply [list text $edit] $text]
+    close $handle
+    return $path
+}
+
+test fst-4.9 {a missing map file is refused} -body {
+    ::zd::fst::read_map [file join $root build tests fst nomap.txt]
+} -returnCodes error -match glob -result {trap map '*nomap.txt' does not exist}
+
+test fst-4.10 {a garbled amplitude is refused with its line} -body {
+    set path [map_variant garbled.txt {regsub {(\ntransient 3 \S+) \S+} $text {\1 0.0x1}}]
+    ::zd::fst::read_map $path
+} -returnCodes error -match glob -result {trap map *garbled.txt line 15: '0.0x1' is not a number}
+
+test fst-4.11 {a map cut short is refused} -body {
+    set path [map_variant cut.txt {string range $text 0 [expr {[string first "\ntransient 40 " $text] - 1}]}]
+    ::zd::fst::read_map $path
+} -returnCodes error -match glob -result {trap map *cut.txt has no end line, so it is cut short}
+
+test fst-4.12 {a missing transient row is refused} -body {
+    set path [map_variant row.txt {regsub {\ntransient 20 [^\n]*} $text {}}]
+    ::zd::fst::read_map $path
+} -returnCodes error -match glob -result {trap map *row.txt line 32: transient row '21' where row 20 comes next}
+
+test fst-4.13 {a negative amplitude and a short permanent line are refused} -body {
+    set negative [map_variant negative.txt {regsub {(\npermanent \S+) \S+} $text {\1 -0.5}}]
+    set short [map_variant short.txt {regsub {(\npermanent \S+) \S+} $text {\1}}]
+    list [catch {::zd::fst::read_map $negative} first] [string match {*has a negative amplitude, -0.5 mV} $first] \
+        [catch {::zd::fst::read_map $short} second] [string match {*has 53 permanent bins, where its range holds 54} $second]
+} -result {1 1 1 1}
+
+test fst-4.14 {an unknown key is refused with its line} -body {
+    set path [map_variant key.txt {string map {"\nper_decade" "\nbins_per_decade"} $text}]
+    ::zd::fst::read_map $path
+} -returnCodes error -match glob -result {trap map *key.txt line 9: unknown key 'bins_per_decade'}
+
+test fst-4.15 {a missing extension is named with the command that builds it} -body {
+    set child [interp create]
+    $child eval [list lappend auto_path [file join $root lib]]
+    $child eval {package require zulu_drift}
+    $child eval {proc ::zd::fst::library_path {} {return /nonexistent/libnbti.so}}
+    set code [catch {$child eval ::zd::fst::require_engine} message]
+    interp delete $child
+    list $code $message
+} -result {1 {the NBTI extension /nonexistent/libnbti.so is not built (make nbti builds it)}}
+
+# AGE_CELL
+
+test fst-5.1 {age_cell gives each device the engine's run of its own waveform} -body {
+    set rows [age_cell inv_1 -mission clock_10hz_25pct -engine fst]
+    set row [lindex $rows 0]
+    set direct [::nbti::run $mapname [waveform_of inv_1 clock_10hz_25pct XMP] 0 315360000000 -track 60000]
+    list [dict get $row device] [dict get $row class] \
+        [expr {[dict get $row permanent] == [dict get $direct permanent]}] \
+        [expr {[dict get $row transient] == [dict get $direct transient]}] \
+        [expr {[dict get $row peak] == [dict get $direct peak]}] \
+        [expr {[dict get $row peak] >= [dict get $row total] && [dict get $row total] > 10.0}]
+} -result {XMP periodic 1 1 1 1}
+
+test fst-5.2 {a lumped ten-year mission is refused before any run, with its error code} -body {
+    set code [catch {age_cell nand3_1 -mission balanced -engine fst} message options]
+    list $code [dict get $options -errorcode] $message \
+        [file exists [file join $root build tests fst ageing nand3_1 balanced.fst.csv]]
+} -result {1 {ZD FST LUMPED_TOO_LONG} {nand3_1 under balanced: XPA, XPB, XPC have a lumped waveform, and the mission's 10y (315360000000 ms) is longer than one week (604800000 ms), as far as the full switching-trap engine draws lumped milliseconds; the phase-space engine serves longer missions} 0}
+
+test fst-5.3 {a mission at another temperature is refused} -body {
+    define_mission warm -duration 1h -temperature 25 -default_probability 0.5
+    age_cell inv_1 -mission warm -engine fst
+} -returnCodes error -result {mission warm is at 25.0 C, and the trap map is defined at 125.0 C only}
+
+test fst-5.4 {the phase-space engine is not built yet} -body {
+    age_cell inv_1 -mission clock_10hz_25pct
+} -returnCodes error -result {age_cell inv_1: the phase-space engine is not built yet, and -engine fst runs the full switching-trap engine}
+
+test fst-5.5 {a device that is never stressed gets zero} -body {
+    set saved [dict get $::zd::discovered inv_1]
+    dict set ::zd::discovered inv_1 stress XNEVER [dict create variables A truth {0 0} function 0 states {}]
+    set rows [age_cell inv_1 -mission clock_10hz_25pct -engine fst]
+    dict set ::zd::discovered inv_1 $saved
+    set row [lindex $rows end]
+    list [dict get $row device] [dict get $row class] [dict get $row permanent] [dict get $row transient] [dict get $row peak]
+} -result {XNEVER never 0.0 0.0 0.0}
+
+test fst-5.6 {age_cell writes one line per device} -body {
+    age_cell nand3_1 -mission clock_10hz_25pct -engine fst
+    split [string trim [read_text [file join $root build tests fst ageing nand3_1 clock_10hz_25pct.fst.csv]]] \n
+} -match glob -result {device,class,permanent_mV,transient_mV,total_mV,last_minute_peak_mV XPA,periodic,* XPB,periodic,* XPC,periodic,*}
+
+test fst-5.7 {an unknown engine is refused} -body {
+    age_cell inv_1 -mission clock_10hz_25pct -engine trap
+} -returnCodes error -match glob -result {age_cell: -engine: 'trap' is neither psb nor fst*}
+
+# REPORTS
+
+test fst-6.1 {a refused mission is listed for the report with -list_refused} -body {
+    set rows [age_cell nand3_1 -mission balanced -engine fst -list_refused]
+    set path [write_ageing_report [file join $root build tests fst ageing.md] "tests/fst.test"]
+    set text [read_text $path]
+    list $rows [regexp {\| nand3_1 \| balanced \| nand3_1 under balanced: XPA, XPB, XPC have a lumped waveform} $text] \
+        [regexp {\| nand3_1 \| clock_10hz_25pct \| XPB \| `!B` \| periodic \| [0-9.]+ \|} $text] \
+        [regexp {trap map is synthetic, not measured data} $text]
+} -result {{} 1 1 1}
+
+test fst-6.2 {-list_refused does not hide another refusal} -body {
+    age_cell inv_1 -mission warm -engine fst -list_refused
+} -returnCodes error -result {mission warm is at 25.0 C, and the trap map is defined at 125.0 C only}
+
+test fst-6.3 {an ageing report with nothing aged is refused} -body {
+    set saved $::zd::aged
+    set ::zd::aged {}
+    set code [catch {write_ageing_report [file join $root build tests fst empty.md] "tests/fst.test"} message]
+    set ::zd::aged $saved
+    list $code $message [file exists [file join $root build tests fst empty.md]]
+} -result {1 {no cell has been through age_cell} 0}
+
+test fst-6.4 {the trap map report states that the map is synthetic and draws its heat map} -body {
+    set path [write_trap_map_report [file join $root build tests fst trap_map.md] "tests/fst.test"]
+    set text [read_text $path]
+    list [regexp {The trap map is synthetic} $text] [regexp {\| total shift after ten years of continuous stress \| 45.000 mV \(sum of closed forms\), 45.000 mV \(engine\) \|} $text] \
+        [regexp {\| permanent share of that shift \| 30.0% \|} $text] \
+        [expr {[file size [file join $root build tests fst trap_map.png]] > 1000}]
+} -result {1 1 1 1}
+
+::nbti::map delete onebin
+::nbti::map delete slow
+finish_tests

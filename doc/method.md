@@ -107,6 +107,44 @@ Stress probability and transition density are counted from the built waveform, o
 
 The phase-space engine steps a mission 60 s at a time. A waveform is cut minute by minute over the common period of the mission's periodic inputs and 60 s, one pattern a minute, so an 80 s period (0.0125 Hz) gives four patterns. This holds for a lumped waveform with periodic sources too, each minute drawn from the seeded streams. A mission whose common period with 60 s does not close within 60 minutes is refused (a 61 s period closes after 61 minutes), and so is an input whose periods do not land on a whole millisecond within 60 minutes (0.0167 Hz). A lumped waveform without periodic sources gets its first seeded minute as its one pattern. The check of this rule against the full trap model comes with the phase-space engine.
 
+## Full switching-trap engine
+
+The full switching-trap (FST) engine is the reference that the phase-space engine will be judged against. Its arithmetic is a C extension (`src/nbti/nbti.c`), built with Tcl stubs into `build/nbti` by `make nbti`, which `make library`, `make check` and `make tests` run first. The Tcl side (`lib/zulu_drift/fst.tcl`) generates and reads the trap map and runs `age_cell`.
+
+### Trap map
+
+The trap map is synthetic. We draw it ourselves with a fixed seed, and it is not measured data. Every figure below is a design choice, made so that the map has the usual form of NBTI data (a power law in time, tens of mV after ten years) and nothing more.
+
+| choice | value |
+|---|---|
+| transient traps, permanent traps | 10,000 and 2,000, seed 1 |
+| log10 capture and emission time | -6 to 12 (s), 3 bins a decade, so 54 x 54 transient bins and 54 permanent bins |
+| capture-time density | rises as τc^0.2 in log time, drawn by inverting its distribution |
+| emission-time density | uniform in log time |
+| tie between the two log times | Gaussian copula with ρ = 0.57, which gives a correlation of about 0.50 because the tilted capture density weakens it |
+| amplitude | exponential with unit mean, then scaled |
+| scale | ten years of continuous stress give 45 mV, of which 30% is permanent |
+| accepted time exponent | 0.15 to 0.25, fitted from 1 s to 1e8 s at three points a decade |
+| corner | 125 C and 1.8 V |
+
+Draws come from the SplitMix64 steps of the stress waveforms, with stream 0 of the seed for transient traps and stream 1 for permanent traps. Transient trap k takes draws 3k to 3k+2 (two for a Box-Muller pair, one for its amplitude), and permanent trap k takes draws 2k and 2k+1. A log time on the edge low + k/3, computed that way in double precision, falls into bin k, the bin above the edge, and the top of the range falls into the last bin. Each bin acts with the time constant at its centre in log time.
+
+The map is written to `build/nbti/trap_map.txt` the first time it is needed, with the scaled amplitudes in mV and a first line that calls it synthetic. The reader refuses a missing file, a cut file (no `end` line), a missing or extra row, a wrong count of bins, a value that is not a number and a negative amplitude, each with the file and line. `write_trap_map_report` writes `reports/trap_map.md` and a heat map of the transient bins drawn by `reports/trap_map.gp` with gnuplot.
+
+### Integration
+
+Occupancy is held per bin, the 2,916 transient bins and then the 54 permanent bins. A millisecond of stress moves every bin towards 1 with its capture time, P + (1 - P)(-expm1(-dt/τc)), and a millisecond of relaxation moves every transient bin towards 0 with its emission time, P exp(-dt/τe). Permanent bins only capture. We use expm1 because 1 - (1 - P) exp(-dt/τ) drifts 8e-4 over 1e5 steps at τ = 1e12 s.
+
+While the level is constant each step is the same affine map, so a run of n equal milliseconds is one update with n dt. The factors of runs up to 256 ms are stored with the map. A periodic waveform is composed into one map P → aP + b per bin over a whole cycle, with log a kept as a sum, and then raised to k cycles as a^k and b (1 - a^k)/(1 - a), both through exp and expm1 of k log a. Runs that join across the end of a cycle are applied as one. A ten-year periodic mission therefore costs about one cycle plus its last minute.
+
+A lumped waveform has no such shortcut. The extension draws it a millisecond at a time from its description (seed, sources and stress truth table) in chunks of 65,536 ms, with the same generator as the Tcl expansion, so memory does not grow with the duration. A run cut at a chunk edge becomes two updates, which is the same integration to rounding. The engine refuses a lumped waveform that reaches past one week (604,800,000 ms) before it draws anything and points to the phase-space engine.
+
+The transient and permanent shifts are the amplitude-weighted sums of the occupancies. The engine also reports the largest total shift over the states at every run end within a tracked window, and at the window's start. `age_cell` tracks the last 60 s, so a device's peak in the mission's last minute is reported beside its end state.
+
+### age_cell
+
+`age_cell CELL -mission NAME -engine fst` builds every PMOS's waveform from its stress function and the mission, checks all of them, and only then runs the engine on each, from a fresh device to the end of the mission. A device whose stress function is never true gets zero. Devices with identical waveforms (the four fingers of inv_4) are run once. The mission must be at 125 C, the map's corner. A lumped mission longer than a week is refused for the whole cell and names the lumped devices. With `-list_refused` the refusal is kept for `write_ageing_report` and the script goes on, while any other error still stops it. Results go to `build/ageing/CELL/MISSION.fst.csv`, and the committed report `reports/ageing_fst.md` holds every cell under the three committed missions and `balanced_1h`.
+
 ## Checks that the project owns
 
 The sign-off command reads every Liberty file, checks the logic, re-simulates delays and slews on and between grid points, compares capacitance, leakage and energy within a factor of 1.35, and computes the kit median. We add the checks it leaves to the project:
