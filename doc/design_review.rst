@@ -310,3 +310,43 @@ The first landing was run as a new user would run it, with bad inputs and faults
      - minor
      - ``bin/zulu-drift`` prints ``Error: FILE line N, MESSAGE`` from the Tcl error trace, as OpenSTA's ``sta_error`` does
      - ``commands-4.1``, ``commands-4.3``
+
+Review of the full switching-trap engine
+----------------------------------------
+
+The built engine, its map reader and ``age_cell`` were read against the plan by a reviewer who had no part in them, and every case below was run on a copy. The integration itself held: 18,060 periodic cases against 1 ms stepping, raised cycles against stepped ones from 1e-6 s to 1e12 s, lumped runs across chunk edges and 300 random source mixes against the Tcl expansion all agreed within 1.5e-11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - a tracked window that began where the raised cycles ended never saw its first state, so on a one-bin test map a relaxing device's peak came out 0.54 mV below its state at the window's start
+     - serious
+     - the state at the window's start is taken whenever stepping begins there
+     - ``fst-2.8``, ``fst-2.12``
+   * - 2
+     - the map reader took uneven transient rows (every later bin moved one place), a second ``permanent`` line, a reversed range, 3.01 bins a decade and a map of another corner
+     - serious
+     - each row must hold as many bins as row 0, a key may appear once, the range must rise and hold a whole number of bins, and the map's corner must be the engine's
+     - ``fst-4.20`` to ``fst-4.22``
+   * - 3
+     - a start and duration near 2^63 ms passed the week limit by wrapping, and run lengths or a periodic source's high time that wrapped were accepted
+     - minor
+     - start and duration below 2^62 ms, each run within what is left of its cycle, a source's high time compared by division and its cycle below 2^30 ms
+     - ``fst-4.16``, ``fst-4.17``
+   * - 4
+     - the Tcl expansion indexed the truth table by the order of the sources rather than the variables, and read a seed of ``010`` as octal where the C read it as ten
+     - minor
+     - the Tcl expansion follows the variables, and the C refuses a source that no variable names and a seed with a leading zero (``define_mission`` already did)
+     - ``fst-4.18``, ``fst-4.19``
+   * - 5
+     - a map file left in ``build/`` by another seed or an older generator was used as it was
+     - minor
+     - the map is written from the generator once in every process and then read back
+     - ``fst-1.2``

@@ -306,7 +306,7 @@ test fst-4.2 {a zero or negative run length is refused} -body {
     list [catch {::nbti::run onebin {class periodic cycle 1 runs {1 1 0 0}} 0 10} first] $first \
         [catch {::nbti::run onebin {class periodic cycle 1 runs {1 -1 0 2}} 0 10} second] $second \
         [catch {::nbti::apply onebin {0 0} 1 0} third] $third
-} -result {1 {periodic waveform run 2 has length '0' ms, which is not a positive whole number} 1 {periodic waveform run 1 has length '-1' ms, which is not a positive whole number} 1 {run length '0' ms is not a positive whole number}}
+} -result {1 {periodic waveform run 2 has length '0' ms, which is not a positive whole number within its cycle of 1 ms} 1 {periodic waveform run 1 has length '-1' ms, which is not a positive whole number within its cycle of 1 ms} 1 {run length '0' ms is not a positive whole number}}
 
 test fst-4.3 {runs that do not add up to the cycle are refused} -body {
     ::nbti::run onebin {class periodic cycle 5 runs {1 2 0 2}} 0 10
@@ -331,6 +331,28 @@ test fst-4.7 {an unknown waveform class and a lumped source of unknown kind are 
     list [catch {::nbti::run onebin {class random} 0 10} first] $first \
         [catch {::nbti::run onebin {class lumped seed 1 cycle 1 variables A truth {1 0} sources {A {kind noisy}}} 0 10} second] $second
 } -result {1 {waveform class 'random' is neither periodic nor lumped} 1 {source A is of kind 'noisy', not lumped, periodic or constant}}
+
+test fst-4.16 {lengths that wrap past 2^63 and a start or duration near it are refused} -body {
+    set big [expr {2**62}]
+    list [catch {::nbti::run onebin [list class periodic cycle 4 runs [list 1 $big 0 $big 1 $big 0 $big 1 4]] 0 40} first] $first \
+        [catch {::nbti::run onebin [waveform_of inv_1 balanced XMP] 1 9223372036854775807} second] $second
+} -result {1 {periodic waveform run 1 has length '4611686018427387904' ms, which is not a positive whole number within its cycle of 4 ms} 1 {start and duration must each be below 2^62 ms}}
+
+test fst-4.17 {a periodic source whose high time wraps, or a cycle past 2^30 ms, is refused} -body {
+    set waveform {class lumped seed 1 cycle 8 variables A truth {0 1} sources {A {kind periodic cycle 8 periods 4 high 4611686018427387904}}}
+    set long {class lumped seed 1 cycle 1 variables A truth {0 1} sources {A {kind periodic cycle 1073741824 periods 1 high 1}}}
+    list [catch {::nbti::expand $waveform 0 16} first] $first [catch {::nbti::expand $long 0 16} second] $second
+} -result {1 {source A has 4 periods of 4611686018427387904 ms high in a cycle of 8 ms} 1 {source A has a cycle of 1073741824 ms, where at most 2^30 - 1 is taken}}
+
+test fst-4.18 {a seed with a leading zero and a source that no variable names are refused} -body {
+    list [catch {::nbti::expand {class lumped seed 010 cycle 1 variables A truth {0 1} sources {A {kind lumped probability 0.5 stream 0}}} 0 8} first] $first \
+        [catch {::nbti::expand {class lumped seed 1 cycle 1 variables A truth {0 1} sources {A {kind lumped probability 0.5 stream 0} Z {kind constant level 1}}} 0 8} second] $second
+} -result {1 {seed '010' is not a whole number below 2^64} 1 {lumped waveform has 2 sources for 1 variables}}
+
+test fst-4.19 {the Tcl expansion follows the variables, not the order of the sources} -body {
+    set waveform {class lumped seed 1 cycle 1 variables {A B} truth {0 0 1 0} sources {B {kind constant level 0} A {kind constant level 1}}}
+    list [::zd::waveform::bits $waveform 0 10] [::nbti::expand $waveform 0 10]
+} -result {1111111111 1111111111}
 
 test fst-4.8 {a map that is not loaded is refused} -body {
     ::nbti::run nomap {class periodic cycle 1 runs {1 1}} 0 10
@@ -376,6 +398,26 @@ test fst-4.14 {an unknown key is refused with its line} -body {
     set path [map_variant key.txt {string map {"\nper_decade" "\nbins_per_decade"} $text}]
     ::zd::fst::read_map $path
 } -returnCodes error -match glob -result {trap map *key.txt line 9: unknown key 'bins_per_decade'}
+
+test fst-4.20 {uneven transient rows are refused with the line} -body {
+    set path [map_variant uneven.txt {regsub {(\ntransient 31 \S+)} [regsub {(\ntransient 30 \S+) \S+} $text {\1}] {\1 0.0}}]
+    ::zd::fst::read_map $path
+} -returnCodes error -match glob -result {trap map *uneven.txt line 42: transient row 30 holds 53 bins, where row 0 holds 54}
+
+test fst-4.21 {a second line of one key is refused} -body {
+    set path [map_variant twice.txt {string map [list "\nend" "\npermanent [lrepeat 54 0.0]\nend"] $text}]
+    ::zd::fst::read_map $path
+} -returnCodes error -match glob -result {trap map *twice.txt line 66: a second permanent line}
+
+test fst-4.22 {a reversed range, a part bin and another corner are refused} -body {
+    set reversed [map_variant reversed.txt {string map {"log10_range -6 12" "log10_range 12 -6" "per_decade 3" "per_decade -3"} $text}]
+    set part [map_variant part.txt {string map {"per_decade 3" "per_decade 3.01"} $text}]
+    set warm [map_variant warm.txt {string map {"corner 125.0 1.8" "corner 25.0 1.8"} $text}]
+    lmap path [list $reversed $part $warm] {
+        catch {::zd::fst::read_map $path} message
+        regsub {^trap map \S+ } $message {}
+    }
+} -result {{has the range 12 to -6 at -3 bins a decade, where the range must rise and hold bins} {has 54.18 bins in its range, not a whole number} {is at 25.0 C and 1.8 V, where the engine ages at 125.0 C and 1.8 V}}
 
 test fst-4.15 {a missing extension is named with the command that builds it} -body {
     set child [interp create]

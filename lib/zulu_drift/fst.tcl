@@ -187,6 +187,8 @@ proc ::zd::fst::write_map {path map} {
 proc ::zd::fst::read_map {path} {
     variable map_format
     variable loaded
+    variable temperature
+    variable vdd
     require_engine
     set text [::zd::read_text $path "trap map"]
     set fields {}
@@ -208,6 +210,9 @@ proc ::zd::fst::read_map {path} {
             error "$where: not a list of words"
         }
         set words [lassign $line key]
+        if {$key ne "transient" && [dict exists $fields $key]} {
+            error "$where: a second $key line"
+        }
         switch -- $key {
             format - seed - copula_rho - density_exponent - correlation - per_decade {
                 if {[llength $words] != 1} {
@@ -228,6 +233,11 @@ proc ::zd::fst::read_map {path} {
                 set words [lassign $words row]
                 if {$row ne $rows} {
                     error "$where: transient row '$row' where row $rows comes next"
+                }
+                if {$rows == 0} {
+                    set width [llength $words]
+                } elseif {[llength $words] != $width} {
+                    error "$where: transient row $row holds [llength $words] bins, where row 0 holds $width"
                 }
                 lappend transient {*}$words
                 incr rows
@@ -257,7 +267,18 @@ proc ::zd::fst::read_map {path} {
         error "trap map $path is of format [dict get $fields format], where $map_format is read"
     }
     lassign [dict get $fields log10_range] low high
-    set count [expr {round(($high - $low) * [dict get $fields per_decade])}]
+    set per [dict get $fields per_decade]
+    if {$high <= $low || $per <= 0} {
+        error "trap map $path has the range $low to $high at $per bins a decade, where the range must rise and hold bins"
+    }
+    set count [expr {round(($high - $low) * $per)}]
+    if {abs(($high - $low) * $per - $count) > 1e-9} {
+        error [format "trap map %s has %.6g bins in its range, not a whole number" $path [expr {($high - $low) * $per}]]
+    }
+    lassign [dict get $fields corner] mapped_temperature mapped_vdd
+    if {$mapped_temperature != $temperature || $mapped_vdd != $vdd} {
+        error "trap map $path is at $mapped_temperature C and $mapped_vdd V, where the engine ages at $temperature C and $vdd V"
+    }
     set permanent [dict get $fields permanent]
     if {[llength $permanent] != $count} {
         error "trap map $path has [llength $permanent] permanent bins, where its range holds $count"

@@ -213,7 +213,8 @@ proc ::zd::waveform::expand_periodic {waveform start count} {
 # Levels of a lumped waveform as a string of 0 and 1.
 proc ::zd::waveform::bits {waveform start count} {
     set strings {}
-    dict for {variable source} [dict get $waveform sources] {
+    foreach variable [dict get $waveform variables] {
+        set source [dict get $waveform sources $variable]
         switch -- [dict get $source kind] {
             lumped {
                 set key [stream_key [dict get $waveform seed] [dict get $source stream]]

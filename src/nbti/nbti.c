@@ -381,7 +381,9 @@ static int GetSeed(Tcl_Interp *interp, Tcl_Obj *value, uint64_t *seed)
     unsigned long long number;
     errno = 0;
     number = strtoull(text, &end, 10);
-    if (*text == '\0' || *text == '-' || *text == '+' || *end != '\0' || errno == ERANGE) {
+    /* a leading zero is refused, because Tcl would read the seed as octal */
+    if (*text == '\0' || *text == '-' || *text == '+' || *end != '\0' || errno == ERANGE
+        || (text[0] == '0' && text[1] != '\0')) {
         Tcl_SetObjResult(interp, Tcl_ObjPrintf("seed '%s' is not a whole number below 2^64", text));
         return TCL_ERROR;
     }
@@ -413,9 +415,10 @@ static int ParsePeriodic(Tcl_Interp *interp, Tcl_Obj *description, Waveform *wav
                                                    run + 1, Tcl_GetString(items[2 * run])));
             return TCL_ERROR;
         }
-        if (Tcl_GetWideIntFromObj(NULL, items[2 * run + 1], &length) != TCL_OK || length < 1) {
-            Tcl_SetObjResult(interp, Tcl_ObjPrintf("periodic waveform run %d has length '%s' ms, which is not a positive whole number",
-                                                   run + 1, Tcl_GetString(items[2 * run + 1])));
+        if (Tcl_GetWideIntFromObj(NULL, items[2 * run + 1], &length) != TCL_OK || length < 1
+            || length > cycle - total) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("periodic waveform run %d has length '%s' ms, which is not a positive whole number within its cycle of %lld ms",
+                                                   run + 1, Tcl_GetString(items[2 * run + 1]), (long long)cycle));
             return TCL_ERROR;
         }
         waveform->levels[run] = (int)level;
@@ -466,7 +469,13 @@ static int ParseSource(Tcl_Interp *interp, Tcl_Obj *description, const char *var
             || DictCount(interp, description, "high", what, 0, &high) != TCL_OK) {
             return TCL_ERROR;
         }
-        if (periods > cycle || high * periods > cycle) {
+        /* the period arithmetic multiplies cycle by periods */
+        if (cycle >= ((Tcl_WideInt)1 << 30)) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s has a cycle of %lld ms, where at most 2^30 - 1 is taken",
+                                                   what, (long long)cycle));
+            return TCL_ERROR;
+        }
+        if (periods > cycle || high > cycle / periods) {
             Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s has %lld periods of %lld ms high in a cycle of %lld ms",
                                                    what, (long long)periods, (long long)high, (long long)cycle));
             return TCL_ERROR;
@@ -523,6 +532,13 @@ static int ParseLumped(Tcl_Interp *interp, Tcl_Obj *description, Waveform *wavef
             return TCL_ERROR;
         }
         waveform->truth[index] = (unsigned char)bit;
+    }
+    {
+        Tcl_Size named;
+        if (Tcl_DictObjSize(NULL, sources, &named) != TCL_OK || named != count) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("lumped waveform has %d sources for %d variables", (int)named, (int)count));
+            return TCL_ERROR;
+        }
     }
     for (Tcl_Size index = 0; index < count; index++) {
         Tcl_Obj *source;
@@ -867,6 +883,11 @@ static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
         FreeWaveform(&waveform);
         return TCL_ERROR;
     }
+    if (start > INT64_MAX / 2 || count > INT64_MAX / 2) {
+        Tcl_SetObjResult(interp, Tcl_NewStringObj("start and duration must each be below 2^62 ms", -1));
+        FreeWaveform(&waveform);
+        return TCL_ERROR;
+    }
     if (waveform.lumped && start + count > WEEK_MS) {
         Tcl_SetObjResult(interp, Tcl_ObjPrintf(
             "a lumped waveform to %lld ms is longer than one week (%lld ms), and the full switching-trap engine draws every millisecond of it; the phase-space engine serves longer missions",
@@ -980,9 +1001,9 @@ static int ExpandCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Ob
         Tcl_WrongNumArgs(interp, 1, objv, "WAVEFORM START COUNT");
         return TCL_ERROR;
     }
-    if (Tcl_GetWideIntFromObj(NULL, objv[2], &start) != TCL_OK || start < 0
+    if (Tcl_GetWideIntFromObj(NULL, objv[2], &start) != TCL_OK || start < 0 || start > INT64_MAX / 2
         || Tcl_GetWideIntFromObj(NULL, objv[3], &count) != TCL_OK || count < 1 || count > 10000000) {
-        Tcl_SetObjResult(interp, Tcl_NewStringObj("start must be at least 0 ms and count 1 to 10000000 ms", -1));
+        Tcl_SetObjResult(interp, Tcl_NewStringObj("start must be 0 to 2^62 ms and count 1 to 10000000 ms", -1));
         return TCL_ERROR;
     }
     if (ParseWaveform(interp, objv[1], &waveform) != TCL_OK) {
