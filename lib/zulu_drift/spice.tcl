@@ -102,12 +102,14 @@ proc ::zd::spice::Start {job} {
     set pipe [open |$command r]
     fconfigure $pipe -blocking 0 -translation auto
     incr running
+    dict set job started [clock milliseconds]
     fileevent $pipe readable [list ::zd::spice::Collect $pipe $job ""]
 }
 
 proc ::zd::spice::Collect {pipe job sofar} {
     variable results
     variable running
+    variable queue
     append sofar [read $pipe]
     if {![eof $pipe]} {
         fileevent $pipe readable [list ::zd::spice::Collect $pipe $job $sofar]
@@ -127,6 +129,8 @@ proc ::zd::spice::Collect {pipe job sofar} {
     puts -nonewline $handle $sofar
     close $handle
     dict set results [dict get $job tag] [dict create status $status output $sofar log $log]
+    puts [format "ngspice %s: exit %d, %.1f s, %d waiting" [dict get $job tag] $status \
+              [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}] [llength $queue]]
     incr running -1
 }
 
