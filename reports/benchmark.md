@@ -13,3 +13,22 @@ The CI row is `.ci/run` on a clean clone of commit e29044b with an empty HOME, h
 Refining all six cells from the namesakes' grids, as plain `make library` does, took 42 minutes on six workers at commit 7a292ba (two passes with every midpoint, both corners). That run's final characterisation then stopped on an aborted inv_4 transient, which is why the reruns above exist.
 
 The CI sample still lacks the aged 125 C corner of the architecture. At about 80 s for one 169-point arc session on one core, the aged corner of the three sample cells adds 9 arc sessions, some 15 minutes on two cores, before the scenario runs and the MIS sweep, which are budgeted when they are built.
+
+## Full switching-trap engine
+
+One device on one core (`taskset -c 0`), each run in a process of its own so that its peak resident set is its own, from a fresh device on the project's trap map. Each run also tracks the largest shift of its last minute, as `age_cell` does. A bin update is one occupancy update of one of the 2,970 bins. Periodic waveforms are raised a cycle at a time and then step only their last minute, so their update counts do not grow with the duration, while a lumped waveform is drawn and applied run by run.
+
+| waveform | duration | wall time (s) | bin updates | bin updates a second | peak resident set (MB) | ΔVth_perm (mV) | ΔVth_tran (mV) |
+|---|---|---|---|---|---|---|---|
+| continuous | 1 h | 0.001 | 8,910 | 7.6e6 | 7.3 | 1.6750 | 3.3929 |
+| continuous | 1 d | 0.001 | 8,910 | 7.5e6 | 7.3 | 2.7559 | 6.2858 |
+| 30 s / 30 s | 1 h | 0.000 | 14,796 | 4.3e7 | 7.4 | 1.4549 | 0.3147 |
+| 30 s / 30 s | 1 d | 0.000 | 14,796 | 4.3e7 | 7.4 | 2.4327 | 0.4844 |
+| 10 Hz at 50% | 1 h | 0.015 | 3.54e6 | 2.3e8 | 7.3 | 1.4549 | 0.3472 |
+| 10 Hz at 50% | 1 d | 0.012 | 3.54e6 | 3.0e8 | 7.4 | 2.4327 | 0.5169 |
+| lumped, P1 = 0.5 | 1 h | 4.574 | 5.29e9 | 1.16e9 | 7.4 | 1.4551 | 0.3701 |
+| lumped, P1 = 0.5 | 1 d | 123.8 | 1.27e11 | 1.03e9 | 7.4 | 2.4327 | 0.5581 |
+| lumped, P1 = 0.5 | 1 w | 762.0 | 8.90e11 | 1.17e9 | 7.2 | 3.5279 | 0.8438 |
+
+The 1 h and 1 d rows are `tclsh flows/fst_benchmark.tcl` at commit 56e5528. The one-week row is `tclsh flows/fst_benchmark.tcl week` on the extension of commit c94e5e3, whose integration code 56e5528 left unchanged (it added input checks only). Other work ran on other cores meanwhile. The lumped day took 110 s in the run at c94e5e3 and 124 s in this one, so wall times move by about 10% between runs. A lumped week fits in 7.2 MB, far inside the 1 GB allowed, because the extension draws 65,536 ms at a time. A lumped hour takes under 5 s, so the `balanced_1h` ageing of the CI sample (seven distinct lumped devices) adds about 35 s to CI.
+
