@@ -481,7 +481,7 @@ test fst-6.1 {a refused mission is listed for the report with -list_refused} -bo
     set rows [age_cell nand3_1 -mission balanced -engine fst -list_refused]
     set path [write_ageing_report [file join $root build tests fst ageing.md] "tests/fst.test"]
     set text [read_text $path]
-    list $rows [regexp {\| nand3_1 \| balanced \| nand3_1 under balanced: XPA, XPB, XPC have a lumped waveform} $text] \
+    list $rows [regexp {\| nand3_1 \| balanced \| 10y \| XPA, XPB, XPC \|} $text] \
         [regexp {\| nand3_1 \| clock_10hz_25pct \| XPB \| `!B` \| periodic \| [0-9.]+ \|} $text] \
         [regexp {trap map is synthetic, not measured data} $text]
 } -result {{} 1 1 1}

@@ -356,7 +356,7 @@ proc ::zd::fst::age {cellname missionname} {
         set message [format "%s under %s: %s %s a lumped waveform, and the mission's %s (%s ms) is longer than one week (%s ms), as far as the full switching-trap engine draws lumped milliseconds; the phase-space engine serves longer missions" \
                          $cellname $missionname [join $refused {, }] [expr {[llength $refused] > 1 ? "have" : "has"}] \
                          [dict get $mission duration_text] $duration $week_ms]
-        dict set ::zd::aged $cellname $missionname fst [dict create refused $message rows {}]
+        dict set ::zd::aged $cellname $missionname fst [dict create refused $refused rows {}]
         return -code error -errorcode {ZD FST LUMPED_TOO_LONG} $message
     }
 

@@ -249,7 +249,7 @@ proc ::zd::report::trap_map {path command} {
              [expr {$perm10 + $tran10}] [expr {[dict get $engine10 permanent] + [dict get $engine10 transient]}]] \
         [format "| permanent share of that shift | %.1f%% |" [expr {100.0 * $perm10 / ($perm10 + $tran10)}]] \
         [format "| time exponent fitted from 1 s to 1e8 s | %.3f |" $exponent] \
-        [format "| shift after 1 hour of continuous stress | %.6f mV (engine, 3,600,000 steps of 1 ms as one run), %.6f mV (sum of closed forms) |" \
+        [format "| shift after 1 hour of continuous stress | %.6f mV (engine), %.6f mV (sum of closed forms) |" \
              $total1h [expr {$perm1h + $tran1h}]] \
         "" "The ten-year total, the permanent share and the exponent range of 0.15 to 0.25 are set when the map is generated, and a seed whose exponent falls outside that range is refused." \
         "The heat map beside this report shows the transient amplitude of each bin (log colour scale); empty bins are left white." "" \
@@ -301,7 +301,7 @@ proc ::zd::report::ageing {path command} {
             }
             set outcome [dict get $engines fst]
             if {[dict get $outcome refused] ne ""} {
-                lappend refusals "| $cellname | $missionname | [dict get $outcome refused] |"
+                lappend refusals "| $cellname | $missionname | [dict get $::zd::missions $missionname duration_text] | [join [dict get $outcome refused] {, }] |"
                 continue
             }
             foreach row [dict get $outcome rows] {
@@ -313,9 +313,9 @@ proc ::zd::report::ageing {path command} {
     }
     if {[llength $refusals]} {
         lappend lines "" "## Missions the engine refused" "" \
-            "The full switching-trap engine draws a lumped waveform millisecond by millisecond and takes at most one week of it." \
+            "The full switching-trap engine draws a lumped waveform millisecond by millisecond and takes at most one week of it, so it refuses a cell whose devices have lumped waveforms under a longer mission." \
             "These cells are aged under these missions by the phase-space engine, which is not built yet." "" \
-            "| cell | mission | reason |" "|---|---|---|" {*}$refusals
+            "| cell | mission | duration | devices with lumped waveforms |" "|---|---|---|---|" {*}$refusals
     }
     return [WriteLines $path $lines]
 }
