@@ -379,6 +379,7 @@ proc ::zd::fst::age {cellname missionname} {
                 seconds $seconds updates [dict get $result updates]]
             puts [format "fst %s %s %s: %s waveform, %.3f s" $cellname $devicename $missionname \
                       [dict get $waveform class] $seconds]
+            flush stdout
         }
         set figures [dict get $done $waveform]
         lappend rows [dict merge [dict create device $devicename function [dict get $entry function] \

@@ -131,6 +131,7 @@ proc ::zd::spice::Collect {pipe job sofar} {
     dict set results [dict get $job tag] [dict create status $status output $sofar log $log]
     puts [format "ngspice %s: exit %d, %.1f s, %d waiting" [dict get $job tag] $status \
               [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}] [llength $queue]]
+    flush stdout
     incr running -1
 }
 
