@@ -583,32 +583,19 @@ proc report_counts {args} {
     return [::zd::spice::counts]
 }
 
-proc write_counts {args} {
-    set values [::zd::commands::parse write_counts $args]
-    return [::zd::report::counts [dict get $values file] [dict get $values label]]
-}
-
-proc write_refinement_report {args} {
-    set values [::zd::commands::parse write_refinement_report $args]
-    return [::zd::report::refinement [dict get $values file] [dict get $values label]]
-}
-
-proc write_stress_report {args} {
-    set values [::zd::commands::parse write_stress_report $args]
-    return [::zd::report::stress [dict get $values file] [dict get $values label]]
-}
-
-proc write_trap_map_report {args} {
-    set values [::zd::commands::parse write_trap_map_report $args]
-    return [::zd::report::trap_map [dict get $values file] [dict get $values label]]
-}
-
-proc write_ageing_report {args} {
-    set values [::zd::commands::parse write_ageing_report $args]
-    return [::zd::report::ageing [dict get $values file] [dict get $values label]]
-}
-
-proc write_arc_report {args} {
-    set values [::zd::commands::parse write_arc_report $args]
-    return [::zd::report::arcs [dict get $values file] [dict get $values label]]
-}
+# Report writers: each takes the file and the label of the run that made it.
+apply {{} {
+    foreach {command writer} {
+        write_counts counts
+        write_refinement_report refinement
+        write_stress_report stress
+        write_arc_report arcs
+        write_trap_map_report trap_map
+        write_ageing_report ageing
+    } {
+        proc ::$command {args} [format {
+            set values [::zd::commands::parse %s $args]
+            return [::zd::report::%s [dict get $values file] [dict get $values label]]
+        } $command $writer]
+    }
+}}
