@@ -15,7 +15,7 @@ set output [expr {[llength $argv] > 1 ? [lindex $argv 1] : "build/reports/fst_be
 set child {
     lappend auto_path [file join [lindex $argv 0] lib]
     package require zulu_drift
-    set map [::zd::fst::current_map]
+    set map [dict get [::zd::fst::current_map] name]
     set started [clock microseconds]
     set result [::nbti::run $map [lindex $argv 1] 0 [lindex $argv 2] -track 60000]
     set seconds [expr {([clock microseconds] - $started) / 1e6}]

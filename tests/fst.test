@@ -5,8 +5,8 @@ source [file join $root tests support.tcl]
 
 use_test_build $root fst
 ::zd::fst::require_engine
-set mapname [::zd::fst::current_map]
-set map [::zd::fst::read_map [::zd::fst::map_path]]
+set map [::zd::fst::current_map]
+set mapname [dict get $map name]
 set bins [dict get $map bins]
 set cells [expr {$bins * $bins + $bins}]
 

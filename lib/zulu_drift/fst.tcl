@@ -19,7 +19,7 @@ namespace eval ::zd::fst {
     variable ten_years_ms 315360000000
     variable week_ms 604800000
     variable minute_ms 60000
-    variable loaded {}              ;# map file -> engine map name
+    variable loaded {}              ;# map file -> the map read from it
     variable map_format 1
 }
 
@@ -49,16 +49,12 @@ proc ::zd::fst::bin_count {} {
     return [expr {($log_high - $log_low) * $per_decade}]
 }
 
-# Time constant of each bin, at its centre in log time, in s.
-proc ::zd::fst::centres {{count {}}} {
-    variable log_low
-    variable per_decade
-    if {$count eq ""} {
-        set count [bin_count]
-    }
+# Time constant of each of COUNT bins from LOW (log10 s), at its centre in
+# log time, in s.
+proc ::zd::fst::centres {count low per} {
     set result {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend result [expr {10.0 ** ($log_low + ($index + 0.5) / double($per_decade))}]
+        lappend result [expr {10.0 ** ($low + ($index + 0.5) / double($per))}]
     }
     return $result
 }
@@ -137,7 +133,7 @@ proc ::zd::fst::generate {{seedvalue {}}} {
     }
     set drawn [::nbti::generate $seedvalue $transient_traps $permanent_traps $copula_rho \
                    $density_exponent $log_low $log_high $per_decade]
-    set tauc [centres]
+    set tauc [centres [bin_count] $log_low $per_decade]
     set seconds [expr {$ten_years_ms / 1000.0}]
     lassign [continuous_shift $tauc [dict get $drawn transient] [dict get $drawn permanent] $seconds] perm tran
     set transcale [expr {$ten_year_total * (1.0 - $permanent_share) / $tran}]
@@ -291,14 +287,12 @@ proc ::zd::fst::read_map {path} {
             error "trap map $path has a negative amplitude, $value mV"
         }
     }
-    set tauc {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend tauc [expr {10.0 ** ($low + ($index + 0.5) / double([dict get $fields per_decade]))}]
-    }
+    set tauc [centres $count $low $per]
     set name [file normalize $path]
     ::nbti::map create $name $tauc $tauc $transient $permanent
-    dict set loaded $name 1
-    return [dict merge $fields [dict create name $name tauc $tauc transient $transient bins $count]]
+    set map [dict merge $fields [dict create name $name tauc $tauc transient $transient bins $count]]
+    dict set loaded $name $map
+    return $map
 }
 
 # The project's map under the build folder. It is written from the
@@ -312,11 +306,11 @@ proc ::zd::fst::current_map {} {
     variable loaded
     set path [map_path]
     set name [file normalize $path]
-    if {[dict exists $loaded $name]} {
-        return $name
+    if {![dict exists $loaded $name]} {
+        write_map $path [generate]
+        read_map $path
     }
-    write_map $path [generate]
-    return [dict get [read_map $path] name]
+    return [dict get $loaded $name]
 }
 
 # AGEING
@@ -360,7 +354,7 @@ proc ::zd::fst::age {cellname missionname} {
         return -code error -errorcode {ZD FST LUMPED_TOO_LONG} $message
     }
 
-    set map [current_map]
+    set map [dict get [current_map] name]
     set done {}
     set rows {}
     dict for {devicename waveform} $plans {

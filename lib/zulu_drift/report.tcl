@@ -214,8 +214,8 @@ proc ::zd::report::stress {path command} {
 # The project's map with its figures, and a heat map of the transient bins
 # drawn by gnuplot beside the report (same name, .png).
 proc ::zd::report::trap_map {path command} {
-    set mapname [::zd::fst::current_map]
-    set map [::zd::fst::read_map [::zd::fst::map_path]]
+    set map [::zd::fst::current_map]
+    set mapname [dict get $map name]
     set tauc [dict get $map tauc]
     set transient [dict get $map transient]
     set permanent [dict get $map permanent]
