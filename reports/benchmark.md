@@ -32,5 +32,4 @@ One device on one core (`taskset -c 0`), each run in a process of its own so tha
 
 The 1 h and 1 d rows are `tclsh flows/fst_benchmark.tcl` at commit 56e5528. The one-week row is `tclsh flows/fst_benchmark.tcl week` on the extension of commit c94e5e3, whose integration code 56e5528 left unchanged (it added input checks only). Other work ran on other cores meanwhile. The lumped day took 110 s in the run at c94e5e3 and 124 s in this one, so wall times move by about 10% between runs. A lumped week fits in 7.2 MB, far inside the 1 GB allowed, because the extension draws 65,536 ms at a time. A lumped hour takes under 5 s, so the `balanced_1h` ageing of the CI sample (seven distinct lumped devices) adds about 35 s to CI.
 
-`.ci/run` on a clean clone of commit 8671271 (empty HOME, `taskset -c 4,5`) passed in 38 minutes on this machine, with another CI run of the same size on two other cores for its first 15 minutes. Its counts equal the CI row above (30 sessions, 4,247 transients, 56 operating points, 1 rerun), but the ngspice wall time was 1,340 s against 689 s. The tcltest suites, which ran after the other CI run had ended, took 670 s against 5.7 min. A transient therefore took about twice as long as in the run of the CI row. The full switching-trap part of CI took about 50 s: the trap map report, the ageing of the sample (38 s, seven lumped hours) and `tests/fst.test`.
-
+`.ci/run` on a clean clone of commit 8671271 (empty HOME, `taskset -c 4,5`) passed in 38 minutes on this machine, with another CI run of the same size on two other cores for its first 15 minutes. Its counts equal the CI row above (30 sessions, 4,247 transients, 56 operating points, 1 rerun), but the ngspice wall time was 1,340 s against 689 s. The tcltest suites, which ran after the other CI run had ended, took 670 s against 5.7 min. A transient therefore took about twice as long as in the run of the CI row. The full switching-trap part of CI took about 50 s: the trap map report, the ageing of the sample (38 s, seven lumped hours) and `tests/fst.test`. The same `.ci/run` at commit 3e7a74e, alone on the machine under `taskset -c 0,1`, passed in 33 min 11 s (ngspice wall time 1,200 s, tcltest 618 s), against 25 min 17 s for `.ci/run` at 019ef27 on this kind of machine before the engine was added. The engine accounts for about 50 s of that difference, and the rest is slower transients on the day.
