@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/zulu-drift.toml
 LIBRARY_CONFIG := signoff/zulu-drift-library.toml
 GRIDS := refined
 
-.PHONY: library check tests nbti clean
+.PHONY: library check tests nbti axes clean
 
 # Main job: every cell and corner on refined grids, with reports. GRIDS=committed
 # characterises on the committed grids without refining them again.
@@ -11,6 +11,7 @@ library: nbti
 	$(ZULU) flows/library.tcl $(GRIDS)
 	$(ZULU) flows/stress.tcl
 	$(ZULU) flows/ageing.tcl
+	$(ZULU) flows/scenarios.tcl
 	mkdir -p reports/liberty
 	cp build/sample/*/*.lib reports/liberty/
 	$(ZULU) flows/path.tcl designs/path_chain.v
@@ -27,6 +28,11 @@ check: nbti
 
 tests: nbti
 	tclsh tests/all.tcl
+
+# Phase-space axes: calibrated on the full engine and committed, so that
+# neither CI nor the main job calibrates again.
+axes: nbti
+	$(ZULU) flows/psb_axes.tcl
 
 # The trap arithmetic, a Tcl extension built with stubs into build/nbti.
 nbti:

@@ -154,17 +154,17 @@ The plan and the work orders for stress extraction and both ageing engines were 
      - a hard step in capture time makes PSB lag FST by about 10% after 1 hour of continuous stress
      - serious
      - conversions use the stress and relaxation equations with virtual times, bisecting on log time
-     - issue for the PSB engine; ``spec:psb:engine`` is pending
+     - ``psb-6.1`` (PSB within 0.5% of FST on both shifts after 1 hour of continuous stress); the ``continuous`` rows of ``reports/scenarios.md``
    * - 17
      - a per-pattern H axis has zero width for continuous stress, and the worst case leaves it at minute 11
      - serious
      - one H axis for every phase space, from 0 to the largest H of any calibration, with H measured on the emission profile normalised by the capture profile
-     - issue for the PSB engine
+     - ``psb-6.2`` (the 1 hour worst case runs through), ``psb-1.1`` to ``psb-1.3`` (H of a fresh, a continuously stressed and a periodically stressed occupancy); the axis was widened again, see row 3 of the last section
    * - 18
      - continuous stress runs along the top of the scaled transient axis, so refusing every clamp stops every continuous run
      - serious
      - at the top of the transient axis the next state is clamped within a stated tolerance and counted per scenario
-     - issue for the PSB engine; ``spec:psb:tran_axis_scaling`` is pending
+     - ``psb-4.6`` (clamped at 2% above the top, refused just past it); clamp counts in ``reports/scenarios.md``
    * - 19
      - stress figures from a Boolean-difference formula disagree with the waveform: aoi22_1's lower pull-up device gives 625 against 468 transitions a second under ``balanced``, and 0.703 against 0.750 stress probability under ``clock_10hz_25pct``
      - serious
@@ -184,7 +184,7 @@ The plan and the work orders for stress extraction and both ageing engines were 
      - a ten-year mission with A always low ends exactly on the top of the ten-year axes
      - minor
      - axes reach 10% beyond ten years of continuous stress
-     - issue for the PSB engine; ``mission-1.2`` and ``mission-1.3`` hold missions to ten years
+     - ``psb-6.3`` (ten years of continuous stress through PSB, ending within 0.5% of FST's closed form); ``mission-1.2`` and ``mission-1.3`` hold missions to ten years
    * - 23
      - run through the mission builder, the 100 Hz scenarios at 10% and 90% duty would become lumped
      - minor
@@ -350,3 +350,49 @@ The built engine, its map reader and ``age_cell`` were read against the plan by 
      - minor
      - the map is written from the generator once in every process and then read back
      - ``fst-1.2``
+
+Findings while building the phase-space engine
+----------------------------------------------
+
+These were found by runs of the built engine against the full engine, not by a separate reading. Rows 1 and 2 are faults of the method as the documents give it, kept as measured misses; the others were fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - under 30 s / 30 s the full engine's band grows from the 30 s relaxation edge to emission times near the elapsed time (H 2.5 decades at 1 hour, 3.8 at 1 day), while PSB's stays near 1.1: each column loses only a few percent a minute, below the 0.95 edge of the band, and the next reconstruction fills it again; PSB's ΔVth_tran runs 4% high at 1 hour and 21% high at 1 day, where a single step from the full engine's own parameters is off by 2% to 4%
+     - serious
+     - none within the method: the band edges and the reconstruction are the documents'; the miss is listed and the one-step error reported beside it
+     - ``30s_30s`` rows and the one-step column of ``reports/scenarios.md``; ``spec:scenario:30s_30s``
+   * - 2
+     - the reconstruction gives every bin of an emission column the same share of its capture profile, but about half of this map's traps have τe below τc, and under the worst case the fast-capture traps of the short-emission columns are refilled by the 100 ms stress while the slow ones stay empty; PSB's ΔVth_tran runs 36% high at 1 hour and 94% high at 1 day
+     - serious
+     - none within the method; listed as a miss
+     - ``worst_case`` rows of ``reports/scenarios.md``; ``spec:scenario:worst_case``
+   * - 3
+     - PSB trajectories run above the full engine's H: the worst case reached 14.4 decades after six days against the full engine's 12.4, and the expected minute of a lumped input at P = 0.5 reached 18 decades within six minutes against 10.6; an axis at the calibrated H stopped the one-week worst case and every lumped mission
+     - serious
+     - the H axis reaches 1.5 times the calibrated H and no less than the largest H that the measure can return (19 decades)
+     - the one-week rows of ``reports/scenarios.md``; ``reports/ageing.md`` under ``balanced``
+   * - 4
+     - with H = 0 the slope was a hard step at t_e, so the transient shift jumped as t_e crossed a bin centre and the bisection missed the round trip by 2.5% (2.92 against 3.00 mV)
+     - minor
+     - the slope is never narrower than one bin; H below one bin is not resolved, as the plan already holds
+     - ``psb-2.1``
+   * - 5
+     - the full engine's raised cycles left a full bin at 1 + 2.2e-16, which its own occupancy reader then refused when a run went on from that state
+     - minor
+     - the raised update and the phase-space step hold a bin at 1 at most
+     - the scenario runs, which carry the occupancy from minute to minute
+   * - 6
+     - 32 points on the stress-time axis left a grid error of 7.6% in the worst case over one day
+     - minor
+     - 64 points; the grid error of every run is reported
+     - grid column of ``reports/scenarios.md``
+

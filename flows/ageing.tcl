@@ -17,4 +17,11 @@ foreach cell $cells {
         age_cell $cell -mission $mission -engine fst -list_refused
     }
 }
-write_ageing_report reports/ageing_fst.md "bin/zulu-drift flows/ageing.tcl"
+
+# PHASE-SPACE AGEING
+foreach cell $cells {
+    foreach mission $missions {
+        age_cell $cell -mission $mission -engine psb
+    }
+}
+write_ageing_report reports/ageing.md "bin/zulu-drift flows/ageing.tcl"

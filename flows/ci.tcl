@@ -20,7 +20,18 @@ foreach cell $cells {
         age_cell $cell -mission $mission -engine fst -list_refused
     }
 }
+
+# PHASE-SPACE AGEING AND THE SCENARIO STUDY
+# The ten-year balanced mission runs here, which the full engine refuses.
+source missions/period_80s.tcl
+foreach cell $cells {
+    foreach mission {clock_10hz_25pct balanced_1h balanced} {
+        age_cell $cell -mission $mission -engine psb
+    }
+}
 write_ageing_report build/reports/ageing_ci.md "make check"
+run_scenarios -durations 1h -missions {inv_1 period_80s}
+write_scenario_report build/reports/scenarios_ci.md "make check"
 
 char_cell $cells -corner $corners -grid committed
 foreach corner $corners {

@@ -453,10 +453,6 @@ test fst-5.3 {a mission at another temperature is refused} -body {
     age_cell inv_1 -mission warm -engine fst
 } -returnCodes error -result {mission warm is at 25.0 C, and the trap map is defined at 125.0 C only}
 
-test fst-5.4 {the phase-space engine is not built yet} -body {
-    age_cell inv_1 -mission clock_10hz_25pct
-} -returnCodes error -result {age_cell inv_1: the phase-space engine is not built yet, and -engine fst runs the full switching-trap engine}
-
 test fst-5.5 {a device that is never stressed gets zero} -body {
     set saved [dict get $::zd::discovered inv_1]
     dict set ::zd::discovered inv_1 stress XNEVER [dict create variables A truth {0 0} function 0 states {}]

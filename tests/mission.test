@@ -361,12 +361,17 @@ test mission-5.7 {minute patterns of an 80 s period: four, each a minute of the 
     list [llength $patterns] [lindex $patterns 0] [lindex $patterns 1] [lindex $patterns 3]
 } -result {4 {0 40000 1 20000} {1 20000 0 40000} {0 20000 1 40000}}
 
-test mission-5.8 {a lumped mission gives one seeded minute as its pattern} -body {
-    set applied [applied {-duration 1h -temperature 125 -default_probability 0.5 -seed 5}]
+test mission-5.8 {a lumped mission gives its expected minute as its pattern} -body {
+    set applied [applied {-duration 1h -temperature 125 -default_probability 0.3 -seed 5}]
     set waveform [::zd::waveform::build $inverter $applied]
-    set patterns [::zd::waveform::patterns $waveform $applied]
-    list [llength $patterns] [expr {[lindex $patterns 0] eq [::zd::waveform::expand $waveform 0 60000]}]
-} -result {1 1}
+    concat {*}[::zd::waveform::patterns $waveform $applied]
+} -match near -result {0.7 60000}
+
+test mission-5.8b {a lumped device with a periodic source has the stress probability of each part of its minutes} -body {
+    set applied [applied {-duration 1h -temperature 125 -frequency {A 0.0125} -duty {A 0.5} -float_high 0.4} A Z]
+    set waveform [::zd::waveform::build [dict create variables {A Z} truth {0 0 0 1}] $applied]
+    concat {*}[lrange [::zd::waveform::patterns $waveform $applied] 0 1]
+} -match near -result {0.4 40000 0.0 20000 0.0 20000 0.4 40000}
 
 test mission-5.9 {a device that depends on only some inputs keeps only those} -body {
     set entry [dict create variables {A B} truth {1 1 0 0}]

@@ -140,6 +140,19 @@ namespace eval ::zd::commands {
             summary {write every device's shifts from age_cell, with the missions that the engine refused}
             arguments {FILE output LABEL text}
         }
+        run_scenarios {
+            summary {run the scenario study on one device with the synthetic map, on both engines, and compare them at every 60 s boundary}
+            options {
+                -durations {{{TIME ...}} durations {1h 1d 1w}}
+                -scenarios {{{NAME ...}} scenarios {continuous 30s_30s worst_case}}
+                -missions {{{CELL MISSION ...}} pairs {}}
+            }
+        }
+        write_scenario_report {
+            summary {write the scenario study's errors against their targets and draw its trajectories beside the report}
+            arguments {FILE output LABEL text}
+            programs gnuplot
+        }
     }
     variable found_programs {}
 }
@@ -267,6 +280,24 @@ proc ::zd::commands::check_value {kind value} {
         pairs {
             if {[catch {llength $value} count] || $count == 0 || $count % 2} {
                 error "'$value' is not a list of pin and value pairs"
+            }
+        }
+        durations {
+            if {[catch {llength $value} count] || $count == 0} {
+                error "'$value' is not a list of durations"
+            }
+            foreach item $value {
+                ::zd::mission::duration $item
+            }
+        }
+        scenarios {
+            if {[catch {llength $value} count] || $count == 0} {
+                error "'$value' is not a list of scenario names"
+            }
+            foreach item $value {
+                if {![dict exists $::zd::psb::scenarios $item]} {
+                    error "'$item' is not a scenario (scenarios: [join [dict keys $::zd::psb::scenarios] {, }])"
+                }
             }
         }
         engine {
@@ -435,7 +466,7 @@ proc age_cell {args} {
     set values [::zd::commands::parse age_cell $args]
     set cellname [dict get $values cell]
     if {[dict get $values engine] eq "psb"} {
-        error "age_cell $cellname: the phase-space engine is not built yet, and -engine fst runs the full switching-trap engine"
+        return [::zd::psb::age $cellname [dict get $values mission]]
     }
     # a mission that the engine refuses is kept for write_ageing_report
     if {[catch {::zd::fst::age $cellname [dict get $values mission]} result options]} {
@@ -578,6 +609,21 @@ proc check_mapping {args} {
     return [::zd::mapping::check [dict get $values design] [dict get $values liberty]]
 }
 
+proc run_scenarios {args} {
+    set values [::zd::commands::parse run_scenarios $args]
+    set cases {}
+    foreach {cellname missionname} [dict get $values missions] {
+        if {![dict exists $::zd::discovered $cellname stress]} {
+            error "run_scenarios: $cellname is not discovered (discover_arcs $cellname first)"
+        }
+        if {![dict exists $::zd::missions $missionname]} {
+            error "run_scenarios: mission '$missionname' is not defined"
+        }
+        lappend cases $cellname $missionname
+    }
+    return [::zd::psb::run_scenarios [dict get $values scenarios] [dict get $values durations] $cases]
+}
+
 proc report_counts {args} {
     ::zd::commands::parse report_counts $args
     return [::zd::spice::counts]
@@ -592,6 +638,7 @@ apply {{} {
         write_arc_report arcs
         write_trap_map_report trap_map
         write_ageing_report ageing
+        write_scenario_report scenarios
     } {
         proc ::$command {args} [format {
             set values [::zd::commands::parse %s $args]

@@ -308,20 +308,77 @@ proc ::zd::waveform::counts {waveform} {
 
 # MINUTE PATTERNS
 
-# The 60 s step patterns of the phase-space engine, as runs: minute by
-# minute over the common period of the mission's periodic inputs and 60 s,
-# and a lumped waveform without periodic sources as its first seeded minute.
+# The 60 s step patterns of the phase-space engine, as runs {LEVEL MS ...}:
+# minute by minute over the common period of the mission's periodic inputs
+# and 60 s. A lumped waveform gives its expected minutes, in which LEVEL is
+# the probability that a millisecond is stressed, because one seeded
+# minute carries a duty error of several percent.
 proc ::zd::waveform::patterns {waveform applied} {
     set minute_ms $::zd::mission::pattern_ms
     set count [dict get $applied patterns]
-    if {[dict get $waveform class] eq "lumped" && [dict get $waveform cycle] == 1} {
+    set lumped [expr {[dict get $waveform class] eq "lumped"}]
+    if {$lumped && [dict get $waveform cycle] == 1} {
         set count 1
     }
     set result {}
     for {set minute 0} {$minute < $count} {incr minute} {
-        lappend result [expand $waveform [expr {$minute * $minute_ms}] $minute_ms]
+        if {$lumped} {
+            lappend result [expected $waveform [expr {$minute * $minute_ms}] $minute_ms]
+        } else {
+            lappend result [expand $waveform [expr {$minute * $minute_ms}] $minute_ms]
+        }
     }
     return $result
+}
+
+# Stress probability of each millisecond of a lumped waveform, as runs: its
+# lumped inputs are drawn afresh each millisecond, so only its periodic and
+# constant inputs fix a millisecond's levels.
+proc ::zd::waveform::expected {waveform start count} {
+    set variables [dict get $waveform variables]
+    set truth [dict get $waveform truth]
+    set end [expr {$start + $count}]
+    set time $start
+    set runs {}
+    while {$time < $end} {
+        set next $end
+        set chances {}
+        foreach variable $variables {
+            set source [dict get $waveform sources $variable]
+            switch -- [dict get $source kind] {
+                lumped {lappend chances [dict get $source probability]}
+                periodic {
+                    lassign [::zd::mission::periodic_level $source $time] level change
+                    set next [expr {min($next, $change)}]
+                    lappend chances $level
+                }
+                constant {lappend chances [dict get $source level]}
+            }
+        }
+        set probability 0.0
+        set width [llength $variables]
+        for {set index 0} {$index < (1 << $width)} {incr index} {
+            if {![lindex $truth $index]} {
+                continue
+            }
+            set product 1.0
+            foreach chance $chances position [lsearch -all $chances *] {
+                if {($index >> ($width - 1 - $position)) & 1} {
+                    set product [expr {$product * $chance}]
+                } else {
+                    set product [expr {$product * (1.0 - $chance)}]
+                }
+            }
+            set probability [expr {$probability + $product}]
+        }
+        if {[llength $runs] && [lindex $runs end-1] == $probability} {
+            lset runs end [expr {[lindex $runs end] + $next - $time}]
+        } else {
+            lappend runs $probability [expr {$next - $time}]
+        }
+        set time $next
+    }
+    return $runs
 }
 
 # FIGURES OF A CELL UNDER A MISSION

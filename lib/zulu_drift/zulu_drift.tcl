@@ -23,6 +23,6 @@ proc ::zd::read_text {path description} {
     return $text
 }
 
-foreach part {kit netlist spice timing discover stress mission waveform fst table char liberty report verilog sta path disable mapping commands} {
+foreach part {kit netlist spice timing discover stress mission waveform fst psb table char liberty report verilog sta path disable mapping commands} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

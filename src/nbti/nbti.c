@@ -1,4 +1,4 @@
-#include <tcl.h>
+#include "nbti.h"
 #include <errno.h>
 #include <math.h>
 #include <stdint.h>
@@ -6,14 +6,10 @@
 #include <string.h>
 
 #define GAMMA 0x9e3779b97f4a7c15ULL
-#define STEP_S 1e-3                /* one FST step */
 #define WEEK_MS 604800000LL        /* longest lumped waveform */
 #define CACHED_RUNS 256            /* run lengths with stored factors */
 #define CHUNK_MS 65536             /* lumped milliseconds drawn at once */
 
-#ifndef TCL_SIZE_MAX
-typedef int Tcl_Size;
-#endif
 
 /* SEEDED GENERATOR */
 /* SplitMix64, by the same steps as the Tcl waveforms (doc/method.md). */
@@ -35,24 +31,6 @@ static double Draw(uint64_t key, uint64_t index)
     return (double)(Mix(key + (index + 1) * GAMMA) >> 11) * 0x1p-53;
 }
 
-/* TRAP MAP */
-
-typedef struct Map {
-    int capture;            /* capture-time bins */
-    int emission;           /* emission-time bins */
-    double *tauc;           /* s */
-    double *taue;           /* s */
-    double *transient;      /* mV, capture-major */
-    double *permanent;      /* mV */
-    double *stress;         /* -expm1(-n dt/tauc), n = 1..CACHED_RUNS */
-    double *relax;          /* exp(-n dt/taue), n = 1..CACHED_RUNS */
-    double *scratch;        /* factors of a longer run */
-} Map;
-
-typedef struct Registry {
-    Tcl_HashTable maps;
-} Registry;
-
 static void FreeMap(Map *map)
 {
     if (map == NULL) {
@@ -65,6 +43,7 @@ static void FreeMap(Map *map)
     ckfree((char *)map->stress);
     ckfree((char *)map->relax);
     ckfree((char *)map->scratch);
+    ckfree((char *)map->band);
     ckfree((char *)map);
 }
 
@@ -79,15 +58,16 @@ static void DeleteRegistry(ClientData clientData, Tcl_Interp *interp)
         FreeMap((Map *)Tcl_GetHashValue(entry));
     }
     Tcl_DeleteHashTable(&registry->maps);
+    PsbFree(registry);
     ckfree((char *)registry);
 }
 
-static int Occupancies(const Map *map)
+int Occupancies(const Map *map)
 {
     return map->capture * map->emission + map->capture;
 }
 
-static int FindMap(Tcl_Interp *interp, Registry *registry, Tcl_Obj *name, Map **map)
+int FindMap(Tcl_Interp *interp, Registry *registry, Tcl_Obj *name, Map **map)
 {
     Tcl_HashEntry *entry = Tcl_FindHashEntry(&registry->maps, Tcl_GetString(name));
     if (entry == NULL) {
@@ -99,8 +79,8 @@ static int FindMap(Tcl_Interp *interp, Registry *registry, Tcl_Obj *name, Map **
 }
 
 /* Positive finite numbers of a list, COUNT of them or any count above 0. */
-static int GetDoubles(Tcl_Interp *interp, Tcl_Obj *list, const char *what, int count,
-                      int positive, double **values, int *found)
+int GetDoubles(Tcl_Interp *interp, Tcl_Obj *list, const char *what, int count,
+               int positive, double **values, int *found)
 {
     Tcl_Size size;
     Tcl_Obj **items;
@@ -748,7 +728,8 @@ static void RaiseCycles(Map *map, double *occupancy, const Waveform *waveform, i
             sum = expm1((double)cycles * logs[k]) / expm1(logs[k]);
             scale = exp((double)cycles * logs[k]);
         }
-        occupancy[k] = scale * occupancy[k] + offsets[k] * sum;
+        /* rounding can carry a full bin a few ulp past 1 */
+        occupancy[k] = fmin(1.0, scale * occupancy[k] + offsets[k] * sum);
     }
     counts->updates += bins;
     ckfree((char *)logs);
@@ -799,7 +780,7 @@ static void RunLumped(Map *map, double *occupancy, const Waveform *waveform, int
     ckfree((char *)bits);
 }
 
-static int GetOccupancy(Tcl_Interp *interp, const Map *map, Tcl_Obj *list, double *occupancy)
+int GetOccupancy(Tcl_Interp *interp, const Map *map, Tcl_Obj *list, double *occupancy)
 {
     Tcl_Size size;
     Tcl_Obj **items;
@@ -819,7 +800,7 @@ static int GetOccupancy(Tcl_Interp *interp, const Map *map, Tcl_Obj *list, doubl
     return TCL_OK;
 }
 
-static Tcl_Obj *OccupancyObj(const Map *map, const double *occupancy)
+Tcl_Obj *OccupancyObj(const Map *map, const double *occupancy)
 {
     int bins = Occupancies(map);
     Tcl_Obj **items = (Tcl_Obj **)ckalloc(sizeof(Tcl_Obj *) * bins);
@@ -832,7 +813,7 @@ static Tcl_Obj *OccupancyObj(const Map *map, const double *occupancy)
     return result;
 }
 
-static void PutDouble(Tcl_Obj *dict, const char *key, double value)
+void PutDouble(Tcl_Obj *dict, const char *key, double value)
 {
     Tcl_DictObjPut(NULL, dict, Tcl_NewStringObj(key, -1), Tcl_NewDoubleObj(value));
 }
@@ -1199,6 +1180,8 @@ int Nbti_Init(Tcl_Interp *interp)
     }
     registry = (Registry *)ckalloc(sizeof(Registry));
     Tcl_InitHashTable(&registry->maps, TCL_STRING_KEYS);
+    Tcl_InitHashTable(&registry->patterns, TCL_STRING_KEYS);
+    Tcl_InitHashTable(&registry->spaces, TCL_STRING_KEYS);
     Tcl_SetAssocData(interp, "nbti", DeleteRegistry, registry);
     Tcl_CreateObjCommand(interp, "::nbti::map", MapCmd, registry, NULL);
     Tcl_CreateObjCommand(interp, "::nbti::run", RunCmd, registry, NULL);
@@ -1207,5 +1190,8 @@ int Nbti_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::nbti::expand", ExpandCmd, NULL, NULL);
     Tcl_CreateObjCommand(interp, "::nbti::bin", BinCmd, NULL, NULL);
     Tcl_CreateObjCommand(interp, "::nbti::generate", GenerateCmd, NULL, NULL);
+    if (Psb_Init(interp, registry) != TCL_OK) {
+        return TCL_ERROR;
+    }
     return Tcl_PkgProvide(interp, "nbti", "0.1");
 }

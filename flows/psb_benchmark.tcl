@@ -1,0 +1,50 @@
+# PHASE-SPACE ENGINE AGAINST THE FULL ENGINE
+# Run on one core (taskset -c N). Each scenario is run for one device-day
+# on both engines; the phase space of each pattern is built first and
+# timed on its own.
+set output [expr {[llength $argv] ? [lindex $argv 0] : "build/reports/psb_benchmark.md"}]
+set cases {
+    continuous  {class periodic cycle 60000 runs {1 60000}}
+    30s_30s     {class periodic cycle 60000 runs {1 30000 0 30000}}
+    worst_case  {class periodic cycle 600000 runs {1 240000 0 300000 1 20000 0 39900 1 100}}
+    lumped_p0.5 {class lumped seed 1 cycle 1 variables A truth {0 1} sources {A {kind lumped probability 0.5 stream 0}}}
+}
+set day 86400000
+set map [dict get [::zd::fst::current_map] name]
+::zd::psb::current_axes
+set rows {}
+dict for {name waveform} $cases {
+    if {[dict get $waveform class] eq "lumped"} {
+        set patterns [list [::zd::waveform::expected $waveform 0 60000]]
+    } else {
+        set patterns [::zd::psb::minute_patterns $waveform]
+    }
+    set built 0.0
+    set fresh 0
+    foreach runs $patterns {
+        set before [dict size $::zd::psb::built]
+        set space [::zd::psb::space $runs]
+        if {[dict size $::zd::psb::built] > $before} {
+            set built [expr {$built + [dict get $::zd::psb::built $space seconds]}]
+            incr fresh
+        }
+    }
+    set started [clock microseconds]
+    set walked [::zd::psb::walk $patterns {0 0 0} 1440]
+    set psb [expr {([clock microseconds] - $started) / 1e6}]
+    set started [clock microseconds]
+    set result [::nbti::run $map $waveform 0 $day]
+    set fst [expr {([clock microseconds] - $started) / 1e6}]
+    lassign [::zd::psb::shifts [dict get $walked state]] permanent transient
+    puts [format "benchmark %s: FST %.3f s, PSB walk %.4f s, %d new phase spaces in %.1f s" $name $fst $psb $fresh $built]
+    flush stdout
+    lappend rows [format "| %s | %d, %d new | %.1f | %.3f | %.4f | %.2g | %.4f, %.4f | %.4f, %.4f |" $name [llength $patterns] $fresh $built $fst $psb \
+                      [expr {$fst / $psb}] [dict get $result permanent] [dict get $result transient] $permanent $transient]
+}
+set lines [list "| scenario | minute patterns | phase-space construction (s) | FST per device-day (s) | PSB per device-day (s) | FST over PSB | FST ΔVth_perm, ΔVth_tran (mV) | PSB ΔVth_perm, ΔVth_tran (mV) |" \
+               "|---|---|---|---|---|---|---|---|" {*}$rows]
+file mkdir [file dirname $output]
+set handle [open $output w]
+puts $handle [join $lines \n]
+close $handle
+puts [join $lines \n]

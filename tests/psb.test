@@ -1,0 +1,415 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require zulu_drift
+source [file join $root tests support.tcl]
+
+use_test_build $root psb
+::zd::fst::require_engine
+set map [::zd::fst::current_map]
+set mapname [dict get $map name]
+set bins [dict get $map bins]
+set bin [expr {1.0 / [dict get $map per_decade]}]
+
+proc fresh {} {
+    global bins
+    return [lrepeat [expr {$bins * $bins + $bins}] 0.0]
+}
+
+proc measured {occupancy} {
+    return [::nbti::psb measure $::mapname $occupancy]
+}
+
+proc fst_after {runs ms} {
+    set cycle [tcl::mathop::+ {*}[lmap {level length} $runs {set length}]]
+    return [dict get [::nbti::run $::mapname [list class periodic cycle $cycle runs $runs] 0 $ms] occupancy]
+}
+
+# Every transient bin of emission column COLUMN to COLUMN+COUNT-1 scaled.
+proc scale_columns {occupancy column count factor} {
+    global bins
+    for {set row 0} {$row < $bins} {incr row} {
+        for {set offset 0} {$offset < $count} {incr offset} {
+            set index [expr {$row * $bins + $column + $offset}]
+            lset occupancy $index [expr {[lindex $occupancy $index] * $factor}]
+        }
+    }
+    return $occupancy
+}
+
+set continuous_hour [fst_after {1 60000} 3600000]
+
+# HEALABILITY
+
+test psb-1.1 {a fresh device has no shift and H = 0} -body {
+    set figures [measured [fresh]]
+    list [dict get $figures permanent] [dict get $figures transient] [dict get $figures healability]
+} -result {0.0 0.0 0.0}
+
+test psb-1.2 {continuous stress leaves no band: H = 0 and the transient shift at the top of its axis} -body {
+    set figures [measured $continuous_hour]
+    list [dict get $figures band] [dict get $figures healability] [expr {abs([dict get $figures scaled] - 1.0) < 1e-12}]
+} -result {0.0 0.0 1}
+
+test psb-1.3 {periodic stress leaves a band of several bins} -body {
+    set figures [measured [fst_after {1 30000 0 30000} 3600000]]
+    set h [dict get $figures healability]
+    list [expr {$h > 3 * $::bin}] [expr {$h < 6.0}] [expr {[dict get $figures band] > 1.0}]
+} -result {1 1 1}
+
+test psb-1.4 {columns just above 95% of their capture profile are full, just below it a band} -body {
+    set at [measured [scale_columns $continuous_hour 20 6 0.9501]]
+    set below [measured [scale_columns $continuous_hour 20 6 0.9499]]
+    list [dict get $at band] [expr {[dict get $below band] > 5 * $::bin}] [expr {[dict get $below healability] > 0}]
+} -result {0.0 1 1}
+
+test psb-1.5 {columns just below 5% of their capture profile are empty, just above it a band} -body {
+    set at [measured [scale_columns $continuous_hour 20 6 0.0499]]
+    set above [measured [scale_columns $continuous_hour 20 6 0.0501]]
+    list [dict get $at band] [expr {[dict get $above band] > 5 * $::bin}]
+} -result {0.0 1}
+
+test psb-1.6 {a single partial bin gives H = 0} -body {
+    set figures [measured [scale_columns $continuous_hour 25 1 0.5]]
+    list [expr {[dict get $figures band] > 0}] [dict get $figures healability]
+} -result {1 0.0}
+
+test psb-1.7 {the band-width table rises with H and starts above one bin} -body {
+    set table [::nbti::psb band $mapname]
+    set falls 0
+    foreach {h width} $table {
+        if {[info exists last] && $width < $last} {
+            incr falls
+        }
+        set last $width
+    }
+    list $falls [expr {[lindex $table 1] > $::bin}] [expr {[lindex $table end] > 10}]
+} -result {0 1 1}
+
+test psb-1.8 {an occupancy of the wrong size or out of range is refused} -body {
+    list [catch {measured [lrange [fresh] 1 end]} one] $one \
+        [catch {measured [lreplace [fresh] 5 5 1.5]} two] $two
+} -result {1 {an occupancy of this map holds 2970 values} 1 {occupancy value 6, '1.5', is not a number from 0 to 1}}
+
+# ROUND TRIP
+# States whose relaxation edge lies inside the map, away from its ends.
+
+test psb-2.1 {parameters to occupancy and back: both shifts within 1e-3 mV, H within one bin above one bin} -body {
+    set misses {}
+    foreach {permanent transient h} {
+        2.0 1.0 0.0   2.0 1.0 0.333333   2.0 1.0 1.0   2.0 0.5 3.0   4.0 1.0 2.0   1.0 0.3 5.0   6.0 4.0 1.5   3.0 0.2 8.0
+    } {
+        set back [measured [::nbti::psb occupancy $mapname $permanent $transient $h]]
+        if {abs([dict get $back permanent] - $permanent) > 1e-3 || abs([dict get $back transient] - $transient) > 1e-3} {
+            lappend misses "shifts of $permanent $transient $h: [dict get $back permanent] [dict get $back transient]"
+        }
+        if {$h > $::bin && abs([dict get $back healability] - $h) > $::bin} {
+            lappend misses "H of $permanent $transient $h: [dict get $back healability]"
+        }
+    }
+    set misses
+} -result {}
+
+test psb-2.2 {a shift beyond what the map holds is refused} -body {
+    list [catch {::nbti::psb occupancy $mapname 1000.0 0 0} one] $one \
+        [catch {::nbti::psb occupancy $mapname 2.0 100.0 0} two] $two
+} -match glob -result {1 {a permanent shift of 1000 mV is beyond the * mV the map holds} 1 {a transient shift of 100 mV is above the * mV the map holds at a permanent shift of 2 mV}}
+
+# STEP PATTERNS
+
+test psb-3.1 {a step pattern must last 60 s at levels from 0 to 1} -body {
+    list [catch {::nbti::pattern create bad $mapname {1 30000}} one] $one \
+        [catch {::nbti::pattern create bad $mapname {1.5 60000}} two] $two \
+        [catch {::nbti::pattern create bad $mapname {1 59999 0 1 1}} three] $three
+} -result {1 {a step pattern lasts 60000 ms, not 30000 ms} 1 {step pattern level '1.5' is not a probability from 0 to 1} 1 {a step pattern is a list of level and ms pairs}}
+
+test psb-3.2 {a fixed pattern moves an occupancy as the full engine does} -body {
+    ::nbti::pattern create thirty $mapname {1 30000 0 30000}
+    set start [fst_after {1 60000} 600000]
+    set stepped [::nbti::pattern apply thirty $mapname $start]
+    set engine [dict get [::nbti::run $mapname {class periodic cycle 60000 runs {1 30000 0 30000}} 0 60000 -occupancy $start] occupancy]
+    set worst 0.0
+    foreach a $stepped b $engine {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+# The expected minute of a lumped input against the mean of seeded
+# minutes from the same occupancy, within four standard errors of that
+# mean. The permanent shift follows the count of stressed milliseconds, so
+# a probability 0.05 off falls far outside its bound.
+proc mean_and_error {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set spread 0.0
+    foreach value $values {
+        set spread [expr {$spread + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($spread / ($count - 1.0) / $count)}]]
+}
+
+test psb-3.3 {the expected minute agrees with the mean of 60 seeded minutes} -body {
+    set start [fst_after {1 30000 0 30000} 3600000]
+    set permanents {}
+    set transients {}
+    for {set minute 0} {$minute < 60} {incr minute} {
+        set waveform {class lumped seed 7 cycle 1 variables A truth {1 0} sources {A {kind lumped probability 0.5 stream 0}}}
+        set result [::nbti::run $mapname $waveform [expr {$minute * 60000}] 60000 -occupancy $start]
+        lappend permanents [dict get $result permanent]
+        lappend transients [dict get $result transient]
+    }
+    lassign [mean_and_error $permanents] permanent_mean permanent_error
+    lassign [mean_and_error $transients] transient_mean transient_error
+    set verdicts {}
+    foreach probability {0.5 0.55} {
+        ::nbti::pattern create expected $mapname [list $probability 60000]
+        lassign [::nbti::shift $mapname [::nbti::pattern apply expected $mapname $start]] permanent transient
+        lappend verdicts [expr {abs($permanent - $permanent_mean) < 4 * $permanent_error}] \
+            [expr {abs($transient - $transient_mean) < 4 * $transient_error}]
+    }
+    set verdicts
+} -result {1 1 0 1}
+
+test psb-3.4 {a lumped waveform's minute patterns are its expected minutes} -body {
+    set two {class lumped seed 1 cycle 1 variables {A B} truth {1 1 1 0}
+        sources {A {kind lumped probability 0.3 stream 0} B {kind lumped probability 0.6 stream 1}}}
+    ::zd::waveform::expected $two 0 60000
+} -match near -result {0.82 60000}
+
+# PHASE-SPACE WALK
+# A 3 x 3 x 3 space whose next states all differ, so each corner's weight
+# shows.
+
+set small_axes {{0 10 30} {0 0.5 1} {0 1 3}}
+set small_values {}
+for {set t 0} {$t < 3} {incr t} {
+    for {set x 0} {$x < 3} {incr x} {
+        for {set h 0} {$h < 3} {incr h} {
+            set index [expr {9 * $t + 3 * $x + $h}]
+            lappend small_values [expr {1.0 + 0.9 * (($index * 7) % 27)}] \
+                [expr {0.03 * (($index * 5) % 27) + 0.01}] [expr {0.1 * (($index * 11) % 27) + 0.05}]
+        }
+    }
+}
+::nbti::space load small {*}$small_axes $small_values
+
+proc trilinear {axes values state} {
+    set cells {}
+    foreach axis $axes value $state {
+        for {set low 0} {$low < [llength $axis] - 2 && [lindex $axis [expr {$low + 1}]] < $value} {incr low} {}
+        set high [lindex $axis [expr {$low + 1}]]
+        lappend cells [list $low [expr {($value - [lindex $axis $low]) / double($high - [lindex $axis $low])}]]
+    }
+    set result {0.0 0.0 0.0}
+    foreach dt {0 1} {
+        foreach dx {0 1} {
+            foreach dh {0 1} {
+                lassign [lindex $cells 0] t ft
+                lassign [lindex $cells 1] x fx
+                lassign [lindex $cells 2] h fh
+                set weight [expr {($dt ? $ft : 1 - $ft) * ($dx ? $fx : 1 - $fx) * ($dh ? $fh : 1 - $fh)}]
+                set index [expr {9 * ($t + $dt) + 3 * ($x + $dx) + $h + $dh}]
+                for {set v 0} {$v < 3} {incr v} {
+                    lset result $v [expr {[lindex $result $v] + $weight * [lindex $values [expr {3 * $index + $v}]]}]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+test psb-4.1 {trilinear interpolation off the grid in all three axes, first interval} -body {
+    set state {4.0 0.2 0.4}
+    dict get [::nbti::walk small $state 1] state
+} -match near -result [trilinear $small_axes $small_values {4.0 0.2 0.4}]
+
+test psb-4.2 {trilinear interpolation off the grid in the last interval of every axis} -body {
+    set state {22.0 0.8 2.2}
+    dict get [::nbti::walk small $state 1] state
+} -match near -result [trilinear $small_axes $small_values {22.0 0.8 2.2}]
+
+test psb-4.3 {a state at the top of each axis takes the top corner exactly} -body {
+    dict get [::nbti::walk small {30 1 3} 1] state
+} -match near -result [lrange $small_values end-2 end]
+
+test psb-4.4 {a trajectory one step past the stress-time axis stops with an error} -body {
+    ::nbti::space load push {*}$small_axes [concat {*}[lmap {t x h} $small_values {list 30.5 $x $h}]]
+    list [catch {::nbti::walk push {29 0.5 1} 1} message options] $message [dict get $options -errorcode]
+} -match glob -result {1 {the trajectory leaves the permanent-shift axis at step 1 *} {ZD PSB OFF_GRID}}
+
+test psb-4.5 {a trajectory one step past the H axis stops with an error} -body {
+    ::nbti::space load lift {*}$small_axes [concat {*}[lmap {t x h} $small_values {list $t $x 3.01}]]
+    list [catch {::nbti::walk lift {5 0.5 1} 1} message] $message
+} -match glob -result {1 {the trajectory leaves the H axis at step 1 *}}
+
+test psb-4.6 {a scaled transient shift above 1 is clamped within the tolerance and refused just past it} -body {
+    ::nbti::space load high {*}$small_axes [concat {*}[lmap {t x h} $small_values {list $t 1.02 $h}]]
+    set clamped [::nbti::walk high {5 0.5 1} 2 -tolerance 0.02]
+    list [dict get $clamped clamps] [lindex [dict get $clamped state] 1] \
+        [catch {::nbti::walk high {5 0.5 1} 1 -tolerance 0.0199} message] $message
+} -result {2 1.0 1 {the trajectory's transient shift is 1.02 of what the map holds at step 1, above the clamp tolerance of 0.0199}}
+
+test psb-4.7 {spaces are taken in turn from the first one named} -body {
+    ::nbti::space load stay {*}$small_axes [concat {*}[lmap {t x h} $small_values {list 3.0 0.25 0.5}]]
+    ::nbti::space load grow {*}$small_axes [concat {*}[lmap {t x h} $small_values {list 20.0 0.25 0.5}]]
+    set walked [::nbti::walk {grow stay} {1 0.5 1} 3 -first 1 -states]
+    lmap state [dict get $walked states] {lindex $state 0}
+} -match near -result {3.0 20.0 3.0}
+
+# PHASE-SPACE FILES
+
+set axes_text [read_text [::zd::psb::axes_path]]
+set continuous_space [::zd::psb::space {1 60000}]
+set space_file [::zd::psb::space_path [::zd::psb::space_key {1 60000}]]
+set space_text [read_text $space_file]
+
+proc broken_space {from to} {
+    set path [file join $::zd::builddir broken_space.txt]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $from $to] $::space_text]
+    close $handle
+    return $path
+}
+
+test psb-5.1 {a phase space is read back with the key of its pattern and axes} -body {
+    ::zd::psb::load_space again $space_file [::zd::psb::space_key {1 60000}]
+} -result again
+
+test psb-5.2 {a missing phase-space file fails} -body {
+    ::zd::psb::load_space bad [file join $::zd::builddir nosuch.txt] [::zd::psb::space_key {1 60000}]
+} -returnCodes error -match glob -result {phase-space file '*nosuch.txt' does not exist}
+
+test psb-5.3 {a garbled value fails with its file and line} -body {
+    set lines [split $space_text \n]
+    set line [lindex $lines 10]
+    lset line 5 1.2.3
+    set path [broken_space [lindex $lines 10] $line]
+    ::zd::psb::load_space bad $path [::zd::psb::space_key {1 60000}]
+} -returnCodes error -match glob -result {phase space *broken_space.txt line 11: '1.2.3' is not a non-negative number}
+
+test psb-5.4 {a phase space cut short fails} -body {
+    ::zd::psb::load_space bad [broken_space "\nend" ""] [::zd::psb::space_key {1 60000}]
+} -returnCodes error -match glob -result {phase space *broken_space.txt has no end line, so it is cut short}
+
+test psb-5.5 {a phase space of another pattern fails} -body {
+    ::zd::psb::load_space bad $space_file [::zd::psb::space_key {0 60000}]
+} -returnCodes error -match glob -result {phase space * has the key *, where the pattern and axes in use give *}
+
+test psb-5.6 {a phase space missing a row fails} -body {
+    set lines [split $space_text \n]
+    set cut [lsearch -all -inline -not -glob $lines {row 7 *}]
+    set path [broken_space $space_text [join $cut \n]]
+    ::zd::psb::load_space bad $path [::zd::psb::space_key {1 60000}]
+} -returnCodes error -match glob -result {phase space *broken_space.txt line *: row '8' where row 7 comes next}
+
+test psb-5.7 {garbled or missing axes fail with the file and line} -body {
+    set path [file join $::zd::builddir axes.txt]
+    set handle [open $path w]
+    puts -nonewline $handle [string map {"map_seed 1" "map_seed one"} $axes_text]
+    close $handle
+    list [catch {::zd::psb::read_axes $path} one] $one [catch {::zd::psb::read_axes $path.none} two] $two
+} -match glob -result {1 {phase-space axes *axes.txt line 3: 'one' is not a non-negative number} 1 {phase-space axes file '*axes.txt.none' does not exist}}
+
+# ENGINE AGAINST ENGINE
+
+test psb-6.1 {after 1 hour of continuous stress PSB is within 0.5% of FST on both shifts} -body {
+    set walked [::zd::psb::walk {{1 60000}} {0 0 0} 60]
+    lassign [::zd::psb::shifts [dict get $walked state]] permanent transient
+    set engine [measured $continuous_hour]
+    list [expr {abs($permanent / [dict get $engine permanent] - 1) < 0.005}] \
+        [expr {abs($transient / [dict get $engine transient] - 1) < 0.005}]
+} -result {1 1}
+
+test psb-6.2 {the 1 hour worst case runs through without leaving the grid} -body {
+    set worst [dict get $::zd::psb::scenarios worst_case waveform]
+    set walked [::zd::psb::walk [::zd::psb::minute_patterns $worst] {0 0 0} 60]
+    expr {[lindex [dict get $walked state] 0] > 0}
+} -result 1
+
+test psb-6.3 {ten years of continuous stress run through without leaving the grid, and end on FST's closed form} -body {
+    set minutes [expr {$::zd::fst::ten_years_ms / 60000}]
+    set walked [::zd::psb::walk {{1 60000}} {0 0 0} $minutes]
+    lassign [::zd::psb::shifts [dict get $walked state]] permanent transient
+    lassign [::zd::fst::continuous_shift [dict get $map tauc] [dict get $map transient] [dict get $map permanent] \
+                 [expr {$::zd::fst::ten_years_ms / 1000.0}]] closed_permanent closed_transient
+    list [expr {abs($permanent / $closed_permanent - 1) < 0.005}] [expr {abs($transient / $closed_transient - 1) < 0.005}]
+} -result {1 1}
+
+# The reported figure of the 30 s / 30 s scenario against FST at the same
+# time: a factor of 2, or the stress and relaxation halves swapped, moves
+# it far past the bound.
+test psb-6.4 {PSB's ΔVth_tran after 1 hour of 30 s / 30 s lies within 10% of FST's, and the swapped halves do not} -body {
+    set fst [dict get [measured [fst_after {1 30000 0 30000} 3600000]] transient]
+    set verdicts {}
+    foreach runs {{1 30000 0 30000} {0 30000 1 30000}} {
+        lassign [::zd::psb::shifts [dict get [::zd::psb::walk [list $runs] {0 0 0} 60] state]] permanent transient
+        lappend verdicts [expr {abs($transient / $fst - 1) < 0.10}]
+    }
+    set verdicts
+} -result {1 0}
+
+# ERROR MEASURE
+
+test psb-7.1 {the worst transient error is the largest in magnitude, in either order} -body {
+    set fst {{1 1.0} {1 2.0} {1 4.0}}
+    concat [dict get [::zd::psb::errors $fst {{1 1.1} {1 1.7} {1 4.0}}] transient_error] \
+        [dict get [::zd::psb::errors $fst {{1 1.0} {1 2.2} {1 3.4}}] transient_error]
+} -match near -result {-15.0 2 -15.0 3}
+
+test psb-7.2 {the worst permanent error is the largest in magnitude, in either order} -body {
+    set fst {{1.0 1} {2.0 1} {3.0 1}}
+    concat [dict get [::zd::psb::errors $fst {{1.2 1} {1.9 1} {3.0 1}}] permanent_error] \
+        [dict get [::zd::psb::errors $fst {{1.0 1} {2.1 1} {2.7 1}}] permanent_error]
+} -match near -result {0.2 1 -0.3 3}
+
+test psb-7.3 {boundaries that do not pair up, or a zero FST transient shift, fail} -body {
+    list [catch {::zd::psb::errors {{1 1}} {}} one] $one [catch {::zd::psb::errors {{1 0.0}} {{1 1}}} two] $two
+} -result {1 {the engines give 1 and 0 boundaries, where both need the same count above 0} 1 {the full engine's transient shift is 0.0 mV at minute 1, so no relative error can be taken}}
+
+test psb-7.4 {the targets hold at their limits and are missed just past them} -body {
+    lmap {transient permanent} {5.0 0.1  5.001 0.0  -5.001 0.0  0.0 0.1001  0.0 -0.1001} {
+        ::zd::psb::meets [dict create transient_error [list $transient 1] permanent_error [list $permanent 1]]
+    }
+} -result {1 0 0 0 0}
+
+# AGEING COMMAND
+
+proc load_cell {cellname} {
+    lassign [committed_discovery $cellname] cell discovery
+    dict set discovery stress [::zd::stress::table $cell $discovery]
+    dict set ::zd::cells $cellname $cell
+    dict set ::zd::discovered $cellname $discovery
+}
+load_cell inv_1
+source [file join $root missions period_80s.tcl]
+
+test psb-8.1 {age_cell -engine psb gives the columns of -engine fst and lies near it under the 80 s mission} -body {
+    set psb [lindex [age_cell inv_1 -mission period_80s -engine psb] 0]
+    set fst [lindex [age_cell inv_1 -mission period_80s -engine fst] 0]
+    list [lsort [dict keys $fst]] [expr {abs([dict get $psb total] / [dict get $fst total] - 1) < 0.05}] \
+        [file exists [file join $::zd::builddir ageing inv_1 period_80s.psb.csv]]
+} -match glob -result {{class device function peak permanent seconds total transient updates} 1 1}
+
+test psb-8.5 {the phase-space engine is the default} -body {
+    dict exists [lindex [age_cell inv_1 -mission period_80s] 0] clamps
+} -result 1
+
+test psb-8.2 {a mission that is not a whole number of minutes is refused} -body {
+    define_mission odd -duration 90s -temperature 125 -default_probability 0.5
+    age_cell inv_1 -mission odd -engine psb
+} -returnCodes error -result {mission odd lasts 90000 ms, and the phase-space engine steps whole minutes of 60000 ms}
+
+test psb-8.3 {the scenario report needs a scenario run first} -setup {
+    set saved $::zd::psb::results
+    set ::zd::psb::results {}
+} -body {
+    write_scenario_report [file join $::zd::builddir scenarios.md] test
+} -cleanup {
+    set ::zd::psb::results $saved
+} -returnCodes error -result {no scenario has been run (run_scenarios first)}
+
+test psb-8.4 {run_scenarios refuses an unknown scenario before any run} -body {
+    run_scenarios -scenarios {continuous nosuch}
+} -returnCodes error -match glob -result {run_scenarios: -scenarios: 'nosuch' is not a scenario (scenarios: continuous, 30s_30s, worst_case)*}
+
+finish_tests

@@ -10,25 +10,27 @@ The tool is a Tcl 8.6 package driven by scripts of characteriser-style commands:
 | `discover_arcs CELL` | one ngspice session with an operating point for every input vector and both output pulls; gives the truth table, function, arcs with `when`, the per-state bias table and each PMOS's stress function |
 | `define_mission NAME -duration TIME -temperature C ...` | a mission profile: signal probabilities, or per-input frequency and duty cycle, with float_high and a seed |
 | `report_stress CELL -mission NAME` | each PMOS's waveform class, rounded duty cycle, stress probability and transition density under a mission |
-| `age_cell CELL -mission NAME -engine fst` | runs every PMOS through the full switching-trap engine and gives ΔVth_perm, ΔVth_tran and the largest shift of the mission's last minute |
+| `age_cell CELL -mission NAME ?-engine psb\|fst?` | runs every PMOS through the phase-space engine (the default) or the full switching-trap engine and gives ΔVth_perm, ΔVth_tran and the largest shift of the mission's last minute |
+| `run_scenarios ?-durations TIMES? ?-scenarios NAMES? ?-missions {CELL MISSION ...}?` | the scenario study: one device on both engines up to a day and on the phase-space engine beyond, compared at every 60 s boundary |
 | `char_cell CELLS -corner CORNERS` | NLDM delay, slew and internal power tables, pin capacitance and leakage per state, on the committed grids |
 | `refine_grid CELLS -corner CORNERS` | adds grid points where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps (main job only) |
 | `write_liberty FILE -corner NAME ?-cells CELLS?` | one Liberty file per corner, header matched to the kit's tt Liberty |
 | `write_arc_report FILE LABEL` | discovered arcs against each namesake's Liberty, structure only |
 | `write_stress_report FILE LABEL` | stress functions of the discovered cells and their figures under every defined mission |
 | `write_trap_map_report FILE LABEL` | the synthetic trap map's seed, counts, correlation, ten-year shift, exponent and permanent share, with a heat map drawn by gnuplot |
-| `write_ageing_report FILE LABEL` | every device's shifts from `age_cell`, and the missions that the engine refused |
+| `write_ageing_report FILE LABEL` | every device's shifts from `age_cell` on each engine, side by side where both ran, and the missions that the full engine refused |
+| `write_scenario_report FILE LABEL` | the scenario study's errors against the 5% and 0.1 mV targets, its misses and run times, with trajectory plots drawn by gnuplot |
 | `check_path`, `check_mapping`, `check_disable` | the timed-path check against transistor-level runs, the Yosys mapping check, and the second simulation of three-state disable tables |
 
 Every command's usage, options and the programs it runs are kept in one table in `lib/zulu_drift/commands.tcl`. `help` in a script, or `bin/zulu-drift -help`, prints them. Options and cell and corner names are checked before any run, and the programs that a script's commands need are looked up on PATH before the script starts. An error gives the script and the line of the failing command (`Error: flows/ci.tcl line 9, ...`).
 
-The missions `balanced`, `idle_low` and `clock_10hz_25pct` (ten years each) and `balanced_1h` are committed in `missions/` as `define_mission` scripts. The full switching-trap engine is built. Its trap map is synthetic, drawn by the project with a fixed seed, and is not measured data. It refuses a lumped mission longer than a week, which the phase-space engine will serve. The phase-space engine, aged netlists and aged Liberty are not built yet. `signoff/pending` lists them with every other part of the specification that is still open.
+The missions `balanced`, `idle_low` and `clock_10hz_25pct` (ten years each), `balanced_1h` and `period_80s` are committed in `missions/` as `define_mission` scripts. Both ageing engines are built. The trap map is synthetic, drawn by the project with a fixed seed, and is not measured data. The full engine refuses a lumped mission longer than a week, and the phase-space engine serves it. The phase-space axes are a generated file, `psb/axes.txt`, made by `make axes` and committed. The phase-space engine misses its 5% target against the full engine on three of the four scenario runs so far (`reports/scenarios.md`). The remaining scenarios, aged netlists and aged Liberty are not built yet. `signoff/pending` lists them with every other part of the specification that is still open.
 
 ## Requirements
 
 - Tcl 8.6 with tcl-dev and tcllib (Debian packages `tcl`, `tcl-dev`, `tcllib`)
 - gcc and the C library headers, for the NBTI extension in `src/nbti` (Debian packages `gcc`, `libc6-dev`)
-- gnuplot with the cairo PNG terminal (Debian package `gnuplot-nox`), for the heat map of the trap map
+- gnuplot with the cairo PNG terminal (Debian package `gnuplot-nox`), for the heat map of the trap map and the scenario trajectories
 - ngspice 45, OpenSTA (`sta`) and Yosys on PATH
 - sky130A under `$PDK_ROOT` (models through `libs.tech/combined/sky130.lib.spice`)
 - `signoff`, the sign-off command installed on the machine. It is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
@@ -40,11 +42,11 @@ Every package named in the specification is served on this machine, so no substi
 Two commands do all the work on a fresh machine:
 
 ```
-make library    # main job: refined grids, all six cells at both fresh corners, stress and ageing reports, checks, sign-off, reports
-make check      # tests: the CI sample on committed grids and its ageing, tcltest, path, disable and mapping checks, signoff run
+make library    # main job: refined grids, all six cells at both fresh corners, stress, ageing and scenario reports, checks, sign-off, reports
+make check      # tests: the CI sample on committed grids, its ageing on both engines and the 1 hour scenarios, tcltest, path, disable and mapping checks, signoff run
 ```
 
-Both build the NBTI extension first (`make nbti`). `make library GRIDS=committed` characterises on the committed grids in `grids/` without refining them again.
+Both build the NBTI extension first (`make nbti`). `make library GRIDS=committed` characterises on the committed grids in `grids/` without refining them again. `make axes` calibrates the phase-space axes on the full engine and writes `psb/axes.txt`; neither of the two commands above runs it.
 
 `.ci/run` installs the Debian packages, runs `make check`, prints `signoff/pending` and the sign-off verdict, and ends with a line `N passed, N failed`.
 

@@ -105,7 +105,9 @@ Stress probability and transition density are counted from the built waveform, o
 
 ## Minute patterns
 
-The phase-space engine steps a mission 60 s at a time. A waveform is cut minute by minute over the common period of the mission's periodic inputs and 60 s, one pattern a minute, so an 80 s period (0.0125 Hz) gives four patterns. This holds for a lumped waveform with periodic sources too, each minute drawn from the seeded streams. A mission whose common period with 60 s does not close within 60 minutes is refused (a 61 s period closes after 61 minutes), and so is an input whose periods do not land on a whole millisecond within 60 minutes (0.0167 Hz). A lumped waveform without periodic sources gets its first seeded minute as its one pattern. The check of this rule against the full trap model comes with the phase-space engine.
+The phase-space engine steps a mission 60 s at a time. A waveform is cut minute by minute over the common period of the mission's periodic inputs and 60 s, one pattern a minute, so an 80 s period (0.0125 Hz) gives four patterns. A mission whose common period with 60 s does not close within 60 minutes is refused (a 61 s period closes after 61 minutes), and so is an input whose periods do not land on a whole millisecond within 60 minutes (0.0167 Hz).
+
+A lumped waveform gets its expected minutes instead of seeded ones, because one seeded minute carries a duty error of several percent. Its lumped inputs are drawn afresh each millisecond, so each millisecond's stress probability follows from the input probabilities and the stress truth table alone, given the levels of any periodic or constant inputs. A pattern is then a list of runs of stress probability, such as `{0.75 60000}` for inv_1 at P(A) = 0.25, or `{0.4 40000 0.0 20000}` for a three-state device held high with probability 0.4 while an 80 s input is low. Because the milliseconds are independent and every bin's step is affine, the expected step is exactly the product of the expected one-millisecond maps. The mean of 60 seeded minutes agrees with it within four standard errors (`psb-3.3`), while a probability 0.05 off falls far outside on the permanent shift.
 
 ## Full switching-trap engine
 
@@ -143,7 +145,62 @@ The transient and permanent shifts are the amplitude-weighted sums of the occupa
 
 ### age_cell
 
-`age_cell CELL -mission NAME -engine fst` builds every PMOS's waveform from its stress function and the mission, checks all of them, and only then runs the engine on each, from a fresh device to the end of the mission. A device whose stress function is never true gets zero. Devices with identical waveforms (the four fingers of inv_4) are run once. The mission must be at 125 C, the map's corner. A lumped mission longer than a week is refused for the whole cell and names the lumped devices. With `-list_refused` the refusal is kept for `write_ageing_report` and the script goes on, while any other error still stops it. Results go to `build/ageing/CELL/MISSION.fst.csv`, and the committed report `reports/ageing_fst.md` holds every cell under the three committed missions and `balanced_1h`.
+`age_cell CELL -mission NAME -engine fst` builds every PMOS's waveform from its stress function and the mission, checks all of them, and only then runs the engine on each, from a fresh device to the end of the mission. A device whose stress function is never true gets zero. Devices with identical waveforms (the four fingers of inv_4) are run once. The mission must be at 125 C, the map's corner. A lumped mission longer than a week is refused for the whole cell and names the lumped devices. With `-list_refused` the refusal is kept for `write_ageing_report` and the script goes on, while any other error still stops it. Results go to `build/ageing/CELL/MISSION.fst.csv`, and the committed report `reports/ageing.md` holds every cell under the three committed missions and `balanced_1h`, on both engines.
+
+## Phase-space engine
+
+The phase-space (PSB) engine is the method under study. It holds a device's history as three parameters, ΔVth_perm, ΔVth_tran and the healability H, and moves them 60 s at a time by interpolation on a phase space that the full engine has computed in advance for each 60 s step pattern (the phase-space paper, sections "Abstracted Defect Occupation" and "Phase Space Approach"). The arithmetic is in `src/nbti/psb.c` and the Tcl side in `lib/zulu_drift/psb.tcl`.
+
+### Conversions
+
+From an occupancy, ΔVth_perm and ΔVth_tran are the amplitude-weighted sums. H is read from the emission profile normalised by the capture profile: for each emission column, the transient shift it holds over the shift it would hold if every bin were at the capture profile 1 - exp(-t_c/τc) of the virtual stress time t_c that gives ΔVth_perm. The partially occupied band runs from the first to the last column whose ratio lies strictly between 0.05 and 0.95, out to the interpolated crossings with the columns beside it. Empty columns are left out. A band cut by an end of the map is carried on at the slope of its two outer columns, by one bin at most. The band width W is turned into H through a table of the width that the reconstruction itself gives for each H (0 to 12 decades in steps of 1/30, averaged over six edge positions within one bin, made non-decreasing, and carried on at a slope of one past 12). W of one bin or less, or below the table's first entry, gives H = 0. Continuous stress (ratio 1 in every column) and a fresh device therefore give H = 0.
+
+To an occupancy, we follow the paper's three steps with virtual times:
+
+1. t_c is found by bisection on log t_c so that the permanent bins at 1 - exp(-t_c/τc) give ΔVth_perm.
+2. Every transient bin gets the same capture profile over the whole emission range.
+3. The virtual relaxation time t_e is found by bisection on log t_e so that the transient shift is ΔVth_tran. Below t_e a bin is multiplied by exp(-t_e/τe). From t_e upward the slope rises linearly in log emission time from exp(-1) to full over H decades, so the slope always sits above the relaxation edge. The slope is never narrower than one bin, because a narrower one would make the shift jump as t_e crosses a bin centre.
+
+Both bisections take 48 steps, which narrows their 42-decade brackets to 1.5e-13 decade. The round trip from parameters to occupancy and back returns both shifts within 1e-3 mV and H within one bin above one bin, for states whose relaxation edge lies inside the map (`psb-2.1`).
+
+With t_e at zero nothing is relaxed, so the most transient shift the map holds at a given ΔVth_perm is the capture profile's own, the same for every H. This is the top of the scaled transient axis.
+
+### Phase spaces
+
+A step pattern is one minute as runs of stress probability (see "Minute patterns"). Its whole 60 s step is composed once into an affine map per bin. A phase space applies it at every grid point: the occupancy is reconstructed, stepped, and converted back. Each point holds the next state.
+
+The grid is kept in three coordinates that carry the same information as the parameters:
+
+| axis | points | range |
+|---|---|---|
+| virtual stress time t_c (stands for ΔVth_perm) | 64 | 0, then log-spaced from 0.1 s to the t_c of 1.1 times the ten-year continuous ΔVth_perm (14.85 mV) |
+| scaled transient shift x = ΔVth_tran over the most the map holds there | 64 | 0, then log-spaced from 1e-3 to 1 |
+| H | 16 | 0, one bin (1/3 decade), then evenly to the axis top |
+
+Using t_c in place of ΔVth_perm makes the permanent part exact under interpolation: the permanent bins only capture, so every step adds the pattern's stressed time to t_c whatever the other parameters are, and trilinear interpolation that is linear in t_c reproduces it. The H axis reaches 19 decades. That is 1.5 times the largest H that the full engine shows at any 60 s boundary of the calibration waveforms over a week (12.4 decades, the worst case), and no less than the largest H the measure can return, because PSB trajectories run above the full engine's H (see the review). The axes are generated by `make axes` (`flows/psb_axes.tcl`) into the committed file `psb/axes.txt`, so neither CI nor a planted fault moves them.
+
+The counts were set by measurement: PSB on the grid against PSB through the exact conversions, over one day of 30 s / 30 s and of the worst case. With 32 x 64 x 16 points the worst grid error was 2.0% and 7.6%, with 64 x 64 x 16 points 1.3% and 2.7%, and doubling the H or scaled axis instead changed little. The grid error of each run is reported beside its scenario. A phase space of 65,536 points takes about 8 s on one core of this machine.
+
+Phase spaces are built once a process, written to `build/psb/spaces/KEY.txt` (the key is an MD5 of the pattern, the axes and the map seed) and read back through a checking reader before use. The reader refuses a missing file, a cut file, a row out of order or of the wrong length, a value that is not a non-negative number, and a key or size that does not match the axes in use, each with the file and line.
+
+### Trajectories
+
+A trajectory starts fresh at (0, 0, 0) and takes the mission's patterns in turn. Each step interpolates the next state trilinearly. A next state beyond the t_c or H axis stops the run with an error (code `ZD PSB OFF_GRID`) naming the step. A next scaled transient shift above 1 is clamped to 1 and counted when it is at most 2% above, and stops the run beyond that. Continuous stress runs along the top of that axis, so its clamps are rounding (the largest is 2.2e-16 in the scenario runs).
+
+`age_cell CELL -mission NAME -engine psb` (the default engine) writes the same columns as the full engine to `build/ageing/CELL/MISSION.psb.csv`, for missions of whole minutes up to ten years, at 125 C. The engine sees only the 60 s boundaries, so its last column is the larger total at the two ends of the last minute.
+
+### Scenario study
+
+`run_scenarios` runs the documents' scenarios on one device with the synthetic map, from fresh, on both engines up to one day and on PSB alone beyond, and compares them at every 60 s boundary. The full engine runs a minute at a time from the occupancy it left. `-missions {CELL MISSION}` adds every stressed device of a discovered cell under a defined mission. `write_scenario_report` gives each run's end shifts, its worst ΔVth_tran error in percent of the full engine's and its worst ΔVth_perm error in mV with the minute of each, against the targets of 5% and 0.1 mV, its grid error, its clamps and its run times, and draws the trajectories with `reports/scenarios.gp`. It also gives a one-step error: a single exact step from the full engine's own parameters at the boundary before, which separates what one conversion loses from what the trajectory carries forward.
+
+| scenario | definition |
+|---|---|
+| `continuous` | stress throughout |
+| `30s_30s` | 30 s stress, 30 s relaxation |
+| `worst_case` | a 10 minute cycle of 4 min stress, 5 min relaxation, 20 s stress, 39.9 s relaxation and 100 ms stress |
+| `inv_1 XMP period_80s` | inv_1's pull-up under A at 0.0125 Hz and 50% duty, an 80 s period stepped over four minute patterns |
+
+The results are in `reports/scenarios.md`. Misses are listed there and in `signoff/pending`, and do not fail CI.
 
 ## Checks that the project owns
 
