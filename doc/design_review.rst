@@ -376,7 +376,7 @@ These were found by runs of the built engine against the full engine, not by a s
      - none within the method; listed as a miss
      - ``worst_case`` rows of ``reports/scenarios.md``; ``spec:scenario:worst_case``
    * - 3
-     - PSB trajectories run above the full engine's H: the worst case reached 14.4 decades after six days against the full engine's 12.4, and the expected minute of a lumped input at P = 0.5 reached 18 decades within six minutes against 10.6; an axis at the calibrated H stopped the one-week worst case and every lumped mission
+     - PSB trajectories run above the full engine's H. In development runs of ``flows/scenarios.tcl`` and ``flows/ageing.tcl`` with the H axis at 1.25 times the calibrated H (15 decades), the one-week worst case left the axis at 14.4 decades after six days, where the full engine's largest H over a day was 12.0, and ``balanced_1h`` left it at 18 decades in its sixth minute, where the full engine shows at most 10.6 for a lumped input
      - serious
      - the H axis reaches 1.5 times the calibrated H and no less than the largest H that the measure can return (19 decades)
      - the one-week rows of ``reports/scenarios.md``; ``reports/ageing.md`` under ``balanced``
@@ -391,7 +391,7 @@ These were found by runs of the built engine against the full engine, not by a s
      - the raised update and the phase-space step hold a bin at 1 at most
      - the scenario runs, which carry the occupancy from minute to minute
    * - 6
-     - 32 points on the stress-time axis left a grid error of 7.6% in the worst case over one day
+     - 32 points on the stress-time axis left a grid error of 7.6% in the worst case over one day (development runs, H axis to 15 decades)
      - minor
      - 64 points; the grid error of every run is reported
      - grid column of ``reports/scenarios.md``

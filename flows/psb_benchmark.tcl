@@ -33,16 +33,19 @@ dict for {name waveform} $cases {
     set walked [::zd::psb::walk $patterns {0 0 0} 1440]
     set psb [expr {([clock microseconds] - $started) / 1e6}]
     set started [clock microseconds]
+    ::zd::psb::walk $patterns {0 0 0} [expr {$::zd::fst::ten_years_ms / 60000}]
+    set ten_years [expr {([clock microseconds] - $started) / 1e6}]
+    set started [clock microseconds]
     set result [::nbti::run $map $waveform 0 $day]
     set fst [expr {([clock microseconds] - $started) / 1e6}]
     lassign [::zd::psb::shifts [dict get $walked state]] permanent transient
     puts [format "benchmark %s: FST %.3f s, PSB walk %.4f s, %d new phase spaces in %.1f s" $name $fst $psb $fresh $built]
     flush stdout
-    lappend rows [format "| %s | %d, %d new | %.1f | %.3f | %.4f | %.2g | %.4f, %.4f | %.4f, %.4f |" $name [llength $patterns] $fresh $built $fst $psb \
-                      [expr {$fst / $psb}] [dict get $result permanent] [dict get $result transient] $permanent $transient]
+    lappend rows [format "| %s | %d, %d new | %.1f | %.3f | %.4f | %.2g | %.2f | %.4f, %.4f | %.4f, %.4f |" $name [llength $patterns] $fresh $built $fst $psb \
+                      [expr {$fst / $psb}] $ten_years [dict get $result permanent] [dict get $result transient] $permanent $transient]
 }
-set lines [list "| scenario | minute patterns | phase-space construction (s) | FST per device-day (s) | PSB per device-day (s) | FST over PSB | FST ΔVth_perm, ΔVth_tran (mV) | PSB ΔVth_perm, ΔVth_tran (mV) |" \
-               "|---|---|---|---|---|---|---|---|" {*}$rows]
+set lines [list "| scenario | minute patterns | phase-space construction (s) | FST per device-day (s) | PSB per device-day (s) | FST over PSB | PSB ten years (s) | FST ΔVth_perm, ΔVth_tran (mV), one day | PSB ΔVth_perm, ΔVth_tran (mV), one day |" \
+               "|---|---|---|---|---|---|---|---|---|" {*}$rows]
 file mkdir [file dirname $output]
 set handle [open $output w]
 puts $handle [join $lines \n]

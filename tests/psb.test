@@ -249,6 +249,10 @@ test psb-4.6 {a scaled transient shift above 1 is clamped within the tolerance a
         [catch {::nbti::walk high {5 0.5 1} 1 -tolerance 0.0199} message] $message
 } -result {2 1.0 1 {the trajectory's transient shift is 1.02 of what the map holds at step 1, above the clamp tolerance of 0.0199}}
 
+test psb-4.8 {a state with a scaled transient shift above 1 or a negative value is refused} -body {
+    list [catch {::nbti::walk small {5 1.0000001 1} 1} one] $one [catch {::nbti::walk small {5 0.5 -1} 1} two] $two
+} -result {1 {a scaled transient shift of 1.0000001000000001 is above what the map holds} 1 {phase-space state value '-1' is not a non-negative number}}
+
 test psb-4.7 {spaces are taken in turn from the first one named} -body {
     ::nbti::space load stay {*}$small_axes [concat {*}[lmap {t x h} $small_values {list 3.0 0.25 0.5}]]
     ::nbti::space load grow {*}$small_axes [concat {*}[lmap {t x h} $small_values {list 20.0 0.25 0.5}]]
@@ -309,6 +313,20 @@ test psb-5.7 {garbled or missing axes fail with the file and line} -body {
     close $handle
     list [catch {::zd::psb::read_axes $path} one] $one [catch {::zd::psb::read_axes $path.none} two] $two
 } -match glob -result {1 {phase-space axes *axes.txt line 3: 'one' is not a non-negative number} 1 {phase-space axes file '*axes.txt.none' does not exist}}
+
+test psb-5.8 {the committed axes are what their generator gives from the committed calibration} -body {
+    set committed [::zd::psb::current_axes]
+    set made [::zd::psb::make_axes [dict get $committed largest_h]]
+    set misses {}
+    foreach key {permanent_top ten_year_permanent stress_time scaled healability} {
+        foreach want [dict get $committed $key] got [dict get $made $key] {
+            if {abs($want - $got) > 1e-9 * abs($want)} {
+                lappend misses "$key $want $got"
+            }
+        }
+    }
+    set misses
+} -result {}
 
 # ENGINE AGAINST ENGINE
 

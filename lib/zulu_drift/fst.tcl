@@ -186,25 +186,12 @@ proc ::zd::fst::read_map {path} {
     variable temperature
     variable vdd
     require_engine
-    set text [::zd::read_text $path "trap map"]
     set fields {}
     set transient {}
     set rows 0
-    set number 0
-    set ended 0
     set count {}
-    foreach line [split $text \n] {
-        incr number
+    foreach {number line} [::zd::records $path "trap map" "trap map"] {
         set where "trap map $path line $number"
-        if {[string trim $line] eq "" || [string match #* $line]} {
-            continue
-        }
-        if {$ended} {
-            error "$where: text after the end line"
-        }
-        if {[catch {llength $line}]} {
-            error "$where: not a list of words"
-        }
         set words [lassign $line key]
         if {$key ne "transient" && [dict exists $fields $key]} {
             error "$where: a second $key line"
@@ -238,9 +225,6 @@ proc ::zd::fst::read_map {path} {
                 lappend transient {*}$words
                 incr rows
             }
-            end {
-                set ended 1
-            }
             default {
                 error "$where: unknown key '$key'"
             }
@@ -250,9 +234,6 @@ proc ::zd::fst::read_map {path} {
                 error "$where: '$value' is not a number"
             }
         }
-    }
-    if {!$ended} {
-        error "trap map $path has no end line, so it is cut short"
     }
     foreach key {format seed log10_range per_decade corner permanent} {
         if {![dict exists $fields $key]} {
@@ -318,10 +299,10 @@ proc ::zd::fst::current_map {} {
 # Every PMOS of a discovered cell through the engine under a mission. A
 # never-stressed device gets zero. All waveforms are built and checked
 # before any run, so a refused mission runs nothing.
-proc ::zd::fst::age {cellname missionname} {
+# A discovered cell under a mission at the map's corner: the mission, the
+# discovery and the mission applied to the cell's inputs.
+proc ::zd::fst::prepare {cellname missionname} {
     variable temperature
-    variable week_ms
-    variable minute_ms
     if {![dict exists $::zd::discovered $cellname stress]} {
         error "$cellname is not discovered (discover_arcs $cellname first)"
     }
@@ -332,6 +313,31 @@ proc ::zd::fst::age {cellname missionname} {
     set discovery [dict get $::zd::discovered $cellname]
     set applied [::zd::mission::apply $mission $cellname [dict get $discovery inputs] \
                      [dict keys [dict get $discovery three_states]]]
+    return [list $mission $discovery $applied]
+}
+
+proc ::zd::fst::never_row {devicename entry counter} {
+    return [dict create device $devicename function [dict get $entry function] class never \
+                permanent 0.0 transient 0.0 total 0.0 peak 0.0 seconds 0.0 $counter 0]
+}
+
+proc ::zd::fst::device_row {devicename entry waveform figures} {
+    return [dict merge [dict create device $devicename function [dict get $entry function] \
+                            class [dict get $waveform class]] $figures \
+                [dict create total [expr {[dict get $figures permanent] + [dict get $figures transient]}]]]
+}
+
+# Rows of an engine's run, kept for the ageing report and written out.
+proc ::zd::fst::record {cellname missionname engine rows} {
+    dict set ::zd::aged $cellname $missionname $engine [dict create refused {} rows $rows]
+    write_results [file join $::zd::builddir ageing $cellname $missionname.$engine.csv] $rows
+    return $rows
+}
+
+proc ::zd::fst::age {cellname missionname} {
+    variable week_ms
+    variable minute_ms
+    lassign [prepare $cellname $missionname] mission discovery applied
     set duration [dict get $mission duration]
     set plans {}
     set refused {}
@@ -360,8 +366,7 @@ proc ::zd::fst::age {cellname missionname} {
     dict for {devicename waveform} $plans {
         set entry [dict get $discovery stress $devicename]
         if {$waveform eq ""} {
-            lappend rows [dict create device $devicename function [dict get $entry function] class never \
-                              permanent 0.0 transient 0.0 total 0.0 peak 0.0 seconds 0.0 updates 0]
+            lappend rows [never_row $devicename $entry updates]
             continue
         }
         if {![dict exists $done $waveform]} {
@@ -375,14 +380,9 @@ proc ::zd::fst::age {cellname missionname} {
                       [dict get $waveform class] $seconds]
             flush stdout
         }
-        set figures [dict get $done $waveform]
-        lappend rows [dict merge [dict create device $devicename function [dict get $entry function] \
-                                      class [dict get $waveform class]] $figures \
-                          [dict create total [expr {[dict get $figures permanent] + [dict get $figures transient]}]]]
+        lappend rows [device_row $devicename $entry $waveform [dict get $done $waveform]]
     }
-    dict set ::zd::aged $cellname $missionname fst [dict create refused {} rows $rows]
-    write_results [file join $::zd::builddir ageing $cellname $missionname.fst.csv] $rows
-    return $rows
+    return [record $cellname $missionname fst $rows]
 }
 
 proc ::zd::fst::write_results {path rows} {

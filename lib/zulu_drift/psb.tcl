@@ -87,25 +87,9 @@ proc ::zd::psb::write_axes {path axes generator} {
 proc ::zd::psb::read_axes {path} {
     variable axes_format
     set fields {}
-    set number 0
-    set ended 0
-    foreach line [split [::zd::read_text $path "phase-space axes file"] \n] {
-        incr number
+    foreach {number line} [::zd::records $path "phase-space axes file" "phase-space axes"] {
         set where "phase-space axes $path line $number"
-        if {[string trim $line] eq "" || [string match #* $line]} {
-            continue
-        }
-        if {$ended} {
-            error "$where: text after the end line"
-        }
-        if {[catch {llength $line}]} {
-            error "$where: not a list of words"
-        }
         set values [lassign $line key]
-        if {$key eq "end"} {
-            set ended 1
-            continue
-        }
         if {$key ni {format map_seed permanent_top ten_year_permanent largest_h stress_time scaled healability}} {
             error "$where: unknown key '$key'"
         }
@@ -124,9 +108,6 @@ proc ::zd::psb::read_axes {path} {
             error "$where: $key takes one value"
         }
         dict set fields $key $values
-    }
-    if {!$ended} {
-        error "phase-space axes $path has no end line, so it is cut short"
     }
     foreach key {format map_seed permanent_top ten_year_permanent largest_h stress_time scaled healability} {
         if {![dict exists $fields $key]} {
@@ -254,20 +235,8 @@ proc ::zd::psb::load_space {name path key} {
     set fields {}
     set values {}
     set rows 0
-    set number 0
-    set ended 0
-    foreach line [split [::zd::read_text $path "phase-space file"] \n] {
-        incr number
+    foreach {number line} [::zd::records $path "phase-space file" "phase space"] {
         set where "phase space $path line $number"
-        if {[string trim $line] eq "" || [string match #* $line]} {
-            continue
-        }
-        if {$ended} {
-            error "$where: text after the end line"
-        }
-        if {[catch {llength $line}]} {
-            error "$where: not a list of words"
-        }
         set words [lassign $line word]
         switch -- $word {
             format - key - size - pattern {
@@ -292,16 +261,10 @@ proc ::zd::psb::load_space {name path key} {
                 lappend values {*}$words
                 incr rows
             }
-            end {
-                set ended 1
-            }
             default {
                 error "$where: unknown key '$word'"
             }
         }
-    }
-    if {!$ended} {
-        error "phase space $path has no end line, so it is cut short"
     }
     foreach word {format key size} {
         if {![dict exists $fields $word]} {
@@ -349,21 +312,12 @@ proc ::zd::psb::shifts {state} {
 # since the phase-space engine sees only the 60 s boundaries.
 proc ::zd::psb::age {cellname missionname} {
     set minute_ms $::zd::mission::pattern_ms
-    if {![dict exists $::zd::discovered $cellname stress]} {
-        error "$cellname is not discovered (discover_arcs $cellname first)"
-    }
-    set mission [dict get $::zd::missions $missionname]
-    if {[dict get $mission temperature] != $::zd::fst::temperature} {
-        error "mission $missionname is at [dict get $mission temperature] C, and the trap map is defined at $::zd::fst::temperature C only"
-    }
+    lassign [::zd::fst::prepare $cellname $missionname] mission discovery applied
     set duration [dict get $mission duration]
     if {$duration % $minute_ms} {
         error "mission $missionname lasts $duration ms, and the phase-space engine steps whole minutes of $minute_ms ms"
     }
     set minutes [expr {$duration / $minute_ms}]
-    set discovery [dict get $::zd::discovered $cellname]
-    set applied [::zd::mission::apply $mission $cellname [dict get $discovery inputs] \
-                     [dict keys [dict get $discovery three_states]]]
     set plans {}
     dict for {devicename entry} [dict get $discovery stress] {
         if {1 ni [dict get $entry truth]} {
@@ -380,8 +334,7 @@ proc ::zd::psb::age {cellname missionname} {
     dict for {devicename plan} $plans {
         set entry [dict get $discovery stress $devicename]
         if {$plan eq ""} {
-            lappend rows [dict create device $devicename function [dict get $entry function] class never \
-                              permanent 0.0 transient 0.0 total 0.0 peak 0.0 seconds 0.0 clamps 0]
+            lappend rows [::zd::fst::never_row $devicename $entry clamps]
             continue
         }
         lassign $plan waveform patterns
@@ -399,24 +352,18 @@ proc ::zd::psb::age {cellname missionname} {
                       [llength $patterns] $seconds]
             flush stdout
         }
-        set figures [dict get $done $patterns]
-        lappend rows [dict merge [dict create device $devicename function [dict get $entry function] \
-                                      class [dict get $waveform class]] $figures \
-                          [dict create total [expr {[dict get $figures permanent] + [dict get $figures transient]}]]]
+        lappend rows [::zd::fst::device_row $devicename $entry $waveform [dict get $done $patterns]]
     }
-    dict set ::zd::aged $cellname $missionname psb [dict create refused {} rows $rows]
-    ::zd::fst::write_results [file join $::zd::builddir ageing $cellname $missionname.psb.csv] $rows
-    return $rows
+    return [::zd::fst::record $cellname $missionname psb $rows]
 }
 
 # CALIBRATION
 # The H axis reaches past the largest H that the full engine shows at any
 # 60 s boundary of these waveforms over a week, and past any H that the
-# measure can return. Phase-space trajectories run above the full engine's
-# H: the worst case to 14.4 decades in six days, and the expected minute of
-# a lumped input at P = 0.5 to 18 decades within six minutes, where the
-# full engine stays below 10.6. Lumped waveforms are drawn for an hour
-# only, because the full engine draws every millisecond.
+# measure can return, because phase-space trajectories run above the full
+# engine's H in the worst case and under the expected minute of a lumped
+# input. Lumped waveforms are drawn for an hour only, because the full
+# engine draws every millisecond.
 
 proc ::zd::psb::calibration_waveforms {} {
     variable scenarios
@@ -571,10 +518,7 @@ proc ::zd::psb::run_scenarios {names durations cases} {
 
     # missions: every stressed device of the cell over the mission
     foreach {cellname missionname} $cases {
-        set mission [dict get $::zd::missions $missionname]
-        set discovery [dict get $::zd::discovered $cellname]
-        set applied [::zd::mission::apply $mission $cellname [dict get $discovery inputs] \
-                         [dict keys [dict get $discovery three_states]]]
+        lassign [::zd::fst::prepare $cellname $missionname] mission discovery applied
         set ms [dict get $mission duration]
         if {$ms % $::zd::mission::pattern_ms || $ms > $day} {
             error "mission $missionname lasts [dict get $mission duration_text], where the study compares whole minutes up to one day"

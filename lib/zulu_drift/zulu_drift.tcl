@@ -23,6 +23,36 @@ proc ::zd::read_text {path description} {
     return $text
 }
 
+# Lines of a keyword file as NUMBER WORDS pairs, leaving out blank and
+# comment lines, up to its end line. MISSING names the file when it does
+# not exist, and KIND starts every other error.
+proc ::zd::records {path missing kind} {
+    set records {}
+    set number 0
+    set ended 0
+    foreach line [split [read_text $path $missing] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        if {$ended} {
+            error "$kind $path line $number: text after the end line"
+        }
+        if {[catch {llength $line}]} {
+            error "$kind $path line $number: not a list of words"
+        }
+        if {[lindex $line 0] eq "end"} {
+            set ended 1
+            continue
+        }
+        lappend records $number $line
+    }
+    if {!$ended} {
+        error "$kind $path has no end line, so it is cut short"
+    }
+    return $records
+}
+
 foreach part {kit netlist spice timing discover stress mission waveform fst psb table char liberty report verilog sta path disable mapping commands} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

@@ -719,6 +719,10 @@ static int GetState(Tcl_Interp *interp, Tcl_Obj *list, double *state)
             return TCL_ERROR;
         }
     }
+    if (state[1] > 1.0) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("a scaled transient shift of %.17g is above what the map holds", state[1]));
+        return TCL_ERROR;
+    }
     return TCL_OK;
 }
 
@@ -822,7 +826,7 @@ static int PsbCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
             Tcl_Obj *pair[2];
             CaptureProfile(&work, logTc);
             pair[0] = Tcl_NewDoubleObj(PermanentAt(map, logTc));
-            pair[1] = Tcl_NewDoubleObj(fmin(state[1], 1.0) * Reach(&work));
+            pair[1] = Tcl_NewDoubleObj(state[1] * Reach(&work));
             Tcl_SetObjResult(interp, Tcl_NewListObj(2, pair));
             code = TCL_OK;
         }
@@ -834,7 +838,7 @@ static int PsbCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
             double *occupancy = (double *)ckalloc(sizeof(double) * Occupancies(map));
             State next;
             if (ExactStep(&work, map, pattern, state[0] > 0.0 ? log10(state[0]) : -INFINITY,
-                          fmin(state[1], 1.0), state[2], occupancy, &next) != TCL_OK) {
+                          state[1], state[2], occupancy, &next) != TCL_OK) {
                 Tcl_SetObjResult(interp, Tcl_NewStringObj("the step leaves the permanent shift the map holds", -1));
             } else {
                 Tcl_SetObjResult(interp, StateDict(&next));
