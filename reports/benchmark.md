@@ -33,3 +33,16 @@ One device on one core (`taskset -c 0`), each run in a process of its own so tha
 The 1 h and 1 d rows are `tclsh flows/fst_benchmark.tcl` at commit 56e5528. The one-week row is `tclsh flows/fst_benchmark.tcl week` on the extension of commit c94e5e3, whose integration code 56e5528 left unchanged (it added input checks only). Other work ran on other cores meanwhile. The lumped day took 110 s in the run at c94e5e3 and 124 s in this one, so wall times move by about 10% between runs. A lumped week fits in 7.2 MB, far inside the 1 GB allowed, because the extension draws 65,536 ms at a time. A lumped hour takes under 5 s, so the `balanced_1h` ageing of the CI sample (seven distinct lumped devices) adds about 35 s to CI.
 
 `.ci/run` on a clean clone of commit 8671271 (empty HOME, `taskset -c 4,5`) passed in 38 minutes on this machine, with another CI run of the same size on two other cores for its first 15 minutes. Its counts equal the CI row above (30 sessions, 4,247 transients, 56 operating points, 1 rerun), but the ngspice wall time was 1,340 s against 689 s. The tcltest suites, which ran after the other CI run had ended, took 670 s against 5.7 min. A transient therefore took about twice as long as in the run of the CI row. The full switching-trap part of CI took about 50 s: the trap map report, the ageing of the sample (38 s, seven lumped hours) and `tests/fst.test`. The same `.ci/run` at commit 3e7a74e, alone on the machine under `taskset -c 0,1`, passed in 33 min 11 s (ngspice wall time 1,200 s, tcltest 618 s), against 25 min 17 s for `.ci/run` at 019ef27 on this kind of machine before the engine was added. The engine accounts for about 50 s of that difference, and the rest is slower transients on the day.
+
+## Phase-space engine against the full engine
+
+One device on each engine, from fresh, on one core (`taskset -c 7`), by `bin/zulu-drift flows/psb_benchmark.tcl` at commit 8ee3b29. `flows/ageing.tcl` ran on another core meanwhile. Construction is the time to build each new phase space of the scenario's minute patterns (65,536 points each). The worst case has ten minute patterns, of which two were new, because its stress minute had been built for continuous stress. A PSB day is 1,440 trilinear steps and ten PSB years are 5,256,000. The FST day is one `nbti::run` call.
+
+| scenario | minute patterns | phase-space construction (s) | FST per device-day (s) | PSB per device-day (s) | FST over PSB | PSB ten years (s) | FST ΔVth_perm, ΔVth_tran (mV), one day | PSB ΔVth_perm, ΔVth_tran (mV), one day |
+|---|---|---|---|---|---|---|---|---|
+| continuous | 1, 1 new | 5.9 | 0.000 | 0.0090 | 0.049 | 1.00 | 2.7559, 6.2858 | 2.7559, 6.2858 |
+| 30 s / 30 s | 1, 1 new | 5.2 | 0.001 | 0.0136 | 0.047 | 1.22 | 2.4327, 0.4844 | 2.4327, 0.5847 |
+| worst case | 10, 2 new | 10.2 | 0.001 | 0.0859 | 0.0086 | 1.23 | 2.3760, 0.8473 | 2.3760, 0.9168 |
+| lumped, P1 = 0.5 | 1, 1 new | 5.6 | 99.3 | 0.0119 | 8.4e3 | 1.45 | 2.4327, 0.5581 | 2.4327, 0.5124 |
+
+The paper reports PSB more than three orders of magnitude faster than a full model that steps every millisecond. We stand there only for a lumped waveform, which our full engine must also step millisecond by millisecond: one device-day takes 99 s on FST and 12 ms on PSB, about 8,400 times less, once its 5.6 s phase space is built. For a periodic waveform our full engine is faster than PSB, because it composes one cycle into an affine map per bin and raises it in one update, so a day costs about a millisecond. A phase space costs 5 to 6 s, once per pattern and process, so PSB repays it on a lumped waveform after about 6 s of FST time, that is, a few lumped minutes. Ten years of a device cost PSB 1.0 to 1.5 s, where FST refuses a lumped waveform past one week.
