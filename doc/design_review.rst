@@ -366,7 +366,7 @@ These were found by runs of the built engine against the full engine, not by a s
      - fix, or reason for none
      - test or run
    * - 1
-     - under 30 s / 30 s the full engine's band grows from the 30 s relaxation edge to emission times near the elapsed time (H 2.5 decades at 1 hour, 3.8 at 1 day), while PSB's stays near 1.1: each column loses only a few percent a minute, below the 0.95 edge of the band, and the next reconstruction fills it again; PSB's ΔVth_tran runs 4% high at 1 hour and 21% high at 1 day, where a single step from the full engine's own parameters is off by 2% to 4%
+     - under 30 s / 30 s the full engine's band grows from the 30 s relaxation edge to emission times near the elapsed time (H 2.5 decades at 1 hour and 3.8 at 1 day, while PSB's stayed near 1.1, in a development run of the exact conversions): each column loses only a few percent a minute, below the 0.95 edge of the band, and the next reconstruction fills it again; PSB's ΔVth_tran runs 4% high at 1 hour and 21% high at 1 day, where a single step from the full engine's own parameters is off by 2% to 4%
      - serious
      - none within the method: the band edges and the reconstruction are the documents'; the miss is listed and the one-step error reported beside it
      - ``30s_30s`` rows and the one-step column of ``reports/scenarios.md``; ``spec:scenario:30s_30s``
