@@ -395,4 +395,8 @@ These were found by runs of the built engine against the full engine, not by a s
      - minor
      - 64 points; the grid error of every run is reported
      - grid column of ``reports/scenarios.md``
-
+   * - 7
+     - with the relaxation edge at the map's lower end the band is cut by the end of the map; carried on without a limit, H = 3 read back as 3.42, and with the one-bin limit H = 5 at 2 mV and 3.5 mV reads back as 2.76
+     - minor
+     - the band is carried on by one bin at most, which keeps H = 3 within a bin (2.86); the lower reading of wider bands is listed
+     - ``psb-2.1``; ``psb-2.3`` (listed miss, ``psb:h_at_map_end``)

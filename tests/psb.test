@@ -109,6 +109,16 @@ test psb-2.1 {parameters to occupancy and back: both shifts within 1e-3 mV, H wi
     set misses
 } -result {}
 
+# Listed miss (signoff/pending, psb:h_at_map_end): with the relaxation edge
+# at the map's lower end the band is cut there and carried on by one bin
+# at most, so H reads low. The case holds the miss as measured; it fails
+# once the miss is mended, and the pending row goes with it.
+test psb-2.3 {listed miss: a band cut by the map's lower end reads H more than one bin low} -body {
+    set back [measured [::nbti::psb occupancy $mapname 2.0 3.5 5.0]]
+    set h [dict get $back healability]
+    list [expr {abs([dict get $back transient] - 3.5) < 1e-3}] [expr {5.0 - $h > $::bin}] [format %.2f $h]
+} -result {1 1 2.76}
+
 test psb-2.2 {a shift beyond what the map holds is refused} -body {
     list [catch {::nbti::psb occupancy $mapname 1000.0 0 0} one] $one \
         [catch {::nbti::psb occupancy $mapname 2.0 100.0 0} two] $two

@@ -161,7 +161,7 @@ To an occupancy, we follow the paper's three steps with virtual times:
 2. Every transient bin gets the same capture profile over the whole emission range.
 3. The virtual relaxation time t_e is found by bisection on log t_e so that the transient shift is ΔVth_tran. Below t_e a bin is multiplied by exp(-t_e/τe). From t_e upward the slope rises linearly in log emission time from exp(-1) to full over H decades, so the slope always sits above the relaxation edge. The slope is never narrower than one bin, because a narrower one would make the shift jump as t_e crosses a bin centre.
 
-Both bisections take 48 steps, which narrows their 42-decade brackets to 1.5e-13 decade. The round trip from parameters to occupancy and back returns both shifts within 1e-3 mV and H within one bin above one bin, for states whose relaxation edge lies inside the map (`psb-2.1`).
+Both bisections take 48 steps, which narrows their 42-decade brackets to 1.5e-13 decade. The round trip from parameters to occupancy and back returns both shifts within 1e-3 mV and H within one bin above one bin, for states whose relaxation edge lies inside the map (`psb-2.1`). With the edge at the map's lower end the band is cut there and H reads low: H = 5 at 2 mV and 3.5 mV reads back as 2.76 (`psb-2.3`, a listed miss).
 
 With t_e at zero nothing is relaxed, so the most transient shift the map holds at a given ΔVth_perm is the capture profile's own, the same for every H. This is the top of the scaled transient axis.
 
