@@ -36,7 +36,6 @@ proc ::zd::psb::make_axes {largest_h} {
     variable stress_time_least
     variable counts
     set mapname [dict get [::zd::fst::current_map] name]
-    set seconds [expr {$::zd::fst::ten_years_ms / 1000.0}]
     set ten_year [::nbti::run $mapname {class periodic cycle 60000 runs {1 60000}} 0 $::zd::fst::ten_years_ms]
     set permanent_top [expr {$permanent_margin * [dict get $ten_year permanent]}]
     set stress_top [lindex [::nbti::psb state $mapname $permanent_top 0 0] 0]
@@ -147,8 +146,8 @@ proc ::zd::psb::current_axes {} {
     return [dict get $axes $path]
 }
 
-# The largest H of an FST run of WAVEFORM over MINUTES, at every 60 s
-# boundary, with the shifts there.
+# Shifts and H of an FST run of WAVEFORM from fresh at every 60 s boundary
+# of MINUTES minutes.
 proc ::zd::psb::fst_boundaries {waveform minutes} {
     set mapname [dict get [::zd::fst::current_map] name]
     set occupancy {}
