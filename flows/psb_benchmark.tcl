@@ -14,11 +14,7 @@ set map [dict get [::zd::fst::current_map] name]
 ::zd::psb::current_axes
 set rows {}
 dict for {name waveform} $cases {
-    if {[dict get $waveform class] eq "lumped"} {
-        set patterns [list [::zd::waveform::expected $waveform 0 60000]]
-    } else {
-        set patterns [::zd::psb::minute_patterns $waveform]
-    }
+    set patterns [::zd::waveform::patterns $waveform]
     set built 0.0
     set fresh 0
     foreach runs $patterns {

@@ -10,12 +10,6 @@ set mapname [dict get $map name]
 set bins [dict get $map bins]
 set cells [expr {$bins * $bins + $bins}]
 
-proc load_cell {cellname} {
-    lassign [committed_discovery $cellname] cell discovery
-    dict set discovery stress [::zd::stress::table $cell $discovery]
-    dict set ::zd::cells $cellname $cell
-    dict set ::zd::discovered $cellname $discovery
-}
 foreach cellname {inv_1 nand3_1 ebufn_2} {
     load_cell $cellname
 }

@@ -4,12 +4,6 @@ package require zulu_drift
 source [file join $root tests support.tcl]
 
 # A cell as discover_arcs leaves it, from its committed discovery output.
-proc load_cell {cellname} {
-    lassign [committed_discovery $cellname] cell discovery
-    dict set discovery stress [::zd::stress::table $cell $discovery]
-    dict set ::zd::cells $cellname $cell
-    dict set ::zd::discovered $cellname $discovery
-}
 
 foreach cellname {inv_1 aoi22_1 ebufn_2} {
     load_cell $cellname
@@ -357,20 +351,20 @@ test mission-5.6 {a lumped waveform is the stress function of its input draws} -
 test mission-5.7 {minute patterns of an 80 s period: four, each a minute of the waveform} -body {
     set applied [applied {-duration 1h -temperature 125 -frequency {A 0.0125} -duty {A 0.5}}]
     set waveform [::zd::waveform::build $inverter $applied]
-    set patterns [::zd::waveform::patterns $waveform $applied]
+    set patterns [::zd::waveform::patterns $waveform]
     list [llength $patterns] [lindex $patterns 0] [lindex $patterns 1] [lindex $patterns 3]
 } -result {4 {0 40000 1 20000} {1 20000 0 40000} {0 20000 1 40000}}
 
 test mission-5.8 {a lumped mission gives its expected minute as its pattern} -body {
     set applied [applied {-duration 1h -temperature 125 -default_probability 0.3 -seed 5}]
     set waveform [::zd::waveform::build $inverter $applied]
-    concat {*}[::zd::waveform::patterns $waveform $applied]
+    concat {*}[::zd::waveform::patterns $waveform]
 } -match near -result {0.7 60000}
 
 test mission-5.8b {a lumped device with a periodic source has the stress probability of each part of its minutes} -body {
     set applied [applied {-duration 1h -temperature 125 -frequency {A 0.0125} -duty {A 0.5} -float_high 0.4} A Z]
     set waveform [::zd::waveform::build [dict create variables {A Z} truth {0 0 0 1}] $applied]
-    concat {*}[lrange [::zd::waveform::patterns $waveform $applied] 0 1]
+    concat {*}[lrange [::zd::waveform::patterns $waveform] 0 1]
 } -match near -result {0.4 40000 0.0 20000 0.0 20000 0.4 40000}
 
 test mission-5.9 {a device that depends on only some inputs keeps only those} -body {
@@ -382,7 +376,7 @@ test mission-5.9 {a device that depends on only some inputs keeps only those} -b
 test mission-5.11 {a lumped device with periodic sources is stepped over the mission's minute patterns} -body {
     set applied [applied {-duration 1h -temperature 125 -frequency {A 0.0125} -duty {A 0.5} -float_high 0.5} A Z]
     set waveform [::zd::waveform::build [dict create variables {A Z} truth {0 0 0 1}] $applied]
-    list [dict get $waveform class] [dict get $waveform cycle] [llength [::zd::waveform::patterns $waveform $applied]]
+    list [dict get $waveform class] [dict get $waveform cycle] [llength [::zd::waveform::patterns $waveform]]
 } -result {lumped 80000 4}
 
 test mission-5.12 {a lumped device with an 80 s periodic source is counted over whole common periods} -body {

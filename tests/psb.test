@@ -350,7 +350,7 @@ test psb-6.1 {after 1 hour of continuous stress PSB is within 0.5% of FST on bot
 
 test psb-6.2 {the 1 hour worst case runs through without leaving the grid} -body {
     set worst [dict get $::zd::psb::scenarios worst_case waveform]
-    set walked [::zd::psb::walk [::zd::psb::minute_patterns $worst] {0 0 0} 60]
+    set walked [::zd::psb::walk [::zd::waveform::patterns $worst] {0 0 0} 60]
     expr {[lindex [dict get $walked state] 0] > 0}
 } -result 1
 
@@ -402,12 +402,6 @@ test psb-7.4 {the targets hold at their limits and are missed just past them} -b
 
 # AGEING COMMAND
 
-proc load_cell {cellname} {
-    lassign [committed_discovery $cellname] cell discovery
-    dict set discovery stress [::zd::stress::table $cell $discovery]
-    dict set ::zd::cells $cellname $cell
-    dict set ::zd::discovered $cellname $discovery
-}
 load_cell inv_1
 source [file join $root missions period_80s.tcl]
 

@@ -57,6 +57,15 @@ set ::project_root [file dirname [file dirname [file normalize [info script]]]]
 
 # A cell and its discovery, with the stressed-device table, from the
 # committed discovery output in tests/cases; no ngspice is run.
+# A committed discovery loaded as discover_arcs leaves it, with the stress
+# table.
+proc load_cell {cellname} {
+    lassign [committed_discovery $cellname] cell discovery
+    dict set discovery stress [::zd::stress::table $cell $discovery]
+    dict set ::zd::cells $cellname $cell
+    dict set ::zd::discovered $cellname $discovery
+}
+
 proc committed_discovery {cellname} {
     set cell [::zd::netlist::read [file join $::project_root cells $cellname.sp] $cellname]
     set output [read_text [file join $::project_root tests cases discover_$cellname.out]]

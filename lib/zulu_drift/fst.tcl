@@ -316,6 +316,20 @@ proc ::zd::fst::prepare {cellname missionname} {
     return [list $mission $discovery $applied]
 }
 
+# Waveform of every PMOS under the applied mission, {} for a device that
+# is never stressed.
+proc ::zd::fst::waveforms {discovery applied} {
+    set result {}
+    dict for {devicename entry} [dict get $discovery stress] {
+        if {1 ni [dict get $entry truth]} {
+            dict set result $devicename {}
+        } else {
+            dict set result $devicename [::zd::waveform::build $entry $applied]
+        }
+    }
+    return $result
+}
+
 proc ::zd::fst::never_row {devicename entry counter} {
     return [dict create device $devicename function [dict get $entry function] class never \
                 permanent 0.0 transient 0.0 total 0.0 peak 0.0 seconds 0.0 $counter 0]
@@ -339,18 +353,12 @@ proc ::zd::fst::age {cellname missionname} {
     variable minute_ms
     lassign [prepare $cellname $missionname] mission discovery applied
     set duration [dict get $mission duration]
-    set plans {}
+    set plans [waveforms $discovery $applied]
     set refused {}
-    dict for {devicename entry} [dict get $discovery stress] {
-        if {1 ni [dict get $entry truth]} {
-            dict set plans $devicename {}
-            continue
-        }
-        set waveform [::zd::waveform::build $entry $applied]
-        if {[dict get $waveform class] eq "lumped" && $duration > $week_ms} {
+    dict for {devicename waveform} $plans {
+        if {$waveform ne "" && [dict get $waveform class] eq "lumped" && $duration > $week_ms} {
             lappend refused $devicename
         }
-        dict set plans $devicename $waveform
     }
     if {[llength $refused]} {
         set message [format "%s under %s: %s %s a lumped waveform, and the mission's %s (%s ms) is longer than one week (%s ms), as far as the full switching-trap engine draws lumped milliseconds; the phase-space engine serves longer missions" \

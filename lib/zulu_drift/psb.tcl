@@ -317,26 +317,18 @@ proc ::zd::psb::age {cellname missionname} {
         error "mission $missionname lasts $duration ms, and the phase-space engine steps whole minutes of $minute_ms ms"
     }
     set minutes [expr {$duration / $minute_ms}]
-    set plans {}
-    dict for {devicename entry} [dict get $discovery stress] {
-        if {1 ni [dict get $entry truth]} {
-            dict set plans $devicename {}
-            continue
-        }
-        set waveform [::zd::waveform::build $entry $applied]
-        dict set plans $devicename [list $waveform [::zd::waveform::patterns $waveform $applied]]
-    }
+    set plans [::zd::fst::waveforms $discovery $applied]
     current_axes
 
     set done {}
     set rows {}
-    dict for {devicename plan} $plans {
+    dict for {devicename waveform} $plans {
         set entry [dict get $discovery stress $devicename]
-        if {$plan eq ""} {
+        if {$waveform eq ""} {
             lappend rows [::zd::fst::never_row $devicename $entry clamps]
             continue
         }
-        lassign $plan waveform patterns
+        set patterns [::zd::waveform::patterns $waveform]
         if {![dict exists $done $patterns]} {
             set started [clock microseconds]
             set walked [walk $patterns {0 0 0} [expr {$minutes - 1}]]
@@ -404,16 +396,6 @@ proc ::zd::psb::calibrate {} {
 # full engine runs a minute at a time from the occupancy it left, and is
 # skipped past one day, as the study runs a week on the phase-space engine
 # only.
-
-proc ::zd::psb::minute_patterns {waveform} {
-    set cycle [dict get $waveform cycle]
-    set count [expr {[::zd::mission::lcm $cycle $::zd::mission::pattern_ms] / $::zd::mission::pattern_ms}]
-    set patterns {}
-    for {set minute 0} {$minute < $count} {incr minute} {
-        lappend patterns [::zd::waveform::expand $waveform [expr {$minute * $::zd::mission::pattern_ms}] $::zd::mission::pattern_ms]
-    }
-    return $patterns
-}
 
 proc ::zd::psb::compare {waveform patterns minutes run_fst} {
     foreach runs $patterns {
@@ -504,7 +486,7 @@ proc ::zd::psb::run_scenarios {names durations cases} {
     current_axes
     foreach name $names {
         set waveform [dict get $scenarios $name waveform]
-        set patterns [minute_patterns $waveform]
+        set patterns [::zd::waveform::patterns $waveform]
         foreach text $durations {
             set ms [::zd::mission::duration $text]
             set outcome [compare $waveform $patterns [expr {$ms / $::zd::mission::pattern_ms}] [expr {$ms <= $day}]]
@@ -522,14 +504,13 @@ proc ::zd::psb::run_scenarios {names durations cases} {
         if {$ms % $::zd::mission::pattern_ms || $ms > $day} {
             error "mission $missionname lasts [dict get $mission duration_text], where the study compares whole minutes up to one day"
         }
-        dict for {devicename entry} [dict get $discovery stress] {
-            if {1 ni [dict get $entry truth]} {
+        dict for {devicename waveform} [::zd::fst::waveforms $discovery $applied] {
+            if {$waveform eq ""} {
                 continue
             }
-            set waveform [::zd::waveform::build $entry $applied]
-            set outcome [compare $waveform [::zd::waveform::patterns $waveform $applied] \
-                             [expr {$ms / $::zd::mission::pattern_ms}] 1]
-            dict set outcome title "$cellname $devicename under $missionname ([dict get $waveform class], [llength [::zd::waveform::patterns $waveform $applied]] minute patterns)"
+            set patterns [::zd::waveform::patterns $waveform]
+            set outcome [compare $waveform $patterns [expr {$ms / $::zd::mission::pattern_ms}] 1]
+            dict set outcome title "$cellname $devicename under $missionname ([dict get $waveform class], [llength $patterns] minute patterns)"
             dict set results "$cellname $devicename $missionname" [dict get $mission duration_text] $outcome
             puts [format "scenario %s %s %s: %s" $cellname $devicename $missionname [summary $outcome]]
             flush stdout

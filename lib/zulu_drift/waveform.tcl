@@ -309,17 +309,15 @@ proc ::zd::waveform::counts {waveform} {
 # MINUTE PATTERNS
 
 # The 60 s step patterns of the phase-space engine, as runs {LEVEL MS ...}:
-# minute by minute over the common period of the mission's periodic inputs
-# and 60 s. A lumped waveform gives its expected minutes, in which LEVEL is
-# the probability that a millisecond is stressed, because one seeded
-# minute carries a duty error of several percent.
-proc ::zd::waveform::patterns {waveform applied} {
+# minute by minute over the common period of the waveform's cycle and 60 s,
+# which the mission has already held to 60 minutes. A lumped waveform gives
+# its expected minutes, in which LEVEL is the probability that a
+# millisecond is stressed, because one seeded minute carries a duty error
+# of several percent.
+proc ::zd::waveform::patterns {waveform} {
     set minute_ms $::zd::mission::pattern_ms
-    set count [dict get $applied patterns]
+    set count [expr {[::zd::mission::lcm [dict get $waveform cycle] $minute_ms] / $minute_ms}]
     set lumped [expr {[dict get $waveform class] eq "lumped"}]
-    if {$lumped && [dict get $waveform cycle] == 1} {
-        set count 1
-    }
     set result {}
     for {set minute 0} {$minute < $count} {incr minute} {
         if {$lumped} {

@@ -71,6 +71,20 @@ static double PermanentAt(const Map *map, double logTc)
     return sum;
 }
 
+/* Bisection on log10 t_c between LOW and HIGH, which bracket the root. */
+static double BisectCapture(const Map *map, double permanent, double low, double high, int steps)
+{
+    for (int step = 0; step < steps; step++) {
+        double middle = 0.5 * (low + high);
+        if (PermanentAt(map, middle) < permanent) {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    return 0.5 * (low + high);
+}
+
 /* log10 of t_c; -inf for no shift, NAN beyond what the map holds */
 static double CaptureLog(const Map *map, double permanent)
 {
@@ -82,15 +96,7 @@ static double CaptureLog(const Map *map, double permanent)
     if (PermanentAt(map, high) <= permanent) {
         return NAN;
     }
-    for (int step = 0; step < BISECTIONS; step++) {
-        double middle = 0.5 * (low + high);
-        if (PermanentAt(map, middle) < permanent) {
-            low = middle;
-        } else {
-            high = middle;
-        }
-    }
-    return 0.5 * (low + high);
+    return BisectCapture(map, permanent, low, high, BISECTIONS);
 }
 
 /* The same search on a bracket of 0.1 decade around GUESS, when the root
@@ -102,15 +108,7 @@ static double CaptureLogNear(const Map *map, double permanent, double guess)
         || PermanentAt(map, high) <= permanent) {
         return CaptureLog(map, permanent);
     }
-    for (int step = 0; step < 32; step++) {
-        double middle = 0.5 * (low + high);
-        if (PermanentAt(map, middle) < permanent) {
-            low = middle;
-        } else {
-            high = middle;
-        }
-    }
-    return 0.5 * (low + high);
+    return BisectCapture(map, permanent, low, high, 32);
 }
 
 static void CaptureProfile(Work *work, double logTc)

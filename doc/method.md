@@ -105,7 +105,7 @@ Stress probability and transition density are counted from the built waveform, o
 
 ## Minute patterns
 
-The phase-space engine steps a mission 60 s at a time. A waveform is cut minute by minute over the common period of the mission's periodic inputs and 60 s, one pattern a minute, so an 80 s period (0.0125 Hz) gives four patterns. A mission whose common period with 60 s does not close within 60 minutes is refused (a 61 s period closes after 61 minutes), and so is an input whose periods do not land on a whole millisecond within 60 minutes (0.0167 Hz).
+The phase-space engine steps a mission 60 s at a time. A device's waveform is cut minute by minute over the common period of its own cycle and 60 s, one pattern a minute, so an 80 s period (0.0125 Hz) gives four patterns. A mission whose common period with 60 s does not close within 60 minutes is refused (a 61 s period closes after 61 minutes), and so is an input whose periods do not land on a whole millisecond within 60 minutes (0.0167 Hz).
 
 A lumped waveform gets its expected minutes instead of seeded ones, because one seeded minute carries a duty error of several percent. Its lumped inputs are drawn afresh each millisecond, so each millisecond's stress probability follows from the input probabilities and the stress truth table alone, given the levels of any periodic or constant inputs. A pattern is then a list of runs of stress probability, such as `{0.75 60000}` for inv_1 at P(A) = 0.25, or `{0.4 40000 0.0 20000}` for a three-state device held high with probability 0.4 while an 80 s input is low. Because the milliseconds are independent and every bin's step is affine, the expected step is exactly the product of the expected one-millisecond maps. The mean of 60 seeded minutes agrees with it within four standard errors (`psb-3.3`), while a probability 0.05 off falls far outside on the permanent shift.
 
