@@ -39,7 +39,7 @@ First review
      - H-zero fault rests on a listed miss, and the Markov chains were too fast for the 0.1 s relaxation to matter
      - serious
      - P10 = 0.02 per ms; a tcltest at 5% on the P1 = 2/3 relaxation case; case and fault stay pending if the clean PSB misses
-     - issue for the PSB engine; ``spec:fault:h_zero`` is pending
+     - ``tests/faults/h_zero.test``, run by the ``h_zero`` [[fault]] entry of ``signoff/zulu-drift.toml``. The clean PSB misses both of its bounds (``scenario-6.1``, a listed miss: +97.41% on ΔVth_tran at minute 1 and +15.43 decades of H at minute 8), so the fault is not caught and ``zulu-drift:faults:h_zero`` stands in ``signoff/pending`` with those errors
    * - 6
      - floating output stress is not a function of the inputs (ebufn_2 with TE_B high)
      - serious
@@ -73,8 +73,8 @@ First review
    * - 12
      - one phase space per Markov minute costs 18,720 phase spaces for one day
      - serious
-     - one pattern per scenario from one seeded minute
-     - issue for the scenario study
+     - one pattern per scenario: first planned as one seeded minute, built as the expected minute of the chain (row 25), and for power gating two patterns, the idle minute and the expected active minute
+     - ``scenario-3.1`` to ``scenario-3.3``; pattern counts and construction times in the run-time section of ``reports/scenarios.md`` and in ``reports/benchmark.md``
    * - 13
      - derate ratio has a pole where fresh delay is near zero or negative
      - minor
@@ -189,7 +189,17 @@ The plan and the work orders for stress extraction and both ageing engines were 
      - run through the mission builder, the 100 Hz scenarios at 10% and 90% duty would become lumped
      - minor
      - scenarios define their waveforms directly on the 1 ms base; the 5 ms rule is for missions
-     - issue for the scenario study
+     - ``scenario-1.6`` (100 Hz at 10% holds exactly one stressed millisecond in every ten, in the extension's and Tcl's expansions, as one minute pattern); ``scenario-1.3`` and ``scenario-1.4`` (the builder refuses a duty of 0 or 1 and what is not whole milliseconds)
+   * - 24
+     - on the 1 hour P1 = 2/3 Markov case with 0.1 s relaxation, forcing H to zero moved PSB by 0.2% to 1.3% of FST on a stand-in map while FST's H stood at 4.3 to 5.3 decades, and the patch also collapsed the calibrated H axis, so the faulted copy would fail while building
+     - serious
+     - the fault's test also holds PSB's H to FST's H at every boundary, FST's H read from its band width through the band-width table in Tcl, which the patch does not reach; the phase-space axes are a committed generated file (``psb/axes.txt``), which the patch does not change
+     - ``tests/faults/h_zero.test`` and its [[fault]] entry; ``scenario-5.1`` to ``scenario-5.3`` (the second reading of H against the extension's, at and past one bin, worst picked in either order, a boundary without a band refused); the clean run misses, see row 5
+   * - 25
+     - one seeded minute does not represent a Markov chain: its duty at P1 = 2/3 with 0.1 s ranged 0.261 to 0.299 against 0.286, which moved the clean PSB error between -6.2% and +5.2% by seed alone
+     - serious
+     - a Markov minute is its expected one-minute step, computed exactly by a recursion over the chain's states for every bin (the added relaxation as a ring of delayed states), from the chain's stationary distribution
+     - ``scenario-3.1`` (the expected step within four standard errors of the mean of 1,000 seeded minutes on a one-bin map, at P1 = 1/6 with and without the added relaxation); ``scenario-3.3`` (the expected step's duty equals P1 within 1e-9 for all ten chains); the residual column of ``reports/scenarios.md``
 
 Review of the built cells
 -------------------------
@@ -400,3 +410,43 @@ These were found by runs of the built engine against the full engine, not by a s
      - minor
      - the band is carried on by one bin at most, which keeps H = 3 within a bin (2.86); the lower reading of wider bands is listed
      - ``psb-2.1``; ``psb-2.3`` (listed miss, ``psb:h_at_map_end``)
+
+Findings while building the remaining scenarios
+-----------------------------------------------
+
+These were found by runs of ``flows/scenarios.tcl`` and of the tests, not by a separate reading. Rows 1 to 3 are measured misses of the method against the specification's comparison; rows 4 and 5 were fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - FST runs one seeded chain, and at each 60 s boundary the chain's last tens of milliseconds leave the fast bins full or empty, so FST's ΔVth_tran swings from boundary to boundary: 0.08 to 0.75 mV over two hours of the P1 = 2/3 chain with 0.1 s relaxation, in a development run. PSB follows the expected minute, so every Markov and tri-state case misses 5% at some boundary, by 69% to 180%, mostly in the first minutes
+     - serious
+     - none within the comparison that the specification sets (one seeded chain, every boundary). The report adds FST's least, mean and largest ΔVth_tran over the last hour beside PSB's mean, as a figure that is reported and not held to the targets
+     - the Markov and tri-state rows and the last-hour table of ``reports/scenarios.md``; their rows in ``signoff/pending``
+   * - 2
+     - under the expected Markov minute PSB's H climbs to 14 to 19 decades, 14 to 16 decades above the H read from FST's band width: the expected occupancy leaves the fast columns part full over many decades, which the band measure reads as one wide band
+     - serious
+     - none within the method; the H error is reported for every run. The H axis already reaches the widest H that the measure can return, so the trajectories stay on the grid
+     - H error column of ``reports/scenarios.md``; ``scenario-6.1`` (listed miss)
+   * - 3
+     - periodic waveforms with short periods run low on PSB, by 11% to 27% of FST's ΔVth_tran at 10 Hz, 100 Hz and in the quasi-frequency references, while a single exact step from FST's own parameters is off by less (the one-step column). The share of this that the reconstruction's common capture profile causes (row 2 of the previous section) has not been separated by a run
+     - serious
+     - none within the method; listed as misses
+     - frequency and duty and quasi-frequency rows of ``reports/scenarios.md``; their rows in ``signoff/pending``
+   * - 4
+     - a gate string such as ``0110``, passed through ``expr`` with ``?:``, came back as the number 72, because Tcl reads a leading zero as octal; the Tcl expansion then stressed idle minutes
+     - minor
+     - the gate is read with ``if``, never through ``expr``
+     - ``scenario-2.1`` (the extension and Tcl expand a gated chain to the same bits across a minute boundary)
+   * - 5
+     - 36 new phase spaces at about 6 s each would have added some 3.5 minutes of CI on one core
+     - minor
+     - a phase space steps every point of one stress-time row to the same next stress time, so the construction keeps the last two capture profiles and the stress time of the last permanent shift; a phase space now takes about 2.6 s, and its values are the same to the last bit (compared over all 65,536 points of the 30 s / 30 s space before and after)
+     - construction times in ``reports/benchmark.md`` and ``reports/scenarios.md``

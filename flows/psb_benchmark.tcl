@@ -3,11 +3,13 @@
 # on both engines; the phase space of each pattern is built first and
 # timed on its own.
 set output [expr {[llength $argv] ? [lindex $argv 0] : "build/reports/psb_benchmark.md"}]
-set cases {
-    continuous  {class periodic cycle 60000 runs {1 60000}}
-    30s_30s     {class periodic cycle 60000 runs {1 30000 0 30000}}
-    worst_case  {class periodic cycle 600000 runs {1 240000 0 300000 1 20000 0 39900 1 100}}
-    lumped_p0.5 {class lumped seed 1 cycle 1 variables A truth {0 1} sources {A {kind lumped probability 0.5 stream 0}}}
+set cases {}
+foreach name {continuous 30s_30s worst_case} {
+    dict set cases $name [dict get [::zd::scenario::get $name] waveform]
+}
+dict set cases lumped_p0.5 {class lumped seed 1 cycle 1 variables A truth {0 1} sources {A {kind lumped probability 0.5 stream 0}}}
+foreach name {markov_p1_2_3_relax quasi_p1_2_3_relax} {
+    dict set cases $name [dict get [::zd::scenario::get $name] waveform]
 }
 set day 86400000
 set map [dict get [::zd::fst::current_map] name]
@@ -37,11 +39,12 @@ dict for {name waveform} $cases {
     lassign [::zd::psb::shifts [dict get $walked state]] permanent transient
     puts [format "benchmark %s: FST %.3f s, PSB walk %.4f s, %d new phase spaces in %.1f s" $name $fst $psb $fresh $built]
     flush stdout
-    lappend rows [format "| %s | %d, %d new | %.1f | %.3f | %.4f | %.2g | %.2f | %.4f, %.4f | %.4f, %.4f |" $name [llength $patterns] $fresh $built $fst $psb \
+    lappend rows [format "| %s | %d, %d new | %.1f | %s | %.3f | %.4f | %.2g | %.2f | %.4f, %.4f | %.4f, %.4f |" $name [llength $patterns] $fresh $built \
+                      [expr {$fresh ? [format %.2f [expr {$built / $fresh}]] : "none built"}] $fst $psb \
                       [expr {$fst / $psb}] $ten_years [dict get $result permanent] [dict get $result transient] $permanent $transient]
 }
-set lines [list "| scenario | minute patterns | phase-space construction (s) | FST per device-day (s) | PSB per device-day (s) | FST over PSB | PSB ten years (s) | FST ΔVth_perm, ΔVth_tran (mV), one day | PSB ΔVth_perm, ΔVth_tran (mV), one day |" \
-               "|---|---|---|---|---|---|---|---|---|" {*}$rows]
+set lines [list "| scenario | minute patterns | phase-space construction (s) | per pattern (s) | FST per device-day (s) | PSB per device-day (s) | FST over PSB | PSB ten years (s) | FST ΔVth_perm, ΔVth_tran (mV), one day | PSB ΔVth_perm, ΔVth_tran (mV), one day |" \
+               "|---|---|---|---|---|---|---|---|---|---|" {*}$rows]
 file mkdir [file dirname $output]
 set handle [open $output w]
 puts $handle [join $lines \n]

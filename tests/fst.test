@@ -324,7 +324,7 @@ test fst-4.6 {an occupancy of the wrong length or outside 0 to 1 is refused} -bo
 test fst-4.7 {an unknown waveform class and a lumped source of unknown kind are refused} -body {
     list [catch {::nbti::run onebin {class random} 0 10} first] $first \
         [catch {::nbti::run onebin {class lumped seed 1 cycle 1 variables A truth {1 0} sources {A {kind noisy}}} 0 10} second] $second
-} -result {1 {waveform class 'random' is neither periodic nor lumped} 1 {source A is of kind 'noisy', not lumped, periodic or constant}}
+} -result {1 {waveform class 'random' is not periodic, lumped or markov} 1 {source A is of kind 'noisy', not lumped, periodic or constant}}
 
 test fst-4.16 {lengths that wrap past 2^63 and a start or duration near it are refused} -body {
     set big [expr {2**62}]

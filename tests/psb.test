@@ -349,7 +349,7 @@ test psb-6.1 {after 1 hour of continuous stress PSB is within 0.5% of FST on bot
 } -result {1 1}
 
 test psb-6.2 {the 1 hour worst case runs through without leaving the grid} -body {
-    set worst [dict get $::zd::psb::scenarios worst_case waveform]
+    set worst [dict get [::zd::scenario::get worst_case] waveform]
     set walked [::zd::psb::walk [::zd::waveform::patterns $worst] {0 0 0} 60]
     expr {[lindex [dict get $walked state] 0] > 0}
 } -result 1
@@ -432,6 +432,6 @@ test psb-8.3 {the scenario report needs a scenario run first} -setup {
 
 test psb-8.4 {run_scenarios refuses an unknown scenario before any run} -body {
     run_scenarios -scenarios {continuous nosuch}
-} -returnCodes error -match glob -result {run_scenarios: -scenarios: 'nosuch' is not a scenario (scenarios: continuous, 30s_30s, worst_case)*}
+} -returnCodes error -match glob -result {run_scenarios: -scenarios: 'nosuch' is not a scenario (scenarios: continuous, 30s_30s, worst_case, freq_1hz_10pct, *}
 
 finish_tests

@@ -144,7 +144,7 @@ namespace eval ::zd::commands {
             summary {run the scenario study on one device with the synthetic map, on both engines, and compare them at every 60 s boundary}
             options {
                 -durations {{{TIME ...}} durations {1h 1d 1w}}
-                -scenarios {{{NAME ...}} scenarios {continuous 30s_30s worst_case}}
+                -scenarios {{{NAME ...}} scenarios all}
                 -missions {{{CELL MISSION ...}} pairs {}}
             }
         }
@@ -294,9 +294,9 @@ proc ::zd::commands::check_value {kind value} {
             if {[catch {llength $value} count] || $count == 0} {
                 error "'$value' is not a list of scenario names"
             }
-            foreach item $value {
-                if {![dict exists $::zd::psb::scenarios $item]} {
-                    error "'$item' is not a scenario (scenarios: [join [dict keys $::zd::psb::scenarios] {, }])"
+            if {$value ne "all"} {
+                foreach item $value {
+                    ::zd::scenario::get $item
                 }
             }
         }
@@ -621,7 +621,11 @@ proc run_scenarios {args} {
         }
         lappend cases $cellname $missionname
     }
-    return [::zd::psb::run_scenarios [dict get $values scenarios] [dict get $values durations] $cases]
+    set names [dict get $values scenarios]
+    if {$names eq "all"} {
+        set names [::zd::scenario::names]
+    }
+    return [::zd::psb::run_scenarios $names [dict get $values durations] $cases]
 }
 
 proc report_counts {args} {

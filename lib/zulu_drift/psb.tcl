@@ -12,12 +12,7 @@ namespace eval ::zd::psb {
     variable transient_target 5.0   ;# % of the full engine's transient shift
     variable permanent_target 0.1   ;# mV
     variable results {}             ;# scenario study, by case and duration
-    # Scenario waveforms on the 1 ms base, with their titles.
-    variable scenarios {
-        continuous {title {continuous stress} waveform {class periodic cycle 60000 runs {1 60000}}}
-        30s_30s {title {30 s stress, 30 s relaxation} waveform {class periodic cycle 60000 runs {1 30000 0 30000}}}
-        worst_case {title {worst case: 4 min stress, 5 min relaxation, 20 s stress, 39.9 s relaxation, 100 ms stress} waveform {class periodic cycle 600000 runs {1 240000 0 300000 1 20000 0 39900 1 100}}}
-    }
+    variable patterns {}            ;# minute pattern -> space name, in this process
 }
 
 # AXES
@@ -146,21 +141,30 @@ proc ::zd::psb::current_axes {} {
     return [dict get $axes $path]
 }
 
-# Shifts and H of an FST run of WAVEFORM from fresh at every 60 s boundary
-# of MINUTES minutes.
+# Shifts, H and band width of an FST run of WAVEFORM from fresh at every
+# 60 s boundary of MINUTES minutes.
+# A Markov chain goes on from the state it left.
 proc ::zd::psb::fst_boundaries {waveform minutes} {
     set mapname [dict get [::zd::fst::current_map] name]
     set occupancy {}
+    set chain {}
     set rows {}
     for {set minute 0} {$minute < $minutes} {incr minute} {
         set options {}
         if {$occupancy ne ""} {
             set options [list -occupancy $occupancy]
         }
+        if {$chain ne ""} {
+            lappend options -chain $chain
+        }
         set result [::nbti::run $mapname $waveform [expr {$minute * 60000}] 60000 {*}$options]
         set occupancy [dict get $result occupancy]
+        if {[dict exists $result chain]} {
+            set chain [dict get $result chain]
+        }
         set measured [::nbti::psb measure $mapname $occupancy]
-        lappend rows [list [dict get $measured permanent] [dict get $measured transient] [dict get $measured healability]]
+        lappend rows [list [dict get $measured permanent] [dict get $measured transient] \
+                          [dict get $measured healability] [dict get $measured band]]
     }
     return $rows
 }
@@ -179,17 +183,31 @@ proc ::zd::psb::space_key {runs} {
     return [string tolower [::md5::md5 -hex "$runs|[dict get $axes stress_time]|[dict get $axes scaled]|[dict get $axes healability]|[dict get $axes map_seed]"]]
 }
 
+# RUNS is a minute as {LEVEL MS ...}, or the expected minute of a Markov
+# chain as {markov P10 P01 RELAX}.
 proc ::zd::psb::space {runs} {
     variable spaces
     variable built
+    variable patterns
+    if {[dict exists $patterns $runs]} {
+        return [dict get $patterns $runs]
+    }
     set key [space_key $runs]
     if {[dict exists $spaces $key]} {
+        dict set patterns $runs [dict get $spaces $key]
         return [dict get $spaces $key]
     }
     set mapname [dict get [::zd::fst::current_map] name]
     set axes [current_axes]
     set name psb$key
-    ::nbti::pattern create $name $mapname $runs
+    if {[lindex $runs 0] eq "markov"} {
+        if {[llength $runs] != 4} {
+            error "a Markov minute is {markov P10 P01 RELAX}, not '$runs'"
+        }
+        set stressed [::nbti::pattern markov $name $mapname {*}[lrange $runs 1 end]]
+    } else {
+        set stressed [::nbti::pattern create $name $mapname $runs]
+    }
     set started [clock microseconds]
     set values [::nbti::space build $name $mapname $name \
                     [dict get $axes stress_time] [dict get $axes scaled] [dict get $axes healability]]
@@ -199,10 +217,11 @@ proc ::zd::psb::space {runs} {
     ::nbti::space delete $name
     load_space $name $path $key
     set points [expr {[llength $values] / 3}]
-    dict set built $name [dict create seconds $seconds points $points runs $runs]
+    dict set built $name [dict create seconds $seconds points $points runs $runs stressed $stressed]
     puts [format "psb phase space %s: %d points in %.2f s" [string range $key 0 7] $points $seconds]
     flush stdout
     dict set spaces $key $name
+    dict set patterns $runs $name
     return $name
 }
 
@@ -233,6 +252,7 @@ proc ::zd::psb::load_space {name path key} {
     lassign $sizes nt nx nh
     set fields {}
     set values {}
+    set lines {}
     set rows 0
     foreach {number line} [::zd::records $path "phase-space file" "phase space"] {
         set where "phase space $path line $number"
@@ -252,12 +272,17 @@ proc ::zd::psb::load_space {name path key} {
                 if {[llength $words] != 3 * $nh} {
                     error "$where: row $index holds [llength $words] values, where the H axis needs [expr {3 * $nh}]"
                 }
-                foreach value $words {
-                    if {![::zd::spice::is_number $value] || $value < 0} {
-                        error "$where: '$value' is not a non-negative number"
+                # one pattern a row; a value that passes it and still is
+                # no number is found by the extension, and named below
+                if {![regexp {^[0-9.eE+ -]*$} $words]} {
+                    foreach value $words {
+                        if {![::zd::spice::is_number $value]} {
+                            error "$where: '$value' is not a non-negative number"
+                        }
                     }
                 }
                 lappend values {*}$words
+                lappend lines $number
                 incr rows
             }
             default {
@@ -282,7 +307,13 @@ proc ::zd::psb::load_space {name path key} {
     if {$rows != $nt * $nx} {
         error "phase space $path has $rows rows, where the axes give [expr {$nt * $nx}]"
     }
-    ::nbti::space load $name [dict get $axes stress_time] [dict get $axes scaled] [dict get $axes healability] $values
+    if {[catch {::nbti::space load $name [dict get $axes stress_time] [dict get $axes scaled] [dict get $axes healability] $values} message]} {
+        if {[regexp {^phase-space value list value (\d+), '([^']*)'} $message -> index value]} {
+            set line [lindex $lines [expr {($index - 1) / (3 * $nh)}]]
+            error "phase space $path line $line: '$value' is not a non-negative number"
+        }
+        error "phase space $path: $message"
+    }
     return $name
 }
 
@@ -357,7 +388,6 @@ proc ::zd::psb::age {cellname missionname} {
 # engine draws every millisecond.
 
 proc ::zd::psb::calibration_waveforms {} {
-    variable scenarios
     set lumped {class lumped seed 1 cycle 1 variables A truth {1 0} sources {A {kind lumped probability P stream 0}}}
     set result [dict create \
         period_80s {{class periodic cycle 80000 runs {0 40000 1 40000}} 10080} \
@@ -366,8 +396,8 @@ proc ::zd::psb::calibration_waveforms {} {
     foreach probability {0.25 0.5 0.75} {
         dict set result lumped_$probability [list [string map [list P $probability] $lumped] 60]
     }
-    dict for {name scenario} $scenarios {
-        dict set result $name [list [dict get $scenario waveform] 10080]
+    foreach name {continuous 30s_30s worst_case} {
+        dict set result $name [list [dict get [::zd::scenario::get $name] waveform] 10080]
     }
     return $result
 }
@@ -408,7 +438,7 @@ proc ::zd::psb::compare {waveform patterns minutes run_fst} {
     foreach state [dict get $walked states] {
         lappend psb [list {*}[shifts $state] [lindex $state 2]]
     }
-    set result [dict create minutes $minutes psb $psb clamps [dict get $walked clamps] \
+    set result [dict create minutes $minutes patterns [llength [lsort -unique $patterns]] psb $psb clamps [dict get $walked clamps] \
                     largest_clamp [dict get $walked largest_clamp] psb_seconds $psb_seconds fst {}]
     if {!$run_fst} {
         return $result
@@ -417,6 +447,7 @@ proc ::zd::psb::compare {waveform patterns minutes run_fst} {
     set fst [fst_boundaries $waveform $minutes]
     dict set result fst_seconds [expr {([clock microseconds] - $started) / 1e6}]
     dict set result fst $fst
+    dict set result healability_error [healability_error $fst $psb]
 
     # the same steps through the exact conversions, with no grid
     set mapname [dict get [::zd::fst::current_map] name]
@@ -438,7 +469,7 @@ proc ::zd::psb::compare {waveform patterns minutes run_fst} {
     for {set minute 0} {$minute < $minutes} {incr minute} {
         set next [::nbti::psb step $mapname [lindex $names [expr {$minute % [llength $names]}]] $state]
         lappend single [list [dict get $next permanent] [dict get $next transient] [dict get $next healability]]
-        set state [::nbti::psb state $mapname {*}[lindex $fst $minute]]
+        set state [::nbti::psb state $mapname {*}[lrange [lindex $fst $minute] 0 2]]
     }
     dict set result step_error [dict get [errors $fst $single] transient_error]
     return [dict merge $result [errors $fst $psb]]
@@ -473,8 +504,56 @@ proc ::zd::psb::errors {fst psb} {
     return [dict create transient_error $transient permanent_error $permanent]
 }
 
+# H of a measured band width through the map's band-width table, read as
+# the extension's measure reads it (src/nbti/psb.c, Healability): no H
+# below one bin, linear between entries, and on at a slope of one past
+# the last. It reads FST's H a second way, which a fault in the
+# extension's conversion to H does not reach.
+proc ::zd::psb::healability_of_band {band} {
+    set map [::zd::fst::current_map]
+    if {![string is double -strict $band] || $band < 0} {
+        error "band width '$band' is not a number of at least 0 decades"
+    }
+    set table [::nbti::psb band [dict get $map name]]
+    set bin [expr {1.0 / [dict get $map per_decade]}]
+    if {$band <= $bin || $band <= [lindex $table 1]} {
+        return 0.0
+    }
+    if {$band > [lindex $table end]} {
+        return [expr {[lindex $table end-1] + $band - [lindex $table end]}]
+    }
+    foreach {h width} $table {
+        if {$width >= $band} {
+            return [expr {$last_h + ($h - $last_h) * ($band - $last_width) / ($width - $last_width)}]
+        }
+        set last_h $h
+        set last_width $width
+    }
+    error "band width $band is not found in the band-width table"
+}
+
+# Largest difference of PSB's H from the H of FST's band width over the
+# boundaries, in decades, with the minute at which it occurred.
+proc ::zd::psb::healability_error {fst psb} {
+    if {![llength $fst] || [llength $fst] != [llength $psb]} {
+        error "the engines give [llength $fst] and [llength $psb] boundaries, where both need the same count above 0"
+    }
+    set worst {0.0 0}
+    set minute 0
+    foreach full $fst phase $psb {
+        incr minute
+        if {[llength $full] < 4 || [llength $phase] < 3} {
+            error "boundary $minute holds no band width or H"
+        }
+        set error [expr {[lindex $phase 2] - [healability_of_band [lindex $full 3]]}]
+        if {abs($error) > abs([lindex $worst 0])} {
+            set worst [list $error $minute]
+        }
+    }
+    return $worst
+}
+
 proc ::zd::psb::run_scenarios {names durations cases} {
-    variable scenarios
     variable results
     set day [::zd::mission::duration 1d]
     foreach text $durations {
@@ -485,12 +564,24 @@ proc ::zd::psb::run_scenarios {names durations cases} {
     }
     current_axes
     foreach name $names {
-        set waveform [dict get $scenarios $name waveform]
-        set patterns [::zd::waveform::patterns $waveform]
+        set scenario [::zd::scenario::get $name]
         foreach text $durations {
             set ms [::zd::mission::duration $text]
-            set outcome [compare $waveform $patterns [expr {$ms / $::zd::mission::pattern_ms}] [expr {$ms <= $day}]]
-            dict set outcome title [dict get $scenarios $name title]
+            set minutes [expr {$ms / $::zd::mission::pattern_ms}]
+            lassign [::zd::scenario::plan $name $minutes] waveform patterns
+            set fst [expr {$ms <= $day}]
+            set outcome [compare $waveform $patterns $minutes $fst]
+            dict set outcome title [dict get $scenario title]
+            dict set outcome group [dict get $scenario group]
+            if {[dict get $waveform class] eq "markov"} {
+                dict set outcome stressed [expected_duty $patterns]
+                if {$fst} {
+                    dict set outcome counted [::zd::scenario::counted $waveform 0 $ms]
+                }
+                if {[dict get $scenario kind] eq "markov"} {
+                    dict set outcome defined [::zd::scenario::defined $waveform]
+                }
+            }
             dict set results $name $text $outcome
             puts [format "scenario %s %s: %s" $name $text [summary $outcome]]
             flush stdout
@@ -511,12 +602,53 @@ proc ::zd::psb::run_scenarios {names durations cases} {
             set patterns [::zd::waveform::patterns $waveform]
             set outcome [compare $waveform $patterns [expr {$ms / $::zd::mission::pattern_ms}] 1]
             dict set outcome title "$cellname $devicename under $missionname ([dict get $waveform class], [llength $patterns] minute patterns)"
+            dict set outcome group mission
             dict set results "$cellname $devicename $missionname" [dict get $mission duration_text] $outcome
             puts [format "scenario %s %s %s: %s" $cellname $devicename $missionname [summary $outcome]]
             flush stdout
         }
     }
     return $results
+}
+
+# Stressed fraction of the expected Markov minutes among PATTERNS, from
+# the recursion that built them: the duty of the expected step, to be held
+# against P1.
+proc ::zd::psb::expected_duty {patterns} {
+    variable built
+    set result {}
+    foreach runs [lsort -unique $patterns] {
+        if {[lindex $runs 0] eq "markov"} {
+            set name [space $runs]
+            lappend result [expr {[dict get $built $name stressed] / double($::zd::mission::pattern_ms)}]
+        }
+    }
+    if {[llength $result] != 1} {
+        error "[llength $result] expected Markov minutes among the patterns, where one is taken"
+    }
+    return [lindex $result 0]
+}
+
+# ΔVth_tran over the last COUNT boundaries of a run that FST ran: FST's
+# least, mean and largest, PSB's mean, and PSB's mean against FST's in %.
+# A seeded chain leaves its fast bins full or empty at each boundary, so
+# these say how far the expected minute follows the chain on average.
+proc ::zd::psb::last_figures {outcome {count 60}} {
+    set fst [dict get $outcome fst]
+    set psb [dict get $outcome psb]
+    if {![llength $fst] || [llength $fst] != [llength $psb]} {
+        error "the engines give [llength $fst] and [llength $psb] boundaries, where both need the same count above 0"
+    }
+    set fst [lmap row [lrange $fst end-[expr {$count - 1}] end] {lindex $row 1}]
+    set psb [lmap row [lrange $psb end-[expr {$count - 1}] end] {lindex $row 1}]
+    set fst_mean [expr {[tcl::mathop::+ {*}$fst] / double([llength $fst])}]
+    set psb_mean [expr {[tcl::mathop::+ {*}$psb] / double([llength $psb])}]
+    if {$fst_mean <= 0} {
+        error "the full engine's mean transient shift is $fst_mean mV, so no relative error can be taken"
+    }
+    return [dict create boundaries [llength $fst] fst_least [tcl::mathfunc::min {*}$fst] fst_mean $fst_mean \
+                fst_largest [tcl::mathfunc::max {*}$fst] psb_mean $psb_mean \
+                error [expr {100.0 * ($psb_mean - $fst_mean) / $fst_mean}]]
 }
 
 proc ::zd::psb::meets {outcome} {

@@ -179,6 +179,7 @@ proc ::zd::waveform::expand {waveform start count} {
     switch -- [dict get $waveform class] {
         periodic {return [expand_periodic $waveform $start $count]}
         lumped {return [runs_of [bits $waveform $start $count]]}
+        markov {return [runs_of [::zd::scenario::chain_bits $waveform $start $count]]}
     }
     error "unknown waveform class '[dict get $waveform class]'"
 }
@@ -314,8 +315,27 @@ proc ::zd::waveform::counts {waveform} {
 # its expected minutes, in which LEVEL is the probability that a
 # millisecond is stressed, because one seeded minute carries a duty error
 # of several percent.
+#
+# A Markov chain's minute is its expected minute from the chain's
+# stationary distribution, {markov P10 P01 RELAX}, and a gated chain gives
+# the idle minute or that expected minute for each minute of its gate.
 proc ::zd::waveform::patterns {waveform} {
     set minute_ms $::zd::mission::pattern_ms
+    if {[dict get $waveform class] eq "markov"} {
+        set active [list markov [dict get $waveform p10] [dict get $waveform p01] [dict get $waveform relax]]
+        if {![dict exists $waveform gate]} {
+            return [list $active]
+        }
+        set result {}
+        foreach state [split [dict get $waveform gate] ""] {
+            if {$state} {
+                lappend result $active
+            } else {
+                lappend result [list 0 $minute_ms]
+            }
+        }
+        return $result
+    }
     set count [expr {[::zd::mission::lcm [dict get $waveform cycle] $minute_ms] / $minute_ms}]
     set lumped [expr {[dict get $waveform class] eq "lumped"}]
     set result {}

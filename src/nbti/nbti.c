@@ -79,6 +79,29 @@ int FindMap(Tcl_Interp *interp, Registry *registry, Tcl_Obj *name, Map **map)
 }
 
 /* Positive finite numbers of a list, COUNT of them or any count above 0. */
+/* A number read from its text with strtod where the text holds only
+   decimal digits, signs, points and exponents: Tcl's own reading of a
+   17-digit number takes several microseconds, and a phase space holds
+   196,608 of them. Both round correctly, so they give the same double.
+   Any other text, and a value already held as a number, goes to Tcl. */
+static int ReadDouble(Tcl_Obj *obj, double *value)
+{
+    static const Tcl_ObjType *doubleType = NULL;
+    if (doubleType == NULL) {
+        doubleType = Tcl_GetObjType("double");
+    }
+    if (obj->typePtr != doubleType && obj->bytes != NULL && obj->length > 0
+        && (size_t)obj->length == strspn(obj->bytes, "0123456789.eE+-")) {
+        char *end;
+        errno = 0;
+        *value = strtod(obj->bytes, &end);
+        if (*end == '\0' && errno == 0) {
+            return TCL_OK;
+        }
+    }
+    return Tcl_GetDoubleFromObj(NULL, obj, value);
+}
+
 int GetDoubles(Tcl_Interp *interp, Tcl_Obj *list, const char *what, int count,
                int positive, double **values, int *found)
 {
@@ -99,7 +122,7 @@ int GetDoubles(Tcl_Interp *interp, Tcl_Obj *list, const char *what, int count,
     }
     result = (double *)ckalloc(sizeof(double) * size);
     for (Tcl_Size index = 0; index < size; index++) {
-        if (Tcl_GetDoubleFromObj(NULL, items[index], &result[index]) != TCL_OK
+        if (ReadDouble(items[index], &result[index]) != TCL_OK
             || !isfinite(result[index]) || result[index] < 0.0
             || (positive && result[index] <= 0.0)) {
             Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s value %d, '%s', is not a %s number",
@@ -304,7 +327,13 @@ typedef struct Source {
 
 typedef struct Waveform {
     int lumped;
+    int markov;             /* a binary Markov chain stepped each ms */
     int64_t cycle;          /* periodic: one cycle in ms */
+    double p10, p01;        /* markov: per-ms chances of leaving on and off */
+    int64_t relax;          /* markov: ms added to every off run */
+    uint64_t chainKey;
+    char *gate;             /* markov: '1' for each active minute, or NULL */
+    int64_t gateMinutes;
     int runCount;
     int *levels;
     int64_t *lengths;
@@ -319,6 +348,7 @@ static void FreeWaveform(Waveform *waveform)
     ckfree((char *)waveform->lengths);
     ckfree((char *)waveform->sources);
     ckfree((char *)waveform->truth);
+    ckfree((char *)waveform->gate);
 }
 
 static int DictValue(Tcl_Interp *interp, Tcl_Obj *dict, const char *key, const char *what, Tcl_Obj **value)
@@ -533,6 +563,67 @@ static int ParseLumped(Tcl_Interp *interp, Tcl_Obj *description, Waveform *wavef
     return TCL_OK;
 }
 
+static int DictChance(Tcl_Interp *interp, Tcl_Obj *dict, const char *key, double *result)
+{
+    Tcl_Obj *value;
+    if (DictValue(interp, dict, key, "Markov waveform", &value) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    if (Tcl_GetDoubleFromObj(NULL, value, result) != TCL_OK || !(*result > 0.0 && *result < 1.0)) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("Markov waveform has %s '%s', which is not a probability strictly between 0 and 1",
+                                               key, Tcl_GetString(value)));
+        return TCL_ERROR;
+    }
+    return TCL_OK;
+}
+
+/* {class markov seed N stream S p10 P p01 Q relax MS ?gate BITS?}: on goes
+   off with chance P10 and off goes on with P01 at each millisecond, and
+   every off run is MS longer. A gate holds one character a minute, and the
+   level is low in a minute whose character is 0. */
+static int ParseMarkov(Tcl_Interp *interp, Tcl_Obj *description, Waveform *waveform)
+{
+    Tcl_Obj *seedObj, *gate;
+    Tcl_WideInt stream, relax;
+    uint64_t seed;
+    if (DictValue(interp, description, "seed", "Markov waveform", &seedObj) != TCL_OK
+        || GetSeed(interp, seedObj, &seed) != TCL_OK
+        || DictCount(interp, description, "stream", "Markov waveform", 0, &stream) != TCL_OK
+        || DictChance(interp, description, "p10", &waveform->p10) != TCL_OK
+        || DictChance(interp, description, "p01", &waveform->p01) != TCL_OK
+        || DictCount(interp, description, "relax", "Markov waveform", 0, &relax) != TCL_OK) {
+        return TCL_ERROR;
+    }
+    if (relax > 3600000) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("Markov waveform adds %lld ms to every off run, where at most one hour is taken",
+                                               (long long)relax));
+        return TCL_ERROR;
+    }
+    waveform->markov = 1;
+    waveform->relax = relax;
+    waveform->chainKey = StreamKey(seed, (uint64_t)stream);
+    {
+        Tcl_Obj *key = Tcl_NewStringObj("gate", -1);
+        Tcl_IncrRefCount(key);
+        if (Tcl_DictObjGet(NULL, description, key, &gate) != TCL_OK) {
+            gate = NULL;
+        }
+        Tcl_DecrRefCount(key);
+    }
+    if (gate != NULL) {
+        Tcl_Size length;
+        const char *bits = Tcl_GetStringFromObj(gate, &length);
+        if (length == 0 || (Tcl_Size)strspn(bits, "01") != length) {
+            Tcl_SetObjResult(interp, Tcl_NewStringObj("Markov waveform gate is not a string of 0 and 1, one a minute", -1));
+            return TCL_ERROR;
+        }
+        waveform->gate = (char *)ckalloc((size_t)length + 1);
+        memcpy(waveform->gate, bits, (size_t)length + 1);
+        waveform->gateMinutes = length;
+    }
+    return TCL_OK;
+}
+
 static int ParseWaveform(Tcl_Interp *interp, Tcl_Obj *description, Waveform *waveform)
 {
     Tcl_Obj *kind;
@@ -548,7 +639,10 @@ static int ParseWaveform(Tcl_Interp *interp, Tcl_Obj *description, Waveform *wav
     if (strcmp(name, "lumped") == 0) {
         return ParseLumped(interp, description, waveform);
     }
-    Tcl_SetObjResult(interp, Tcl_ObjPrintf("waveform class '%s' is neither periodic nor lumped", name));
+    if (strcmp(name, "markov") == 0) {
+        return ParseMarkov(interp, description, waveform);
+    }
+    Tcl_SetObjResult(interp, Tcl_ObjPrintf("waveform class '%s' is not periodic, lumped or markov", name));
     return TCL_ERROR;
 }
 
@@ -612,6 +706,65 @@ static void PeriodicBits(const Waveform *waveform, int64_t start, int64_t count,
         position = 0;
         run = (run + 1) % waveform->runCount;
     }
+}
+
+/* MARKOV CHAIN */
+/* The chain's state at one ms: 1 on, 0 off, and R from 2 up in the added
+   relaxation with R - 1 ms of it left, this one included. Millisecond 0
+   draws from the stationary distribution, in which on, off and each added
+   ms weigh 1/P10, 1/P01 and 1; every later ms draws once, at its own index
+   of the chain's stream, whether the chain leaves its state. */
+
+static int64_t ChainFirst(const Waveform *waveform)
+{
+    double on = 1.0 / waveform->p10, off = 1.0 / waveform->p01;
+    double x = Draw(waveform->chainKey, 0) * (on + (double)waveform->relax + off);
+    if (x < on) {
+        return 1;
+    }
+    if (x < on + (double)waveform->relax) {
+        int64_t into = (int64_t)floor(x - on);
+        if (into > waveform->relax - 1) {
+            into = waveform->relax - 1;
+        }
+        return 1 + waveform->relax - into;
+    }
+    return 0;
+}
+
+static int64_t ChainNext(const Waveform *waveform, int64_t state, int64_t time)
+{
+    double u;
+    if (state >= 2) {
+        return state == 2 ? 0 : state - 1;
+    }
+    u = Draw(waveform->chainKey, (uint64_t)time);
+    if (state == 1) {
+        return u < waveform->p10 ? (waveform->relax ? 1 + waveform->relax : 0) : 1;
+    }
+    return u < waveform->p01 ? 1 : 0;
+}
+
+/* Levels of milliseconds START to START+COUNT-1. CHAIN holds the state at
+   ms START-1, or -1 to replay the chain from ms 0; it is left at the state
+   of the last ms. */
+static void MarkovBits(const Waveform *waveform, int64_t start, int64_t count, unsigned char *bits, int64_t *chain)
+{
+    int64_t state = *chain;
+    if (start == 0) {
+        state = -1;
+    } else if (state < 0) {
+        state = ChainFirst(waveform);
+        for (int64_t time = 1; time < start; time++) {
+            state = ChainNext(waveform, state, time);
+        }
+    }
+    for (int64_t t = 0; t < count; t++) {
+        int64_t time = start + t;
+        state = state < 0 ? ChainFirst(waveform) : ChainNext(waveform, state, time);
+        bits[t] = (unsigned char)(state == 1 && (waveform->gate == NULL || waveform->gate[time / 60000] == '1'));
+    }
+    *chain = state;
 }
 
 /* INTEGRATION */
@@ -780,6 +933,53 @@ static void RunLumped(Map *map, double *occupancy, const Waveform *waveform, int
     ckfree((char *)bits);
 }
 
+static void RunMarkov(Map *map, double *occupancy, const Waveform *waveform, int64_t start,
+                      int64_t count, Track *track, Counts *counts, int64_t *chain)
+{
+    unsigned char *bits = (unsigned char *)ckalloc(CHUNK_MS);
+    int64_t time = start, end = start + count;
+    while (time < end) {
+        int64_t take = end - time < CHUNK_MS ? end - time : CHUNK_MS;
+        if (track->from > time && track->from < time + take) {
+            take = track->from - time;
+        }
+        MarkovBits(waveform, time, take, bits, chain);
+        ApplyBits(map, occupancy, bits, take, time, track, counts);
+        time += take;
+    }
+    ckfree((char *)bits);
+}
+
+/* Levels of any waveform; CHAIN as for MarkovBits. */
+static void WaveformBits(const Waveform *waveform, int64_t start, int64_t count, unsigned char *bits, int64_t *chain)
+{
+    if (waveform->markov) {
+        MarkovBits(waveform, start, count, bits, chain);
+    } else if (waveform->lumped) {
+        LumpedBits(waveform, start, count, bits);
+    } else {
+        PeriodicBits(waveform, start, count, bits);
+    }
+}
+
+/* Refuses a drawn waveform past one week, where the full engine would draw
+   every millisecond, and a gated one past its gate. */
+static int CheckSpan(Tcl_Interp *interp, const Waveform *waveform, int64_t end)
+{
+    if ((waveform->lumped || waveform->markov) && end > WEEK_MS) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf(
+            "a %s waveform to %lld ms is longer than one week (%lld ms), and the full switching-trap engine draws every millisecond of it; the phase-space engine serves longer missions",
+            waveform->markov ? "Markov" : "lumped", (long long)end, (long long)WEEK_MS));
+        return TCL_ERROR;
+    }
+    if (waveform->gate != NULL && end > waveform->gateMinutes * 60000) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("the Markov waveform's gate holds %lld minutes, and ms %lld is past them",
+                                               (long long)waveform->gateMinutes, (long long)(end - 1)));
+        return TCL_ERROR;
+    }
+    return TCL_OK;
+}
+
 int GetOccupancy(Tcl_Interp *interp, const Map *map, Tcl_Obj *list, double *occupancy)
 {
     Tcl_Size size;
@@ -818,7 +1018,9 @@ void PutDouble(Tcl_Obj *dict, const char *key, double value)
     Tcl_DictObjPut(NULL, dict, Tcl_NewStringObj(key, -1), Tcl_NewDoubleObj(value));
 }
 
-/* nbti::run MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS? */
+/* nbti::run MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS? ?-chain STATE?
+   A Markov waveform's result holds the chain's state at its last ms, which
+   -chain passes on to the run that starts at the next ms. */
 static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     Registry *registry = (Registry *)clientData;
@@ -830,9 +1032,10 @@ static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
     Counts counts = {0.0};
     Tcl_Obj *result, *initial = NULL;
     double permanent, transient;
+    int64_t chain = -1;
     int code = TCL_ERROR;
     if (objc < 5 || objc % 2 == 0) {
-        Tcl_WrongNumArgs(interp, 1, objv, "MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS?");
+        Tcl_WrongNumArgs(interp, 1, objv, "MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS? ?-chain STATE?");
         return TCL_ERROR;
     }
     if (FindMap(interp, registry, objv[1], &map) != TCL_OK) {
@@ -855,8 +1058,15 @@ static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
                 Tcl_SetObjResult(interp, Tcl_ObjPrintf("-track '%s' ms is not a positive whole number", Tcl_GetString(objv[arg + 1])));
                 return TCL_ERROR;
             }
+        } else if (strcmp(option, "-chain") == 0) {
+            Tcl_WideInt value;
+            if (Tcl_GetWideIntFromObj(NULL, objv[arg + 1], &value) != TCL_OK || value < 0) {
+                Tcl_SetObjResult(interp, Tcl_ObjPrintf("-chain '%s' is not a chain state of 0 or more", Tcl_GetString(objv[arg + 1])));
+                return TCL_ERROR;
+            }
+            chain = value;
         } else {
-            Tcl_SetObjResult(interp, Tcl_ObjPrintf("unknown option '%s': -occupancy or -track", option));
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("unknown option '%s': -occupancy, -track or -chain", option));
             return TCL_ERROR;
         }
     }
@@ -869,10 +1079,13 @@ static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
         FreeWaveform(&waveform);
         return TCL_ERROR;
     }
-    if (waveform.lumped && start + count > WEEK_MS) {
-        Tcl_SetObjResult(interp, Tcl_ObjPrintf(
-            "a lumped waveform to %lld ms is longer than one week (%lld ms), and the full switching-trap engine draws every millisecond of it; the phase-space engine serves longer missions",
-            (long long)(start + count), (long long)WEEK_MS));
+    if (CheckSpan(interp, &waveform, start + count) != TCL_OK) {
+        FreeWaveform(&waveform);
+        return TCL_ERROR;
+    }
+    if (chain >= 0 && (!waveform.markov || start == 0 || chain > 1 + waveform.relax)) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("-chain %lld is not a state of this waveform at ms %lld",
+                                               (long long)chain, (long long)(start - 1)));
         FreeWaveform(&waveform);
         return TCL_ERROR;
     }
@@ -887,13 +1100,18 @@ static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
             Observe(map, occupancy, &track);
         }
     }
-    if (waveform.lumped) {
+    if (waveform.markov) {
+        RunMarkov(map, occupancy, &waveform, start, count, &track, &counts, &chain);
+    } else if (waveform.lumped) {
         RunLumped(map, occupancy, &waveform, start, count, &track, &counts);
     } else {
         RunPeriodic(map, occupancy, &waveform, start, count, &track, &counts);
     }
     Shifts(map, occupancy, &permanent, &transient);
     result = Tcl_NewDictObj();
+    if (waveform.markov) {
+        Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("chain", -1), Tcl_NewWideIntObj((Tcl_WideInt)chain));
+    }
     PutDouble(result, "permanent", permanent);
     PutDouble(result, "transient", transient);
     if (window) {
@@ -991,11 +1209,14 @@ static int ExpandCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Ob
         FreeWaveform(&waveform);
         return TCL_ERROR;
     }
+    if (CheckSpan(interp, &waveform, start + count) != TCL_OK) {
+        FreeWaveform(&waveform);
+        return TCL_ERROR;
+    }
     bits = (unsigned char *)ckalloc((size_t)count);
-    if (waveform.lumped) {
-        LumpedBits(&waveform, start, count, bits);
-    } else {
-        PeriodicBits(&waveform, start, count, bits);
+    {
+        int64_t chain = -1;
+        WaveformBits(&waveform, start, count, bits, &chain);
     }
     for (Tcl_WideInt t = 0; t < count; t++) {
         bits[t] = (unsigned char)('0' + bits[t]);
@@ -1003,6 +1224,65 @@ static int ExpandCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Ob
     result = Tcl_NewStringObj((const char *)bits, (Tcl_Size)count);
     ckfree((char *)bits);
     FreeWaveform(&waveform);
+    Tcl_SetObjResult(interp, result);
+    return TCL_OK;
+}
+
+/* nbti::count WAVEFORM START COUNT: stressed ms, rises and falls within
+   the span, and its first and last levels, drawn a chunk at a time */
+static int CountCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    Waveform waveform;
+    Tcl_WideInt start, count;
+    unsigned char *bits;
+    int64_t chain = -1, time, end, stressed = 0, rises = 0, falls = 0;
+    int first = -1, last = -1;
+    Tcl_Obj *result;
+    (void)clientData;
+    if (objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "WAVEFORM START COUNT");
+        return TCL_ERROR;
+    }
+    if (Tcl_GetWideIntFromObj(NULL, objv[2], &start) != TCL_OK || start < 0 || start > INT64_MAX / 2
+        || Tcl_GetWideIntFromObj(NULL, objv[3], &count) != TCL_OK || count < 1 || count > INT64_MAX / 2) {
+        Tcl_SetObjResult(interp, Tcl_NewStringObj("start must be 0 to 2^62 ms and count 1 to 2^62 ms", -1));
+        return TCL_ERROR;
+    }
+    if (ParseWaveform(interp, objv[1], &waveform) != TCL_OK) {
+        FreeWaveform(&waveform);
+        return TCL_ERROR;
+    }
+    if (CheckSpan(interp, &waveform, start + count) != TCL_OK || (!waveform.lumped && !waveform.markov && count > WEEK_MS)) {
+        if (!waveform.lumped && !waveform.markov) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("at most one week (%lld ms) is counted at once", (long long)WEEK_MS));
+        }
+        FreeWaveform(&waveform);
+        return TCL_ERROR;
+    }
+    bits = (unsigned char *)ckalloc(CHUNK_MS);
+    end = start + count;
+    for (time = start; time < end; time += CHUNK_MS) {
+        int64_t take = end - time < CHUNK_MS ? end - time : CHUNK_MS;
+        WaveformBits(&waveform, time, take, bits, &chain);
+        if (first < 0) {
+            first = bits[0];
+            last = bits[0];
+        }
+        for (int64_t t = 0; t < take; t++) {
+            stressed += bits[t];
+            rises += bits[t] > last;
+            falls += bits[t] < last;
+            last = bits[t];
+        }
+    }
+    ckfree((char *)bits);
+    FreeWaveform(&waveform);
+    result = Tcl_NewDictObj();
+    Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("stressed", -1), Tcl_NewWideIntObj((Tcl_WideInt)stressed));
+    Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("rises", -1), Tcl_NewWideIntObj((Tcl_WideInt)rises));
+    Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("falls", -1), Tcl_NewWideIntObj((Tcl_WideInt)falls));
+    Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("first", -1), Tcl_NewIntObj(first));
+    Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("last", -1), Tcl_NewIntObj(last));
     Tcl_SetObjResult(interp, result);
     return TCL_OK;
 }
@@ -1188,6 +1468,7 @@ int Nbti_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::nbti::apply", ApplyCmd, registry, NULL);
     Tcl_CreateObjCommand(interp, "::nbti::shift", ShiftCmd, registry, NULL);
     Tcl_CreateObjCommand(interp, "::nbti::expand", ExpandCmd, NULL, NULL);
+    Tcl_CreateObjCommand(interp, "::nbti::count", CountCmd, NULL, NULL);
     Tcl_CreateObjCommand(interp, "::nbti::bin", BinCmd, NULL, NULL);
     Tcl_CreateObjCommand(interp, "::nbti::generate", GenerateCmd, NULL, NULL);
     if (Psb_Init(interp, registry) != TCL_OK) {

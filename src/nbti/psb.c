@@ -20,10 +20,17 @@ typedef struct Work {
     double floor;           /* lower edge of the emission range, log10 s */
     double width;           /* bin width, decades */
     double *logTaue;
-    double *capture;        /* capture profile */
+    double *capture;        /* capture profile in use: one of the two slots */
     double *columns;        /* capture profile folded into each emission column */
     double *profile;        /* emission profile */
     double *filled;         /* transient shift of each emission column */
+    /* A phase space steps every point of one stress-time row to the same
+       next stress time, so the last two capture profiles are kept, and the
+       stress time of the last permanent shift measured. */
+    double slotLog[2];
+    double *slotCapture[2], *slotColumns[2];
+    int slotNext;
+    double lastPermanent, lastLogTc;
 } Work;
 
 static void OpenWork(Work *work, const Map *map)
@@ -37,8 +44,16 @@ static void OpenWork(Work *work, const Map *map)
     }
     work->width = work->ne > 1 ? work->logTaue[1] - work->logTaue[0] : 1.0;
     work->floor = work->logTaue[0] - 0.5 * work->width;
-    work->capture = (double *)ckalloc(sizeof(double) * work->nc);
-    work->columns = (double *)ckalloc(sizeof(double) * work->ne);
+    for (int slot = 0; slot < 2; slot++) {
+        work->slotLog[slot] = NAN;
+        work->slotCapture[slot] = (double *)ckalloc(sizeof(double) * work->nc);
+        work->slotColumns[slot] = (double *)ckalloc(sizeof(double) * work->ne);
+    }
+    work->slotNext = 0;
+    work->capture = work->slotCapture[0];
+    work->columns = work->slotColumns[0];
+    work->lastPermanent = NAN;
+    work->lastLogTc = NAN;
     work->profile = (double *)ckalloc(sizeof(double) * work->ne);
     work->filled = (double *)ckalloc(sizeof(double) * work->ne);
 }
@@ -46,8 +61,10 @@ static void OpenWork(Work *work, const Map *map)
 static void CloseWork(Work *work)
 {
     ckfree((char *)work->logTaue);
-    ckfree((char *)work->capture);
-    ckfree((char *)work->columns);
+    for (int slot = 0; slot < 2; slot++) {
+        ckfree((char *)work->slotCapture[slot]);
+        ckfree((char *)work->slotColumns[slot]);
+    }
     ckfree((char *)work->profile);
     ckfree((char *)work->filled);
 }
@@ -115,6 +132,20 @@ static void CaptureProfile(Work *work, double logTc)
 {
     const Map *map = work->map;
     double seconds = logTc == -INFINITY ? 0.0 : pow(10.0, logTc);
+    int slot;
+    for (slot = 0; slot < 2; slot++) {
+        if (work->slotLog[slot] == logTc) {
+            work->capture = work->slotCapture[slot];
+            work->columns = work->slotColumns[slot];
+            work->slotNext = 1 - slot;
+            return;
+        }
+    }
+    slot = work->slotNext;
+    work->slotNext = 1 - slot;
+    work->slotLog[slot] = logTc;
+    work->capture = work->slotCapture[slot];
+    work->columns = work->slotColumns[slot];
     for (int i = 0; i < work->nc; i++) {
         work->capture[i] = -expm1(-seconds / map->tauc[i]);
     }
@@ -346,7 +377,13 @@ static int Measure(Work *work, Map *map, const double *occupancy, double guess, 
     for (int j = 0; j < ne; j++) {
         state->transient += work->filled[j];
     }
-    state->logTc = CaptureLogNear(map, state->permanent, guess);
+    if (state->permanent == work->lastPermanent) {
+        state->logTc = work->lastLogTc;
+    } else {
+        state->logTc = CaptureLogNear(map, state->permanent, guess);
+        work->lastPermanent = state->permanent;
+        work->lastLogTc = state->logTc;
+    }
     if (isnan(state->logTc)) {
         return TCL_ERROR;
     }
@@ -489,10 +526,147 @@ static int ParsePattern(Tcl_Interp *interp, const Map *map, Tcl_Obj *runs, Patte
     return TCL_OK;
 }
 
+/* The expected one-minute step of the binary Markov chain of waveform
+   class markov: on goes off with chance P10 and off goes on with P01 at each
+   millisecond, and RELAX ms are added to every off run, from the chain's
+   stationary distribution at the first millisecond. Every path's step of a
+   bin is affine, so the expected step is E[a] P + E[b], and both are
+   carried per chain state through the 60,000 ms. The added relaxation is a
+   fixed delay, carried in a ring of RELAX entries, each with the ms at
+   which its value stands. The probability of stress at each ms comes from
+   the same recursion with a = 1 and b = 0, and its sum is the expected
+   stressed ms. */
+
+typedef struct Ring {
+    double a, b;
+    int time;
+} Ring;
+
+static void MarkovBin(double a1, double b1, double a0, double p10, double p01, int relax,
+                      const double *onChance, Ring *ring, double *powers, double *ea, double *eb)
+{
+    double on = 1.0 / p10, off = 1.0 / p01, total = on + relax + off;
+    double aOn = on / total * a1, bOn = on / total * b1;
+    double aOff = off / total * a0, bOff = 0.0;
+    powers[0] = 1.0;
+    for (int n = 1; n <= relax; n++) {
+        powers[n] = powers[n - 1] * a0;
+    }
+    /* the added state with m ms left at ms 0 leaves at ms m */
+    for (int m = 1; m <= relax; m++) {
+        ring[m % relax].a = a0 / total;
+        ring[m % relax].b = 0.0;
+        ring[m % relax].time = 0;
+    }
+    for (int t = 1; t < PATTERN_MS; t++) {
+        double leftA, leftB, nextOnA, nextOnB;
+        if (relax) {
+            Ring *slot = &ring[t % relax];
+            double scale = powers[t - 1 - slot->time];
+            leftA = slot->a * scale;
+            leftB = slot->b * scale;
+            slot->a = a0 * p10 * aOn;
+            slot->b = a0 * p10 * bOn;
+            slot->time = t;
+        } else {
+            leftA = p10 * aOn;
+            leftB = p10 * bOn;
+        }
+        nextOnA = a1 * ((1.0 - p10) * aOn + p01 * aOff);
+        nextOnB = a1 * ((1.0 - p10) * bOn + p01 * bOff) + b1 * onChance[t];
+        aOff = a0 * ((1.0 - p01) * aOff + leftA);
+        bOff = a0 * ((1.0 - p01) * bOff + leftB);
+        aOn = nextOnA;
+        bOn = nextOnB;
+    }
+    *ea = aOn + aOff;
+    *eb = bOn + bOff;
+    for (int k = 0; k < relax; k++) {
+        double scale = powers[PATTERN_MS - 1 - ring[k].time];
+        *ea += ring[k].a * scale;
+        *eb += ring[k].b * scale;
+    }
+}
+
+static int MarkovPattern(Tcl_Interp *interp, const Map *map, Tcl_Obj *const objv[], Pattern **result)
+{
+    int nc = map->capture, ne = map->emission, bins = nc * ne + nc, relax;
+    double p10, p01, *onChance, *powers;
+    Ring *ring;
+    Pattern *pattern;
+    if (Tcl_GetDoubleFromObj(NULL, objv[0], &p10) != TCL_OK || !(p10 > 0.0 && p10 < 1.0)
+        || Tcl_GetDoubleFromObj(NULL, objv[1], &p01) != TCL_OK || !(p01 > 0.0 && p01 < 1.0)) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("Markov step chances '%s' and '%s' are not both strictly between 0 and 1",
+                                               Tcl_GetString(objv[0]), Tcl_GetString(objv[1])));
+        return TCL_ERROR;
+    }
+    if (Tcl_GetIntFromObj(NULL, objv[2], &relax) != TCL_OK || relax < 0 || relax >= PATTERN_MS) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("added relaxation '%s' ms is not a whole number from 0 to %d",
+                                               Tcl_GetString(objv[2]), PATTERN_MS - 1));
+        return TCL_ERROR;
+    }
+    onChance = (double *)ckalloc(sizeof(double) * PATTERN_MS);
+    powers = (double *)ckalloc(sizeof(double) * (relax + 1));
+    ring = (Ring *)ckalloc(sizeof(Ring) * (relax ? relax : 1));
+    pattern = (Pattern *)ckalloc(sizeof(Pattern));
+    pattern->bins = bins;
+    pattern->logs = (double *)ckalloc(sizeof(double) * bins);
+    pattern->scales = (double *)ckalloc(sizeof(double) * bins);
+    pattern->offsets = (double *)ckalloc(sizeof(double) * bins);
+
+    /* the chance of stress at each ms: a = 1, b = 0 carries the mass */
+    {
+        double on = 1.0 / p10, off = 1.0 / p01, total = on + relax + off;
+        double massOn = on / total, massOff = off / total;
+        pattern->stressed = massOn;
+        onChance[0] = massOn;
+        for (int m = 1; m <= relax; m++) {
+            ring[m % relax].a = 1.0 / total;
+            ring[m % relax].b = 0.0;
+            ring[m % relax].time = 0;
+        }
+        for (int t = 1; t < PATTERN_MS; t++) {
+            double left, nextOn;
+            if (relax) {
+                left = ring[t % relax].a;
+                ring[t % relax].a = p10 * massOn;
+                ring[t % relax].time = t;
+            } else {
+                left = p10 * massOn;
+            }
+            nextOn = (1.0 - p10) * massOn + p01 * massOff;
+            massOff = (1.0 - p01) * massOff + left;
+            massOn = nextOn;
+            onChance[t] = massOn;
+            pattern->stressed += massOn;
+        }
+    }
+    for (int i = 0; i < nc; i++) {
+        double grow = -expm1(-STEP_S / map->tauc[i]);
+        for (int j = 0; j < ne; j++) {
+            double shrink = -expm1(-STEP_S / map->taue[j]);
+            int k = i * ne + j;
+            MarkovBin(1.0 - grow, grow, 1.0 - shrink, p10, p01, relax, onChance, ring, powers,
+                      &pattern->scales[k], &pattern->offsets[k]);
+        }
+        MarkovBin(1.0 - grow, grow, 1.0, p10, p01, relax, onChance, ring, powers,
+                  &pattern->scales[nc * ne + i], &pattern->offsets[nc * ne + i]);
+    }
+    for (int k = 0; k < bins; k++) {
+        pattern->logs[k] = log(pattern->scales[k]);
+    }
+    ckfree((char *)onChance);
+    ckfree((char *)powers);
+    ckfree((char *)ring);
+    *result = pattern;
+    return TCL_OK;
+}
+
 static void ApplyPattern(const Pattern *pattern, double *occupancy)
 {
     for (int k = 0; k < pattern->bins; k++) {
-        occupancy[k] = fmin(1.0, pattern->scales[k] * occupancy[k] + pattern->offsets[k]);
+        double next = pattern->scales[k] * occupancy[k] + pattern->offsets[k];
+        occupancy[k] = next < 1.0 ? next : 1.0;
     }
 }
 
@@ -864,18 +1038,23 @@ static int PsbCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
     return code;
 }
 
-/* nbti::pattern create NAME MAP RUNS | apply NAME MAP OCCUPANCY | delete NAME */
+/* nbti::pattern create NAME MAP RUNS | markov NAME MAP P10 P01 RELAX
+   | apply NAME MAP OCCUPANCY | delete NAME; create and markov give the
+   expected stressed ms */
 static int PatternCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     Registry *registry = (Registry *)clientData;
     const char *verb = objc > 1 ? Tcl_GetString(objv[1]) : "";
-    if (strcmp(verb, "create") == 0 && objc == 5) {
+    if ((strcmp(verb, "create") == 0 && objc == 5) || (strcmp(verb, "markov") == 0 && objc == 7)) {
         Map *map;
         Pattern *pattern;
         int isNew;
         Tcl_HashEntry *entry;
-        if (FindMap(interp, registry, objv[3], &map) != TCL_OK
-            || ParsePattern(interp, map, objv[4], &pattern) != TCL_OK) {
+        if (FindMap(interp, registry, objv[3], &map) != TCL_OK) {
+            return TCL_ERROR;
+        }
+        if (objc == 5 ? ParsePattern(interp, map, objv[4], &pattern) != TCL_OK
+                      : MarkovPattern(interp, map, objv + 4, &pattern) != TCL_OK) {
             return TCL_ERROR;
         }
         entry = Tcl_CreateHashEntry(&registry->patterns, Tcl_GetString(objv[2]), &isNew);
@@ -912,7 +1091,7 @@ static int PatternCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_O
         }
         return TCL_OK;
     }
-    Tcl_WrongNumArgs(interp, 1, objv, "create NAME MAP RUNS | apply NAME MAP OCCUPANCY | delete NAME");
+    Tcl_WrongNumArgs(interp, 1, objv, "create NAME MAP RUNS | markov NAME MAP P10 P01 RELAX | apply NAME MAP OCCUPANCY | delete NAME");
     return TCL_ERROR;
 }
 

@@ -1,0 +1,336 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require zulu_drift
+source [file join $root tests support.tcl]
+
+use_test_build $root scenario
+::zd::fst::require_engine
+set map [::zd::fst::current_map]
+set mapname [dict get $map name]
+
+proc chain {p1 relax} {
+    return [dict get [::zd::scenario::markov $p1 $relax] waveform]
+}
+
+# SCENARIO CATALOGUE AND BUILDERS
+
+test scenario-1.1 {the catalogue holds every scenario of the specification} -body {
+    set groups {}
+    foreach name [::zd::scenario::names] {
+        dict incr groups [dict get [::zd::scenario::get $name] group]
+    }
+    set groups
+} -result {first 3 frequency_duty 9 markov 10 quasi_frequency 10 tristate 6}
+
+test scenario-1.2 {a scenario name that is not defined is refused, also by run_scenarios before any run} -body {
+    list [catch {::zd::scenario::get nosuch} one] $one [catch {run_scenarios -scenarios {markov_p1_1_2 nosuch}} two] $two
+} -match glob -result {1 {'nosuch' is not a scenario (scenarios: continuous, 30s_30s, worst_case, freq_1hz_10pct, *} 1 {run_scenarios: -scenarios: 'nosuch' is not a scenario *}}
+
+test scenario-1.3 {the frequency and duty builder refuses a duty of 0 or 1 and takes one just inside} -body {
+    list [catch {::zd::scenario::frequency_duty 1 0} zero] $zero \
+        [catch {::zd::scenario::frequency_duty 1 1} one] $one \
+        [dict get [::zd::scenario::frequency_duty 1 0.001] waveform runs] \
+        [dict get [::zd::scenario::frequency_duty 1 0.999] waveform runs]
+} -result {1 {duty '0' is not strictly between 0 and 1 (continuous stress and relaxation are their own scenarios)} 1 {duty '1' is not strictly between 0 and 1 (continuous stress and relaxation are their own scenarios)} {1 1 0 999} {1 999 0 1}}
+
+test scenario-1.4 {the frequency and duty builder refuses what is not whole milliseconds} -body {
+    list [catch {::zd::scenario::frequency_duty 300 0.5} one] $one [catch {::zd::scenario::frequency_duty 100 0.15} two] $two
+} -result {1 {300 Hz at duty 0.5 is not whole milliseconds (a period of 3.3333333333333335 ms, 1.6666666666666667 ms stressed)} 1 {100 Hz at duty 0.15 is not whole milliseconds (a period of 10.0 ms, 1.5 ms stressed)}}
+
+test scenario-1.5 {the Markov builder refuses a P1 of 0 or 1} -body {
+    list [catch {::zd::scenario::markov {0 6} 0} zero] $zero [catch {::zd::scenario::markov {6 6} 100} one] $one \
+        [catch {::zd::scenario::markov 1.0 0} two] $two [catch {::zd::scenario::markov {1 2} -5} three] $three
+} -result {1 {P1 '0/6' is not strictly between 0 and 1 (continuous stress and the idle minute are their own classes)} 1 {P1 '6/6' is not strictly between 0 and 1 (continuous stress and the idle minute are their own classes)} 1 {P1 '1.0' is not strictly between 0 and 1 (continuous stress and the idle minute are their own classes)} 1 {added relaxation '-5' ms is not a whole number of at least 0}}
+
+test scenario-1.6 {100 Hz at 10% duty holds exactly one stressed millisecond in every ten, in both expansions} -body {
+    set waveform [dict get [::zd::scenario::get freq_100hz_10pct] waveform]
+    set bits [::nbti::expand $waveform 0 60000]
+    set wrong 0
+    for {set start 0} {$start < 60000} {incr start 10} {
+        if {[string range $bits $start [expr {$start + 9}]] ne "1000000000"} {
+            incr wrong
+        }
+    }
+    list $wrong [::zd::waveform::expand $waveform 0 60000] [llength [::zd::waveform::patterns $waveform]]
+} -result [list 0 [concat {*}[lrepeat 6000 {1 1 0 9}]] 1]
+
+test scenario-1.7 {the quasi-frequency references are the chains' mean runs; the 175 ms period steps over 7 minute patterns} -body {
+    set result {}
+    foreach name {quasi_p1_1_6 quasi_p1_2_3 quasi_p1_5_6_relax quasi_p1_2_3_relax} {
+        set waveform [dict get [::zd::scenario::get $name] waveform]
+        lappend result [dict get $waveform runs] [llength [::zd::waveform::patterns $waveform]]
+    }
+    set result
+} -result {{1 50 0 250} 1 {1 50 0 25} 1 {1 50 0 110} 1 {1 50 0 125} 7}
+
+test scenario-1.8 {the Markov chain's P01 follows from P1 and P10, and P1 and the quasi-frequency are re-derived from the mean runs} -body {
+    set figures [::zd::scenario::defined [chain {2 3} 100]]
+    list [format %.6g [dict get [chain {2 3} 0] p01]] [format %.6g [dict get $figures p1]] \
+        [format %.6g [dict get $figures frequency]] [dict get $figures on_ms] [dict get $figures off_ms]
+} -result {0.04 0.285714 5.71429 50.0 125.0}
+
+# THE CHAIN
+
+test scenario-2.1 {the extension and Tcl expand a chain to the same bits, from ms 0 and later, with and without the added relaxation and a gate} -body {
+    set plain [chain {1 3} 0]
+    set relaxed [chain {2 3} 100]
+    set gated [dict merge $plain {gate 0110}]
+    list [expr {[::nbti::expand $plain 0 3000] eq [::zd::scenario::chain_bits $plain 0 3000]}] \
+        [expr {[::nbti::expand $relaxed 9000 3000] eq [::zd::scenario::chain_bits $relaxed 9000 3000]}] \
+        [expr {[::nbti::expand $gated 58500 3000] eq [::zd::scenario::chain_bits $gated 58500 3000]}] \
+        [string first 1 [::nbti::expand $gated 0 60000]] [expr {[string first 1 [::nbti::expand $gated 60000 3000]] >= 0}]
+} -result {1 1 1 -1 1}
+
+proc counted_check {waveform} {
+    return [lindex [::zd::scenario::check_chain $waveform [::zd::scenario::counted $waveform 0 1000000]] 0]
+}
+
+test scenario-2.2 {over 1e6 ms the counted P1 and mean on-time lie within four standard deviations of their definitions, at P1 = 1/6 and 5/6} -body {
+    list [counted_check [chain {1 6} 0]] [counted_check [chain {5 6} 0]]
+} -result {1 1}
+
+test scenario-2.3 {a chain with P01 and P10 swapped fails that check} -body {
+    set result {}
+    foreach p1 {{1 6} {5 6}} {
+        set waveform [chain $p1 0]
+        set swapped [dict merge $waveform [list p10 [dict get $waveform p01] p01 [dict get $waveform p10]]]
+        lappend result [lindex [::zd::scenario::check_chain $waveform [::zd::scenario::counted $swapped 0 1000000]] 0]
+    }
+    set result
+} -result {0 0}
+
+test scenario-2.4 {the check picks up a deviation just past four standard deviations in either figure} -body {
+    set waveform [chain {1 2} 0]
+    set sigma [expr {sqrt(0.25 / 1e6 * (1.96 / 0.04))}]
+    set on_sigma [expr {sqrt(0.98 / 0.0004 / 10000)}]
+    set good [dict create ms 1000000 on_runs 10000 p1 0.5 on_ms 50.0]
+    list [lindex [::zd::scenario::check_chain $waveform [dict replace $good p1 [expr {0.5 + 3.99 * $sigma}]]] 0] \
+        [lindex [::zd::scenario::check_chain $waveform [dict replace $good p1 [expr {0.5 - 4.01 * $sigma}]]] 0] \
+        [lindex [::zd::scenario::check_chain $waveform [dict replace $good on_ms [expr {50 - 3.99 * $on_sigma}]]] 0] \
+        [lindex [::zd::scenario::check_chain $waveform [dict replace $good on_ms [expr {50 + 4.01 * $on_sigma}]]] 0]
+} -result {1 0 1 0}
+
+test scenario-2.5 {every added relaxation run is exactly 100 ms longer than the chain's own off run} -body {
+    set states [::zd::scenario::chain_states [chain {2 3} 100] 0 20000]
+    # runs of off: added states (2 and up) then the chain's own (0)
+    set runs [regexp -all -inline {[a-z]+} [string map {1 " "} [join [lmap state $states {
+        expr {$state == 1 ? 1 : ($state >= 2 ? "a" : "o")}}] ""]]]
+    set shapes {}
+    foreach run [lrange $runs 1 end-1] {
+        dict incr shapes [regexp {^a{100}o+$} $run]
+    }
+    list [dict keys $shapes] [expr {[dict get $shapes 1] > 50}]
+} -result {1 1}
+
+test scenario-2.6 {a chain carried over from one run to the next ages a bin as one run does} -body {
+    set waveform [chain {2 3} 100]
+    set whole [::nbti::run $mapname $waveform 0 120000]
+    set first [::nbti::run $mapname $waveform 0 60000]
+    set second [::nbti::run $mapname $waveform 60000 60000 -occupancy [dict get $first occupancy] -chain [dict get $first chain]]
+    set replayed [::nbti::run $mapname $waveform 60000 60000 -occupancy [dict get $first occupancy]]
+    list [expr {[dict get $second chain] == [dict get $whole chain]}] \
+        [expr {abs([dict get $second transient] - [dict get $whole transient]) < 1e-12}] \
+        [expr {[dict get $replayed transient] == [dict get $second transient]}]
+} -result {1 1 1}
+
+test scenario-2.7 {a Markov waveform with a bad field, a short gate or a stray chain state is refused} -body {
+    set good [chain {1 2} 0]
+    set result {}
+    foreach {key value} {p10 0 p01 1.5 relax -1 gate 01x} {
+        catch {::nbti::expand [dict replace $good $key $value] 0 10} message
+        lappend result $message
+    }
+    catch {::nbti::run $mapname [dict replace $good gate 01] 60000 60001} message
+    lappend result $message
+    catch {::nbti::run $mapname {class periodic cycle 10 runs {1 5 0 5}} 10 10 -chain 1} message
+    lappend result $message
+    catch {::nbti::run $mapname $good 10 10 -chain 3} message
+    lappend result $message
+} -result {{Markov waveform has p10 '0', which is not a probability strictly between 0 and 1} {Markov waveform has p01 '1.5', which is not a probability strictly between 0 and 1} {Markov waveform has relax '-1', which is not a whole number of at least 0} {Markov waveform gate is not a string of 0 and 1, one a minute} {the Markov waveform's gate holds 2 minutes, and ms 120000 is past them} {-chain 1 is not a state of this waveform at ms 9} {-chain 3 is not a state of this waveform at ms 9}}
+
+test scenario-2.8 {power gating ends in the minute state that the scenario names, and draws the minutes before it} -body {
+    set result {}
+    foreach name {tristate_switch_0_1_active tristate_switch_0_1_idle tristate_switch_0_5_active tristate_switch_0_5_idle} {
+        set gate [dict get [lindex [::zd::scenario::plan $name 60] 0] gate]
+        lappend result [string length $gate] [string index $gate end] [string range $gate 0 end-1]
+    }
+    lassign $result - - drawn_a - - drawn_b
+    list [lmap {length last drawn} $result {list $length $last}] [expr {$drawn_a eq $drawn_b}] \
+        [expr {[string first 0 $drawn_a] >= 0 && [string first 1 $drawn_a] >= 0}]
+} -result {{{60 1} {60 0} {60 1} {60 0}} 1 1}
+
+test scenario-2.9 {the counted quasi-frequency of a Markov scenario lies near its definition and far from half or twice it} -body {
+    set waveform [chain {1 2} 0]
+    set counted [::zd::scenario::counted $waveform 0 10000000]
+    set ratio [expr {[dict get $counted frequency] / [dict get [::zd::scenario::defined $waveform] frequency]}]
+    list [expr {abs($ratio - 1.0) < 0.02}] [dict get [::zd::scenario::defined $waveform] frequency]
+} -result {1 10.0}
+
+test scenario-2.10 {counting refuses a waveform with no run of one level} -body {
+    ::zd::scenario::counted {class periodic cycle 10 runs {1 10}} 0 100
+} -returnCodes error -result {the waveform holds no off run in 100 ms, so no mean can be counted}
+
+# EXPECTED ONE-MINUTE STEP
+
+::nbti::map create onebin {30.0} {300.0} {1.0} {1.0}
+
+# Mean step a P + b of COUNT seeded minutes on the one-bin map, with the
+# standard error of each mean.
+proc seeded_step {waveform count} {
+    set chain {}
+    set as {}
+    set bs {}
+    for {set minute 0} {$minute < $count} {incr minute} {
+        set options {}
+        if {$chain ne ""} {
+            set options [list -chain $chain]
+        }
+        set low [::nbti::run onebin $waveform [expr {$minute * 60000}] 60000 -occupancy {0 0} {*}$options]
+        set high [::nbti::run onebin $waveform [expr {$minute * 60000}] 60000 -occupancy {1 1} {*}$options]
+        set chain [dict get $high chain]
+        set b [lindex [dict get $low occupancy] 0]
+        lappend bs $b
+        lappend as [expr {[lindex [dict get $high occupancy] 0] - $b}]
+    }
+    set result {}
+    foreach values [list $as $bs] {
+        set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+        set square 0.0
+        foreach value $values {
+            set square [expr {$square + ($value - $mean) ** 2}]
+        }
+        lappend result $mean [expr {sqrt($square / ($count - 1) / $count)}]
+    }
+    return $result
+}
+
+proc expected_step {waveform} {
+    ::nbti::pattern markov expected onebin [dict get $waveform p10] [dict get $waveform p01] [dict get $waveform relax]
+    set b [lindex [::nbti::pattern apply expected onebin {0 0}] 0]
+    return [list [expr {[lindex [::nbti::pattern apply expected onebin {1 1}] 0] - $b}] $b]
+}
+
+test scenario-3.1 {the expected one-minute step lies within four standard errors of the mean of 1,000 seeded minutes, at P1 = 1/6 with and without the added relaxation} -body {
+    set result {}
+    foreach relax {0 100} {
+        set waveform [chain {1 6} $relax]
+        lassign [expected_step $waveform] a b
+        lassign [seeded_step $waveform 1000] mean_a error_a mean_b error_b
+        lappend result [expr {abs($a - $mean_a) < 4 * $error_a}] [expr {abs($b - $mean_b) < 4 * $error_b}] \
+            [expr {$error_b < 0.01 * $b}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test scenario-3.2 {the expected step tells P1 = 1/6 from 5/6, and the added relaxation from none} -body {
+    lassign [expected_step [chain {1 6} 0]] a_low b_low
+    lassign [expected_step [chain {5 6} 0]] a_high b_high
+    lassign [expected_step [chain {1 6} 100]] a_relax b_relax
+    list [expr {$b_high > 3 * $b_low}] [expr {$b_relax < 0.8 * $b_low && $b_relax > 0.6 * $b_low}] [expr {$a_high < $a_low}]
+} -result {1 1 1}
+
+test scenario-3.3 {the duty of every expected Markov minute is P1 re-derived from the mean runs, to rounding} -body {
+    set worst 0.0
+    foreach name [::zd::scenario::names] {
+        set scenario [::zd::scenario::get $name]
+        if {[dict get $scenario kind] ne "markov"} {
+            continue
+        }
+        set waveform [dict get $scenario waveform]
+        set stressed [::nbti::pattern markov duty onebin [dict get $waveform p10] [dict get $waveform p01] [dict get $waveform relax]]
+        set worst [expr {max($worst, abs($stressed / 60000.0 - [dict get [::zd::scenario::defined $waveform] p1]))}]
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test scenario-3.4 {a Markov minute with bad chances or relaxation is refused} -body {
+    list [catch {::nbti::pattern markov bad onebin 0 0.5 0} one] $one [catch {::nbti::pattern markov bad onebin 0.5 0.5 60000} two] $two
+} -result {1 {Markov step chances '0' and '0.5' are not both strictly between 0 and 1} 1 {added relaxation '60000' ms is not a whole number from 0 to 59999}}
+
+# SECOND CALCULATION
+# FST after 1 hour at 100 Hz and 50% duty against the closed form of
+# 360,000 periods of each bin's one-period affine map: 5 ms of stress,
+# P -> a_s P + (1 - a_s), then 5 ms of relaxation, P -> a_r P, from P = 0.
+
+test scenario-4.1 {FST's transient shift after 1 hour at 100 Hz and 50% duty equals the geometric series over the map's bins} -body {
+    set tauc [dict get $map tauc]
+    set bins [dict get $map bins]
+    set sum 0.0
+    set periods 360000
+    foreach capture $tauc row [lsearch -all $tauc *] {
+        set stress [expr {exp(-0.005 / $capture)}]
+        foreach emission $tauc column [lsearch -all $tauc *] {
+            set relax [expr {exp(-0.005 / $emission)}]
+            set scale [expr {$relax * $stress}]
+            set offset [expr {$relax * (1.0 - $stress)}]
+            set held [expr {$scale == 1.0 ? $periods * $offset : $offset * (1.0 - $scale ** $periods) / (1.0 - $scale)}]
+            set sum [expr {$sum + [lindex [dict get $map transient] [expr {$row * $bins + $column}]] * $held}]
+        }
+    }
+    set fst [::nbti::run $mapname [dict get [::zd::scenario::get freq_100hz_50pct] waveform] 0 3600000]
+    list [expr {abs([dict get $fst transient] - $sum) < 1e-6 * $sum}] [expr {$sum > 0.1}]
+} -result {1 1}
+
+# H READ A SECOND WAY
+
+test scenario-5.1 {H read from FST's band width agrees with the extension's H} -body {
+    set worst 0.0
+    foreach name {30s_30s markov_p1_2_3_relax} {
+        foreach row [::zd::psb::fst_boundaries [lindex [::zd::scenario::plan $name 20] 0] 20] {
+            set worst [expr {max($worst, abs([::zd::psb::healability_of_band [lindex $row 3]] - [lindex $row 2]))}]
+        }
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test scenario-5.2 {no H at a band of one bin or less, H above it, and a garbled band refused} -body {
+    set bin [expr {1.0 / [dict get $map per_decade]}]
+    list [::zd::psb::healability_of_band $bin] [expr {[::zd::psb::healability_of_band [expr {$bin + 1e-6}]] >= 0}] \
+        [expr {[::zd::psb::healability_of_band 5.0] > [::zd::psb::healability_of_band 4.0]}] \
+        [catch {::zd::psb::healability_of_band x} message] $message
+} -result {0.0 1 1 1 {band width 'x' is not a number of at least 0 decades}}
+
+test scenario-5.3 {the worst H error is the larger in magnitude, in either order, and a boundary without a band is refused} -body {
+    set band [::zd::psb::healability_of_band 3.0]
+    set fst [list {0 1 0 3.0} {0 1 0 3.0}]
+    list [::zd::psb::healability_error $fst [list [list 0 1 [expr {$band + 1}]] [list 0 1 [expr {$band - 2}]]]] \
+        [::zd::psb::healability_error $fst [list [list 0 1 [expr {$band - 2}]] [list 0 1 [expr {$band + 1}]]]] \
+        [catch {::zd::psb::healability_error {{0 1 0}} {{0 1 0}}} message] $message
+} -result {{-2.0 2} {-2.0 1} 1 {boundary 1 holds no band width or H}}
+
+# LAST-HOUR FIGURES
+
+test scenario-5.4 {the last-hour figures are FST's least, mean and largest and PSB's mean over the last boundaries, against a hand calculation} -body {
+    set outcome [dict create fst {{0 9.0} {0 2.0} {0 4.0} {0 1.0}} psb {{0 9.0} {0 3.0} {0 3.0} {0 3.0}}]
+    set reversed [dict create fst {{0 9.0} {0 1.0} {0 4.0} {0 2.0}} psb {{0 9.0} {0 3.0} {0 3.0} {0 3.0}}]
+    set result {}
+    foreach case [list $outcome $reversed] {
+        set figures [::zd::psb::last_figures $case 3]
+        lappend result [dict get $figures fst_least] [dict get $figures fst_mean] [dict get $figures fst_largest] \
+            [dict get $figures psb_mean] [format %.4f [dict get $figures error]]
+    }
+    set result
+} -result {1.0 2.3333333333333335 4.0 3.0 28.5714 1.0 2.3333333333333335 4.0 3.0 28.5714}
+
+test scenario-5.5 {the last-hour figures refuse boundaries of unequal count or a mean of no shift} -body {
+    list [catch {::zd::psb::last_figures [dict create fst {{0 1.0}} psb {}]} one] $one \
+        [catch {::zd::psb::last_figures [dict create fst {{0 0.0}} psb {{0 1.0}}]} two] $two
+} -result {1 {the engines give 1 and 0 boundaries, where both need the same count above 0} 1 {the full engine's mean transient shift is 0.0 mV, so no relative error can be taken}}
+
+# THE H-ZERO CASE
+# Listed miss (signoff/pending, zulu-drift:faults:h_zero): on the 1 hour
+# Markov case at P1 = 2/3 with 0.1 s added relaxation the unfaulted PSB is
+# already off FST by far more than 5% on ΔVth_tran and off FST's H by more
+# than the band of tests/faults/h_zero.test, because FST's seeded chain
+# leaves the fast bins full or empty at each boundary and the expected
+# minute leaves them part full. The case holds the miss as measured; it
+# fails once the miss is mended, and the pending row goes with it.
+
+test scenario-6.1 {listed miss: the unfaulted PSB misses both bounds of the H-zero case} -body {
+    set outcome [dict get [run_scenarios -durations 1h -scenarios markov_p1_2_3_relax] markov_p1_2_3_relax 1h]
+    lassign [dict get $outcome transient_error] transient minute
+    lassign [dict get $outcome healability_error] healability h_minute
+    list [format %+.1f $transient] $minute [format %+.1f $healability] $h_minute
+} -result {+97.4 1 +15.4 8}
+
+finish_tests
