@@ -39,7 +39,7 @@ First review
      - H-zero fault rests on a listed miss, and the Markov chains were too fast for the 0.1 s relaxation to matter
      - serious
      - P10 = 0.02 per ms; a tcltest at 5% on the P1 = 2/3 relaxation case; case and fault stay pending if the clean PSB misses
-     - ``tests/faults/h_zero.test``, run by the ``h_zero`` [[fault]] entry of ``signoff/zulu-drift.toml``. The clean PSB misses both of its bounds (``scenario-6.1``, a listed miss: +97.41% on ΔVth_tran at minute 1 and +15.43 decades of H at minute 8), so the fault is not caught and ``zulu-drift:faults:h_zero`` stands in ``signoff/pending`` with those errors
+     - ``tests/faults/h_zero.test``, run by the ``h_zero`` [[fault]] entry of ``signoff/zulu-drift.toml``. The clean PSB misses both of its bounds (``scenario-6.1``, a listed miss: +97.41% on ΔVth_tran at minute 1 and +15.43 decades of H at minute 8), so the fault is not caught and ``zulu-drift:faults:h_zero`` stands in ``signoff/pending`` with those errors. With the patch applied to a copy of commit 519bd79 the same test gave +97.41% at minute 1 and -10.62 decades at minute 60: the fault moves H by some 26 decades at the worst boundaries, but the clean run is already outside both bounds
    * - 6
      - floating output stress is not a function of the inputs (ebufn_2 with TE_B high)
      - serious

@@ -647,6 +647,7 @@ proc ::zd::report::scenarios {path command} {
         [format "The engines are compared at every 60 s boundary. The targets are %g%% of FST's ΔVth_tran and %g mV on ΔVth_perm. A week is run on PSB only." \
              $::zd::psb::transient_target $::zd::psb::permanent_target] \
         "A scenario's worst error is the larger of its 1 hour and 1 day errors. Shifts are in mV at the end of the run, and errors are signed (PSB minus FST)."]
+    set intro_end [llength $lines]
     set header [list "| scenario | duration | FST ΔVth_perm, ΔVth_tran | PSB ΔVth_perm, ΔVth_tran | worst ΔVth_tran error (minute) | worst ΔVth_perm error, mV (minute) | worst H error, decades (minute) | grid error | one-step error | clamps (largest) | result |" \
                      "|---|---|---|---|---|---|---|---|---|---|---|"]
     set misses {}
@@ -697,6 +698,35 @@ proc ::zd::report::scenarios {path command} {
         "A clamp is a step whose next scaled transient shift lands above what the map holds, by at most [format %g $::zd::psb::clamp_tolerance]; it is set to the top of the axis."
 
     lappend lines {*}[markov_table $results] {*}[last_hour_table $results]
+
+    # SUMMARY BY GROUP
+    set summary [list "" "## Summary by group" "" \
+        "Runs compared on both engines that meet both targets, by group." "" \
+        "| group | runs compared | meet | miss | worst ΔVth_tran error | worst ΔVth_perm error (mV) |" "|---|---|---|---|---|---|"]
+    dict for {group title} $scenario_groups {
+        if {![dict exists $grouped $group]} {
+            continue
+        }
+        set compared 0
+        set met 0
+        set transient 0.0
+        set permanent 0.0
+        foreach name [dict get $grouped $group] {
+            dict for {duration outcome} [dict get $results $name] {
+                if {![llength [dict get $outcome fst]]} {
+                    continue
+                }
+                incr compared
+                incr met [::zd::psb::meets $outcome]
+                set transient [expr {max($transient, abs([lindex [dict get $outcome transient_error] 0]))}]
+                set permanent [expr {max($permanent, abs([lindex [dict get $outcome permanent_error] 0]))}]
+            }
+        }
+        if {$compared} {
+            lappend summary [format "| %s | %d | %d | %d | %.2f%% | %.2g |" $title $compared $met [expr {$compared - $met}] $transient $permanent]
+        }
+    }
+    set lines [linsert $lines $intro_end {*}$summary]
 
     lappend lines "" "## Misses" ""
     if {[llength $misses]} {

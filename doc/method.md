@@ -212,7 +212,7 @@ For each chain, the mean on-time is 1/P10 = 50 ms and the mean off-time 1/P01, p
 
 A random minute is represented in the phase space by its expected one-minute step, never by one seeded minute. One seeded minute of a chain with a 175 ms mean cycle has a duty spread of about 4% relative (design-review finding 25). Every bin's one-millisecond step is affine, P -> a P + b, so the expected one-minute step is E[a] P + E[b]. It is computed exactly per bin, by carrying E[a] and E[b] jointly with the chain's state through the 60,000 ms. The chain starts from its stationary distribution, and the added relaxation is a fixed delay held in a ring of 100 entries. The chance of stress at each millisecond comes from the same recursion with a = 1 and b = 0, and its sum over the minute is the expected step's duty. The report gives that duty less P1 as the residual; it is rounding (below 1e-9, `scenario-3.3`). The expected step lies within four standard errors of the mean of 1,000 seeded minutes on a one-bin map (`scenario-3.1`). Power gating takes two patterns, the idle minute and the expected active minute, in the minute sequence that FST runs. A quasi-frequency reference whose period does not divide 60 s is stepped over its minute patterns like a periodic mission: the P1 = 2/3 reference with added relaxation has a 175 ms period and 7 patterns.
 
-The H error is PSB's H against the H of FST's occupancy. FST's H is read a second way for it: the band width that the extension measures is taken through the map's band-width table in Tcl (`::zd::psb::healability_of_band`). This reading agrees with the extension's H to 1e-9 on clean runs (`scenario-5.1`), and a fault in the extension's conversion to H does not reach it. The planted fault `tests/faults/h_zero.patch` forces H to zero in that conversion. Its test, `tests/faults/h_zero.test`, runs the 1 hour Markov case at P1 = 2/3 with the added relaxation. It requires, at every 60 s boundary, PSB within 5% of FST on ΔVth_tran and PSB's H within 2 decades of FST's H.
+The H error is PSB's H against the H of FST's occupancy. FST's H is read a second way for it: the band width that the extension measures is taken through the map's band-width table in Tcl (`::zd::psb::healability_of_band`). This reading agrees with the extension's H to 1e-9 on clean runs (`scenario-5.1`), and a fault in the extension's conversion to H does not reach it. The planted fault `tests/faults/h_zero.patch` forces H to zero in that conversion. Its test, `tests/faults/h_zero.test`, runs the 1 hour Markov case at P1 = 2/3 with the added relaxation. It requires, at every 60 s boundary, PSB within 5% of FST on ΔVth_tran and PSB's H within 2 decades of FST's H. The unfaulted PSB misses both bounds, +97.41% on ΔVth_tran at minute 1 and +15.43 decades of H at minute 8, and with the patch the test gave +97.41% and -10.62 decades at minute 60 (both runs of `tests/faults/h_zero.test` at commit 519bd79, the faulted one on a patched copy). The fault is therefore not caught: it stands in `signoff/pending` with those errors, and `scenario-6.1` holds the clean miss as a listed miss.
 
 Two checks of the reported figures are made against a second calculation. FST's ΔVth_tran after 1 hour at 100 Hz and 50% duty equals, within 1e-6 relative, a Tcl sum over the map's bins of the closed form of 360,000 periods of each bin's one-period affine map, a geometric series (`scenario-4.1`). The counted quasi-frequency of the P1 = 1/2 chain over 1e7 ms lies within 2% of its definition, 10 Hz (`scenario-2.9`). The counted P1 and mean on-time over 1e6 ms lie within four standard deviations of their definitions at P1 = 1/6 and 5/6, while a chain with P01 and P10 swapped fails that check (`scenario-2.2`, `scenario-2.3`). The duty's deviation is widened by the chain's correlation, (1 + λ) / (1 - λ) with λ = 1 - P10 - P01.
 
