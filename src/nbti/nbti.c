@@ -1188,6 +1188,29 @@ static int ShiftCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj
     return TCL_OK;
 }
 
+/* The WAVEFORM START COUNT arguments of expand and count, with COUNT at
+   most MOST ms; the waveform is parsed and its span checked. */
+static int SpanArgs(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[], Tcl_WideInt most,
+                    Waveform *waveform, Tcl_WideInt *start, Tcl_WideInt *count)
+{
+    memset(waveform, 0, sizeof(Waveform));
+    if (objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "WAVEFORM START COUNT");
+        return TCL_ERROR;
+    }
+    if (Tcl_GetWideIntFromObj(NULL, objv[2], start) != TCL_OK || *start < 0 || *start > INT64_MAX / 2
+        || Tcl_GetWideIntFromObj(NULL, objv[3], count) != TCL_OK || *count < 1 || *count > most) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("start must be 0 to 2^62 ms and count 1 to %lld ms", (long long)most));
+        return TCL_ERROR;
+    }
+    if (ParseWaveform(interp, objv[1], waveform) != TCL_OK
+        || CheckSpan(interp, waveform, *start + *count) != TCL_OK) {
+        FreeWaveform(waveform);
+        return TCL_ERROR;
+    }
+    return TCL_OK;
+}
+
 /* nbti::expand WAVEFORM START COUNT: levels as a string of 0 and 1 */
 static int ExpandCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
@@ -1195,29 +1218,13 @@ static int ExpandCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Ob
     Tcl_WideInt start, count;
     unsigned char *bits;
     Tcl_Obj *result;
+    int64_t chain = -1;
     (void)clientData;
-    if (objc != 4) {
-        Tcl_WrongNumArgs(interp, 1, objv, "WAVEFORM START COUNT");
-        return TCL_ERROR;
-    }
-    if (Tcl_GetWideIntFromObj(NULL, objv[2], &start) != TCL_OK || start < 0 || start > INT64_MAX / 2
-        || Tcl_GetWideIntFromObj(NULL, objv[3], &count) != TCL_OK || count < 1 || count > 10000000) {
-        Tcl_SetObjResult(interp, Tcl_NewStringObj("start must be 0 to 2^62 ms and count 1 to 10000000 ms", -1));
-        return TCL_ERROR;
-    }
-    if (ParseWaveform(interp, objv[1], &waveform) != TCL_OK) {
-        FreeWaveform(&waveform);
-        return TCL_ERROR;
-    }
-    if (CheckSpan(interp, &waveform, start + count) != TCL_OK) {
-        FreeWaveform(&waveform);
+    if (SpanArgs(interp, objc, objv, 10000000, &waveform, &start, &count) != TCL_OK) {
         return TCL_ERROR;
     }
     bits = (unsigned char *)ckalloc((size_t)count);
-    {
-        int64_t chain = -1;
-        WaveformBits(&waveform, start, count, bits, &chain);
-    }
+    WaveformBits(&waveform, start, count, bits, &chain);
     for (Tcl_WideInt t = 0; t < count; t++) {
         bits[t] = (unsigned char)('0' + bits[t]);
     }
@@ -1239,24 +1246,7 @@ static int CountCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj
     int first = -1, last = -1;
     Tcl_Obj *result;
     (void)clientData;
-    if (objc != 4) {
-        Tcl_WrongNumArgs(interp, 1, objv, "WAVEFORM START COUNT");
-        return TCL_ERROR;
-    }
-    if (Tcl_GetWideIntFromObj(NULL, objv[2], &start) != TCL_OK || start < 0 || start > INT64_MAX / 2
-        || Tcl_GetWideIntFromObj(NULL, objv[3], &count) != TCL_OK || count < 1 || count > INT64_MAX / 2) {
-        Tcl_SetObjResult(interp, Tcl_NewStringObj("start must be 0 to 2^62 ms and count 1 to 2^62 ms", -1));
-        return TCL_ERROR;
-    }
-    if (ParseWaveform(interp, objv[1], &waveform) != TCL_OK) {
-        FreeWaveform(&waveform);
-        return TCL_ERROR;
-    }
-    if (CheckSpan(interp, &waveform, start + count) != TCL_OK || (!waveform.lumped && !waveform.markov && count > WEEK_MS)) {
-        if (!waveform.lumped && !waveform.markov) {
-            Tcl_SetObjResult(interp, Tcl_ObjPrintf("at most one week (%lld ms) is counted at once", (long long)WEEK_MS));
-        }
-        FreeWaveform(&waveform);
+    if (SpanArgs(interp, objc, objv, WEEK_MS, &waveform, &start, &count) != TCL_OK) {
         return TCL_ERROR;
     }
     bits = (unsigned char *)ckalloc(CHUNK_MS);
