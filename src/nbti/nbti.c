@@ -913,43 +913,6 @@ static void RunPeriodic(Map *map, double *occupancy, const Waveform *waveform, i
     }
 }
 
-/* Lumped milliseconds drawn a chunk at a time; a chunk also ends where
-   the track window begins. A run cut by a chunk edge is two updates, which
-   is the same integration to rounding. */
-static void RunLumped(Map *map, double *occupancy, const Waveform *waveform, int64_t start,
-                      int64_t count, Track *track, Counts *counts)
-{
-    unsigned char *bits = (unsigned char *)ckalloc(CHUNK_MS);
-    int64_t time = start, end = start + count;
-    while (time < end) {
-        int64_t take = end - time < CHUNK_MS ? end - time : CHUNK_MS;
-        if (track->from > time && track->from < time + take) {
-            take = track->from - time;
-        }
-        LumpedBits(waveform, time, take, bits);
-        ApplyBits(map, occupancy, bits, take, time, track, counts);
-        time += take;
-    }
-    ckfree((char *)bits);
-}
-
-static void RunMarkov(Map *map, double *occupancy, const Waveform *waveform, int64_t start,
-                      int64_t count, Track *track, Counts *counts, int64_t *chain)
-{
-    unsigned char *bits = (unsigned char *)ckalloc(CHUNK_MS);
-    int64_t time = start, end = start + count;
-    while (time < end) {
-        int64_t take = end - time < CHUNK_MS ? end - time : CHUNK_MS;
-        if (track->from > time && track->from < time + take) {
-            take = track->from - time;
-        }
-        MarkovBits(waveform, time, take, bits, chain);
-        ApplyBits(map, occupancy, bits, take, time, track, counts);
-        time += take;
-    }
-    ckfree((char *)bits);
-}
-
 /* Levels of any waveform; CHAIN as for MarkovBits. */
 static void WaveformBits(const Waveform *waveform, int64_t start, int64_t count, unsigned char *bits, int64_t *chain)
 {
@@ -960,6 +923,27 @@ static void WaveformBits(const Waveform *waveform, int64_t start, int64_t count,
     } else {
         PeriodicBits(waveform, start, count, bits);
     }
+}
+
+/* Lumped and Markov milliseconds drawn a chunk at a time; a chunk also
+   ends where the track window begins. A run cut by a chunk edge is two
+   updates, which is the same integration to rounding. CHAIN as for
+   MarkovBits. */
+static void RunDrawn(Map *map, double *occupancy, const Waveform *waveform, int64_t start,
+                     int64_t count, Track *track, Counts *counts, int64_t *chain)
+{
+    unsigned char *bits = (unsigned char *)ckalloc(CHUNK_MS);
+    int64_t time = start, end = start + count;
+    while (time < end) {
+        int64_t take = end - time < CHUNK_MS ? end - time : CHUNK_MS;
+        if (track->from > time && track->from < time + take) {
+            take = track->from - time;
+        }
+        WaveformBits(waveform, time, take, bits, chain);
+        ApplyBits(map, occupancy, bits, take, time, track, counts);
+        time += take;
+    }
+    ckfree((char *)bits);
 }
 
 /* Refuses a drawn waveform past one week, where the full engine would draw
@@ -1100,10 +1084,8 @@ static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
             Observe(map, occupancy, &track);
         }
     }
-    if (waveform.markov) {
-        RunMarkov(map, occupancy, &waveform, start, count, &track, &counts, &chain);
-    } else if (waveform.lumped) {
-        RunLumped(map, occupancy, &waveform, start, count, &track, &counts);
+    if (waveform.markov || waveform.lumped) {
+        RunDrawn(map, occupancy, &waveform, start, count, &track, &counts, &chain);
     } else {
         RunPeriodic(map, occupancy, &waveform, start, count, &track, &counts);
     }
