@@ -8,7 +8,7 @@ set multiplot layout 2,1
 set logscale y
 set grid ytics lc rgb "#dddddd"
 set xtics rotate by 60 right noenhanced font ",7"
-set key top right opaque
+set key outside top center horizontal
 set style fill solid 0.6
 set boxwidth 0.6
 set bmargin 8

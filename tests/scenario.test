@@ -333,4 +333,25 @@ test scenario-6.1 {listed miss: the unfaulted PSB misses both bounds of the H-ze
     list [format %+.1f $transient] $minute [format %+.1f $healability] $h_minute
 } -result {+97.4 1 +15.4 8}
 
+# THE REPORT
+
+test scenario-7.1 {the scenario report holds every section, pairs a chain with its reference, and plots a mission whose name has spaces} -setup {
+    set ::zd::psb::results {}
+    load_cell inv_1
+    define_mission period_short -duration 2min -temperature 125 -frequency {A 0.0125} -duty {A 0.5} -seed 1
+} -body {
+    run_scenarios -durations 2min -scenarios {markov_p1_1_2 quasi_p1_1_2} -missions {inv_1 period_short}
+    set path [file join $::zd::builddir report scenarios.md]
+    write_scenario_report $path test
+    set text [read_text $path]
+    set data [split [string trim [read_text [file join $::zd::builddir reports scenario_errors.dat]]] \n]
+    list [regexp {## Summary by group} $text] [regexp {\| markov_p1_1_2 \| 2min \| 50\.0, 50\.0, 0\.5000, 10\.000 \|[^\n]*\| [+-][0-9.]+% \|\n} $text] \
+        [regexp {## Last hour of the random scenarios} $text] [regexp {\| inv_1 XMP period_short \| 2min \|} $text] \
+        [lmap line $data {llength $line}] [lindex $data end 1] \
+        [lsort [glob -tails -directory [file dirname $path] *.png]]
+} -cleanup {
+    set ::zd::psb::results {}
+    dict unset ::zd::missions period_short
+} -result {1 1 1 1 {4 4 4} inv_1_XMP_period_short {scenarios_errors.png scenarios_markov.png scenarios_mission.png scenarios_quasi_frequency.png}}
+
 finish_tests

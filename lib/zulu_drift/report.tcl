@@ -882,7 +882,7 @@ proc ::zd::report::group_plot {results names group title stem} {
             continue
         }
         set outcome [dict get $results $name $duration]
-        lappend chosen "$name"
+        lappend chosen [string map {{ } _} $name]
         set count [expr {max($count, [dict get $outcome minutes])}]
         lappend columns [lmap row [dict get $outcome fst] {lindex $row 1}] [lmap row [dict get $outcome psb] {lindex $row 1}]
         lappend durations $duration
@@ -912,7 +912,8 @@ proc ::zd::report::errors_plot {worst stem} {
     set handle [open $data w]
     set index 0
     dict for {name figures} $worst {
-        puts $handle [format "%d %s %.6g %.6g" $index $name [expr {max(1e-3, [lindex $figures 0])}] [expr {max(1e-12, [lindex $figures 1])}]]
+        puts $handle [format "%d %s %.6g %.6g" $index [string map {{ } _} $name] \
+                          [expr {max(1e-3, [lindex $figures 0])}] [expr {max(1e-12, [lindex $figures 1])}]]
         incr index
     }
     close $handle
