@@ -354,4 +354,79 @@ test scenario-7.1 {the scenario report holds every section, pairs a chain with i
     dict unset ::zd::missions period_short
 } -result {1 1 1 1 {4 4 4} inv_1_XMP_period_short {scenarios_errors.png scenarios_markov.png scenarios_mission.png scenarios_quasi_frequency.png}}
 
+# A made-up run: FST and PSB end at the given shifts after two minutes,
+# with the given worst errors.
+proc made_up_run {group fst psb transient permanent} {
+    return [dict create group $group title made-up minutes 2 patterns 1 \
+                fst [list {1.0 1.0 0 0} [list {*}$fst 0 0]] psb [list {1.0 1.0 0} [list {*}$psb 0]] \
+                clamps 0 largest_clamp 0 psb_seconds 0.0 fst_seconds 0.0 \
+                transient_error [list $transient 2] permanent_error [list $permanent 2] healability_error {0.0 0} \
+                grid_error {0.0 2} step_error {0.0 2}]
+}
+
+test scenario-7.2 {the chain against its reference and the summary by group against a hand calculation, with the two runs in either order} -setup {
+    set saved $::zd::psb::results
+} -body {
+    set result {}
+    foreach order {{markov_p1_1_2 quasi_p1_1_2} {quasi_p1_1_2 markov_p1_1_2}} {
+        set ::zd::psb::results {}
+        foreach name $order {
+            if {$name eq "markov_p1_1_2"} {
+                set run [made_up_run markov {1.0 2.0} {1.0 0.5} 7.0 0.01]
+                dict set run defined [::zd::scenario::defined [chain {1 2} 0]]
+                dict set run counted [dict create on_ms 50.5 off_ms 49.5 p1 0.505 frequency 10.0]
+                dict set run stressed 0.5
+            } else {
+                set run [made_up_run quasi_frequency {1.0 1.0} {1.0 1.0} -3.0 0.0]
+            }
+            dict set ::zd::psb::results $name 1h $run
+        }
+        set path [file join $::zd::builddir made_up scenarios.md]
+        write_scenario_report $path test
+        set text [read_text $path]
+        regexp {\| markov_p1_1_2 \| 1h \|[^\n]*\| ([0-9.]+), ([0-9.]+) \| ([^ ]+) \| ([0-9.]+), ([0-9.]+) \| ([^ ]+) \|\n} $text -> fst_chain fst_ref fst_versus psb_chain psb_ref psb_versus
+        regexp {\| Binary Markov \| ([^\n]*)\n} $text -> markov_summary
+        regexp {\| Quasi-frequency references \| ([^\n]*)\n} $text -> quasi_summary
+        lappend result [list $fst_chain $fst_ref $fst_versus $psb_chain $psb_ref $psb_versus] $markov_summary $quasi_summary
+    }
+    set result
+} -cleanup {
+    set ::zd::psb::results $saved
+} -result {{3.0000 2.0000 +50.00% 1.5000 2.0000 -25.00%} {1 | 0 | 1 | 7.00% | 0.01 |} {1 | 1 | 0 | 3.00% | 0 |} {3.0000 2.0000 +50.00% 1.5000 2.0000 -25.00%} {1 | 0 | 1 | 7.00% | 0.01 |} {1 | 1 | 0 | 3.00% | 0 |}}
+
+# SECOND CALCULATION OF POWER GATING
+# The gated chain in one run against the same minutes run one at a time:
+# an active minute as the ungated chain, an idle minute as relaxation,
+# with the chain carried through idle minutes on a one-bin map.
+
+test scenario-7.3 {a gated chain ages the map as its active minutes of the chain and its idle minutes of relaxation do} -body {
+    lassign [::zd::scenario::plan tristate_switch_0_3_idle 10] gated
+    set gate [dict get $gated gate]
+    set chain [dict remove $gated gate]
+    set whole [::nbti::run $mapname $gated 0 600000]
+    set occupancy {}
+    set state {}
+    foreach level [split $gate ""] minute [lsearch -all [split $gate ""] *] {
+        set options {}
+        if {$occupancy ne ""} {
+            lappend options -occupancy $occupancy
+        }
+        set chain_options {}
+        if {$state ne ""} {
+            set chain_options [list -chain $state]
+        }
+        if {$level} {
+            set step [::nbti::run $mapname $chain [expr {$minute * 60000}] 60000 {*}$options {*}$chain_options]
+            set state [dict get $step chain]
+        } else {
+            set step [::nbti::run $mapname {class periodic cycle 60000 runs {0 60000}} [expr {$minute * 60000}] 60000 {*}$options]
+            set state [dict get [::nbti::run onebin $chain [expr {$minute * 60000}] 60000 {*}$chain_options] chain]
+        }
+        set occupancy [dict get $step occupancy]
+    }
+    lassign [::nbti::shift $mapname $occupancy] permanent transient
+    list $gate [expr {abs($transient - [dict get $whole transient]) < 1e-12 * $transient}] \
+        [expr {abs($permanent - [dict get $whole permanent]) < 1e-12 * $permanent}] [expr {$transient > 0}]
+} -result {1011111000 1 1 1}
+
 finish_tests
