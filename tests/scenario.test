@@ -302,20 +302,33 @@ test scenario-5.3 {the worst H error is the larger in magnitude, in either order
 
 test scenario-5.4 {the last-hour figures are FST's least, mean and largest and PSB's mean over the last boundaries, against a hand calculation} -body {
     set outcome [dict create fst {{0 9.0} {0 2.0} {0 4.0} {0 1.0}} psb {{0 9.0} {0 3.0} {0 3.0} {0 3.0}}]
-    set reversed [dict create fst {{0 9.0} {0 1.0} {0 4.0} {0 2.0}} psb {{0 9.0} {0 3.0} {0 3.0} {0 3.0}}]
+    set reversed [dict create fst {{0 9.0} {0 1.0} {0 4.0} {0 2.0}} psb {{0 9.0} {0 3.0} {0 3.0} {0 3.0}} \
+                      expected {{0 9.0} {0 1.0} {0 2.0} {0 1.0}}]
     set result {}
     foreach case [list $outcome $reversed] {
         set figures [::zd::psb::last_figures $case 3]
         lappend result [dict get $figures fst_least] [dict get $figures fst_mean] [dict get $figures fst_largest] \
             [dict get $figures psb_mean] [format %.4f [dict get $figures error]]
     }
-    set result
-} -result {1.0 2.3333333333333335 4.0 3.0 28.5714 1.0 2.3333333333333335 4.0 3.0 28.5714}
+    lappend result [format %.4f [dict get $figures expected_mean]] [format %.4f [dict get $figures expected_error]]
+} -result {1.0 2.3333333333333335 4.0 3.0 28.5714 1.0 2.3333333333333335 4.0 3.0 28.5714 1.3333 -42.8571}
 
 test scenario-5.5 {the last-hour figures refuse boundaries of unequal count or a mean of no shift} -body {
     list [catch {::zd::psb::last_figures [dict create fst {{0 1.0}} psb {}]} one] $one \
-        [catch {::zd::psb::last_figures [dict create fst {{0 0.0}} psb {{0 1.0}}]} two] $two
-} -result {1 {the engines give 1 and 0 boundaries, where both need the same count above 0} 1 {the full engine's mean transient shift is 0.0 mV, so no relative error can be taken}}
+        [catch {::zd::psb::last_figures [dict create fst {{0 0.0}} psb {{0 1.0}}]} two] $two \
+        [catch {::zd::psb::last_figures [dict create fst {{0 1.0}} psb {{0 1.0}} expected {}]} three] $three
+} -result {1 {the engines give 1 and 0 boundaries, where both need the same count above 0} 1 {the full engine's mean transient shift is 0.0 mV, so no relative error can be taken} 1 {the expected minutes give 0 boundaries, where the full engine gives 1}}
+
+test scenario-5.6 {the expected minutes applied to the whole occupancy at one boundary equal the extension's own expected step} -body {
+    lassign [::zd::scenario::plan markov_p1_2_3_relax 2] waveform patterns
+    set rows [::zd::psb::expected_boundaries $patterns 2]
+    set pattern [lindex $patterns 0]
+    ::nbti::pattern markov again $mapname {*}[lrange $pattern 1 end]
+    set bins [dict get $map bins]
+    set occupancy [lrepeat [expr {$bins * $bins + $bins}] 0.0]
+    set occupancy [::nbti::pattern apply again $mapname [::nbti::pattern apply again $mapname $occupancy]]
+    list [llength $rows] [expr {[lindex $rows 1] eq [::nbti::shift $mapname $occupancy]}]
+} -result {2 1}
 
 # THE H-ZERO CASE
 # Listed miss (signoff/pending, zulu-drift:faults:h_zero): on the 1 hour
@@ -376,6 +389,7 @@ test scenario-7.2 {the chain against its reference and the summary by group agai
                 dict set run defined [::zd::scenario::defined [chain {1 2} 0]]
                 dict set run counted [dict create on_ms 50.5 off_ms 49.5 p1 0.505 frequency 10.0]
                 dict set run stressed 0.5
+                dict set run expected {{1.0 1.0} {1.0 2.5}}
             } else {
                 set run [made_up_run quasi_frequency {1.0 1.0} {1.0 1.0} -3.0 0.0]
             }
@@ -387,12 +401,13 @@ test scenario-7.2 {the chain against its reference and the summary by group agai
         regexp {\| markov_p1_1_2 \| 1h \|[^\n]*\| ([0-9.]+), ([0-9.]+) \| ([^ ]+) \| ([0-9.]+), ([0-9.]+) \| ([^ ]+) \|\n} $text -> fst_chain fst_ref fst_versus psb_chain psb_ref psb_versus
         regexp {\| Binary Markov \| ([^\n]*)\n} $text -> markov_summary
         regexp {\| Quasi-frequency references \| ([^\n]*)\n} $text -> quasi_summary
+        regexp {\| markov_p1_1_2 \| 1h \| ([0-9., ]+) \| ([^\n]*)\n} [string range $text [string first "## Last hour" $text] end] -> fst_last last_row
         lappend result [list $fst_chain $fst_ref $fst_versus $psb_chain $psb_ref $psb_versus] $markov_summary $quasi_summary
     }
-    set result
+    lappend result $fst_last $last_row
 } -cleanup {
     set ::zd::psb::results $saved
-} -result {{3.0000 2.0000 +50.00% 1.5000 2.0000 -25.00%} {1 | 0 | 1 | 7.00% | 0.01 |} {1 | 1 | 0 | 3.00% | 0 |} {3.0000 2.0000 +50.00% 1.5000 2.0000 -25.00%} {1 | 0 | 1 | 7.00% | 0.01 |} {1 | 1 | 0 | 3.00% | 0 |}}
+} -result {{3.0000 2.0000 +50.00% 1.5000 2.0000 -25.00%} {1 | 0 | 1 | 7.00% | 0.01 |} {1 | 1 | 0 | 3.00% | 0 |} {3.0000 2.0000 +50.00% 1.5000 2.0000 -25.00%} {1 | 0 | 1 | 7.00% | 0.01 |} {1 | 1 | 0 | 3.00% | 0 |} {1.0000, 1.5000, 2.0000} {0.7500 | -50.00% | 1.7500 | +16.67% |}}
 
 # SECOND CALCULATION OF POWER GATING
 # The gated chain in one run against the same minutes run one at a time:

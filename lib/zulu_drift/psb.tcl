@@ -449,6 +449,13 @@ proc ::zd::psb::compare {waveform patterns minutes run_fst} {
     dict set result fst $fst
     dict set result healability_error [healability_error $fst $psb]
 
+    # a drawn waveform's expected minutes applied to the whole occupancy,
+    # with no phase space: what the expected minute gives before the three
+    # parameters stand for the occupancy
+    if {[dict get $waveform class] in {markov lumped}} {
+        dict set result expected [expected_boundaries $patterns $minutes]
+    }
+
     # the same steps through the exact conversions, with no grid
     set mapname [dict get [::zd::fst::current_map] name]
     set names [lmap runs $patterns {space $runs}]
@@ -473,6 +480,23 @@ proc ::zd::psb::compare {waveform patterns minutes run_fst} {
     }
     dict set result step_error [dict get [errors $fst $single] transient_error]
     return [dict merge $result [errors $fst $psb]]
+}
+
+# Shifts at every 60 s boundary of the minute patterns applied in turn to
+# the whole occupancy from fresh, each through the step that its phase
+# space was built from.
+proc ::zd::psb::expected_boundaries {patterns minutes} {
+    set map [::zd::fst::current_map]
+    set mapname [dict get $map name]
+    set names [lmap runs $patterns {space $runs}]
+    set bins [dict get $map bins]
+    set occupancy [lrepeat [expr {$bins * $bins + $bins}] 0.0]
+    set rows {}
+    for {set minute 0} {$minute < $minutes} {incr minute} {
+        set occupancy [::nbti::pattern apply [lindex $names [expr {$minute % [llength $names]}]] $mapname $occupancy]
+        lappend rows [::nbti::shift $mapname $occupancy]
+    }
+    return $rows
 }
 
 # Largest errors of PSB against FST over the boundaries, each with the
@@ -630,7 +654,9 @@ proc ::zd::psb::expected_duty {patterns} {
 }
 
 # ΔVth_tran over the last COUNT boundaries of a run that FST ran: FST's
-# least, mean and largest, PSB's mean, and PSB's mean against FST's in %.
+# least, mean and largest, PSB's mean, and PSB's mean against FST's in %;
+# where the run holds them, the same for the expected minutes applied to
+# the whole occupancy.
 # A seeded chain leaves its fast bins full or empty at each boundary, so
 # these say how far the expected minute follows the chain on average.
 proc ::zd::psb::last_figures {outcome {count 60}} {
@@ -646,9 +672,20 @@ proc ::zd::psb::last_figures {outcome {count 60}} {
     if {$fst_mean <= 0} {
         error "the full engine's mean transient shift is $fst_mean mV, so no relative error can be taken"
     }
-    return [dict create boundaries [llength $fst] fst_least [tcl::mathfunc::min {*}$fst] fst_mean $fst_mean \
-                fst_largest [tcl::mathfunc::max {*}$fst] psb_mean $psb_mean \
-                error [expr {100.0 * ($psb_mean - $fst_mean) / $fst_mean}]]
+    set result [dict create boundaries [llength $fst] fst_least [tcl::mathfunc::min {*}$fst] fst_mean $fst_mean \
+                    fst_largest [tcl::mathfunc::max {*}$fst] psb_mean $psb_mean \
+                    error [expr {100.0 * ($psb_mean - $fst_mean) / $fst_mean}]]
+    if {[dict exists $outcome expected]} {
+        set expected [dict get $outcome expected]
+        if {[llength $expected] != [llength [dict get $outcome fst]]} {
+            error "the expected minutes give [llength $expected] boundaries, where the full engine gives [llength [dict get $outcome fst]]"
+        }
+        set expected [lmap row [lrange $expected end-[expr {$count - 1}] end] {lindex $row 1}]
+        set mean [expr {[tcl::mathop::+ {*}$expected] / double([llength $expected])}]
+        dict set result expected_mean $mean
+        dict set result expected_error [expr {100.0 * ($mean - $fst_mean) / $fst_mean}]
+    }
+    return $result
 }
 
 proc ::zd::psb::meets {outcome} {

@@ -830,8 +830,10 @@ proc ::zd::report::markov_table {results} {
 proc ::zd::report::last_hour_table {results} {
     set lines [list "" "## Last hour of the random scenarios" "" \
         "A seeded chain leaves the fast bins full or empty at each 60 s boundary, so FST's ΔVth_tran swings from boundary to boundary while PSB follows the expected minute." \
-        "This table gives FST's ΔVth_tran over the last 60 boundaries of each run (least, mean and largest, in mV), PSB's mean over the same boundaries, and PSB's mean against FST's mean. It is reported beside the targets, not held to them." "" \
-        "| scenario | duration | FST least, mean, largest | PSB mean | PSB mean against FST mean |" "|---|---|---|---|---|"]
+        "This table gives FST's ΔVth_tran over the last 60 boundaries of each run (least, mean and largest, in mV), PSB's mean over the same boundaries, and PSB's mean against FST's mean." \
+        "The expected minute is the same minute pattern applied to the whole occupancy, with no phase space, so it shows what the expected minute gives before the three parameters stand for the occupancy." \
+        "These figures are reported beside the targets, not held to them." "" \
+        "| scenario | duration | FST least, mean, largest | PSB mean | PSB mean against FST mean | expected minute mean | expected minute against FST mean |" "|---|---|---|---|---|---|---|"]
     set rows 0
     dict for {name runs} $results {
         dict for {duration outcome} $runs {
@@ -839,9 +841,13 @@ proc ::zd::report::last_hour_table {results} {
                 continue
             }
             set figures [::zd::psb::last_figures $outcome]
-            lappend lines [format "| %s | %s | %.4f, %.4f, %.4f | %.4f | %+.2f%% |" $name $duration \
+            if {![dict exists $figures expected_mean]} {
+                error "scenario $name, $duration, has no boundaries of its expected minutes"
+            }
+            lappend lines [format "| %s | %s | %.4f, %.4f, %.4f | %.4f | %+.2f%% | %.4f | %+.2f%% |" $name $duration \
                 [dict get $figures fst_least] [dict get $figures fst_mean] [dict get $figures fst_largest] \
-                [dict get $figures psb_mean] [dict get $figures error]]
+                [dict get $figures psb_mean] [dict get $figures error] \
+                [dict get $figures expected_mean] [dict get $figures expected_error]]
             incr rows
         }
     }
