@@ -289,6 +289,28 @@ test psb-5.1 {a phase space is read back with the key of its pattern and axes} -
     ::zd::psb::load_space again $space_file [::zd::psb::space_key {1 60000}]
 } -result again
 
+test psb-5.8 {a phase space read back from its file steps every tried grid point exactly as the space built} -body {
+    set axes [::zd::psb::current_axes]
+    set name [::zd::psb::space {1 60000}]
+    ::nbti::pattern create rebuilt $mapname {1 60000}
+    set values [::nbti::space build rebuilt $mapname rebuilt [dict get $axes stress_time] [dict get $axes scaled] [dict get $axes healability]]
+    set nx [llength [dict get $axes scaled]]
+    set nh [llength [dict get $axes healability]]
+    set differ 0
+    foreach {t x h} {0 0 0 10 5 3 40 63 15 50 20 7 33 1 1} {
+        set state [list [lindex [dict get $axes stress_time] $t] [lindex [dict get $axes scaled] $x] [lindex [dict get $axes healability] $h]]
+        set index [expr {3 * (($t * $nx + $x) * $nh + $h)}]
+        set read [dict get [::nbti::walk [list $name] $state 1 -tolerance 1.0] state]
+        # a next scaled shift above 1 is clamped to the top of its axis
+        set built [lrange $values $index [expr {$index + 2}]]
+        lset built 1 [expr {min(1.0, [lindex $built 1])}]
+        if {$read ne $built} {
+            incr differ
+        }
+    }
+    set differ
+} -result 0
+
 test psb-5.2 {a missing phase-space file fails} -body {
     ::zd::psb::load_space bad [file join $::zd::builddir nosuch.txt] [::zd::psb::space_key {1 60000}]
 } -returnCodes error -match glob -result {phase-space file '*nosuch.txt' does not exist}

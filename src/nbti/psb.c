@@ -1,4 +1,6 @@
 #include "nbti.h"
+#include <errno.h>
+#include <stdio.h>
 #include <math.h>
 #include <stdlib.h>
 #include <string.h>
@@ -1096,7 +1098,10 @@ static int PatternCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_O
 }
 
 /* nbti::space build NAME MAP PATTERN TCAXIS XAXIS HAXIS -> next-state values
-   | load NAME TCAXIS XAXIS HAXIS VALUES | delete NAME */
+   | load NAME TCAXIS XAXIS HAXIS VALUES | write NAME PATH HEADER | delete NAME;
+   write puts the lines of HEADER, a row of 3 NH values for each t and x,
+   each to 17 digits so that it reads back to the same double, and an end
+   line */
 static int SpaceCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     Registry *registry = (Registry *)clientData;
@@ -1139,6 +1144,44 @@ static int SpaceCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj
         StoreSpace(interp, registry, objv[2], space);
         return TCL_OK;
     }
+    if (strcmp(verb, "write") == 0 && objc == 5) {
+        Space *space;
+        Tcl_Obj **lines;
+        Tcl_Size count;
+        FILE *file;
+        int width, rows, failed;
+        if (FindSpace(interp, registry, objv[2], &space) != TCL_OK) {
+            return TCL_ERROR;
+        }
+        if (Tcl_ListObjGetElements(interp, objv[4], &count, &lines) != TCL_OK) {
+            return TCL_ERROR;
+        }
+        file = fopen(Tcl_GetString(objv[3]), "w");
+        if (file == NULL) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("could not write phase space %s: %s",
+                                                   Tcl_GetString(objv[3]), strerror(errno)));
+            return TCL_ERROR;
+        }
+        for (Tcl_Size line = 0; line < count; line++) {
+            fprintf(file, "%s\n", Tcl_GetString(lines[line]));
+        }
+        width = 3 * space->nh;
+        rows = space->nt * space->nx;
+        for (int row = 0; row < rows; row++) {
+            fprintf(file, "row %d", row);
+            for (int k = 0; k < width; k++) {
+                fprintf(file, " %.17g", space->next[row * width + k]);
+            }
+            fputc('\n', file);
+        }
+        fputs("end\n", file);
+        failed = ferror(file);
+        if (fclose(file) != 0 || failed) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("could not write phase space %s", Tcl_GetString(objv[3])));
+            return TCL_ERROR;
+        }
+        return TCL_OK;
+    }
     if (strcmp(verb, "delete") == 0 && objc == 3) {
         Tcl_HashEntry *entry = Tcl_FindHashEntry(&registry->spaces, Tcl_GetString(objv[2]));
         if (entry != NULL) {
@@ -1148,7 +1191,7 @@ static int SpaceCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj
         return TCL_OK;
     }
     Tcl_WrongNumArgs(interp, 1, objv,
-                     "build NAME MAP PATTERN TCAXIS XAXIS HAXIS | load NAME TCAXIS XAXIS HAXIS VALUES | delete NAME");
+                     "build NAME MAP PATTERN TCAXIS XAXIS HAXIS | load NAME TCAXIS XAXIS HAXIS VALUES | write NAME PATH HEADER | delete NAME");
     return TCL_ERROR;
 }
 
