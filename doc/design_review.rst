@@ -446,7 +446,7 @@ These were found by runs of ``flows/scenarios.tcl`` and of the tests, not by a s
      - the gate is read with ``if``, never through ``expr``
      - ``scenario-2.1`` (the extension and Tcl expand a gated chain to the same bits across a minute boundary)
    * - 5
-     - 36 new phase spaces at about 6 s each would have added some 3.5 minutes of CI on one core
+     - 36 new phase spaces at about 6 s each, and about 1 s more each to write and read back, would have added some 4 minutes of CI on one core
      - minor
-     - a phase space steps every point of one stress-time row to the same next stress time, so the construction keeps the last two capture profiles and the stress time of the last permanent shift; a phase space now takes about 2.6 s, and its values are the same to the last bit (compared over all 65,536 points of the 30 s / 30 s space before and after)
-     - construction times in ``reports/benchmark.md`` and ``reports/scenarios.md``
+     - every point of one stress-time row shares its capture profile, so the construction folds the step into each emission column once a row, keeps the last two capture profiles and converts the next permanent shift once a row; t_e is found by false position (Illinois) instead of 48 bisections. A phase space now takes about 0.9 s to build, and its values moved by at most 5.4e-11 relative on t_c, 1.1e-11 on the scaled shift and 1.7e-9 decade on H (all 65,536 points of the 30 s / 30 s space, before and after). The extension writes a space to 17 digits, and reads decimal text with strtod, which rounds as Tcl does, so writing and reading back take about 0.7 s instead of 1.8 s
+     - ``psb-5.8`` (a space read back steps grid points exactly as the space built); construction times in ``reports/benchmark.md`` and ``reports/scenarios.md``

@@ -6,6 +6,8 @@
 #include <string.h>
 
 #define BISECTIONS 48               /* 42 decades to 1.5e-13 decade */
+#define ILLINOIS_STEPS 60
+#define EMISSION_TOLERANCE 1e-12   /* decade of t_e */
 #define BAND_LOW 0.05              /* partial occupancy, of the capture profile */
 #define BAND_HIGH 0.95
 #define TABLE_STEP (1.0 / 30.0)    /* decades of H between band-table entries */
@@ -216,16 +218,53 @@ static double Reach(const Work *work)
     return sum;
 }
 
+/* The transient shift falls as t_e rises, so the root is bracketed by
+   the ends of the range and found by false position in the Illinois form,
+   which halves the value kept at an end that stays twice, down to
+   EMISSION_TOLERANCE; bisection finishes what it has not reached in
+   ILLINOIS_STEPS. A root outside the range gives the end that it lies
+   beyond. */
 static double EmissionLog(Work *work, double h, double transient, double reach)
 {
-    double low = work->floor - 8.0, high = work->logTaue[work->ne - 1] + 8.0;
+    double low = work->floor - 8.0, high = work->logTaue[work->ne - 1] + 8.0, above, below;
+    int kept = 0;
     if (transient >= reach) {
         return -INFINITY;
     }
     if (transient <= 0.0) {
         return INFINITY;
     }
-    for (int step = 0; step < BISECTIONS; step++) {
+    above = TransientAt(work, low, h) - transient;
+    if (above <= 0.0) {
+        return low;
+    }
+    below = TransientAt(work, high, h) - transient;
+    if (below > 0.0) {
+        return high;
+    }
+    for (int step = 0; step < ILLINOIS_STEPS && high - low > EMISSION_TOLERANCE; step++) {
+        double middle = high - below * (high - low) / (below - above), value;
+        if (!(middle > low && middle < high)) {
+            middle = 0.5 * (low + high);
+        }
+        value = TransientAt(work, middle, h) - transient;
+        if (value > 0.0) {
+            low = middle;
+            above = value;
+            if (kept == -1) {
+                below *= 0.5;
+            }
+            kept = -1;
+        } else {
+            high = middle;
+            below = value;
+            if (kept == 1) {
+                above *= 0.5;
+            }
+            kept = 1;
+        }
+    }
+    for (int step = 0; step < BISECTIONS && high - low > EMISSION_TOLERANCE; step++) {
         double middle = 0.5 * (low + high);
         if (TransientAt(work, middle, h) > transient) {
             low = middle;
@@ -358,14 +397,14 @@ typedef struct State {
 
 /* Parameters of an occupancy. Fails only when the permanent shift is
    beyond the map. */
+static int MeasureFilled(Work *work, Map *map, double permanent, double guess, State *state);
+
 static int Measure(Work *work, Map *map, const double *occupancy, double guess, State *state)
 {
-    int nc = work->nc, ne = work->ne, count = 0;
-    double most = 0.0, *u, *f;
-    state->permanent = 0.0;
-    state->transient = 0.0;
+    int nc = work->nc, ne = work->ne;
+    double permanent = 0.0;
     for (int i = 0; i < nc; i++) {
-        state->permanent += map->permanent[i] * occupancy[nc * ne + i];
+        permanent += map->permanent[i] * occupancy[nc * ne + i];
     }
     for (int j = 0; j < ne; j++) {
         work->filled[j] = 0.0;
@@ -376,6 +415,17 @@ static int Measure(Work *work, Map *map, const double *occupancy, double guess, 
             work->filled[j] += row[j] * held[j];
         }
     }
+    return MeasureFilled(work, map, permanent, guess, state);
+}
+
+/* The same from the permanent shift and the transient shift of each
+   emission column, held in work->filled. */
+static int MeasureFilled(Work *work, Map *map, double permanent, double guess, State *state)
+{
+    int ne = work->ne, count = 0;
+    double most = 0.0, *u, *f;
+    state->permanent = permanent;
+    state->transient = 0.0;
     for (int j = 0; j < ne; j++) {
         state->transient += work->filled[j];
     }
@@ -772,20 +822,58 @@ static int StoreSpace(Tcl_Interp *interp, Registry *registry, Tcl_Obj *name, Spa
     return TCL_OK;
 }
 
+/* Every point of one stress-time row shares its capture profile, so the
+   step is folded into each emission column once a row: a bin's next
+   occupancy is a P + b with P = capture x emission profile, so a column's
+   next transient shift is its emission profile times the sum of T a
+   capture over the column, plus the sum of T b. The clamp of a bin at 1
+   only ever takes off rounding, and is left out. */
 static int BuildSpace(Tcl_Interp *interp, Map *map, const Pattern *pattern, Space *space)
 {
     Work work;
-    double *occupancy = (double *)ckalloc(sizeof(double) * Occupancies(map));
+    int nc = map->capture, ne = map->emission;
     int points = space->nt * space->nx * space->nh, code = TCL_OK;
+    double *held = (double *)ckalloc(sizeof(double) * ne);
+    double *added = (double *)ckalloc(sizeof(double) * ne);
     space->next = (double *)ckalloc(sizeof(double) * 3 * points);
     OpenWork(&work, map);
     for (int t = 0; t < space->nt && code == TCL_OK; t++) {
         double logTc = space->tc[t] > 0.0 ? log10(space->tc[t]) : -INFINITY;
+        double seconds = space->tc[t] + pattern->stressed * STEP_S, permanent = 0.0, reach;
+        double guess = seconds > 0.0 ? log10(seconds) : NAN;
+        CaptureProfile(&work, logTc);
+        reach = Reach(&work);
+        for (int j = 0; j < ne; j++) {
+            held[j] = 0.0;
+            added[j] = 0.0;
+        }
+        for (int i = 0; i < nc; i++) {
+            const double *row = map->transient + i * ne;
+            const double *scales = pattern->scales + i * ne, *offsets = pattern->offsets + i * ne;
+            double level = work.capture[i], next;
+            for (int j = 0; j < ne; j++) {
+                held[j] += row[j] * scales[j] * level;
+                added[j] += row[j] * offsets[j];
+            }
+            next = pattern->scales[nc * ne + i] * level + pattern->offsets[nc * ne + i];
+            permanent += map->permanent[i] * (next < 1.0 ? next : 1.0);
+        }
         for (int ix = 0; ix < space->nx && code == TCL_OK; ix++) {
             for (int ih = 0; ih < space->nh; ih++) {
                 State next;
                 double *value = space->next + 3 * ((t * space->nx + ix) * space->nh + ih);
-                if (ExactStep(&work, map, pattern, logTc, space->x[ix], space->h[ih], occupancy, &next) != TCL_OK) {
+                double logTe;
+                CaptureProfile(&work, logTc);
+                logTe = EmissionLog(&work, space->h[ih], space->x[ix] * reach, reach);
+                if (logTe == INFINITY) {
+                    memset(work.profile, 0, sizeof(double) * ne);
+                } else {
+                    EmissionProfile(&work, logTe, space->h[ih]);
+                }
+                for (int j = 0; j < ne; j++) {
+                    work.filled[j] = work.profile[j] * held[j] + added[j];
+                }
+                if (MeasureFilled(&work, map, permanent, guess, &next) != TCL_OK) {
                     Tcl_SetObjResult(interp, Tcl_ObjPrintf(
                         "the step from stress time %.6g s leaves the permanent shift the map holds", space->tc[t]));
                     code = TCL_ERROR;
@@ -798,7 +886,8 @@ static int BuildSpace(Tcl_Interp *interp, Map *map, const Pattern *pattern, Spac
         }
     }
     CloseWork(&work);
-    ckfree((char *)occupancy);
+    ckfree((char *)held);
+    ckfree((char *)added);
     return code;
 }
 
