@@ -428,15 +428,15 @@ These were found by runs of ``flows/scenarios.tcl`` and of the tests, not by a s
    * - 1
      - FST runs one seeded chain, and at each 60 s boundary the chain's last tens of milliseconds leave the fast bins full or empty, so FST's ΔVth_tran swings from boundary to boundary: 0.43 to 0.84 mV over the last hour of a day of the P1 = 2/3 chain with 0.1 s relaxation. PSB follows the expected minute, so every Markov and tri-state case misses 5% at some boundary, by 69% to 180%, mostly in the first minutes
      - serious
-     - none within the comparison that the specification sets (one seeded chain, every boundary). The report adds FST's least, mean and largest ΔVth_tran over the last hour beside PSB's mean, as a figure that is reported and not held to the targets. That mean is missed too: PSB's last-hour mean runs 8% to 31% below FST's for every Markov and tri-state run but one, and 31% above it for P1 = 1/6 with relaxation at 1 day. The same expected minutes applied to the whole occupancy, with no phase space, come within -1.8% to +7.2% of FST's last-hour mean at 1 day, so the expected minute stands for the chain and the loss lies in the three parameters (``flows/scenarios.tcl`` at bc2aa15)
+     - none within the comparison that the specification sets (one seeded chain, every boundary). The report adds FST's least, mean and largest ΔVth_tran over the last hour beside PSB's mean, as a figure that is reported and not held to the targets. That mean is missed too: PSB's last-hour mean runs 8% to 31% below FST's for every Markov and tri-state run but one, and 31% above it for P1 = 1/6 with relaxation at 1 day. The same expected minutes applied to the whole occupancy, with no phase space, come within -1.8% to +7.2% of FST's last-hour mean at 1 day, so the expected minute stands for the chain and the loss lies in the three parameters (``flows/scenarios.tcl`` at 58f801e)
      - the Markov and tri-state rows and the last-hour table of ``reports/scenarios.md``; their rows in ``signoff/pending``
    * - 2
-     - under the expected Markov minute PSB's H climbs far above the H read from FST's band width, by 14.0 to 16.4 decades at the worst boundary of every Markov and tri-state run (``flows/scenarios.tcl`` at bc2aa15), and to 18.8 decades in a development run of the P1 = 1/2 chain, near the widest H that the measure returns. The expected occupancy leaves the fast columns part full over many decades, which the band measure reads as one wide band
+     - under the expected Markov minute PSB's H climbs far above the H read from FST's band width, by 14.0 to 16.4 decades at the worst boundary of every Markov and tri-state run (``flows/scenarios.tcl`` at 58f801e), and to 18.8 decades in a development run of the P1 = 1/2 chain, near the widest H that the measure returns. The expected occupancy leaves the fast columns part full over many decades, which the band measure reads as one wide band
      - serious
      - none within the method; the H error is reported for every run. The H axis already reaches the widest H that the measure can return, so the trajectories stay on the grid
      - H error column of ``reports/scenarios.md``; ``scenario-6.1`` (listed miss)
    * - 3
-     - every frequency and duty and quasi-frequency run but one misses 5%, by 5.7% to 27.3% of FST's ΔVth_tran (most run low; at 10% duty and in ``quasi_p1_1_6_relax`` PSB ends a day 22% to 24% high), while a single exact step from FST's own parameters is off by 0.4% to 7.9% (the one-step column): most of the error is carried forward from step to step (``flows/scenarios.tcl`` at bc2aa15). The share of this that the reconstruction's common capture profile causes (row 2 of the previous section) has not been separated by a run
+     - every frequency and duty and quasi-frequency run but one misses 5%, by 5.7% to 27.3% of FST's ΔVth_tran (most run low; at 10% duty and in ``quasi_p1_1_6_relax`` PSB ends a day 22% to 24% high), while a single exact step from FST's own parameters is off by 0.4% to 7.9% (the one-step column): most of the error is carried forward from step to step (``flows/scenarios.tcl`` at 58f801e). The share of this that the reconstruction's common capture profile causes (row 2 of the previous section) has not been separated by a run
      - serious
      - none within the method; listed as misses
      - frequency and duty and quasi-frequency rows of ``reports/scenarios.md``; their rows in ``signoff/pending``

@@ -185,7 +185,7 @@ Phase spaces are built once a process, written to `build/psb/spaces/KEY.txt` (th
 
 ### Trajectories
 
-A trajectory starts fresh at (0, 0, 0) and takes the mission's patterns in turn. Each step interpolates the next state trilinearly. A next state beyond the t_c or H axis stops the run with an error (code `ZD PSB OFF_GRID`) naming the step. A next scaled transient shift above 1 is clamped to 1 and counted when it is at most 2% above, and stops the run beyond that. Continuous stress runs along the top of that axis, so its clamps are rounding (the largest is 5.8e-12 in the scenario runs of `flows/scenarios.tcl` at bc2aa15).
+A trajectory starts fresh at (0, 0, 0) and takes the mission's patterns in turn. Each step interpolates the next state trilinearly. A next state beyond the t_c or H axis stops the run with an error (code `ZD PSB OFF_GRID`) naming the step. A next scaled transient shift above 1 is clamped to 1 and counted when it is at most 2% above, and stops the run beyond that. Continuous stress runs along the top of that axis, so its clamps are rounding (the largest is 5.8e-12 in the scenario runs of `flows/scenarios.tcl` at 58f801e).
 
 `age_cell CELL -mission NAME -engine psb` (the default engine) writes the same columns as the full engine to `build/ageing/CELL/MISSION.psb.csv`, for missions of whole minutes up to ten years, at 125 C. The engine sees only the 60 s boundaries, so its last column is the larger total at the two ends of the last minute.
 

@@ -36,18 +36,18 @@ The 1 h and 1 d rows are `tclsh flows/fst_benchmark.tcl` at commit 56e5528. The 
 
 ## Phase-space engine against the full engine
 
-One device on each engine, from fresh, on one core (`taskset -c 7`), by `bin/zulu-drift flows/psb_benchmark.tcl` at commit 9b44a8d, run from its own folder so that its phase spaces were built afresh. `.ci/run`, `tests/all.tcl` and `flows/scenarios.tcl` ran on other cores meanwhile. Construction is the time to build each new phase space of the scenario's minute patterns (65,536 points each), and the per-pattern column divides it by the new patterns. The worst case has ten minute patterns, of which two were new, because its stress minute had been built for continuous stress. The Markov pattern is the expected one-minute step of the chain, and its construction includes that recursion over 60,000 ms for every bin. The quasi-frequency reference of P1 = 2/3 with 0.1 s added relaxation has a 175 ms period, so it steps over 7 minute patterns. A PSB day is 1,440 trilinear steps and ten PSB years are 5,256,000. The FST day is one `nbti::run` call.
+One device on each engine, from fresh, on one core (`taskset -c 7`), by `bin/zulu-drift flows/psb_benchmark.tcl` at commit e65cefa, run from its own folder so that its phase spaces were built afresh. `.ci/run` and `flows/scenarios.tcl` ran on other cores meanwhile. Construction is the time to build each new phase space of the scenario's minute patterns (65,536 points each), without writing and reading it back, and the per-pattern column divides it by the new patterns. The worst case has ten minute patterns, of which two were new, because its stress minute had been built for continuous stress. The Markov pattern is the expected one-minute step of the chain, and its construction includes that recursion over 60,000 ms for every bin. The quasi-frequency reference of P1 = 2/3 with 0.1 s added relaxation has a 175 ms period, so it steps over 7 minute patterns. A PSB day is 1,440 trilinear steps and ten PSB years are 5,256,000. The FST day is one `nbti::run` call.
 
 | scenario | minute patterns | phase-space construction (s) | per pattern (s) | FST per device-day (s) | PSB per device-day (s) | FST over PSB | PSB ten years (s) | FST ΔVth_perm, ΔVth_tran (mV), one day | PSB ΔVth_perm, ΔVth_tran (mV), one day |
 |---|---|---|---|---|---|---|---|---|---|
-| continuous | 1, 1 new | 2.9 | 2.88 | 0.000 | 0.0004 | 0.89 | 0.99 | 2.7559, 6.2858 | 2.7559, 6.2858 |
-| 30s_30s | 1, 1 new | 2.5 | 2.52 | 0.001 | 0.0004 | 3 | 1.13 | 2.4327, 0.4844 | 2.4327, 0.5847 |
-| worst_case | 10, 2 new | 4.2 | 2.09 | 0.001 | 0.0003 | 2.1 | 0.75 | 2.3760, 0.8473 | 2.3760, 0.9168 |
-| lumped_p0.5 | 1, 1 new | 2.1 | 2.09 | 66.500 | 0.0004 | 1.8e+05 | 0.91 | 2.4327, 0.5581 | 2.4327, 0.5124 |
-| markov_p1_2_3_relax | 1, 1 new | 3.9 | 3.94 | 3.683 | 0.0004 | 1e+04 | 1.14 | 2.2281, 0.5648 | 2.2279, 0.4499 |
-| quasi_p1_2_3_relax | 7, 7 new | 17.4 | 2.48 | 0.001 | 0.0006 | 2.4 | 0.85 | 2.2279, 0.7632 | 2.2279, 0.6827 |
+| continuous | 1, 1 new | 0.9 | 0.91 | 0.000 | 0.0004 | 0.93 | 1.09 | 2.7559, 6.2858 | 2.7559, 6.2858 |
+| 30s_30s | 1, 1 new | 0.8 | 0.83 | 0.001 | 0.0004 | 3 | 1.11 | 2.4327, 0.4844 | 2.4327, 0.5847 |
+| worst_case | 10, 2 new | 1.6 | 0.81 | 0.001 | 0.0004 | 2.5 | 1.12 | 2.3760, 0.8473 | 2.3760, 0.9168 |
+| lumped_p0.5 | 1, 1 new | 0.8 | 0.81 | 103.746 | 0.0003 | 3.2e+05 | 1.11 | 2.4327, 0.5581 | 2.4327, 0.5124 |
+| markov_p1_2_3_relax | 1, 1 new | 0.8 | 0.75 | 3.586 | 0.0003 | 1.1e+04 | 1.06 | 2.2281, 0.5648 | 2.2279, 0.4499 |
+| quasi_p1_2_3_relax | 7, 7 new | 6.3 | 0.89 | 0.001 | 0.0005 | 2.8 | 1.11 | 2.2279, 0.7632 | 2.2279, 0.6827 |
 
-The paper reports PSB more than three orders of magnitude faster than a full model that steps every millisecond. We stand there for the waveforms that our full engine must also step millisecond by millisecond. A lumped device-day takes 66.5 s on FST and 0.4 ms on PSB. A day of the binary Markov chain takes 3.7 s on FST, because its runs are 50 ms long on average where a lumped input changes level every other millisecond, and 0.4 ms on PSB. For a periodic waveform our full engine is as fast as PSB or faster, because it composes one cycle into an affine map per bin and raises it in one update, so a day costs about a millisecond. A phase space costs 2 to 4 s, once per pattern and process, so PSB repays it after a few seconds of FST time: a few lumped minutes, or about a Markov day. Ten years of a device cost PSB 0.8 to 1.2 s, where FST refuses a lumped or Markov waveform past one week.
+The paper reports PSB more than three orders of magnitude faster than a full model that steps every millisecond. We stand there for the waveforms that our full engine must also step millisecond by millisecond. A lumped device-day took 104 s on FST in this run (66.5 s in a run at 9b44a8d; the machine's speed moves by that much) and 0.3 ms on PSB. A day of the binary Markov chain takes 3.6 s on FST, because its runs are 50 ms long on average where a lumped input changes level every other millisecond, and 0.3 ms on PSB. For a periodic waveform our full engine is as fast as PSB or faster, because it composes one cycle into an affine map per bin and raises it in one update, so a day costs about a millisecond. A phase space costs 0.75 to 0.9 s, once per pattern and process, and about 0.7 s more to write and read back, so PSB repays it after about a second of FST time: a lumped minute or two, or about half a Markov day. Ten years of a device cost PSB 1.1 s, where FST refuses a lumped or Markov waveform past one week.
 
-The same flow at commit 8ee3b29 gave 5 to 6 s a phase space and 9 to 86 ms a PSB day. The phase spaces now keep the last two capture profiles while they are built (Characterisation method, section "Phase spaces"), which gave the same values to the last bit, and the walk now finds each pattern's phase space without hashing the pattern and axes again at every call.
+The same flow at commit 8ee3b29 gave 5 to 6 s a phase space and 9 to 86 ms a PSB day. Each point of a stress-time row now shares the row's capture profile, so the step is folded into each emission column once a row, and t_e is found by false position instead of 48 bisections (Characterisation method, section "Phase spaces"). The walk now finds each pattern's phase space without hashing the pattern and axes again at every call.
 
