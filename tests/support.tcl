@@ -55,8 +55,6 @@ proc finish_tests {} {
 
 set ::project_root [file dirname [file dirname [file normalize [info script]]]]
 
-# A cell and its discovery, with the stressed-device table, from the
-# committed discovery output in tests/cases; no ngspice is run.
 # A committed discovery loaded as discover_arcs leaves it, with the stress
 # table.
 proc load_cell {cellname} {
@@ -66,6 +64,8 @@ proc load_cell {cellname} {
     dict set ::zd::discovered $cellname $discovery
 }
 
+# A cell and its discovery from the committed discovery output in
+# tests/cases; no ngspice is run.
 proc committed_discovery {cellname} {
     set cell [::zd::netlist::read [file join $::project_root cells $cellname.sp] $cellname]
     set output [read_text [file join $::project_root tests cases discover_$cellname.out]]

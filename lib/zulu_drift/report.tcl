@@ -271,14 +271,8 @@ proc ::zd::report::trap_map {path command} {
         puts $handle ""
     }
     close $handle
-    set script [file join $::zd::home reports trap_map.gp]
     set picture [file rootname $path].png
-    if {[catch {exec gnuplot -e "datafile='$data'; outfile='$picture'" $script 2>@1} message]} {
-        error "gnuplot could not draw $picture from $script: $message"
-    }
-    if {![file isfile $picture] || [file size $picture] == 0} {
-        error "gnuplot left no picture at $picture"
-    }
+    gnuplot [file join $::zd::home reports trap_map.gp] "datafile='$data'; outfile='$picture'" $picture
     return $path
 }
 
@@ -865,6 +859,8 @@ proc ::zd::report::longest_compared {runs} {
     return $chosen
 }
 
+# PICTURE drawn by gnuplot from SCRIPT with SETTINGS given by -e; a
+# gnuplot error or no picture fails.
 proc ::zd::report::gnuplot {script settings picture} {
     if {[catch {exec gnuplot -e $settings $script 2>@1} message]} {
         error "gnuplot could not draw $picture from $script: $message"

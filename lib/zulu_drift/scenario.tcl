@@ -201,20 +201,15 @@ proc ::zd::scenario::gate {key switch last minutes} {
     if {![string is entier -strict $minutes] || $minutes < 1} {
         error "a power-gating sequence of '$minutes' minutes is not a positive whole number"
     }
-    set state [expr {[draw $key 0] < 0.5}]
+    set state [expr {[::zd::waveform::uniform $key 0] < 0.5}]
     set bits $state
     for {set minute 1} {$minute < $minutes} {incr minute} {
-        if {[draw $key $minute] < $switch} {
+        if {[::zd::waveform::uniform $key $minute] < $switch} {
             set state [expr {!$state}]
         }
         append bits $state
     }
     return [string range $bits 0 end-1][expr {$last eq "active" ? 1 : 0}]
-}
-
-proc ::zd::scenario::draw {key index} {
-    set z [expr {($key + ($index + 1) * $::zd::waveform::gamma) & 0xFFFFFFFFFFFFFFFF}]
-    return [expr {([::zd::waveform::mix $z] >> 11) * 1.1102230246251565e-16}]
 }
 
 # FIGURES OF A CHAIN
@@ -274,7 +269,7 @@ proc ::zd::scenario::chain_first {waveform key} {
     set on [expr {1.0 / [dict get $waveform p10]}]
     set off [expr {1.0 / [dict get $waveform p01]}]
     set relax [dict get $waveform relax]
-    set x [expr {[draw $key 0] * ($on + double($relax) + $off)}]
+    set x [expr {[::zd::waveform::uniform $key 0] * ($on + double($relax) + $off)}]
     if {$x < $on} {
         return 1
     }
@@ -289,7 +284,7 @@ proc ::zd::scenario::chain_next {waveform key state time} {
     if {$state >= 2} {
         return [expr {$state == 2 ? 0 : $state - 1}]
     }
-    set u [draw $key $time]
+    set u [::zd::waveform::uniform $key $time]
     if {$state == 1} {
         if {$u < [dict get $waveform p10]} {
             set relax [dict get $waveform relax]

@@ -24,6 +24,13 @@ proc ::zd::waveform::stream_key {seed stream} {
     return [mix [expr {($seed + ($stream + 1) * $gamma) & 0xFFFFFFFFFFFFFFFF}]]
 }
 
+# Draw INDEX of the stream of KEY, as a number from 0 to 1.
+proc ::zd::waveform::uniform {key index} {
+    variable gamma
+    set z [expr {($key + ($index + 1) * $gamma) & 0xFFFFFFFFFFFFFFFF}]
+    return [expr {([mix $z] >> 11) * 1.1102230246251565e-16}]
+}
+
 # Levels of milliseconds START to START+COUNT-1 of one stream, as a string
 # of 0 and 1.
 proc ::zd::waveform::draws {key probability start count} {

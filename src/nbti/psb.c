@@ -594,8 +594,11 @@ typedef struct Ring {
     int time;
 } Ring;
 
+/* One bin, or with a = 1, b = 0 and a RECORD array the chance of stress
+   at each ms, which is then written to RECORD and used by no b term. */
 static void MarkovBin(double a1, double b1, double a0, double p10, double p01, int relax,
-                      const double *onChance, Ring *ring, double *powers, double *ea, double *eb)
+                      const double *onChance, double *record, Ring *ring, double *powers,
+                      double *ea, double *eb)
 {
     double on = 1.0 / p10, off = 1.0 / p01, total = on + relax + off;
     double aOn = on / total * a1, bOn = on / total * b1;
@@ -609,6 +612,9 @@ static void MarkovBin(double a1, double b1, double a0, double p10, double p01, i
         ring[m % relax].a = a0 / total;
         ring[m % relax].b = 0.0;
         ring[m % relax].time = 0;
+    }
+    if (record != NULL) {
+        record[0] = aOn;
     }
     for (int t = 1; t < PATTERN_MS; t++) {
         double leftA, leftB, nextOnA, nextOnB;
@@ -625,11 +631,14 @@ static void MarkovBin(double a1, double b1, double a0, double p10, double p01, i
             leftB = p10 * bOn;
         }
         nextOnA = a1 * ((1.0 - p10) * aOn + p01 * aOff);
-        nextOnB = a1 * ((1.0 - p10) * bOn + p01 * bOff) + b1 * onChance[t];
+        nextOnB = a1 * ((1.0 - p10) * bOn + p01 * bOff) + (record == NULL ? b1 * onChance[t] : 0.0);
         aOff = a0 * ((1.0 - p01) * aOff + leftA);
         bOff = a0 * ((1.0 - p01) * bOff + leftB);
         aOn = nextOnA;
         bOn = nextOnB;
+        if (record != NULL) {
+            record[t] = aOn;
+        }
     }
     *ea = aOn + aOff;
     *eb = bOn + bOff;
@@ -668,29 +677,11 @@ static int MarkovPattern(Tcl_Interp *interp, const Map *map, Tcl_Obj *const objv
 
     /* the chance of stress at each ms: a = 1, b = 0 carries the mass */
     {
-        double on = 1.0 / p10, off = 1.0 / p01, total = on + relax + off;
-        double massOn = on / total, massOff = off / total;
-        pattern->stressed = massOn;
-        onChance[0] = massOn;
-        for (int m = 1; m <= relax; m++) {
-            ring[m % relax].a = 1.0 / total;
-            ring[m % relax].b = 0.0;
-            ring[m % relax].time = 0;
-        }
-        for (int t = 1; t < PATTERN_MS; t++) {
-            double left, nextOn;
-            if (relax) {
-                left = ring[t % relax].a;
-                ring[t % relax].a = p10 * massOn;
-                ring[t % relax].time = t;
-            } else {
-                left = p10 * massOn;
-            }
-            nextOn = (1.0 - p10) * massOn + p01 * massOff;
-            massOff = (1.0 - p01) * massOff + left;
-            massOn = nextOn;
-            onChance[t] = massOn;
-            pattern->stressed += massOn;
+        double mass, unused;
+        MarkovBin(1.0, 0.0, 1.0, p10, p01, relax, NULL, onChance, ring, powers, &mass, &unused);
+        pattern->stressed = 0.0;
+        for (int t = 0; t < PATTERN_MS; t++) {
+            pattern->stressed += onChance[t];
         }
     }
     for (int i = 0; i < nc; i++) {
@@ -698,10 +689,10 @@ static int MarkovPattern(Tcl_Interp *interp, const Map *map, Tcl_Obj *const objv
         for (int j = 0; j < ne; j++) {
             double shrink = -expm1(-STEP_S / map->taue[j]);
             int k = i * ne + j;
-            MarkovBin(1.0 - grow, grow, 1.0 - shrink, p10, p01, relax, onChance, ring, powers,
+            MarkovBin(1.0 - grow, grow, 1.0 - shrink, p10, p01, relax, onChance, NULL, ring, powers,
                       &pattern->scales[k], &pattern->offsets[k]);
         }
-        MarkovBin(1.0 - grow, grow, 1.0, p10, p01, relax, onChance, ring, powers,
+        MarkovBin(1.0 - grow, grow, 1.0, p10, p01, relax, onChance, NULL, ring, powers,
                   &pattern->scales[nc * ne + i], &pattern->offsets[nc * ne + i]);
     }
     for (int k = 0; k < bins; k++) {

@@ -214,7 +214,7 @@ A random minute is represented in the phase space by its expected one-minute ste
 
 The H error is PSB's H against the H of FST's occupancy. FST's H is read a second way for it: the band width that the extension measures is taken through the map's band-width table in Tcl (`::zd::psb::healability_of_band`). This reading agrees with the extension's H to 1e-9 on clean runs (`scenario-5.1`), and a fault in the extension's conversion to H does not reach it. The planted fault `tests/faults/h_zero.patch` forces H to zero in that conversion. Its test, `tests/faults/h_zero.test`, runs the 1 hour Markov case at P1 = 2/3 with the added relaxation. It requires, at every 60 s boundary, PSB within 5% of FST on ΔVth_tran and PSB's H within 2 decades of FST's H. The unfaulted PSB misses both bounds, +97.41% on ΔVth_tran at minute 1 and +15.43 decades of H at minute 8, and with the patch the test gave +97.41% and -10.62 decades at minute 60 (both runs of `tests/faults/h_zero.test` at commit 519bd79, the faulted one on a patched copy). The fault is therefore not caught: it stands in `signoff/pending` with those errors, and `scenario-6.1` holds the clean miss as a listed miss.
 
-The reported figures are checked against a second calculation at one point each. FST's ΔVth_tran after 1 hour at 100 Hz and 50% duty equals, within 1e-6 relative, a Tcl sum over the map's bins of the closed form of 360,000 periods of each bin's one-period affine map, a geometric series (`scenario-4.1`). The counted quasi-frequency of the P1 = 1/2 chain over 1e7 ms lies within 2% of its definition, 10 Hz (`scenario-2.9`). Ten minutes of a power-gating scenario in one run equal, to 1e-12 relative, the same minutes run one at a time: each active minute as the ungated chain and each idle minute as relaxation, with the chain carried through the idle minutes (`scenario-7.3`). The chain against its reference and the summary by group are checked on made-up runs whose figures are worked by hand, in both orders (`scenario-7.2`). The counted P1 and mean on-time over 1e6 ms lie within four standard deviations of their definitions at P1 = 1/6 and 5/6, while a chain with P01 and P10 swapped fails that check (`scenario-2.2`, `scenario-2.3`). The duty's deviation is widened by the chain's correlation, (1 + λ) / (1 - λ) with λ = 1 - P10 - P01.
+The reported figures are checked against a second calculation at one point each. FST's ΔVth_tran after 1 hour at 100 Hz and 50% duty equals, within 1e-6 relative, a Tcl sum over the map's bins of the closed form of 360,000 periods of each bin's one-period affine map, a geometric series (`scenario-4.1`). The counted quasi-frequency of the P1 = 1/2 chain over 1e7 ms lies within 2% of its definition, 10 Hz (`scenario-2.9`). Ten minutes of a power-gating scenario in one run equal, to 1e-12 relative, the same minutes run one at a time: each active minute as the ungated chain and each idle minute as relaxation, with the chain carried through the idle minutes (`scenario-7.3`). The chain against its reference and the summary by group are checked on made-up runs, against the figures that follow from their numbers by a hand calculation written into the test, with the runs in both orders (`scenario-7.2`). The counted P1 and mean on-time over 1e6 ms lie within four standard deviations of their definitions at P1 = 1/6 and 5/6, while a chain with P01 and P10 swapped fails that check (`scenario-2.2`, `scenario-2.3`). The duty's deviation is widened by the chain's correlation, (1 + λ) / (1 - λ) with λ = 1 - P10 - P01.
 
 For a Markov, power-gating or lumped waveform the report also gives the last hour of each run: FST's least, mean and largest ΔVth_tran over the last 60 boundaries, PSB's mean over them, and the mean of the same expected minutes applied to the whole occupancy with no phase space. The last separates what the expected minute loses from what the three parameters lose. These figures are reported beside the targets and not held to them.
 
