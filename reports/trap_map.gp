@@ -1,7 +1,7 @@
-# gnuplot -e "datafile='DATA'; outfile='PNG'" reports/trap_map.gp
+# gnuplot -e "datafile='DATA'; outfile='PNG'; heading='TITLE'" reports/trap_map.gp
 set terminal pngcairo size 640,540 font ",10"
 set output outfile
-set title "Synthetic trap map: transient amplitude per bin"
+set title heading noenhanced
 set xlabel "log10 emission time (s)"
 set ylabel "log10 capture time (s)"
 set cblabel "log10 amplitude (mV)"

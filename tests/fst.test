@@ -48,19 +48,20 @@ proc waveform_of {cellname missionname devicename} {
 # MAP GENERATION
 
 test fst-1.1 {the map seeded twice is the same, and another seed differs} -body {
-    set first [::zd::fst::generate 1]
-    set again [::zd::fst::generate 1]
-    set other [::zd::fst::generate 2]
+    set first [::zd::fst::generate project 1]
+    set again [::zd::fst::generate project 1]
+    set other [::zd::fst::generate project 2]
     list [expr {[dict get $first transient] eq [dict get $again transient]}] \
         [expr {[dict get $first permanent] eq [dict get $again permanent]}] \
         [expr {[dict get $first transient] eq [dict get $other transient]}] \
         [expr {[dict get $first permanent] eq [dict get $other permanent]}]
 } -result {1 1 0 0}
 
-test fst-1.2 {the committed seed gives the map that is loaded} -body {
-    set generated [::zd::fst::generate]
-    list [dict get $generated seed] [expr {[worst_relative [dict get $generated transient] [dict get $map transient]] < 1e-15}]
-} -result {1 1}
+test fst-1.2 {the committed seed gives the map that is loaded, the project's map} -body {
+    set generated [::zd::fst::generate project]
+    list [dict get $generated seed] [dict get $map map] [dict get $map use] \
+        [expr {[worst_relative [dict get $generated transient] [dict get $map transient]] < 1e-15}]
+} -result {1 project ageing 1}
 
 test fst-1.3 {range ends and bin edges land in their stated bins} -body {
     set third [expr {1.0 / 3}]
@@ -74,22 +75,25 @@ test fst-1.4 {a time outside the range is refused} -body {
     ::nbti::bin 12.000001 -6 12 3
 } -returnCodes error -result {log10 time 12.000001 is outside -6 to 12}
 
-test fst-1.5 {ten-year total, permanent share and exponent of the map} -body {
+test fst-1.5 {ten-year total, permanent share, exponent and description of the map} -body {
     set tauc [dict get $map tauc]
     lassign [::zd::fst::continuous_shift $tauc [dict get $map transient] [dict get $map permanent] 315360000.0] perm tran
     set exponent [::zd::fst::fit_exponent $tauc [dict get $map transient] [dict get $map permanent]]
+    set description [dict get $map description]
     list [format %.9f [expr {$perm + $tran}]] [format %.9f [expr {$perm / ($perm + $tran)}]] \
-        [expr {$exponent >= 0.15 && $exponent <= 0.25}] [expr {abs([dict get $map correlation] - 0.5) < 0.02}]
-} -result {45.000000000 0.300000000 1 1}
+        [expr {$exponent >= 0.15 && $exponent <= 0.25}] \
+        [expr {[dict get $description correlation] >= 0.3 && [dict get $description correlation] <= 0.7}] \
+        [expr {[dict get $description partial_share] <= 0.1}]
+} -result {45.000000000 0.300000000 1 1 1}
 
 test fst-1.6 {an exponent just past either end of the accepted range is refused} -body {
-    set exponent [dict get [::zd::fst::generate] exponent]
+    set exponent [dict get [::zd::fst::generate project] exponent]
     set saved $::zd::fst::exponent_range
     set results {}
     foreach range [list [list [expr {$exponent + 1e-6}] 0.25] [list 0.15 [expr {$exponent - 1e-6}]] \
                        [list [expr {$exponent - 1e-6}] [expr {$exponent + 1e-6}]]] {
         set ::zd::fst::exponent_range $range
-        lappend results [catch {::zd::fst::generate} message]
+        lappend results [catch {::zd::fst::generate project} message]
     }
     set ::zd::fst::exponent_range $saved
     set results
@@ -102,6 +106,120 @@ test fst-1.7 {the slope fit on a known power law} -body {
 test fst-1.8 {a slope of one point is refused} -body {
     ::zd::fst::slope {1} {2}
 } -returnCodes error -result {a slope needs at least two points and as many values as times}
+
+# Row and column sums of a map's transient amplitudes.
+proc margins {transient count} {
+    set rows {}
+    set columns [lrepeat $count 0.0]
+    for {set row 0} {$row < $count} {incr row} {
+        set values [lrange $transient [expr {$row * $count}] [expr {($row + 1) * $count - 1}]]
+        lappend rows [tcl::mathop::+ {*}$values]
+        foreach value $values column [lsearch -all $values *] {
+            lset columns $column [expr {[lindex $columns $column] + $value}]
+        }
+    }
+    return [list $rows $columns]
+}
+
+# Amplitude-weighted mean of log taue - log tauc, in decades.
+proc mean_offset {transient count per} {
+    set weight 0.0
+    set sum 0.0
+    foreach value $transient index [lsearch -all $transient *] {
+        set weight [expr {$weight + $value}]
+        set sum [expr {$sum + $value * ($index % $count - $index / $count) / double($per)}]
+    }
+    return [expr {$sum / $weight}]
+}
+
+test fst-1.9 {the three maps share their capture times and permanent traps and differ in their emission times as drawn} -body {
+    set count [dict get $map bins]
+    set maps {}
+    foreach name {project uniform_emission offset} {
+        dict set maps $name [::zd::fst::generate $name]
+    }
+    lassign [margins [dict get $maps project transient] $count] rows
+    set same {}
+    foreach name {uniform_emission offset} {
+        lassign [margins [dict get $maps $name transient] $count] other
+        lappend same [expr {[worst_relative $rows $other 1e-12] < 1e-12}] \
+            [expr {[dict get $maps $name permanent] eq [dict get $maps project permanent]}]
+    }
+    # project: emission drawn like capture; uniform: a flat column
+    # density; offset: about two decades later, less where clipped at 1e12 s
+    lassign [margins [dict get $maps project transient] $count] rows columns
+    lassign [margins [dict get $maps uniform_emission transient] $count] - flat
+    set lower [tcl::mathop::+ {*}[lrange $flat 0 26]]
+    set upper [tcl::mathop::+ {*}[lrange $flat 27 end]]
+    set offset [mean_offset [dict get $maps offset transient] $count [dict get $map per_decade]]
+    list {*}$same \
+        [expr {[tcl::mathop::+ {*}[lrange $columns 27 end]] > 5 * [tcl::mathop::+ {*}[lrange $columns 0 26]]}] \
+        [expr {abs($lower / $upper - 1.0) < 0.1}] \
+        [expr {abs([mean_offset [dict get $maps project transient] $count [dict get $map per_decade]]) < 0.2}] \
+        [expr {$offset > 0.8 && $offset < 2.0}]
+} -result {1 1 1 1 1 1 1 1}
+
+test fst-1.10 {a missing or unknown map name is refused, also by run_scenarios before any run} -body {
+    list [catch {::zd::fst::generate ""} one] $one \
+        [catch {::zd::fst::current_map flat} two] $two \
+        [catch {::zd::fst::use_map flat} three] $three \
+        [catch {run_scenarios -map flat -scenarios continuous -durations 1h} four] $four \
+        [catch {::nbti::generate 1 10 2 0.57 0.2 -6 12 3 {offset 2}} five] $five \
+        $::zd::fst::in_use
+} -match glob -result {1 {no trap map is named (maps: project, uniform_emission, offset)} 1 {'flat' is not a trap map (maps: project, uniform_emission, offset)} 1 {'flat' is not a trap map *} 1 {run_scenarios: -map: 'flat' is not a trap map*} 1 {emission 'offset 2' is not 'marginal', 'uniform' or 'offset MEAN DEVIATION'*} project}
+
+# DESCRIPTION CHECK
+# The limits of the documents' description, each just inside and just
+# past, on both sides of the correlation range.
+
+test fst-1.11 {the description check holds each limit and refuses just past it} -body {
+    set results {}
+    foreach {correlation share} {
+        0.3 0.05  0.2999999 0.05  0.7 0.05  0.7000001 0.05  0.5 0.1  0.5 0.1000001  0.29 0.11
+    } {
+        set code [catch {::zd::fst::check_description project 1 [dict create correlation $correlation partial_share $share]} message]
+        lappend results $code
+    }
+    lappend results $message
+} -result {0 1 0 1 0 1 1 {the trap map project of seed 1 misses the documents' description: a weighted correlation of log capture and emission time of 0.2900, outside 0.3 to 0.7, and 11.00% of its 30 s / 30 s transient shift after 1 hour in partly occupied bins, above 10%}}
+
+test fst-1.12 {the project's map is refused just past a limit before anything is written, and a study map is only measured} -body {
+    set share [dict get $map description partial_share]
+    set saved $::zd::fst::partial_share_limit
+    set ::zd::fst::partial_share_limit [expr {$share * (1 - 1e-9)}]
+    set dir [file join $::zd::builddir refused]
+    set ::zd::builddir $dir
+    set codes [list [catch {::zd::fst::current_map project} message] [file exists [file join $dir nbti]]]
+    set ::zd::fst::partial_share_limit [expr {$share * (1 + 1e-9)}]
+    lappend codes [catch {::zd::fst::generate project}]
+    set ::zd::fst::partial_share_limit $saved
+    set ::zd::builddir [file dirname $dir]
+    list {*}$codes [string match {*misses the documents' description: *% of its 30 s / 30 s transient shift*} $message] \
+        [catch {::zd::fst::generate uniform_emission}] \
+        [format %.3f [dict get [::zd::fst::current_map uniform_emission] description partial_share]]
+} -result {1 0 0 1 0 0.251}
+
+# MAPS IN ONE PROCESS
+
+test fst-1.13 {two maps in one process are loaded under their own files and digests} -body {
+    set study [::zd::fst::current_map offset]
+    set again [::zd::fst::current_map project]
+    list [expr {[dict get $study name] ne [dict get $map name]}] [file tail [dict get $study name]] \
+        [expr {[dict get $study digest] ne [dict get $map digest]}] [string length [dict get $map digest]] \
+        [expr {[dict get $again digest] eq [dict get $map digest]}] \
+        [expr {[dict get $study name] in [::nbti::map names] && $mapname in [::nbti::map names]}] \
+        [dict get [::zd::fst::current_map] map]
+} -result {1 trap_map_offset.txt 1 32 1 1 project}
+
+test fst-1.14 {a study map never ages a cell, on either engine} -body {
+    ::zd::fst::use_map uniform_emission
+    set results {}
+    foreach engine {fst psb} {
+        lappend results [catch {age_cell inv_1 -mission clock_10hz_25pct -engine $engine} message] $message
+    }
+    ::zd::fst::use_map project
+    lappend results [file exists [file join $::zd::builddir ageing inv_1 clock_10hz_25pct.psb.csv]]
+} -result {1 {the trap map in use is the study map uniform_emission, which never ages a cell; only the project's map does} 1 {the trap map in use is the study map uniform_emission, which never ages a cell; only the project's map does} 0}
 
 # INTEGRATION
 
@@ -165,21 +283,24 @@ test fst-2.5 {30 s stress and 30 s relaxation on one bin against its geometric s
     set results
 } -result {1 1 1 1}
 
+# On the uniform_emission map, whose two axes are drawn unlike each other,
+# so that the traded sum is far off.
 test fst-2.6 {the 1 hour continuous-stress shift against a sum of closed forms} -body {
-    set run [::nbti::run $mapname {class periodic cycle 1 runs {1 1}} 0 3600000]
+    set study [::zd::fst::current_map uniform_emission]
+    set run [::nbti::run [dict get $study name] {class periodic cycle 1 runs {1 1}} 0 3600000]
     set engine [expr {[dict get $run permanent] + [dict get $run transient]}]
-    set tauc [dict get $map tauc]
-    lassign [::zd::fst::continuous_shift $tauc [dict get $map transient] [dict get $map permanent] 3600.0] perm tran
+    set tauc [dict get $study tauc]
+    lassign [::zd::fst::continuous_shift $tauc [dict get $study transient] [dict get $study permanent] 3600.0] perm tran
     set closed [expr {$perm + $tran}]
 
     # the same sum with the capture and emission axes traded
     set traded {}
     for {set column 0} {$column < $bins} {incr column} {
         for {set row 0} {$row < $bins} {incr row} {
-            lappend traded [lindex [dict get $map transient] [expr {$row * $bins + $column}]]
+            lappend traded [lindex [dict get $study transient] [expr {$row * $bins + $column}]]
         }
     }
-    lassign [::zd::fst::continuous_shift $tauc $traded [dict get $map permanent] 3600.0] perm2 tran2
+    lassign [::zd::fst::continuous_shift $tauc $traded [dict get $study permanent] 3600.0] perm2 tran2
     list [expr {abs($engine - $closed) / $closed < 1e-9}] [expr {abs($perm2 + $tran2 - $closed) / $closed > 0.1}] \
         [expr {$engine > 1.0 && $engine < 45.0}]
 } -result {1 1 1}
@@ -254,6 +375,33 @@ test fst-2.12 {the last-minute peak of a lumped run against the stepped states} 
     list [expr {abs([dict get $tracked peak] - $peak) / $peak < 1e-9}] \
         [expr {[dict get $tracked peak] >= [dict get $tracked permanent] + [dict get $tracked transient]}]
 } -result {1 1}
+
+test fst-2.13 {shifts at every boundary of one run equal the runs of one minute each, periodic and Markov} -body {
+    set results {}
+    foreach waveform [list {class periodic cycle 70 runs {1 30 0 40}} [dict get [::zd::scenario::markov {2 3} 100] waveform]] {
+        set every [::nbti::run $mapname $waveform 0 300000 -every 60000]
+        set stepped {}
+        set options {}
+        for {set minute 0} {$minute < 5} {incr minute} {
+            set step [::nbti::run $mapname $waveform [expr {$minute * 60000}] 60000 {*}$options]
+            set options [list -occupancy [dict get $step occupancy]]
+            if {[dict exists $step chain]} {
+                lappend options -chain [dict get $step chain]
+            }
+            lappend stepped [dict get $step permanent] [dict get $step transient]
+        }
+        lappend results [llength [dict get $every boundaries]] \
+            [expr {[worst_relative $stepped [concat {*}[dict get $every boundaries]]] < 1e-12}] \
+            [expr {[lindex [dict get $every boundaries] end] eq [list [dict get $every permanent] [dict get $every transient]]}]
+    }
+    set results
+} -result {5 1 1 5 1 1}
+
+test fst-2.14 {-every must divide the run and is not taken with -track} -body {
+    list [catch {::nbti::run $mapname {class periodic cycle 1 runs {1 1}} 0 120001 -every 60000} one] $one \
+        [catch {::nbti::run $mapname {class periodic cycle 1 runs {1 1}} 0 120000 -every 60000 -track 1000} two] $two \
+        [catch {::nbti::run $mapname {class periodic cycle 1 runs {1 1}} 0 120000 -every 0} three] $three
+} -result {1 {duration 120001 ms is not a whole number of -every 60000 ms} 1 {-every and -track are not taken together} 1 {-every '0' ms is not a positive whole number}}
 
 # EXPANSION
 
@@ -369,7 +517,7 @@ test fst-4.9 {a missing map file is refused} -body {
 test fst-4.10 {a garbled amplitude is refused with its line} -body {
     set path [map_variant garbled.txt {regsub {(\ntransient 3 \S+) \S+} $text {\1 0.0x1}}]
     ::zd::fst::read_map $path
-} -returnCodes error -match glob -result {trap map *garbled.txt line 15: '0.0x1' is not a number}
+} -returnCodes error -match glob -result {trap map *garbled.txt line 18: '0.0x1' is not a number}
 
 test fst-4.11 {a map cut short is refused} -body {
     set path [map_variant cut.txt {string range $text 0 [expr {[string first "\ntransient 40 " $text] - 1}]}]
@@ -379,7 +527,7 @@ test fst-4.11 {a map cut short is refused} -body {
 test fst-4.12 {a missing transient row is refused} -body {
     set path [map_variant row.txt {regsub {\ntransient 20 [^\n]*} $text {}}]
     ::zd::fst::read_map $path
-} -returnCodes error -match glob -result {trap map *row.txt line 32: transient row '21' where row 20 comes next}
+} -returnCodes error -match glob -result {trap map *row.txt line 35: transient row '21' where row 20 comes next}
 
 test fst-4.13 {a negative amplitude and a short permanent line are refused} -body {
     set negative [map_variant negative.txt {regsub {(\npermanent \S+) \S+} $text {\1 -0.5}}]
@@ -391,17 +539,17 @@ test fst-4.13 {a negative amplitude and a short permanent line are refused} -bod
 test fst-4.14 {an unknown key is refused with its line} -body {
     set path [map_variant key.txt {string map {"\nper_decade" "\nbins_per_decade"} $text}]
     ::zd::fst::read_map $path
-} -returnCodes error -match glob -result {trap map *key.txt line 9: unknown key 'bins_per_decade'}
+} -returnCodes error -match glob -result {trap map *key.txt line 12: unknown key 'bins_per_decade'}
 
 test fst-4.20 {uneven transient rows are refused with the line} -body {
     set path [map_variant uneven.txt {regsub {(\ntransient 31 \S+)} [regsub {(\ntransient 30 \S+) \S+} $text {\1}] {\1 0.0}}]
     ::zd::fst::read_map $path
-} -returnCodes error -match glob -result {trap map *uneven.txt line 42: transient row 30 holds 53 bins, where row 0 holds 54}
+} -returnCodes error -match glob -result {trap map *uneven.txt line 45: transient row 30 holds 53 bins, where row 0 holds 54}
 
 test fst-4.21 {a second line of one key is refused} -body {
     set path [map_variant twice.txt {string map [list "\nend" "\npermanent [lrepeat 54 0.0]\nend"] $text}]
     ::zd::fst::read_map $path
-} -returnCodes error -match glob -result {trap map *twice.txt line 66: a second permanent line}
+} -returnCodes error -match glob -result {trap map *twice.txt line 69: a second permanent line}
 
 test fst-4.22 {a reversed range, a part bin and another corner are refused} -body {
     set reversed [map_variant reversed.txt {string map {"log10_range -6 12" "log10_range 12 -6" "per_decade 3" "per_decade -3"} $text}]
@@ -412,6 +560,12 @@ test fst-4.22 {a reversed range, a part bin and another corner are refused} -bod
         regsub {^trap map \S+ } $message {}
     }
 } -result {{has the range 12 to -6 at -3 bins a decade, where the range must rise and hold bins} {has 54.18 bins in its range, not a whole number} {is at 25.0 C and 1.8 V, where the engine ages at 125.0 C and 1.8 V}}
+
+test fst-4.23 {a map file of an unknown map, or one whose emission differs from its map, is refused} -body {
+    set unknown [map_variant unknown.txt {string map {"\nmap project" "\nmap flat"} $text}]
+    set other [map_variant other.txt {string map {"\nemission marginal" "\nemission uniform"} $text}]
+    list [catch {::zd::fst::read_map $unknown} one] $one [catch {::zd::fst::read_map $other} two] [regsub {^trap map \S+ } $two {}]
+} -match glob -result {1 {'flat' is not a trap map *} 1 {gives emission 'uniform' for the map project, which has emission 'marginal'}}
 
 test fst-4.15 {a missing extension is named with the command that builds it} -body {
     set child [interp create]
@@ -488,13 +642,15 @@ test fst-6.3 {an ageing report with nothing aged is refused} -body {
     list $code $message [file exists [file join $root build tests fst empty.md]]
 } -result {1 {no cell has been through age_cell} 0}
 
-test fst-6.4 {the trap map report states that the map is synthetic and draws its heat map} -body {
+test fst-6.4 {the trap map report states that the maps are synthetic, gives each map's figures and draws a heat map of each} -body {
     set path [write_trap_map_report [file join $root build tests fst trap_map.md] "tests/fst.test"]
     set text [read_text $path]
-    list [regexp {The trap map is synthetic} $text] [regexp {\| total shift after ten years of continuous stress \| 45.000 mV \(sum of closed forms\), 45.000 mV \(engine\) \|} $text] \
-        [regexp {\| permanent share of that shift \| 30.0% \|} $text] \
-        [expr {[file size [file join $root build tests fst trap_map.png]] > 1000}]
-} -result {1 1 1 1}
+    list [regexp {The trap maps are synthetic} $text] [regexp {\| figure \| project \| uniform_emission \| offset \|} $text] \
+        [regexp {\| total shift after ten years of continuous stress \(mV\) \| 45.000 \(closed forms\), 45.000 \(engine\) \| 45.000} $text] \
+        [regexp {\| permanent share of that shift \| 30.0% \| 30.0% \| 30.0% \|} $text] \
+        [regexp {\| documents' description \| meets \| misses: [^|]* \(study map, exempt\) \| misses: } $text] \
+        [lmap name {project uniform_emission offset} {expr {[file size [file join $root build tests fst trap_map_$name.png]] > 1000}}]
+} -result {1 1 1 1 1 {1 1 1}}
 
 ::nbti::map delete onebin
 ::nbti::map delete slow

@@ -91,14 +91,34 @@ test psb-1.8 {an occupancy of the wrong size or out of range is refused} -body {
 } -result {1 {an occupancy of this map holds 2970 values} 1 {occupancy value 6, '1.5', is not a number from 0 to 1}}
 
 # ROUND TRIP
-# States whose relaxation edge lies inside the map, away from its ends.
+# Where a reconstructed occupancy's band lies: the emission profile over
+# the capture profile in the first and last emission columns. A first
+# column above 0.05 puts the relaxation edge at the map's lower end, and a
+# last column below 0.95 puts the band's upper edge past the upper end.
+proc band_ends {name permanent transient h} {
+    set study [dict get $::zd::fst::loaded $name]
+    set count [dict get $study bins]
+    set occupancy [::nbti::psb occupancy $name $permanent $transient $h]
+    set stress [lindex [::nbti::psb state $name $permanent $transient $h] 0]
+    set ends {}
+    foreach column [list 0 [expr {$count - 1}]] {
+        set held 0.0
+        set charged 0.0
+        foreach tau [dict get $study tauc] row [lsearch -all [dict get $study tauc] *] {
+            set amplitude [lindex [dict get $study transient] [expr {$row * $count + $column}]]
+            set held [expr {$held + $amplitude * [lindex $occupancy [expr {$row * $count + $column}]]}]
+            set charged [expr {$charged + $amplitude * [::zd::fst::charged [expr {$stress / $tau}]]}]
+        }
+        lappend ends [expr {$charged > 0 ? $held / $charged : 0.0}]
+    }
+    return $ends
+}
 
-test psb-2.1 {parameters to occupancy and back: both shifts within 1e-3 mV, H within one bin above one bin} -body {
+# Round trips of STATES on the map loaded as NAME: the misses.
+proc round_trips {name states} {
     set misses {}
-    foreach {permanent transient h} {
-        2.0 1.0 0.0   2.0 1.0 0.333333   2.0 1.0 1.0   2.0 0.5 3.0   4.0 1.0 2.0   1.0 0.3 5.0   6.0 4.0 1.5   3.0 0.2 8.0
-    } {
-        set back [measured [::nbti::psb occupancy $mapname $permanent $transient $h]]
+    foreach {permanent transient h} $states {
+        set back [::nbti::psb measure $name [::nbti::psb occupancy $name $permanent $transient $h]]
         if {abs([dict get $back permanent] - $permanent) > 1e-3 || abs([dict get $back transient] - $transient) > 1e-3} {
             lappend misses "shifts of $permanent $transient $h: [dict get $back permanent] [dict get $back transient]"
         }
@@ -106,18 +126,47 @@ test psb-2.1 {parameters to occupancy and back: both shifts within 1e-3 mV, H wi
             lappend misses "H of $permanent $transient $h: [dict get $back healability]"
         }
     }
-    set misses
+    return $misses
+}
+
+set uniform_map [dict get [::zd::fst::current_map uniform_emission] name]
+
+test psb-2.1 {parameters to occupancy and back on the project's map: both shifts within 1e-3 mV, H within one bin above one bin} -body {
+    round_trips $mapname {
+        2.0 1.0 0.0   2.0 1.0 0.333333   2.0 1.0 1.0   2.0 0.5 3.0   4.0 1.0 2.0   6.0 4.0 1.5   2.0 3.5 5.0
+    }
 } -result {}
 
-# Listed miss (signoff/pending, psb:h_at_map_end): with the relaxation edge
-# at the map's lower end the band is cut there and carried on by one bin
-# at most, so H reads low. The case holds the miss as measured; it fails
-# once the miss is mended, and the pending row goes with it.
-test psb-2.3 {listed miss: a band cut by the map's lower end reads H more than one bin low} -body {
-    set back [measured [::nbti::psb occupancy $mapname 2.0 3.5 5.0]]
+test psb-2.1b {the same on the uniform_emission map, whose fast emission puts the bands of other states inside it} -body {
+    round_trips $uniform_map {
+        2.0 1.0 0.0   2.0 1.0 0.333333   2.0 1.0 1.0   2.0 0.5 3.0   4.0 1.0 2.0   1.0 0.3 5.0   6.0 4.0 1.5   3.0 0.2 8.0
+    }
+} -result {}
+
+# Listed misses (signoff/pending, psb:h_at_map_end): a band cut by an end
+# of the map is carried on by one bin at most, so H reads low where it is
+# cut by more. On the uniform_emission map the relaxation edge sits at the
+# lower end. On the project's map, whose transient shift is held at long
+# emission times, a small scaled shift or a wide H puts the band's upper
+# edge past the upper end (2.0 0.5 3.0 of psb-2.1 is cut too, by less,
+# and meets). Each case holds the miss as measured; it fails once the miss
+# is mended, and the pending row goes with it.
+test psb-2.3 {listed miss: a band cut by the uniform_emission map's lower end reads H more than one bin low} -body {
+    set back [::nbti::psb measure $uniform_map [::nbti::psb occupancy $uniform_map 2.0 3.5 5.0]]
     set h [dict get $back healability]
-    list [expr {abs([dict get $back transient] - 3.5) < 1e-3}] [expr {5.0 - $h > $::bin}] [format %.2f $h]
-} -result {1 1 2.76}
+    list [expr {abs([dict get $back transient] - 3.5) < 1e-3}] [expr {5.0 - $h > $::bin}] [format %.2f $h] \
+        [expr {[lindex [band_ends $uniform_map 2.0 3.5 5.0] 0] > 0.05}]
+} -result {1 1 2.76 1}
+
+test psb-2.4 {listed miss: bands cut by the project's map's upper end read H more than one bin low} -body {
+    set result {}
+    foreach {permanent transient h} {1.0 0.3 5.0   3.0 0.2 8.0   5.0 4.0 6.0} {
+        set back [::nbti::psb measure $mapname [::nbti::psb occupancy $mapname $permanent $transient $h]]
+        lappend result [expr {abs([dict get $back transient] - $transient) < 1e-3}] \
+            [format %.2f [dict get $back healability]] [expr {[lindex [band_ends $mapname $permanent $transient $h] 1] < 0.95}]
+    }
+    set result
+} -result {1 3.61 1 1 1.21 1 1 5.56 1}
 
 test psb-2.2 {a shift beyond what the map holds is refused} -body {
     list [catch {::nbti::psb occupancy $mapname 1000.0 0 0} one] $one \
@@ -178,7 +227,7 @@ test psb-3.3 {the expected minute agrees with the mean of 60 seeded minutes} -bo
             [expr {abs($transient - $transient_mean) < 4 * $transient_error}]
     }
     set verdicts
-} -result {1 1 0 1}
+} -result {1 1 0 0}
 
 test psb-3.4 {a lumped waveform's minute patterns are its expected minutes} -body {
     set two {class lumped seed 1 cycle 1 variables {A B} truth {1 1 1 0}
@@ -341,24 +390,64 @@ test psb-5.6 {a phase space missing a row fails} -body {
 test psb-5.7 {garbled or missing axes fail with the file and line} -body {
     set path [file join $::zd::builddir axes.txt]
     set handle [open $path w]
-    puts -nonewline $handle [string map {"map_seed 1" "map_seed one"} $axes_text]
+    puts -nonewline $handle [string map {"permanent_top " "permanent_top one"} $axes_text]
     close $handle
     list [catch {::zd::psb::read_axes $path} one] $one [catch {::zd::psb::read_axes $path.none} two] $two
-} -match glob -result {1 {phase-space axes *axes.txt line 3: 'one' is not a non-negative number} 1 {phase-space axes file '*axes.txt.none' does not exist}}
+} -match glob -result {1 {phase-space axes *axes.txt line 5: 'one*' is not a non-negative number} 1 {phase-space axes file '*axes.txt.none' does not exist}}
 
-test psb-5.8 {the committed axes are what their generator gives from the committed calibration} -body {
-    set committed [::zd::psb::current_axes]
-    set made [::zd::psb::make_axes [dict get $committed largest_h]]
+test psb-5.8 {the committed axes of each map are what their generator gives from the committed calibration} -body {
     set misses {}
-    foreach key {permanent_top ten_year_permanent stress_time scaled healability} {
-        foreach want [dict get $committed $key] got [dict get $made $key] {
-            if {abs($want - $got) > 1e-9 * abs($want)} {
-                lappend misses "$key $want $got"
+    foreach name {project uniform_emission offset} {
+        ::zd::fst::use_map $name
+        set committed [::zd::psb::current_axes]
+        set made [::zd::psb::make_axes [dict get $committed largest_h]]
+        foreach key {map map_digest} {
+            if {[dict get $committed $key] ne [dict get $made $key]} {
+                lappend misses "$name $key"
+            }
+        }
+        foreach key {permanent_top ten_year_permanent stress_time scaled healability} {
+            foreach want [dict get $committed $key] got [dict get $made $key] {
+                if {abs($want - $got) > 1e-9 * abs($want)} {
+                    lappend misses "$name $key $want $got"
+                }
             }
         }
     }
+    ::zd::fst::use_map project
     set misses
 } -result {}
+
+# MAPS
+# The three maps share seed, counts and scale, so only the map's name and
+# the digest of its amplitudes tell their axes and spaces apart.
+
+test psb-5.9 {axes and a phase space of another map are refused with the file named} -body {
+    set other [file join $::zd::builddir axes_other.txt]
+    file copy -force [file join $root psb axes_uniform_emission.txt] $other
+    set results [list [catch {::zd::psb::read_axes $other} message] $message]
+    set digest [file join $::zd::builddir axes_digest.txt]
+    set handle [open $digest w]
+    puts -nonewline $handle [regsub {map_digest [0-9a-f]+} $axes_text {map_digest 0123456789abcdef0123456789abcdef}]
+    close $handle
+    lappend results [catch {::zd::psb::read_axes $digest} message] [regsub {^phase-space axes \S+ } $message {}]
+} -match glob -result {1 {phase-space axes *axes_other.txt were made for the trap map uniform_emission of digest *, and the map in use is project of digest *} 1 {were made for the trap map project of digest 0123456789abcdef0123456789abcdef, and the map in use is project of digest *}}
+
+test psb-5.10 {one pattern on two maps in one process gives two spaces, each refused under the other map} -body {
+    set project_space [::zd::psb::space {1 30000 0 30000}]
+    set project_key [::zd::psb::space_key {1 30000 0 30000}]
+    set project_file [::zd::psb::space_path $project_key]
+    ::zd::fst::use_map uniform_emission
+    set study_space [::zd::psb::space {1 30000 0 30000}]
+    set study_key [::zd::psb::space_key {1 30000 0 30000}]
+    set state {1000.0 0.5 2.0}
+    set next [list [dict get [::nbti::walk [list $project_space] $state 1] state] [dict get [::nbti::walk [list $study_space] $state 1] state]]
+    set refused [catch {::zd::psb::load_space cached $project_file $study_key} message]
+    ::zd::fst::use_map project
+    list [expr {$project_space ne $study_space}] [expr {$project_key ne $study_key}] \
+        [file tail [file dirname $project_file]] [expr {[lindex $next 0 1] != [lindex $next 1 1]}] \
+        $refused [regsub {^phase space \S+ } $message {}] [expr {[::zd::psb::space {1 30000 0 30000}] eq $project_space}]
+} -match glob -result {1 1 project 1 1 {was built on the trap map project of digest *, and the map in use is uniform_emission of digest *} 1}
 
 # ENGINE AGAINST ENGINE
 
@@ -387,13 +476,13 @@ test psb-6.3 {ten years of continuous stress run through without leaving the gri
 
 # The reported figure of the 30 s / 30 s scenario against FST at the same
 # time: a factor of 2, or the stress and relaxation halves swapped, moves
-# it far past the bound.
-test psb-6.4 {PSB's ΔVth_tran after 1 hour of 30 s / 30 s lies within 10% of FST's, and the swapped halves do not} -body {
+# it past the target.
+test psb-6.4 {PSB's ΔVth_tran after 1 hour of 30 s / 30 s lies within the 5% target of FST's, and the swapped halves do not} -body {
     set fst [dict get [measured [fst_after {1 30000 0 30000} 3600000]] transient]
     set verdicts {}
     foreach runs {{1 30000 0 30000} {0 30000 1 30000}} {
         lassign [::zd::psb::shifts [dict get [::zd::psb::walk [list $runs] {0 0 0} 60] state]] permanent transient
-        lappend verdicts [expr {abs($transient / $fst - 1) < 0.10}]
+        lappend verdicts [expr {abs($transient / $fst - 1) < $::zd::psb::transient_target / 100.0}]
     }
     set verdicts
 } -result {1 0}

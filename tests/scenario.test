@@ -248,27 +248,41 @@ test scenario-3.4 {a Markov minute with bad chances or relaxation is refused} -b
 } -result {1 {Markov step chances '0' and '0.5' are not both strictly between 0 and 1} 1 {added relaxation '60000' ms is not a whole number from 0 to 59999}}
 
 # SECOND CALCULATION
-# FST after 1 hour at 100 Hz and 50% duty against the closed form of
-# 360,000 periods of each bin's one-period affine map: 5 ms of stress,
-# P -> a_s P + (1 - a_s), then 5 ms of relaxation, P -> a_r P, from P = 0.
+# FST after 1 hour of a square wave against the closed form of its periods
+# of each bin's one-period affine map: ON s of stress, P -> a_s P + (1 - a_s),
+# then OFF s of relaxation, P -> a_r P, from P = 0.
 
-test scenario-4.1 {FST's transient shift after 1 hour at 100 Hz and 50% duty equals the geometric series over the map's bins} -body {
-    set tauc [dict get $map tauc]
-    set bins [dict get $map bins]
+proc geometric_transient {study on off periods} {
+    set tauc [dict get $study tauc]
+    set bins [dict get $study bins]
     set sum 0.0
-    set periods 360000
     foreach capture $tauc row [lsearch -all $tauc *] {
-        set stress [expr {exp(-0.005 / $capture)}]
+        set stress [expr {exp(-$on / $capture)}]
         foreach emission $tauc column [lsearch -all $tauc *] {
-            set relax [expr {exp(-0.005 / $emission)}]
+            set relax [expr {exp(-$off / $emission)}]
             set scale [expr {$relax * $stress}]
             set offset [expr {$relax * (1.0 - $stress)}]
             set held [expr {$scale == 1.0 ? $periods * $offset : $offset * (1.0 - $scale ** $periods) / (1.0 - $scale)}]
-            set sum [expr {$sum + [lindex [dict get $map transient] [expr {$row * $bins + $column}]] * $held}]
+            set sum [expr {$sum + [lindex [dict get $study transient] [expr {$row * $bins + $column}]] * $held}]
         }
     }
+    return $sum
+}
+
+test scenario-4.1 {FST's transient shift after 1 hour at 100 Hz and 50% duty equals the geometric series over the map's bins} -body {
+    set sum [geometric_transient $map 0.005 0.005 360000]
     set fst [::nbti::run $mapname [dict get [::zd::scenario::get freq_100hz_50pct] waveform] 0 3600000]
     list [expr {abs([dict get $fst transient] - $sum) < 1e-6 * $sum}] [expr {$sum > 0.1}]
+} -result {1 1}
+
+# The trap map report's 10 Hz ratio (ΔVth_tran after 1 hour at 10 Hz and
+# 50% duty over continuous stress) against the same series over the
+# continuous-stress closed form, on the project's map.
+test scenario-4.2 {the map report's 10 Hz 50% ratio equals the geometric series over the continuous closed form} -body {
+    set series [geometric_transient $map 0.05 0.05 36000]
+    lassign [::zd::fst::continuous_shift [dict get $map tauc] [dict get $map transient] [dict get $map permanent] 3600.0] - continuous
+    set ratio [dict get $map description clock_10hz_ratio]
+    list [expr {abs($ratio - $series / $continuous) < 1e-6 * $ratio}] [expr {$ratio > 0.5 && $ratio < 0.95}]
 } -result {1 1}
 
 # H READ A SECOND WAY
@@ -339,12 +353,78 @@ test scenario-5.6 {the expected minutes applied to the whole occupancy at one bo
 # minute leaves them part full. The case holds the miss as measured; it
 # fails once the miss is mended, and the pending row goes with it.
 
-test scenario-6.1 {listed miss: the unfaulted PSB misses both bounds of the H-zero case} -body {
+test scenario-6.1 {listed miss: the unfaulted PSB misses the H bound of the H-zero case} -body {
     set outcome [dict get [run_scenarios -durations 1h -scenarios markov_p1_2_3_relax] markov_p1_2_3_relax 1h]
     lassign [dict get $outcome transient_error] transient minute
     lassign [dict get $outcome healability_error] healability h_minute
     list [format %+.1f $transient] $minute [format %+.1f $healability] $h_minute
-} -result {+97.4 1 +15.4 8}
+} -result {-3.0 43 +4.1 60}
+
+# ENSEMBLES
+
+test scenario-6.2 {the chains of an ensemble differ only in the chain's seed, and every power-gating run keeps the gate of seed 1} -body {
+    lassign [::zd::scenario::plan tristate_switch_0_3_active 30] gated
+    set members [::zd::psb::ensemble_waveforms $gated]
+    set gates [lsort -unique [lmap member $members {dict get $member gate}]]
+    set seeds [lmap member $members {dict get $member seed}]
+    set rest [lsort -unique [lmap member $members {dict remove $member seed}]]
+    set active [expr {[string first 1 [dict get $gated gate]] * 60000}]
+    set bits [lsort -unique [lmap member [lrange $members 0 3] {::nbti::expand $member $active 60000}]]
+    list [llength $members] [expr {$gates eq [list [dict get $gated gate]]}] [lrange $seeds 0 2] [lindex $seeds end] \
+        [llength $rest] [llength $bits] [catch {::zd::psb::ensemble_waveforms {class periodic cycle 2 runs {1 1}}} message] $message
+} -result {16 1 {1 2 3} 16 1 4 1 {a periodic waveform draws nothing, so it has no ensemble}}
+
+test scenario-6.3 {the ensemble's seed-1 chain gives the shifts of the run minute by minute} -body {
+    lassign [::zd::scenario::plan markov_p1_1_3_relax 5] waveform
+    set runs [::zd::psb::ensemble $waveform 5]
+    set stepped [lmap row [::zd::psb::fst_boundaries $waveform 5] {lrange $row 0 1}]
+    set worst 0.0
+    foreach want [concat {*}$stepped] got [concat {*}[lindex $runs 0]] {
+        set worst [expr {max($worst, abs($want - $got) / $want)}]
+    }
+    list [llength $runs] [llength [lindex $runs 0]] [expr {$worst < 1e-12}] [expr {[lindex $runs 0] ne [lindex $runs 1]}]
+} -result {16 5 1 1}
+
+test scenario-6.4 {the ensemble's mean and standard deviation against a hand calculation, with a ragged or single run refused} -body {
+    lassign [::zd::psb::ensemble_figures {{{1.0 2.0} {1.0 4.0}} {{3.0 4.0} {1.0 8.0}} {{2.0 6.0} {1.0 6.0}}}] mean deviation
+    list $mean $deviation \
+        [catch {::zd::psb::ensemble_figures {{{1 2} {1 4}} {{1 2}}}} one] $one \
+        [catch {::zd::psb::ensemble_figures {{{1 2}}}} two] $two
+} -result {{{2.0 4.0} {1.0 6.0}} {2.0 2.0} 1 {the ensemble's runs give 1 and 2 boundaries, where all need the same count above 0} 1 {an ensemble of 1 runs has no spread; two or more are needed}}
+
+# A compared run with its worst errors against seed 1 and, where given,
+# against the mean.
+proc judged_run {transient permanent {mean {}} {mean_permanent 0.0}} {
+    set run [dict create fst {{1.0 1.0 0 0}} transient_error [list $transient 1] permanent_error [list $permanent 1]]
+    if {$mean ne ""} {
+        dict set run mean_transient_error [list $mean 1]
+        dict set run mean_permanent_error [list $mean_permanent 1]
+    }
+    return $run
+}
+
+test scenario-6.5 {a run meets only when both comparisons meet, and a seed-1 miss that the mean meets is chain spread, each just past a limit} -body {
+    lmap run [list [judged_run 5.0 0.1] [judged_run -5.0001 0.0] [judged_run 1.0 0.1001] \
+                  [judged_run 5.0 0.0 -5.0] [judged_run 5.0001 0.0 5.0] [judged_run -6.0 0.0 1.0 0.1] \
+                  [judged_run 1.0 0.0 5.0001] [judged_run 1.0 0.0 1.0 -0.1001] [judged_run 9.0 0.0 9.0]] {
+        ::zd::psb::verdict $run
+    }
+} -result {meets miss miss meets {miss (chain spread)} {miss (chain spread)} miss miss miss}
+
+test scenario-6.6 {the end error is PSB against FST at the last boundary, and a zero FST shift there is refused} -body {
+    list [::zd::psb::end_error {{1 2.0} {1 4.0}} {{1 1.0} {1 5.0}}] \
+        [::zd::psb::end_error {{1 4.0} {1 2.0}} {{1 5.0} {1 1.0}}] \
+        [catch {::zd::psb::end_error {{1 1.0} {1 0.0}} {{1 1.0} {1 1.0}}} one] $one \
+        [catch {::zd::psb::end_error {{1 1.0}} {}} two] $two
+} -result {25.0 -50.0 1 {the full engine's transient shift is 0.0 mV at the end, so no relative error can be taken} 1 {the engines give 1 and 0 boundaries, where both need the same count above 0}}
+
+test scenario-6.7 {the chains' deviation at the worst mean error and the largest, in % of the mean, in either order} -body {
+    set run [dict create ensemble_mean {{1.0 2.0} {1.0 4.0} {1.0 5.0}} ensemble_deviation {0.2 0.2 1.0} mean_transient_error {3.0 2}]
+    set first [::zd::report::ensemble_spread $run]
+    set run [dict create ensemble_mean {{1.0 5.0} {1.0 4.0} {1.0 2.0}} ensemble_deviation {1.0 0.2 0.2} mean_transient_error {3.0 2}]
+    list $first [::zd::report::ensemble_spread $run] \
+        [catch {::zd::report::ensemble_spread [dict create ensemble_mean {{1 2}} ensemble_deviation {} mean_transient_error {1 1}]} message] $message
+} -result {{at_worst 5.0 largest {20.0 3}} {at_worst 5.0 largest {20.0 1}} 1 {the ensemble gives 1 means and 0 deviations, where both need the same count above 0}}
 
 # THE REPORT
 
@@ -357,15 +437,17 @@ test scenario-7.1 {the scenario report holds every section, pairs a chain with i
     set path [file join $::zd::builddir report scenarios.md]
     write_scenario_report $path test
     set text [read_text $path]
-    set data [split [string trim [read_text [file join $::zd::builddir reports scenario_errors.dat]]] \n]
-    list [regexp {## Summary by group} $text] [regexp {\| markov_p1_1_2 \| 2min \| 50\.0, 50\.0, 0\.5000, 10\.000 \|[^\n]*\| [+-][0-9.]+% \|\n} $text] \
-        [regexp {## Last hour of the random scenarios} $text] [regexp {\| inv_1 XMP period_short \| 2min \|} $text] \
+    set data [split [string trim [read_text [file join $::zd::builddir reports scenario_maps.dat]]] \n]
+    list [regexp {## The project's map\n\n### Summary by group} $text] [regexp {\| markov_p1_1_2 \| 2min \| 50\.0, 50\.0, 0\.5000, 10\.000 \|[^\n]*\| [+-][0-9.]+% \|\n} $text] \
+        [regexp {### Last hour of the random scenarios} $text] [regexp {\| inv_1 XMP period_short \| 2min \|} $text] \
+        [regexp {### Ensembles of the random scenarios[^#]*\| markov_p1_1_2 \| 2min \| [+-][0-9.]+% \(\d\) \| [+-][0-9.]+% \(\d\) \|} $text] \
+        [regexp {## Every scenario on the three maps} $text] \
         [lmap line $data {llength $line}] [lindex $data end 1] \
         [lsort [glob -tails -directory [file dirname $path] *.png]]
 } -cleanup {
     set ::zd::psb::results {}
     dict unset ::zd::missions period_short
-} -result {1 1 1 1 {4 4 4} inv_1_XMP_period_short {scenarios_errors.png scenarios_markov.png scenarios_mission.png scenarios_quasi_frequency.png}}
+} -result {1 1 1 1 1 1 {3 3 3} inv_1_XMP_period_short {scenarios_maps.png scenarios_markov.png scenarios_mission.png scenarios_quasi_frequency.png}}
 
 # A made-up run: FST and PSB end at the given shifts after two minutes,
 # with the given worst errors.
@@ -374,7 +456,7 @@ proc made_up_run {group fst psb transient permanent} {
                 fst [list {1.0 1.0 0 0} [list {*}$fst 0 0]] psb [list {1.0 1.0 0} [list {*}$psb 0]] \
                 clamps 0 largest_clamp 0 psb_seconds 0.0 fst_seconds 0.0 \
                 transient_error [list $transient 2] permanent_error [list $permanent 2] healability_error {0.0 0} \
-                grid_error {0.0 2} step_error {0.0 2}]
+                grid_error {0.0 2} step_error {0.0 2} end_error $transient]
 }
 
 test scenario-7.2 {the chain against its reference and the summary by group against a hand calculation, with the two runs in either order} -setup {
@@ -393,7 +475,7 @@ test scenario-7.2 {the chain against its reference and the summary by group agai
             } else {
                 set run [made_up_run quasi_frequency {1.0 1.0} {1.0 1.0} -3.0 0.0]
             }
-            dict set ::zd::psb::results $name 1h $run
+            dict set ::zd::psb::results project $name 1h $run
         }
         set path [file join $::zd::builddir made_up scenarios.md]
         write_scenario_report $path test
@@ -408,6 +490,48 @@ test scenario-7.2 {the chain against its reference and the summary by group agai
 } -cleanup {
     set ::zd::psb::results $saved
 } -result {{3.0000 2.0000 +50.00% 1.5000 2.0000 -25.00%} {1 | 0 | 1 | 7.00% | 0.01 |} {1 | 1 | 0 | 3.00% | 0 |} {3.0000 2.0000 +50.00% 1.5000 2.0000 -25.00%} {1 | 0 | 1 | 7.00% | 0.01 |} {1 | 1 | 0 | 3.00% | 0 |} {1.0000, 1.5000, 2.0000} {0.7500 | -50.00% | 1.7500 | +16.67% |}}
+
+# Made-up runs on two maps, in either order of the maps: the comparison
+# table takes each scenario's worse run with its sign, and the pending
+# rows name every missed scenario by map and group, none that meets.
+test scenario-7.4 {the map comparison and the pending rows against a hand calculation, with the maps in either order} -setup {
+    set saved $::zd::psb::results
+} -body {
+    set result {}
+    foreach order {{project uniform_emission} {uniform_emission project}} {
+        set ::zd::psb::results {}
+        foreach study_map $order {
+            if {$study_map eq "project"} {
+                dict set ::zd::psb::results project 30s_30s 1h [made_up_run first {1.0 1.0} {1.0 1.0} 2.0 0.0]
+                dict set ::zd::psb::results project 30s_30s 1d [made_up_run first {1.0 1.0} {1.0 1.0} -4.5 0.0]
+                set chained [made_up_run markov {1.0 1.0} {1.0 1.0} -7.0 0.001]
+                dict set chained mean_transient_error {3.0 2}
+                dict set chained mean_permanent_error {0.0 1}
+                dict set chained ensemble_mean {{1.0 1.0} {1.0 1.0}}
+                dict set chained ensemble_deviation {0.01 0.02}
+                dict set chained expected {{1.0 1.0} {1.0 1.0}}
+                dict set ::zd::psb::results project markov_p1_1_2 1h $chained
+            } else {
+                dict set ::zd::psb::results uniform_emission 30s_30s 1h [made_up_run first {1.0 1.0} {1.0 1.0} 6.0 0.0]
+                dict set ::zd::psb::results uniform_emission 30s_30s 1d [made_up_run first {1.0 1.0} {1.0 1.0} -20.0 0.0]
+                set chained [made_up_run markov {1.0 1.0} {1.0 1.0} 1.0 0.0]
+                dict set chained expected {{1.0 1.0} {1.0 1.0}}
+                dict set ::zd::psb::results uniform_emission markov_p1_1_2 1h $chained
+            }
+        }
+        set path [file join $::zd::builddir made_up maps.md]
+        write_scenario_report $path test
+        set text [read_text $path]
+        regexp {\| 30s_30s \| ([^\n]*) \|\n} [string range $text [string first "## Every scenario" $text] end] -> first
+        regexp {\| markov_p1_1_2 \| ([^\n]*) \|\n} [string range $text [string first "## Every scenario" $text] end] -> markov
+        set rows [split [string trim [read_text [::zd::report::scenario_pending [file join $::zd::builddir made_up pending.txt] "test run"]]] \n]
+        lappend result $first $markov [lmap row $rows {lindex $row 0}] \
+            [lmap row $rows {regsub {^\S+\s+} $row {}}]
+    }
+    set result
+} -cleanup {
+    set ::zd::psb::results $saved
+} -result [lrepeat 2 {-4.50%, +0 | -20.00%, +0} {-7.00%, +0.001 | +1.00%, +0} {spec:scenario:project:markov spec:scenario:uniform_emission:first} {{miss on the project map, PSB ΔVth_tran against FST at the worst 60 s boundary, target 5%: markov_p1_1_2 -7.00% at minute 2 of 1h (end -7.00%), against the 16-chain mean +3.00% at minute 2 (chain spread); ΔVth_perm within 0.001 mV (test run, reports/scenarios.md)} {miss on the uniform_emission map, PSB ΔVth_tran against FST at the worst 60 s boundary, target 5%: 30s_30s -20.00% at minute 2 of 1d (end -20.00%); ΔVth_perm within 0 mV (test run, reports/scenarios.md)}}]
 
 # SECOND CALCULATION OF POWER GATING
 # The gated chain in one run against the same minutes run one at a time:

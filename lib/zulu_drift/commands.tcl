@@ -141,11 +141,12 @@ namespace eval ::zd::commands {
             arguments {FILE output LABEL text}
         }
         run_scenarios {
-            summary {run the scenario study on one device with the synthetic map, on both engines, and compare them at every 60 s boundary}
+            summary {run the scenario study on one device with a synthetic map (the project's by default), on both engines, and compare them at every 60 s boundary; on the project's map a drawn waveform also runs 16 chains on the full engine}
             options {
                 -durations {{{TIME ...}} durations {1h 1d 1w}}
                 -scenarios {{{NAME ...}} scenarios all}
                 -missions {{{CELL MISSION ...}} pairs {}}
+                -map {NAME map project}
             }
         }
         write_scenario_report {
@@ -299,6 +300,9 @@ proc ::zd::commands::check_value {kind value} {
                     ::zd::scenario::get $item
                 }
             }
+        }
+        map {
+            ::zd::fst::kind $value
         }
         engine {
             if {$value ni {psb fst}} {
@@ -625,7 +629,7 @@ proc run_scenarios {args} {
     if {$names eq "all"} {
         set names [::zd::scenario::names]
     }
-    return [::zd::psb::run_scenarios $names [dict get $values durations] $cases]
+    return [::zd::psb::run_scenarios $names [dict get $values durations] $cases [dict get $values map]]
 }
 
 proc report_counts {args} {

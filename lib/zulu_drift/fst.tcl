@@ -7,7 +7,25 @@ namespace eval ::zd::fst {
     variable transient_traps 10000
     variable permanent_traps 2000
     variable copula_rho 0.57
-    variable density_exponent 0.2   ;# capture density in log time rises as tau^0.2
+    variable density_exponent 0.2   ;# capture and emission density in log time rise as tau^0.2
+    # The project's map ages the libraries. The two study maps are drawn
+    # from the same traps with another emission time, only to show how the
+    # abstraction depends on the map, and never age a library.
+    variable kinds {
+        project {emission marginal use ageing}
+        uniform_emission {emission uniform use study}
+        offset {emission {offset 2 1.5} use study}
+    }
+    variable in_use project
+    # MAP DESCRIPTION
+    # The phase-space paper has weakly correlated capture and emission times
+    # and an almost rectangular 30 s / 30 s occupation. The project's map
+    # is refused outside these; the study maps are only measured.
+    variable correlation_range {0.3 0.7}    ;# amplitude-weighted, of log tauc and log taue
+    variable partial_share_limit 0.10       ;# of the 30 s / 30 s transient shift after 1 hour
+    variable partial_edges {0.05 0.95}      ;# of the capture profile
+    variable left_stress 1000.0             ;# s of stress before the left fractions
+    variable left_relaxations {0.001 1.0 100.0 1000.0 10000.0}  ;# s
     variable log_low -6             ;# log10 s
     variable log_high 12
     variable per_decade 3
@@ -20,7 +38,7 @@ namespace eval ::zd::fst {
     variable week_ms 604800000
     variable minute_ms 60000
     variable loaded {}              ;# map file -> the map read from it
-    variable map_format 1
+    variable map_format 2
 }
 
 # ENGINE LIBRARY
@@ -109,10 +127,22 @@ proc ::zd::fst::slope {xs ys} {
 
 # GENERATION
 
-# The map of SEED: traps drawn and binned by the extension, then scaled so
-# that ten years of continuous stress give ten_year_total, of which
-# permanent_share is permanent.
-proc ::zd::fst::generate {{seedvalue {}}} {
+proc ::zd::fst::kind {name} {
+    variable kinds
+    if {$name eq ""} {
+        error "no trap map is named (maps: [join [dict keys $kinds] {, }])"
+    }
+    if {![dict exists $kinds $name]} {
+        error "'$name' is not a trap map (maps: [join [dict keys $kinds] {, }])"
+    }
+    return [dict get $kinds $name]
+}
+
+# The map NAME of SEED: traps drawn and binned by the extension, then
+# scaled so that ten years of continuous stress give ten_year_total, of
+# which permanent_share is permanent. The project's map is refused when it
+# misses the documents' description, before anything is written.
+proc ::zd::fst::generate {name {seedvalue {}}} {
     variable seed
     variable transient_traps
     variable permanent_traps
@@ -127,12 +157,13 @@ proc ::zd::fst::generate {{seedvalue {}}} {
     variable ten_years_ms
     variable temperature
     variable vdd
+    set kind [kind $name]
     require_engine
     if {$seedvalue eq ""} {
         set seedvalue $seed
     }
     set drawn [::nbti::generate $seedvalue $transient_traps $permanent_traps $copula_rho \
-                   $density_exponent $log_low $log_high $per_decade]
+                   $density_exponent $log_low $log_high $per_decade [dict get $kind emission]]
     set tauc [centres [bin_count] $log_low $per_decade]
     set seconds [expr {$ten_years_ms / 1000.0}]
     lassign [continuous_shift $tauc [dict get $drawn transient] [dict get $drawn permanent] $seconds] perm tran
@@ -143,14 +174,138 @@ proc ::zd::fst::generate {{seedvalue {}}} {
     set exponent [fit_exponent $tauc $transient $permanent]
     lassign $exponent_range least most
     if {$exponent < $least || $exponent > $most} {
-        error [format "the trap map of seed %s has a time exponent of %.3f from 1 s to 1e8 s, outside %g to %g" \
-                   $seedvalue $exponent $least $most]
+        error [format "the trap map %s of seed %s has a time exponent of %.3f from 1 s to 1e8 s, outside %g to %g" \
+                   $name $seedvalue $exponent $least $most]
     }
-    return [dict create seed $seedvalue traps [list $transient_traps $permanent_traps] \
+    set description [describe $tauc $transient $permanent]
+    if {[dict get $kind use] eq "ageing"} {
+        check_description $name $seedvalue $description
+    }
+    return [dict create map $name emission [dict get $kind emission] use [dict get $kind use] \
+                seed $seedvalue traps [list $transient_traps $permanent_traps] \
                 copula_rho $copula_rho density_exponent $density_exponent \
                 log10_range [list $log_low $log_high] per_decade $per_decade corner [list $temperature $vdd] \
                 transient $transient permanent $permanent correlation [dict get $drawn correlation] \
-                exponent $exponent transient_scale $transcale permanent_scale $permscale]
+                exponent $exponent transient_scale $transcale permanent_scale $permscale description $description]
+}
+
+# 1 - exp(-X) without the loss of 1 - exp(-X) at small X, as expm1 gives
+# it in the extension.
+proc ::zd::fst::charged {x} {
+    if {$x < 1e-5} {
+        return [expr {$x * (1.0 - $x / 2.0 + $x * $x / 6.0)}]
+    }
+    return [expr {1.0 - exp(-$x)}]
+}
+
+# FIGURES OF A MAP
+# Each from the engine on a scratch copy of the map, so a map can be
+# judged before it is written.
+
+proc ::zd::fst::describe {tauc transient permanent} {
+    variable partial_edges
+    variable left_stress
+    variable left_relaxations
+    set count [llength $tauc]
+    set scratch "description scratch"
+    ::nbti::map create $scratch $tauc $tauc $transient $permanent
+    try {
+        set continuous {class periodic cycle 1 runs {1 1}}
+        set relaxed {class periodic cycle 1 runs {0 1}}
+
+        # weighted correlation of the bin centres
+        set logs [lmap tau $tauc {expr {log10($tau)}}]
+        set weight 0.0
+        set sumc 0.0
+        set sume 0.0
+        foreach capture $logs row [lsearch -all $logs *] {
+            foreach emission $logs amplitude [lrange $transient [expr {$row * $count}] [expr {($row + 1) * $count - 1}]] {
+                set weight [expr {$weight + $amplitude}]
+                set sumc [expr {$sumc + $amplitude * $capture}]
+                set sume [expr {$sume + $amplitude * $emission}]
+            }
+        }
+        set meanc [expr {$sumc / $weight}]
+        set meane [expr {$sume / $weight}]
+        set cc 0.0
+        set ee 0.0
+        set ce 0.0
+        foreach capture $logs row [lsearch -all $logs *] {
+            foreach emission $logs amplitude [lrange $transient [expr {$row * $count}] [expr {($row + 1) * $count - 1}]] {
+                set cc [expr {$cc + $amplitude * ($capture - $meanc) ** 2}]
+                set ee [expr {$ee + $amplitude * ($emission - $meane) ** 2}]
+                set ce [expr {$ce + $amplitude * ($capture - $meanc) * ($emission - $meane)}]
+            }
+        }
+        set correlation [expr {$ce / sqrt($cc * $ee)}]
+
+        # 30 s / 30 s after 1 hour: shift held in bins that are neither
+        # full nor empty against the capture profile of half the hour
+        set occupancy [dict get [::nbti::run $scratch {class periodic cycle 60000 runs {1 30000 0 30000}} 0 3600000] occupancy]
+        lassign $partial_edges lower upper
+        set partial 0.0
+        set held 0.0
+        foreach capture $tauc row [lsearch -all $tauc *] {
+            set profile [charged [expr {1800.0 / $capture}]]
+            set first [expr {$row * $count}]
+            foreach amplitude [lrange $transient $first [expr {$first + $count - 1}]] \
+                    value [lrange $occupancy $first [expr {$first + $count - 1}]] {
+                set share [expr {$amplitude * $value}]
+                set held [expr {$held + $share}]
+                set ratio [expr {$value / $profile}]
+                if {$ratio > $lower && $ratio < $upper} {
+                    set partial [expr {$partial + $share}]
+                }
+            }
+        }
+
+        # 1 hour of continuous stress: shift in bins emitting below 1 ms
+        set hour [::nbti::run $scratch $continuous 0 3600000]
+        set fast 0.0
+        set occupancy [dict get $hour occupancy]
+        for {set row 0} {$row < $count} {incr row} {
+            for {set column 0} {$column < $count && [lindex $tauc $column] < 1e-3} {incr column} {
+                set index [expr {$row * $count + $column}]
+                set fast [expr {$fast + [lindex $transient $index] * [lindex $occupancy $index]}]
+            }
+        }
+
+        # stress, then relaxation
+        set stressed [::nbti::run $scratch $continuous 0 [expr {wide($left_stress * 1000)}]]
+        set left {}
+        foreach seconds $left_relaxations {
+            set after [::nbti::run $scratch $relaxed 0 [expr {wide(round($seconds * 1000))}] -occupancy [dict get $stressed occupancy]]
+            lappend left $seconds [expr {[dict get $after transient] / [dict get $stressed transient]}]
+        }
+
+        set clock [::nbti::run $scratch {class periodic cycle 100 runs {1 50 0 50}} 0 3600000]
+    } finally {
+        ::nbti::map delete $scratch
+    }
+    return [dict create correlation $correlation partial_share [expr {$partial / $held}] \
+                fast_share [expr {$fast / [dict get $hour transient]}] left_after_stress $left \
+                clock_10hz_ratio [expr {[dict get $clock transient] / [dict get $hour transient]}]]
+}
+
+proc ::zd::fst::check_description {name seedvalue description} {
+    variable correlation_range
+    variable partial_share_limit
+    lassign $correlation_range least most
+    set correlation [dict get $description correlation]
+    set share [dict get $description partial_share]
+    set misses {}
+    if {!($correlation >= $least && $correlation <= $most)} {
+        lappend misses [format "a weighted correlation of log capture and emission time of %.4f, outside %g to %g" \
+                            $correlation $least $most]
+    }
+    if {!($share <= $partial_share_limit)} {
+        lappend misses [format "%.2f%% of its 30 s / 30 s transient shift after 1 hour in partly occupied bins, above %g%%" \
+                            [expr {100.0 * $share}] [expr {100.0 * $partial_share_limit}]]
+    }
+    if {[llength $misses]} {
+        error "the trap map $name of seed $seedvalue misses the documents' description: [join $misses {, and }]"
+    }
+    return $description
 }
 
 # MAP FILE
@@ -161,7 +316,7 @@ proc ::zd::fst::write_map {path map} {
     set lines [list \
         "# zulu-drift trap map, synthetic: drawn by ::zd::fst::generate in lib/zulu_drift/fst.tcl with the extension in src/nbti, not measured data" \
         "format $map_format"]
-    foreach key {seed traps copula_rho density_exponent correlation log10_range per_decade corner} {
+    foreach key {map use seed traps copula_rho density_exponent emission correlation log10_range per_decade corner} {
         lappend lines "$key [dict get $map $key]"
     }
     lappend lines "permanent [dict get $map permanent]"
@@ -179,7 +334,9 @@ proc ::zd::fst::write_map {path map} {
 }
 
 # A map file read and checked line by line, then loaded into the engine
-# under its normalised path. Every error names the file and line.
+# under its normalised path. Every error names the file and line. The
+# digest is an MD5 of the amplitudes as written, which tells apart maps
+# that share seed, counts and scale.
 proc ::zd::fst::read_map {path} {
     variable map_format
     variable loaded
@@ -196,7 +353,22 @@ proc ::zd::fst::read_map {path} {
         if {$key ne "transient" && [dict exists $fields $key]} {
             error "$where: a second $key line"
         }
+        set numeric 1
         switch -- $key {
+            map - use {
+                if {[llength $words] != 1} {
+                    error "$where: $key takes one value"
+                }
+                dict set fields $key [lindex $words 0]
+                set numeric 0
+            }
+            emission {
+                if {[llength $words] < 1} {
+                    error "$where: emission has no value"
+                }
+                dict set fields $key $words
+                set numeric 0
+            }
             format - seed - copula_rho - density_exponent - correlation - per_decade {
                 if {[llength $words] != 1} {
                     error "$where: $key takes one value"
@@ -229,19 +401,27 @@ proc ::zd::fst::read_map {path} {
                 error "$where: unknown key '$key'"
             }
         }
-        foreach value $words {
-            if {![::zd::spice::is_number $value]} {
-                error "$where: '$value' is not a number"
+        if {$numeric} {
+            foreach value $words {
+                if {![::zd::spice::is_number $value]} {
+                    error "$where: '$value' is not a number"
+                }
             }
         }
     }
-    foreach key {format seed log10_range per_decade corner permanent} {
+    foreach key {format map use emission seed log10_range per_decade corner permanent} {
         if {![dict exists $fields $key]} {
             error "trap map $path has no $key line"
         }
     }
     if {[dict get $fields format] != $map_format} {
         error "trap map $path is of format [dict get $fields format], where $map_format is read"
+    }
+    set kind [kind [dict get $fields map]]
+    foreach key {use emission} {
+        if {[dict get $fields $key] ne [dict get $kind $key]} {
+            error "trap map $path gives $key '[dict get $fields $key]' for the map [dict get $fields map], which has $key '[dict get $kind $key]'"
+        }
     }
     lassign [dict get $fields log10_range] low high
     set per [dict get $fields per_decade]
@@ -268,30 +448,62 @@ proc ::zd::fst::read_map {path} {
             error "trap map $path has a negative amplitude, $value mV"
         }
     }
+    package require md5
+    set digest [string tolower [::md5::md5 -hex "[join $permanent { }]|[join $transient { }]"]]
     set tauc [centres $count $low $per]
     set name [file normalize $path]
     ::nbti::map create $name $tauc $tauc $transient $permanent
-    set map [dict merge $fields [dict create name $name tauc $tauc transient $transient bins $count]]
+    set map [dict merge $fields [dict create name $name digest $digest tauc $tauc transient $transient bins $count]]
     dict set loaded $name $map
     return $map
 }
 
-# The project's map under the build folder. It is written from the
-# generator once in each process and then read back, so a map left by an
-# older generator is never used.
-proc ::zd::fst::map_path {} {
-    return [file join $::zd::builddir nbti trap_map.txt]
+# Each map under the build folder. It is written from the generator once
+# in each process and then read back, so a map left by an older generator
+# is never used.
+proc ::zd::fst::map_path {{mapname {}}} {
+    variable in_use
+    if {$mapname eq ""} {
+        set mapname $in_use
+    }
+    kind $mapname
+    return [file join $::zd::builddir nbti trap_map_$mapname.txt]
 }
 
-proc ::zd::fst::current_map {} {
+# The map in use, generated and loaded on first use. The project's map is
+# in use unless a study names another.
+proc ::zd::fst::current_map {{mapname {}}} {
     variable loaded
-    set path [map_path]
+    variable in_use
+    if {$mapname eq ""} {
+        set mapname $in_use
+    }
+    set path [map_path $mapname]
     set name [file normalize $path]
     if {![dict exists $loaded $name]} {
-        write_map $path [generate]
+        set generated [generate $mapname]
+        write_map $path $generated
         read_map $path
+        dict set loaded $name description [dict get $generated description]
     }
     return [dict get $loaded $name]
+}
+
+proc ::zd::fst::use_map {mapname} {
+    variable in_use
+    kind $mapname
+    set in_use $mapname
+    return $mapname
+}
+
+# Refuses ageing on a study map.
+proc ::zd::fst::ageing_map {} {
+    variable in_use
+    set kind [kind $in_use]
+    if {[dict get $kind use] ne "ageing"} {
+        error "the trap map in use is the study map $in_use, which never ages a cell; only the project's map does"
+    }
+    return [current_map]
 }
 
 # AGEING
@@ -351,6 +563,7 @@ proc ::zd::fst::record {cellname missionname engine rows} {
 proc ::zd::fst::age {cellname missionname} {
     variable week_ms
     variable minute_ms
+    set map [dict get [ageing_map] name]
     lassign [prepare $cellname $missionname] mission discovery applied
     set duration [dict get $mission duration]
     set plans [waveforms $discovery $applied]
@@ -368,7 +581,6 @@ proc ::zd::fst::age {cellname missionname} {
         return -code error -errorcode {ZD FST LUMPED_TOO_LONG} $message
     }
 
-    set map [dict get [current_map] name]
     set done {}
     set rows {}
     dict for {devicename waveform} $plans {

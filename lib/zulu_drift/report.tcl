@@ -1,15 +1,19 @@
 namespace eval ::zd::report {}
 
 proc ::zd::report::run_label {command} {
+    return "`$command` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit [commit]"
+}
+
+proc ::zd::report::commit {} {
     set commit "uncommitted"
     if {![catch {exec git -C $::zd::home rev-parse --short HEAD} hash]} {
         set commit $hash
         # a run's own reports do not make the tree count as changed
-        if {![catch {exec git -C $::zd::home status --porcelain -- . :!reports} dirty] && $dirty ne ""} {
+        if {![catch {exec git -C $::zd::home status --porcelain -- . :!reports :!signoff/pending} dirty] && $dirty ne ""} {
             append commit " with local changes"
         }
     }
-    return "`$command` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit $commit"
+    return $commit
 }
 
 # Worst midpoint error of each cell and corner, after refinement.
@@ -214,50 +218,113 @@ proc ::zd::report::stress {path command} {
 # The project's map with its figures, and a heat map of the transient bins
 # drawn by gnuplot beside the report (same name, .png).
 proc ::zd::report::trap_map {path command} {
-    set map [::zd::fst::current_map]
-    set mapname [dict get $map name]
-    set tauc [dict get $map tauc]
-    set transient [dict get $map transient]
-    set permanent [dict get $map permanent]
-    set count [dict get $map bins]
+    set mapnames [dict keys $::zd::fst::kinds]
+    set rows {}
+    set pictures {}
+    set stem [file join [file dirname $path] [file rootname [file tail $path]]]
+    foreach mapname $mapnames {
+        set map [::zd::fst::current_map $mapname]
+        set mapfile [dict get $map name]
+        set tauc [dict get $map tauc]
+        set transient [dict get $map transient]
+        set permanent [dict get $map permanent]
+        set count [dict get $map bins]
+        set description [dict get $map description]
+        set years [expr {$::zd::fst::ten_years_ms / 1000.0}]
+        lassign [::zd::fst::continuous_shift $tauc $transient $permanent $years] perm10 tran10
+        lassign [::zd::fst::continuous_shift $tauc $transient $permanent 3600.0] perm1h tran1h
+        set continuous {class periodic cycle 1 runs {1 1}}
+        set engine10 [::nbti::run $mapfile $continuous 0 $::zd::fst::ten_years_ms]
+        set engine1h [::nbti::run $mapfile $continuous 0 3600000]
+        set emission [dict get $map emission]
+        set cells [list \
+            [dict get $map use] \
+            [dict get $map digest] \
+            [switch -- [lindex $emission 0] {
+                marginal {format "the capture time's own: rises as τ^%s in log time" [dict get $map density_exponent]}
+                uniform {format "uniform in log time"}
+                offset {format "log τc plus a normal offset of mean %g and deviation %g decades, clipped into the range" {*}[lrange $emission 1 2]}
+            }] \
+            [expr {[lindex $emission 0] eq "offset" ? "none (the offset ties them)" : "Gaussian copula, ρ = [dict get $map copula_rho]"}] \
+            [format %.3f [dict get $map correlation]] \
+            [format %.3f [dict get $description correlation]] \
+            [format "%.2f%%" [expr {100.0 * [dict get $description partial_share]}]] \
+            [format "%.1f%%" [expr {100.0 * [dict get $description fast_share]}]]]
+        foreach {seconds left} [dict get $description left_after_stress] {
+            lappend cells [format %.3f $left]
+        }
+        lappend cells [format %.3f [dict get $description clock_10hz_ratio]] \
+            [format "%.3f (closed forms), %.3f (engine)" [expr {$perm10 + $tran10}] \
+                 [expr {[dict get $engine10 permanent] + [dict get $engine10 transient]}]] \
+            [format "%.1f%%" [expr {100.0 * $perm10 / ($perm10 + $tran10)}]] \
+            [format %.3f [::zd::fst::fit_exponent $tauc $transient $permanent]] \
+            [format "%.6f (engine), %.6f (closed forms)" \
+                 [expr {[dict get $engine1h permanent] + [dict get $engine1h transient]}] [expr {$perm1h + $tran1h}]] \
+            [description_verdict $map]
+        dict set rows $mapname $cells
+        lappend pictures $mapname [heat_map $map ${stem}_$mapname]
+    }
+
+    set map [::zd::fst::current_map [lindex $mapnames 0]]
     lassign [dict get $map traps] transient_traps permanent_traps
-    set years [expr {$::zd::fst::ten_years_ms / 1000.0}]
-    lassign [::zd::fst::continuous_shift $tauc $transient $permanent $years] perm10 tran10
-    lassign [::zd::fst::continuous_shift $tauc $transient $permanent 3600.0] perm1h tran1h
-    set continuous {class periodic cycle 1 runs {1 1}}
-    set engine10 [::nbti::run $mapname $continuous 0 $::zd::fst::ten_years_ms]
-    set engine1h [::nbti::run $mapname $continuous 0 3600000]
-    set total1h [expr {[dict get $engine1h permanent] + [dict get $engine1h transient]}]
-    set exponent [::zd::fst::fit_exponent $tauc $transient $permanent]
-    set lines [list "# Synthetic trap map" "" \
+    lassign $::zd::fst::correlation_range least most
+    set figures [list "use" "amplitude digest (MD5)" "emission-time density" "tie between the log times" \
+        "correlation of the traps' log τc and log τe" \
+        "amplitude-weighted correlation of the bins' log τc and log τe (description: $least to $most)" \
+        [format "30 s / 30 s after 1 hour: transient shift in bins between %g and %g of the capture profile (description: at most %g%%)" \
+             {*}$::zd::fst::partial_edges [expr {100.0 * $::zd::fst::partial_share_limit}]] \
+        "1 hour of continuous stress: transient shift in bins of τe below 1 ms"]
+    foreach seconds $::zd::fst::left_relaxations {
+        lappend figures [format "transient shift left after %g s of stress and %g s of relaxation" $::zd::fst::left_stress $seconds]
+    }
+    lappend figures "ΔVth_tran after 1 hour at 10 Hz and 50% duty, over continuous stress" \
+        "total shift after ten years of continuous stress (mV)" "permanent share of that shift" \
+        "time exponent fitted from 1 s to 1e8 s" "total shift after 1 hour of continuous stress (mV)" \
+        "documents' description"
+    set lines [list "# Synthetic trap maps" "" \
         "Generated by zulu-drift write_trap_map_report from [run_label $command]." \
-        "The trap map is synthetic. The project draws it with its own seeded generator, and it is not measured data." \
-        "Its shape and scale are design choices, made so that the ageing engines have a map of the usual form: a power law in time with an exponent near 0.2 and a shift of tens of mV after ten years." "" \
-        "| figure | value |" "|---|---|" \
+        "The trap maps are synthetic. The project draws them with its own seeded generator, and they are not measured data." \
+        "Their shape and scale are design choices, made so that the ageing engines have maps of the usual form: a power law in time with an exponent near 0.2 and a shift of tens of mV after ten years." \
+        "The project's map ages every library. The two study maps are drawn from the same traps with another emission time, to show how the phase-space abstraction depends on the map, and never age a library." "" \
+        "All three maps share these choices:" "" \
+        "| choice | value |" "|---|---|" \
         "| seed | [dict get $map seed] |" \
         "| transient traps, permanent traps | $transient_traps, $permanent_traps |" \
         [format "| log10 capture and emission time (s) | %g to %g, %g bins a decade (%d x %d transient bins, %d permanent bins) |" \
-             {*}[dict get $map log10_range] [dict get $map per_decade] $count $count $count] \
+             {*}[dict get $map log10_range] [dict get $map per_decade] [dict get $map bins] [dict get $map bins] [dict get $map bins]] \
         "| bin time constant | the bin's centre in log time |" \
-        "| capture-time density | rises as τc^[dict get $map density_exponent] in log time, for transient and permanent traps |" \
-        "| emission-time density | uniform in log time |" \
-        "| amplitude | exponentially distributed, then scaled as below |" \
-        "| tie between the log times | Gaussian copula, ρ = [dict get $map copula_rho] |" \
-        [format "| measured correlation of log τc and log τe | %.3f |" [dict get $map correlation]] \
-        [format "| corner | %g C, %g V |" {*}[dict get $map corner]] \
-        [format "| total shift after ten years of continuous stress | %.3f mV (sum of closed forms), %.3f mV (engine) |" \
-             [expr {$perm10 + $tran10}] [expr {[dict get $engine10 permanent] + [dict get $engine10 transient]}]] \
-        [format "| permanent share of that shift | %.1f%% |" [expr {100.0 * $perm10 / ($perm10 + $tran10)}]] \
-        [format "| time exponent fitted from 1 s to 1e8 s | %.3f |" $exponent] \
-        [format "| shift after 1 hour of continuous stress | %.6f mV (engine), %.6f mV (sum of closed forms) |" \
-             $total1h [expr {$perm1h + $tran1h}]] \
-        "" "The ten-year total, the permanent share and the exponent range of 0.15 to 0.25 are set when the map is generated, and a seed whose exponent falls outside that range is refused." \
-        "The heat map beside this report shows the transient amplitude of each bin (log colour scale); empty bins are left white." "" \
-        "!\[transient bins\]([file rootname [file tail $path]].png)"]
+        "| capture-time density | rises as τc^[dict get $map density_exponent] in log time, for transient and permanent traps, from the same draws in every map |" \
+        "| amplitude | exponentially distributed, then scaled so that ten years of continuous stress give [format %g $::zd::fst::ten_year_total] mV, [format %g [expr {100 * $::zd::fst::permanent_share}]]% of it permanent |" \
+        [format "| corner | %g C, %g V |" {*}[dict get $map corner]] "" \
+        "The figures of each map:" "" \
+        "| figure | [join $mapnames { | }] |" "|---|[string repeat ---| [llength $mapnames]]"]
+    foreach figure $figures index [lsearch -all $figures *] {
+        lappend lines "| $figure | [join [lmap mapname $mapnames {lindex [dict get $rows $mapname] $index}] { | }] |"
+    }
+    lappend lines "" \
+        "The documents' description is checked when the project's map is generated, and a map that misses it is refused, as is a seed whose exponent falls outside 0.15 to 0.25. The study maps are exempt from the description, which they are shown to miss above." \
+        "The share of the continuous shift below 1 ms, the left fractions and the 10 Hz ratio are reported and not held to a limit." \
+        "Each heat map shows the transient amplitude of each bin (log colour scale); empty bins are left white." ""
+    foreach {mapname picture} $pictures {
+        lappend lines "!\[transient bins of the map $mapname\]([file tail $picture])" ""
+    }
     WriteLines $path $lines
+    return $path
+}
 
-    # HEAT MAP
-    set data [file join $::zd::builddir reports trap_map.dat]
+proc ::zd::report::description_verdict {map} {
+    if {[catch {::zd::fst::check_description [dict get $map map] [dict get $map seed] [dict get $map description]} message]} {
+        regsub {^.*misses the documents' description: } $message {} reason
+        return "misses: $reason[expr {[dict get $map use] eq "study" ? " (study map, exempt)" : ""}]"
+    }
+    return meets
+}
+
+# Heat map of one map's transient bins at STEM.png.
+proc ::zd::report::heat_map {map stem} {
+    set count [dict get $map bins]
+    set transient [dict get $map transient]
+    set data [file join $::zd::builddir reports trap_map_[dict get $map map].dat]
     file mkdir [file dirname $data]
     set handle [open $data w]
     set low [lindex [dict get $map log10_range] 0]
@@ -271,9 +338,9 @@ proc ::zd::report::trap_map {path command} {
         puts $handle ""
     }
     close $handle
-    set picture [file rootname $path].png
-    gnuplot [file join $::zd::home reports trap_map.gp] "datafile='$data'; outfile='$picture'" $picture
-    return $path
+    set picture $stem.png
+    return [gnuplot [file join $::zd::home reports trap_map.gp] \
+                "datafile='$data'; outfile='$picture'; heading='Synthetic trap map [dict get $map map]: transient amplitude per bin'" $picture]
 }
 
 proc ::zd::report::ageing {path command} {
@@ -628,74 +695,85 @@ variable ::zd::report::scenario_groups {
 
 proc ::zd::report::scenarios {path command} {
     variable scenario_groups
-    set results $::zd::psb::results
-    if {![dict size $results]} {
+    set study $::zd::psb::results
+    if {![dict size $study]} {
         error "no scenario has been run (run_scenarios first)"
     }
-    set axes [::zd::psb::current_axes]
+    set mapnames [lmap mapname [dict keys $::zd::fst::kinds] {
+        expr {[dict exists $study $mapname] ? $mapname : [continue]}
+    }]
     set lines [list "# Scenario study" "" \
         "Generated by zulu-drift write_scenario_report from [run_label $command]." \
-        "Each scenario ages one PMOS device from fresh with the synthetic trap map, which is not measured data (see the trap map report)." \
+        "Each scenario ages one PMOS device from fresh with a synthetic trap map, which is not measured data (see the trap map report)." \
+        "The project's map is the one that ages libraries. The study maps `uniform_emission` and `offset` differ from it only in their emission times, show how the abstraction depends on the map, and never age a library." \
         "The full switching-trap engine (FST) steps every millisecond, and the phase-space engine (PSB) follows its trajectory on the pre-computed phase spaces in 60 s steps." \
-        "A Markov chain's minute is its expected one-minute step in PSB, while FST runs one seeded chain millisecond by millisecond." \
-        [format "The engines are compared at every 60 s boundary. The targets are %g%% of FST's ΔVth_tran and %g mV on ΔVth_perm. A week is run on PSB only." \
+        "A Markov chain's minute is its expected one-minute step in PSB, while FST runs the seeded chain of seed 1 millisecond by millisecond." \
+        [format "The engines are compared at every 60 s boundary. The targets are %g%% of FST's ΔVth_tran and %g mV on ΔVth_perm, held by the worst error over all boundaries; the error at the end of the run, which is the figure the phase-space paper gives, stands beside it. A week is run on PSB only." \
              $::zd::psb::transient_target $::zd::psb::permanent_target] \
+        [format "On the project's map every random scenario also runs FST on %d chains that differ only in the chain's seed (1 to %d), and a power-gating scenario keeps the minute states of seed 1 in all of them. PSB is then held to both targets against the chain of seed 1, the documents' comparison, and against the mean of the %d chains. A miss against seed 1 that the mean comparison meets is marked as chain spread; it stays a miss." \
+             $::zd::psb::chains $::zd::psb::chains $::zd::psb::chains] \
         "A scenario's worst error is the larger of its 1 hour and 1 day errors. Shifts are in mV at the end of the run, and errors are signed (PSB minus FST)."]
-    set intro_end [llength $lines]
-    set header [list "| scenario | duration | FST ΔVth_perm, ΔVth_tran | PSB ΔVth_perm, ΔVth_tran | worst ΔVth_tran error (minute) | worst ΔVth_perm error, mV (minute) | worst H error, decades (minute) | grid error | one-step error | clamps (largest) | result |" \
-                     "|---|---|---|---|---|---|---|---|---|---|---|"]
-    set misses {}
-    set worst {}
+
+    foreach mapname $mapnames {
+        set results [dict get $study $mapname]
+        set detailed [expr {[dict get [::zd::fst::kind $mapname] use] eq "ageing"}]
+        if {$detailed} {
+            lappend lines "" "## The project's map" ""
+        } else {
+            lappend lines "" "## The study map $mapname" ""
+        }
+        lappend lines {*}[map_summary $results]
+        if {$detailed} {
+            lappend lines {*}[group_tables $results] {*}[ensemble_table $results] \
+                {*}[markov_table $results] {*}[last_hour_table $results]
+        }
+        lappend lines "" "### Misses" "" {*}[miss_lines $results]
+        if {$detailed} {
+            lappend lines {*}[trajectory_plots $results $path]
+        }
+    }
+
+    # RUN TIMES
+    lappend lines "" "## Run times" "" \
+        "Seconds on one core, in this run." "" \
+        "| map | scenario | duration | minute patterns | FST (s) | FST chains (s) | PSB walk (s) |" "|---|---|---|---|---|---|---|"
+    foreach mapname $mapnames {
+        dict for {name runs} [dict get $study $mapname] {
+            dict for {duration outcome} $runs {
+                set fst [expr {[dict exists $outcome fst_seconds] ? [format %.2f [dict get $outcome fst_seconds]] : "not run"}]
+                set chains [expr {[dict exists $outcome ensemble_seconds] ? [format %.2f [dict get $outcome ensemble_seconds]] : ""}]
+                lappend lines [format "| %s | %s | %s | %d | %s | %s | %.3f |" $mapname $name $duration \
+                                   [dict get $outcome patterns] $fst $chains [dict get $outcome psb_seconds]]
+            }
+        }
+    }
+    set total 0.0
+    dict for {space figures} $::zd::psb::built {
+        set total [expr {$total + [dict get $figures seconds]}]
+    }
+    set axes [::zd::psb::current_axes]
+    lappend lines "" [format "%d phase spaces of %d points each were built, in %.1f s together (%.2f s each on average)." \
+        [dict size $::zd::psb::built] [expr {[llength [dict get $axes stress_time]] * [llength [dict get $axes scaled]] * [llength [dict get $axes healability]]}] \
+        $total [expr {$total / max(1, [dict size $::zd::psb::built])}]]
+
+    lappend lines {*}[map_comparison $study $mapnames $path]
+    return [WriteLines $path $lines]
+}
+
+# Runs of RESULTS grouped as the report shows them: group -> names.
+proc ::zd::report::scenario_grouped {results} {
     set grouped {}
     dict for {name runs} $results {
         dict lappend grouped [dict get [lindex [dict values $runs] 0] group] $name
     }
-    dict for {group title} $scenario_groups {
-        if {![dict exists $grouped $group]} {
-            continue
-        }
-        lappend lines "" "## $title" "" {*}$header
-        foreach name [dict get $grouped $group] {
-            dict for {duration outcome} [dict get $results $name] {
-                set last [lindex [dict get $outcome psb] end]
-                set clamps [format "%d (%.2g)" [dict get $outcome clamps] [dict get $outcome largest_clamp]]
-                if {![llength [dict get $outcome fst]]} {
-                    lappend lines [format "| %s | %s | not run | %.4f, %.4f | | | | | | %s | PSB only |" \
-                                       $name $duration [lindex $last 0] [lindex $last 1] $clamps]
-                    continue
-                }
-                set end [lindex [dict get $outcome fst] end]
-                lassign [dict get $outcome transient_error] transient transient_at
-                lassign [dict get $outcome permanent_error] permanent permanent_at
-                lassign [dict get $outcome healability_error] healability healability_at
-                set verdict [expr {[::zd::psb::meets $outcome] ? "meets" : "miss"}]
-                lappend lines [format "| %s | %s | %.4f, %.4f | %.4f, %.4f | %+.2f%% (%d) | %+.2g (%d) | %+.2f (%d) | %+.2f%% | %+.2f%% | %s | %s |" \
-                                   $name $duration [lindex $end 0] [lindex $end 1] [lindex $last 0] [lindex $last 1] \
-                                   $transient $transient_at $permanent $permanent_at $healability $healability_at \
-                                   [lindex [dict get $outcome grid_error] 0] [lindex [dict get $outcome step_error] 0] $clamps $verdict]
-                if {$verdict eq "miss"} {
-                    lappend misses [format "- %s, %s: ΔVth_tran off by %+.2f%% at minute %d, ΔVth_perm by %+.2g mV at minute %d." \
-                                        $name $duration $transient $transient_at $permanent $permanent_at]
-                }
-                set before {0.0 0.0}
-                if {[dict exists $worst $name]} {
-                    set before [dict get $worst $name]
-                }
-                dict set worst $name [list [expr {max([lindex $before 0], abs($transient))}] \
-                                          [expr {max([lindex $before 1], abs($permanent))}]]
-            }
-        }
-    }
-    lappend lines "" "The grid error is PSB on the grid against PSB through the exact conversions with no grid, at the worst boundary." \
-        "The one-step error is the worst error of a single exact step taken from FST's own parameters at the boundary before, against FST; it leaves out what earlier steps carry forward." \
-        "The H error is PSB's H against the H read from FST's band width through the map's band-width table." \
-        "A clamp is a step whose next scaled transient shift lands above what the map holds, by at most [format %g $::zd::psb::clamp_tolerance]; it is set to the top of the axis."
+    return $grouped
+}
 
-    lappend lines {*}[markov_table $results] {*}[last_hour_table $results]
-
-    # SUMMARY BY GROUP
-    set summary [list "" "## Summary by group" "" \
-        "Runs compared on both engines that meet both targets, by group." "" \
+# Runs compared on both engines that meet both targets, by group.
+proc ::zd::report::map_summary {results} {
+    variable scenario_groups
+    set grouped [scenario_grouped $results]
+    set lines [list "### Summary by group" "" "Runs compared on both engines that meet both targets, by group." "" \
         "| group | runs compared | meet | miss | worst ΔVth_tran error | worst ΔVth_perm error (mV) |" "|---|---|---|---|---|---|"]
     dict for {group title} $scenario_groups {
         if {![dict exists $grouped $group]} {
@@ -717,42 +795,138 @@ proc ::zd::report::scenarios {path command} {
             }
         }
         if {$compared} {
-            lappend summary [format "| %s | %d | %d | %d | %.2f%% | %.2g |" $title $compared $met [expr {$compared - $met}] $transient $permanent]
+            lappend lines [format "| %s | %d | %d | %d | %.2f%% | %.2g |" $title $compared $met [expr {$compared - $met}] $transient $permanent]
         }
     }
-    set lines [linsert $lines $intro_end {*}$summary]
+    return $lines
+}
 
-    lappend lines "" "## Misses" ""
-    if {[llength $misses]} {
-        lappend lines {*}$misses
-    } else {
-        lappend lines "None."
+proc ::zd::report::group_tables {results} {
+    variable scenario_groups
+    set grouped [scenario_grouped $results]
+    set header [list "| scenario | duration | FST ΔVth_perm, ΔVth_tran | PSB ΔVth_perm, ΔVth_tran | worst ΔVth_tran error (minute) | ΔVth_tran error at the end | worst ΔVth_perm error, mV (minute) | worst H error, decades (minute) | grid error | one-step error | clamps (largest) | result |" \
+                     "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    set lines {}
+    dict for {group title} $scenario_groups {
+        if {![dict exists $grouped $group]} {
+            continue
+        }
+        lappend lines "" "### $title" "" {*}$header
+        foreach name [dict get $grouped $group] {
+            dict for {duration outcome} [dict get $results $name] {
+                set last [lindex [dict get $outcome psb] end]
+                set clamps [format "%d (%.2g)" [dict get $outcome clamps] [dict get $outcome largest_clamp]]
+                if {![llength [dict get $outcome fst]]} {
+                    lappend lines [format "| %s | %s | not run | %.4f, %.4f | | | | | | | %s | PSB only |" \
+                                       $name $duration [lindex $last 0] [lindex $last 1] $clamps]
+                    continue
+                }
+                set end [lindex [dict get $outcome fst] end]
+                lassign [dict get $outcome transient_error] transient transient_at
+                lassign [dict get $outcome permanent_error] permanent permanent_at
+                lassign [dict get $outcome healability_error] healability healability_at
+                lappend lines [format "| %s | %s | %.4f, %.4f | %.4f, %.4f | %+.2f%% (%d) | %+.2f%% | %+.2g (%d) | %+.2f (%d) | %+.2f%% | %+.2f%% | %s | %s |" \
+                                   $name $duration [lindex $end 0] [lindex $end 1] [lindex $last 0] [lindex $last 1] \
+                                   $transient $transient_at [dict get $outcome end_error] $permanent $permanent_at \
+                                   $healability $healability_at \
+                                   [lindex [dict get $outcome grid_error] 0] [lindex [dict get $outcome step_error] 0] $clamps \
+                                   [::zd::psb::verdict $outcome]]
+            }
+        }
     }
+    lappend lines "" "The grid error is PSB on the grid against PSB through the exact conversions with no grid, at the worst boundary." \
+        "The one-step error is the worst error of a single exact step taken from FST's own parameters at the boundary before, against FST; it leaves out what earlier steps carry forward." \
+        "The H error is PSB's H against the H read from FST's band width through the map's band-width table." \
+        "A clamp is a step whose next scaled transient shift lands above what the map holds, by at most [format %g $::zd::psb::clamp_tolerance]; it is set to the top of the axis."
+    return $lines
+}
 
-    # RUN TIMES
-    lappend lines "" "## Run times" "" \
-        "Seconds on one core, in this run." "" \
-        "| scenario | duration | minute patterns | FST (s) | PSB walk (s) |" "|---|---|---|---|---|"
+# PSB against the chains' mean for every run that has an ensemble.
+proc ::zd::report::ensemble_table {results} {
+    set lines [list "" "### Ensembles of the random scenarios" "" \
+        [format "PSB's ΔVth_tran against FST's chain of seed 1 and against the mean of the %d chains, each the worst over all boundaries, with the chains' standard deviation at the boundary of the worst mean error and the largest over the run, both in %% of the mean there." $::zd::psb::chains] "" \
+        "| scenario | duration | against seed 1 (minute) | against the mean (minute) | ΔVth_perm against the mean, mV (minute) | deviation there | largest deviation (minute) | result |" \
+        "|---|---|---|---|---|---|---|---|"]
+    set rows 0
     dict for {name runs} $results {
         dict for {duration outcome} $runs {
-            set fst [expr {[dict exists $outcome fst_seconds] ? [format %.2f [dict get $outcome fst_seconds]] : "not run"}]
-            lappend lines [format "| %s | %s | %d | %s | %.3f |" $name $duration [dict get $outcome patterns] $fst [dict get $outcome psb_seconds]]
+            if {![dict exists $outcome mean_transient_error]} {
+                continue
+            }
+            lassign [dict get $outcome transient_error] seed seed_at
+            lassign [dict get $outcome mean_transient_error] mean mean_at
+            lassign [dict get $outcome mean_permanent_error] permanent permanent_at
+            set spread [ensemble_spread $outcome]
+            lappend lines [format "| %s | %s | %+.2f%% (%d) | %+.2f%% (%d) | %+.2g (%d) | %.2f%% | %.2f%% (%d) | %s |" \
+                               $name $duration $seed $seed_at $mean $mean_at $permanent $permanent_at \
+                               [dict get $spread at_worst] {*}[dict get $spread largest] [::zd::psb::verdict $outcome]]
+            incr rows
         }
     }
-    set total 0.0
-    dict for {space figures} $::zd::psb::built {
-        set total [expr {$total + [dict get $figures seconds]}]
-    }
-    lappend lines "" [format "%d phase spaces of %d points each were built, in %.1f s together (%.2f s each on average)." \
-        [dict size $::zd::psb::built] [expr {[llength [dict get $axes stress_time]] * [llength [dict get $axes scaled]] * [llength [dict get $axes healability]]}] \
-        $total [expr {$total / max(1, [dict size $::zd::psb::built])}]]
+    return [expr {$rows ? $lines : {}}]
+}
 
-    # PLOTS
+# The chains' standard deviation of ΔVth_tran in % of their mean: at the
+# boundary of PSB's worst error against the mean, and the largest with
+# its minute.
+proc ::zd::report::ensemble_spread {outcome} {
+    set mean [dict get $outcome ensemble_mean]
+    set deviation [dict get $outcome ensemble_deviation]
+    if {![llength $mean] || [llength $mean] != [llength $deviation]} {
+        error "the ensemble gives [llength $mean] means and [llength $deviation] deviations, where both need the same count above 0"
+    }
+    set largest {0.0 0}
+    set minute 0
+    set relative {}
+    foreach row $mean spread $deviation {
+        incr minute
+        set share [expr {100.0 * $spread / [lindex $row 1]}]
+        lappend relative $share
+        if {$share > [lindex $largest 0]} {
+            set largest [list $share $minute]
+        }
+    }
+    set at [lindex [dict get $outcome mean_transient_error] 1]
+    return [dict create at_worst [lindex $relative [expr {$at - 1}]] largest $largest]
+}
+
+# Every run that misses, with its figures against seed 1 and the mean.
+proc ::zd::report::miss_lines {results} {
+    set misses {}
+    dict for {name runs} $results {
+        dict for {duration outcome} $runs {
+            if {![llength [dict get $outcome fst]]} {
+                continue
+            }
+            set verdict [::zd::psb::verdict $outcome]
+            if {$verdict eq "meets"} {
+                continue
+            }
+            lassign [dict get $outcome transient_error] transient transient_at
+            lassign [dict get $outcome permanent_error] permanent permanent_at
+            set text [format "- %s, %s: ΔVth_tran off by %+.2f%% at minute %d (%+.2f%% at the end), ΔVth_perm by %+.2g mV at minute %d" \
+                          $name $duration $transient $transient_at [dict get $outcome end_error] $permanent $permanent_at]
+            if {[dict exists $outcome mean_transient_error]} {
+                lassign [dict get $outcome mean_transient_error] mean mean_at
+                append text [format "; against the mean of the chains %+.2f%% at minute %d" $mean $mean_at]
+            }
+            if {$verdict ne "miss"} {
+                append text ", so the miss is the chains' spread"
+            }
+            lappend misses "$text."
+        }
+    }
+    return [expr {[llength $misses] ? $misses : {None.}}]
+}
+
+proc ::zd::report::trajectory_plots {results path} {
+    variable scenario_groups
+    set grouped [scenario_grouped $results]
     file mkdir [file dirname $path]
     file mkdir [file join $::zd::builddir reports]
     set stem [file join [file dirname $path] [file rootname [file tail $path]]]
-    lappend lines "" "## Trajectories" "" \
-        "ΔVth_tran of FST (solid) and PSB (dashed) at every 60 s boundary, for each group at the longest duration run on both engines." ""
+    set lines [list "" "### Trajectories" "" \
+        "ΔVth_tran of FST (solid) and PSB (dashed) at every 60 s boundary, for each group at the longest duration run on both engines." ""]
     dict for {group title} $scenario_groups {
         if {![dict exists $grouped $group]} {
             continue
@@ -762,12 +936,83 @@ proc ::zd::report::scenarios {path command} {
             lappend lines "!\[$title\]([file tail $picture])" ""
         }
     }
-    if {[dict size $worst]} {
-        set picture [errors_plot $worst $stem]
-        lappend lines "## Worst errors" "" "Each scenario's worst ΔVth_tran error (%) and ΔVth_perm error (mV) over its runs on both engines, against the targets." "" \
-            "!\[worst errors\]([file tail $picture])" ""
+    return $lines
+}
+
+# Worst error of each scenario over its compared runs, {transient permanent}
+# with the sign of the larger, by scenario.
+proc ::zd::report::scenario_worst {results} {
+    set worst {}
+    dict for {name runs} $results {
+        dict for {duration outcome} $runs {
+            if {![llength [dict get $outcome fst]]} {
+                continue
+            }
+            set transient [lindex [dict get $outcome transient_error] 0]
+            set permanent [lindex [dict get $outcome permanent_error] 0]
+            if {[dict exists $worst $name]} {
+                lassign [dict get $worst $name] before_transient before_permanent
+                if {abs($before_transient) >= abs($transient)} {
+                    set transient $before_transient
+                }
+                if {abs($before_permanent) >= abs($permanent)} {
+                    set permanent $before_permanent
+                }
+            }
+            dict set worst $name [list $transient $permanent]
+        }
     }
-    return [WriteLines $path $lines]
+    return $worst
+}
+
+# One table of every scenario's worst error on each map, with its plot.
+proc ::zd::report::map_comparison {study mapnames path} {
+    set worst {}
+    set names {}
+    foreach mapname $mapnames {
+        dict set worst $mapname [scenario_worst [dict get $study $mapname]]
+        foreach name [dict keys [dict get $worst $mapname]] {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    if {![llength $names]} {
+        return {}
+    }
+    set lines [list "" "## Every scenario on the three maps" "" \
+        "Each scenario's worst ΔVth_tran error (% of FST's) and worst ΔVth_perm error (mV) over its runs compared on both engines, against the chain of seed 1, on each map that ran it." "" \
+        "| scenario | [join [lmap mapname $mapnames {set mapname "$mapname ΔVth_tran, ΔVth_perm"}] { | }] |" \
+        "|---|[string repeat ---| [llength $mapnames]]"]
+    set data [file join $::zd::builddir reports scenario_maps.dat]
+    file mkdir [file dirname $data]
+    set handle [open $data w]
+    set index 0
+    foreach name $names {
+        set cells {}
+        set fields [list $index [string map {{ } _} $name]]
+        foreach mapname $mapnames {
+            if {[dict exists $worst $mapname $name]} {
+                lassign [dict get $worst $mapname $name] transient permanent
+                lappend cells [format "%+.2f%%, %+.2g" $transient $permanent]
+                lappend fields [format %.6g [expr {max(1e-3, abs($transient))}]]
+            } else {
+                lappend cells "not run"
+                lappend fields NaN
+            }
+        }
+        lappend lines "| $name | [join $cells { | }] |"
+        puts $handle [join $fields " "]
+        incr index
+    }
+    close $handle
+    set stem [file join [file dirname $path] [file rootname [file tail $path]]]
+    set picture ${stem}_maps.png
+    gnuplot [file join $::zd::home reports scenario_maps.gp] \
+        [format "datafile='%s'; outfile='%s'; transient_target=%g; names='%s'" \
+             $data $picture $::zd::psb::transient_target [join $mapnames { }]] $picture
+    lappend lines "" "!\[worst errors on the three maps\]([file tail $picture])" ""
+    return $lines
 }
 
 # Markov chains beside their quasi-frequency references, and the duty of
@@ -784,7 +1029,7 @@ proc ::zd::report::markov_table {results} {
     if {![dict size $rows]} {
         return {}
     }
-    set lines [list "" "## Markov chains and their references" "" \
+    set lines [list "" "### Markov chains and their references" "" \
         "Mean runs, P1 and quasi-frequency as defined (P1 and the quasi-frequency re-derived from the mean on and off times), and as counted on the waveform that FST ran for the duration named." \
         "The expected step's duty is the stressed share of the expected one-minute step, from the recursion that builds it; its residual is that duty less P1." \
         "ΔVth is ΔVth_perm + ΔVth_tran at the end of the run; the chain against its reference is in % of the reference's ΔVth." "" \
@@ -822,7 +1067,7 @@ proc ::zd::report::markov_table {results} {
 # FST's ΔVth_tran over the last hour of each random scenario's runs,
 # against PSB's mean over the same boundaries.
 proc ::zd::report::last_hour_table {results} {
-    set lines [list "" "## Last hour of the random scenarios" "" \
+    set lines [list "" "### Last hour of the random scenarios" "" \
         "A seeded chain leaves the fast bins full or empty at each 60 s boundary, so FST's ΔVth_tran swings from boundary to boundary while PSB follows the expected minute." \
         "This table gives FST's ΔVth_tran over the last 60 boundaries of each run (least, mean and largest, in mV), PSB's mean over the same boundaries, and PSB's mean against FST's mean." \
         "The expected minute is the same minute pattern applied to the whole occupancy, with no phase space, so it shows what the expected minute gives before the three parameters stand for the occupancy." \
@@ -909,18 +1154,61 @@ proc ::zd::report::group_plot {results names group title stem} {
                 "datafile='$data'; outfile='$picture'; heading='$heading'; names='[join $chosen { }]'" $picture]
 }
 
-proc ::zd::report::errors_plot {worst stem} {
-    set data [file join $::zd::builddir reports scenario_errors.dat]
-    set handle [open $data w]
-    set index 0
-    dict for {name figures} $worst {
-        puts $handle [format "%d %s %.6g %.6g" $index [string map {{ } _} $name] \
-                          [expr {max(1e-3, [lindex $figures 0])}] [expr {max(1e-12, [lindex $figures 1])}]]
-        incr index
+# Pending rows of the scenario study, one a map and group that misses,
+# naming each missed scenario at its worst run; ROW_SOURCE names the run.
+proc ::zd::report::scenario_pending {path row_source} {
+    variable scenario_groups
+    set rows {}
+    foreach mapname [dict keys $::zd::fst::kinds] {
+        if {![dict exists $::zd::psb::results $mapname]} {
+            continue
+        }
+        set results [dict get $::zd::psb::results $mapname]
+        set grouped [scenario_grouped $results]
+        dict for {group title} $scenario_groups {
+            if {![dict exists $grouped $group]} {
+                continue
+            }
+            set missed {}
+            set permanent 0.0
+            foreach name [dict get $grouped $group] {
+                set chosen {}
+                dict for {duration outcome} [dict get $results $name] {
+                    if {![llength [dict get $outcome fst]]} {
+                        continue
+                    }
+                    set permanent [expr {max($permanent, abs([lindex [dict get $outcome permanent_error] 0]))}]
+                    if {[::zd::psb::verdict $outcome] eq "meets"} {
+                        continue
+                    }
+                    set size [expr {abs([lindex [dict get $outcome transient_error] 0])}]
+                    if {[dict exists $outcome mean_transient_error]} {
+                        set size [expr {max($size, abs([lindex [dict get $outcome mean_transient_error] 0]))}]
+                    }
+                    if {$chosen eq "" || $size > [lindex $chosen 0]} {
+                        set chosen [list $size $duration $outcome]
+                    }
+                }
+                if {$chosen eq ""} {
+                    continue
+                }
+                lassign $chosen size duration outcome
+                lassign [dict get $outcome transient_error] transient at
+                set text [format "%s %+.2f%% at minute %d of %s (end %+.2f%%)" [string map {{ } _} $name] $transient $at $duration [dict get $outcome end_error]]
+                if {[dict exists $outcome mean_transient_error]} {
+                    lassign [dict get $outcome mean_transient_error] mean mean_at
+                    append text [format ", against the %d-chain mean %+.2f%% at minute %d" $::zd::psb::chains $mean $mean_at]
+                    if {[::zd::psb::verdict $outcome] ne "miss"} {
+                        append text " (chain spread)"
+                    }
+                }
+                lappend missed $text
+            }
+            if {[llength $missed]} {
+                lappend rows [format "%-40s miss on the %s map, PSB ΔVth_tran against FST at the worst 60 s boundary, target %g%%: %s; ΔVth_perm within %.2g mV (%s, reports/scenarios.md)" \
+                                  spec:scenario:$mapname:$group $mapname $::zd::psb::transient_target [join $missed {; }] $permanent $row_source]
+            }
+        }
     }
-    close $handle
-    set picture ${stem}_errors.png
-    return [gnuplot [file join $::zd::home reports scenario_errors.gp] \
-                [format "datafile='%s'; outfile='%s'; transient_target=%g; permanent_target=%g" \
-                     $data $picture $::zd::psb::transient_target $::zd::psb::permanent_target] $picture]
+    return [WriteLines $path $rows]
 }

@@ -1002,24 +1002,26 @@ void PutDouble(Tcl_Obj *dict, const char *key, double value)
     Tcl_DictObjPut(NULL, dict, Tcl_NewStringObj(key, -1), Tcl_NewDoubleObj(value));
 }
 
-/* nbti::run MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS? ?-chain STATE?
+/* nbti::run MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS? ?-chain STATE? ?-every MS?
    A Markov waveform's result holds the chain's state at its last ms, which
-   -chain passes on to the run that starts at the next ms. */
+   -chain passes on to the run that starts at the next ms. With -every the
+   result also holds the shifts at the end of every MS ms, as a list of
+   {permanent transient} pairs. */
 static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     Registry *registry = (Registry *)clientData;
     Map *map;
     Waveform waveform;
-    Tcl_WideInt start, count, window = 0;
+    Tcl_WideInt start, count, window = 0, every = 0;
     double *occupancy;
     Track track = {-1, 0.0, 0};
     Counts counts = {0.0};
-    Tcl_Obj *result, *initial = NULL;
+    Tcl_Obj *result, *initial = NULL, *boundaries = NULL;
     double permanent, transient;
     int64_t chain = -1;
     int code = TCL_ERROR;
     if (objc < 5 || objc % 2 == 0) {
-        Tcl_WrongNumArgs(interp, 1, objv, "MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS? ?-chain STATE?");
+        Tcl_WrongNumArgs(interp, 1, objv, "MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS? ?-chain STATE? ?-every MS?");
         return TCL_ERROR;
     }
     if (FindMap(interp, registry, objv[1], &map) != TCL_OK) {
@@ -1049,10 +1051,24 @@ static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
                 return TCL_ERROR;
             }
             chain = value;
+        } else if (strcmp(option, "-every") == 0) {
+            if (Tcl_GetWideIntFromObj(NULL, objv[arg + 1], &every) != TCL_OK || every < 1) {
+                Tcl_SetObjResult(interp, Tcl_ObjPrintf("-every '%s' ms is not a positive whole number", Tcl_GetString(objv[arg + 1])));
+                return TCL_ERROR;
+            }
         } else {
-            Tcl_SetObjResult(interp, Tcl_ObjPrintf("unknown option '%s': -occupancy, -track or -chain", option));
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("unknown option '%s': -occupancy, -track, -chain or -every", option));
             return TCL_ERROR;
         }
+    }
+    if (every && window) {
+        Tcl_SetObjResult(interp, Tcl_NewStringObj("-every and -track are not taken together", -1));
+        return TCL_ERROR;
+    }
+    if (every && count % every) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("duration %lld ms is not a whole number of -every %lld ms",
+                                               (long long)count, (long long)every));
+        return TCL_ERROR;
     }
     if (ParseWaveform(interp, objv[2], &waveform) != TCL_OK) {
         FreeWaveform(&waveform);
@@ -1084,13 +1100,30 @@ static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
             Observe(map, occupancy, &track);
         }
     }
-    if (waveform.markov || waveform.lumped) {
+    if (every) {
+        boundaries = Tcl_NewListObj(0, NULL);
+        for (int64_t from = start; from < start + count; from += every) {
+            Tcl_Obj *pair[2];
+            if (waveform.markov || waveform.lumped) {
+                RunDrawn(map, occupancy, &waveform, from, every, &track, &counts, &chain);
+            } else {
+                RunPeriodic(map, occupancy, &waveform, from, every, &track, &counts);
+            }
+            Shifts(map, occupancy, &permanent, &transient);
+            pair[0] = Tcl_NewDoubleObj(permanent);
+            pair[1] = Tcl_NewDoubleObj(transient);
+            Tcl_ListObjAppendElement(NULL, boundaries, Tcl_NewListObj(2, pair));
+        }
+    } else if (waveform.markov || waveform.lumped) {
         RunDrawn(map, occupancy, &waveform, start, count, &track, &counts, &chain);
     } else {
         RunPeriodic(map, occupancy, &waveform, start, count, &track, &counts);
     }
     Shifts(map, occupancy, &permanent, &transient);
     result = Tcl_NewDictObj();
+    if (boundaries != NULL) {
+        Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("boundaries", -1), boundaries);
+    }
     if (waveform.markov) {
         Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("chain", -1), Tcl_NewWideIntObj((Tcl_WideInt)chain));
     }
@@ -1328,19 +1361,58 @@ static double TiltedLog(double uniform, double low, double high, double exponent
     return x > high ? high : x;
 }
 
-/* nbti::generate SEED TRANSIENT PERMANENT RHO EXPONENT LOW HIGH PER_DECADE */
+/* How a transient trap's log emission time follows from its draws. */
+typedef enum { EMISSION_MARGINAL, EMISSION_UNIFORM, EMISSION_OFFSET } EmissionKind;
+
+static int GetEmission(Tcl_Interp *interp, Tcl_Obj *spec, EmissionKind *kind, double *mean, double *deviation)
+{
+    Tcl_Size count;
+    Tcl_Obj **words;
+    const char *name;
+    if (Tcl_ListObjGetElements(NULL, spec, &count, &words) != TCL_OK || count < 1) {
+        goto bad;
+    }
+    name = Tcl_GetString(words[0]);
+    if (strcmp(name, "marginal") == 0 && count == 1) {
+        *kind = EMISSION_MARGINAL;
+        return TCL_OK;
+    }
+    if (strcmp(name, "uniform") == 0 && count == 1) {
+        *kind = EMISSION_UNIFORM;
+        return TCL_OK;
+    }
+    if (strcmp(name, "offset") == 0 && count == 3
+        && Tcl_GetDoubleFromObj(NULL, words[1], mean) == TCL_OK && isfinite(*mean)
+        && Tcl_GetDoubleFromObj(NULL, words[2], deviation) == TCL_OK && isfinite(*deviation)
+        && *deviation >= 0.0) {
+        *kind = EMISSION_OFFSET;
+        return TCL_OK;
+    }
+bad:
+    Tcl_SetObjResult(interp, Tcl_ObjPrintf(
+        "emission '%s' is not 'marginal', 'uniform' or 'offset MEAN DEVIATION' (decades, deviation at least 0)",
+        Tcl_GetString(spec)));
+    return TCL_ERROR;
+}
+
+/* nbti::generate SEED TRANSIENT PERMANENT RHO EXPONENT LOW HIGH PER_DECADE EMISSION
+   EMISSION is marginal (the capture time's own density, tied by the
+   copula), uniform (uniform in log time, tied by the copula) or
+   offset MEAN DEVIATION (log capture time plus a normal offset in
+   decades, clipped into the range; RHO is not used). */
 static int GenerateCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     uint64_t seed, keyTransient, keyPermanent;
     Tcl_WideInt transientCount, permanentCount;
-    double rho, exponent, low, high, perDecade;
+    double rho, exponent, low, high, perDecade, mean = 0.0, deviation = 0.0;
     double sumC = 0, sumE = 0, sumCC = 0, sumEE = 0, sumCE = 0;
     double *transient, *permanent;
+    EmissionKind kind;
     int bins;
     Tcl_Obj *result, *list;
     (void)clientData;
-    if (objc != 9) {
-        Tcl_WrongNumArgs(interp, 1, objv, "SEED TRANSIENT PERMANENT RHO EXPONENT LOW HIGH PER_DECADE");
+    if (objc != 10) {
+        Tcl_WrongNumArgs(interp, 1, objv, "SEED TRANSIENT PERMANENT RHO EXPONENT LOW HIGH PER_DECADE EMISSION");
         return TCL_ERROR;
     }
     if (GetSeed(interp, objv[1], &seed) != TCL_OK) {
@@ -1359,7 +1431,8 @@ static int GenerateCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_
         Tcl_SetObjResult(interp, Tcl_NewStringObj("rho must lie strictly between -1 and 1 and the exponent above 0", -1));
         return TCL_ERROR;
     }
-    if (GetRange(interp, objv + 6, &low, &high, &perDecade, &bins) != TCL_OK) {
+    if (GetRange(interp, objv + 6, &low, &high, &perDecade, &bins) != TCL_OK
+        || GetEmission(interp, objv[9], &kind, &mean, &deviation) != TCL_OK) {
         return TCL_ERROR;
     }
     transient = (double *)ckalloc(sizeof(double) * bins * bins);
@@ -1369,7 +1442,9 @@ static int GenerateCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_
     keyTransient = StreamKey(seed, 0);
     keyPermanent = StreamKey(seed, 1);
 
-    /* transient traps: a Gaussian copula ties the two log times */
+    /* transient traps: a Gaussian copula ties the two log times, or the
+       second normal of the pair gives the offset; the capture times are
+       the same draws for every kind */
     for (Tcl_WideInt trap = 0; trap < transientCount; trap++) {
         uint64_t base = 3 * (uint64_t)trap;
         double radius = sqrt(-2.0 * log(1.0 - Draw(keyTransient, base)));
@@ -1377,10 +1452,24 @@ static int GenerateCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_
         double first = radius * cos(angle), second = radius * sin(angle);
         double tied = rho * first + sqrt(1.0 - rho * rho) * second;
         double capture = TiltedLog(0.5 * erfc(-first / M_SQRT2), low, high, exponent);
-        double emission = low + 0.5 * erfc(-tied / M_SQRT2) * (high - low);
         double amplitude = -log(1.0 - Draw(keyTransient, base + 2));
+        double emission;
+        switch (kind) {
+        case EMISSION_MARGINAL:
+            emission = TiltedLog(0.5 * erfc(-tied / M_SQRT2), low, high, exponent);
+            break;
+        case EMISSION_UNIFORM:
+            emission = low + 0.5 * erfc(-tied / M_SQRT2) * (high - low);
+            break;
+        default:
+            emission = capture + mean + deviation * second;
+            break;
+        }
         if (emission > high) {
             emission = high;
+        }
+        if (emission < low) {
+            emission = low;
         }
         transient[Bin(capture, low, perDecade, bins) * bins + Bin(emission, low, perDecade, bins)] += amplitude;
         sumC += capture;
