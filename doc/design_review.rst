@@ -450,3 +450,43 @@ These were found by runs of ``flows/scenarios.tcl`` and of the tests, not by a s
      - minor
      - every point of one stress-time row shares its capture profile, so the construction folds the step into each emission column once a row, keeps the last two capture profiles and converts the next permanent shift once a row; t_e is found by false position (Illinois) instead of 48 bisections. A phase space now takes about 0.9 s to build, and its values moved by at most 5.4e-11 relative on t_c, 1.1e-11 on the scaled shift and 1.7e-9 decade on H (all 65,536 points of the 30 s / 30 s space, before and after). The extension writes a space to 17 digits, and reads decimal text with strtod, which rounds as Tcl does, so writing and reading back take about 0.7 s instead of 1.8 s
      - ``psb-5.8`` (a space read back steps grid points exactly as the space built); construction times in ``reports/benchmark.md`` and ``reports/scenarios.md``
+
+Review of the trap map, after the scenario study
+------------------------------------------------
+
+The scenario study at 75b0ad3 missed its targets on 73 of 77 compared runs. A study of the same engines on three maps found the main cause in the map, and the plan was read again against it. The rows below are the findings that the repair of the map and of the study covers. Those that belong to the reconstruction (the bias that a step carries forward, H not followed, and a calibration set that can be run) are taken up with it, and their misses stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - the map drew log τe uniformly under a copula with a capture density rising as τ^0.2, so the traps that charge within hours got emission times of microseconds: 64.0% of the 1 hour continuous transient shift sat in bins with τe below 1 ms, 0.328 of what 1000 s of stress charged was left 1 ms into relaxation, 10 Hz at 50% duty held 0.102 of the continuous shift after 1 hour, and the 30 s / 30 s occupation held 25.1% of its shift in part-occupied bins, where the phase-space paper calls it almost rectangular
+     - serious
+     - the project's map draws log τe from the capture time's own density under the same copula (ρ 0.57), with seed, counts and scale unchanged; the generator refuses a project map whose amplitude-weighted correlation lies outside 0.3 to 0.7 or whose 30 s / 30 s part-occupied share exceeds 10%, before writing it. The project's map gives 0.523 and 5.67%, 1.6% of the continuous shift below 1 ms, 0.971 left after 1 ms and a 10 Hz ratio of 0.765. The former map stays as the study map ``uniform_emission``, beside the study map ``offset``
+     - ``fst-1.5``, ``fst-1.9``, ``fst-1.11`` (each limit just inside and just past, both ends of the correlation range), ``fst-1.12`` (refused before anything is written); ``scenario-4.2`` (the 10 Hz ratio against a geometric series); ``reports/trap_map.md`` (``flows/ageing.tcl`` at 1d9a1d5); the scenario study on three maps (``reports/scenarios.md``)
+   * - 2
+     - the three maps share seed 1, counts and scale, so their axes and every phase-space key came out the same, while the 30 s / 30 s spaces of two maps differ widely; a process that runs two maps, or a space cached from an older map, would have been used silently
+     - serious
+     - the map's name and an MD5 digest of its amplitudes go into its axes file, every phase-space key, the space's path (``build/psb/spaces/MAP/``), the space file and both caches; an axes file or a space of another map is refused with the file named; each map has its own committed axes file; ``age_cell`` refuses a study map on either engine
+     - ``psb-5.8`` (the committed axes of all three maps), ``psb-5.9``, ``psb-5.10`` (one pattern on two maps in one process, each space refused under the other map), ``fst-1.13``, ``fst-1.14``, ``fst-4.23``
+   * - 3
+     - the H-zero fault could be caught only by choosing the H band after seeing the faulted run: on the new map the clean run gave -3.05% and +4.11 decades, and the patched one +3.67% and -8.98 decades, so any band from 4.11 to 8.98 decades would catch it
+     - serious
+     - the test's case, its 5% bound, its 2-decade band and the H measure are not changed. The clean run misses the band, so the fault is not caught and its row stays in ``signoff/pending`` with these figures until the reconstruction follows FST's H
+     - ``tests/faults/h_zero.test`` at 1d9a1d5, clean and on a patched copy; ``scenario-6.1`` (listed miss)
+   * - 4
+     - an ensemble of power-gating runs that redraws the gate with each seed changes the scenario itself: seeds 2 to 16 share only 25 to 36 of seed 1's 60 minute states
+     - serious
+     - only the chain's seed changes within an ensemble; the gate is drawn once from seed 1 and carried by every run, and PSB follows the same gate
+     - ``scenario-6.2`` (16 runs, one gate, different chains), ``scenario-6.3``
+   * - 5
+     - one chain's noise judged as the abstraction's error: on the new map ``markov_p1_1_6`` misses by -5.00% at minute 2 against the chain of seed 1, where PSB lies +0.79% from the 16-chain mean at its worst boundary of the hour
+     - serious
+     - PSB is held to 5% at every boundary against the chain of seed 1 and against the 16-chain mean; a run meets only when both meet; a seed-1 miss that the mean meets is listed as chain spread, and the chains' deviation is reported
+     - ``scenario-6.5`` (each limit just past, both comparisons), ``scenario-6.4``, ``scenario-6.7``; the ensemble table and misses of ``reports/scenarios.md``; the rows of ``signoff/pending``

@@ -7,7 +7,7 @@ set output outfile
 set logscale y
 set grid ytics lc rgb "#dddddd"
 set xtics rotate by 60 right noenhanced font ",7"
-set key outside top center horizontal noenhanced
+set key outside top center horizontal noenhanced width 2
 set style fill solid 0.7
 set bmargin 12
 set ylabel "worst |ΔVth_tran error| (%)" noenhanced

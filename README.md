@@ -11,20 +11,20 @@ The tool is a Tcl 8.6 package driven by scripts of characteriser-style commands:
 | `define_mission NAME -duration TIME -temperature C ...` | a mission profile: signal probabilities, or per-input frequency and duty cycle, with float_high and a seed |
 | `report_stress CELL -mission NAME` | each PMOS's waveform class, rounded duty cycle, stress probability and transition density under a mission |
 | `age_cell CELL -mission NAME ?-engine psb\|fst?` | runs every PMOS through the phase-space engine (the default) or the full switching-trap engine and gives ΔVth_perm, ΔVth_tran and the largest shift of the mission's last minute |
-| `run_scenarios ?-durations TIMES? ?-scenarios NAMES? ?-missions {CELL MISSION ...}?` | the scenario study: one device on both engines up to a day and on the phase-space engine beyond, compared at every 60 s boundary; every scenario of the documents by default (frequency and duty, binary Markov with and without 0.1 s added relaxation, their quasi-frequency references, tri-state power gating) |
+| `run_scenarios ?-durations TIMES? ?-scenarios NAMES? ?-missions {CELL MISSION ...}? ?-map NAME?` | the scenario study: one device on both engines up to a day and on the phase-space engine beyond, compared at every 60 s boundary; every scenario of the documents by default (frequency and duty, binary Markov with and without 0.1 s added relaxation, their quasi-frequency references, tri-state power gating). On the project's map a random scenario also runs 16 chains on the full engine, and the phase-space engine is held to the chain of seed 1 and to their mean |
 | `char_cell CELLS -corner CORNERS` | NLDM delay, slew and internal power tables, pin capacitance and leakage per state, on the committed grids |
 | `refine_grid CELLS -corner CORNERS` | adds grid points where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps (main job only) |
 | `write_liberty FILE -corner NAME ?-cells CELLS?` | one Liberty file per corner, header matched to the kit's tt Liberty |
 | `write_arc_report FILE LABEL` | discovered arcs against each namesake's Liberty, structure only |
 | `write_stress_report FILE LABEL` | stress functions of the discovered cells and their figures under every defined mission |
-| `write_trap_map_report FILE LABEL` | the synthetic trap map's seed, counts, correlation, ten-year shift, exponent and permanent share, with a heat map drawn by gnuplot |
+| `write_trap_map_report FILE LABEL` | the figures of the three synthetic trap maps side by side (correlation, the documents' description, relaxation after stress, ten-year shift, exponent), with a heat map of each drawn by gnuplot |
 | `write_ageing_report FILE LABEL` | every device's shifts from `age_cell` on each engine, side by side where both ran, and the missions that the full engine refused |
-| `write_scenario_report FILE LABEL` | the scenario study's errors against the 5% and 0.1 mV targets, the Markov chains beside their references, its misses and run times, with trajectory and error plots drawn by gnuplot |
+| `write_scenario_report FILE LABEL` | the scenario study's errors against the 5% and 0.1 mV targets on each map run, the ensembles and the Markov chains beside their references, misses and run times, and every scenario's worst error on each map, with plots drawn by gnuplot |
 | `check_path`, `check_mapping`, `check_disable` | the timed-path check against transistor-level runs, the Yosys mapping check, and the second simulation of three-state disable tables |
 
 Every command's usage, options and the programs it runs are kept in one table in `lib/zulu_drift/commands.tcl`. `help` in a script, or `bin/zulu-drift -help`, prints them. Options and cell and corner names are checked before any run, and the programs that a script's commands need are looked up on PATH before the script starts. An error gives the script and the line of the failing command (`Error: flows/ci.tcl line 9, ...`).
 
-The missions `balanced`, `idle_low` and `clock_10hz_25pct` (ten years each), `balanced_1h` and `period_80s` are committed in `missions/` as `define_mission` scripts. Both ageing engines are built. The trap map is synthetic, drawn by the project with a fixed seed, and is not measured data. The full engine refuses a lumped mission longer than a week, and the phase-space engine serves it. The phase-space axes are a generated file, `psb/axes.txt`, made by `make axes` and committed. Every scenario of the specification is run (`reports/scenarios.md`), and the phase-space engine misses its 5% target against the full engine on most of them; the misses are listed there and in `signoff/pending`. Aged netlists and aged Liberty are not built yet. `signoff/pending` lists them with every other part of the specification that is still open.
+The missions `balanced`, `idle_low` and `clock_10hz_25pct` (ten years each), `balanced_1h` and `period_80s` are committed in `missions/` as `define_mission` scripts. Both ageing engines are built. The trap maps are synthetic, drawn by the project with a fixed seed, and are not measured data. The project's map, whose capture and emission times share one density and are weakly correlated, ages every library, and the generator refuses it outside the documents' description. Two study maps, `uniform_emission` (the former map) and `offset`, show how the abstraction depends on the map and never age a library. The full engine refuses a lumped mission longer than a week, and the phase-space engine serves it. The phase-space axes are generated files, `psb/axes.txt` for the project's map and `psb/axes_MAP.txt` for each study map, made by `make axes` and committed. Every scenario of the specification is run on the three maps (`reports/scenarios.md`), and the misses of the phase-space engine against its 5% target are listed there and in `signoff/pending`, by map and scenario group. Aged netlists and aged Liberty are not built yet. `signoff/pending` lists them with every other part of the specification that is still open.
 
 ## Requirements
 
@@ -46,7 +46,7 @@ make library    # main job: refined grids, all six cells at both fresh corners, 
 make check      # tests: the CI sample on committed grids, its ageing on both engines and the 1 hour scenarios, tcltest, path, disable and mapping checks, signoff run
 ```
 
-Both build the NBTI extension first (`make nbti`). `make library GRIDS=committed` characterises on the committed grids in `grids/` without refining them again. `make axes` calibrates the phase-space axes on the full engine and writes `psb/axes.txt`; neither of the two commands above runs it.
+Both build the NBTI extension first (`make nbti`). `make library GRIDS=committed` characterises on the committed grids in `grids/` without refining them again. `make axes` calibrates the phase-space axes of each map on the full engine and writes `psb/axes.txt` and `psb/axes_MAP.txt`; neither of the two commands above runs it.
 
 `.ci/run` installs the Debian packages, runs `make check`, prints `signoff/pending` and the sign-off verdict, and ends with a line `N passed, N failed`.
 

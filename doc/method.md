@@ -115,23 +115,38 @@ The full switching-trap (FST) engine is the reference that the phase-space engin
 
 ### Trap map
 
-The trap map is synthetic. We draw it ourselves with a fixed seed, and it is not measured data. Every figure below is a design choice, made so that the map has the usual form of NBTI data (a power law in time, tens of mV after ten years) and nothing more.
+The trap map is synthetic. We draw it ourselves with a fixed seed, and it is not measured data. Every figure below is a design choice, made so that the map has the usual form of NBTI data (a power law in time, tens of mV after ten years) and the form that the phase-space paper describes (sections "Related work" and "Stress scenarios"): weakly correlated capture and emission times, long capture times going with long emission times, and an almost rectangular occupation after 30 s / 30 s stress.
 
 | choice | value |
 |---|---|
 | transient traps, permanent traps | 10,000 and 2,000, seed 1 |
 | log10 capture and emission time | -6 to 12 (s), 3 bins a decade, so 54 x 54 transient bins and 54 permanent bins |
 | capture-time density | rises as τc^0.2 in log time, drawn by inverting its distribution |
-| emission-time density | uniform in log time |
-| tie between the two log times | Gaussian copula with ρ = 0.57, which gives a correlation of about 0.50 because the tilted capture density weakens it |
+| emission-time density | the same as the capture time's |
+| tie between the two log times | Gaussian copula with ρ = 0.57, which gives a correlation of 0.52 |
 | amplitude | exponential with unit mean, then scaled |
 | scale | ten years of continuous stress give 45 mV, of which 30% is permanent |
 | accepted time exponent | 0.15 to 0.25, fitted from 1 s to 1e8 s at three points a decade |
+| documents' description | amplitude-weighted correlation of the bins' log τc and log τe from 0.3 to 0.7; after 1 hour of 30 s / 30 s, at most 10% of the transient shift in bins whose occupancy lies strictly between 0.05 and 0.95 of the capture profile 1 - exp(-1800 s/τc) |
 | corner | 125 C and 1.8 V |
+
+The generator refuses a map outside the exponent range or the description, before anything is written. The project's map has a weighted correlation of 0.523 and 5.67% of its 30 s / 30 s shift in part-occupied bins (`reports/trap_map.md`).
 
 Draws come from the SplitMix64 steps of the stress waveforms, with stream 0 of the seed for transient traps and stream 1 for permanent traps. Transient trap k takes draws 3k to 3k+2 (two for a Box-Muller pair, one for its amplitude), and permanent trap k takes draws 2k and 2k+1. A log time on the edge low + k/3, computed that way in double precision, falls into bin k, the bin above the edge, and the top of the range falls into the last bin. Each bin acts with the time constant at its centre in log time.
 
-The map is written to `build/nbti/trap_map.txt` the first time it is needed, with the scaled amplitudes in mV and a first line that calls it synthetic. The reader refuses a missing file, a cut file (no `end` line), a missing or extra row, a wrong count of bins, a value that is not a number and a negative amplitude, each with the file and line. `write_trap_map_report` writes `reports/trap_map.md` and a heat map of the transient bins drawn by `reports/trap_map.gp` with gnuplot.
+#### Study maps
+
+The first map drew its emission times uniformly in log time under the same copula. The traps that charge within hours sit in the lower tail of the capture density, and the copula gave them emission times of microseconds: 64% of the 1 hour continuous transient shift sat in bins with τe below 1 ms, a third of what 1000 s of stress had charged was gone 1 ms into relaxation, and 10 Hz at 50% duty held a tenth of the continuous shift after 1 hour. Its 30 s / 30 s occupation held 25% of the shift in part-occupied bins. That map is kept as the study map `uniform_emission`, beside a second study map `offset`, whose log τe is log τc plus a normal offset of mean 2 and deviation 1.5 decades, clipped into the range. Both are drawn from the same traps and draws as the project's map (the same capture times, permanent traps and amplitudes before scaling) and scaled by the same rules. They show how the abstraction depends on the map, are exempt from the description (which both miss), and never age a library: `age_cell` refuses them on either engine.
+
+| map | emission time | use |
+|---|---|---|
+| `project` | the capture time's own density, copula ρ 0.57 | every ageing run, and the scenario study with its chain ensembles |
+| `uniform_emission` | uniform in log time, copula ρ 0.57 | scenario study, seed 1 only |
+| `offset` | log τc + N(2, 1.5) decades, clipped | scenario study, seed 1 only |
+
+### Map files and digests
+
+Each map is written to `build/nbti/trap_map_MAP.txt` the first time it is needed, with its name, use, emission rule and scaled amplitudes in mV, and a first line that calls it synthetic. It is then read back. The reader refuses a missing file, a cut file (no `end` line), a missing or extra row, a wrong count of bins, a value that is not a number, a negative amplitude, an unknown map name and an emission rule other than its map's, each with the file and line. The three maps share seed, counts and scale, so the reader also takes an MD5 digest of the amplitudes as written. The map's name and digest go into its phase-space axes file, every phase-space key and path, and both phase-space caches, so that a space or axes file of one map is never used with another (see "Phase spaces"). `write_trap_map_report` writes `reports/trap_map.md` with the figures of all three maps and a heat map of each, drawn by `reports/trap_map.gp` with gnuplot.
 
 ### Integration
 
@@ -161,7 +176,7 @@ To an occupancy, we follow the paper's three steps with virtual times:
 2. Every transient bin gets the same capture profile over the whole emission range.
 3. The virtual relaxation time t_e is found on log t_e so that the transient shift is ΔVth_tran, by false position in the Illinois form between the ends of the range, finished by bisection where it has not converged in 60 steps. Below t_e a bin is multiplied by exp(-t_e/τe). From t_e upward the slope rises linearly in log emission time from exp(-1) to full over H decades, so the slope always sits above the relaxation edge. The slope is never narrower than one bin, because a narrower one would make the shift jump as t_e crosses a bin centre.
 
-The t_c bisection takes 48 steps, which narrows its 42-decade bracket to 1.5e-13 decade, and the t_e search stops at 1e-12 decade. The round trip from parameters to occupancy and back returns both shifts within 1e-3 mV and H within one bin above one bin, for states whose relaxation edge lies inside the map (`psb-2.1`). With the edge at the map's lower end the band is cut there and H reads low: H = 5 at 2 mV and 3.5 mV reads back as 2.76 (`psb-2.3`, a listed miss).
+The t_c bisection takes 48 steps, which narrows its 42-decade bracket to 1.5e-13 decade, and the t_e search stops at 1e-12 decade. The round trip from parameters to occupancy and back returns both shifts within 1e-3 mV and H within one bin above one bin, for states whose band lies inside the map (`psb-2.1` on the project's map, `psb-2.1b` on `uniform_emission`). A band cut by an end of the map is carried on by one bin at most, so H reads low where the cut is wider. On `uniform_emission` the relaxation edge of H = 5 at 2 mV and 3.5 mV sits at the lower end and reads back as 2.76 (`psb-2.3`). The project's map holds its transient shift at long emission times, so a small scaled shift or a wide H puts the band's upper edge past the upper end: H = 5 at 1 mV and 0.3 mV reads back as 3.61, H = 8 at 3 mV and 0.2 mV as 1.21, and H = 6 at 5 mV and 4 mV as 5.56 (`psb-2.4`). Both are listed misses.
 
 With t_e at zero nothing is relaxed, so the most transient shift the map holds at a given ΔVth_perm is the capture profile's own, the same for every H. This is the top of the scaled transient axis.
 
@@ -177,11 +192,11 @@ The grid is kept in three coordinates that carry the same information as the par
 | scaled transient shift x = ΔVth_tran over the most the map holds there | 64 | 0, then log-spaced from 1e-3 to 1 |
 | H | 16 | 0, one bin (1/3 decade), then evenly to the axis top |
 
-Using t_c in place of ΔVth_perm makes the permanent part exact under interpolation: the permanent bins only capture, so every step adds the pattern's stressed time to t_c whatever the other parameters are, and trilinear interpolation that is linear in t_c reproduces it. The H axis reaches 19 decades. That is 1.5 times the largest H that the full engine shows at any 60 s boundary of the calibration waveforms over a week (12.4 decades, the worst case), and no less than the largest H the measure can return, because PSB trajectories run above the full engine's H (see the review). The axes are generated by `make axes` (`flows/psb_axes.tcl`) into the committed file `psb/axes.txt`, so neither CI nor a planted fault moves them.
+Using t_c in place of ΔVth_perm makes the permanent part exact under interpolation: the permanent bins only capture, so every step adds the pattern's stressed time to t_c whatever the other parameters are, and trilinear interpolation that is linear in t_c reproduces it. The H axis reaches 19 decades on every map. That is the largest H the measure can return, because PSB trajectories run above the full engine's H (see the review), and it lies above 1.5 times the largest H that the full engine shows at any 60 s boundary of the calibration waveforms over a week (12.0 decades on the project's map, 12.4 on `uniform_emission` and 8.8 on `offset`, each in the worst case). The axes of each map are generated by `make axes` (`flows/psb_axes.tcl`) into a committed file, `psb/axes.txt` for the project's map and `psb/axes_MAP.txt` for a study map, so neither CI nor a planted fault moves them. Each file names its map and the digest of the map's amplitudes, and the reader refuses a file made for another map. The axes of `uniform_emission` are the former `psb/axes.txt` to the last digit, since that map is the former map.
 
 The counts were set by measurement: PSB on the grid against PSB through the exact conversions, over one day of 30 s / 30 s and of the worst case, in development runs with the H axis to 15 decades. With 32 x 64 x 16 points the worst grid error was 2.0% and 7.6%, with 64 x 64 x 16 points 1.3% and 2.7%, and doubling the H or scaled axis instead changed little. The grid error of each run is reported beside its scenario. Every point of one stress-time row shares its capture profile and steps to the same next stress time. The construction therefore folds the step into each emission column once a row (a column's next transient shift is its emission profile times the sum of T a times the capture profile over the column, plus the sum of T b), keeps the last two capture profiles, and converts the next permanent shift to t_c once a row. With the false-position search for t_e, a phase space of 65,536 points takes about 0.9 s to build on one core of this machine, and about 0.9 s more to write and read back (`reports/benchmark.md`), where it took about 6 s before. Against the earlier construction, which applied the step to every bin, its values moved by at most 5.4e-11 relative on t_c, 1.1e-11 relative on the scaled shift and 1.7e-9 decade on H, over all points of the 30 s / 30 s phase space.
 
-Phase spaces are built once a process, written to `build/psb/spaces/KEY.txt` (the key is an MD5 of the pattern, the axes and the map seed) and read back through a checking reader before use. The reader refuses a missing file, a cut file, a row out of order or of the wrong length, a value that is not a non-negative number, and a key or size that does not match the axes in use, each with the file and line.
+Phase spaces are built once a process, written to `build/psb/spaces/MAP/KEY.txt` (the key is an MD5 of the pattern, the axes, and the map's name and digest) and read back through a checking reader before use. The reader refuses a missing file, a cut file, a row out of order or of the wrong length, a value that is not a non-negative number, a space built on another map, and a key or size that does not match the axes in use, each with the file and line. The process's caches of spaces by key and by minute pattern both carry the map's name and digest, so one process can run the study on all three maps (`psb-5.10`).
 
 ### Trajectories
 
@@ -191,7 +206,9 @@ A trajectory starts fresh at (0, 0, 0) and takes the mission's patterns in turn.
 
 ### Scenario study
 
-`run_scenarios` runs the documents' scenarios on one device with the synthetic map, from fresh, on both engines up to one day and on PSB alone beyond, and compares them at every 60 s boundary. By default it runs every scenario below. The full engine runs a minute at a time from the occupancy it left, and a Markov chain goes on from the state it left (`nbti::run ... -chain STATE`). `-missions {CELL MISSION}` adds every stressed device of a discovered cell under a defined mission. `write_scenario_report` gives, for each run, the end shifts, the worst ΔVth_tran error in percent of the full engine's and the worst ΔVth_perm error in mV with the minute of each, against the targets of 5% and 0.1 mV. It also gives the worst H error, the grid error, the clamps and the run times. A second table holds the Markov chains beside their references. The report is drawn as one plot of ΔVth_tran trajectories per group with `reports/scenario_group.gp`, and one plot of the worst errors against the targets with `reports/scenario_errors.gp`. The one-step error is a single exact step from the full engine's own parameters at the boundary before. It separates what one conversion loses from what the trajectory carries forward.
+`run_scenarios` runs the documents' scenarios on one device with a synthetic map (`-map`, the project's by default), from fresh, on both engines up to one day and on PSB alone beyond, and compares them at every 60 s boundary. By default it runs every scenario below. The full engine runs a minute at a time from the occupancy it left, and a Markov chain goes on from the state it left (`nbti::run ... -chain STATE`). `-missions {CELL MISSION}` adds every stressed device of a discovered cell under a defined mission. The figure held to the targets of 5% on ΔVth_tran and 0.1 mV on ΔVth_perm is the worst error over all 60 s boundaries. The error at the end of each run, which is the figure the phase-space paper gives, is reported beside it. `write_scenario_report` gives, for each run, the end shifts, both ΔVth_tran errors in percent of the full engine's and the worst ΔVth_perm error in mV, with the minute of each worst. It also gives the worst H error, the grid error, the clamps and the run times. A second table holds the Markov chains beside their references. The report leads with the project's map in full, gives each study map's summary and misses, and ends with one table and one plot of every scenario's worst error on each map (`reports/scenario_maps.gp`). The project's map also gets one plot of ΔVth_tran trajectories per group (`reports/scenario_group.gp`). The one-step error is a single exact step from the full engine's own parameters at the boundary before. It separates what one conversion loses from what the trajectory carries forward.
+
+A random scenario (Markov, power gating, or a lumped mission) on the project's map also runs on the full engine as an ensemble of 16 chains that differ only in the chain's seed, 1 to 16. A power-gating waveform carries its minute states, so every run of the ensemble keeps the gate of seed 1 (`scenario-6.2`), which PSB follows too. Seeds 2 to 16 would otherwise share only 25 to 36 of seed 1's 60 minute states. The ensemble runs each chain in one call of the extension, which gives the shifts at every 60 s boundary (`nbti::run ... -every 60000`); its seed-1 chain gives the shifts of the minute-by-minute run to 1e-12 (`scenario-6.3`). PSB is held to both targets against the chain of seed 1, the documents' comparison, and against the mean of the 16 chains, at every boundary. A run meets only when both comparisons meet. A miss against seed 1 that the mean comparison meets is marked as chain spread and stays a miss, because one chain's noise should not be read as the abstraction's error, nor hidden (`scenario-6.5`). The report gives the chains' standard deviation at the boundary of the worst mean error and the largest over the run. The study maps run seed 1 alone.
 
 The scenarios are those of the phase-space paper, section "Evaluation", subsections "Stress scenarios" and "Result discussion". They are defined directly on the 1 ms base in `lib/zulu_drift/scenario.tcl`, not through `define_mission`, so the 5 ms rule for missions does not lump them.
 
@@ -212,13 +229,15 @@ For each chain, the mean on-time is 1/P10 = 50 ms and the mean off-time 1/P01, p
 
 A random minute is represented in the phase space by its expected one-minute step, never by one seeded minute. One seeded minute of a chain with a 175 ms mean cycle has a duty spread of about 4% relative (design-review finding 25). Every bin's one-millisecond step is affine, P -> a P + b, so the expected one-minute step is E[a] P + E[b]. It is computed exactly per bin, by carrying E[a] and E[b] jointly with the chain's state through the 60,000 ms. The chain starts from its stationary distribution, and the added relaxation is a fixed delay held in a ring of 100 entries. The chance of stress at each millisecond comes from the same recursion with a = 1 and b = 0, and its sum over the minute is the expected step's duty. The report gives that duty less P1 as the residual; it is rounding (below 1e-9, `scenario-3.3`). The expected step lies within four standard errors of the mean of 1,000 seeded minutes on a one-bin map (`scenario-3.1`). Power gating takes two patterns, the idle minute and the expected active minute, in the minute sequence that FST runs. A quasi-frequency reference whose period does not divide 60 s is stepped over its minute patterns like a periodic mission: the P1 = 2/3 reference with added relaxation has a 175 ms period and 7 patterns.
 
-The H error is PSB's H against the H of FST's occupancy. FST's H is read a second way for it: the band width that the extension measures is taken through the map's band-width table in Tcl (`::zd::psb::healability_of_band`). This reading agrees with the extension's H to 1e-9 on clean runs (`scenario-5.1`), and a fault in the extension's conversion to H does not reach it. The planted fault `tests/faults/h_zero.patch` forces H to zero in that conversion. Its test, `tests/faults/h_zero.test`, runs the 1 hour Markov case at P1 = 2/3 with the added relaxation. It requires, at every 60 s boundary, PSB within 5% of FST on ΔVth_tran and PSB's H within 2 decades of FST's H. The unfaulted PSB misses both bounds, +97.41% on ΔVth_tran at minute 1 and +15.43 decades of H at minute 8, and with the patch the test gave +97.41% and -10.62 decades at minute 60 (both runs of `tests/faults/h_zero.test` at commit 519bd79, the faulted one on a patched copy). The fault is therefore not caught: it stands in `signoff/pending` with those errors, and `scenario-6.1` holds the clean miss as a listed miss.
+The H error is PSB's H against the H of FST's occupancy. FST's H is read a second way for it: the band width that the extension measures is taken through the map's band-width table in Tcl (`::zd::psb::healability_of_band`). This reading agrees with the extension's H to 1e-9 on clean runs (`scenario-5.1`), and a fault in the extension's conversion to H does not reach it. The planted fault `tests/faults/h_zero.patch` forces H to zero in that conversion. Its test, `tests/faults/h_zero.test`, runs the 1 hour Markov case at P1 = 2/3 with the added relaxation. It requires, at every 60 s boundary, PSB within 5% of FST on ΔVth_tran and PSB's H within 2 decades of FST's H. Its case, its bounds and the H measure are fixed, so that no band can be chosen after seeing the faulted run. On the project's map the unfaulted PSB meets the ΔVth_tran bound (-3.05% at minute 43) and misses the H band, +4.11 decades at minute 60. With the patch the test gave +3.67% and -8.98 decades at minute 43 (both runs of `tests/faults/h_zero.test` at commit 1d9a1d5, the faulted one on a patched copy). On the former map, now `uniform_emission`, the clean run had missed both bounds (+97.41% and +15.43 decades, at 519bd79). The fault is therefore still not caught: it stands in `signoff/pending` with the new errors, and `scenario-6.1` holds the clean miss as a listed miss.
 
-The reported figures are checked against a second calculation at one point each. FST's ΔVth_tran after 1 hour at 100 Hz and 50% duty equals, within 1e-6 relative, a Tcl sum over the map's bins of the closed form of 360,000 periods of each bin's one-period affine map, a geometric series (`scenario-4.1`). The counted quasi-frequency of the P1 = 1/2 chain over 1e7 ms lies within 2% of its definition, 10 Hz (`scenario-2.9`). Ten minutes of a power-gating scenario in one run equal, to 1e-12 relative, the same minutes run one at a time: each active minute as the ungated chain and each idle minute as relaxation, with the chain carried through the idle minutes (`scenario-7.3`). The chain against its reference and the summary by group are checked on made-up runs, against the figures that follow from their numbers by a hand calculation written into the test, with the runs in both orders (`scenario-7.2`). The counted P1 and mean on-time over 1e6 ms lie within four standard deviations of their definitions at P1 = 1/6 and 5/6, while a chain with P01 and P10 swapped fails that check (`scenario-2.2`, `scenario-2.3`). The duty's deviation is widened by the chain's correlation, (1 + λ) / (1 - λ) with λ = 1 - P10 - P01.
+The reported figures are checked against a second calculation at one point each. FST's ΔVth_tran after 1 hour at 100 Hz and 50% duty equals, within 1e-6 relative, a Tcl sum over the map's bins of the closed form of 360,000 periods of each bin's one-period affine map, a geometric series (`scenario-4.1`). The trap map report's 10 Hz ratio of the project's map, ΔVth_tran after 1 hour at 10 Hz and 50% duty over continuous stress, equals the same series over 36,000 periods divided by the continuous closed form, within 1e-6 (`scenario-4.2`). The counted quasi-frequency of the P1 = 1/2 chain over 1e7 ms lies within 2% of its definition, 10 Hz (`scenario-2.9`). Ten minutes of a power-gating scenario in one run equal, to 1e-12 relative, the same minutes run one at a time: each active minute as the ungated chain and each idle minute as relaxation, with the chain carried through the idle minutes (`scenario-7.3`). The chain against its reference and the summary by group are checked on made-up runs, against the figures that follow from their numbers by a hand calculation written into the test, with the runs in both orders (`scenario-7.2`). The counted P1 and mean on-time over 1e6 ms lie within four standard deviations of their definitions at P1 = 1/6 and 5/6, while a chain with P01 and P10 swapped fails that check (`scenario-2.2`, `scenario-2.3`). The duty's deviation is widened by the chain's correlation, (1 + λ) / (1 - λ) with λ = 1 - P10 - P01.
 
 For a Markov, power-gating or lumped waveform the report also gives the last hour of each run: FST's least, mean and largest ΔVth_tran over the last 60 boundaries, PSB's mean over them, and the mean of the same expected minutes applied to the whole occupancy with no phase space. The last separates what the expected minute loses from what the three parameters lose. These figures are reported beside the targets and not held to them.
 
-The results are in `reports/scenarios.md`. Misses are listed there and in `signoff/pending`, and do not fail CI. CI runs the 1 hour cases, and `flows/scenarios.tcl` in the main job runs all three durations.
+On the project's map 64 of the 77 runs compared on both engines meet both targets, against 4 on `uniform_emission` and 27 on `offset` (`flows/scenarios.tcl` at RUNCOMMIT). The figures of `uniform_emission` equal those of the former map to the last printed digit. The misses on the project's map are of three kinds. The 1 day runs of 30 s / 30 s (+5.45%), the worst case (+10.06%) and 1 Hz at 10% duty (+6.68%) have errors that grow with one sign from 1 hour to 1 day. The six power-gating runs miss at 1 day by -8.93% to -10.87%, and by the same against the 16-chain mean, whose spread there is 0.02%. The two P1 = 1/6 chains miss against seed 1 by -5.00% and -5.13%, and their 16-chain means are met, so these are chain spread. ΔVth_perm lies within 0.0075 mV of FST's everywhere. The reconstruction is the subject of the next part of the work.
+
+The results are in `reports/scenarios.md`. Misses are listed there and in `signoff/pending`, one row a map and group that names each missed scenario with its worst run, and do not fail CI. `flows/scenarios.tcl` writes those rows to `build/reports/scenario_pending.txt`. CI runs the 1 hour cases on the project's map, with the ensembles, and `flows/scenarios.tcl` in the main job runs all three durations on all three maps.
 
 ## Checks that the project owns
 
