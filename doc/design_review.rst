@@ -469,7 +469,7 @@ The scenario study at 75b0ad3 missed its targets on 73 of 77 compared runs. A st
      - the map drew log τe uniformly under a copula with a capture density rising as τ^0.2, so the traps that charge within hours got emission times of microseconds: 64.0% of the 1 hour continuous transient shift sat in bins with τe below 1 ms, 0.328 of what 1000 s of stress charged was left 1 ms into relaxation, 10 Hz at 50% duty held 0.102 of the continuous shift after 1 hour, and the 30 s / 30 s occupation held 25.1% of its shift in part-occupied bins, where the phase-space paper calls it almost rectangular
      - serious
      - the project's map draws log τe from the capture time's own density under the same copula (ρ 0.57), with seed, counts and scale unchanged; the generator refuses a project map whose amplitude-weighted correlation lies outside 0.3 to 0.7 or whose 30 s / 30 s part-occupied share exceeds 10%, before writing it. The project's map gives 0.523 and 5.67%, 1.6% of the continuous shift below 1 ms, 0.971 left after 1 ms and a 10 Hz ratio of 0.765. The former map stays as the study map ``uniform_emission``, beside the study map ``offset``
-     - ``fst-1.5``, ``fst-1.9``, ``fst-1.11`` (each limit just inside and just past, both ends of the correlation range), ``fst-1.12`` (refused before anything is written); ``scenario-4.2`` (the 10 Hz ratio against a geometric series); ``reports/trap_map.md`` (``flows/ageing.tcl`` at 1d9a1d5); the scenario study on three maps (``reports/scenarios.md``)
+     - ``fst-1.5``, ``fst-1.9``, ``fst-1.11`` (each limit just inside and just past, both ends of the correlation range), ``fst-1.12`` (refused before anything is written); ``scenario-4.2`` (the 10 Hz ratio against a geometric series); ``reports/trap_map.md`` (``flows/ageing.tcl`` at ff4366c); the scenario study on three maps (``reports/scenarios.md``)
    * - 2
      - the three maps share seed 1, counts and scale, so their axes and every phase-space key came out the same, while the 30 s / 30 s spaces of two maps differ widely; a process that runs two maps, or a space cached from an older map, would have been used silently
      - serious

@@ -51,4 +51,4 @@ The paper reports PSB more than three orders of magnitude faster than a full mod
 
 The same flow on the former map (now `uniform_emission`) at commit e65cefa gave 0.75 to 0.9 s a phase space, 104 s for the lumped FST day and 3.6 s for the Markov FST day. The engines did not change between the two runs, so the difference is the machine's speed on the day, which moved the lumped day between 66.5 s and 124 s in earlier runs. On the project's map PSB's one-day ΔVth_tran lies -1.2% to +5.4% from FST's in these rows, against -20% to +21% on the former map.
 
-The scenario study adds the 16-chain ensembles of the random scenarios on the project's map: in the 1 hour runs of CI, 16 scenarios of 16 chains each (see the closing figures of `reports/scenarios.md`, column "FST chains").
+The scenario study adds the 16-chain ensembles of the random scenarios on the project's map. In CI these are the 1 hour runs of 16 scenarios, 256 chain-hours, which took 19.5 s in `.ci/run` at 1d9a1d5 (the column "FST chains" of `reports/scenarios.md` gives each run of the main job). Against commit 75b0ad3, the CI parts that the trap maps and ensembles touch were timed on one core each, side by side: the ageing, trap map and scenario part of `flows/ci.tcl` took 139.3 s against 129.8 s, and `tests/fst.test`, `tests/psb.test` and `tests/scenario.test` together 34.7 s against 31.8 s. `.ci/run` itself took 27 min 32 s at 1d9a1d5 and 25 min 52 s at 75b0ad3, both on clean clones under `taskset -c 0,1` on this machine. Its ngspice wall time was the same within 1% (877 s and 871 s), and the rest of the difference lies in test files that run ngspice, while other flows ran on the remaining cores during the later run.
