@@ -229,7 +229,7 @@ For each chain, the mean on-time is 1/P10 = 50 ms and the mean off-time 1/P01, p
 
 A random minute is represented in the phase space by its expected one-minute step, never by one seeded minute. One seeded minute of a chain with a 175 ms mean cycle has a duty spread of about 4% relative (design-review finding 25). Every bin's one-millisecond step is affine, P -> a P + b, so the expected one-minute step is E[a] P + E[b]. It is computed exactly per bin, by carrying E[a] and E[b] jointly with the chain's state through the 60,000 ms. The chain starts from its stationary distribution, and the added relaxation is a fixed delay held in a ring of 100 entries. The chance of stress at each millisecond comes from the same recursion with a = 1 and b = 0, and its sum over the minute is the expected step's duty. The report gives that duty less P1 as the residual; it is rounding (below 1e-9, `scenario-3.3`). The expected step lies within four standard errors of the mean of 1,000 seeded minutes on a one-bin map (`scenario-3.1`). Power gating takes two patterns, the idle minute and the expected active minute, in the minute sequence that FST runs. A quasi-frequency reference whose period does not divide 60 s is stepped over its minute patterns like a periodic mission: the P1 = 2/3 reference with added relaxation has a 175 ms period and 7 patterns.
 
-The H error is PSB's H against the H of FST's occupancy. FST's H is read a second way for it: the band width that the extension measures is taken through the map's band-width table in Tcl (`::zd::psb::healability_of_band`). This reading agrees with the extension's H to 1e-9 on clean runs (`scenario-5.1`), and a fault in the extension's conversion to H does not reach it. The planted fault `tests/faults/h_zero.patch` forces H to zero in that conversion. Its test, `tests/faults/h_zero.test`, runs the 1 hour Markov case at P1 = 2/3 with the added relaxation. It requires, at every 60 s boundary, PSB within 5% of FST on ΔVth_tran and PSB's H within 2 decades of FST's H. Its case, its bounds and the H measure are fixed, so that no band can be chosen after seeing the faulted run. On the project's map the unfaulted PSB meets the ΔVth_tran bound (-3.05% at minute 43) and misses the H band, +4.11 decades at minute 60. With the patch the test gave +3.67% and -8.98 decades at minute 43 (both runs of `tests/faults/h_zero.test` at commit 1d9a1d5, the faulted one on a patched copy). On the former map, now `uniform_emission`, the clean run had missed both bounds (+97.41% and +15.43 decades, at 519bd79). The fault is therefore still not caught: it stands in `signoff/pending` with the new errors, and `scenario-6.1` holds the clean miss as a listed miss.
+The H error is PSB's H against the H of FST's occupancy. FST's H is read a second way for it: the band width that the extension measures is taken through the map's band-width table in Tcl (`::zd::psb::healability_of_band`). This reading agrees with the extension's H to 1e-9 on clean runs (`scenario-5.1`), and a fault in the extension's conversion to H does not reach it. The planted fault `tests/faults/h_zero.patch` forces H to zero in that conversion. Its test, `tests/faults/h_zero.test`, runs the 1 hour Markov case at P1 = 2/3 with the added relaxation. It requires, at every 60 s boundary, PSB within 5% of FST on ΔVth_tran and PSB's H within 2 decades of FST's H. Its case, its bounds and the H measure are fixed, so that no band can be chosen after seeing the faulted run. On the project's map the unfaulted PSB meets the ΔVth_tran bound (-3.05% at minute 43) and misses the H band, +4.11 decades at minute 60. With the patch the test gave +3.67% at minute 44 and -8.98 decades at minute 43 (both runs of `tests/faults/h_zero.test` at commit 1d9a1d5, the faulted one on a patched copy). On the former map, now `uniform_emission`, the clean run had missed both bounds (+97.41% and +15.43 decades, at 519bd79). The fault is therefore still not caught: it stands in `signoff/pending` with the new errors, and `scenario-6.1` holds the clean miss as a listed miss.
 
 The reported figures are checked against a second calculation at one point each. FST's ΔVth_tran after 1 hour at 100 Hz and 50% duty equals, within 1e-6 relative, a Tcl sum over the map's bins of the closed form of 360,000 periods of each bin's one-period affine map, a geometric series (`scenario-4.1`). The trap map report's 10 Hz ratio of the project's map, ΔVth_tran after 1 hour at 10 Hz and 50% duty over continuous stress, equals the same series over 36,000 periods divided by the continuous closed form, within 1e-6 (`scenario-4.2`). The counted quasi-frequency of the P1 = 1/2 chain over 1e7 ms lies within 2% of its definition, 10 Hz (`scenario-2.9`). Ten minutes of a power-gating scenario in one run equal, to 1e-12 relative, the same minutes run one at a time: each active minute as the ungated chain and each idle minute as relaxation, with the chain carried through the idle minutes (`scenario-7.3`). The chain against its reference and the summary by group are checked on made-up runs, against the figures that follow from their numbers by a hand calculation written into the test, with the runs in both orders (`scenario-7.2`). The counted P1 and mean on-time over 1e6 ms lie within four standard deviations of their definitions at P1 = 1/6 and 5/6, while a chain with P01 and P10 swapped fails that check (`scenario-2.2`, `scenario-2.3`). The duty's deviation is widened by the chain's correlation, (1 + λ) / (1 - λ) with λ = 1 - P10 - P01.
 
