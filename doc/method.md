@@ -235,7 +235,7 @@ The reported figures are checked against a second calculation at one point each.
 
 For a Markov, power-gating or lumped waveform the report also gives the last hour of each run: FST's least, mean and largest ΔVth_tran over the last 60 boundaries, PSB's mean over them, and the mean of the same expected minutes applied to the whole occupancy with no phase space. The last separates what the expected minute loses from what the three parameters lose. These figures are reported beside the targets and not held to them.
 
-On the project's map 64 of the 77 runs compared on both engines meet both targets, against 4 on `uniform_emission` and 27 on `offset` (`flows/scenarios.tcl` at ff4366c). The figures of `uniform_emission` equal those of the former map to the last printed digit. The misses on the project's map are of three kinds. The 1 day runs of 30 s / 30 s (+5.45%), the worst case (+10.06%) and 1 Hz at 10% duty (+6.68%) have errors that grow with one sign from 1 hour to 1 day. The six power-gating runs miss at 1 day by -8.93% to -10.87%, and by the same against the 16-chain mean, whose spread there is 0.02%. The two P1 = 1/6 chains miss against seed 1 by -5.00% and -5.13%, and their 16-chain means are met, so these are chain spread. ΔVth_perm lies within 0.0075 mV of FST's everywhere. The reconstruction is the subject of the next part of the work.
+On the project's map 64 of the 77 runs compared on both engines meet both targets, against 4 on `uniform_emission` and 27 on `offset` (`flows/scenarios.tcl` at ff4366c). The worst error of each scenario on `uniform_emission` equals, with its minute, the figure that the former map gave in its pending row. The misses on the project's map are of three kinds. The 1 day runs of 30 s / 30 s (+5.45%), the worst case (+10.06%) and 1 Hz at 10% duty (+6.68%) have errors that grow with one sign from 1 hour to 1 day. The six power-gating runs miss at 1 day by -8.93% to -10.87%, and by the same against the 16-chain mean, whose spread there is 0.02%. The two P1 = 1/6 chains miss against seed 1 by -5.00% and -5.13%, and their 16-chain means are met, so these are chain spread. ΔVth_perm lies within 0.0075 mV of FST's everywhere. The reconstruction is the subject of the next part of the work.
 
 The results are in `reports/scenarios.md`. Misses are listed there and in `signoff/pending`, one row a map and group that names each missed scenario with its worst run, and do not fail CI. `flows/scenarios.tcl` writes those rows to `build/reports/scenario_pending.txt`. CI runs the 1 hour cases on the project's map, with the ensembles, and `flows/scenarios.tcl` in the main job runs all three durations on all three maps.
 
