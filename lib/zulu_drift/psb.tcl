@@ -516,9 +516,7 @@ proc ::zd::psb::compare {waveform patterns minutes run_fst {ensembles 0}} {
 # PSB's ΔVth_tran against FST's at the last boundary, in % of FST's: the
 # figure that the phase-space paper gives.
 proc ::zd::psb::end_error {fst psb} {
-    if {![llength $fst] || [llength $fst] != [llength $psb]} {
-        error "the engines give [llength $fst] and [llength $psb] boundaries, where both need the same count above 0"
-    }
+    paired $fst $psb
     set full [lindex $fst end 1]
     if {$full <= 0} {
         error "the full engine's transient shift is $full mV at the end, so no relative error can be taken"
@@ -543,13 +541,18 @@ proc ::zd::psb::expected_boundaries {patterns minutes} {
     return $rows
 }
 
+# Both engines' boundaries, of one count above 0.
+proc ::zd::psb::paired {fst psb} {
+    if {![llength $fst] || [llength $fst] != [llength $psb]} {
+        error "the engines give [llength $fst] and [llength $psb] boundaries, where both need the same count above 0"
+    }
+}
+
 # Largest errors of PSB against FST over the boundaries, each with the
 # minute at which it occurred: the transient shift in % of FST's, the
 # permanent shift in mV.
 proc ::zd::psb::errors {fst psb} {
-    if {![llength $fst] || [llength $fst] != [llength $psb]} {
-        error "the engines give [llength $fst] and [llength $psb] boundaries, where both need the same count above 0"
-    }
+    paired $fst $psb
     set transient {0.0 0}
     set permanent {0.0 0}
     set minute 0
@@ -603,9 +606,7 @@ proc ::zd::psb::healability_of_band {band} {
 # Largest difference of PSB's H from the H of FST's band width over the
 # boundaries, in decades, with the minute at which it occurred.
 proc ::zd::psb::healability_error {fst psb} {
-    if {![llength $fst] || [llength $fst] != [llength $psb]} {
-        error "the engines give [llength $fst] and [llength $psb] boundaries, where both need the same count above 0"
-    }
+    paired $fst $psb
     set worst {0.0 0}
     set minute 0
     foreach full $fst phase $psb {
@@ -774,9 +775,7 @@ proc ::zd::psb::expected_duty {patterns} {
 proc ::zd::psb::last_figures {outcome {count 60}} {
     set fst [dict get $outcome fst]
     set psb [dict get $outcome psb]
-    if {![llength $fst] || [llength $fst] != [llength $psb]} {
-        error "the engines give [llength $fst] and [llength $psb] boundaries, where both need the same count above 0"
-    }
+    paired $fst $psb
     set fst [lmap row [lrange $fst end-[expr {$count - 1}] end] {lindex $row 1}]
     set psb [lmap row [lrange $psb end-[expr {$count - 1}] end] {lindex $row 1}]
     set fst_mean [expr {[tcl::mathop::+ {*}$fst] / double([llength $fst])}]
