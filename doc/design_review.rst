@@ -490,3 +490,43 @@ The scenario study at 75b0ad3 missed its targets on 73 of 77 compared runs. A st
      - serious
      - PSB is held to 5% at every boundary against the chain of seed 1 and against the 16-chain mean; a run meets only when both meet; a seed-1 miss that the mean meets is listed as chain spread, and the chains' deviation is reported
      - ``scenario-6.5`` (each limit just past, both comparisons), ``scenario-6.4``, ``scenario-6.7``; the ensemble table and misses of ``reports/scenarios.md``; the rows of ``signoff/pending``
+
+Review of the command layer, at 019ef27
+---------------------------------------
+
+Main at 019ef27 was run as a new user would run it, on the main job and with bad inputs. Row 5 is finding 28 of the design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - ``make library GRIDS=committed`` on six cores ran 33 minutes of characterisation and printed only abort notices, so a stuck run could not be told from a slow one
+     - minor
+     - every ngspice session prints one line when it ends, with the command (and the pass of ``refine_grid``), the sessions done against those planned in its pool, the tag (corner, cell, arc or step), its transients or operating points, exit status and seconds. A scenario run prints its count against the runs planned by ``run_scenarios``, and a phase space its count against those that the walks have planned. The lines go to the console only
+     - ``spice-3.3``, ``spice-3.4``, ``scenario-1.9``, ``psb-5.11``; the progress lines of a CI run against the session count in ``build/reports/counts_ci.txt``
+   * - 2
+     - ``define_mission m`` followed by a second ``define_mission m`` with other options kept the second without a word, so a flow that sources two files could age under a mission the user did not mean
+     - serious
+     - a second definition that gives a different mission is refused, naming both definitions and the options that differ; one that gives the same mission (pins in another order, the duration in another unit) is accepted and the first is kept, so a mission file can be sourced twice
+     - ``mission-2.24`` (identical, accepted), ``mission-2.25`` (the seed changed by one, refused with both named), ``mission-2.26`` (each option changed on its own)
+   * - 3
+     - a flow that failed before ``write_liberty`` (a cut ngspice output) left a Liberty file of an earlier run at the same path under ``build/``, where a later ``signoff run`` or a user could take it for this run's
+     - serious
+     - each build folder lists its outputs in ``outputs.txt`` with the run, the flow and the corner they were made from. A run removes what earlier runs of its flow wrote when it first touches the folder, ``char_cell`` removes earlier Liberty files of its corners wherever they were written, with its netlists and tables, before its first simulation, and a simulating command removes its own report or results file before it runs. A failed characterisation removes the netlists it wrote, and every output is written beside its path and renamed. Files tracked in the repository (``grids/``, ``reports/``) are never removed, because git keeps the last good copy and shows whether the run changed it; a failed ``refine_grid`` leaves the committed grid as it was
+     - ``commands-4.3`` (the cut-output flow over a build folder that holds a Liberty file of its corner from another flow, a netlist and a report of its own flow: none is left, and another flow's report stays); ``output-1.1`` to ``output-1.6``, ``output-2.1``, ``output-2.2``
+   * - 4
+     - ``report_stress`` printed 0.025 transitions a second as 0.0 (inv_1, A at 0.0125 Hz), and ``reports/disable.txt`` gave errors of -0.00%
+     - minor
+     - every reported figure is printed to at least three significant digits, on the console and in the report files, by one formatter that widens a column's decimals where needed, drops the added trailing zeros, prints a magnitude under 1e-3 with an exponent and an exact zero without a sign, and refuses a value that is not a finite number
+     - ``report-5.1`` to ``report-5.6`` (0.025 prints as 0.025, values just under and just over 1e-3, zero and -0.0, signed errors, 1234.5, and ``abc``, ``inf`` and an empty value refused); ``report-6.1`` (``report_stress`` for inv_1 with A at 0.0125 Hz prints 0.025 transitions a second)
+   * - 5
+     - ``define_mission -duration 90s`` was accepted, while the phase-space engine has states only at 60 s and 120 s and an aged library takes the state at the mission's end, so the ageing time would have been wrong by up to a minute; ``-duration 0ms`` was refused with a unit list that left out ms
+     - serious
+     - a duration must be a whole number of minutes, and one that is not is refused with the whole minutes either side named; ms is a unit under the same rule, and a zero duration is refused as zero
+     - ``mission-1.8`` (``60000ms`` accepted, ``60001ms`` refused), ``mission-1.10`` (``90s``), ``mission-1.11``, ``mission-1.5`` (``0ms`` refused as zero), ``mission-1.9``, ``mission-1.13``, ``psb-8.2``

@@ -1,3 +1,6 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require zulu_drift
+
 # One process a run, so each resident-set peak is that run's own.
 set cases {
     continuous  {class periodic cycle 1 runs {1 1}}
@@ -37,8 +40,9 @@ foreach {name waveform} $cases {
         set line [exec taskset -c 0 tclsh $script [pwd] $waveform $ms]
         lassign $line seconds updates peak permanent transient
         puts "fst benchmark $name $label: $seconds s, $updates updates, $peak kB"
-        lappend lines [format "| %s | %s | %.3f | %.4g | %.3g | %.1f | %.4f | %.4f |" $name $label $seconds $updates \
-                           [expr {$updates / max($seconds, 1e-6)}] [expr {$peak / 1024.0}] $permanent $transient]
+        lappend lines [format "| %s | %s | %.3f | %.4g | %.3g | %s | %s | %s |" $name $label $seconds $updates \
+                           [expr {$updates / max($seconds, 1e-6)}] [::zd::report::figure [expr {$peak / 1024.0}] 1] \
+                           [::zd::report::figure $permanent 4] [::zd::report::figure $transient 4]]
     }
 }
 set handle [open $output w]

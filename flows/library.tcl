@@ -25,7 +25,7 @@ if {$grids eq "refined"} {
     lappend history {*}[refine_grid ebufn_2 -corner $corners -points 17]
     foreach item $history {
         lassign $item pass cell slews loads worst
-        puts [format "refine pass %d %s: %d x %d grid, worst excess %.2f ps" $pass $cell $slews $loads [expr {$worst * 1000}]]
+        puts [format "refine pass %d %s: %d x %d grid, worst excess %s ps" $pass $cell $slews $loads [::zd::report::figure [expr {$worst * 1000}] 2]]
     }
 }
 

@@ -39,9 +39,12 @@ dict for {name waveform} $cases {
     lassign [::zd::psb::shifts [dict get $walked state]] permanent transient
     puts [format "benchmark %s: FST %.3f s, PSB walk %.4f s, %d new phase spaces in %.1f s" $name $fst $psb $fresh $built]
     flush stdout
-    lappend rows [format "| %s | %d, %d new | %.1f | %s | %.3f | %.4f | %.2g | %.2f | %.4f, %.4f | %.4f, %.4f |" $name [llength $patterns] $fresh $built \
+    lappend rows [format "| %s | %d, %d new | %.1f | %s | %.3f | %.4f | %s | %.2f | %s, %s | %s, %s |" $name [llength $patterns] $fresh $built \
                       [expr {$fresh ? [format %.2f [expr {$built / $fresh}]] : "none built"}] $fst $psb \
-                      [expr {$fst / $psb}] $ten_years [dict get $result permanent] [dict get $result transient] $permanent $transient]
+                      [::zd::report::figure [expr {$fst / $psb}] 0] $ten_years \
+                      {*}[lmap value [list [dict get $result permanent] [dict get $result transient] $permanent $transient] {
+                          ::zd::report::figure $value 4
+                      }]]
 }
 set lines [list "| scenario | minute patterns | phase-space construction (s) | per pattern (s) | FST per device-day (s) | PSB per device-day (s) | FST over PSB | PSB ten years (s) | FST ΔVth_perm, ΔVth_tran (mV), one day | PSB ΔVth_perm, ΔVth_tran (mV), one day |" \
                "|---|---|---|---|---|---|---|---|---|---|" {*}$rows]

@@ -146,18 +146,29 @@ test commands-4.2 {a flow stops before any run when ngspice is not on PATH} -set
 
 # The fake ngspice exits 0 with the leakage output cut inside its last number
 # (-2.80238e-1 A for -2.80238e-10 A), which once gave a Liberty leakage 1e9
-# times too large.
-test commands-4.3 {cut ngspice output fails the flow and no Liberty file is written} -setup {
+# times too large. The build folder already holds what earlier runs wrote:
+# a Liberty file of this corner from another flow, a report of this flow,
+# and a report of another flow, which must stay.
+test commands-4.3 {cut ngspice output fails the flow and leaves no Liberty file, netlist or report of an earlier run} -setup {
     set dir [use_test_build $root commands_cut]
     set fake [file join $dir bin]
     file mkdir $fake
     file copy [file join $cases ngspice_cut_leakage.sh] [file join $fake ngspice]
     file attributes [file join $fake ngspice] -permissions 0755
+    set saved [list $::zd::output::run $::zd::output::flow]
+    set ::zd::output::run earlier
+    set ::zd::output::flow flows/other.tcl
+    ::zd::output::write [file join $dir lib cut.lib] "library (zulu_drift__fresh_tt_025C_1v80) \{\n\}\n" fresh_tt_025C_1v80
+    ::zd::output::write [file join $dir netlist fresh_tt_025C_1v80 sky130_fd_sc_hd__inv_1.sp] "* earlier\n" fresh_tt_025C_1v80
+    ::zd::output::write [file join $dir reports other.md] "# another flow's report\n"
+    set ::zd::output::flow tests/cases/cut_leakage_flow.tcl
+    ::zd::output::write [file join $dir reports counts.txt] "sessions 3\n"
+    lassign $saved ::zd::output::run ::zd::output::flow
 } -body {
     lassign [run_flow [list PATH=$fake:$::env(PATH) ZD_REAL_NGSPICE=[auto_execok ngspice]] \
                  [file join $cases cut_leakage_flow.tcl] $dir] code output
     list $code [regexp {line 4, characterisation failed:\nfresh_tt_025C_1v80 inv_1 leakage: ngspice output for 'fresh_tt_025C_1v80 inv_1 leakage' has no end marker ZD-END, so it is cut or empty} $output] \
-        [glob -nocomplain -directory $dir -type f */*.lib *.lib]
-} -result {1 1 {}}
+        [glob -nocomplain -directory $dir -type f */*.lib *.lib netlist/*/* char/*/* reports/*]
+} -match glob -result {1 1 */reports/other.md}
 
 cleanupTests

@@ -35,40 +35,56 @@ proc applied {arguments {inputs A} {floating {}}} {
 # DURATIONS
 
 test mission-1.1 {every unit, in ms} -body {
-    lmap text {30s 4min 1h 1d 1w 1y 2.5s} {::zd::mission::duration $text}
-} -result {30000 240000 3600000 86400000 604800000 31536000000 2500}
+    lmap text {60000ms 60s 4min 1h 1d 1w 1y 1.5h} {::zd::mission::duration $text}
+} -result {60000 60000 240000 3600000 86400000 604800000 31536000000 5400000}
 
-test mission-1.8 {a duration in thousandths of a second is whole milliseconds} -body {
-    ::zd::mission::duration 1e-3s
-} -result 1
+test mission-1.8 {one minute in ms is accepted and one ms more is refused} -body {
+    list [::zd::mission::duration 60000ms] [catch {::zd::mission::duration 60001ms} message] $message
+} -result {60000 1 {duration '60001ms' is not a whole number of minutes, and the phase-space engine ends a mission only on a minute boundary (nearest: 1min or 2min)}}
+
+test mission-1.10 {a minute and a half is refused with the whole minutes either side} -body {
+    ::zd::mission::duration 90s
+} -returnCodes error -result {duration '90s' is not a whole number of minutes, and the phase-space engine ends a mission only on a minute boundary (nearest: 1min or 2min)}
+
+test mission-1.11 {under a minute is refused with one minute as the nearest} -body {
+    ::zd::mission::duration 59999ms
+} -returnCodes error -result {duration '59999ms' is not a whole number of minutes, and the phase-space engine ends a mission only on a minute boundary (nearest: 1min)}
 
 test mission-1.2 {exactly ten years is accepted} -body {
-    list [::zd::mission::duration 10y] [::zd::mission::duration 3650d]
-} -result {315360000000 315360000000}
+    list [::zd::mission::duration 10y] [::zd::mission::duration 3650d] [::zd::mission::duration 315360000000ms]
+} -result {315360000000 315360000000 315360000000}
 
-test mission-1.3 {a day past ten years is refused} -body {
-    ::zd::mission::duration 3651d
-} -returnCodes error -result {duration '3651d' is longer than ten years (3650 days), the reach of the ageing engines}
+test mission-1.3 {a day or a millisecond past ten years is refused} -body {
+    lmap text {3651d 315360000001ms} {catch {::zd::mission::duration $text} message; set message}
+} -result {{duration '3651d' is longer than ten years (3650 days), the reach of the ageing engines} {duration '315360000001ms' is longer than ten years (3650 days), the reach of the ageing engines}}
 
 test mission-1.4 {a duration without a unit is refused} -body {
     ::zd::mission::duration 10
-} -returnCodes error -result {duration '10' is not a number followed by s, min, h, d, w or y}
+} -returnCodes error -result {duration '10' is not a number followed by ms, s, min, h, d, w or y}
 
-test mission-1.5 {a zero duration is refused} -body {
-    ::zd::mission::duration 0s
-} -returnCodes error -result {duration '0s' is not positive}
+test mission-1.5 {a zero duration is refused as zero, in ms too} -body {
+    lmap text {0ms 0s 0.0min} {catch {::zd::mission::duration $text} message; set message}
+} -result {{duration '0ms' is zero} {duration '0s' is zero} {duration '0.0min' is zero}}
 
-test mission-1.6 {a duration in parts of a millisecond is refused} -body {
-    ::zd::mission::duration 1.0005s
-} -returnCodes error -result {duration '1.0005s' is not a whole number of milliseconds}
+test mission-1.12 {a negative duration is refused} -body {
+    ::zd::mission::duration -1min
+} -returnCodes error -result {duration '-1min' is not positive}
 
-test mission-1.9 {a long duration with a part of a millisecond is refused too} -body {
-    ::zd::mission::duration 1000.0004s
-} -returnCodes error -result {duration '1000.0004s' is not a whole number of milliseconds}
+test mission-1.6 {a minute and part of a millisecond is refused} -body {
+    ::zd::mission::duration 60.0005s
+} -returnCodes error -result {duration '60.0005s' is not a whole number of minutes, and the phase-space engine ends a mission only on a minute boundary (nearest: 1min or 2min)}
+
+test mission-1.9 {a long duration one millisecond off a minute is refused too} -body {
+    ::zd::mission::duration 315273600001ms
+} -returnCodes error -result {duration '315273600001ms' is not a whole number of minutes, and the phase-space engine ends a mission only on a minute boundary (nearest: 5254560min or 5254561min)}
+
+test mission-1.13 {define_mission refuses a duration of a minute and a half} -body {
+    define_mission ninety -duration 90s -temperature 125 -default_probability 0.5
+} -returnCodes error -match glob -result {define_mission: -duration: duration '90s' is not a whole number of minutes*nearest: 1min or 2min)*}
 
 test mission-1.7 {a duration given in years of words is refused} -body {
     ::zd::mission::duration {ten y}
-} -returnCodes error -result {duration 'ten y' is not a number followed by s, min, h, d, w or y}
+} -returnCodes error -result {duration 'ten y' is not a number followed by ms, s, min, h, d, w or y}
 
 # DEFINITION AND ITS REFUSALS
 
@@ -177,6 +193,43 @@ test mission-2.23 {a pin with a probability and a duty cycle under a frequency f
 test mission-2.19 {pin * in -probability is refused, since -default_probability gives it} -body {
     define_mission star -duration 1h -temperature 125 -probability {* 0.5}
 } -returnCodes error -result {define_mission star: -probability names pin *, which -default_probability gives}
+
+# REDEFINITION
+
+test mission-2.24 {the same mission defined twice is accepted and kept} -body {
+    define_mission again -duration 1h -temperature 125 -probability {A 0.5 B 0.2} -seed 4
+    define_mission again -duration 60min -temperature 125 -probability {B 0.2 A 0.5} -seed 4
+    set mission [dict get $::zd::missions again]
+    list [dict get $mission duration] [dict get $mission definition]
+} -cleanup {
+    dict unset ::zd::missions again
+} -result {3600000 {define_mission again -duration 1h -temperature 125 -probability {A 0.5 B 0.2} -seed 4}}
+
+test mission-2.25 {a second definition with one option changed is refused, naming both} -body {
+    define_mission again -duration 1h -temperature 125 -probability {A 0.5} -seed 4
+    list [catch {define_mission again -duration 1h -temperature 125 -probability {A 0.5} -seed 5} message] $message \
+        [dict get $::zd::missions again seed]
+} -cleanup {
+    dict unset ::zd::missions again
+} -result {1 {define_mission again: mission again is already defined by 'define_mission again -duration 1h -temperature 125 -probability {A 0.5} -seed 4', and 'define_mission again -duration 1h -temperature 125 -probability {A 0.5} -seed 5' differs from it in -seed} 4}
+
+test mission-2.26 {every option that changes the mission is named} -body {
+    define_mission again -duration 1h -temperature 125 -probability {A 0.5} -frequency {B 10} -duty {B 0.5}
+    lmap change {
+        {-duration 2h -temperature 125 -probability {A 0.5} -frequency {B 10} -duty {B 0.5}}
+        {-duration 1h -temperature 124 -probability {A 0.5} -frequency {B 10} -duty {B 0.5}}
+        {-duration 1h -temperature 125 -probability {A 0.51} -frequency {B 10} -duty {B 0.5}}
+        {-duration 1h -temperature 125 -probability {A 0.5} -frequency {B 11} -duty {B 0.5}}
+        {-duration 1h -temperature 125 -probability {A 0.5} -frequency {B 10} -duty {B 0.4}}
+        {-duration 1h -temperature 125 -probability {A 0.5} -frequency {B 10} -duty {B 0.5} -float_high 0.4}
+        {-duration 1h -temperature 125 -probability {A 0.5} -frequency {B 10} -duty {B 0.5} -default_probability 0.5}
+    } {
+        catch {define_mission again {*}$change} message
+        lindex [split $message] end
+    }
+} -cleanup {
+    dict unset ::zd::missions again
+} -result {-duration -temperature -probability -frequency -duty -float_high -default_probability}
 
 # APPLICATION TO A CELL
 

@@ -449,6 +449,15 @@ test psb-5.10 {one pattern on two maps in one process gives two spaces, each ref
         $refused [regsub {^phase space \S+ } $message {}] [expr {[::zd::psb::space {1 30000 0 30000}] eq $project_space}]
 } -match glob -result {1 1 project 1 1 {was built on the trap map project of digest *, and the map in use is uniform_emission of digest *} 1}
 
+test psb-5.11 {one progress line a phase space built, counted against those the walk plans} -setup {
+    set ::zd::psb::progress {done 0 planned 0}
+} -body {
+    ::zd::psb::walk {{1 60000} {1 20000 0 40000} {1 20000 0 40000} {1 25000 0 35000}} {0 0 0} 4
+    return $::zd::psb::progress
+} -match regexp -output {^psb phase space 1/2 [0-9a-f]{8}: 65536 points in [0-9.]+ s
+psb phase space 2/2 [0-9a-f]{8}: 65536 points in [0-9.]+ s
+$} -result {^done 2 planned 2$}
+
 # ENGINE AGAINST ENGINE
 
 test psb-6.1 {after 1 hour of continuous stress PSB is within 0.5% of FST on both shifts} -body {
@@ -527,10 +536,14 @@ test psb-8.5 {the phase-space engine is the default} -body {
     dict exists [lindex [age_cell inv_1 -mission period_80s] 0] clamps
 } -result 1
 
-test psb-8.2 {a mission that is not a whole number of minutes is refused} -body {
-    define_mission odd -duration 90s -temperature 125 -default_probability 0.5
-    age_cell inv_1 -mission odd -engine psb
-} -returnCodes error -result {mission odd lasts 90000 ms, and the phase-space engine steps whole minutes of 60000 ms}
+test psb-8.2 {a mission that is not a whole number of minutes is refused when defined, and by the engine} -body {
+    set defined [catch {define_mission odd -duration 90s -temperature 125 -default_probability 0.5} message]
+    define_mission odd -duration 2min -temperature 125 -default_probability 0.5
+    dict set ::zd::missions odd duration 90000
+    list $defined [lindex [split $message \n] 0] [catch {age_cell inv_1 -mission odd -engine psb} message] $message
+} -cleanup {
+    dict unset ::zd::missions odd
+} -result {1 {define_mission: -duration: duration '90s' is not a whole number of minutes, and the phase-space engine ends a mission only on a minute boundary (nearest: 1min or 2min)} 1 {mission odd lasts 90000 ms, and the phase-space engine steps whole minutes of 60000 ms}}
 
 test psb-8.3 {the scenario report needs a scenario run first} -setup {
     set saved $::zd::psb::results

@@ -152,4 +152,40 @@ test report-4.3 {a reference table with another header fails} -setup {
     file delete $path
 } -returnCodes error -match glob -result {*unexpected header}
 
+# FIGURES
+
+test report-5.1 {a figure under the column's precision is widened to three significant digits} {
+    list [::zd::report::figure 0.025 1] [::zd::report::figure 0.0125 1] [::zd::report::figure 0.0999 4]
+} {0.025 0.0125 0.0999}
+test report-5.2 {an exponent below 1e-3, fixed point from 1e-3 up} {
+    list [::zd::report::figure 0.000999 4] [::zd::report::figure 0.00105 4]
+} {9.99e-04 0.00105}
+test report-5.3 {an exact zero keeps the column's decimals and no sign} {
+    list [::zd::report::figure 0 4] [::zd::report::figure -0.0 2 +]
+} {0.0000 0.00}
+test report-5.4 {signed errors, negative and positive, never -0.00} {
+    list [::zd::report::figure -2.1e-10 2 +] [::zd::report::figure -0.00123 2 +] \
+        [::zd::report::figure 1.5 2 +] [::zd::report::figure -3.456 2 +]
+} {-2.10e-10 -0.00123 +1.50 -3.46}
+test report-5.5 {large values keep the column's decimals} {
+    list [::zd::report::figure 1234.5 1] [::zd::report::figure 40 1] [::zd::report::figure 123456 0]
+} {1234.5 40.0 123456}
+test report-5.6 {a value that is not a finite number fails, named} {
+    lmap value {abc inf {}} {list [catch {::zd::report::figure $value 1} message] $message}
+} {{1 {'abc' is not a finite number}} {1 {'inf' is not a finite number}} {1 {'' is not a finite number}}}
+
+# STRESS LINES
+
+test report-6.1 {report_stress prints 0.025 transitions a second for inv_1 at 0.0125 Hz} -setup {
+    load_cell inv_1
+    define_mission period_80s -duration 1h -temperature 125 -frequency {A 0.0125} -duty {A 0.5}
+} -body {
+    set lines [::zd::report::stress_lines inv_1 period_80s [::zd::waveform::figures inv_1 period_80s]]
+    lindex $lines end
+} -cleanup {
+    dict unset ::zd::missions period_80s
+    dict unset ::zd::cells inv_1
+    dict unset ::zd::discovered inv_1
+} -result {  XMP    periodic  A 0.500             0.5000          0.025  one period of 80000 ms   !A}
+
 cleanupTests

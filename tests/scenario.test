@@ -26,6 +26,15 @@ test scenario-1.2 {a scenario name that is not defined is refused, also by run_s
     list [catch {::zd::scenario::get nosuch} one] $one [catch {run_scenarios -scenarios {markov_p1_1_2 nosuch}} two] $two
 } -match glob -result {1 {'nosuch' is not a scenario (scenarios: continuous, 30s_30s, worst_case, freq_1hz_10pct, *} 1 {run_scenarios: -scenarios: 'nosuch' is not a scenario *}}
 
+test scenario-1.9 {one progress line a scenario run, counted against the runs planned} -setup {
+    set saved $::zd::psb::results
+} -body {
+    run_scenarios -durations {1min 2min} -scenarios {continuous 30s_30s}
+    return
+} -cleanup {
+    set ::zd::psb::results $saved
+} -match regexp -output {^(psb phase space [^\n]*\n)*scenario 1/4 project continuous 1min: PSB [^\n]*\n(psb phase space [^\n]*\n)*scenario 2/4 project continuous 2min: PSB [^\n]*\n(psb phase space [^\n]*\n)*scenario 3/4 project 30s_30s 1min: PSB [^\n]*\nscenario 4/4 project 30s_30s 2min: PSB [^\n]*\n$}
+
 test scenario-1.3 {the frequency and duty builder refuses a duty of 0 or 1 and takes one just inside} -body {
     list [catch {::zd::scenario::frequency_duty 1 0} zero] $zero \
         [catch {::zd::scenario::frequency_duty 1 1} one] $one \
@@ -489,7 +498,7 @@ test scenario-7.2 {the chain against its reference and the summary by group agai
     lappend result $fst_last $last_row
 } -cleanup {
     set ::zd::psb::results $saved
-} -result {{3.0000 2.0000 +50.00% 1.5000 2.0000 -25.00%} {1 | 0 | 1 | 7.00% | 0.01 |} {1 | 1 | 0 | 3.00% | 0 |} {3.0000 2.0000 +50.00% 1.5000 2.0000 -25.00%} {1 | 0 | 1 | 7.00% | 0.01 |} {1 | 1 | 0 | 3.00% | 0 |} {1.0000, 1.5000, 2.0000} {0.7500 | -50.00% | 1.7500 | +16.67% |}}
+} -result {{3.0000 2.0000 +50.00% 1.5000 2.0000 -25.00%} {1 | 0 | 1 | 7.00% | 0.0100 |} {1 | 1 | 0 | 3.00% | 0.0000 |} {3.0000 2.0000 +50.00% 1.5000 2.0000 -25.00%} {1 | 0 | 1 | 7.00% | 0.0100 |} {1 | 1 | 0 | 3.00% | 0.0000 |} {1.0000, 1.5000, 2.0000} {0.7500 | -50.00% | 1.7500 | +16.67% |}}
 
 # Made-up runs on two maps, in either order of the maps: the comparison
 # table takes each scenario's worse run with its sign, and the pending
@@ -531,7 +540,7 @@ test scenario-7.4 {the map comparison and the pending rows against a hand calcul
     set result
 } -cleanup {
     set ::zd::psb::results $saved
-} -result [lrepeat 2 {-4.50%, +0 | -20.00%, +0} {-7.00%, +0.001 | +1.00%, +0} {spec:scenario:project:markov spec:scenario:uniform_emission:first} {{miss on the project map, PSB ΔVth_tran against FST at the worst 60 s boundary, target 5%: markov_p1_1_2 -7.00% at minute 2 of 1h (end -7.00%), against the 16-chain mean +3.00% at minute 2 (chain spread); ΔVth_perm within 0.001 mV (test run, reports/scenarios.md)} {miss on the uniform_emission map, PSB ΔVth_tran against FST at the worst 60 s boundary, target 5%: 30s_30s -20.00% at minute 2 of 1d (end -20.00%); ΔVth_perm within 0 mV (test run, reports/scenarios.md)}}]
+} -result [lrepeat 2 {-4.50%, 0.0000 | -20.00%, 0.0000} {-7.00%, +0.0010 | +1.00%, 0.0000} {spec:scenario:project:markov spec:scenario:uniform_emission:first} {{miss on the project map, PSB ΔVth_tran against FST at the worst 60 s boundary, target 5%: markov_p1_1_2 -7.00% at minute 2 of 1h (end -7.00%), against the 16-chain mean +3.00% at minute 2 (chain spread); ΔVth_perm within 0.0010 mV (test run, reports/scenarios.md)} {miss on the uniform_emission map, PSB ΔVth_tran against FST at the worst 60 s boundary, target 5%: 30s_30s -20.00% at minute 2 of 1d (end -20.00%); ΔVth_perm within 0.0000 mV (test run, reports/scenarios.md)}}]
 
 # SECOND CALCULATION OF POWER GATING
 # The gated chain in one run against the same minutes run one at a time:

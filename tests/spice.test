@@ -141,6 +141,25 @@ test spice-3.1 {pool runs each deck in its own folder} -setup {
         [file isfile [file join $dir good run.log]] [file isfile [file join $dir broken deck.sp]]
 } -result {1.2000 1 1 1}
 
+test spice-3.3 {one progress line a session, counted against the pool} -setup {
+    set dir [use_test_build $root spice_progress]
+} -body {
+    ::zd::spice::run_jobs [list \
+        [dict create tag "c1 cell1 good" dir [file join $dir good] deck $good_deck ops 1] \
+        [dict create tag "c1 cell1 broken" dir [file join $dir broken] deck $broken_deck ops 2]] pool_test
+    return
+} -match regexp -output {^ngspice pool_test 1/2 c1 cell1 (good: 1 operating point, exit 0|broken: 2 operating points, exit 1), [0-9]+\.[0-9] s
+ngspice pool_test 2/2 c1 cell1 (good: 1 operating point, exit 0|broken: 2 operating points, exit 1), [0-9]+\.[0-9] s
+$}
+
+test spice-3.4 {a progress line gives transients and operating points, and says when none are counted} -setup {
+    set ::zd::spice::progress {stage char_cell done 6 planned 9}
+} -body {
+    list [::zd::spice::progress_line {tag {fresh_tt_025C_1v80 inv_1 A-Y} transients 64 ops 1} 0 28.94] \
+        [::zd::spice::progress_line {tag {fresh_tt_025C_1v80 inv_1 leakage} transients 0} 0 6.0] \
+        [::zd::spice::progress_line {tag {x y z}} 1 0.04]
+} -result {{ngspice char_cell 7/9 fresh_tt_025C_1v80 inv_1 A-Y: 64 transients, 1 operating point, exit 0, 28.9 s} {ngspice char_cell 8/9 fresh_tt_025C_1v80 inv_1 leakage: no points counted, exit 0, 6.0 s} {ngspice char_cell 9/9 x y z: no points counted, exit 1, 0.0 s}}
+
 test spice-3.2 {failed deck reports its log} -body {
     ::zd::spice::output_of $results broken
 } -returnCodes error -match glob -result {ngspice failed for 'broken' (exit 1), see *broken*run.log}

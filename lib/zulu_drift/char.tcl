@@ -485,18 +485,13 @@ proc ::zd::char::netlist_path {cell corner} {
 
 proc ::zd::char::write_netlist {cell corner} {
     set path [netlist_path $cell $corner]
-    file mkdir [file dirname $path]
     if {[dict get $corner state] ne "fresh"} {
         error "aged netlists are not built yet"
     }
-    set handle [open [dict get $cell file] r]
-    set text [read $handle]
-    close $handle
-    set out [open $path w]
-    puts $out "* fresh netlist of [dict get $cell name], copied unchanged from cells/[file tail [dict get $cell file]] by char_cell"
-    puts -nonewline $out $text
-    close $out
-    return $path
+    set text [::zd::read_text [dict get $cell file] "netlist"]
+    return [::zd::output::write $path \
+                "* fresh netlist of [dict get $cell name], copied unchanged from cells/[file tail [dict get $cell file]] by char_cell\n$text" \
+                [dict get $corner name]]
 }
 
 # LEAKAGE
@@ -567,7 +562,27 @@ proc ::zd::char::midpoint_points {grid} {
 
 # Run every arc of every cell at every corner on its grid (and midpoints
 # when asked), plus one leakage session per cell and corner, in one pool.
-proc ::zd::char::run {cellnames cornernames grids midpoints} {
+# STAGE names the command in the progress lines. A failed run removes the
+# netlists it writes, so none is left beside a Liberty file it never made.
+proc ::zd::char::run {cellnames cornernames grids midpoints {stage char_cell}} {
+    if {[catch {Run $cellnames $cornernames $grids $midpoints $stage} result options]} {
+        remove_netlists $cellnames $cornernames
+        return -options $options $result
+    }
+    return $result
+}
+
+proc ::zd::char::remove_netlists {cellnames cornernames} {
+    foreach cornername $cornernames {
+        foreach cellname $cellnames {
+            if {[dict exists $::zd::cells $cellname] && ![catch {::zd::kit::corner $cornername} corner]} {
+                file delete -force [netlist_path [dict get $::zd::cells $cellname] $corner]
+            }
+        }
+    }
+}
+
+proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
     set jobs {}
     set plan {}
     foreach cornername $cornernames {
@@ -609,8 +624,8 @@ proc ::zd::char::run {cellnames cornernames grids midpoints} {
             }
         }
     }
-    set results [::zd::spice::run_jobs $jobs]
-    set retried [retry_aborted $plan $results]
+    set results [::zd::spice::run_jobs $jobs $stage]
+    set retried [retry_aborted $plan $results $stage]
 
     set collected {}
     set failures {}
@@ -658,7 +673,7 @@ proc ::zd::char::run {cellnames cornernames grids midpoints} {
 # time point falls within rounding of a PWL corner (inv_4 at 22.065 ns). Each
 # such point is run once more with its windows 0.3 ps longer, which moves the
 # corners; a second abort fails the cell. Returns tag -> {indices points blocks}.
-proc ::zd::char::retry_aborted {plan results} {
+proc ::zd::char::retry_aborted {plan results stage} {
     variable retry_extend_ns
     set jobs {}
     set pending {}
@@ -683,7 +698,7 @@ proc ::zd::char::retry_aborted {plan results} {
     if {![llength $jobs]} {
         return {}
     }
-    set results [::zd::spice::run_jobs $jobs]
+    set results [::zd::spice::run_jobs $jobs "$stage, run again"]
     set retried {}
     dict for {tag item} $pending {
         if {[catch {::zd::spice::blocks [::zd::spice::output_of $results "$tag again" 1]} blocks]} {
@@ -781,17 +796,17 @@ proc ::zd::char::assemble {cellname cornername grid items} {
                 pincaps $pincaps outcaps $outcaps leakage $leakage]
 }
 
+proc ::zd::char::result_path {cornername cellname} {
+    return [file join $::zd::builddir char $cornername $cellname.dict]
+}
+
 proc ::zd::char::save {result} {
-    set path [file join $::zd::builddir char [dict get $result corner] [dict get $result cell].dict]
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle $result
-    close $handle
-    return $path
+    return [::zd::output::write [result_path [dict get $result corner] [dict get $result cell]] \
+                "$result\n" [dict get $result corner]]
 }
 
 proc ::zd::char::load {cornername cellname} {
-    set path [file join $::zd::builddir char $cornername $cellname.dict]
+    set path [result_path $cornername $cellname]
     if {![file isfile $path]} {
         error "no characterisation of $cellname at $cornername ($path)"
     }

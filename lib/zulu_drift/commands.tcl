@@ -330,6 +330,9 @@ proc ::zd::commands::check_value {kind value} {
 # a dict of the lower-case argument names and option keys to their values.
 proc ::zd::commands::parse {name words} {
     set spec [spec $name]
+    if {$name ni {help set_build_dir set_workers use_kit}} {
+        ::zd::output::begin
+    }
     set fail [list apply {{name message} {
         error "$name: $message\nusage: [::zd::commands::usage $name]"
     }} $name]
@@ -440,10 +443,14 @@ proc discover_arcs {args} {
     set cellname [dict get $values cell]
     set cell [dict get $::zd::cells $cellname]
     set rundir [file join $::zd::builddir runs discover $cellname]
+    set bias [file join $::zd::builddir discover $cellname bias.csv]
+    set stress [file join $::zd::builddir discover $cellname stress.csv]
+    file delete -force $bias $stress
+    dict unset ::zd::discovered $cellname
     set discovery [::zd::discover::run $cell $rundir]
-    ::zd::discover::write_bias $cell $discovery [file join $::zd::builddir discover $cellname bias.csv]
+    ::zd::discover::write_bias $cell $discovery $bias
     dict set discovery stress [::zd::stress::table $cell $discovery]
-    ::zd::stress::write_table [dict get $discovery stress] [file join $::zd::builddir discover $cellname stress.csv]
+    ::zd::stress::write_table [dict get $discovery stress] $stress
     dict set ::zd::discovered $cellname $discovery
     return [llength [dict get $discovery arcs]]
 }
@@ -453,6 +460,16 @@ proc define_mission {args} {
     set name [dict get $values name]
     if {[catch {::zd::mission::define $name $values} mission]} {
         error "define_mission $name: $mission"
+    }
+    dict set mission definition [list define_mission {*}$args]
+    if {[dict exists $::zd::missions $name]} {
+        set earlier [dict get $::zd::missions $name]
+        set differs [::zd::mission::differences $earlier $mission]
+        if {[llength $differs]} {
+            set before [expr {[dict exists $earlier definition] ? "'[dict get $earlier definition]'" : "another mission"}]
+            error "define_mission $name: mission $name is already defined by $before, and '[dict get $mission definition]' differs from it in [join $differs {, }]"
+        }
+        return $name
     }
     dict set ::zd::missions $name $mission
     return $name
@@ -469,6 +486,7 @@ proc report_stress {args} {
 proc age_cell {args} {
     set values [::zd::commands::parse age_cell $args]
     set cellname [dict get $values cell]
+    file delete -force [::zd::fst::results_path $cellname [dict get $values mission] [dict get $values engine]]
     if {[dict get $values engine] eq "psb"} {
         return [::zd::psb::age $cellname [dict get $values mission]]
     }
@@ -495,14 +513,33 @@ proc char_cell {args} {
             default {dict set grids $cellname [::zd::char::read_grid [dict get $values grid]]}
         }
     }
-    set collected [::zd::char::run $cellnames $cornernames $grids [dict get $values midpoints]]
+
+    # an earlier run's Liberty, netlists and tables of these corners go first
     foreach cornername $cornernames {
+        ::zd::output::clear_corner $cornername
         foreach cellname $cellnames {
-            set result [::zd::char::assemble $cellname $cornername [dict get $grids $cellname] \
-                            [dict get $collected "$cornername $cellname"]]
-            ::zd::char::save $result
-            dict set ::zd::characterised $cornername $cellname $result
+            file delete -force [::zd::char::result_path $cornername $cellname]
+            if {[dict exists $::zd::characterised $cornername $cellname]} {
+                dict unset ::zd::characterised $cornername $cellname
+            }
         }
+    }
+    if {[catch {
+        set collected [::zd::char::run $cellnames $cornernames $grids [dict get $values midpoints]]
+        set results {}
+        foreach cornername $cornernames {
+            foreach cellname $cellnames {
+                lappend results [::zd::char::assemble $cellname $cornername [dict get $grids $cellname] \
+                                     [dict get $collected "$cornername $cellname"]]
+            }
+        }
+    } message options]} {
+        ::zd::char::remove_netlists $cellnames $cornernames
+        return -options $options $message
+    }
+    foreach result $results {
+        ::zd::char::save $result
+        dict set ::zd::characterised [dict get $result corner] [dict get $result cell] $result
     }
     return [llength $cellnames]
 }
@@ -523,7 +560,7 @@ proc refine_grid {args} {
     set history {}
     set checked {}
     for {set pass 1} {$pass <= $::zd::table::refine_passes} {incr pass} {
-        set collected [::zd::char::run $cellnames $cornernames $grids 1]
+        set collected [::zd::char::run $cellnames $cornernames $grids 1 "refine_grid pass $pass"]
         set changed 0
         foreach cellname $cellnames {
             set grid [dict get $grids $cellname]
@@ -599,12 +636,18 @@ proc write_liberty {args} {
 
 proc check_path {args} {
     set values [::zd::commands::parse check_path $args]
+    foreach cornername [dict get $values corner] {
+        file delete -force [file join $::zd::builddir reports path_$cornername.txt]
+    }
     return [::zd::path::check [dict get $values design] [dict get $values corner] \
                 [dict get $values slew] [dict get $values load]]
 }
 
 proc check_disable {args} {
     set values [::zd::commands::parse check_disable $args]
+    foreach cornername [dict get $values corner] {
+        file delete -force {*}[lmap suffix {txt csv} {file join $::zd::builddir reports disable_$cornername.$suffix}]
+    }
     return [::zd::disable::check [dict get $values corner]]
 }
 

@@ -237,7 +237,7 @@ proc ::zd::disable::compare_arcs {cornername header arcs pointlists} {
         lappend jobs [dict create tag $tag dir $dir transients [llength $points] deck $text]
         lappend plans [list $tag $arc $points $driven]
     }
-    set results [::zd::spice::run_jobs $jobs]
+    set results [::zd::spice::run_jobs $jobs check_disable]
 
     set entries {}
     foreach plan $plans {
@@ -305,13 +305,14 @@ proc ::zd::disable::check {cornernames} {
             lassign [lmap key {arc figure slew load liberty simulated error pass ongrid} {dict get $entry $key}] \
                 label figure slew load table simulated error pass ongrid
             if {$label ne $previous} {
-                lappend lines "" $label [format "%-10s %-10s %-11s %10s %10s %9s" slew load figure liberty simulated "error"]
+                lappend lines "" $label [format "%-10s %-10s %-11s %10s %10s %10s" slew load figure liberty simulated "error"]
                 set previous $label
             }
-            lappend lines [format "%-10.5g %-10.5g %-11s %10.5f %10.5f %+8.2f%% %s" $slew $load \
-                [expr {$ongrid ? $figure : "$figure*"}] $table $simulated [expr {100 * $error}] [expr {$pass ? "" : "FAIL"}]]
+            lappend lines [format "%-10.5g %-10.5g %-11s %10s %10s %9s%% %s" $slew $load \
+                [expr {$ongrid ? $figure : "$figure*"}] [::zd::report::figure $table 5] [::zd::report::figure $simulated 5] \
+                [::zd::report::figure [expr {100 * $error}] 2 +] [expr {$pass ? "" : "FAIL"}]]
             if {!$pass} {
-                lappend failures "$cornername $label $figure at slew $slew ns, load $load pF: [format %+.2f%% [expr {100 * $error}]]"
+                lappend failures "$cornername $label $figure at slew $slew ns, load $load pF: [::zd::report::figure [expr {100 * $error}] 2 +]%"
             }
         }
         set report [list "disable-arc check at $cornername" \
@@ -319,7 +320,8 @@ proc ::zd::disable::check {cornernames} {
             "Liberty: [::zd::report::relative $liberty]" \
             "Each entry is simulated again with a deck of its own (decks/disable.sp): the pull is a behavioural source switched in at the computed threshold crossing, and the delay is read from the output's own crossing time." \
             "Bound: 5% or 2 ps, whichever is larger. Entries marked * lie between grid points and are read by bilinear interpolation." \
-            {*}$lines "" [format "worst error %.2f%% over %d entries" [expr {100 * abs([dict get [worst $entries] error])}] [llength $entries]]]
+            {*}$lines "" [format "worst error %s%% over %d entries" \
+                              [::zd::report::figure [expr {100 * abs([dict get [worst $entries] error])}] 2] [llength $entries]]]
         ::zd::report::WriteLines [file join $::zd::builddir reports disable_$cornername.txt] $report
         set rows [list "arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct"]
         foreach entry $entries {

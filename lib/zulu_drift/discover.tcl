@@ -319,9 +319,9 @@ proc ::zd::discover::run {cell rundir} {
     set inputs [::zd::netlist::ports_by_direction $cell input]
     set outputs [::zd::netlist::ports_by_direction $cell output]
     set count [llength $inputs]
-    set tag "discover [dict get $cell name]"
+    set tag "[dict get $cell name] truth table"
     set results [::zd::spice::run_jobs [list [dict create tag $tag dir $rundir \
-        deck [deck $cell $vdd] ops [expr {2 << $count}]]]]
+        deck [deck $cell $vdd] ops [expr {2 << $count}]]] discover_arcs]
     set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag]]
     return [analyse $cell $blocks $vdd]
 }
@@ -396,9 +396,7 @@ proc ::zd::discover::analyse {cell blocks vdd} {
 }
 
 proc ::zd::discover::write_bias {cell discovery path} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle "vector,pull,device,type,vd,vg,vs,vb"
+    set lines [list "vector,pull,device,type,vd,vg,vs,vb"]
     dict for {vector pulls} [dict get $discovery bias] {
         dict for {pull devices} $pulls {
             dict for {devicename levels} $devices {
@@ -406,12 +404,12 @@ proc ::zd::discover::write_bias {cell discovery path} {
                     continue
                 }
                 set type [dict get $cell devices $devicename type]
-                puts $handle [join [list $vector $pull $devicename $type \
+                lappend lines [join [list $vector $pull $devicename $type \
                     {*}[lmap terminal {vd vg vs vb} {format %.4f [dict get $levels $terminal]}]] ,]
             }
         }
     }
-    close $handle
+    ::zd::output::write $path "[join $lines \n]\n"
 }
 
 # NAMESAKE COMPARISON

@@ -553,10 +553,14 @@ proc ::zd::fst::device_row {devicename entry waveform figures} {
                 [dict create total [expr {[dict get $figures permanent] + [dict get $figures transient]}]]]
 }
 
+proc ::zd::fst::results_path {cellname missionname engine} {
+    return [file join $::zd::builddir ageing $cellname $missionname.$engine.csv]
+}
+
 # Rows of an engine's run, kept for the ageing report and written out.
 proc ::zd::fst::record {cellname missionname engine rows} {
     dict set ::zd::aged $cellname $missionname $engine [dict create refused {} rows $rows]
-    write_results [file join $::zd::builddir ageing $cellname $missionname.$engine.csv] $rows
+    write_results [results_path $cellname $missionname $engine] $rows
     return $rows
 }
 
@@ -606,13 +610,10 @@ proc ::zd::fst::age {cellname missionname} {
 }
 
 proc ::zd::fst::write_results {path rows} {
-    file mkdir [file dirname $path]
-    set handle [open $path.partial w]
-    puts $handle "device,class,permanent_mV,transient_mV,total_mV,last_minute_peak_mV"
+    set lines [list "device,class,permanent_mV,transient_mV,total_mV,last_minute_peak_mV"]
     foreach row $rows {
-        puts $handle [format "%s,%s,%.9g,%.9g,%.9g,%.9g" [dict get $row device] [dict get $row class] \
-                          [dict get $row permanent] [dict get $row transient] [dict get $row total] [dict get $row peak]]
+        lappend lines [format "%s,%s,%.9g,%.9g,%.9g,%.9g" [dict get $row device] [dict get $row class] \
+                           [dict get $row permanent] [dict get $row transient] [dict get $row total] [dict get $row peak]]
     }
-    close $handle
-    file rename -force $path.partial $path
+    ::zd::output::write $path "[join $lines \n]\n"
 }

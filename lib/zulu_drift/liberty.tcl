@@ -254,9 +254,5 @@ proc ::zd::liberty::write {path cornername results} {
         lappend lines "" {*}[cell_lines $result]
     }
     lappend lines "\}"
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [::zd::output::write $path "[join $lines \n]\n" $cornername]
 }

@@ -1,5 +1,5 @@
 namespace eval ::zd::mission {
-    variable units {s 1000 min 60000 h 3600000 d 86400000 w 604800000 y 31536000000}
+    variable units {ms 1 s 1000 min 60000 h 3600000 d 86400000 w 604800000 y 31536000000}
     variable longest 315360000000   ;# ten years of 365 days, in ms
     variable periodic_least 5       ;# ms, least high and low time of a periodic input
     variable pattern_ms 60000       ;# one phase-space step
@@ -8,26 +8,34 @@ namespace eval ::zd::mission {
 
 # DURATIONS
 
-# A time such as 30s, 4min, 1h, 1d, 1w or 10y (365 days) in whole ms.
+# A time such as 60000ms, 4min, 1h, 1d, 1w or 10y (365 days) in ms. It
+# must be whole minutes, because the phase-space engine steps 60 s and has
+# a state only at minute boundaries.
 proc ::zd::mission::duration {text} {
     variable units
     variable longest
-    if {![regexp {^\s*(\S+?)\s*(s|min|h|d|w|y)\s*$} $text -> number unit]
+    variable pattern_ms
+    if {![regexp {^\s*(\S+?)\s*(ms|s|min|h|d|w|y)\s*$} $text -> number unit]
         || ![::zd::spice::is_number $number]} {
-        error "duration '$text' is not a number followed by s, min, h, d, w or y"
+        error "duration '$text' is not a number followed by ms, s, min, h, d, w or y"
     }
     set exact [expr {$number * [dict get $units $unit]}]
-    set milliseconds [expr {wide(round($exact))}]
-    if {$milliseconds <= 0} {
+    if {$exact == 0} {
+        error "duration '$text' is zero"
+    }
+    if {$exact < 0} {
         error "duration '$text' is not positive"
     }
-    if {abs($exact - $milliseconds) > 1e-6} {
-        error "duration '$text' is not a whole number of milliseconds"
-    }
-    if {$milliseconds > $longest} {
+    if {$exact > $longest} {
         error "duration '$text' is longer than ten years (3650 days), the reach of the ageing engines"
     }
-    return $milliseconds
+    set whole [expr {wide(round(double($exact) / $pattern_ms)) * $pattern_ms}]
+    if {abs($exact - $whole) > 1e-3} {
+        set below [expr {wide(floor(double($exact) / $pattern_ms))}]
+        set nearest [expr {$below ? "${below}min or [expr {$below + 1}]min" : "1min"}]
+        error "duration '$text' is not a whole number of minutes, and the phase-space engine ends a mission only on a minute boundary (nearest: $nearest)"
+    }
+    return $whole
 }
 
 # DEFINITION
@@ -116,6 +124,26 @@ proc ::zd::mission::define {name values} {
                 probabilities $probabilities frequencies $frequencies duties $duties \
                 default_probability $default float_high [expr {double([dict get $values float_high])}] \
                 seed [dict get $values seed]]
+}
+
+# Options in which two definitions give a different mission. Pins may come
+# in any order, and a duration may be written in any unit.
+proc ::zd::mission::differences {first second} {
+    set differs {}
+    foreach {key option} {duration -duration temperature -temperature probabilities -probability
+                          default_probability -default_probability frequencies -frequency
+                          duties -duty float_high -float_high seed -seed} {
+        set one [dict get $first $key]
+        set other [dict get $second $key]
+        if {$key in {probabilities frequencies duties}} {
+            set one [lsort -stride 2 -index 0 $one]
+            set other [lsort -stride 2 -index 0 $other]
+        }
+        if {$one ne $other} {
+            lappend differs $option
+        }
+    }
+    return $differs
 }
 
 # APPLICATION TO A CELL

@@ -391,7 +391,7 @@ proc ::zd::path::check {verilog cornernames slew load} {
     }
 
     # simulation, one session per corner
-    set results [::zd::spice::run_jobs $jobs]
+    set results [::zd::spice::run_jobs $jobs check_path]
 
     set outcome {}
     set failures {}
@@ -403,13 +403,14 @@ proc ::zd::path::check {verilog cornernames slew load} {
             set sta [dict get $timed $edge arrival]
             set spice [dict get $simulated $edge arrival]
             dict set errors $edge [relative_error $sta $spice]
-            puts [format "%s %s %s input: sta %.4f ns, spice %.4f ns, error %+.2f%%" \
-                $designname $cornername $edge $sta $spice [expr {100 * [dict get $errors $edge]}]]
+            puts [format "%s %s %s input: sta %s ns, spice %s ns, error %s%%" \
+                $designname $cornername $edge [::zd::report::figure $sta 4] [::zd::report::figure $spice 4] \
+                [::zd::report::figure [expr {100 * [dict get $errors $edge]}] 2 +]]
         }
         lassign [worst $errors] worstedge worsterror
         set pass [within $worsterror $bound]
-        set verdict [format "%s %s: %s, worst |error| %.2f%% on the %s input edge, bound %g%%" \
-            $designname $cornername [expr {$pass ? "pass" : "FAIL"}] [expr {100 * abs($worsterror)}] \
+        set verdict [format "%s %s: %s, worst |error| %s%% on the %s input edge, bound %g%%" \
+            $designname $cornername [expr {$pass ? "pass" : "FAIL"}] [::zd::report::figure [expr {100 * abs($worsterror)}] 2] \
             $worstedge [expr {100 * $bound}]]
         puts $verdict
         WriteReport $cornername $design $stages $liberty $slew $load $timed $simulated $errors $verdict
@@ -433,16 +434,18 @@ proc ::zd::path::WriteReport {cornername design stages liberty slew load timed s
         "input slew $slew ns, output load $load pF, [llength $stages] stages" "" \
         [format "%-6s %12s %12s %10s" "input" "sta (ns)" "spice (ns)" "error (%)"]]
     foreach edge {rise fall} {
-        lappend lines [format "%-6s %12.5f %12.5f %+10.2f" $edge [dict get $timed $edge arrival] \
-            [dict get $simulated $edge arrival] [expr {100 * [dict get $errors $edge]}]]
+        lappend lines [format "%-6s %12s %12s %10s" $edge [::zd::report::figure [dict get $timed $edge arrival] 5] \
+            [::zd::report::figure [dict get $simulated $edge arrival] 5] [::zd::report::figure [expr {100 * [dict get $errors $edge]}] 2 +]]
     }
     lappend lines "" "arrival at each stage output (ns), sta / spice" \
         [format "%-10s %-6s %-18s %-18s" "instance" "pin" "rising input" "falling input"]
     set index 0
     foreach stage $stages {
-        lappend lines [format "%-10s %-6s %8.5f %8.5f  %8.5f %8.5f" [dict get $stage instance] [dict get $stage pin] \
-            [lindex [dict get $timed rise stages] $index] [lindex [dict get $simulated rise stages] $index] \
-            [lindex [dict get $timed fall stages] $index] [lindex [dict get $simulated fall stages] $index]]
+        set arrivals [lmap column [list [dict get $timed rise stages] [dict get $simulated rise stages] \
+                                     [dict get $timed fall stages] [dict get $simulated fall stages]] {
+            ::zd::report::figure [lindex $column $index] 5
+        }]
+        lappend lines [format "%-10s %-6s %8s %8s  %8s %8s" [dict get $stage instance] [dict get $stage pin] {*}$arrivals]
         incr index
     }
     lappend lines "" $verdict

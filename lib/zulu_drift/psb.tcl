@@ -14,6 +14,7 @@ namespace eval ::zd::psb {
     variable results {}             ;# scenario study, by map, case and duration
     variable patterns {}            ;# map, digest and minute pattern -> space name, in this process
     variable chains 16              ;# FST runs of a random scenario, seeds 1 up
+    variable progress {done 0 planned 0}   ;# phase spaces of this process
 }
 
 # AXES
@@ -194,6 +195,21 @@ proc ::zd::psb::space_path {key} {
     return [file join $::zd::builddir psb spaces [lindex [map_label] 0] $key.txt]
 }
 
+# Phase spaces that PATTERNS will build, added to the count planned so far.
+proc ::zd::psb::plan_spaces {minutes} {
+    variable progress
+    variable patterns
+    variable spaces
+    set missing 0
+    foreach runs [lsort -unique $minutes] {
+        if {![dict exists $patterns [list {*}[map_label] $runs]] && ![dict exists $spaces [space_key $runs]]} {
+            incr missing
+        }
+    }
+    dict incr progress planned $missing
+    return $missing
+}
+
 proc ::zd::psb::space_key {runs} {
     package require md5
     set axes [current_axes]
@@ -236,7 +252,13 @@ proc ::zd::psb::space {runs} {
     load_space $name $path $key
     set points [expr {[llength $values] / 3}]
     dict set built $name [dict create seconds $seconds points $points runs $runs stressed $stressed]
-    puts [format "psb phase space %s: %d points in %.2f s" [string range $key 0 7] $points $seconds]
+    variable progress
+    dict incr progress done
+    if {[dict get $progress done] > [dict get $progress planned]} {
+        dict set progress planned [dict get $progress done]
+    }
+    puts [format "psb phase space %d/%d %s: %d points in %.2f s" [dict get $progress done] \
+              [dict get $progress planned] [string range $key 0 7] $points $seconds]
     flush stdout
     dict set spaces $key $name
     dict set patterns $cached $name
@@ -338,6 +360,7 @@ proc ::zd::psb::load_space {name path key} {
 # states at every 60 s boundary with -states.
 proc ::zd::psb::walk {patterns state count {first 0} {states 0}} {
     variable clamp_tolerance
+    plan_spaces $patterns
     set names [lmap runs $patterns {space $runs}]
     set options [list -first $first -tolerance $clamp_tolerance]
     if {$states} {
@@ -635,6 +658,14 @@ proc ::zd::psb::run_scenarios {names durations cases {mapname project}} {
             error "scenario duration $text is not a whole number of minutes"
         }
     }
+    set planned [expr {[llength $names] * [llength $durations]}]
+    foreach {cellname missionname} $cases {
+        lassign [::zd::fst::prepare $cellname $missionname] mission discovery applied
+        dict for {devicename waveform} [::zd::fst::waveforms $discovery $applied] {
+            incr planned [expr {$waveform ne ""}]
+        }
+    }
+    set done 0
     set before $::zd::fst::in_use
     ::zd::fst::use_map $mapname
     try {
@@ -661,7 +692,7 @@ proc ::zd::psb::run_scenarios {names durations cases {mapname project}} {
                     }
                 }
                 dict set results $mapname $name $text $outcome
-                puts [format "scenario %s %s %s: %s" $mapname $name $text [summary $outcome]]
+                puts [format "scenario %d/%d %s %s %s: %s" [incr done] $planned $mapname $name $text [summary $outcome]]
                 flush stdout
             }
         }
@@ -683,7 +714,7 @@ proc ::zd::psb::run_scenarios {names durations cases {mapname project}} {
                 dict set outcome group mission
                 dict set outcome map $mapname
                 dict set results $mapname "$cellname $devicename $missionname" [dict get $mission duration_text] $outcome
-                puts [format "scenario %s %s %s %s: %s" $mapname $cellname $devicename $missionname [summary $outcome]]
+                puts [format "scenario %d/%d %s %s %s %s: %s" [incr done] $planned $mapname $cellname $devicename $missionname [summary $outcome]]
                 flush stdout
             }
         }
@@ -826,16 +857,17 @@ proc ::zd::psb::verdict {outcome} {
 proc ::zd::psb::summary {outcome} {
     variable chains
     set last [lindex [dict get $outcome psb] end]
-    set text [format "PSB %.4f + %.4f mV, %d clamps, %.2f s" [lindex $last 0] [lindex $last 1] \
-                  [dict get $outcome clamps] [dict get $outcome psb_seconds]]
+    set text [format "PSB %s + %s mV, %d clamps, %.2f s" [::zd::report::figure [lindex $last 0] 4] \
+                  [::zd::report::figure [lindex $last 1] 4] [dict get $outcome clamps] [dict get $outcome psb_seconds]]
     if {[llength [dict get $outcome fst]]} {
         lassign [dict get $outcome transient_error] transient at
-        append text [format "; FST %.2f s; worst ΔVth_tran error %+.2f%% at minute %d, worst ΔVth_perm error %.2g mV" \
-                         [dict get $outcome fst_seconds] $transient $at [lindex [dict get $outcome permanent_error] 0]]
+        append text [format "; FST %.2f s; worst ΔVth_tran error %s%% at minute %d, worst ΔVth_perm error %s mV" \
+                         [dict get $outcome fst_seconds] [::zd::report::figure $transient 2 +] $at \
+                         [::zd::report::figure [lindex [dict get $outcome permanent_error] 0] 4 +]]
         if {[dict exists $outcome mean_transient_error]} {
             lassign [dict get $outcome mean_transient_error] transient at
-            append text [format "; against the mean of %d chains %+.2f%% at minute %d (%.2f s)" \
-                             $chains $transient $at [dict get $outcome ensemble_seconds]]
+            append text [format "; against the mean of %d chains %s%% at minute %d (%.2f s)" \
+                             $chains [::zd::report::figure $transient 2 +] $at [dict get $outcome ensemble_seconds]]
         }
         append text "; [verdict $outcome]"
     }

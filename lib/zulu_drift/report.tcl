@@ -53,9 +53,9 @@ proc ::zd::report::refinement {path command} {
             set found 1
             set grid [dict get $result grid]
             lassign $worst error percent slew load where
-            lappend lines [format "| %s | %s | %d x %d | %d | %.2f | %.2f | %.4g, %.4g, %s | %d |" \
+            lappend lines [format "| %s | %s | %d x %d | %d | %s | %s | %.4g, %.4g, %s | %d |" \
                 $cellname $cornername [llength [dict get $grid slews]] [llength [dict get $grid loads]] \
-                $count [expr {$error * 1000}] $percent $slew $load $where $over]
+                $count [figure [expr {$error * 1000}] 2] [figure $percent 2] $slew $load $where $over]
         }
     }
     if {!$found} {
@@ -104,14 +104,42 @@ proc ::zd::report::arcs {path command} {
     return $path
 }
 
+# FIGURES
+
+# VALUE at DECIMALS places, or at more where that is needed to show three
+# significant digits, with the added trailing zeros dropped. A magnitude
+# under 1e-3 takes an exponent instead, so the field stays short, and an
+# exact zero is printed unsigned. SIGN + puts a plus on positive values.
+proc ::zd::report::figure {value decimals {sign ""}} {
+    if {![string is double -strict $value] || [catch {expr {abs(double($value))}} magnitude] || $magnitude == Inf} {
+        error "'$value' is not a finite number"
+    }
+    if {$sign ni {"" +}} {
+        error "sign '$sign' is not + or empty"
+    }
+    if {$magnitude == 0} {
+        return [format %.${decimals}f 0]
+    }
+    if {$magnitude < 1e-3} {
+        return [format %${sign}.2e $value]
+    }
+    set places [expr {max($decimals, 2 - int(floor(log10($magnitude))))}]
+    set text [format %${sign}.${places}f $value]
+    while {$places > $decimals && [string index $text end] eq "0"} {
+        set text [string range $text 0 end-1]
+        incr places -1
+    }
+    return [string trimright $text .]
+}
+
 # STRESS
 
 proc ::zd::report::source_text {source} {
     switch -- [dict get $source kind] {
         periodic {
-            return [format "periodic, %g Hz at %g%%, %d ms high in each period (rounded duty %.3f)" \
+            return [format "periodic, %g Hz at %g%%, %d ms high in each period (rounded duty %s)" \
                         [dict get $source frequency] [expr {100 * [dict get $source duty]}] \
-                        [dict get $source high] [::zd::mission::rounded_duty $source]]
+                        [dict get $source high] [figure [::zd::mission::rounded_duty $source] 3]]
         }
         lumped {
             set text [format "lumped, P1 %g" [dict get $source probability]]
@@ -131,7 +159,7 @@ proc ::zd::report::duty_text {duties} {
     if {![llength $duties]} {
         return "-"
     }
-    return [join [lmap {pin duty} $duties {format "%s %.3f" $pin $duty}] {, }]
+    return [join [lmap {pin duty} $duties {format "%s %s" $pin [figure $duty 3]}] {, }]
 }
 
 # report_stress's text for one cell under one mission.
@@ -146,9 +174,9 @@ proc ::zd::report::stress_lines {cellname missionname figures} {
     lappend lines [format "  %-6s %-9s %-14s %11s %14s  %-24s %s" device class "rounded duty" \
                        "stress prob." transitions/s "counted over" function]
     foreach row [dict get $figures rows] {
-        lappend lines [format "  %-6s %-9s %-14s %11.4f %14.1f  %-24s %s" [dict get $row device] \
+        lappend lines [format "  %-6s %-9s %-14s %11s %14s  %-24s %s" [dict get $row device] \
                            [dict get $row class] [duty_text [dict get $row duties]] \
-                           [dict get $row probability] [dict get $row density] \
+                           [figure [dict get $row probability] 4] [figure [dict get $row density] 1] \
                            [dict get $row basis] [dict get $row function]]
     }
     return $lines
@@ -204,9 +232,9 @@ proc ::zd::report::stress {path command} {
             "|---|---|---|---|---|---|---|"
         dict for {cellname discovery} $::zd::discovered {
             foreach row [dict get [::zd::waveform::figures $cellname $missionname] rows] {
-                lappend lines [format "| %s | %s | %s | %s | %.4f | %.1f | %s |" $cellname \
+                lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $cellname \
                                    [dict get $row device] [dict get $row class] [duty_text [dict get $row duties]] \
-                                   [dict get $row probability] [dict get $row density] [dict get $row basis]]
+                                   [figure [dict get $row probability] 4] [figure [dict get $row density] 1] [dict get $row basis]]
             }
         }
     }
@@ -246,20 +274,18 @@ proc ::zd::report::trap_map {path command} {
                 offset {format "log τc plus a normal offset of mean %g and deviation %g decades, clipped into the range" {*}[lrange $emission 1 2]}
             }] \
             [expr {[lindex $emission 0] eq "offset" ? "none (the offset ties them)" : "Gaussian copula, ρ = [dict get $map copula_rho]"}] \
-            [format %.3f [dict get $map correlation]] \
-            [format %.3f [dict get $description correlation]] \
-            [format "%.2f%%" [expr {100.0 * [dict get $description partial_share]}]] \
-            [format "%.1f%%" [expr {100.0 * [dict get $description fast_share]}]]]
+            [figure [dict get $map correlation] 3] \
+            [figure [dict get $description correlation] 3] \
+            [figure [expr {100.0 * [dict get $description partial_share]}] 2]% \
+            [figure [expr {100.0 * [dict get $description fast_share]}] 1]%]
         foreach {seconds left} [dict get $description left_after_stress] {
-            lappend cells [format %.3f $left]
+            lappend cells [figure $left 3]
         }
-        lappend cells [format %.3f [dict get $description clock_10hz_ratio]] \
-            [format "%.3f (closed forms), %.3f (engine)" [expr {$perm10 + $tran10}] \
-                 [expr {[dict get $engine10 permanent] + [dict get $engine10 transient]}]] \
-            [format "%.1f%%" [expr {100.0 * $perm10 / ($perm10 + $tran10)}]] \
-            [format %.3f [::zd::fst::fit_exponent $tauc $transient $permanent]] \
-            [format "%.6f (engine), %.6f (closed forms)" \
-                 [expr {[dict get $engine1h permanent] + [dict get $engine1h transient]}] [expr {$perm1h + $tran1h}]] \
+        lappend cells [figure [dict get $description clock_10hz_ratio] 3] \
+            "[figure [expr {$perm10 + $tran10}] 3] (closed forms), [figure [expr {[dict get $engine10 permanent] + [dict get $engine10 transient]}] 3] (engine)" \
+            [figure [expr {100.0 * $perm10 / ($perm10 + $tran10)}] 1]% \
+            [figure [::zd::fst::fit_exponent $tauc $transient $permanent] 3] \
+            "[figure [expr {[dict get $engine1h permanent] + [dict get $engine1h transient]}] 6] (engine), [figure [expr {$perm1h + $tran1h}] 6] (closed forms)" \
             [description_verdict $map]
         dict set rows $mapname $cells
         lappend pictures $mapname [heat_map $map ${stem}_$mapname]
@@ -379,9 +405,9 @@ proc ::zd::report::ageing {path command} {
                 }
                 foreach row [dict get $outcome rows] {
                     incr count
-                    set line [format "| %s | %s | %s | `%s` | %s | %.4f | %.4f | %.4f | %.4f |" $cellname $missionname \
+                    set line [format "| %s | %s | %s | `%s` | %s | %s | %s | %s | %s |" $cellname $missionname \
                                   [dict get $row device] [string map {| \\|} [dict get $row function]] [dict get $row class] \
-                                  [dict get $row permanent] [dict get $row transient] [dict get $row total] [dict get $row peak]]
+                                  {*}[lmap key {permanent transient total peak} {figure [dict get $row $key] 4}]]
                     if {$engine eq "psb"} {
                         append line " [dict get $row clamps] |"
                     }
@@ -405,8 +431,8 @@ proc ::zd::report::ageing {path command} {
         if {[dict exists $totals fst] && [dict exists $totals psb]} {
             set fst [dict get $totals fst]
             set psb [dict get $totals psb]
-            lappend both [format "| %s | %.4f | %.4f | %s |" [join $key " | "] $fst $psb \
-                              [expr {$fst > 0 ? [format %+.2f%% [expr {100.0 * ($psb - $fst) / $fst}]] : ($psb == 0 ? "both zero" : "FST zero")}]]
+            lappend both [format "| %s | %s | %s | %s |" [join $key " | "] [figure $fst 4] [figure $psb 4] \
+                              [expr {$fst > 0 ? "[figure [expr {100.0 * ($psb - $fst) / $fst}] 2 +]%" : ($psb == 0 ? "both zero" : "FST zero")}]]
         }
     }
     if {[llength $both]} {
@@ -440,11 +466,7 @@ proc ::zd::report::relative {path} {
 }
 
 proc ::zd::report::WriteLines {path lines} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [::zd::output::write $path "[join $lines \n]\n"]
 }
 
 # SIGN-OFF REPORT SUMMARY
@@ -644,18 +666,18 @@ proc ::zd::report::signoff_summary {jsonpath referencedir libraries disables pat
     dict for {key values} $rows {
         lappend all {*}$values
     }
-    lappend lines [format "| all cells (sign-off figure) | %.2f | %d |" [dict get $report figures $figure] [llength $all]]
+    lappend lines [format "| all cells (sign-off figure) | %s | %d |" [figure [dict get $report figures $figure] 2] [llength $all]]
     set percell {}
     dict for {key values} $rows {
         dict lappend percell [lindex $key 0] {*}$values
     }
     foreach cell [lsort [dict keys $percell]] {
         set values [dict get $percell $cell]
-        lappend lines [format "| %s | %.2f | %d |" $cell [median $values] [llength $values]]
+        lappend lines [format "| %s | %s | %d |" $cell [figure [median $values] 2] [llength $values]]
     }
     foreach key [lsort [dict keys $rows]] {
         set values [dict get $rows $key]
-        lappend lines [format "| %s | %.2f | %d |" $key [median $values] [llength $values]]
+        lappend lines [format "| %s | %s | %d |" $key [figure [median $values] 2] [llength $values]]
     }
 
     set edges {0.5 1 2 3 4 5}
@@ -675,8 +697,8 @@ proc ::zd::report::signoff_summary {jsonpath referencedir libraries disables pat
     dict for {class items} $errors {
         set magnitudes [lmap item $items {expr {abs([lindex $item 1])}}]
         set worst [lindex [lsort -real -decreasing -index 1 [lmap item $items {list [lindex $item 0] [expr {abs([lindex $item 1])}]}]] 0]
-        lappend lines [format "| %s | %d | %s | %s | %.2f |" $class [llength $items] \
-            [join [histogram $magnitudes $edges] " | "] [lindex $worst 0] [lindex $worst 1]]
+        lappend lines [format "| %s | %d | %s | %s | %s |" $class [llength $items] \
+            [join [histogram $magnitudes $edges] " | "] [lindex $worst 0] [figure [lindex $worst 1] 2]]
     }
     WriteLines $path $lines
 }
@@ -804,7 +826,8 @@ proc ::zd::report::map_summary {results} {
             }
         }
         if {$compared} {
-            lappend lines [format "| %s | %d | %d | %d | %.2f%% | %.2g |" $title $compared $met [expr {$compared - $met}] $transient $permanent]
+            lappend lines [format "| %s | %d | %d | %d | %s%% | %s |" $title $compared $met [expr {$compared - $met}] \
+                               [figure $transient 2] [figure $permanent 4]]
         }
     }
     return $lines
@@ -824,21 +847,22 @@ proc ::zd::report::group_tables {results} {
         foreach name [dict get $grouped $group] {
             dict for {duration outcome} [dict get $results $name] {
                 set last [lindex [dict get $outcome psb] end]
-                set clamps [format "%d (%.2g)" [dict get $outcome clamps] [dict get $outcome largest_clamp]]
+                set clamps "[dict get $outcome clamps] ([figure [dict get $outcome largest_clamp] 0])"
                 if {![llength [dict get $outcome fst]]} {
-                    lappend lines [format "| %s | %s | not run | %.4f, %.4f | | | | | | | %s | PSB only |" \
-                                       $name $duration [lindex $last 0] [lindex $last 1] $clamps]
+                    lappend lines [format "| %s | %s | not run | %s, %s | | | | | | | %s | PSB only |" \
+                                       $name $duration [figure [lindex $last 0] 4] [figure [lindex $last 1] 4] $clamps]
                     continue
                 }
                 set end [lindex [dict get $outcome fst] end]
                 lassign [dict get $outcome transient_error] transient transient_at
                 lassign [dict get $outcome permanent_error] permanent permanent_at
                 lassign [dict get $outcome healability_error] healability healability_at
-                lappend lines [format "| %s | %s | %.4f, %.4f | %.4f, %.4f | %+.2f%% (%d) | %+.2f%% | %+.2g (%d) | %+.2f (%d) | %+.2f%% | %+.2f%% | %s | %s |" \
-                                   $name $duration [lindex $end 0] [lindex $end 1] [lindex $last 0] [lindex $last 1] \
-                                   $transient $transient_at [dict get $outcome end_error] $permanent $permanent_at \
-                                   $healability $healability_at \
-                                   [lindex [dict get $outcome grid_error] 0] [lindex [dict get $outcome step_error] 0] $clamps \
+                lappend lines [format "| %s | %s | %s, %s | %s, %s | %s%% (%d) | %s%% | %s (%d) | %s (%d) | %s%% | %s%% | %s | %s |" \
+                                   $name $duration {*}[lmap value [concat [lrange $end 0 1] [lrange $last 0 1]] {figure $value 4}] \
+                                   [figure $transient 2 +] $transient_at [figure [dict get $outcome end_error] 2 +] \
+                                   [figure $permanent 4 +] $permanent_at [figure $healability 2 +] $healability_at \
+                                   [figure [lindex [dict get $outcome grid_error] 0] 2 +] \
+                                   [figure [lindex [dict get $outcome step_error] 0] 2 +] $clamps \
                                    [::zd::psb::verdict $outcome]]
             }
         }
@@ -866,9 +890,11 @@ proc ::zd::report::ensemble_table {results} {
             lassign [dict get $outcome mean_transient_error] mean mean_at
             lassign [dict get $outcome mean_permanent_error] permanent permanent_at
             set spread [ensemble_spread $outcome]
-            lappend lines [format "| %s | %s | %+.2f%% (%d) | %+.2f%% (%d) | %+.2g (%d) | %.2f%% | %.2f%% (%d) | %s |" \
-                               $name $duration $seed $seed_at $mean $mean_at $permanent $permanent_at \
-                               [dict get $spread at_worst] {*}[dict get $spread largest] [::zd::psb::verdict $outcome]]
+            lassign [dict get $spread largest] largest largest_at
+            lappend lines [format "| %s | %s | %s%% (%d) | %s%% (%d) | %s (%d) | %s%% | %s%% (%d) | %s |" \
+                               $name $duration [figure $seed 2 +] $seed_at [figure $mean 2 +] $mean_at \
+                               [figure $permanent 4 +] $permanent_at [figure [dict get $spread at_worst] 2] \
+                               [figure $largest 2] $largest_at [::zd::psb::verdict $outcome]]
             incr rows
         }
     }
@@ -913,11 +939,12 @@ proc ::zd::report::miss_lines {results} {
             }
             lassign [dict get $outcome transient_error] transient transient_at
             lassign [dict get $outcome permanent_error] permanent permanent_at
-            set text [format "- %s, %s: ΔVth_tran off by %+.2f%% at minute %d (%+.2f%% at the end), ΔVth_perm by %+.2g mV at minute %d" \
-                          $name $duration $transient $transient_at [dict get $outcome end_error] $permanent $permanent_at]
+            set text [format "- %s, %s: ΔVth_tran off by %s%% at minute %d (%s%% at the end), ΔVth_perm by %s mV at minute %d" \
+                          $name $duration [figure $transient 2 +] $transient_at [figure [dict get $outcome end_error] 2 +] \
+                          [figure $permanent 4 +] $permanent_at]
             if {[dict exists $outcome mean_transient_error]} {
                 lassign [dict get $outcome mean_transient_error] mean mean_at
-                append text [format "; against the mean of the chains %+.2f%% at minute %d" $mean $mean_at]
+                append text [format "; against the mean of the chains %s%% at minute %d" [figure $mean 2 +] $mean_at]
             }
             if {$verdict ne "miss"} {
                 append text ", so the miss is the chains' spread"
@@ -1003,7 +1030,7 @@ proc ::zd::report::map_comparison {study mapnames path} {
         foreach mapname $mapnames {
             if {[dict exists $worst $mapname $name]} {
                 lassign [dict get $worst $mapname $name] transient permanent
-                lappend cells [format "%+.2f%%, %+.2g" $transient $permanent]
+                lappend cells "[figure $transient 2 +]%, [figure $permanent 4 +]"
                 lappend fields [format %.6g [expr {max(1e-3, abs($transient))}]]
             } else {
                 lappend cells "not run"
@@ -1059,16 +1086,18 @@ proc ::zd::report::markov_table {results} {
             set other [dict get $results $reference $duration]
             set fst_ref [tcl::mathop::+ {*}[lrange [lindex [dict get $other fst] end] 0 1]]
             set psb_ref [tcl::mathop::+ {*}[lrange [lindex [dict get $other psb] end] 0 1]]
-            set fst_versus [format %+.2f%% [expr {100.0 * ($fst_chain - $fst_ref) / $fst_ref}]]
-            set psb_versus [format %+.2f%% [expr {100.0 * ($psb_chain - $psb_ref) / $psb_ref}]]
-            set fst_ref [format %.4f $fst_ref]
-            set psb_ref [format %.4f $psb_ref]
+            set fst_versus [figure [expr {100.0 * ($fst_chain - $fst_ref) / $fst_ref}] 2 +]%
+            set psb_versus [figure [expr {100.0 * ($psb_chain - $psb_ref) / $psb_ref}] 2 +]%
+            set fst_ref [figure $fst_ref 4]
+            set psb_ref [figure $psb_ref 4]
         }
-        lappend lines [format "| %s | %s | %.1f, %.1f, %.4f, %.3f | %.1f, %.1f, %.4f, %.3f | %+.1e | %.4f, %s | %s | %.4f, %s | %s |" \
-            $name $duration [dict get $defined on_ms] [dict get $defined off_ms] [dict get $defined p1] [dict get $defined frequency] \
-            [dict get $counted on_ms] [dict get $counted off_ms] [dict get $counted p1] [dict get $counted frequency] \
-            [expr {[dict get $outcome stressed] - [dict get $defined p1]}] \
-            $fst_chain $fst_ref $fst_versus $psb_chain $psb_ref $psb_versus]
+        set described {}
+        foreach figures [list $defined $counted] {
+            lappend described "[figure [dict get $figures on_ms] 1], [figure [dict get $figures off_ms] 1], [figure [dict get $figures p1] 4], [figure [dict get $figures frequency] 3]"
+        }
+        lappend lines [format "| %s | %s | %s | %s | %s | %s, %s | %s | %s, %s | %s |" \
+            $name $duration {*}$described [figure [expr {[dict get $outcome stressed] - [dict get $defined p1]}] 4 +] \
+            [figure $fst_chain 4] $fst_ref $fst_versus [figure $psb_chain 4] $psb_ref $psb_versus]
     }
     return $lines
 }
@@ -1092,10 +1121,10 @@ proc ::zd::report::last_hour_table {results} {
             if {![dict exists $figures expected_mean]} {
                 error "scenario $name, $duration, has no boundaries of its expected minutes"
             }
-            lappend lines [format "| %s | %s | %.4f, %.4f, %.4f | %.4f | %+.2f%% | %.4f | %+.2f%% |" $name $duration \
-                [dict get $figures fst_least] [dict get $figures fst_mean] [dict get $figures fst_largest] \
-                [dict get $figures psb_mean] [dict get $figures error] \
-                [dict get $figures expected_mean] [dict get $figures expected_error]]
+            lappend lines [format "| %s | %s | %s, %s, %s | %s | %s%% | %s | %s%% |" $name $duration \
+                {*}[lmap key {fst_least fst_mean fst_largest psb_mean} {figure [dict get $figures $key] 4}] \
+                [figure [dict get $figures error] 2 +] \
+                [figure [dict get $figures expected_mean] 4] [figure [dict get $figures expected_error] 2 +]]
             incr rows
         }
     }
@@ -1116,13 +1145,14 @@ proc ::zd::report::longest_compared {runs} {
 # PICTURE drawn by gnuplot from SCRIPT with SETTINGS given by -e; a
 # gnuplot error or no picture fails.
 proc ::zd::report::gnuplot {script settings picture} {
+    file delete -force $picture
     if {[catch {exec gnuplot -e $settings $script 2>@1} message]} {
         error "gnuplot could not draw $picture from $script: $message"
     }
     if {![file isfile $picture] || [file size $picture] == 0} {
         error "gnuplot left no picture at $picture"
     }
-    return $picture
+    return [::zd::output::record $picture]
 }
 
 # ΔVth_tran of FST and PSB for each scenario of a group, at its longest
@@ -1200,10 +1230,11 @@ proc ::zd::report::scenario_pending {path row_source} {
                 }
                 lassign $chosen size duration outcome
                 lassign [dict get $outcome transient_error] transient at
-                set text [format "%s %+.2f%% at minute %d of %s (end %+.2f%%)" [string map {{ } _} $name] $transient $at $duration [dict get $outcome end_error]]
+                set text [format "%s %s%% at minute %d of %s (end %s%%)" [string map {{ } _} $name] [figure $transient 2 +] $at $duration \
+                              [figure [dict get $outcome end_error] 2 +]]
                 if {[dict exists $outcome mean_transient_error]} {
                     lassign [dict get $outcome mean_transient_error] mean mean_at
-                    append text [format ", against the %d-chain mean %+.2f%% at minute %d" $::zd::psb::chains $mean $mean_at]
+                    append text [format ", against the %d-chain mean %s%% at minute %d" $::zd::psb::chains [figure $mean 2 +] $mean_at]
                     if {[::zd::psb::verdict $outcome] ne "miss"} {
                         append text " (chain spread)"
                     }
@@ -1211,8 +1242,8 @@ proc ::zd::report::scenario_pending {path row_source} {
                 lappend missed $text
             }
             if {[llength $missed]} {
-                lappend rows [format "%-40s miss on the %s map, PSB ΔVth_tran against FST at the worst 60 s boundary, target %g%%: %s; ΔVth_perm within %.2g mV (%s, reports/scenarios.md)" \
-                                  spec:scenario:$mapname:$group $mapname $::zd::psb::transient_target [join $missed {; }] $permanent $row_source]
+                lappend rows [format "%-40s miss on the %s map, PSB ΔVth_tran against FST at the worst 60 s boundary, target %g%%: %s; ΔVth_perm within %s mV (%s, reports/scenarios.md)" \
+                                  spec:scenario:$mapname:$group $mapname $::zd::psb::transient_target [join $missed {; }] [figure $permanent 4] $row_source]
             }
         }
     }

@@ -4,6 +4,7 @@ namespace eval ::zd::spice {
     variable queue {}
     variable results {}
     variable counts {sessions 0 transients 0 operating_points 0 seconds 0.0 retried 0}
+    variable progress {stage pool done 0 planned 0}
     variable end_marker ZD-END      ;# last line of every deck's control block
     variable deckdir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] decks]
 }
@@ -62,15 +63,18 @@ proc ::zd::spice::fill {templatename mapping} {
 # POOL
 
 # Each job is a dict: tag, dir, deck, transients, ops. Every job gets a fresh
-# run folder and one ngspice process with one thread.
-proc ::zd::spice::run_jobs {jobs} {
+# run folder and one ngspice process with one thread. STAGE names the
+# command in the one progress line of each session.
+proc ::zd::spice::run_jobs {jobs {stage pool}} {
     variable queue
     variable running
     variable results
     variable counts
+    variable progress
     set queue $jobs
     set results {}
     set running 0
+    set progress [dict create stage $stage done 0 planned [llength $jobs]]
     set limit [worker_count]
     set started [clock milliseconds]
     while {[llength $queue] || $running} {
@@ -129,10 +133,29 @@ proc ::zd::spice::Collect {pipe job sofar} {
     puts -nonewline $handle $sofar
     close $handle
     dict set results [dict get $job tag] [dict create status $status output $sofar log $log]
-    puts [format "ngspice %s: exit %d, %.1f s, %d waiting" [dict get $job tag] $status \
-              [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}] [llength $queue]]
+    puts [progress_line $job $status [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]]
     flush stdout
     incr running -1
+}
+
+# One line a finished session: the stage, sessions done of those planned in
+# this pool, the tag (corner, cell, arc or step), its points and seconds.
+proc ::zd::spice::progress_line {job status seconds} {
+    variable progress
+    dict incr progress done
+    set points {}
+    foreach {key noun} {transients transient ops {operating point}} {
+        if {[dict exists $job $key] && [dict get $job $key]} {
+            set count [dict get $job $key]
+            lappend points "$count $noun[expr {$count == 1 ? {} : {s}}]"
+        }
+    }
+    if {![llength $points]} {
+        set points {{no points counted}}
+    }
+    return [format "ngspice %s %d/%d %s: %s, exit %d, %.1f s" [dict get $progress stage] \
+                [dict get $progress done] [dict get $progress planned] [dict get $job tag] \
+                [join $points {, }] $status $seconds]
 }
 
 # Output of one job, or an error naming its log when ngspice failed. With

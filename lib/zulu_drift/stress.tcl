@@ -99,12 +99,9 @@ proc ::zd::stress::table {cell discovery} {
 }
 
 proc ::zd::stress::write_table {table path} {
-    file mkdir [file dirname $path]
-    set handle [open $path.partial w]
-    puts $handle "device,function"
+    set lines [list "device,function"]
     dict for {devicename entry} $table {
-        puts $handle "$devicename,[dict get $entry function]"
+        lappend lines "$devicename,[dict get $entry function]"
     }
-    close $handle
-    file rename -force $path.partial $path
+    ::zd::output::write $path "[join $lines \n]\n"
 }

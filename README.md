@@ -8,7 +8,7 @@ The tool is a Tcl 8.6 package driven by scripts of characteriser-style commands:
 |---|---|
 | `read_netlist FILE` | reads a cell netlist from `cells/`, with port directions taken from the topology |
 | `discover_arcs CELL` | one ngspice session with an operating point for every input vector and both output pulls; gives the truth table, function, arcs with `when`, the per-state bias table and each PMOS's stress function |
-| `define_mission NAME -duration TIME -temperature C ...` | a mission profile: signal probabilities, or per-input frequency and duty cycle, with float_high and a seed |
+| `define_mission NAME -duration TIME -temperature C ...` | a mission profile: signal probabilities, or per-input frequency and duty cycle, with float_high and a seed; the duration is whole minutes (in ms, s, min, h, d, w or y), and a name is defined again only with the same mission |
 | `report_stress CELL -mission NAME` | each PMOS's waveform class, rounded duty cycle, stress probability and transition density under a mission |
 | `age_cell CELL -mission NAME ?-engine psb\|fst?` | runs every PMOS through the phase-space engine (the default) or the full switching-trap engine and gives ΔVth_perm, ΔVth_tran and the largest shift of the mission's last minute |
 | `run_scenarios ?-durations TIMES? ?-scenarios NAMES? ?-missions {CELL MISSION ...}? ?-map NAME?` | the scenario study: one device on both engines up to a day and on the phase-space engine beyond, compared at every 60 s boundary; every scenario of the documents by default (frequency and duty, binary Markov with and without 0.1 s added relaxation, their quasi-frequency references, tri-state power gating). On the project's map a random scenario also runs 16 chains on the full engine, and the phase-space engine is held to the chain of seed 1 and to their mean |
@@ -22,7 +22,7 @@ The tool is a Tcl 8.6 package driven by scripts of characteriser-style commands:
 | `write_scenario_report FILE LABEL` | the scenario study's errors against the 5% and 0.1 mV targets on each map run, the ensembles and the Markov chains beside their references, misses and run times, and every scenario's worst error on each map, with plots drawn by gnuplot |
 | `check_path`, `check_mapping`, `check_disable` | the timed-path check against transistor-level runs, the Yosys mapping check, and the second simulation of three-state disable tables |
 
-Every command's usage, options and the programs it runs are kept in one table in `lib/zulu_drift/commands.tcl`. `help` in a script, or `bin/zulu-drift -help`, prints them. Options and cell and corner names are checked before any run, and the programs that a script's commands need are looked up on PATH before the script starts. An error gives the script and the line of the failing command (`Error: flows/ci.tcl line 9, ...`).
+Every command's usage, options and the programs it runs are kept in one table in `lib/zulu_drift/commands.tcl`. `help` in a script, or `bin/zulu-drift -help`, prints them. Options and cell and corner names are checked before any run, and the programs that a script's commands need are looked up on PATH before the script starts. An error gives the script and the line of the failing command (`Error: flows/ci.tcl line 9, ...`). Each ngspice session prints one progress line when it ends, with its count against the sessions planned, as do scenario runs and phase spaces. A run first removes what an earlier run of its flow, or of its corners, wrote into the build folder (listed in `build/outputs.txt`), so a failed run leaves no older Liberty file, netlist or report behind.
 
 The missions `balanced`, `idle_low` and `clock_10hz_25pct` (ten years each), `balanced_1h` and `period_80s` are committed in `missions/` as `define_mission` scripts. Both ageing engines are built. The trap maps are synthetic, drawn by the project with a fixed seed, and are not measured data. The project's map, whose capture and emission times share one density and are weakly correlated, ages every library, and the generator refuses it outside the documents' description. Two study maps, `uniform_emission` (the former map) and `offset`, show how the abstraction depends on the map and never age a library. The full engine refuses a lumped mission longer than a week, and the phase-space engine serves it. The phase-space axes are generated files, `psb/axes.txt` for the project's map and `psb/axes_MAP.txt` for each study map, made by `make axes` and committed. Every scenario of the specification is run on the three maps (`reports/scenarios.md`), and the misses of the phase-space engine against its 5% target are listed there and in `signoff/pending`, by map and scenario group. Aged netlists and aged Liberty are not built yet. `signoff/pending` lists them with every other part of the specification that is still open.
 

@@ -65,13 +65,15 @@ A mission gives each input either a signal probability, with inputs independent,
 
 | option of `define_mission` | meaning | accepted |
 |---|---|---|
-| `-duration TIME` | mission length in s, min, h, d, w or y (365 days) | a whole number of ms, at most ten years |
+| `-duration TIME` | mission length in ms, s, min, h, d, w or y (365 days) | a whole number of minutes above zero, at most ten years |
 | `-temperature C` | ageing temperature | a number, not below absolute zero |
 | `-probability {PIN P ...}` | signal probability of named inputs | 0 to 1 |
 | `-default_probability P` | probability of every input not named | 0 to 1 |
 | `-frequency {PIN HZ ...}` with `-duty {PIN D ...}` | periodic inputs; the pin `*` stands for every input not named in the same option | HZ above 0, D strictly between 0 and 1 |
 | `-float_high P` | probability that a floating output is held high | 0 to 1, default 0.5 |
 | `-seed N` | seed of the lumped inputs | 0 to 2^64 - 1, default 1 |
+
+A duration must be whole minutes because the phase-space engine steps 60 s and has a state only at minute boundaries, and an aged library takes the state at the mission's end. `90s` is refused with 1min and 2min named as the nearest durations. A mission name may be defined again only with the same mission (pins in any order and the duration in any unit), so a mission file can be sourced twice, while a second definition that differs is refused with both definitions and the options that differ.
 
 A pin given both a probability and a frequency, a frequency without a duty cycle or the reverse, a default probability beside a frequency for `*`, and a mission with no probability or frequency at all are refused when the mission is defined. A pin that the cell lacks, and an input that the mission leaves without a source, are refused when the mission is applied to a cell.
 
@@ -238,6 +240,12 @@ For a Markov, power-gating or lumped waveform the report also gives the last hou
 On the project's map 64 of the 77 runs compared on both engines meet both targets, against 4 on `uniform_emission` and 27 on `offset` (`flows/scenarios.tcl` at ff4366c). The worst error of each scenario on `uniform_emission` equals, with its minute, the figure that the former map gave in its pending row. The misses on the project's map are of three kinds. The 1 day runs of 30 s / 30 s (+5.45%), the worst case (+10.06%) and 1 Hz at 10% duty (+6.68%) have errors that grow with one sign from 1 hour to 1 day. The six power-gating runs miss at 1 day by -8.93% to -10.87%, and by the same against the 16-chain mean, whose spread there is 0.02%. The two P1 = 1/6 chains miss against seed 1 by -5.00% and -5.13%, and their 16-chain means are met, so these are chain spread. ΔVth_perm lies within 0.0075 mV of FST's everywhere. The reconstruction is the subject of the next part of the work.
 
 The results are in `reports/scenarios.md`. Misses are listed there and in `signoff/pending`, one row a map and group that names each missed scenario with its worst run, and do not fail CI. `flows/scenarios.tcl` writes those rows to `build/reports/scenario_pending.txt`. CI runs the 1 hour cases on the project's map, with the ensembles, and `flows/scenarios.tcl` in the main job runs all three durations on all three maps.
+
+## Runs and outputs
+
+Every ngspice session prints one line when it ends, for example `ngspice char_cell 12/40 fresh_tt_125C_1v80 nand3_1 B-Y_A1_C1: 64 transients, exit 0, 58.2 s`. The line gives the command (and the pass of `refine_grid`), the sessions done against those planned in the command's pool, the tag (corner, cell, and arc or step), the points that the session ran, its exit status and its seconds. A scenario run prints `scenario 3/38 ...` against the runs that `run_scenarios` planned, and a phase space prints `psb phase space 2/7 ...` against the spaces that the walks of the process have planned so far. Nothing on these lines enters a report.
+
+Each build folder lists what the project wrote into it in `outputs.txt`, one line an output with the run, the flow script and the corner it was made from. When a run first touches the folder, it removes what earlier runs of the same flow wrote. `char_cell` removes, before its first simulation, every earlier Liberty file of its corners wherever it was written, and its own netlists and tables. A simulating command removes its own report or results file before it runs (`check_path`, `check_disable`, `age_cell`, `discover_arcs`), and a failed characterisation removes the netlists it wrote. So a run that fails leaves no older Liberty file, netlist or report where its own would have been. Every output is written beside its path and renamed onto it, so a failed write leaves no part of a file. Files tracked in the repository (`grids/`, `reports/`) are written only by a command that succeeded and are never removed, since git keeps the last good copy and shows whether a run changed it.
 
 ## Checks that the project owns
 
