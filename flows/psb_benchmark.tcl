@@ -39,9 +39,13 @@ dict for {name waveform} $cases {
     lassign [::zd::psb::shifts [dict get $walked state]] permanent transient
     puts [format "benchmark %s: FST %.3f s, PSB walk %.4f s, %d new phase spaces in %.1f s" $name $fst $psb $fresh $built]
     flush stdout
-    lappend rows [format "| %s | %d, %d new | %.1f | %s | %.3f | %.4f | %s | %.2f | %s, %s | %s, %s |" $name [llength $patterns] $fresh $built \
-                      [expr {$fresh ? [format %.2f [expr {$built / $fresh}]] : "none built"}] $fst $psb \
-                      [::zd::report::figure [expr {$fst / $psb}] 0] $ten_years \
+    set each "none built"
+    if {$fresh} {
+        set each [::zd::report::figure [expr {$built / $fresh}] 2]
+    }
+    lappend rows [format "| %s | %d, %d new | %s | %s | %s | %s | %s | %s | %s, %s | %s, %s |" $name [llength $patterns] $fresh \
+                      [::zd::report::figure $built 1] $each [::zd::report::figure $fst 3] [::zd::report::figure $psb 4] \
+                      [::zd::report::figure [expr {$fst / $psb}] 0] [::zd::report::figure $ten_years 2] \
                       {*}[lmap value [list [dict get $result permanent] [dict get $result transient] $permanent $transient] {
                           ::zd::report::figure $value 4
                       }]]
