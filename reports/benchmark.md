@@ -36,18 +36,18 @@ The 1 h and 1 d rows are `tclsh flows/fst_benchmark.tcl` at commit 56e5528. The 
 
 ## Phase-space engine against the full engine
 
-One device on each engine, from fresh, on the project's trap map and on one core (`taskset -c 7`), by `bin/zulu-drift flows/psb_benchmark.tcl` at commit 1d9a1d5, run in a fresh clone so that its phase spaces were built afresh. `.ci/run`, `flows/scenarios.tcl` and `flows/ageing.tcl` ran on other cores meanwhile. Construction is the time to build each new phase space of the scenario's minute patterns (65,536 points each), without writing and reading it back, and the per-pattern column divides it by the new patterns. The worst case has ten minute patterns, of which two were new, because its stress minute had been built for continuous stress. The Markov pattern is the expected one-minute step of the chain, and its construction includes that recursion over 60,000 ms for every bin. The quasi-frequency reference of P1 = 2/3 with 0.1 s added relaxation has a 175 ms period, so it steps over 7 minute patterns. A PSB day is 1,440 trilinear steps and ten PSB years are 5,256,000. The FST day is one `nbti::run` call.
+One device on each engine, from fresh, on the project's trap map and on one core (`taskset -c 7`), by `bin/zulu-drift flows/psb_benchmark.tcl` at commit 18192c2, run in a fresh clone so that its phase spaces were built afresh, with no other run on the machine. Construction is the time to build each new phase space of the scenario's minute patterns (65,536 points each), without writing and reading it back, and the per-pattern column divides it by the new patterns. The worst case has ten minute patterns, of which two were new, because its stress minute had been built for continuous stress. The Markov pattern is the expected one-minute step of the chain, and its construction includes that recursion over 60,000 ms for every bin. The quasi-frequency reference of P1 = 2/3 with 0.1 s added relaxation has a 175 ms period, so it steps over 7 minute patterns. A PSB day is 1,440 trilinear steps and ten PSB years are 5,256,000. The FST day is one `nbti::run` call.
 
 | scenario | minute patterns | phase-space construction (s) | per pattern (s) | FST per device-day (s) | PSB per device-day (s) | FST over PSB | PSB ten years (s) | FST ΔVth_perm, ΔVth_tran (mV), one day | PSB ΔVth_perm, ΔVth_tran (mV), one day |
 |---|---|---|---|---|---|---|---|---|---|
-| continuous | 1, 1 new | 0.4 | 0.35 | 0.000 | 0.0003 | 0.61 | 0.47 | 2.7559, 6.2858 | 2.7559, 6.2858 |
-| 30s_30s | 1, 1 new | 0.4 | 0.41 | 0.001 | 0.0002 | 2.3 | 0.61 | 2.4327, 4.6708 | 2.4327, 4.9252 |
-| worst_case | 10, 2 new | 0.8 | 0.4 | 0.001 | 0.0005 | 1.2 | 0.75 | 2.3760, 4.6009 | 2.3760, 4.7556 |
-| lumped_p0.5 | 1, 1 new | 0.5 | 0.45 | 40.484 | 0.0004 | 1e+05 | 0.75 | 2.4327, 4.7682 | 2.4327, 4.8057 |
-| markov_p1_2_3_relax | 1, 1 new | 0.4 | 0.36 | 1.275 | 0.0003 | 5e+03 | 0.53 | 2.2281, 4.2061 | 2.2279, 4.1555 |
-| quasi_p1_2_3_relax | 7, 7 new | 3.0 | 0.43 | 0.001 | 0.0006 | 1.2 | 0.73 | 2.2279, 4.2394 | 2.2279, 4.3280 |
+| continuous | 1, 1 new | 0.52 | 0.52 | 2.23e-04 | 4.54e-04 | 0.491 | 0.702 | 2.7559, 6.2858 | 2.7559, 6.2858 |
+| 30s_30s | 1, 1 new | 0.529 | 0.529 | 6.87e-04 | 4.24e-04 | 1.62 | 0.794 | 2.4327, 4.6708 | 2.4327, 4.9252 |
+| worst_case | 10, 2 new | 1.05 | 0.525 | 5.86e-04 | 6.05e-04 | 0.969 | 0.791 | 2.3760, 4.6009 | 2.3760, 4.7556 |
+| lumped_p0.5 | 1, 1 new | 0.48 | 0.48 | 49.699 | 3.61e-04 | 137671 | 0.631 | 2.4327, 4.7682 | 2.4327, 4.8057 |
+| markov_p1_2_3_relax | 1, 1 new | 0.439 | 0.439 | 1.752 | 3.30e-04 | 5309 | 0.777 | 2.2281, 4.2061 | 2.2279, 4.1555 |
+| quasi_p1_2_3_relax | 7, 7 new | 3.21 | 0.459 | 8.20e-04 | 7.08e-04 | 1.16 | 0.759 | 2.2279, 4.2394 | 2.2279, 4.3280 |
 
-The paper reports PSB more than three orders of magnitude faster than a full model that steps every millisecond. We stand there for the waveforms that our full engine must also step millisecond by millisecond. A lumped device-day took 40 s on FST in this run and 0.4 ms on PSB. A day of the binary Markov chain takes 1.3 s on FST, because its runs are 50 ms long on average where a lumped input changes level every other millisecond, and 0.3 ms on PSB. For a periodic waveform our full engine is as fast as PSB or faster, because it composes one cycle into an affine map per bin and raises it in one update, so a day costs about a millisecond. A phase space costs 0.35 to 0.45 s, once per pattern and process, plus the time to write and read it back, so PSB repays it after about a second of FST time: a lumped minute or two, or about a Markov day. Ten years of a device cost PSB 0.5 to 0.75 s, where FST refuses a lumped or Markov waveform past one week.
+The paper reports PSB more than three orders of magnitude faster than a full model that steps every millisecond. We stand there for the waveforms that our full engine must also step millisecond by millisecond. A lumped device-day took 49.7 s on FST in this run and 0.36 ms on PSB. A day of the binary Markov chain takes 1.75 s on FST, because its runs are 50 ms long on average where a lumped input changes level every other millisecond, and 0.33 ms on PSB. For a periodic waveform our full engine is as fast as PSB or faster, because it composes one cycle into an affine map per bin and raises it in one update, so a day costs about a millisecond. A phase space costs 0.44 to 0.53 s, once per pattern and process, plus the time to write and read it back, so PSB repays it after about a second of FST time: a lumped minute or two, or about a Markov day. Ten years of a device cost PSB 0.63 to 0.79 s, where FST refuses a lumped or Markov waveform past one week.
 
 The same flow on the former map (now `uniform_emission`) at commit e65cefa gave 0.75 to 0.9 s a phase space, 104 s for the lumped FST day and 3.6 s for the Markov FST day. The engines did not change between the two runs, so the difference is the machine's speed on the day, which moved the lumped day between 66.5 s and 124 s in earlier runs. On the project's map PSB's one-day ΔVth_tran lies -1.2% to +5.4% from FST's in these rows, against -20% to +21% on the former map.
 
