@@ -222,6 +222,7 @@ proc ::zd::psb::space {runs} {
     variable spaces
     variable built
     variable patterns
+    variable progress
     set cached [list {*}[map_label] $runs]
     if {[dict exists $patterns $cached]} {
         return [dict get $patterns $cached]
@@ -252,7 +253,6 @@ proc ::zd::psb::space {runs} {
     load_space $name $path $key
     set points [expr {[llength $values] / 3}]
     dict set built $name [dict create seconds $seconds points $points runs $runs stressed $stressed]
-    variable progress
     dict incr progress done
     if {[dict get $progress done] > [dict get $progress planned]} {
         dict set progress planned [dict get $progress done]
