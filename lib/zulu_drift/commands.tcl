@@ -524,8 +524,8 @@ proc char_cell {args} {
             }
         }
     }
+    set collected [::zd::char::run $cellnames $cornernames $grids [dict get $values midpoints]]
     if {[catch {
-        set collected [::zd::char::run $cellnames $cornernames $grids [dict get $values midpoints]]
         set results {}
         foreach cornername $cornernames {
             foreach cellname $cellnames {

@@ -653,10 +653,7 @@ proc ::zd::psb::run_scenarios {names durations cases {mapname project}} {
     ::zd::fst::kind $mapname
     set day [::zd::mission::duration 1d]
     foreach text $durations {
-        set ms [::zd::mission::duration $text]
-        if {$ms % $::zd::mission::pattern_ms} {
-            error "scenario duration $text is not a whole number of minutes"
-        }
+        ::zd::mission::duration $text
     }
     set planned [expr {[llength $names] * [llength $durations]}]
     foreach {cellname missionname} $cases {
