@@ -262,7 +262,7 @@ proc ::zd::scenario::check_chain {waveform counted {limit 4.0}} {
 }
 
 # TCL EXPANSION OF THE CHAIN
-# The same states as the extension (src/nbti/nbti.c, "MARKOV CHAIN"): 1
+# The same states as the extension (src/nbti/fst.c, "MARKOV CHAIN"): 1
 # on, 0 off, R from 2 up in the added relaxation with R - 1 ms left.
 
 proc ::zd::scenario::chain_first {waveform key} {

@@ -1400,6 +1400,8 @@ void PsbFree(Registry *registry)
 
 int Psb_Init(Tcl_Interp *interp, Registry *registry)
 {
+    Tcl_InitHashTable(&registry->patterns, TCL_STRING_KEYS);
+    Tcl_InitHashTable(&registry->spaces, TCL_STRING_KEYS);
     Tcl_CreateObjCommand(interp, "::nbti::psb", PsbCmd, registry, NULL);
     Tcl_CreateObjCommand(interp, "::nbti::pattern", PatternCmd, registry, NULL);
     Tcl_CreateObjCommand(interp, "::nbti::space", SpaceCmd, registry, NULL);

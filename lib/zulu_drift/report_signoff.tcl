@@ -1,0 +1,236 @@
+# The sign-off report's summary of signoff's report, by the helpers of
+# report.tcl.
+
+# SIGN-OFF REPORT SUMMARY
+
+proc ::zd::report::median {values} {
+    if {![llength $values]} {
+        error "median of no values"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Counts of VALUES (percent) in the bins below each edge, and past the last.
+proc ::zd::report::histogram {values edges} {
+    set counts [lrepeat [expr {[llength $edges] + 1}] 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+        set bin [llength $edges]
+        set index 0
+        foreach edge $edges {
+            if {$value < $edge} {
+                set bin $index
+                break
+            }
+            incr index
+        }
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return $counts
+}
+
+proc ::zd::report::read_json {path} {
+    package require json
+    set text [::zd::read_text $path "sign-off report"]
+    if {[catch {::json::json2dict $text} report]} {
+        error "sign-off report '$path' is not JSON: $report"
+    }
+    foreach key {verdict checks figures} {
+        if {![dict exists $report $key]} {
+            error "sign-off report '$path' has no '$key'"
+        }
+    }
+    return $report
+}
+
+# Timing types of the arcs of the Liberty files, keyed as sign-off names an
+# arc: CELL/RELATED-PIN, with @WHEN where the arc has a when. An enable and a
+# disable arc of the same side state share a key.
+proc ::zd::report::arc_classes {paths} {
+    if {![llength $paths]} {
+        error "no Liberty file to take the arc classes from"
+    }
+    set classes {}
+    foreach path $paths {
+        foreach library [list [lindex [::zd::kit::read_liberty $path] 1]] {
+            foreach cell [::zd::kit::find_groups [lindex $library 3] cell] {
+                foreach pin [::zd::kit::find_groups [lindex $cell 3] pin] {
+                    foreach timing [::zd::kit::find_groups [lindex $pin 3] timing] {
+                        set statements [lindex $timing 3]
+                        set type combinational
+                        catch {set type [::zd::kit::attribute $statements timing_type]}
+                        set when ""
+                        catch {set when [::zd::kit::attribute $statements when]}
+                        set key "[lindex $cell 2 0]/[::zd::kit::attribute $statements related_pin]-[lindex $pin 2 0]"
+                        if {$when ne ""} {
+                            append key @$when
+                        }
+                        if {![dict exists $classes $key] || $type ni [dict get $classes $key]} {
+                            dict lappend classes $key $type
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $classes
+}
+
+# Relative errors (%) of the delay and slew items of the arcs check, by arc
+# class. An item with several ngspice values is taken against the slowest.
+proc ::zd::report::arc_errors {report classes} {
+    if {![dict exists $report checks arcs items]} {
+        error "sign-off report has no arcs items"
+    }
+    set result {}
+    foreach item [dict get $report checks arcs items] {
+        set name [dict get $item name]
+        if {![regexp {^([^/]+)/([^/]+)/(delay|slew)/([^/]+)/(rise|fall)(/between|/bend[0-9]+)?$} $name -> cell corner kind arc edge where]} {
+            continue
+        }
+        if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} {
+            error "arcs item '$name' has no table_ps or ngspice_ps"
+        }
+        if {![dict exists $classes $cell/$arc]} {
+            error "arcs item '$name' names an arc that no Liberty file holds"
+        }
+        # sign-off does not simulate disable arcs
+        set types [lsearch -all -inline -not -exact [dict get $classes $cell/$arc] three_state_disable]
+        if {[llength $types] != 1} {
+            error "arcs item '$name' names [llength $types] simulated arc types ([join $types {, }])"
+        }
+        set reference [tcl::mathfunc::max {*}[dict get $item ngspice_ps]]
+        if {$reference <= 0} {
+            error "arcs item '$name' has a non-positive ngspice value"
+        }
+        set error [expr {100.0 * ([dict get $item table_ps] - $reference) / $reference}]
+        dict lappend result [lindex $types 0] [list $name $error [dict get $item table_ps] $reference]
+    }
+    if {![llength $result]} {
+        error "sign-off report has no delay or slew items"
+    }
+    return $result
+}
+
+# Rows of a CSV file with the expected header, each split into its fields.
+proc ::zd::report::ReadTable {path header description} {
+    set lines [split [string trim [::zd::read_text $path $description]] \n]
+    if {[lindex $lines 0] ne $header} {
+        error "$description '$path' has an unexpected header"
+    }
+    set count [llength [split $header ,]]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != $count} {
+            error "$description row does not parse: '$line'"
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# Relative errors (%) of the disable check's entries, from its CSV files.
+proc ::zd::report::disable_errors {paths} {
+    set result {}
+    foreach path $paths {
+        foreach fields [ReadTable $path arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct "disable check table"] {
+            lassign $fields arc figure slew load table simulated error
+            if {![string is double -strict $error]} {
+                error "disable check table row does not parse: '[join $fields ,]'"
+            }
+            lappend result [list "[file rootname [file tail $path]] $arc $figure $slew $load" $error $table $simulated]
+        }
+    }
+    if {![llength $result]} {
+        error "the disable check tables hold no entry"
+    }
+    return $result
+}
+
+# Reference rows of one corner: cell -> list of relative errors (%).
+proc ::zd::report::reference_errors {path} {
+    set result {}
+    foreach fields [ReadTable $path cell,arc,timing_type,table,index,own_ps,kit_ps "reference table"] {
+        lassign $fields cell arc type table index own kit
+        if {![string is double -strict $own] || ![string is double -strict $kit] || $kit == 0} {
+            error "reference table row does not parse: '[join $fields ,]'"
+        }
+        dict lappend result "$cell $table" [expr {100.0 * abs($own - $kit) / abs($kit)}]
+    }
+    return $result
+}
+
+proc ::zd::report::signoff_summary {jsonpath referencedir libraries disables path command} {
+    set report [read_json $jsonpath]
+    set classes [arc_classes $libraries]
+    set lines [list "# Sign-off summary" "" \
+        "Generated by flows/signoff_report.tcl from [relative $jsonpath] of [run_label $command]." \
+        "" "Verdict: [dict get $report verdict]" "" \
+        "| check | status | items |" "|---|---|---|"]
+    dict for {check body} [dict get $report checks] {
+        set items [expr {[dict exists $body items] ? [llength [dict get $body items]] : 0}]
+        lappend lines "| $check | [dict get $body status] | $items |"
+    }
+
+    lappend lines "" "## Kit median" "" \
+        "Median error of delays and slews against the kit's tt_025C_1v80 tables (plain netlists, bound 25%)." "" \
+        "| scope | median error (%) | entries |" "|---|---|---|"
+    set figure kit_median_error_fresh_tt_025C_1v80_plain_pct
+    if {![dict exists $report figures $figure]} {
+        error "sign-off report has no $figure"
+    }
+    set rows [reference_errors [file join $referencedir reference.fresh_tt_025C_1v80.csv]]
+    set all {}
+    dict for {key values} $rows {
+        lappend all {*}$values
+    }
+    lappend lines [format "| all cells (sign-off figure) | %s | %d |" [figure [dict get $report figures $figure] 2] [llength $all]]
+    set percell {}
+    dict for {key values} $rows {
+        dict lappend percell [lindex $key 0] {*}$values
+    }
+    foreach cell [lsort [dict keys $percell]] {
+        set values [dict get $percell $cell]
+        lappend lines [format "| %s | %s | %d |" $cell [figure [median $values] 2] [llength $values]]
+    }
+    foreach key [lsort [dict keys $rows]] {
+        set values [dict get $rows $key]
+        lappend lines [format "| %s | %s | %d |" $key [figure [median $values] 2] [llength $values]]
+    }
+
+    set edges {0.5 1 2 3 4 5}
+    lappend lines "" "## Error histogram per arc class" "" \
+        "Combinational and three_state_enable entries are the delay and slew items of sign-off's arcs check, on grid points, between them and at bends, against its own ngspice runs." \
+        "Sign-off does not simulate three_state_disable arcs, so their entries come from the project's disable check (reports/disable.txt), on grid points and between them." \
+        "Errors are in percent of the ngspice value." "" \
+        "| class | items | <0.5 | 0.5-1 | 1-2 | 2-3 | 3-4 | 4-5 | >=5 | worst item | worst (%) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"
+    set errors [arc_errors $report $classes]
+    dict set errors three_state_disable [disable_errors $disables]
+    foreach class [lsort -unique [concat {*}[dict values $classes]]] {
+        if {![dict exists $errors $class]} {
+            error "the Liberty files hold $class arcs, but no checked entry of that class"
+        }
+    }
+    dict for {class items} $errors {
+        set magnitudes [lmap item $items {expr {abs([lindex $item 1])}}]
+        set worst [lindex [lsort -real -decreasing -index 1 [lmap item $items {list [lindex $item 0] [expr {abs([lindex $item 1])}]}]] 0]
+        lappend lines [format "| %s | %d | %s | %s | %s |" $class [llength $items] \
+            [join [histogram $magnitudes $edges] " | "] [lindex $worst 0] [figure [lindex $worst 1] 2]]
+    }
+    WriteLines $path $lines
+}

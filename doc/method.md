@@ -113,7 +113,9 @@ A lumped waveform gets its expected minutes instead of seeded ones, because one 
 
 ## Full switching-trap engine
 
-The full switching-trap (FST) engine is the reference that the phase-space engine will be judged against. Its arithmetic is a C extension (`src/nbti/nbti.c`), built with Tcl stubs into `build/nbti` by `make nbti`, which `make library`, `make check` and `make tests` run first. The Tcl side (`lib/zulu_drift/fst.tcl`) generates and reads the trap map and runs `age_cell`.
+The full switching-trap (FST) engine is the reference that the phase-space engine will be judged against. Its arithmetic is a C extension (`src/nbti/fst.c`), built with Tcl stubs into `build/nbti` by `make nbti`, which `make library`, `make check` and `make tests` run first. The Tcl side (`lib/zulu_drift/fst.tcl`) generates and reads the trap map and runs `age_cell`.
+
+The extension's files form a tree: `nbti.c` holds the package's one init, which registers the map commands (`map.c`, with `map.h`: the trap map, its registry and the occupancy helpers), the full engine's commands (`fst.c`) and the phase-space engine's commands (`psb.c`). The two engines call `map.c` and never each other.
 
 ### Trap map
 
