@@ -530,3 +530,58 @@ Main at 019ef27 was run as a new user would run it, on the main job and with bad
      - serious
      - a duration must be a whole number of minutes, and one that is not is refused with the whole minutes either side named; ms is a unit under the same rule, and a zero duration is refused as zero
      - ``mission-1.8`` (``60000ms`` accepted, ``60001ms`` refused), ``mission-1.10`` (``90s``), ``mission-1.11``, ``mission-1.5`` (``0ms`` refused as zero), ``mission-1.9``, ``mission-1.13``, ``psb-8.2``
+
+Review of the ageing commands, at 75b0ad3
+-----------------------------------------
+
+Main at 75b0ad3 was tried as a new user would, with 32 probes on the ageing commands; two gave a wrong result and eight a weak one. The mission defined twice and the stale output after a failed run are in the review of the command layer above; these are the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - ``psb/axes.txt`` with every other ``stress_time`` value kept (32 of 64, the end line kept) was read, and ``age_cell inv_1 -mission balanced`` exited 0 with 15.798 mV in place of 18.259 mV; a cut H line failed only in the walk, as "trajectory leaves the H axis"
+     - serious
+     - the axes reader checks each axis against the counts that ``make_axes`` uses, that it starts at 0 and rises, that the scaled axis ends at 1, that the stress-time axis ends at the stress time of the permanent top on the map in use, and that the H axis reaches the widest H that the measure can return, each error naming the file and line; the map and digest check names its line too
+     - ``psb-5.12`` (one point short), ``psb-5.13`` (thinned to 32), ``psb-5.14`` (two values out of order), ``psb-5.15``, ``psb-5.16`` (a cut H line), ``psb-5.17`` (the H axis a part in 1e12 below the widest H, and at it), ``psb-5.18``, ``psb-5.9``
+   * - 2
+     - ``age_cell inv_1 -mission one -mission two`` took the second mission without a word
+     - minor
+     - the command table's option reader reads every option word first and refuses one given twice, flags included, naming both, before either value is checked
+     - ``commands-2.12`` (``-mission``, a flag and ``-corner`` twice), ``commands-2.13``
+   * - 3
+     - ``-frequency {A 1e400}`` and ``-temperature 1e400`` were taken as Inf
+     - minor
+     - the project's number reader takes a number only where it is finite as a double, and names a number past the largest double as such; it reads the numbers of scripts, missions, maps, axes files and grid files, and the extension refuses a value of a phase-space file that is not finite
+     - ``mission-2.27`` (1e308 taken, 1e400 refused), ``commands-2.14`` (1e308, 1e400, -1e400, and -1e308 refused as not positive), ``psb-5.19`` (axes), ``psb-5.3b`` (a phase-space value), ``fst-4.10b`` (a map amplitude)
+   * - 4
+     - an input held at probability 0 or 1 was lumped, so the full engine refused a ten-year mission of it though its waveform never changes
+     - minor
+     - an input at probability 0 or 1, by ``-probability`` or ``-default_probability``, is a constant source, as the float level already was; its stream stays unused, so the other inputs draw as before
+     - ``mission-3.17``, ``mission-3.18``, ``fst-5.8`` (inv_1 ten years with A at 0 on the full engine gives the map's continuous-stress shift within 1e-9; A at 1 gives zero)
+   * - 5
+     - ``run_scenarios -missions {inv_1 balanced}`` ran all 38 scenarios before it refused the ten-year mission, and ``-missions {inv_1}`` was refused as "not a list of pin and value pairs"
+     - serious
+     - every duration and CELL MISSION pair is checked before the first run: the pairs, each cell discovered, each mission defined, at the map's temperature, applicable to its cell and no longer than one day; ``-missions`` asks for CELL MISSION pairs
+     - ``scenario-1.10`` (fails with no output at all), ``scenario-1.11``
+   * - 6
+     - a 1e-9 Hz input was refused as "does not repeat on a whole millisecond within 60 minutes", while the cause is a period longer than 60 minutes
+     - minor
+     - a period longer than 60 minutes is refused as such, with the period in its largest unit
+     - ``mission-3.16`` (1e-9 Hz, and 0.000277 Hz, a period of 1.003 h, just past the limit), ``mission-3.15``
+   * - 7
+     - a one-week lumped FST run took about 260 s and printed one line at its end
+     - minor
+     - a drawn run longer than a day is stepped a simulated day at a time, and with ``-progress`` the extension prints a line after each day with the day, the run's days and the shifts at the day's end; ``age_cell -engine fst`` labels its runs. A periodic run raises whole cycles in one update and has no days to report
+     - ``fst-2.15`` (a day and a minute: two lines, the day-1 shifts equal to a one-day run, the result equal to the run without lines and to the run cut at the day), ``fst-2.16``, ``fst-2.17``, ``fst-2.18``; the lines of a one-week lumped run of inv_1 in the closing note of this issue
+   * - 8
+     - ``lib/zulu_drift/report.tcl`` was the largest Tcl file and every ageing issue adds a report to it; in ``src/nbti`` the two C files called each other
+     - minor
+     - the scenario report and the sign-off summary are in ``report_scenarios.tcl`` and ``report_signoff.tcl`` beside ``report.tcl``, which keeps the shared helpers; the map and occupancy code is in ``map.c`` with ``map.h``, the full engine in ``fst.c``, and ``nbti.c`` holds the one init that registers the map's, the full engine's and the phase-space engine's commands, so the files form a tree. No behaviour changed
+     - the whole test suite before and after the layout step, with the same count of tests and no failure; ``duplicates --change`` on that step

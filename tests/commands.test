@@ -101,6 +101,28 @@ test commands-2.11 {char_cell of a cell not yet discovered fails before any run}
         [file exists [file join $dir runs]]
 } -result {1 {discover_arcs nand3_1 must run before its characterisation} 0}
 
+test commands-2.12 {an option given twice is refused with both values, before either is checked} -body {
+    lmap words {
+        {age_cell inv_1 -mission one -mission two}
+        {age_cell inv_1 -mission one -list_refused -list_refused}
+        {check_disable -corner fresh_tt_025C_1v80 -corner fresh_tt_125C_1v80}
+    } {
+        catch {{*}$words} message
+        lindex [split $message \n] 0
+    }
+} -result {{age_cell: option '-mission' is given twice, as '-mission one' and '-mission two'} {age_cell: option '-list_refused' is given twice, as '-list_refused' and '-list_refused'} {check_disable: option '-corner' is given twice, as '-corner fresh_tt_025C_1v80' and '-corner fresh_tt_125C_1v80'}}
+
+test commands-2.13 {each option once is taken, in any order} -body {
+    dict get [::zd::commands::parse check_path [list -load 0.01 [file join $root designs path_ci.v] -slew 0.1 -corner fresh_tt_025C_1v80]] slew
+} -result {0.1}
+
+test commands-2.14 {a number of 1e308 is taken and one of 1e400 is refused as not finite} -body {
+    list [::zd::commands::check_value positive 1e308] \
+        [catch {::zd::commands::check_value positive 1e400} message] $message \
+        [catch {::zd::commands::check_value number -1e400} message] $message \
+        [catch {::zd::commands::check_value positive -1e308} message] $message
+} -result {{} 1 {'1e400' is not a finite positive number: it lies past the largest double, 1.8e308} 1 {'-1e400' is not a finite number: it lies past the largest double, 1.8e308} 1 {'-1e308' is not a positive number}}
+
 # COMMITTED GRIDS
 
 test commands-3.1 {refine_grid without -corner fails and leaves the committed grid as it is} -body {

@@ -403,6 +403,60 @@ test fst-2.14 {-every must divide the run and is not taken with -track} -body {
         [catch {::nbti::run $mapname {class periodic cycle 1 runs {1 1}} 0 120000 -every 0} three] $three
 } -result {1 {duration 120001 ms is not a whole number of -every 60000 ms} 1 {-every and -track are not taken together} 1 {-every '0' ms is not a positive whole number}}
 
+# PROGRESS
+# The extension writes its day lines to the process's standard output,
+# which tcltest does not see, so they are read from another tclsh.
+
+proc progress_run {body} {
+    set script [file join $::zd::builddir progress.tcl]
+    set handle [open $script w]
+    puts $handle [list load [::zd::fst::library_path] Nbti]
+    puts $handle {::nbti::map create onebin {10.0} {100.0} {2.0} {1.0}}
+    puts $handle {set lumped {class lumped seed 1 cycle 1 variables A truth {0 1} sources {A {kind lumped probability 0.5 stream 0}}}}
+    puts $handle $body
+    close $handle
+    return [exec [info nameofexecutable] $script]
+}
+
+test fst-2.15 {a lumped run of a day and a minute prints one line a simulated day, with the shifts of a one-day run at day 1} -body {
+    set lines [split [progress_run {
+        set whole [::nbti::run onebin $lumped 0 86460000 -progress "fst test"]
+        set plain [::nbti::run onebin $lumped 0 86460000]
+        set day [::nbti::run onebin $lumped 0 86400000]
+        set rest [::nbti::run onebin $lumped 86400000 60000 -occupancy [dict get $day occupancy]]
+        puts [format "day %#.4g %#.4g" [dict get $day permanent] [dict get $day transient]]
+        puts [list [expr {[dict get $whole transient] == [dict get $plain transient]}] \
+                  [expr {[dict get $whole transient] == [dict get $rest transient]}]]
+    }] \n]
+    lassign [regexp -inline {ΔVth_perm (\S+) mV, ΔVth_tran (\S+) mV} [lindex $lines 0]] - perm tran
+    list [llength $lines] [regsub {, Δ.*} [lindex $lines 0] {}] [regsub {, Δ.*} [lindex $lines 1] {}] \
+        [expr {[lindex $lines 2] eq "day $perm $tran"}] [lindex $lines 3]
+} -result {4 {fst test: day 1/2 simulated} {fst test: day 2/2 simulated} 1 {1 1}}
+
+test fst-2.16 {a drawn run of one day, and a periodic run of two days, print no day line} -body {
+    progress_run {
+        ::nbti::run onebin $lumped 0 86400000 -progress "one day"
+        ::nbti::run onebin {class periodic cycle 70 runs {1 30 0 40}} 0 172800000 -progress "periodic"
+        puts done
+    }
+} -result {done}
+
+test fst-2.17 {with -every the day lines carry the shifts of the boundaries at each day's end} -body {
+    set lines [split [progress_run {
+        set every [::nbti::run onebin $lumped 0 86460000 -every 60000 -progress "every"]
+        foreach index {1439 1440} {
+            puts [format "%#.4g %#.4g" {*}[lindex [dict get $every boundaries] $index]]
+        }
+    }] \n]
+    lmap line [lrange $lines 0 1] expected [lrange $lines 2 3] {
+        expr {[regexp {ΔVth_perm (\S+) mV, ΔVth_tran (\S+) mV} $line - perm tran] && "$perm $tran" eq $expected}
+    }
+} -result {1 1}
+
+test fst-2.18 {an empty progress label is refused} -body {
+    ::nbti::run $mapname {class periodic cycle 1 runs {1 1}} 0 60000 -progress {}
+} -returnCodes error -result {-progress takes a label of 1 to 256 bytes}
+
 # EXPANSION
 
 test fst-3.1 {C and Tcl expansions of lumped descriptions give the same bits over 100,000 ms} -body {
@@ -519,6 +573,11 @@ test fst-4.10 {a garbled amplitude is refused with its line} -body {
     ::zd::fst::read_map $path
 } -returnCodes error -match glob -result {trap map *garbled.txt line 18: '0.0x1' is not a number}
 
+test fst-4.10b {an amplitude past the largest double is refused as not finite with its line} -body {
+    set path [map_variant overflow.txt {regsub {(\ntransient 3 \S+) \S+} $text {\1 1e400}}]
+    ::zd::fst::read_map $path
+} -returnCodes error -match glob -result {trap map *overflow.txt line 18: '1e400' is not a finite number: it lies past the largest double, 1.8e308}
+
 test fst-4.11 {a map cut short is refused} -body {
     set path [map_variant cut.txt {string range $text 0 [expr {[string first "\ntransient 40 " $text] - 1}]}]
     ::zd::fst::read_map $path
@@ -614,6 +673,17 @@ test fst-5.6 {age_cell writes one line per device} -body {
     age_cell nand3_1 -mission clock_10hz_25pct -engine fst
     split [string trim [read_text [file join $root build tests fst ageing nand3_1 clock_10hz_25pct.fst.csv]]] \n
 } -match glob -result {device,class,permanent_mV,transient_mV,total_mV,last_minute_peak_mV XPA,periodic,* XPB,periodic,* XPC,periodic,*}
+
+test fst-5.8 {a ten-year mission with A held at 0 runs on the full engine and gives the continuous-stress shift} -body {
+    define_mission held_low -duration 10y -temperature 125 -probability {A 0} -seed 1
+    define_mission held_high -duration 10y -temperature 125 -probability {A 1} -seed 1
+    set low [lindex [age_cell inv_1 -mission held_low -engine fst] 0]
+    set high [lindex [age_cell inv_1 -mission held_high -engine fst] 0]
+    lassign [::zd::fst::continuous_shift [dict get $map tauc] [dict get $map transient] [dict get $map permanent] 315360000.0] perm tran
+    list [dict get $low class] [expr {abs([dict get $low permanent] - $perm) <= 1e-9 * $perm}] \
+        [expr {abs([dict get $low transient] - $tran) <= 1e-9 * $tran}] \
+        [dict get $high class] [dict get $high total]
+} -result {periodic 1 1 periodic 0.0}
 
 test fst-5.7 {an unknown engine is refused} -body {
     age_cell inv_1 -mission clock_10hz_25pct -engine trap

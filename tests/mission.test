@@ -190,6 +190,13 @@ test mission-2.23 {a pin with a probability and a duty cycle under a frequency f
     define_mission mixed -duration 1h -temperature 125 -probability {A 0.5} -frequency {* 10} -duty {* 0.25 A 0.5}
 } -returnCodes error -result {define_mission mixed: pin A has both a probability and a duty cycle}
 
+test mission-2.27 {a temperature or frequency of 1e308 is a number, and 1e400 is refused as not finite} -body {
+    list [dict get [applied {-duration 1h -temperature 1e308 -default_probability 0.5}] mission] \
+        [catch {applied {-duration 1h -temperature 1e400 -default_probability 0.5}} one] $one \
+        [catch {applied {-duration 1h -temperature 125 -frequency {A 1e400} -duty {A 0.5}}} two] $two
+} -result {test 1 {define_mission: -temperature: '1e400' is not a finite number: it lies past the largest double, 1.8e308
+usage: define_mission NAME -duration TIME -temperature C ?-probability {PIN P ...}? ?-default_probability P? ?-frequency {PIN HZ ...}? ?-duty {PIN D ...}? ?-float_high P? ?-seed N?} 1 {-frequency A: '1e400' is not a finite number: it lies past the largest double, 1.8e308}}
+
 test mission-2.19 {pin * in -probability is refused, since -default_probability gives it} -body {
     define_mission star -duration 1h -temperature 125 -probability {* 0.5}
 } -returnCodes error -result {define_mission star: -probability names pin *, which -default_probability gives}
@@ -275,6 +282,24 @@ test mission-3.14 {3 Hz keeps its period: 333, 334 and 333 ms, closing on 1 s} -
 test mission-3.15 {a frequency that does not repeat on a whole millisecond within 60 minutes is refused} -body {
     applied {-duration 1h -temperature 125 -frequency {A 0.0167} -duty {A 0.5}}
 } -returnCodes error -result {mission test on cellx: input A at 0.0167 Hz does not repeat on a whole millisecond within 60 minutes}
+
+test mission-3.16 {a period longer than 60 minutes is refused as such, one just past the limit too} -body {
+    lmap hz {1e-9 0.000277} {
+        catch {applied [list -duration 1h -temperature 125 -frequency [list A $hz] -duty {A 0.5}]} message
+        set message
+    }
+} -result {{mission test on cellx: input A at 1e-09 Hz has a period of 31.71 y, longer than the 60 minutes within which a periodic input must repeat} {mission test on cellx: input A at 0.000277 Hz has a period of 1.003 h, longer than the 60 minutes within which a periodic input must repeat}}
+
+test mission-3.17 {an input at probability 0 or 1 is a constant, and the other inputs keep their streams} -body {
+    set sources [dict get [applied {-duration 1h -temperature 125 -probability {A 0 B 0.5 C 1}} {A B C}] sources]
+    set defaulted [dict get [applied {-duration 1h -temperature 125 -default_probability 1} {A B}] sources]
+    list [dict get $sources A] [dict get $sources B] [dict get $sources C] $defaulted
+} -result {{kind constant level 0} {kind lumped probability 0.5 stream 1} {kind constant level 1} {A {kind constant level 1} B {kind constant level 1}}}
+
+test mission-3.18 {an input held at 0 under a ten-year mission gives a waveform without lumped sources} -body {
+    set applied [applied {-duration 10y -temperature 125 -probability {A 0}}]
+    dict get [::zd::waveform::build {variables A truth {1 0}} $applied] class
+} -result {periodic}
 
 # SEEDED GENERATOR
 

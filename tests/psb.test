@@ -338,7 +338,7 @@ test psb-5.1 {a phase space is read back with the key of its pattern and axes} -
     ::zd::psb::load_space again $space_file [::zd::psb::space_key {1 60000}]
 } -result again
 
-test psb-5.8 {a phase space read back from its file steps every tried grid point exactly as the space built} -body {
+test psb-5.1b {a phase space read back from its file steps every tried grid point exactly as the space built} -body {
     set axes [::zd::psb::current_axes]
     set name [::zd::psb::space {1 60000}]
     ::nbti::pattern create rebuilt $mapname {1 60000}
@@ -372,6 +372,14 @@ test psb-5.3 {a garbled value fails with its file and line} -body {
     ::zd::psb::load_space bad $path [::zd::psb::space_key {1 60000}]
 } -returnCodes error -match glob -result {phase space *broken_space.txt line 11: '1.2.3' is not a non-negative number}
 
+test psb-5.3b {a value past the largest double fails as not finite with its file and line} -body {
+    set lines [split $space_text \n]
+    set line [lindex $lines 10]
+    lset line 5 1e400
+    set path [broken_space [lindex $lines 10] $line]
+    ::zd::psb::load_space bad $path [::zd::psb::space_key {1 60000}]
+} -returnCodes error -match glob -result {phase space *broken_space.txt line 11: '1e400' is not a finite non-negative number: it lies past the largest double, 1.8e308}
+
 test psb-5.4 {a phase space cut short fails} -body {
     ::zd::psb::load_space bad [broken_space "\nend" ""] [::zd::psb::space_key {1 60000}]
 } -returnCodes error -match glob -result {phase space *broken_space.txt has no end line, so it is cut short}
@@ -394,6 +402,72 @@ test psb-5.7 {garbled or missing axes fail with the file and line} -body {
     close $handle
     list [catch {::zd::psb::read_axes $path} one] $one [catch {::zd::psb::read_axes $path.none} two] $two
 } -match glob -result {1 {phase-space axes *axes.txt line 5: 'one*' is not a non-negative number} 1 {phase-space axes file '*axes.txt.none' does not exist}}
+
+# The axes file with the values of line KEY passed through TRANSFORM (a
+# lambda on the list of values), written to the build folder.
+proc changed_axes {key transform} {
+    set lines {}
+    foreach line [split $::axes_text \n] {
+        if {[lindex $line 0] eq $key} {
+            set line [concat $key [apply $transform [lrange $line 1 end]]]
+        }
+        lappend lines $line
+    }
+    set path [file join $::zd::builddir axes_$key.txt]
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+proc axes_error {key transform} {
+    catch {::zd::psb::read_axes [changed_axes $key $transform]} message
+    return [regsub {^phase-space axes \S+ } $message {}]
+}
+
+test psb-5.12 {a stress-time axis one point short fails with the file and line} -body {
+    axes_error stress_time {values {lreplace $values 5 5}}
+} -result {line 8: the stress_time axis holds 63 points, where the axes are made with 64}
+
+test psb-5.13 {a stress-time axis thinned to every other point, its end kept, fails} -body {
+    axes_error stress_time {values {
+        set kept {}
+        foreach {even odd} $values {lappend kept $even}
+        lset kept end [lindex $values end]
+    }}
+} -result {line 8: the stress_time axis holds 32 points, where the axes are made with 64}
+
+test psb-5.14 {a stress-time value out of order fails with the point} -body {
+    axes_error stress_time {values {
+        set swapped [lindex $values 10]
+        lset values 10 [lindex $values 11]
+        lset values 11 $swapped
+    }}
+} -match glob -result {line 8: the stress_time axis does not rise at point 12, * after *}
+
+test psb-5.15 {an axis that starts above 0 fails} -body {
+    axes_error scaled {values {lset values 0 0.0005}}
+} -result {line 9: the scaled axis starts at 0.0005, not at 0}
+
+test psb-5.16 {an H line cut short names the axes file, not the walk} -body {
+    axes_error healability {values {lrange $values 0 end-3}}
+} -result {line 10: the healability axis holds 13 points, where the axes are made with 16}
+
+test psb-5.17 {an H axis that ends just below the widest H of the measure fails, and one at it is read} -body {
+    set widest [::zd::psb::widest_h]
+    set low [axes_error healability [list values [format {lset values end %.17g} [expr {$widest * (1 - 1e-12)}]]]]
+    set at [::zd::psb::read_axes [changed_axes healability [list values [format {lset values end %.17g} $widest]]]]
+    list [regsub {ends at \S+ decades} $low {ends at X decades}] [expr {[lindex [dict get $at healability] end] == $widest}]
+} -match glob -result {{line 10: the healability axis ends at X decades, below the widest H that the measure returns on this map, *} 1}
+
+test psb-5.18 {a stress-time axis that ends short of the permanent top fails} -body {
+    axes_error stress_time {values {lset values end [expr {[lindex $values end] * 0.999}]}}
+} -match glob -result {line 8: the stress_time axis ends at * s, where the permanent top 14.85* mV on this map needs * s}
+
+test psb-5.19 {a value past the largest double fails as not finite, and 1e308 is read as a number and then found past the map} -body {
+    list [axes_error permanent_top {values {list 1e400}}] \
+        [axes_error permanent_top {values {list 1e308}}]
+} -result {{line 5: '1e400' is not a finite non-negative number: it lies past the largest double, 1.8e308} {line 5: a permanent shift of 1e+308 mV is beyond the 53.348 mV the map holds}}
 
 test psb-5.8 {the committed axes of each map are what their generator gives from the committed calibration} -body {
     set misses {}
@@ -431,7 +505,7 @@ test psb-5.9 {axes and a phase space of another map are refused with the file na
     puts -nonewline $handle [regsub {map_digest [0-9a-f]+} $axes_text {map_digest 0123456789abcdef0123456789abcdef}]
     close $handle
     lappend results [catch {::zd::psb::read_axes $digest} message] [regsub {^phase-space axes \S+ } $message {}]
-} -match glob -result {1 {phase-space axes *axes_other.txt were made for the trap map uniform_emission of digest *, and the map in use is project of digest *} 1 {were made for the trap map project of digest 0123456789abcdef0123456789abcdef, and the map in use is project of digest *}}
+} -match glob -result {1 {phase-space axes *axes_other.txt line 3: made for the trap map uniform_emission of digest *, and the map in use is project of digest *} 1 {line 3: made for the trap map project of digest 0123456789abcdef0123456789abcdef, and the map in use is project of digest *}}
 
 test psb-5.10 {one pattern on two maps in one process gives two spaces, each refused under the other map} -body {
     set project_space [::zd::psb::space {1 30000 0 30000}]

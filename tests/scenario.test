@@ -35,6 +35,26 @@ test scenario-1.9 {one progress line a scenario run, counted against the runs pl
     set ::zd::psb::results $saved
 } -match regexp -output {^(psb phase space [^\n]*\n)*scenario 1/4 project continuous 1min: PSB [^\n]*\n(psb phase space [^\n]*\n)*scenario 2/4 project continuous 2min: PSB [^\n]*\n(psb phase space [^\n]*\n)*scenario 3/4 project 30s_30s 1min: PSB [^\n]*\nscenario 4/4 project 30s_30s 2min: PSB [^\n]*\n$}
 
+test scenario-1.10 {a ten-year mission is refused before any scenario runs} -setup {
+    load_cell inv_1
+    source [file join $root missions balanced.tcl]
+    set saved $::zd::psb::results
+} -body {
+    list [catch {run_scenarios -missions {inv_1 balanced}} message] $message
+} -cleanup {
+    set ::zd::psb::results $saved
+} -output {} -result {1 {run_scenarios: mission balanced lasts 10y, where the study compares the engines over one day at most}}
+
+test scenario-1.11 {-missions of a cell alone asks for CELL MISSION pairs, and an undefined mission or undiscovered cell is named, all before any run} -setup {
+    load_cell inv_1
+    source [file join $root missions balanced_1h.tcl]
+} -body {
+    lmap missions {{inv_1} {inv_1 nomission} {inv_9 balanced_1h}} {
+        catch {run_scenarios -missions $missions} message
+        lindex [split $message \n] 0
+    }
+} -output {} -match glob -result {{run_scenarios: -missions: 'inv_1' is not a list of CELL MISSION pairs} {run_scenarios: -missions: mission 'nomission' is not defined (define_mission defines it first; defined: *balanced_1h*)} {run_scenarios: -missions: cell inv_9 is not discovered (discover_arcs inv_9 first)}}
+
 test scenario-1.3 {the frequency and duty builder refuses a duty of 0 or 1 and takes one just inside} -body {
     list [catch {::zd::scenario::frequency_duty 1 0} zero] $zero \
         [catch {::zd::scenario::frequency_duty 1 1} one] $one \

@@ -58,8 +58,8 @@ proc ::zd::char::read_grid {path} {
         }
         set values [lrange $words 1 end]
         foreach value $values {
-            if {![string is double -strict $value] || $value <= 0} {
-                error "$path line $number: $key value '$value' is not a positive number"
+            if {![::zd::spice::is_number $value] || $value <= 0} {
+                error "$path line $number: $key value [::zd::spice::not_number $value {positive number}]"
             }
         }
         if {[catch {::zd::table::check_axis $values $key} message]} {

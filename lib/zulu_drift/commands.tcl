@@ -145,7 +145,7 @@ namespace eval ::zd::commands {
             options {
                 -durations {{{TIME ...}} durations {1h 1d 1w}}
                 -scenarios {{{NAME ...}} scenarios all}
-                -missions {{{CELL MISSION ...}} pairs {}}
+                -missions {{{CELL MISSION ...}} missions {}}
                 -map {NAME map project}
             }
         }
@@ -242,7 +242,7 @@ proc ::zd::commands::check_value {kind value} {
         }
         positive {
             if {![::zd::spice::is_number $value] || $value <= 0} {
-                error "'$value' is not a positive number"
+                error [::zd::spice::not_number $value "positive number"]
             }
         }
         cell - cells - corner - corners {
@@ -264,7 +264,7 @@ proc ::zd::commands::check_value {kind value} {
         }
         number {
             if {![::zd::spice::is_number $value]} {
-                error "'$value' is not a number"
+                error [::zd::spice::not_number $value number]
             }
         }
         probability {
@@ -281,6 +281,17 @@ proc ::zd::commands::check_value {kind value} {
         pairs {
             if {[catch {llength $value} count] || $count == 0 || $count % 2} {
                 error "'$value' is not a list of pin and value pairs"
+            }
+        }
+        missions {
+            if {[catch {llength $value} count] || $count % 2} {
+                error "'$value' is not a list of CELL MISSION pairs"
+            }
+            foreach {cellname missionname} $value {
+                if {![dict exists $::zd::discovered $cellname stress]} {
+                    error "cell $cellname is not discovered (discover_arcs $cellname first)"
+                }
+                check_value mission $missionname
             }
         }
         durations {
@@ -337,7 +348,9 @@ proc ::zd::commands::parse {name words} {
         error "$name: $message\nusage: [::zd::commands::usage $name]"
     }} $name]
     set options [dict get $spec options]
-    set values {}
+    # the words first, so that an option given twice is named before the
+    # value of either is checked
+    set given {}
     set positional {}
     while {[llength $words]} {
         set words [lassign $words word]
@@ -348,20 +361,29 @@ proc ::zd::commands::parse {name words} {
         if {![dict exists $options $word]} {
             {*}$fail "unknown option '$word'"
         }
-        lassign [dict get $options $word] display kind
-        set key [string range $word 1 end]
+        set kind [lindex [dict get $options $word] 1]
         if {$kind eq "flag"} {
-            dict set values $key 1
-            continue
-        }
-        if {![llength $words]} {
+            set value 1
+            set shown $word
+        } elseif {![llength $words]} {
             {*}$fail "option '$word' needs a value"
+        } else {
+            set words [lassign $words value]
+            set shown [list $word $value]
         }
-        set words [lassign $words value]
-        if {[catch {check_value $kind $value} message]} {
+        if {[dict exists $given $word]} {
+            {*}$fail "option '$word' is given twice, as '[lindex [dict get $given $word] 1]' and '$shown'"
+        }
+        dict set given $word [list $value $shown]
+    }
+    set values {}
+    dict for {word item} $given {
+        set kind [lindex [dict get $options $word] 1]
+        set value [lindex $item 0]
+        if {$kind ne "flag" && [catch {check_value $kind $value} message]} {
             {*}$fail "$word: $message"
         }
-        dict set values $key $value
+        dict set values [string range $word 1 end] $value
     }
     dict for {word option} $options {
         lassign $option display kind default
@@ -658,21 +680,14 @@ proc check_mapping {args} {
 
 proc run_scenarios {args} {
     set values [::zd::commands::parse run_scenarios $args]
-    set cases {}
-    foreach {cellname missionname} [dict get $values missions] {
-        if {![dict exists $::zd::discovered $cellname stress]} {
-            error "run_scenarios: $cellname is not discovered (discover_arcs $cellname first)"
-        }
-        if {![dict exists $::zd::missions $missionname]} {
-            error "run_scenarios: mission '$missionname' is not defined"
-        }
-        lappend cases $cellname $missionname
-    }
     set names [dict get $values scenarios]
     if {$names eq "all"} {
         set names [::zd::scenario::names]
     }
-    return [::zd::psb::run_scenarios $names [dict get $values durations] $cases [dict get $values map]]
+    if {[catch {::zd::psb::check_scenarios [dict get $values durations] [dict get $values missions]} message]} {
+        error "run_scenarios: $message"
+    }
+    return [::zd::psb::run_scenarios $names [dict get $values durations] [dict get $values missions] [dict get $values map]]
 }
 
 proc report_counts {args} {

@@ -404,7 +404,7 @@ proc ::zd::fst::read_map {path} {
         if {$numeric} {
             foreach value $words {
                 if {![::zd::spice::is_number $value]} {
-                    error "$where: '$value' is not a number"
+                    error "$where: [::zd::spice::not_number $value number]"
                 }
             }
         }
@@ -595,7 +595,8 @@ proc ::zd::fst::age {cellname missionname} {
         }
         if {![dict exists $done $waveform]} {
             set started [clock microseconds]
-            set result [::nbti::run $map $waveform 0 $duration -track $minute_ms]
+            set result [::nbti::run $map $waveform 0 $duration -track $minute_ms \
+                            -progress "fst $cellname $devicename $missionname"]
             set seconds [expr {([clock microseconds] - $started) / 1e6}]
             dict set done $waveform [dict create permanent [dict get $result permanent] \
                 transient [dict get $result transient] peak [dict get $result peak] \

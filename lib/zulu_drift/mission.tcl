@@ -57,7 +57,7 @@ proc ::zd::mission::pairs {option text kind} {
 
 proc ::zd::mission::check {kind value} {
     if {![::zd::spice::is_number $value]} {
-        error "'$value' is not a number"
+        error [::zd::spice::not_number $value number]
     }
     switch -- $kind {
         probability {
@@ -167,6 +167,11 @@ proc ::zd::mission::periodic_source {pin frequency duty} {
     variable pattern_ms
     variable patterns_most
     set longest [expr {$patterns_most * $pattern_ms}]
+    set period [expr {1000.0 / $frequency}]
+    if {$period > $longest + 1e-6} {
+        error [format "input %s at %g Hz has a period of %s, longer than the %d minutes within which a periodic input must repeat" \
+                   $pin $frequency [period_text $period] $patterns_most]
+    }
     for {set periods 1} {$periods * 1000.0 / $frequency <= $longest + 1e-6} {incr periods} {
         set exact [expr {$periods * 1000.0 / $frequency}]
         if {abs($exact - round($exact)) <= 1e-6} {
@@ -177,6 +182,19 @@ proc ::zd::mission::periodic_source {pin frequency duty} {
     }
     error [format "input %s at %g Hz does not repeat on a whole millisecond within %d minutes" \
                $pin $frequency $patterns_most]
+}
+
+# A period of MS milliseconds to four digits, in the largest unit that
+# keeps it at 1 or more.
+proc ::zd::mission::period_text {ms} {
+    variable units
+    set best ms
+    foreach unit {s min h d y} {
+        if {$ms >= [dict get $units $unit]} {
+            set best $unit
+        }
+    }
+    return "[format %.4g [expr {$ms / [dict get $units $best]}]] $best"
 }
 
 proc ::zd::mission::period_start {source index} {
@@ -210,10 +228,11 @@ proc ::zd::mission::periodic_level {source time} {
 }
 
 # Each input of CELLNAME as a source of the 1 ms base: periodic (see
-# periodic_source) or lumped {kind lumped probability P stream S}. The
+# periodic_source), lumped {kind lumped probability P stream S}, or
+# constant {kind constant level L} where its probability is 0 or 1. The
 # three-state output, if any, is a lumped source with the float_high
 # probability, or a constant where that is 0 or 1. Streams follow the input
-# order and then the output.
+# order and then the output, a constant keeping its stream unused.
 proc ::zd::mission::apply {mission cellname inputs floating_outputs} {
     variable periodic_least
     variable pattern_ms
@@ -251,6 +270,11 @@ proc ::zd::mission::apply {mission cellname inputs floating_outputs} {
             set source [dict create kind lumped probability [dict get $mission default_probability]]
         } else {
             error "mission $name gives input $input of $cellname neither a probability nor a frequency, and has no default probability"
+        }
+        # an input held at probability 0 or 1 never changes: a constant
+        if {[dict get $source kind] eq "lumped"
+            && ([dict get $source probability] == 0.0 || [dict get $source probability] == 1.0)} {
+            set source [dict create kind constant level [expr {int([dict get $source probability])}]]
         }
         if {[dict get $source kind] eq "lumped"} {
             dict set source stream $stream

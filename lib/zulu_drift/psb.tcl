@@ -94,8 +94,10 @@ proc ::zd::psb::write_axes {path axes generator} {
 
 proc ::zd::psb::read_axes {path} {
     variable axes_format
+    variable counts
     set keys {format map map_digest permanent_top ten_year_permanent largest_h stress_time scaled healability}
     set fields {}
+    set lines {}
     foreach {number line} [::zd::records $path "phase-space axes file" "phase-space axes"] {
         set where "phase-space axes $path line $number"
         set values [lassign $line key]
@@ -111,7 +113,7 @@ proc ::zd::psb::read_axes {path} {
         if {$key ni {map map_digest}} {
             foreach value $values {
                 if {![::zd::spice::is_number $value] || $value < 0} {
-                    error "$where: '$value' is not a non-negative number"
+                    error "$where: [::zd::spice::not_number $value {non-negative number}]"
                 }
             }
         }
@@ -119,6 +121,7 @@ proc ::zd::psb::read_axes {path} {
             error "$where: $key takes one value"
         }
         dict set fields $key $values
+        dict set lines $key $number
     }
     foreach key $keys {
         if {![dict exists $fields $key]} {
@@ -126,25 +129,46 @@ proc ::zd::psb::read_axes {path} {
         }
     }
     if {[dict get $fields format] != $axes_format} {
-        error "phase-space axes $path is of format [dict get $fields format], where $axes_format is read"
+        error "phase-space axes $path line [dict get $lines format]: format [dict get $fields format], where $axes_format is read"
     }
     lassign [map_label] mapname digest
     if {[dict get $fields map] ne $mapname || [dict get $fields map_digest] ne $digest} {
-        error "phase-space axes $path were made for the trap map [dict get $fields map] of digest [dict get $fields map_digest], and the map in use is $mapname of digest $digest"
+        error "phase-space axes $path line [dict get $lines map]: made for the trap map [dict get $fields map] of digest [dict get $fields map_digest], and the map in use is $mapname of digest $digest"
     }
-    foreach key {stress_time scaled healability} {
+    # each axis as make_axes gives it: its count of points, from 0, rising
+    foreach key {stress_time scaled healability} count $counts {
+        set where "phase-space axes $path line [dict get $lines $key]"
         set values [dict get $fields $key]
-        if {[llength $values] < 2 || [lindex $values 0] != 0} {
-            error "phase-space axes $path: the $key axis must start at 0 and hold two points or more"
+        if {[llength $values] != $count} {
+            error "$where: the $key axis holds [llength $values] points, where the axes are made with $count"
         }
+        if {[lindex $values 0] != 0} {
+            error "$where: the $key axis starts at [lindex $values 0], not at 0"
+        }
+        set index 0
         foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+            incr index
             if {!($high > $low)} {
-                error "phase-space axes $path: the $key axis does not rise at $high"
+                error "$where: the $key axis does not rise at point [expr {$index + 1}], $high after $low"
             }
         }
     }
     if {[lindex [dict get $fields scaled] end] != 1} {
-        error "phase-space axes $path: the scaled axis must end at 1"
+        error "phase-space axes $path line [dict get $lines scaled]: the scaled axis ends at [lindex [dict get $fields scaled] end], not at 1"
+    }
+    # the H axis must hold every H that the measure can return, or a walk
+    # leaves it; the stress-time axis must reach the permanent top
+    set widest [widest_h]
+    if {[lindex [dict get $fields healability] end] < $widest} {
+        error "phase-space axes $path line [dict get $lines healability]: the healability axis ends at [lindex [dict get $fields healability] end] decades, below the widest H that the measure returns on this map, $widest"
+    }
+    if {[catch {::nbti::psb state [dict get [::zd::fst::current_map] name] [dict get $fields permanent_top] 0 0} state]} {
+        error "phase-space axes $path line [dict get $lines permanent_top]: $state"
+    }
+    set top [lindex $state 0]
+    set last [lindex [dict get $fields stress_time] end]
+    if {abs($last - $top) > 1e-9 * $top} {
+        error "phase-space axes $path line [dict get $lines stress_time]: the stress_time axis ends at $last s, where the permanent top [dict get $fields permanent_top] mV on this map needs $top s"
     }
     return $fields
 }
@@ -311,7 +335,7 @@ proc ::zd::psb::load_space {name path key} {
                 if {![regexp {^[0-9.eE+ -]*$} $words]} {
                     foreach value $words {
                         if {![::zd::spice::is_number $value]} {
-                            error "$where: '$value' is not a non-negative number"
+                            error "$where: [::zd::spice::not_number $value {non-negative number}]"
                         }
                     }
                 }
@@ -347,7 +371,7 @@ proc ::zd::psb::load_space {name path key} {
     if {[catch {::nbti::space load $name [dict get $axes stress_time] [dict get $axes scaled] [dict get $axes healability] $values} message]} {
         if {[regexp {^phase-space value list value (\d+), '([^']*)'} $message -> index value]} {
             set line [lindex $lines [expr {($index - 1) / (3 * $nh)}]]
-            error "phase space $path line $line: '$value' is not a non-negative number"
+            error "phase space $path line $line: [::zd::spice::not_number $value {non-negative number}]"
         }
         error "phase space $path: $message"
     }
@@ -645,6 +669,28 @@ proc ::zd::psb::healability_error {fst psb} {
     return $worst
 }
 
+# The arguments of a scenario study, before its first run: every duration,
+# and every CELL MISSION pair of CASES, its mission of one day at most and
+# applicable to its cell on the full engine.
+proc ::zd::psb::check_scenarios {durations cases} {
+    set day [::zd::mission::duration 1d]
+    foreach text $durations {
+        ::zd::mission::duration $text
+    }
+    if {[llength $cases] % 2} {
+        error "-missions takes CELL MISSION pairs, and '$cases' is not a list of them"
+    }
+    foreach {cellname missionname} $cases {
+        if {![dict exists $::zd::missions $missionname]} {
+            error "mission '$missionname' is not defined"
+        }
+        lassign [::zd::fst::prepare $cellname $missionname] mission
+        if {[dict get $mission duration] > $day} {
+            error "mission $missionname lasts [dict get $mission duration_text], where the study compares the engines over one day at most"
+        }
+    }
+}
+
 # The scenario study on the map MAPNAME, kept by map. A drawn waveform
 # (Markov, power gating, lumped) on the project's map also runs the
 # ensemble on the full engine. The map in use is put back afterwards.
@@ -652,9 +698,7 @@ proc ::zd::psb::run_scenarios {names durations cases {mapname project}} {
     variable results
     ::zd::fst::kind $mapname
     set day [::zd::mission::duration 1d]
-    foreach text $durations {
-        ::zd::mission::duration $text
-    }
+    check_scenarios $durations $cases
     set planned [expr {[llength $names] * [llength $durations]}]
     foreach {cellname missionname} $cases {
         lassign [::zd::fst::prepare $cellname $missionname] mission discovery applied
@@ -698,9 +742,6 @@ proc ::zd::psb::run_scenarios {names durations cases {mapname project}} {
         foreach {cellname missionname} $cases {
             lassign [::zd::fst::prepare $cellname $missionname] mission discovery applied
             set ms [dict get $mission duration]
-            if {$ms % $::zd::mission::pattern_ms || $ms > $day} {
-                error "mission $missionname lasts [dict get $mission duration_text], where the study compares whole minutes up to one day"
-            }
             dict for {devicename waveform} [::zd::fst::waveforms $discovery $applied] {
                 if {$waveform eq ""} {
                     continue

@@ -242,10 +242,20 @@ proc ::zd::spice::blocks {output} {
     return $blocks
 }
 
-# A whole decimal number as ngspice prints it; nan, inf, a cut exponent or an
-# empty field is not one.
+# A whole decimal number as ngspice prints it, and finite as a double; nan,
+# inf, a cut exponent, an empty field or a value past 1.8e308 is not one.
 proc ::zd::spice::is_number {token} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token]
+    return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token]
+                  && abs(double($token)) < Inf}]
+}
+
+# Why TOKEN is not a NOUN ("number", "positive number"): the words of an
+# error, naming a number too large for a double as such.
+proc ::zd::spice::not_number {token noun} {
+    if {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token] && abs(double($token)) == Inf} {
+        return "'$token' is not a finite $noun: it lies past the largest double, 1.8e308"
+    }
+    return "'$token' is not a $noun"
 }
 
 # Value NAME of block LABEL; a failed or missing measurement is an error.

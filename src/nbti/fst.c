@@ -4,6 +4,7 @@
 
 #include "nbti.h"
 #include <errno.h>
+#include <stdio.h>
 #include <math.h>
 #include <stdint.h>
 #include <stdlib.h>
@@ -12,6 +13,7 @@
 #define GAMMA 0x9e3779b97f4a7c15ULL
 #define WEEK_MS 604800000LL        /* longest lumped waveform */
 #define CHUNK_MS 65536             /* lumped milliseconds drawn at once */
+#define DAY_MS 86400000LL          /* one progress line a simulated day */
 
 
 /* SEEDED GENERATOR */
@@ -755,6 +757,46 @@ static void RunDrawn(Map *map, double *occupancy, const Waveform *waveform, int6
     ckfree((char *)bits);
 }
 
+/* PROGRESS
+   A drawn run longer than one day is stepped one simulated day at a time,
+   with a line after each day on standard output where -progress gives a
+   label: the day, the days of the run and the shifts at its end. The
+   count is of simulated time, never of the clock. A periodic run raises
+   whole cycles in one update, so it has no days to report. */
+
+static void ProgressLine(const char *label, int64_t day, int64_t days, const Map *map, const double *occupancy)
+{
+    Tcl_Channel out = Tcl_GetStdChannel(TCL_STDOUT);
+    double permanent, transient;
+    char line[512];
+    if (label == NULL || out == NULL) {
+        return;
+    }
+    Shifts(map, occupancy, &permanent, &transient);
+    snprintf(line, sizeof line, "%s: day %lld/%lld simulated, \xce\x94Vth_perm %#.4g mV, \xce\x94Vth_tran %#.4g mV\n",
+             label, (long long)day, (long long)days, permanent, transient);
+    Tcl_WriteChars(out, line, -1);
+    Tcl_Flush(out);
+}
+
+/* A drawn run of COUNT ms from START, a day at a time where it is longer
+   than a day; LABEL as for ProgressLine, or NULL. */
+static void RunDrawnDays(Map *map, double *occupancy, const Waveform *waveform, int64_t start,
+                         int64_t count, Track *track, Counts *counts, int64_t *chain, const char *label)
+{
+    int64_t days = (count + DAY_MS - 1) / DAY_MS, time = start, end = start + count;
+    if (count <= DAY_MS) {
+        RunDrawn(map, occupancy, waveform, start, count, track, counts, chain);
+        return;
+    }
+    for (int64_t day = 1; time < end; day++) {
+        int64_t take = end - time < DAY_MS ? end - time : DAY_MS;
+        RunDrawn(map, occupancy, waveform, time, take, track, counts, chain);
+        time += take;
+        ProgressLine(label, day, days, map, occupancy);
+    }
+}
+
 /* Refuses a drawn waveform past one week, where the full engine would draw
    every millisecond, and a gated one past its gate. */
 static int CheckSpan(Tcl_Interp *interp, const Waveform *waveform, int64_t end)
@@ -773,17 +815,19 @@ static int CheckSpan(Tcl_Interp *interp, const Waveform *waveform, int64_t end)
     return TCL_OK;
 }
 
-/* nbti::run MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS? ?-chain STATE? ?-every MS?
+/* nbti::run MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS? ?-chain STATE? ?-every MS? ?-progress LABEL?
    A Markov waveform's result holds the chain's state at its last ms, which
    -chain passes on to the run that starts at the next ms. With -every the
    result also holds the shifts at the end of every MS ms, as a list of
-   {permanent transient} pairs. */
+   {permanent transient} pairs. With -progress a drawn run longer than a
+   day prints a line a simulated day, labelled LABEL (see PROGRESS). */
 static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     Registry *registry = (Registry *)clientData;
     Map *map;
     Waveform waveform;
-    Tcl_WideInt start, count, window = 0, every = 0;
+    Tcl_WideInt start, count, window = 0, every = 0, reported = 0;
+    const char *label = NULL;
     double *occupancy;
     Track track = {-1, 0.0, 0};
     Counts counts = {0.0};
@@ -792,7 +836,7 @@ static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
     int64_t chain = -1;
     int code = TCL_ERROR;
     if (objc < 5 || objc % 2 == 0) {
-        Tcl_WrongNumArgs(interp, 1, objv, "MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS? ?-chain STATE? ?-every MS?");
+        Tcl_WrongNumArgs(interp, 1, objv, "MAP WAVEFORM START COUNT ?-occupancy LIST? ?-track MS? ?-chain STATE? ?-every MS? ?-progress LABEL?");
         return TCL_ERROR;
     }
     if (FindMap(interp, registry, objv[1], &map) != TCL_OK) {
@@ -827,8 +871,14 @@ static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
                 Tcl_SetObjResult(interp, Tcl_ObjPrintf("-every '%s' ms is not a positive whole number", Tcl_GetString(objv[arg + 1])));
                 return TCL_ERROR;
             }
+        } else if (strcmp(option, "-progress") == 0) {
+            label = Tcl_GetString(objv[arg + 1]);
+            if (*label == '\0' || strlen(label) > 256) {
+                Tcl_SetObjResult(interp, Tcl_NewStringObj("-progress takes a label of 1 to 256 bytes", -1));
+                return TCL_ERROR;
+            }
         } else {
-            Tcl_SetObjResult(interp, Tcl_ObjPrintf("unknown option '%s': -occupancy, -track, -chain or -every", option));
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("unknown option '%s': -occupancy, -track, -chain, -every or -progress", option));
             return TCL_ERROR;
         }
     }
@@ -880,13 +930,23 @@ static int RunCmd(ClientData clientData, Tcl_Interp *interp, int objc, Tcl_Obj *
             } else {
                 RunPeriodic(map, occupancy, &waveform, from, every, &track, &counts);
             }
+            /* the line of a day comes at the end of the piece in which
+               the day ends, which is the day's end where -every divides a
+               day, as 60 s does */
+            if ((waveform.markov || waveform.lumped) && count > DAY_MS) {
+                int64_t days = (count + DAY_MS - 1) / DAY_MS, elapsed = from + every - start;
+                int64_t due = elapsed == count ? days : elapsed / DAY_MS;
+                while (reported < due) {
+                    ProgressLine(label, ++reported, days, map, occupancy);
+                }
+            }
             Shifts(map, occupancy, &permanent, &transient);
             pair[0] = Tcl_NewDoubleObj(permanent);
             pair[1] = Tcl_NewDoubleObj(transient);
             Tcl_ListObjAppendElement(NULL, boundaries, Tcl_NewListObj(2, pair));
         }
     } else if (waveform.markov || waveform.lumped) {
-        RunDrawn(map, occupancy, &waveform, start, count, &track, &counts, &chain);
+        RunDrawnDays(map, occupancy, &waveform, start, count, &track, &counts, &chain, label);
     } else {
         RunPeriodic(map, occupancy, &waveform, start, count, &track, &counts);
     }

@@ -66,7 +66,7 @@ A mission gives each input either a signal probability, with inputs independent,
 | option of `define_mission` | meaning | accepted |
 |---|---|---|
 | `-duration TIME` | mission length in ms, s, min, h, d, w or y (365 days) | a whole number of minutes above zero, at most ten years |
-| `-temperature C` | ageing temperature | a number, not below absolute zero |
+| `-temperature C` | ageing temperature | a finite number, not below absolute zero |
 | `-probability {PIN P ...}` | signal probability of named inputs | 0 to 1 |
 | `-default_probability P` | probability of every input not named | 0 to 1 |
 | `-frequency {PIN HZ ...}` with `-duty {PIN D ...}` | periodic inputs; the pin `*` stands for every input not named in the same option | HZ above 0, D strictly between 0 and 1 |
@@ -74,6 +74,8 @@ A mission gives each input either a signal probability, with inputs independent,
 | `-seed N` | seed of the lumped inputs | 0 to 2^64 - 1, default 1 |
 
 A duration must be whole minutes because the phase-space engine steps 60 s and has a state only at minute boundaries, and an aged library takes the state at the mission's end. `90s` is refused with 1min and 2min named as the nearest durations. A mission name may be defined again only with the same mission (pins in any order and the duration in any unit), so a mission file can be sourced twice, while a second definition that differs is refused with both definitions and the options that differ.
+
+Every number of a script, a mission, a map, an axes file or a phase-space file must be finite: `1e308` is a number and `1e400`, which Tcl would read as Inf, is refused as lying past the largest double. An option given twice to any command is refused with both values named, before either is checked, so `age_cell inv_1 -mission one -mission two` no longer takes the second.
 
 A pin given both a probability and a frequency, a frequency without a duty cycle or the reverse, a default probability beside a frequency for `*`, and a mission with no probability or frequency at all are refused when the mission is defined. A pin that the cell lacks, and an input that the mission leaves without a source, are refused when the mission is applied to a cell.
 
@@ -90,6 +92,8 @@ The three committed missions in `missions/` are ten years at 125 C with float_hi
 Every input becomes a source on the 1 ms base of the full switching-trap engine:
 
 - An input given by frequency and duty cycle whose high and low times are both at least 5 ms is periodic. Its high time is rounded to whole milliseconds, every period starts high, and every periodic input starts at time zero. The period itself is kept: the input's cycle is the least number of periods that spans a whole number of milliseconds, and period k of a cycle of C ms and n periods starts at round(k C / n) ms. So 3 Hz has periods of 333, 334 and 333 ms and repeats every second. The rounded duty cycle (high time over the mean period) is reported.
+- An input whose period is longer than 60 minutes is refused as such (1e-9 Hz has a period of 31.71 y), because the phase-space engine closes every pattern within 60 minutes.
+- An input held at probability 0 or 1, by `-probability` or `-default_probability`, never changes, so it is a constant source, as the float level already is. A ten-year mission of it runs on the full engine, and inv_1 with A held at 0 gives the continuous-stress shift of the map (`fst-5.8`). Its stream number stays unused, so the other inputs draw as before.
 - Any other input is lumped as in the phase-space paper (section "Evaluation", subsection "Model setup"). Each millisecond is high as a whole with the input's probability, or with its duty cycle where it was given by frequency, drawn from a stream of its own.
 - The level that holds a floating output is a lumped source with the float_high probability, or a constant where that is 0 or 1. It stands for a bus that other drivers set while this one is off, so it is drawn each millisecond like a lumped input and not held over a whole floating interval. A device that depends on it is therefore lumped even under a periodic mission (X4 of ebufn_2 under `clock_10hz_25pct`).
 
@@ -107,7 +111,7 @@ Stress probability and transition density are counted from the built waveform, o
 
 ## Minute patterns
 
-The phase-space engine steps a mission 60 s at a time. A device's waveform is cut minute by minute over the common period of its own cycle and 60 s, one pattern a minute, so an 80 s period (0.0125 Hz) gives four patterns. A mission whose common period with 60 s does not close within 60 minutes is refused (a 61 s period closes after 61 minutes), and so is an input whose periods do not land on a whole millisecond within 60 minutes (0.0167 Hz).
+The phase-space engine steps a mission 60 s at a time. A device's waveform is cut minute by minute over the common period of its own cycle and 60 s, one pattern a minute, so an 80 s period (0.0125 Hz) gives four patterns. A mission whose common period with 60 s does not close within 60 minutes is refused (a 61 s period closes after 61 minutes), and so is an input whose periods do not land on a whole millisecond within 60 minutes (0.0167 Hz) or whose period is longer than 60 minutes.
 
 A lumped waveform gets its expected minutes instead of seeded ones, because one seeded minute carries a duty error of several percent. Its lumped inputs are drawn afresh each millisecond, so each millisecond's stress probability follows from the input probabilities and the stress truth table alone, given the levels of any periodic or constant inputs. A pattern is then a list of runs of stress probability, such as `{0.75 60000}` for inv_1 at P(A) = 0.25, or `{0.4 40000 0.0 20000}` for a three-state device held high with probability 0.4 while an 80 s input is low. Because the milliseconds are independent and every bin's step is affine, the expected step is exactly the product of the expected one-millisecond maps. The mean of 60 seeded minutes agrees with it within four standard errors (`psb-3.3`), while a probability 0.05 off falls far outside on the permanent shift.
 
@@ -158,7 +162,7 @@ Occupancy is held per bin, the 2,916 transient bins and then the 54 permanent bi
 
 While the level is constant each step is the same affine map, so a run of n equal milliseconds is one update with n dt. The factors of runs up to 256 ms are stored with the map. A periodic waveform is composed into one map P → aP + b per bin over a whole cycle, with log a kept as a sum, and then raised to k cycles as a^k and b (1 - a^k)/(1 - a), both through exp and expm1 of k log a. Runs that join across the end of a cycle are applied as one. A ten-year periodic mission therefore costs about one cycle plus its last minute.
 
-A lumped waveform has no such shortcut. The extension draws it a millisecond at a time from its description (seed, sources and stress truth table) in chunks of 65,536 ms, with the same generator as the Tcl expansion, so memory does not grow with the duration. A run cut at a chunk edge becomes two updates, which is the same integration to rounding. The engine refuses a lumped waveform that reaches past one week (604,800,000 ms) before it draws anything and points to the phase-space engine.
+A lumped waveform has no such shortcut. The extension draws it a millisecond at a time from its description (seed, sources and stress truth table) in chunks of 65,536 ms, with the same generator as the Tcl expansion, so memory does not grow with the duration. A run cut at a chunk edge becomes two updates, which is the same integration to rounding. The engine refuses a lumped waveform that reaches past one week (604,800,000 ms) before it draws anything and points to the phase-space engine. A drawn run longer than a day is stepped one simulated day at a time, and with `-progress LABEL` the extension prints a line after each day, such as `fst inv_1 XMP balanced_1w: day 3/7 simulated, ΔVth_perm ... mV, ΔVth_tran ... mV`, counted in simulated time and never by the clock; `age_cell -engine fst` labels its runs so. A periodic run raises whole cycles in one update and prints none.
 
 The transient and permanent shifts are the amplitude-weighted sums of the occupancies. The engine also reports the largest total shift over the states at every run end within a tracked window, and at the window's start. `age_cell` tracks the last 60 s, so a device's peak in the mission's last minute is reported beside its end state.
 
@@ -196,7 +200,7 @@ The grid is kept in three coordinates that carry the same information as the par
 | scaled transient shift x = ΔVth_tran over the most the map holds there | 64 | 0, then log-spaced from 1e-3 to 1 |
 | H | 16 | 0, one bin (1/3 decade), then evenly to the axis top |
 
-Using t_c in place of ΔVth_perm makes the permanent part exact under interpolation: the permanent bins only capture, so every step adds the pattern's stressed time to t_c whatever the other parameters are, and trilinear interpolation that is linear in t_c reproduces it. The H axis reaches 19 decades on every map. That is the largest H the measure can return, because PSB trajectories run above the full engine's H (see the review), and it lies above 1.5 times the largest H that the full engine shows at any 60 s boundary of the calibration waveforms over a week (12.0 decades on the project's map, 12.4 on `uniform_emission` and 8.8 on `offset`, each in the worst case). The axes of each map are generated by `make axes` (`flows/psb_axes.tcl`) into a committed file, `psb/axes.txt` for the project's map and `psb/axes_MAP.txt` for a study map, so neither CI nor a planted fault moves them. Each file names its map and the digest of the map's amplitudes, and the reader refuses a file made for another map. The axes of `uniform_emission` are the former `psb/axes.txt` to the last digit, since that map is the former map.
+Using t_c in place of ΔVth_perm makes the permanent part exact under interpolation: the permanent bins only capture, so every step adds the pattern's stressed time to t_c whatever the other parameters are, and trilinear interpolation that is linear in t_c reproduces it. The H axis reaches 19 decades on every map. That is the largest H the measure can return, because PSB trajectories run above the full engine's H (see the review), and it lies above 1.5 times the largest H that the full engine shows at any 60 s boundary of the calibration waveforms over a week (12.0 decades on the project's map, 12.4 on `uniform_emission` and 8.8 on `offset`, each in the worst case). The axes of each map are generated by `make axes` (`flows/psb_axes.tcl`) into a committed file, `psb/axes.txt` for the project's map and `psb/axes_MAP.txt` for a study map, so neither CI nor a planted fault moves them. Each file names its map and the digest of the map's amplitudes, and the reader refuses a file made for another map. It also refuses, with the file and line, an axis whose count differs from the counts that `make_axes` uses (64, 64 and 16), one that does not start at 0 or does not rise, a scaled axis that does not end at 1, a stress-time axis that does not end at the stress time of the axes' permanent top on the map in use, and an H axis that ends below the widest H that the measure can return, so a thinned or cut axis fails when it is read and not later in a walk. The axes of `uniform_emission` are the former `psb/axes.txt` to the last digit, since that map is the former map.
 
 The counts were set by measurement: PSB on the grid against PSB through the exact conversions, over one day of 30 s / 30 s and of the worst case, in development runs with the H axis to 15 decades. With 32 x 64 x 16 points the worst grid error was 2.0% and 7.6%, with 64 x 64 x 16 points 1.3% and 2.7%, and doubling the H or scaled axis instead changed little. The grid error of each run is reported beside its scenario. Every point of one stress-time row shares its capture profile and steps to the same next stress time. The construction therefore folds the step into each emission column once a row (a column's next transient shift is its emission profile times the sum of T a times the capture profile over the column, plus the sum of T b), keeps the last two capture profiles, and converts the next permanent shift to t_c once a row. With the false-position search for t_e, a phase space of 65,536 points takes about 0.9 s to build on one core of this machine, and about 0.9 s more to write and read back (`reports/benchmark.md`), where it took about 6 s before. Against the earlier construction, which applied the step to every bin, its values moved by at most 5.4e-11 relative on t_c, 1.1e-11 relative on the scaled shift and 1.7e-9 decade on H, over all points of the 30 s / 30 s phase space.
 
@@ -245,7 +249,7 @@ The results are in `reports/scenarios.md`. Misses are listed there and in `signo
 
 ## Runs and outputs
 
-Every ngspice session prints one line when it ends, for example `ngspice char_cell 12/40 fresh_tt_125C_1v80 nand3_1 B-Y_A1_C1: 64 transients, exit 0, 58.2 s`. The line gives the command (and the pass of `refine_grid`), the sessions done against those planned in the command's pool, the tag (corner, cell, and arc or step), the points that the session ran, its exit status and its seconds. A scenario run prints `scenario 3/38 ...` against the runs that `run_scenarios` planned, and a phase space prints `psb phase space 2/7 ...` against the spaces that the walks of the process have planned so far. Nothing on these lines enters a report.
+Every ngspice session prints one line when it ends, for example `ngspice char_cell 12/40 fresh_tt_125C_1v80 nand3_1 B-Y_A1_C1: 64 transients, exit 0, 58.2 s`. The line gives the command (and the pass of `refine_grid`), the sessions done against those planned in the command's pool, the tag (corner, cell, and arc or step), the points that the session ran, its exit status and its seconds. A full-engine run longer than a simulated day prints a line a day from the extension (see "Integration"). A scenario run prints `scenario 3/38 ...` against the runs that `run_scenarios` planned, after every duration and CELL MISSION pair has been checked (a ten-year mission is refused before the first scenario runs), and a phase space prints `psb phase space 2/7 ...` against the spaces that the walks of the process have planned so far. Nothing on these lines enters a report.
 
 Each build folder lists what the project wrote into it in `outputs.txt`, one line an output with the run, the flow script and the corner it was made from. When a run first touches the folder, it removes what earlier runs of the same flow wrote. `char_cell` removes, before its first simulation, every earlier Liberty file of its corners wherever it was written, and its own netlists and tables. A simulating command removes its own report or results file before it runs (`check_path`, `check_disable`, `age_cell`, `discover_arcs`), and a failed characterisation removes the netlists it wrote. So a run that fails leaves no older Liberty file, netlist or report where its own would have been. Every output is written beside its path and renamed onto it, so a failed write leaves no part of a file. Files tracked in the repository (`grids/`, `reports/`) are written only by a command that succeeded and are never removed, since git keeps the last good copy and shows whether a run changed it.
 
