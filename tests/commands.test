@@ -121,7 +121,7 @@ test commands-2.14 {a number of 1e308 is taken and one of 1e400 is refused as no
         [catch {::zd::commands::check_value positive 1e400} message] $message \
         [catch {::zd::commands::check_value number -1e400} message] $message \
         [catch {::zd::commands::check_value positive -1e308} message] $message
-} -result {{} 1 {'1e400' is not a finite positive number: it lies past the largest double, 1.8e308} 1 {'-1e400' is not a finite number: it lies past the largest double, 1.8e308} 1 {'-1e308' is not a positive number}}
+} -result {{} 1 {'1e400' is not a finite positive number: it lies past the largest double, 1.797e308} 1 {'-1e400' is not a finite number: it lies past the largest double, 1.797e308} 1 {'-1e308' is not a positive number}}
 
 # COMMITTED GRIDS
 

@@ -576,7 +576,7 @@ test fst-4.10 {a garbled amplitude is refused with its line} -body {
 test fst-4.10b {an amplitude past the largest double is refused as not finite with its line} -body {
     set path [map_variant overflow.txt {regsub {(\ntransient 3 \S+) \S+} $text {\1 1e400}}]
     ::zd::fst::read_map $path
-} -returnCodes error -match glob -result {trap map *overflow.txt line 18: '1e400' is not a finite number: it lies past the largest double, 1.8e308}
+} -returnCodes error -match glob -result {trap map *overflow.txt line 18: '1e400' is not a finite number: it lies past the largest double, 1.797e308}
 
 test fst-4.11 {a map cut short is refused} -body {
     set path [map_variant cut.txt {string range $text 0 [expr {[string first "\ntransient 40 " $text] - 1}]}]

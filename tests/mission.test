@@ -194,8 +194,8 @@ test mission-2.27 {a temperature or frequency of 1e308 is a number, and 1e400 is
     list [dict get [applied {-duration 1h -temperature 1e308 -default_probability 0.5}] mission] \
         [catch {applied {-duration 1h -temperature 1e400 -default_probability 0.5}} one] $one \
         [catch {applied {-duration 1h -temperature 125 -frequency {A 1e400} -duty {A 0.5}}} two] $two
-} -result {test 1 {define_mission: -temperature: '1e400' is not a finite number: it lies past the largest double, 1.8e308
-usage: define_mission NAME -duration TIME -temperature C ?-probability {PIN P ...}? ?-default_probability P? ?-frequency {PIN HZ ...}? ?-duty {PIN D ...}? ?-float_high P? ?-seed N?} 1 {-frequency A: '1e400' is not a finite number: it lies past the largest double, 1.8e308}}
+} -result {test 1 {define_mission: -temperature: '1e400' is not a finite number: it lies past the largest double, 1.797e308
+usage: define_mission NAME -duration TIME -temperature C ?-probability {PIN P ...}? ?-default_probability P? ?-frequency {PIN HZ ...}? ?-duty {PIN D ...}? ?-float_high P? ?-seed N?} 1 {-frequency A: '1e400' is not a finite number: it lies past the largest double, 1.797e308}}
 
 test mission-2.19 {pin * in -probability is refused, since -default_probability gives it} -body {
     define_mission star -duration 1h -temperature 125 -probability {* 0.5}

@@ -378,7 +378,7 @@ test psb-5.3b {a value past the largest double fails as not finite with its file
     lset line 5 1e400
     set path [broken_space [lindex $lines 10] $line]
     ::zd::psb::load_space bad $path [::zd::psb::space_key {1 60000}]
-} -returnCodes error -match glob -result {phase space *broken_space.txt line 11: '1e400' is not a finite non-negative number: it lies past the largest double, 1.8e308}
+} -returnCodes error -match glob -result {phase space *broken_space.txt line 11: '1e400' is not a finite non-negative number: it lies past the largest double, 1.797e308}
 
 test psb-5.4 {a phase space cut short fails} -body {
     ::zd::psb::load_space bad [broken_space "\nend" ""] [::zd::psb::space_key {1 60000}]
@@ -467,7 +467,7 @@ test psb-5.18 {a stress-time axis that ends short of the permanent top fails} -b
 test psb-5.19 {a value past the largest double fails as not finite, and 1e308 is read as a number and then found past the map} -body {
     list [axes_error permanent_top {values {list 1e400}}] \
         [axes_error permanent_top {values {list 1e308}}]
-} -result {{line 5: '1e400' is not a finite non-negative number: it lies past the largest double, 1.8e308} {line 5: a permanent shift of 1e+308 mV is beyond the 53.348 mV the map holds}}
+} -result {{line 5: '1e400' is not a finite non-negative number: it lies past the largest double, 1.797e308} {line 5: a permanent shift of 1e+308 mV is beyond the 53.348 mV the map holds}}
 
 test psb-5.8 {the committed axes of each map are what their generator gives from the committed calibration} -body {
     set misses {}

@@ -10,6 +10,11 @@ set failed_text [read_text [file join $cases meas_failed.out]]
 
 # BLOCKS PARSER
 
+test spice-0.1 {a number is decimal and finite: leading zeros read as decimal, 1e308 taken, 1e400 and -1e400 refused} -body {
+    list [lmap token {0019 08 1e308 -1.5e-3 .5 5. 1e400 -1e400 1.8e308 inf nan 1e 1.2.3 {}} {::zd::spice::is_number $token}] \
+        [::zd::spice::not_number 1e400 number] [::zd::spice::not_number 1e30x number] [::zd::spice::not_number -5 {positive number}]
+} -result {{1 1 1 1 1 1 0 0 0 0 0 0 0 0} {'1e400' is not a finite number: it lies past the largest double, 1.797e308} {'1e30x' is not a number} {'-5' is not a positive number}}
+
 test spice-1.1 {operating point blocks of a discovery run} -body {
     set blocks [::zd::spice::blocks $discover_text]
     list [dict keys $blocks] \

@@ -684,9 +684,6 @@ proc run_scenarios {args} {
     if {$names eq "all"} {
         set names [::zd::scenario::names]
     }
-    if {[catch {::zd::psb::check_scenarios [dict get $values durations] [dict get $values missions]} message]} {
-        error "run_scenarios: $message"
-    }
     return [::zd::psb::run_scenarios $names [dict get $values durations] [dict get $values missions] [dict get $values map]]
 }
 

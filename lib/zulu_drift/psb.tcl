@@ -698,7 +698,9 @@ proc ::zd::psb::run_scenarios {names durations cases {mapname project}} {
     variable results
     ::zd::fst::kind $mapname
     set day [::zd::mission::duration 1d]
-    check_scenarios $durations $cases
+    if {[catch {check_scenarios $durations $cases} message]} {
+        error "run_scenarios: $message"
+    }
     set planned [expr {[llength $names] * [llength $durations]}]
     foreach {cellname missionname} $cases {
         lassign [::zd::fst::prepare $cellname $missionname] mission discovery applied

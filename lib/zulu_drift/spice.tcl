@@ -243,17 +243,20 @@ proc ::zd::spice::blocks {output} {
 }
 
 # A whole decimal number as ngspice prints it, and finite as a double; nan,
-# inf, a cut exponent, an empty field or a value past 1.8e308 is not one.
+# inf, a cut exponent, an empty field or a value past 1.797e308 is not one.
+# The value is read by scan, which reads 0019 as decimal where expr would
+# take it for octal.
 proc ::zd::spice::is_number {token} {
     return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token]
-                  && abs(double($token)) < Inf}]
+                  && [scan $token %g value] == 1 && abs($value) < Inf}]
 }
 
 # Why TOKEN is not a NOUN ("number", "positive number"): the words of an
 # error, naming a number too large for a double as such.
 proc ::zd::spice::not_number {token noun} {
-    if {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token] && abs(double($token)) == Inf} {
-        return "'$token' is not a finite $noun: it lies past the largest double, 1.8e308"
+    if {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token]
+        && [scan $token %g value] == 1 && abs($value) == Inf} {
+        return "'$token' is not a finite $noun: it lies past the largest double, 1.797e308"
     }
     return "'$token' is not a $noun"
 }
