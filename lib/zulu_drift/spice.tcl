@@ -242,20 +242,26 @@ proc ::zd::spice::blocks {output} {
     return $blocks
 }
 
-# A whole decimal number as ngspice prints it, and finite as a double; nan,
-# inf, a cut exponent, an empty field or a value past 1.797e308 is not one.
-# The value is read by scan, which reads 0019 as decimal where expr would
-# take it for octal.
-proc ::zd::spice::is_number {token} {
+# The value of TOKEN, a whole decimal number as ngspice prints it, in the
+# variable VAR; 0 where TOKEN is no such number. The value is read by scan,
+# which reads 0019 as decimal where expr would take it for octal, and a
+# value past 1.797e308 reads as Inf.
+proc ::zd::spice::Decimal {token var} {
+    upvar 1 $var value
     return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token]
-                  && [scan $token %g value] == 1 && abs($value) < Inf}]
+                  && [scan $token %g value] == 1}]
+}
+
+# A decimal number that is finite as a double; nan, inf, a cut exponent,
+# an empty field or a value past 1.797e308 is not one.
+proc ::zd::spice::is_number {token} {
+    return [expr {[Decimal $token value] && abs($value) < Inf}]
 }
 
 # Why TOKEN is not a NOUN ("number", "positive number"): the words of an
 # error, naming a number too large for a double as such.
 proc ::zd::spice::not_number {token noun} {
-    if {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token]
-        && [scan $token %g value] == 1 && abs($value) == Inf} {
+    if {[Decimal $token value] && abs($value) == Inf} {
         return "'$token' is not a finite $noun: it lies past the largest double, 1.797e308"
     }
     return "'$token' is not a $noun"
