@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/zulu-drift.toml
 LIBRARY_CONFIG := signoff/zulu-drift-library.toml
 GRIDS := refined
 
-.PHONY: library check tests nbti axes clean
+.PHONY: library check tests nbti axes calibration clean
 
 # Main job: every cell and corner on refined grids, with reports. GRIDS=committed
 # characterises on the committed grids without refining them again.
@@ -33,6 +33,11 @@ tests: nbti
 # neither CI nor the main job calibrates again.
 axes: nbti
 	$(ZULU) flows/psb_axes.tcl
+
+# The set that the axes are calibrated on, drawn from a fixed seed and
+# committed; drawing it again gives the same file.
+calibration:
+	$(ZULU) flows/calibration_set.tcl
 
 # The trap arithmetic, a Tcl extension built with stubs into build/nbti.
 nbti:

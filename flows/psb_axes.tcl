@@ -1,7 +1,8 @@
 # PHASE-SPACE AXES
-# Calibrates the H axis on the full engine and writes the axes that every
-# phase space of a map shares, one file a map. The files are committed, so
-# CI does not calibrate. Maps may be named on the command line.
+# Calibrates the H axis on the full engine over the committed calibration
+# set (psb/calibration.txt) and writes the axes that every phase space of
+# a map shares, one file a map. The files are committed, so CI does not
+# calibrate. Maps may be named on the command line.
 set mapnames [expr {[llength $argv] ? $argv : [dict keys $::zd::fst::kinds]}]
 foreach mapname $mapnames {
     ::zd::fst::use_map $mapname

@@ -249,6 +249,10 @@ test char-4.1 {grid file reads} -body {
     ::zd::char::read_grid [file join $cases good.grid]
 } -result {slews {0.01 0.0531329 0.282311 1.5} loads {0.0005 0.00356533 0.0254232}}
 
+test char-4.1b {grid values with leading zeros are read as decimal} -body {
+    ::zd::char::read_grid [file join $cases leading_zeros.grid]
+} -result {slews {0.01 0.0531329 0.282311 1.5} loads {0.0005 0.00356533 0.0254232 10}}
+
 test char-4.2 {unknown line fails} -body {
     ::zd::char::read_grid [file join $cases unknown_line.grid]
 } -returnCodes error -match glob -result {*unknown_line.grid line 3: unknown line 'points 12'}

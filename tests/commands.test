@@ -123,6 +123,19 @@ test commands-2.14 {a number of 1e308 is taken and one of 1e400 is refused as no
         [catch {::zd::commands::check_value positive -1e308} message] $message
 } -result {{} 1 {'1e400' is not a finite positive number: it lies past the largest double, 1.797e308} 1 {'-1e400' is not a finite number: it lies past the largest double, 1.797e308} 1 {'-1e308' is not a positive number}}
 
+test commands-2.15 {leading zeros reach the command as decimal values, and a hex or octal count is refused} -body {
+    list [dict get [::zd::commands::parse set_workers 010] count] \
+        [dict filter [::zd::commands::parse check_path [list [file join $root designs path_ci.v] -corner fresh_tt_025C_1v80 -slew 0010 -load 08]] key slew load] \
+        [catch {::zd::commands::check_value count 0x10} message] $message \
+        [apply {{} {
+            set saved $::zd::spice::workers
+            ::zd::spice::set_workers 010
+            set count $::zd::spice::workers
+            set ::zd::spice::workers $saved
+            return $count
+        }}]
+} -result {10 {slew 10 load 8} 1 {'0x10' is not an integer of at least 1} 10}
+
 # COMMITTED GRIDS
 
 test commands-3.1 {refine_grid without -corner fails and leaves the committed grid as it is} -body {

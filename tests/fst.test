@@ -407,15 +407,17 @@ test fst-2.14 {-every must divide the run and is not taken with -track} -body {
 # The extension writes its day lines to the process's standard output,
 # which tcltest does not see, so they are read from another tclsh.
 
-proc progress_run {body} {
+proc progress_run {body {environment {}}} {
     set script [file join $::zd::builddir progress.tcl]
     set handle [open $script w]
+    puts $handle [list lappend auto_path [file join $::root lib]]
+    puts $handle {package require zulu_drift}
     puts $handle [list load [::zd::fst::library_path] Nbti]
     puts $handle {::nbti::map create onebin {10.0} {100.0} {2.0} {1.0}}
     puts $handle {set lumped {class lumped seed 1 cycle 1 variables A truth {0 1} sources {A {kind lumped probability 0.5 stream 0}}}}
     puts $handle $body
     close $handle
-    return [exec [info nameofexecutable] $script]
+    return [exec {*}$environment [info nameofexecutable] $script]
 }
 
 test fst-2.15 {a lumped run of a day and a minute prints one line a simulated day, with the shifts of a one-day run at day 1} -body {
@@ -452,6 +454,19 @@ test fst-2.17 {with -every the day lines carry the shifts of the boundaries at e
         expr {[regexp {ΔVth_perm (\S+) mV, ΔVth_tran (\S+) mV} $line - perm tran] && "$perm $tran" eq $expected}
     }
 } -result {1 1}
+
+test fst-2.19 {a day line printed with no locale is UTF-8 on the console} -body {
+    progress_run {} 
+    set script [file join $::zd::builddir progress.tcl]
+    set handle [open $script a]
+    puts $handle {::nbti::run onebin $lumped 0 86460000 -progress "no locale"}
+    close $handle
+    set pipe [open [list | env -i PATH=$::env(PATH) [info nameofexecutable] $script] r]
+    fconfigure $pipe -translation binary
+    set bytes [read $pipe]
+    close $pipe
+    regexp {^no locale: day 1/2 simulated, \xce\x94Vth_perm \S+ mV, \xce\x94Vth_tran \S+ mV} $bytes
+} -result 1
 
 test fst-2.18 {an empty progress label is refused} -body {
     ::nbti::run $mapname {class periodic cycle 1 runs {1 1}} 0 60000 -progress {}
@@ -591,7 +606,7 @@ test fst-4.12 {a missing transient row is refused} -body {
 test fst-4.13 {a negative amplitude and a short permanent line are refused} -body {
     set negative [map_variant negative.txt {regsub {(\npermanent \S+) \S+} $text {\1 -0.5}}]
     set short [map_variant short.txt {regsub {(\npermanent \S+) \S+} $text {\1}}]
-    list [catch {::zd::fst::read_map $negative} first] [string match {*has a negative amplitude, -0.5 mV} $first] \
+    list [catch {::zd::fst::read_map $negative} first] [string match {trap map *negative.txt line 14: a negative amplitude, -0.5 mV} $first] \
         [catch {::zd::fst::read_map $short} second] [string match {*has 53 permanent bins, where its range holds 54} $second]
 } -result {1 1 1 1}
 
@@ -624,7 +639,18 @@ test fst-4.23 {a map file of an unknown map, or one whose emission differs from 
     set unknown [map_variant unknown.txt {string map {"\nmap project" "\nmap flat"} $text}]
     set other [map_variant other.txt {string map {"\nemission marginal" "\nemission uniform"} $text}]
     list [catch {::zd::fst::read_map $unknown} one] $one [catch {::zd::fst::read_map $other} two] [regsub {^trap map \S+ } $two {}]
-} -match glob -result {1 {'flat' is not a trap map *} 1 {gives emission 'uniform' for the map project, which has emission 'marginal'}}
+} -match glob -result {1 {trap map *unknown.txt line 3: 'flat' is not a trap map *} 1 {gives emission 'uniform' for the map project, which has emission 'marginal'}}
+
+test fst-4.24 {numbers with leading zeros are read as decimal, and a format of 02 or an end line with words after it is refused} -body {
+    set zeros [map_variant zeros.txt {string map {"per_decade 3" "per_decade 03" "corner 125.0 1.8" "corner 0125.0 01.8"} $text}]
+    set format [map_variant format.txt {regsub {\nformat (\S+)} $text "\nformat 0\\1"}]
+    set ended [map_variant ended.txt {regsub {\nend\s*$} $text "\nend garbage\n"}]
+    set digest [dict get [::zd::fst::current_map] digest]
+    set map [::zd::fst::read_map $zeros]
+    list [dict get $map per_decade] [dict get $map corner] [expr {[dict get $map digest] eq $digest}] \
+        [catch {::zd::fst::read_map $format} one] [regsub {^trap map \S+ } $one {}] \
+        [catch {::zd::fst::read_map $ended} two] [regsub {^trap map \S+ } $two {}]
+} -match glob -result {3 {125.0 1.8} 1 1 {is of format 02, where 2 is read} 1 {line *: the end line has words after it}}
 
 test fst-4.15 {a missing extension is named with the command that builds it} -body {
     set child [interp create]
@@ -683,7 +709,7 @@ test fst-5.8 {a ten-year mission with A held at 0 runs on the full engine and gi
     list [dict get $low class] [expr {abs([dict get $low permanent] - $perm) <= 1e-9 * $perm}] \
         [expr {abs([dict get $low transient] - $tran) <= 1e-9 * $tran}] \
         [dict get $high class] [dict get $high total]
-} -result {periodic 1 1 periodic 0.0}
+} -result {constant 1 1 constant 0.0}
 
 test fst-5.7 {an unknown engine is refused} -body {
     age_cell inv_1 -mission clock_10hz_25pct -engine trap

@@ -46,9 +46,22 @@ test mission-1.10 {a minute and a half is refused with the whole minutes either 
     ::zd::mission::duration 90s
 } -returnCodes error -result {duration '90s' is not a whole number of minutes, and the phase-space engine ends a mission only on a minute boundary (nearest: 1min or 2min)}
 
-test mission-1.11 {under a minute is refused with one minute as the nearest} -body {
+test mission-1.11 {one millisecond under a minute is refused as under a minute} -body {
     ::zd::mission::duration 59999ms
-} -returnCodes error -result {duration '59999ms' is not a whole number of minutes, and the phase-space engine ends a mission only on a minute boundary (nearest: 1min)}
+} -returnCodes error -result {duration '59999ms' is under one minute, the phase-space engine's step}
+
+test mission-1.14 {durations that round to no time are refused at define_mission, with the value as given} -body {
+    lmap text {0.001ms 1e-9min} {
+        catch {define_mission tiny -duration $text -temperature 125 -default_probability 0.5} message
+        set message
+    }
+} -result {{define_mission: -duration: duration '0.001ms' is under one minute, the phase-space engine's step
+usage: define_mission NAME -duration TIME -temperature C ?-probability {PIN P ...}? ?-default_probability P? ?-frequency {PIN HZ ...}? ?-duty {PIN D ...}? ?-float_high P? ?-seed N?} {define_mission: -duration: duration '1e-9min' is under one minute, the phase-space engine's step
+usage: define_mission NAME -duration TIME -temperature C ?-probability {PIN P ...}? ?-default_probability P? ?-frequency {PIN HZ ...}? ?-duty {PIN D ...}? ?-float_high P? ?-seed N?}}
+
+test mission-1.15 {leading zeros are decimal: 010min is ten minutes and 08min eight} -body {
+    lmap text {010min 08min 0060000ms 00.5h} {::zd::mission::duration $text}
+} -result {600000 480000 60000 1800000}
 
 test mission-1.2 {exactly ten years is accepted} -body {
     list [::zd::mission::duration 10y] [::zd::mission::duration 3650d] [::zd::mission::duration 315360000000ms]
@@ -87,6 +100,23 @@ test mission-1.7 {a duration given in years of words is refused} -body {
 } -returnCodes error -result {duration 'ten y' is not a number followed by ms, s, min, h, d, w or y}
 
 # DEFINITION AND ITS REFUSALS
+
+test mission-2.28 {a mission read with leading zeros holds the decimal values} -body {
+    define_mission zeros -duration 010min -temperature 0125 -frequency {A 010} -duty {A 0.25} -float_high 00.5
+    set mission [dict get $::zd::missions zeros]
+    list [dict get $mission duration] [dict get $mission temperature] [dict get $mission frequencies] \
+        [dict get $mission float_high]
+} -cleanup {
+    dict unset ::zd::missions zeros
+} -result {600000 125.0 {A 10.0} 0.5}
+
+test mission-2.29 {a probability with leading zeros is read as its decimal value} -body {
+    define_mission zeros_p -duration 1min -temperature 125 -probability {A 00.25} -default_probability 00.5
+    set mission [dict get $::zd::missions zeros_p]
+    list [dict get $mission probabilities] [dict get $mission default_probability]
+} -cleanup {
+    dict unset ::zd::missions zeros_p
+} -result {{A 0.25} 0.5}
 
 test mission-2.1 {the committed missions} -body {
     lmap name {balanced idle_low clock_10hz_25pct} {
@@ -300,6 +330,15 @@ test mission-3.18 {an input held at 0 under a ten-year mission gives a waveform 
     set applied [applied {-duration 10y -temperature 125 -probability {A 0}}]
     dict get [::zd::waveform::build {variables A truth {1 0}} $applied] class
 } -result {periodic}
+
+test mission-3.19 {a device whose inputs are held is reported as constant, and a clocked one as periodic} -body {
+    define_mission held -duration 1h -temperature 125 -probability {A 0} -seed 1
+    set held [lindex [dict get [::zd::waveform::figures inv_1 held] rows] 0]
+    set clocked [lindex [dict get [::zd::waveform::figures inv_1 clock_10hz_25pct] rows] 0]
+    list [dict get $held class] [dict get $held probability] [dict get $clocked class]
+} -cleanup {
+    dict unset ::zd::missions held
+} -result {constant 1.0 periodic}
 
 # SEEDED GENERATOR
 

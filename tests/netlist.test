@@ -25,6 +25,10 @@ test netlist-1.2 {plain and signed numbers} -body {
     lmap text {0.15 -2 .5 1e-3} {::zd::netlist::number $text}
 } -match near -result {0.15 -2.0 0.5 0.001}
 
+test netlist-1.5 {leading zeros are decimal, as SPICE reads them} -body {
+    lmap text {010u 08 -009.5n 0.65u} {::zd::netlist::number $text}
+} -match near -result {1e-5 8.0 -9.5e-9 6.5e-7}
+
 test netlist-1.3 {garbled number fails} -body {
     ::zd::netlist::number 0.6.5u
 } -returnCodes error -match glob -result {'0.6.5u' is not a SPICE number}

@@ -81,7 +81,37 @@ test output-1.6 {a ledger line with a field missing fails} -setup {
     close $handle
 } -body {
     ::zd::output::clear_corner fresh_tt_025C_1v80
-} -returnCodes error -match glob -result {output ledger * line 1: not a run, flow, corner and path}
+} -returnCodes error -match glob -result {removing the outputs of an earlier run at fresh_tt_025C_1v80 failed: output ledger * line 1: not a run, flow, corner and path}
+
+test output-1.7 {a ledger line that names a folder is refused at removal, naming it, and the folder stays} -setup {
+    set dir [use_test_build $root output_folder_line]
+    set ::zd::output::begun {}
+    file mkdir [file join $dir out]
+    close [open [file join $dir out kept.txt] w]
+    set handle [open [file join $dir outputs.txt] w]
+    puts $handle [list earlier flows/a.tcl - [file join $dir out]]
+    close $handle
+    set saved $::zd::output::flow
+    set ::zd::output::flow flows/a.tcl
+} -body {
+    list [catch {::zd::output::begin} message] $message [file exists [file join $dir out kept.txt]]
+} -cleanup {
+    set ::zd::output::flow $saved
+} -result [list 1 "removing the outputs of an earlier run of flows/a.tcl failed: [file join $root build tests output_folder_line out], listed in [file join $root build tests output_folder_line outputs.txt], is a directory and not a file that a run wrote, so it is not removed" 1]
+
+test output-1.8 {a file that cannot be removed is named, with the removal that failed} -setup {
+    set dir [use_test_build $root output_locked]
+    set ::zd::output::begun {}
+    set handle [open [file join $dir outputs.txt] w]
+    puts $handle [list earlier flows/a.tcl - /proc/version]
+    close $handle
+    set saved $::zd::output::flow
+    set ::zd::output::flow flows/a.tcl
+} -body {
+    ::zd::output::begin
+} -cleanup {
+    set ::zd::output::flow $saved
+} -returnCodes error -match glob -result {removing the outputs of an earlier run of flows/a.tcl failed: could not remove /proc/version: *}
 
 # COMMANDS
 
@@ -106,5 +136,35 @@ test output-2.2 {age_cell removes its old results before the engine runs} -setup
 } -cleanup {
     set ::zd::cells {}
 } -result {1 0}
+
+test output-2.3 {a report onto a folder is refused before it is written, and the folder and its file stay} -setup {
+    set dir [use_test_build $root output_onto_folder]
+    set target [file join $dir out]
+    file mkdir $target
+    close [open [file join $target kept.txt] w]
+} -body {
+    list [catch {write_stress_report $target run1} message] $message [glob -directory $target -tails *] \
+        [::zd::output::entries]
+} -result [list 1 "write_stress_report: FILE: '[file join $root build tests output_onto_folder out]' is a folder, where a file is written\nusage: write_stress_report FILE LABEL" kept.txt {}]
+
+test output-2.4 {an output whose folder is missing outside the build folder is refused, and one inside it is made} -setup {
+    set dir [use_test_build $root output_missing_folder]
+    close [file tempfile probe]
+    set elsewhere [file join [file dirname $probe] zd-output-test-[pid] none report.md]
+    file delete $probe
+} -body {
+    list [catch {::zd::output::check_path $elsewhere} message] [expr {$message eq "the folder of '$elsewhere' does not exist"}] \
+        [file exists [::zd::output::write [file join $dir reports deep report.md] "text\n"]] \
+        [file exists [file dirname [file dirname $elsewhere]]]
+} -result {1 1 1 0}
+
+test output-2.5 {set_build_dir refuses a path that is a file} -setup {
+    set dir [use_test_build $root output_build_file]
+    close [open [file join $dir plain] w]
+} -body {
+    set_build_dir [file join $dir plain]
+} -cleanup {
+    set_build_dir $dir
+} -returnCodes error -result "set_build_dir: DIR: '[file join $root build tests output_build_file plain]' is not a folder\nusage: set_build_dir DIR"
 
 finish_tests

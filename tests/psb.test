@@ -469,6 +469,27 @@ test psb-5.19 {a value past the largest double fails as not finite, and 1e308 is
         [axes_error permanent_top {values {list 1e308}}]
 } -result {{line 5: '1e400' is not a finite non-negative number: it lies past the largest double, 1.797e308} {line 5: a permanent shift of 1e+308 mV is beyond the 53.348 mV the map holds}}
 
+test psb-5.20 {axes values with leading zeros are read as decimal, and a format of 02 or an end line with words after it fails} -body {
+    set zeros [::zd::psb::read_axes [changed_axes largest_h {values {list 0[lindex $values 0]}}]]
+    list [expr {[dict get $zeros largest_h] == [dict get [::zd::psb::current_axes] largest_h]}] \
+        [string index [dict get $zeros largest_h] 0] \
+        [axes_error format {values {list 0$values}}] \
+        [axes_error end {values {list garbage}}]
+} -result {1 1 {line 2: format 02, where 2 is read} {line 11: the end line has words after it}}
+
+test psb-5.21 {part files of a killed run are removed when a process first writes into their folder, and a live writer's stays} -setup {
+    set folder [file join $::zd::builddir leftovers]
+    file delete -force $folder
+    file mkdir $folder
+    foreach name [list old.partial dead.999999999.partial live.[pid].partial kept.txt] {
+        close [open [file join $folder $name] w]
+    }
+} -body {
+    set first [lsort [lmap path [::zd::psb::clear_leftovers $folder] {file tail $path}]]
+    close [open [file join $folder later.partial] w]
+    list $first [::zd::psb::clear_leftovers $folder] [lsort [glob -directory $folder -tails *]]
+} -result [list {dead.999999999.partial old.partial} {} [lsort [list kept.txt later.partial live.[pid].partial]]]
+
 test psb-5.8 {the committed axes of each map are what their generator gives from the committed calibration} -body {
     set misses {}
     foreach name {project uniform_emission offset} {

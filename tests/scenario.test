@@ -55,6 +55,21 @@ test scenario-1.11 {-missions of a cell alone asks for CELL MISSION pairs, and a
     }
 } -output {} -match glob -result {{run_scenarios: -missions: 'inv_1' is not a list of CELL MISSION pairs} {run_scenarios: -missions: mission 'nomission' is not defined (define_mission defines it first; defined: *balanced_1h*)} {run_scenarios: -missions: cell inv_9 is not discovered (discover_arcs inv_9 first)}}
 
+test scenario-1.12 {a repeated duration, in any unit, scenario or pair is refused before any run} -setup {
+    load_cell inv_1
+    source [file join $root missions balanced_1h.tcl]
+} -body {
+    lmap arguments {
+        {-durations {1min 1min}}
+        {-durations {1h 60min}}
+        {-scenarios {continuous 30s_30s continuous}}
+        {-missions {inv_1 balanced_1h inv_1 balanced_1h}}
+    } {
+        catch {run_scenarios {*}$arguments} message
+        lindex [split $message \n] 0
+    }
+} -output {} -result {{run_scenarios: -durations: duration '1min' repeats '1min'} {run_scenarios: -durations: duration '60min' repeats '1h'} {run_scenarios: -scenarios: scenario 'continuous' is named twice} {run_scenarios: -missions: the pair inv_1 balanced_1h is named twice}}
+
 test scenario-1.3 {the frequency and duty builder refuses a duty of 0 or 1 and takes one just inside} -body {
     list [catch {::zd::scenario::frequency_duty 1 0} zero] $zero \
         [catch {::zd::scenario::frequency_duty 1 1} one] $one \

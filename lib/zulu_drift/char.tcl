@@ -56,12 +56,12 @@ proc ::zd::char::read_grid {path} {
         if {[dict exists $grid $key]} {
             error "$path line $number: second $key line (the first is line [dict get $grid $key line])"
         }
-        set values [lrange $words 1 end]
-        foreach value $values {
-            if {![::zd::spice::is_number $value] || $value <= 0} {
+        set values [lmap value [lrange $words 1 end] {
+            if {![::zd::spice::is_number $value] || [::zd::spice::decimal $value] <= 0} {
                 error "$path line $number: $key value [::zd::spice::not_number $value {positive number}]"
             }
-        }
+            ::zd::spice::decimal $value
+        }]
         if {[catch {::zd::table::check_axis $values $key} message]} {
             error "$path line $number: $message"
         }

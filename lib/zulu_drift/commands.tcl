@@ -19,7 +19,7 @@ namespace eval ::zd::commands {
         }
         set_build_dir {
             summary {folder for run folders, netlists, Liberty and reports}
-            arguments {DIR output}
+            arguments {DIR folder}
         }
         read_netlist {
             summary {read a cell's subcircuit, named after the file}
@@ -224,10 +224,19 @@ proc ::zd::commands::require_script_programs {path} {
 
 proc ::zd::commands::check_value {kind value} {
     switch -- $kind {
-        word - text - output {
+        word - text - folder {
             if {[string trim $value] eq ""} {
                 error "an empty value"
             }
+            if {$kind eq "folder" && [file exists $value] && ![file isdirectory $value]} {
+                error "'$value' is not a folder"
+            }
+        }
+        output {
+            if {[string trim $value] eq ""} {
+                error "an empty value"
+            }
+            ::zd::output::check_path $value
         }
         file {
             if {![file isfile $value]} {
@@ -236,7 +245,7 @@ proc ::zd::commands::check_value {kind value} {
         }
         count - points {
             set least [expr {$kind eq "count" ? 1 : 2}]
-            if {![string is integer -strict $value] || $value < $least} {
+            if {![regexp {^[0-9]+$} $value] || [::zd::spice::decimal $value] < $least} {
                 error "'$value' is not an integer of at least $least"
             }
         }
@@ -287,7 +296,12 @@ proc ::zd::commands::check_value {kind value} {
             if {[catch {llength $value} count] || $count % 2} {
                 error "'$value' is not a list of CELL MISSION pairs"
             }
+            set seen {}
             foreach {cellname missionname} $value {
+                if {[dict exists $seen [list $cellname $missionname]]} {
+                    error "the pair $cellname $missionname is named twice"
+                }
+                dict set seen [list $cellname $missionname] 1
                 if {![dict exists $::zd::discovered $cellname stress]} {
                     error "cell $cellname is not discovered (discover_arcs $cellname first)"
                 }
@@ -298,8 +312,13 @@ proc ::zd::commands::check_value {kind value} {
             if {[catch {llength $value} count] || $count == 0} {
                 error "'$value' is not a list of durations"
             }
+            set seen {}
             foreach item $value {
-                ::zd::mission::duration $item
+                set ms [::zd::mission::duration $item]
+                if {[dict exists $seen $ms]} {
+                    error "duration '$item' repeats '[dict get $seen $ms]'"
+                }
+                dict set seen $ms $item
             }
         }
         scenarios {
@@ -309,6 +328,11 @@ proc ::zd::commands::check_value {kind value} {
             if {$value ne "all"} {
                 foreach item $value {
                     ::zd::scenario::get $item
+                }
+                foreach item [lsort -unique $value] {
+                    if {[llength [lsearch -all -exact $value $item]] > 1} {
+                        error "scenario '$item' is named twice"
+                    }
                 }
             }
         }
@@ -335,6 +359,14 @@ proc ::zd::commands::check_value {kind value} {
             error "unknown argument kind '$kind'"
         }
     }
+}
+
+# A checked VALUE of a numeric KIND as the decimal value it was read as.
+proc ::zd::commands::Decimal {kind value} {
+    if {$kind in {count points positive number probability}} {
+        return [::zd::spice::decimal $value]
+    }
+    return $value
 }
 
 # Arguments of command NAME checked against the table before any work:
@@ -383,7 +415,7 @@ proc ::zd::commands::parse {name words} {
         if {$kind ne "flag" && [catch {check_value $kind $value} message]} {
             {*}$fail "$word: $message"
         }
-        dict set values [string range $word 1 end] $value
+        dict set values [string range $word 1 end] [Decimal $kind $value]
     }
     dict for {word option} $options {
         lassign $option display kind default
@@ -417,7 +449,7 @@ proc ::zd::commands::parse {name words} {
         if {[catch {check_value $kind $value} message]} {
             {*}$fail "$display: $message"
         }
-        dict set values $key $value
+        dict set values $key [Decimal $kind $value]
     }
     if {[llength $positional]} {
         {*}$fail "unexpected argument '[lindex $positional 0]'"

@@ -333,6 +333,14 @@ proc ::zd::fst::write_map {path map} {
     return $path
 }
 
+proc ::zd::fst::NonNegative {where amplitudes} {
+    foreach value $amplitudes {
+        if {$value < 0} {
+            error "$where: a negative amplitude, $value mV"
+        }
+    }
+}
+
 # A map file read and checked line by line, then loaded into the engine
 # under its normalised path. Every error names the file and line. The
 # digest is an MD5 of the amplitudes as written, which tells apart maps
@@ -353,21 +361,29 @@ proc ::zd::fst::read_map {path} {
         if {$key ne "transient" && [dict exists $fields $key]} {
             error "$where: a second $key line"
         }
-        set numeric 1
+        if {$key ni {map use emission format}} {
+            set words [lmap value $words {
+                if {![::zd::spice::is_number $value]} {
+                    error "$where: [::zd::spice::not_number $value number]"
+                }
+                ::zd::spice::decimal $value
+            }]
+        }
         switch -- $key {
             map - use {
                 if {[llength $words] != 1} {
                     error "$where: $key takes one value"
                 }
+                if {$key eq "map" && [catch {kind [lindex $words 0]} message]} {
+                    error "$where: $message"
+                }
                 dict set fields $key [lindex $words 0]
-                set numeric 0
             }
             emission {
                 if {[llength $words] < 1} {
                     error "$where: emission has no value"
                 }
                 dict set fields $key $words
-                set numeric 0
             }
             format - seed - copula_rho - density_exponent - correlation - per_decade {
                 if {[llength $words] != 1} {
@@ -382,10 +398,12 @@ proc ::zd::fst::read_map {path} {
                 dict set fields $key $words
             }
             permanent {
+                NonNegative $where $words
                 dict set fields permanent $words
             }
             transient {
                 set words [lassign $words row]
+                NonNegative $where $words
                 if {$row ne $rows} {
                     error "$where: transient row '$row' where row $rows comes next"
                 }
@@ -401,20 +419,13 @@ proc ::zd::fst::read_map {path} {
                 error "$where: unknown key '$key'"
             }
         }
-        if {$numeric} {
-            foreach value $words {
-                if {![::zd::spice::is_number $value]} {
-                    error "$where: [::zd::spice::not_number $value number]"
-                }
-            }
-        }
     }
     foreach key {format map use emission seed log10_range per_decade corner permanent} {
         if {![dict exists $fields $key]} {
             error "trap map $path has no $key line"
         }
     }
-    if {[dict get $fields format] != $map_format} {
+    if {[dict get $fields format] ne $map_format} {
         error "trap map $path is of format [dict get $fields format], where $map_format is read"
     }
     set kind [kind [dict get $fields map]]
@@ -442,11 +453,6 @@ proc ::zd::fst::read_map {path} {
     }
     if {$rows != $count || [llength $transient] != $count * $count} {
         error "trap map $path has $rows transient rows of [expr {$rows ? [llength $transient] / $rows : 0}] bins, where its range holds $count of $count"
-    }
-    foreach value [concat $permanent $transient] {
-        if {$value < 0} {
-            error "trap map $path has a negative amplitude, $value mV"
-        }
     }
     package require md5
     set digest [string tolower [::md5::md5 -hex "[join $permanent { }]|[join $transient { }]"]]
@@ -549,7 +555,7 @@ proc ::zd::fst::never_row {devicename entry counter} {
 
 proc ::zd::fst::device_row {devicename entry waveform figures} {
     return [dict merge [dict create device $devicename function [dict get $entry function] \
-                            class [dict get $waveform class]] $figures \
+                            class [::zd::waveform::class_label $waveform]] $figures \
                 [dict create total [expr {[dict get $figures permanent] + [dict get $figures transient]}]]]
 }
 

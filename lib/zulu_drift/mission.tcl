@@ -19,12 +19,15 @@ proc ::zd::mission::duration {text} {
         || ![::zd::spice::is_number $number]} {
         error "duration '$text' is not a number followed by ms, s, min, h, d, w or y"
     }
-    set exact [expr {$number * [dict get $units $unit]}]
+    set exact [expr {[::zd::spice::decimal $number] * [dict get $units $unit]}]
     if {$exact == 0} {
         error "duration '$text' is zero"
     }
     if {$exact < 0} {
         error "duration '$text' is not positive"
+    }
+    if {$exact < $pattern_ms - 1e-3} {
+        error "duration '$text' is under one minute, the phase-space engine's step"
     }
     if {$exact > $longest} {
         error "duration '$text' is longer than ten years (3650 days), the reach of the ageing engines"
@@ -32,7 +35,7 @@ proc ::zd::mission::duration {text} {
     set whole [expr {wide(round(double($exact) / $pattern_ms)) * $pattern_ms}]
     if {abs($exact - $whole) > 1e-3} {
         set below [expr {wide(floor(double($exact) / $pattern_ms))}]
-        set nearest [expr {$below ? "${below}min or [expr {$below + 1}]min" : "1min"}]
+        set nearest "${below}min or [expr {$below + 1}]min"
         error "duration '$text' is not a whole number of minutes, and the phase-space engine ends a mission only on a minute boundary (nearest: $nearest)"
     }
     return $whole
@@ -50,7 +53,7 @@ proc ::zd::mission::pairs {option text kind} {
         if {[catch {check $kind $value} message]} {
             error "$option $pin: $message"
         }
-        dict set result $pin [expr {double($value)}]
+        dict set result $pin [expr {double([::zd::spice::decimal $value])}]
     }
     return $result
 }
@@ -59,6 +62,7 @@ proc ::zd::mission::check {kind value} {
     if {![::zd::spice::is_number $value]} {
         error [::zd::spice::not_number $value number]
     }
+    set value [::zd::spice::decimal $value]
     switch -- $kind {
         probability {
             if {$value < 0 || $value > 1} {

@@ -20,7 +20,7 @@ proc ::zd::netlist::number {text} {
             break
         }
     }
-    return [expr {double($mantissa) * $scale}]
+    return [expr {double([::zd::spice::decimal $mantissa]) * $scale}]
 }
 
 # NETLIST READER

@@ -37,13 +37,17 @@ proc ::zd::output::entries {} {
 
 proc ::zd::output::store {entries} {
     set path [ledger]
-    file mkdir [file dirname $path]
-    set handle [open $path.partial w]
-    foreach entry $entries {
-        puts $handle $entry
+    if {[catch {
+        file mkdir [file dirname $path]
+        set handle [open $path.partial w]
+        foreach entry $entries {
+            puts $handle $entry
+        }
+        close $handle
+        file rename -force $path.partial $path
+    } message]} {
+        error "could not write the output ledger $path: $message"
     }
-    close $handle
-    file rename -force $path.partial $path
 }
 
 # Files tracked in the repository (grids, committed reports) are written
@@ -63,7 +67,7 @@ proc ::zd::output::Remove {field value} {
     set removed {}
     foreach entry [entries] {
         if {[lindex $entry 0] ne $run && [lindex $entry $field] eq $value} {
-            file delete -force [lindex $entry 3]
+            Delete [lindex $entry 3] "listed in [ledger]"
             lappend removed [lindex $entry 3]
         } else {
             lappend kept $entry
@@ -73,6 +77,35 @@ proc ::zd::output::Remove {field value} {
         store $kept
     }
     return $removed
+}
+
+# Only a regular file is ever removed. A folder, link or device in the
+# place of a listed output is refused with its name, because the ledger
+# never wrote one.
+proc ::zd::output::Delete {path what} {
+    if {[catch {file type $path} type]} {
+        return
+    }
+    if {$type ne "file"} {
+        error "$path, $what, is a $type and not a file that a run wrote, so it is not removed"
+    }
+    if {[catch {file delete $path} message]} {
+        error "could not remove $path: [string trim [lindex [split $message :] end]]"
+    }
+}
+
+# A path that a command writes must name a file. A folder in its place is
+# refused, and so is a missing folder outside the build folder, which
+# would otherwise be made for a mistyped path.
+proc ::zd::output::check_path {path} {
+    if {[file isdirectory $path]} {
+        error "'$path' is a folder, where a file is written"
+    }
+    set folder [file dirname [file normalize $path]]
+    set build [file normalize $::zd::builddir]
+    if {![file isdirectory $folder] && $folder ne $build && [string first "$build/" $folder] != 0} {
+        error "the folder of '$path' does not exist"
+    }
 }
 
 # CLEARING
@@ -87,16 +120,21 @@ proc ::zd::output::begin {} {
         return {}
     }
     lappend begun $build
-    return [Remove 1 $flow]
+    if {[catch {Remove 1 $flow} removed]} {
+        error "removing the outputs of an earlier run of [expr {$flow eq "" ? "this script" : $flow}] failed: $removed"
+    }
+    return $removed
 }
 
 # What earlier runs made from CORNER: its Liberty files wherever they were
 # written, and the project's own Liberty path of the corner.
 proc ::zd::output::clear_corner {cornername} {
-    set removed [Remove 2 $cornername]
+    if {[catch {Remove 2 $cornername} removed]} {
+        error "removing the outputs of an earlier run at $cornername failed: $removed"
+    }
     set own [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]
     if {[file exists $own]} {
-        file delete -force $own
+        Delete $own "the Liberty file of $cornername"
         lappend removed $own
     }
     return $removed
@@ -120,6 +158,7 @@ proc ::zd::output::record {path {cornername -}} {
 # TEXT written beside PATH and renamed onto it, so a failed write leaves
 # no part of a file, then listed.
 proc ::zd::output::write {path text {cornername -}} {
+    check_path $path
     file mkdir [file dirname $path]
     set handle [open $path.partial w]
     puts -nonewline $handle $text

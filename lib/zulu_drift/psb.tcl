@@ -15,6 +15,7 @@ namespace eval ::zd::psb {
     variable patterns {}            ;# map, digest and minute pattern -> space name, in this process
     variable chains 16              ;# FST runs of a random scenario, seeds 1 up
     variable progress {done 0 planned 0}   ;# phase spaces of this process
+    variable cleared {}             ;# space folders cleared of part files
 }
 
 # AXES
@@ -111,11 +112,12 @@ proc ::zd::psb::read_axes {path} {
             error "$where: $key has no value"
         }
         if {$key ni {map map_digest}} {
-            foreach value $values {
-                if {![::zd::spice::is_number $value] || $value < 0} {
+            set values [lmap value $values {
+                if {![::zd::spice::is_number $value] || [::zd::spice::decimal $value] < 0} {
                     error "$where: [::zd::spice::not_number $value {non-negative number}]"
                 }
-            }
+                if {$key eq "format"} {set value} else {::zd::spice::decimal $value}
+            }]
         }
         if {$key ni {stress_time scaled healability} && [llength $values] != 1} {
             error "$where: $key takes one value"
@@ -128,7 +130,7 @@ proc ::zd::psb::read_axes {path} {
             error "phase-space axes $path has no $key line"
         }
     }
-    if {[dict get $fields format] != $axes_format} {
+    if {[dict get $fields format] ne $axes_format} {
         error "phase-space axes $path line [dict get $lines format]: format [dict get $fields format], where $axes_format is read"
     }
     lassign [map_label] mapname digest
@@ -297,8 +299,31 @@ proc ::zd::psb::write_space {path key runs axes name} {
                    "format $space_format" "map [map_label]" "key $key" "pattern $runs" \
                    "size [llength [dict get $axes stress_time]] [llength [dict get $axes scaled]] $nh"]
     file mkdir [file dirname $path]
-    ::nbti::space write $name $path.partial $header
-    file rename -force $path.partial $path
+    clear_leftovers [file dirname $path]
+    set partial $path.[pid].partial
+    ::nbti::space write $name $partial $header
+    file rename -force $partial $path
+}
+
+# Part files in FOLDER that no running process is writing, as a killed
+# run leaves them, removed the first time this process writes there. A
+# part file carries the process number of its writer.
+proc ::zd::psb::clear_leftovers {folder} {
+    variable cleared
+    set folder [file normalize $folder]
+    if {$folder in $cleared} {
+        return {}
+    }
+    lappend cleared $folder
+    set removed {}
+    foreach part [glob -nocomplain -types f -directory $folder *.partial] {
+        if {[regexp {\.([0-9]+)\.partial$} $part -> writer] && [file exists /proc/$writer]} {
+            continue
+        }
+        file delete $part
+        lappend removed $part
+    }
+    return $removed
 }
 
 # A phase-space file read and checked line by line against the axes in
@@ -353,7 +378,7 @@ proc ::zd::psb::load_space {name path key} {
             error "phase space $path has no $word line"
         }
     }
-    if {[dict get $fields format] != $space_format} {
+    if {[dict get $fields format] ne $space_format} {
         error "phase space $path is of format [dict get $fields format], where $space_format is read"
     }
     if {[dict get $fields map] ne [map_label]} {
@@ -444,35 +469,19 @@ proc ::zd::psb::age {cellname missionname} {
 
 # CALIBRATION
 # The H axis reaches past the largest H that the full engine shows at any
-# 60 s boundary of these waveforms over a week, and past any H that the
-# measure can return, because phase-space trajectories run above the full
-# engine's H in the worst case and under the expected minute of a lumped
-# input. Lumped waveforms are drawn for an hour only, because the full
-# engine draws every millisecond.
-
-proc ::zd::psb::calibration_waveforms {} {
-    set lumped {class lumped seed 1 cycle 1 variables A truth {1 0} sources {A {kind lumped probability P stream 0}}}
-    set result [dict create \
-        period_80s {{class periodic cycle 80000 runs {0 40000 1 40000}} 10080} \
-        clock_10hz_25pct {{class periodic cycle 100 runs {1 25 0 75}} 10080} \
-        clock_10hz_75pct {{class periodic cycle 100 runs {1 75 0 25}} 10080}]
-    foreach probability {0.25 0.5 0.75} {
-        dict set result lumped_$probability [list [string map [list P $probability] $lumped] 60]
-    }
-    foreach name {continuous 30s_30s worst_case} {
-        dict set result $name [list [dict get [::zd::scenario::get $name] waveform] 10080]
-    }
-    return $result
-}
+# 60 s boundary of a day of each case of the calibration set, and past any
+# H that the measure can return, because phase-space trajectories run above
+# the full engine's H in the worst case and under the expected minute of a
+# Markov input. The judged scenarios take no part in it.
 
 proc ::zd::psb::calibrate {} {
+    set minutes $::zd::calibration::minutes
     set largest 0.0
     set rows {}
-    dict for {name plan} [calibration_waveforms] {
-        lassign $plan waveform minutes
+    dict for {name case} [::zd::calibration::read_set [::zd::calibration::set_path]] {
         set started [clock microseconds]
         set most 0.0
-        foreach row [fst_boundaries $waveform $minutes] {
+        foreach row [fst_boundaries [::zd::calibration::waveform $case] $minutes] {
             set most [expr {max($most, [lindex $row 2])}]
         }
         set largest [expr {max($largest, $most)}]

@@ -11,10 +11,10 @@ namespace eval ::zd::spice {
 
 proc ::zd::spice::set_workers {count} {
     variable workers
-    if {![string is integer -strict $count] || $count < 1} {
+    if {![regexp {^[0-9]+$} $count] || [decimal $count] < 1} {
         error "worker count must be a positive integer, not '$count'"
     }
-    set workers $count
+    set workers [decimal $count]
 }
 
 proc ::zd::spice::worker_count {} {
@@ -236,7 +236,7 @@ proc ::zd::spice::blocks {output} {
             if {[dict exists $values $name]} {
                 error "ngspice block '$label' gives '$name' twice"
             }
-            dict set blocks $label values $name [expr {double($value)}]
+            dict set blocks $label values $name [expr {double([decimal $value])}]
         }
     }
     return $blocks
@@ -256,6 +256,14 @@ proc ::zd::spice::Decimal {token var} {
 # an empty field or a value past 1.797e308 is not one.
 proc ::zd::spice::is_number {token} {
     return [expr {[Decimal $token value] && abs($value) < Inf}]
+}
+
+# TOKEN, which is_number accepts, in the form that expr reads as the same
+# decimal value. Leading zeros of the whole part go, because expr takes
+# 010 for octal 8 and refuses 08.
+proc ::zd::spice::decimal {token} {
+    regsub {^([-+]?)0+(?=[0-9])} $token {\1} token
+    return $token
 }
 
 # Why TOKEN is not a NOUN ("number", "positive number"): the words of an

@@ -408,6 +408,15 @@ proc ::zd::waveform::expected {waveform start count} {
 
 # FIGURES OF A CELL UNDER A MISSION
 
+# Class of a waveform as reports and results give it. A periodic waveform
+# of one level, as from inputs held at 0 or 1, is reported as constant.
+proc ::zd::waveform::class_label {waveform} {
+    if {[dict get $waveform class] eq "periodic" && [llength [dict get $waveform runs]] == 2} {
+        return constant
+    }
+    return [dict get $waveform class]
+}
+
 # One row per PMOS: device, function, class, the rounded duty cycles of
 # the periodic inputs it depends on, and its counted stress figures.
 proc ::zd::waveform::figures {cellname missionname} {
@@ -429,7 +438,7 @@ proc ::zd::waveform::figures {cellname missionname} {
             }
         }
         lappend rows [dict merge [dict create device $devicename function [dict get $entry function] \
-                                      class [dict get $waveform class] duties $duties] [counts $waveform]]
+                                      class [class_label $waveform] duties $duties] [counts $waveform]]
     }
     forget
     return [dict create applied $applied rows $rows]

@@ -1,6 +1,13 @@
 package require Tcl 8.6
 package provide zulu_drift 0.1
 
+# Files and the console are UTF-8 whatever the locale. Without one, Tcl
+# takes iso8859-1 and a Greek delta in a report prints as "?".
+encoding system utf-8
+foreach channel {stdout stderr} {
+    fconfigure $channel -encoding utf-8
+}
+
 namespace eval ::zd {
     variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable cells {}
@@ -42,6 +49,9 @@ proc ::zd::records {path missing kind} {
             error "$kind $path line $number: not a list of words"
         }
         if {[lindex $line 0] eq "end"} {
+            if {[llength $line] > 1} {
+                error "$kind $path line $number: the end line has words after it"
+            }
             set ended 1
             continue
         }
@@ -53,6 +63,6 @@ proc ::zd::records {path missing kind} {
     return $records
 }
 
-foreach part {output kit netlist spice timing discover stress mission waveform scenario fst psb table char liberty report report_signoff report_scenarios verilog sta path disable mapping commands} {
-    source [file join [file dirname [file normalize [info script]]] $part.tcl]
+foreach part {output kit netlist spice timing discover stress mission waveform scenario calibration fst psb table char liberty report report_signoff report_scenarios verilog sta path disable mapping commands} {
+    source -encoding utf-8 [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
