@@ -16,23 +16,39 @@ foreach cell $cells {
 }
 write_arc_report reports/arcs.md $label
 
-# GRID REFINEMENT
-# ebufn_2's enable arc bends at slow TE_B edges, where the pull-up turns on
-# before the 50% crossing. At 13 points an axis, 18 of its midpoints at 125 C
-# missed 5% or 2 ps (up to 12.8%, 4.4 ps), so its axes may hold 17.
+# CHARACTERISATION AND GRID REFINEMENT
+# Refinement starts from the committed grids and takes its first pass from
+# the midpoints of this characterisation, so a grid that meets the bound
+# costs no more runs. A cell whose grid grows, or that had none, is
+# characterised again on its new grid.
+set gridded [lmap cell $cells {expr {[file exists grids/$cell.grid] ? $cell : [continue]}}]
+if {$grids eq "committed" || [llength $gridded]} {
+    char_cell [expr {$grids eq "committed" ? $cells : $gridded}] -corner $corners -grid committed -midpoints
+}
 if {$grids eq "refined"} {
+    set before [lmap cell $gridded {::zd::read_text grids/$cell.grid grid}]
     set history [refine_grid [lsearch -all -inline -not $cells ebufn_2] -corner $corners]
+
+    # ebufn_2's enable arc bends at slow TE_B edges, where the pull-up turns
+    # on before the 50% crossing. At 13 points an axis, 18 of its midpoints at
+    # 125 C missed 5% or 2 ps (up to 12.8%, 4.4 ps), so its axes may hold 17.
     lappend history {*}[refine_grid ebufn_2 -corner $corners -points 17]
     foreach item $history {
         lassign $item pass cell slews loads worst
         puts [format "refine pass %d %s: %d x %d grid, worst excess %s ps" $pass $cell $slews $loads [::zd::report::figure [expr {$worst * 1000}] 2]]
     }
+    set grown [lmap cell $cells {
+        set index [lsearch -exact $gridded $cell]
+        expr {$index >= 0 && [lindex $before $index] eq [::zd::read_text grids/$cell.grid grid] ? [continue] : $cell}
+    }]
+    if {[llength $grown]} {
+        char_cell $grown -corner $corners -grid committed -midpoints
+    }
 }
 
-# CHARACTERISATION AND LIBERTY
+# LIBERTY
 # The CI sample is written from the same runs, so the committed samples can be
 # held to what CI builds on the committed grids.
-char_cell $cells -corner $corners -grid committed -midpoints
 foreach corner $corners {
     write_liberty build/lib/$corner/zulu_drift__$corner.lib -corner $corner
     write_liberty build/sample/$corner/zulu_drift__$corner.lib -corner $corner -cells $sample

@@ -162,6 +162,80 @@ test commands-3.2 {refine_grid from a run that simulated no midpoint writes no g
     set ::zd::discovered $saveddiscovered
 } -match glob -result {1 {refine_grid: no midpoint of inv_1 was simulated, so * is left as it is} 1}
 
+# A characterisation of inv_1 at CORNERS on GRID with one arc whose
+# midpoint errors are ERRORS, as char_cell -midpoints leaves it.
+proc characterised_inv_1 {corners grid errors} {
+    set ::zd::characterised {}
+    foreach corner $corners {
+        dict set ::zd::characterised $corner inv_1 [dict create cell inv_1 corner $corner grid $grid \
+            arcs [list [dict create related_pin A pin Y midpoint_errors $errors]]]
+    }
+}
+
+proc refine_setup {dir grid_file} {
+    file mkdir [file join $dir grids]
+    if {$grid_file ne ""} {
+        file copy [file join $::root grids $grid_file] [file join $dir grids inv_1.grid]
+    }
+    set ::saved [list $::zd::home $::zd::characterised $::zd::table::refine_passes]
+    set ::zd::home $dir
+    read_netlist [file join $::root cells inv_1.sp]
+}
+
+proc refine_cleanup {} {
+    lassign $::saved ::zd::home ::zd::characterised ::zd::table::refine_passes
+}
+
+test commands-3.3 {a committed grid that meets the bound costs the characterisation's midpoints alone, and its file is left byte for byte} -setup {
+    set dir [use_test_build $root commands_refine_met]
+    refine_setup $dir inv_1.grid
+    set grid [::zd::char::read_grid [file join $dir grids inv_1.grid]]
+    characterised_inv_1 {fresh_tt_025C_1v80 fresh_tt_125C_1v80} $grid \
+        {{0.0165253 0.0007 cell_rise 0.02 0.0201 -0.0005} {0.0165253 0.0007 cell_fall 0.02 0.0199 -0.0009}}
+    set before [::zd::spice::counts]
+} -body {
+    set history [refine_grid inv_1 -corner {fresh_tt_025C_1v80 fresh_tt_125C_1v80}]
+    list [llength $history] [lrange [lindex $history 0] 0 3] [expr {[::zd::spice::counts] eq $before}] \
+        [expr {[read_text [file join $dir grids inv_1.grid]] eq [read_text [file join $root grids inv_1.grid]]}]
+} -cleanup {
+    refine_cleanup
+} -result {1 {1 inv_1 13 13} 1 1}
+
+test commands-3.4 {a cell without a committed grid starts from the namesake's, and a midpoint just past the bound is added} -setup {
+    set dir [use_test_build $root commands_refine_namesake]
+    refine_setup $dir {}
+    set namesake [::zd::char::namesake_grid [dict get $::zd::cells inv_1]]
+    set slews [dict get $namesake slews]
+    set loads [dict get $namesake loads]
+    set midslew [expr {([lindex $slews 0] + [lindex $slews 1]) / 2.0}]
+    set midload [expr {([lindex $loads 2] + [lindex $loads 3]) / 2.0}]
+    characterised_inv_1 fresh_tt_025C_1v80 $namesake [list [list $midslew $midload cell_rise 0.1 0.1 1e-9] \
+        [list $midslew $midload cell_fall 0.1 0.1 -1e-9]]
+    set ::zd::table::refine_passes 1
+} -body {
+    refine_grid inv_1 -corner fresh_tt_025C_1v80
+    set written [::zd::char::read_grid [file join $dir grids inv_1.grid]]
+    list [llength $slews] [llength [dict get $written slews]] [llength [dict get $written loads]] \
+        [expr {abs([lindex [dict get $written slews] 1] - $midslew) < 1e-9}]
+} -cleanup {
+    refine_cleanup
+} -result {7 8 8 1}
+
+test commands-3.5 {a characterisation on another grid, at fewer corners or without midpoints is not taken for a pass} -body {
+    set grid {slews {0.01 0.1} loads {0.001 0.01}}
+    set errors {{0.055 0.0055 cell_rise 0.02 0.02 -0.001}}
+    set saved $::zd::characterised
+    characterised_inv_1 {fresh_tt_025C_1v80 fresh_tt_125C_1v80} $grid $errors
+    set same [::zd::char::characterised_errors inv_1 {fresh_tt_025C_1v80 fresh_tt_125C_1v80} $grid]
+    set other [::zd::char::characterised_errors inv_1 fresh_tt_025C_1v80 {slews {0.01 0.2} loads {0.001 0.01}}]
+    characterised_inv_1 fresh_tt_025C_1v80 $grid $errors
+    set fewer [::zd::char::characterised_errors inv_1 {fresh_tt_025C_1v80 fresh_tt_125C_1v80} $grid]
+    dict set ::zd::characterised fresh_tt_025C_1v80 inv_1 arcs [list [dict create related_pin A pin Y]]
+    set plain [::zd::char::characterised_errors inv_1 fresh_tt_025C_1v80 $grid]
+    set ::zd::characterised $saved
+    list [llength $same] $other $fewer $plain
+} -result {2 {} {} {}}
+
 # FLOW SCRIPTS
 
 test commands-4.1 {an error names the flow script and the line of the failing command} -setup {

@@ -731,6 +731,28 @@ proc ::zd::char::tables {figures grid key} {
     return $rows
 }
 
+# Midpoint errors of CELLNAME from its characterisation at every corner of
+# CORNERNAMES on GRID with midpoints, or {} where one of them is missing.
+proc ::zd::char::characterised_errors {cellname cornernames grid} {
+    set errors {}
+    foreach cornername $cornernames {
+        if {![dict exists $::zd::characterised $cornername $cellname]} {
+            return {}
+        }
+        set result [dict get $::zd::characterised $cornername $cellname]
+        if {[dict get $result grid] ne $grid} {
+            return {}
+        }
+        foreach arc [dict get $result arcs] {
+            if {![dict exists $arc midpoint_errors]} {
+                return {}
+            }
+            lappend errors {*}[dict get $arc midpoint_errors]
+        }
+    }
+    return $errors
+}
+
 # Interpolation error at each midpoint: list of {slew load table simulated interpolated excess}.
 proc ::zd::char::midpoint_errors {figures grid tablekeys} {
     set result {}

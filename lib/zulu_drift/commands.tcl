@@ -600,46 +600,72 @@ proc char_cell {args} {
 
 # Grid refinement of the main job: midpoints against bilinear
 # interpolation, at most two passes and 13 points an axis unless -points
-# gives another limit. A cell's grid file is written only from a run that
-# simulated its midpoints.
+# gives another limit. Refinement starts from the committed grid, or from
+# the namesake's for a cell that has none, and a pass takes the midpoints
+# of a characterisation that already simulated them on that grid at these
+# corners. A cell's grid file is written only from a run that simulated
+# its midpoints.
 proc refine_grid {args} {
     set values [::zd::commands::parse refine_grid $args]
     set cellnames [dict get $values cells]
     set cornernames [dict get $values corner]
     set limit [dict get $values points]
     set grids {}
+    set committed {}
     foreach cellname $cellnames {
-        dict set grids $cellname [::zd::char::namesake_grid [dict get $::zd::cells $cellname]]
+        set file [::zd::char::grid_file $cellname]
+        if {[file exists $file]} {
+            dict set committed $cellname [::zd::char::read_grid $file]
+            dict set grids $cellname [dict get $committed $cellname]
+        } else {
+            dict set grids $cellname [::zd::char::namesake_grid [dict get $::zd::cells $cellname]]
+        }
     }
     set history {}
     set checked {}
     for {set pass 1} {$pass <= $::zd::table::refine_passes} {incr pass} {
-        set collected [::zd::char::run $cellnames $cornernames $grids 1 "refine_grid pass $pass"]
+        set errors {}
+        set torun {}
+        foreach cellname $cellnames {
+            set found [::zd::char::characterised_errors $cellname $cornernames [dict get $grids $cellname]]
+            if {[llength $found]} {
+                dict set errors $cellname $found
+            } else {
+                lappend torun $cellname
+            }
+        }
+        if {[llength $torun]} {
+            set collected [::zd::char::run $torun $cornernames [dict filter $grids key {*}$torun] 1 "refine_grid pass $pass"]
+            foreach cellname $torun {
+                set grid [dict get $grids $cellname]
+                dict set errors $cellname {}
+                foreach cornername $cornernames {
+                    foreach item [dict get $collected "$cornername $cellname"] {
+                        if {[lindex $item 0] eq "arc"} {
+                            lassign $item - arc figures
+                            dict lappend errors $cellname {*}[::zd::char::midpoint_errors $figures $grid [::zd::char::table_keys $arc]]
+                        }
+                    }
+                }
+            }
+        }
         set changed 0
         foreach cellname $cellnames {
             set grid [dict get $grids $cellname]
             set slewcandidates {}
             set loadcandidates {}
             set worst 0.0
-            foreach cornername $cornernames {
-                foreach item [dict get $collected "$cornername $cellname"] {
-                    if {[lindex $item 0] ne "arc"} {
-                        continue
-                    }
-                    lassign $item - arc figures
-                    foreach error [::zd::char::midpoint_errors $figures $grid [::zd::char::table_keys $arc]] {
-                        lassign $error slew load key simulated interpolated excess
-                        dict incr checked $cellname
-                        set worst [expr {max($worst, $excess)}]
-                        set onslew [expr {$slew in [dict get $grid slews]}]
-                        set onload [expr {$load in [dict get $grid loads]}]
-                        if {!$onslew && (![dict exists $slewcandidates $slew] || $excess > [dict get $slewcandidates $slew])} {
-                            dict set slewcandidates $slew $excess
-                        }
-                        if {!$onload && (![dict exists $loadcandidates $load] || $excess > [dict get $loadcandidates $load])} {
-                            dict set loadcandidates $load $excess
-                        }
-                    }
+            foreach error [dict get $errors $cellname] {
+                lassign $error slew load key simulated interpolated excess
+                dict incr checked $cellname
+                set worst [expr {max($worst, $excess)}]
+                set onslew [expr {$slew in [dict get $grid slews]}]
+                set onload [expr {$load in [dict get $grid loads]}]
+                if {!$onslew && (![dict exists $slewcandidates $slew] || $excess > [dict get $slewcandidates $slew])} {
+                    dict set slewcandidates $slew $excess
+                }
+                if {!$onload && (![dict exists $loadcandidates $load] || $excess > [dict get $loadcandidates $load])} {
+                    dict set loadcandidates $load $excess
                 }
             }
             set newgrid [dict create \
@@ -660,7 +686,11 @@ proc refine_grid {args} {
             error "refine_grid: no midpoint of $cellname was simulated, so [::zd::char::grid_file $cellname] is left as it is"
         }
     }
+    # a grid that needs no point is left as it is, header and all
     foreach cellname $cellnames {
+        if {[dict exists $committed $cellname] && [dict get $committed $cellname] eq [dict get $grids $cellname]} {
+            continue
+        }
         ::zd::char::write_grid [::zd::char::grid_file $cellname] $cellname [dict get $grids $cellname] \
             "refine_grid at [join $cornernames {, }], at most $limit points an axis"
     }
