@@ -14,6 +14,7 @@ file mkdir $scratch
 set corner fresh_tt_025C_1v80
 set liberty [file join $scratch build lib $corner zulu_drift__$corner.lib]
 set rtl [file join $home designs map_small.v]
+set_build_dir [file join $scratch build]
 
 proc write_text {path text} {
     file mkdir [file dirname $path]
@@ -30,28 +31,15 @@ proc read_text {path} {
     return $text
 }
 
-# One Liberty build at one corner, shared by the tests that need it. A failed
-# build fails every such test.
-unset -nocomplain built
-proc built_liberty {} {
-    global built scratch corner liberty home
-    if {![info exists built]} {
-        set failed [catch {
-            set_build_dir [file join $scratch build]
-            foreach cell {inv_1 nand3_1} {
-                read_netlist [file join $home cells $cell.sp]
-                discover_arcs $cell
-            }
-            char_cell {inv_1 nand3_1} -corner $corner -grid namesake
-            write_liberty $liberty -corner $corner
-        } message]
-        set built [list $failed $message]
+# The committed sample Liberty of the corner, copied where the flows write
+# theirs. Sign-off's rebuilt check holds the sample to the build, so no cell is
+# characterised here. A missing sample fails every test that needs it.
+proc sample_liberty {} {
+    global liberty home
+    if {![file isfile $liberty]} {
+        file mkdir [file dirname $liberty]
+        file copy [file join $home reports liberty [file tail $liberty]] $liberty
     }
-    lassign $built failed message
-    if {$failed} {
-        error "Liberty build failed: $message"
-    }
-    set_build_dir [file join $scratch build]
     return $liberty
 }
 
@@ -112,31 +100,31 @@ test mapping-missing-3.2 {a missing Yosys fails with a clear error} -setup {
     set saved $::zd::mapping::yosys
     set ::zd::mapping::yosys zd-no-such-yosys
 } -body {
-    check_mapping $rtl -liberty [built_liberty]
+    check_mapping $rtl -liberty [sample_liberty]
 } -cleanup {
     set ::zd::mapping::yosys $saved
 } -returnCodes error -result {Yosys ('zd-no-such-yosys') is not on PATH}
 
 test mapping-missing-3.3 {a Liberty without the NAND3 fails} -body {
-    set text [string map {sky130_fd_sc_hd__nand3_1 other_nand3} [read_text [built_liberty]]]
+    set text [string map {sky130_fd_sc_hd__nand3_1 other_nand3} [read_text [sample_liberty]]]
     set lib [write_text [file join $scratch other.lib] $text]
     check_mapping $rtl -liberty $lib
 } -returnCodes error -match glob -result {*other.lib has no cell sky130_fd_sc_hd__nand3_1 to map with}
 
 test mapping-missing-3.4 {a missing RTL fails} -body {
-    check_mapping [file join $scratch none.v] -liberty [built_liberty]
+    check_mapping [file join $scratch none.v] -liberty [sample_liberty]
 } -returnCodes error -match glob -result {check_mapping: DESIGN: no file '*none.v'
 usage: check_mapping DESIGN -liberty FILE}
 
 # YOSYS RUNS
 
 test mapping-run-4.1 {the comparator maps onto inv_1 and nand3_1 and proves equivalent} -body {
-    set result [check_mapping $rtl -liberty [built_liberty]]
+    set result [check_mapping $rtl -liberty [sample_liberty]]
     list [lsort [dict keys [dict get $result counts]]] [expr {[dict get $result total] > 10}]
 } -result {{sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1} 1}
 
 test mapping-run-4.2 {a different RTL fails the equivalence with the mapped netlist} -body {
-    set lib [built_liberty]
+    set lib [sample_liberty]
     set rundir [file join $scratch runs different]
     set result [::zd::mapping::synthesise $rtl $lib $rundir]
     set different [write_text [file join $scratch different.v] [string map {{a > b} {a >= b}} [read_text $rtl]]]
@@ -144,14 +132,14 @@ test mapping-run-4.2 {a different RTL fails the equivalence with the mapped netl
 } -returnCodes error -match glob -result {mapped netlist of map_small is not equivalent to different.v, see *}
 
 test mapping-run-4.3 {the same mapped netlist proves equivalent to its own RTL} -body {
-    set lib [built_liberty]
+    set lib [sample_liberty]
     set rundir [file join $scratch runs same]
     set result [::zd::mapping::synthesise $rtl $lib $rundir]
     ::zd::mapping::prove $rtl [dict get $result mapped] $lib map_small $rundir
 } -result 1
 
 test mapping-run-4.4 {a Yosys warning in a real run fails the mapping} -body {
-    set lib [built_liberty]
+    set lib [sample_liberty]
     set source [write_text [file join $scratch undriven.v] {// Output left undriven.
 module undriven (a, b, y, z);
   input a, b;

@@ -13,6 +13,7 @@ file delete $probe
 file mkdir $scratch
 set corner fresh_tt_025C_1v80
 set liberty [file join $scratch build lib $corner zulu_drift__$corner.lib]
+set_build_dir [file join $scratch build]
 
 proc write_text {path text} {
     file mkdir [file dirname $path]
@@ -29,28 +30,20 @@ proc read_text {path} {
     return $text
 }
 
-# One Liberty build at one corner, shared by the tests that need it. A failed
-# build fails every such test.
-unset -nocomplain built
-proc built_liberty {} {
-    global built scratch corner liberty home
-    if {![info exists built]} {
-        set failed [catch {
-            set_build_dir [file join $scratch build]
-            foreach cell {inv_1 nand3_1 ebufn_2} {
-                read_netlist [file join $home cells $cell.sp]
-                discover_arcs $cell
-            }
-            char_cell {inv_1 nand3_1 ebufn_2} -corner $corner -grid namesake
-            write_liberty $liberty -corner $corner
-        } message]
-        set built [list $failed $message]
+# The committed sample Liberty of the corner, with the netlists of its cells,
+# where check_path looks for them. Sign-off's rebuilt check holds the sample to
+# the build, so no cell is characterised here. A missing sample fails every
+# test that needs it.
+proc sample_liberty {} {
+    global corner liberty home
+    if {![file isfile $liberty]} {
+        foreach cellname {inv_1 nand3_1 ebufn_2} {
+            read_netlist [file join $home cells $cellname.sp]
+            ::zd::char::write_netlist [dict get $::zd::cells $cellname] [::zd::kit::corner $corner]
+        }
+        file mkdir [file dirname $liberty]
+        file copy [file join $home reports liberty [file tail $liberty]] $liberty
     }
-    lassign $built failed message
-    if {$failed} {
-        error "Liberty build failed: $message"
-    }
-    set_build_dir [file join $scratch build]
     return $liberty
 }
 
@@ -196,7 +189,7 @@ usage: check_path DESIGN -corner CORNERS ?-slew NS? ?-load PF?}
 # OPENSTA RUNS
 
 test path-sta-6.1 {a one-stage path gives the Liberty table entry of the right edge} -body {
-    set lib [built_liberty]
+    set lib [sample_liberty]
     set text [read_text $lib]
     lassign [liberty_entry $text sky130_fd_sc_hd__inv_1 cell_rise 3 3] slew load cellrise
     lassign [liberty_entry $text sky130_fd_sc_hd__inv_1 cell_fall 3 3] - - cellfall
@@ -216,7 +209,7 @@ endmodule
 } -result {1 1 1}
 
 test path-sta-6.2 {a real OpenSTA warning fails the run} -body {
-    set lib [built_liberty]
+    set lib [sample_liberty]
     set path [write_text [file join $scratch warn.v] {// Port that the inverter does not have.
 module two (in, out);
   input in;
@@ -234,7 +227,7 @@ endmodule
 # WHOLE CHECK
 
 test path-check-7.1 {the CI path passes at 25C and writes its report} -body {
-    built_liberty
+    sample_liberty
     set outcome [check_path [file join $home designs path_ci.v] -corner $corner]
     set text [read_text [file join $scratch build reports path_$corner.txt]]
     list [dict get $outcome $corner pass] [regexp {path_ci fresh_tt_025C_1v80: pass} $text]
