@@ -585,3 +585,58 @@ Main at 75b0ad3 was tried as a new user would, with 32 probes on the ageing comm
      - minor
      - the scenario report and the sign-off summary are in ``report_scenarios.tcl`` and ``report_signoff.tcl`` beside ``report.tcl``, which keeps the shared helpers; the map and occupancy code is in ``map.c`` with ``map.h``, the full engine in ``fst.c``, and ``nbti.c`` holds the one init that registers the map's, the full engine's and the phase-space engine's commands, so the files form a tree. No behaviour changed
      - the whole test suite before and after the layout step, with the same count of tests and no failure; ``duplicates --change`` on that step
+
+Review of the ageing commands and budgets, at 0fc9eef
+-----------------------------------------------------
+
+Main at 0fc9eef was tried as a new user would, with 27 probes on the ageing commands (three gave a wrong result or lost a file, six a weak one), by a CI run without a locale, and against the run budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - a number with leading zeros passed the number reader and then reached ``expr`` as octal: ``-duration 010min`` ran 8 minutes, ``-temperature 0125`` gave 85 C, ``-frequency {A 010}`` gave 8 Hz, and ``08min`` failed with Tcl's own octal message
+     - serious
+     - every reader hands on the decimal value it accepted (``::zd::spice::decimal`` drops the leading zeros of the whole part): command options and arguments of every numeric kind, mission pairs, durations, grid, map and axes files, SPICE numbers and ngspice output. A count (``set_workers``, ``-points``) must be decimal digits, so ``0x10`` is refused. A phase-space file goes to the extension, which reads it with ``strtod`` and so in decimal already
+     - ``mission-1.15`` (``010min`` 600,000 ms, ``08min`` 480,000 ms), ``mission-2.28`` (``0125`` is 125 C, 010 Hz is 10 Hz), ``mission-2.29``, ``commands-2.15``, ``netlist-1.5``, ``char-4.1b`` (grid), ``fst-4.24`` (map), ``psb-5.20`` (axes), ``calibration`` reader tests
+   * - 2
+     - ``-duration 0.001ms`` and ``-duration 1e-9min`` defined a mission of 0 ms, which ``age_cell`` and ``run_scenarios`` then failed on without naming the mission
+     - serious
+     - a duration under one minute is refused by ``define_mission`` with the value as given, as under one minute; 60,000 ms is taken
+     - ``mission-1.11`` (59,999 ms refused), ``mission-1.8`` (60,000 ms taken), ``mission-1.14`` (``0.001ms`` and ``1e-9min`` at ``define_mission``)
+   * - 3
+     - ``write_stress_report /tmp/out run1`` onto a folder exited 0 and left the report inside it; the ledger recorded the folder, and the next run of the same script deleted it with the user's file
+     - serious
+     - an output path that is a folder is refused before the command runs, and so is one whose folder is missing outside the build folder (folders inside it are the tool's own and are made); ``set_build_dir`` refuses a path that is a file. The ledger removes only a regular file and refuses anything else with its path
+     - ``output-2.3`` (the folder and its file are left as they were, nothing is listed), ``output-2.4``, ``output-2.5``, ``output-1.7`` (a ledger line naming a folder is refused at removal and the folder stays)
+   * - 4
+     - weak results: a ``.partial`` phase space of a killed run stayed in ``build/psb/spaces/``; an input held at 0 or 1 was reported as ``periodic``; ``-durations {1min 1min}`` ran the same case twice; the map reader named no line for a negative amplitude or an unknown map; the axes reader took ``end garbage`` and ``format 02``; in a read-only build folder the first command failed with Tcl's deletion message blamed on ``read_netlist``
+     - minor
+     - a phase-space part file carries its writer's process number, and the first write of a process into a space folder removes part files of processes that no longer run; a waveform of one level is reported as constant; a duration (in any unit), scenario or CELL MISSION pair named twice is refused; the map reader names the line of a negative amplitude and of an unknown map; an end line with words after it is refused in every keyword file, and a format line must match exactly; a removal that fails names the file and says that it failed while removing the outputs of an earlier run of the flow
+     - ``psb-5.21``; ``mission-3.19``, ``fst-5.8``; ``scenario-1.12``; ``fst-4.13``, ``fst-4.23``; ``fst-4.24``, ``psb-5.20``; ``output-1.8`` (the ledger names ``/proc/version``, which no user can remove, because CI runs as root and a read-only folder does not stop root)
+   * - 5
+     - ``make axes`` took the H axis's reach from runs that included the judged scenarios 30s_30s and worst_case
+     - serious
+     - the reach is taken from the committed calibration set alone (``psb/calibration.txt``, 24 periodic waveforms and 8 Markov chains drawn once from seed 25), one day each on the full engine. The largest H is 10.5 decades on the project's map, 12.0 on ``uniform_emission`` and 10.5 on ``offset``, so 1.5 times it stays below the widest H that the measure returns (18.76) and every axis point is unchanged; only the ``largest_h`` line of each axes file moved. One drawn case, ``periodic_21`` (9 ms on in 10 ms), has the parameters of the judged ``freq_100hz_90pct``; the file and the method notes say so, and the set was not drawn again
+     - ``calibration`` reader tests (the committed file equals what its generator writes; each refusal just past its limit); ``psb-5.8`` (each committed axes file is what ``make_axes`` gives); ``make axes`` on the three maps
+   * - 6
+     - plain ``make library`` refined every grid again from the namesake's 7 x 7 indices, 91.1 min on six cores against 62 min with the committed grids
+     - serious
+     - refinement starts from the committed grid, and from the namesake's only for a cell that has none; its first pass takes the midpoints of the main job's characterisation on the same grid and corners, so a grid that meets the bound or has reached its limit costs no runs of its own and its file is left byte for byte; a cell whose grid grows is characterised again
+     - ``commands-3.3`` (no ngspice session, file unchanged), ``commands-3.4`` (no committed grid: the namesake's grid gains a midpoint just past the bound), ``commands-3.5``; plain ``make library`` on six cores (closing note)
+   * - 7
+     - with no locale (``env -i``) Tcl's system encoding is iso8859-1, so the extension's day lines printed ``?Vth_perm`` and ``fst-2.15`` and ``fst-2.17`` failed
+     - serious
+     - the package sets Tcl's system encoding and the console channels to UTF-8 when it loads and reads its own files as UTF-8; the tests are started with ``-encoding utf-8``, as is the ``h_zero`` fault command
+     - ``fst-2.19`` (a day line under ``env -i`` is UTF-8 bytes on the console); ``.ci/run`` under ``env -i`` with PATH, an empty HOME and PDK_ROOT only
+   * - 8
+     - ``.ci/run`` took 44.1 min on two cores, of which tcltest took 855 s; 29 of its 71 ngspice sessions (691 s) were ``char_cell`` runs of the CI sample on the namesake grids, made by ``tests/mapping.test`` and ``tests/path.test`` after the build had characterised the same cells, and the test files ran one after another
+     - serious
+     - the mapping and path tests read the committed sample ``reports/liberty/zulu_drift__fresh_tt_025C_1v80.lib`` (held to the build by sign-off's ``rebuilt`` check) and write the netlists that ``check_path`` simulates without characterising; ``tests/all.tcl`` runs every test file as a process of its own, ``ZD_JOBS`` at once (two in CI), prints each file's output whole with its counts and the totals, and counts a crash, a non-zero status, output on stderr, a missing count line or a pattern that matches no file as a failure. ``path-missing-5.1`` had run ``check_path`` against the default build folder and removed the build's own path report; the file now sets its scratch build folder first
+     - ``runner-1.1`` to ``runner-1.4`` (made-up files that pass, fail, crash, exit non-zero after their counts, write to stderr, print no counts, and a pattern that matches nothing); tcltest on cores 2 and 3 of this machine: 471 s and 65 ngspice sessions one file at a time at 0fc9eef, 190 s and 41 sessions two files at once, 671 tests passing both ways; ``.ci/run`` times in the closing note

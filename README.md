@@ -13,7 +13,7 @@ The tool is a Tcl 8.6 package driven by scripts of characteriser-style commands:
 | `age_cell CELL -mission NAME ?-engine psb\|fst?` | runs every PMOS through the phase-space engine (the default) or the full switching-trap engine and gives ΔVth_perm, ΔVth_tran and the largest shift of the mission's last minute |
 | `run_scenarios ?-durations TIMES? ?-scenarios NAMES? ?-missions {CELL MISSION ...}? ?-map NAME?` | the scenario study: one device on both engines up to a day and on the phase-space engine beyond, compared at every 60 s boundary; every scenario of the documents by default (frequency and duty, binary Markov with and without 0.1 s added relaxation, their quasi-frequency references, tri-state power gating). On the project's map a random scenario also runs 16 chains on the full engine, and the phase-space engine is held to the chain of seed 1 and to their mean |
 | `char_cell CELLS -corner CORNERS` | NLDM delay, slew and internal power tables, pin capacitance and leakage per state, on the committed grids |
-| `refine_grid CELLS -corner CORNERS` | adds grid points where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps (main job only) |
+| `refine_grid CELLS -corner CORNERS` | adds grid points to the committed grid (the namesake's for a cell without one) where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, taking the first pass from a characterisation that already simulated the midpoints (main job only) |
 | `write_liberty FILE -corner NAME ?-cells CELLS?` | one Liberty file per corner, header matched to the kit's tt Liberty |
 | `write_arc_report FILE LABEL` | discovered arcs against each namesake's Liberty, structure only |
 | `write_stress_report FILE LABEL` | stress functions of the discovered cells and their figures under every defined mission |
@@ -22,7 +22,7 @@ The tool is a Tcl 8.6 package driven by scripts of characteriser-style commands:
 | `write_scenario_report FILE LABEL` | the scenario study's errors against the 5% and 0.1 mV targets on each map run, the ensembles and the Markov chains beside their references, misses and run times, and every scenario's worst error on each map, with plots drawn by gnuplot |
 | `check_path`, `check_mapping`, `check_disable` | the timed-path check against transistor-level runs, the Yosys mapping check, and the second simulation of three-state disable tables |
 
-Every command's usage, options and the programs it runs are kept in one table in `lib/zulu_drift/commands.tcl`. `help` in a script, or `bin/zulu-drift -help`, prints them. Options and cell and corner names are checked before any run, an option given twice is refused, and the programs that a script's commands need are looked up on PATH before the script starts. An error gives the script and the line of the failing command (`Error: flows/ci.tcl line 9, ...`). Each ngspice session prints one progress line when it ends, with its count against the sessions planned, as do scenario runs and phase spaces, and a full-engine run longer than a simulated day prints a line a day. A run first removes what an earlier run of its flow, or of its corners, wrote into the build folder (listed in `build/outputs.txt`), so a failed run leaves no older Liberty file, netlist or report behind.
+Every command's usage, options and the programs it runs are kept in one table in `lib/zulu_drift/commands.tcl`. `help` in a script, or `bin/zulu-drift -help`, prints them. Options and cell and corner names are checked before any run, an option given twice is refused, and the programs that a script's commands need are looked up on PATH before the script starts. An error gives the script and the line of the failing command (`Error: flows/ci.tcl line 9, ...`). Each ngspice session prints one progress line when it ends, with its count against the sessions planned, as do scenario runs and phase spaces, and a full-engine run longer than a simulated day prints a line a day. A run first removes what an earlier run of its flow, or of its corners, wrote into the build folder (listed in `build/outputs.txt`), so a failed run leaves no older Liberty file, netlist or report behind. It removes only regular files, and an output path that is a folder is refused. The tool writes UTF-8 on its console and in its files whatever the locale.
 
 The missions `balanced`, `idle_low` and `clock_10hz_25pct` (ten years each), `balanced_1h` and `period_80s` are committed in `missions/` as `define_mission` scripts. Both ageing engines are built. The trap maps are synthetic, drawn by the project with a fixed seed, and are not measured data. The project's map, whose capture and emission times share one density and are weakly correlated, ages every library, and the generator refuses it outside the documents' description. Two study maps, `uniform_emission` (the former map) and `offset`, show how the abstraction depends on the map and never age a library. The full engine refuses a lumped mission longer than a week, and the phase-space engine serves it. The phase-space axes are generated files, `psb/axes.txt` for the project's map and `psb/axes_MAP.txt` for each study map, made by `make axes` and committed. Every scenario of the specification is run on the three maps (`reports/scenarios.md`), and the misses of the phase-space engine against its 5% target are listed there and in `signoff/pending`, by map and scenario group. Aged netlists and aged Liberty are not built yet. `signoff/pending` lists them with every other part of the specification that is still open.
 
@@ -46,9 +46,9 @@ make library    # main job: refined grids, all six cells at both fresh corners, 
 make check      # tests: the CI sample on committed grids, its ageing on both engines and the 1 hour scenarios, tcltest, path, disable and mapping checks, signoff run
 ```
 
-Both build the NBTI extension first (`make nbti`). `make library GRIDS=committed` characterises on the committed grids in `grids/` without refining them again. `make axes` calibrates the phase-space axes of each map on the full engine and writes `psb/axes.txt` and `psb/axes_MAP.txt`; neither of the two commands above runs it.
+Both build the NBTI extension first (`make nbti`). `make library` refines the committed grids in `grids/`, taking the first pass from the midpoints of the characterisation, so a grid that already meets the bound costs no further runs and its file is left as it is. `make library GRIDS=committed` characterises on the committed grids without refining them. `make axes` calibrates the phase-space axes of each map on the full engine, over the committed calibration set `psb/calibration.txt` (24 periodic waveforms and 8 Markov chains, none of them a judged scenario by design; one periodic case has the parameters of `freq_100hz_90pct` by draw), and writes `psb/axes.txt` and `psb/axes_MAP.txt`. `make calibration` draws that set again from its fixed seed and gives the same file. Neither of the two commands above runs them.
 
-`.ci/run` installs the Debian packages, runs `make check`, prints `signoff/pending` and the sign-off verdict, and ends with a line `N passed, N failed`.
+The tcltest files run as processes of their own, as many at once as `ZD_JOBS` says (the number of cores by default), which also sets the ngspice workers of a flow. `.ci/run` installs the Debian packages, runs `make check`, prints `signoff/pending` and the sign-off verdict, and ends with a line `N passed, N failed`.
 
 Sign-off has two configurations. `signoff/zulu-drift.toml` judges the CI sample (inv_1, nand3_1 and ebufn_2), and its `rebuilt` check holds the committed samples in `reports/liberty/` to what CI builds. `signoff/zulu-drift-library.toml` judges all six cells in `make library`.
 

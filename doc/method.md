@@ -49,7 +49,9 @@ ngspice 45 now and then aborts a transient with "timestep too small" where a tim
 
 ## Grid refinement
 
-Sign-off compares tables between grid points as well as on them, so the grid gains points where bilinear interpolation would miss. In the main job, `refine_grid` simulates the midpoint of every slew interval, every load interval and every cell of the grid, for every arc at both fresh corners. A midpoint whose delay or slew differs from the interpolated value by more than 2.5% or 1 ps, whichever is larger, is added to its axis. The largest misses are added first, with at most two passes and at most 13 points an axis. ebufn_2 may have 17, because its enable arc bends at slow TE_B edges, where the pull-up turns on before the 50% crossing. With 13 points, 18 of its midpoints at 125 C missed 5% or 2 ps. The resulting index lists are committed in `grids/`, and CI characterises on them without refining again. The residual midpoint errors of the final grid are in `reports/refinement.md`. Signoff's `rebuilt` check holds the committed Liberty samples in `reports/liberty/` to what CI builds, within 1% or 0.5 ps.
+Sign-off compares tables between grid points as well as on them, so the grid gains points where bilinear interpolation would miss. In the main job, `refine_grid` simulates the midpoint of every slew interval, every load interval and every cell of the grid, for every arc at both fresh corners. A midpoint whose delay or slew differs from the interpolated value by more than 2.5% or 1 ps, whichever is larger, is added to its axis. The largest misses are added first, with at most two passes and at most 13 points an axis. ebufn_2 may have 17, because its enable arc bends at slow TE_B edges, where the pull-up turns on before the 50% crossing. With 13 points, 18 of its midpoints at 125 C missed 5% or 2 ps. The resulting index lists are committed in `grids/`, and CI characterises on them without refining again.
+
+Refinement starts from the committed grid, and from the namesake's indices only for a cell that has none. The main job first characterises every cell on its committed grid with midpoints, and `refine_grid` takes its first pass from those midpoints wherever the characterisation ran on the same grid at the same corners. A grid that already meets the bound, or has reached its axis limit, therefore costs no runs beyond the characterisation, and its file is left as it is. A cell whose grid grows is characterised again on the new grid before its Liberty is written. The residual midpoint errors of the final grid are in `reports/refinement.md`. Signoff's `rebuilt` check holds the committed Liberty samples in `reports/liberty/` to what CI builds, within 1% or 0.5 ps.
 
 ## Stress extraction
 
@@ -73,7 +75,7 @@ A mission gives each input either a signal probability, with inputs independent,
 | `-float_high P` | probability that a floating output is held high | 0 to 1, default 0.5 |
 | `-seed N` | seed of the lumped inputs | 0 to 2^64 - 1, default 1 |
 
-A duration must be whole minutes because the phase-space engine steps 60 s and has a state only at minute boundaries, and an aged library takes the state at the mission's end. `90s` is refused with 1min and 2min named as the nearest durations. A mission name may be defined again only with the same mission (pins in any order and the duration in any unit), so a mission file can be sourced twice, while a second definition that differs is refused with both definitions and the options that differ.
+A duration must be whole minutes because the phase-space engine steps 60 s and has a state only at minute boundaries, and an aged library takes the state at the mission's end. `90s` is refused with 1min and 2min named as the nearest durations, and a duration under one minute (`59999ms`, or `0.001ms`, which would round to no time at all) is refused as such. A mission name may be defined again only with the same mission (pins in any order and the duration in any unit), so a mission file can be sourced twice, while a second definition that differs is refused with both definitions and the options that differ.
 
 Every number of a script, a mission, a map, an axes file or a phase-space file must be finite: `1e308` is a number and `1e400`, which Tcl would read as Inf, is refused as lying past the largest double. An option given twice to any command is refused with both values named, before either is checked, so `age_cell inv_1 -mission one -mission two` no longer takes the second.
 
@@ -107,7 +109,7 @@ The generator is SplitMix64, fixed by these steps so that a C expansion gives th
 
 With seed 0, the key of stream 0 is 0xe220a8397b1dcdaf, as an independent Python implementation of these steps also gives.
 
-Stress probability and transition density are counted from the built waveform, over one cycle for a periodic waveform (with the wrap into the next cycle) and over the first 10 seeded minutes (600,000 ms) for a lumped one. A lumped waveform with periodic sources is counted over whole cycles of those sources and 60 s, so an 80 s source is counted over 12 minutes. For a lumped input at P1 = 0.5 the standard error over 10 minutes is 0.00065 in probability and 0.65 transitions a second. A Boolean-difference formula is not used, because lumped inputs switch in the same millisecond and periodic inputs start in phase. For the lower pull-up device of aoi22_1 the formula gives 625 transitions a second under `balanced` where the waveform gives 468.75, and 0.703 stress probability under `clock_10hz_25pct` where the waveform gives 0.75. `report_stress CELL -mission NAME` prints the figures with each device's class and rounded duty cycle.
+Stress probability and transition density are counted from the built waveform, over one cycle for a periodic waveform (with the wrap into the next cycle) and over the first 10 seeded minutes (600,000 ms) for a lumped one. A lumped waveform with periodic sources is counted over whole cycles of those sources and 60 s, so an 80 s source is counted over 12 minutes. For a lumped input at P1 = 0.5 the standard error over 10 minutes is 0.00065 in probability and 0.65 transitions a second. A Boolean-difference formula is not used, because lumped inputs switch in the same millisecond and periodic inputs start in phase. For the lower pull-up device of aoi22_1 the formula gives 625 transitions a second under `balanced` where the waveform gives 468.75, and 0.703 stress probability under `clock_10hz_25pct` where the waveform gives 0.75. `report_stress CELL -mission NAME` prints the figures with each device's class and rounded duty cycle. A device whose waveform never changes, such as one whose inputs are held at 0 or 1, is reported as constant, while the engines run it as a periodic waveform of one level.
 
 ## Minute patterns
 
@@ -200,7 +202,11 @@ The grid is kept in three coordinates that carry the same information as the par
 | scaled transient shift x = ΔVth_tran over the most the map holds there | 64 | 0, then log-spaced from 1e-3 to 1 |
 | H | 16 | 0, one bin (1/3 decade), then evenly to the axis top |
 
-Using t_c in place of ΔVth_perm makes the permanent part exact under interpolation: the permanent bins only capture, so every step adds the pattern's stressed time to t_c whatever the other parameters are, and trilinear interpolation that is linear in t_c reproduces it. The H axis reaches 19 decades on every map. That is the largest H the measure can return, because PSB trajectories run above the full engine's H (see the review), and it lies above 1.5 times the largest H that the full engine shows at any 60 s boundary of the calibration waveforms over a week (12.0 decades on the project's map, 12.4 on `uniform_emission` and 8.8 on `offset`, each in the worst case). The axes of each map are generated by `make axes` (`flows/psb_axes.tcl`) into a committed file, `psb/axes.txt` for the project's map and `psb/axes_MAP.txt` for a study map, so neither CI nor a planted fault moves them. Each file names its map and the digest of the map's amplitudes, and the reader refuses a file made for another map. It also refuses, with the file and line, an axis whose count differs from the counts that `make_axes` uses (64, 64 and 16), one that does not start at 0 or does not rise, a scaled axis that does not end at 1, a stress-time axis that does not end at the stress time of the axes' permanent top on the map in use, and an H axis that ends below the widest H that the measure can return, so a thinned or cut axis fails when it is read and not later in a walk. The axes of `uniform_emission` are the former `psb/axes.txt` to the last digit, since that map is the former map.
+Using t_c in place of ΔVth_perm makes the permanent part exact under interpolation: the permanent bins only capture, so every step adds the pattern's stressed time to t_c whatever the other parameters are, and trilinear interpolation that is linear in t_c reproduces it. The H axis reaches 19 decades on every map. The reach is the larger of two figures, rounded up to a bin: the largest H that the measure can return, because PSB trajectories run above the full engine's H (see the review), and 1.5 times the largest H that the full engine shows at any 60 s boundary of the calibration set. The runs that choose it are those of the calibration set alone, each of its 32 committed cases run for one day on the full engine, and the documents' scenarios and the h_zero case are not among them. Their largest H is 10.5 decades on the project's map, 12.0 on `uniform_emission` and 10.5 on `offset`, each on a Markov chain, so the measure's widest H decides the reach on every map. The axes of each map are generated by `make axes` (`flows/psb_axes.tcl`) into a committed file, `psb/axes.txt` for the project's map and `psb/axes_MAP.txt` for a study map, so neither CI nor a planted fault moves them. Each file names its map and the digest of the map's amplitudes, and the reader refuses a file made for another map. It also refuses, with the file and line, an axis whose count differs from the counts that `make_axes` uses (64, 64 and 16), one that does not start at 0 or does not rise, a scaled axis that does not end at 1, a stress-time axis that does not end at the stress time of the axes' permanent top on the map in use, and an H axis that ends below the widest H that the measure can return, so a thinned or cut axis fails when it is read and not later in a walk. The axis points of `uniform_emission` are those of the former `psb/axes.txt` to the last digit, since that map is the former map.
+
+The calibration set (`psb/calibration.txt`) holds 24 periodic waveforms and 8 binary Markov chains. It was drawn once by `make calibration` (`flows/calibration_set.tcl`) from seed 25 of the generator above and written before any run on it, and it is not drawn again to fit a result. A periodic case takes a period from the whole-millisecond divisors of 60,000 ms between 5 ms and 20 s, so that it steps over a single minute pattern, and then a whole-millisecond on-time from those that give a duty of 5% to 95%, each choice equally likely. A chain takes P1 uniformly from 0.1 to 0.9 (to 0.001), P10 from 0.005 to 0.05 (to 0.0001) and an added relaxation of 0 or 100 ms, with P01 = P10 P1 / (1 - P1) as for the scenarios. Chain k draws from stream k of the same seed, so no two chains share their draws and none shares the scenarios' chain. The draw avoids nothing on purpose, and one case has the parameters of a judged scenario: `periodic_21` is 100 Hz at 90% duty, as `freq_100hz_90pct` is. The file says so in its header.
+
+The reader of the set refuses, with the file and line, a missing or cut file, an unknown key, a line with the wrong count of words, a repeated name, a word that is not a number, a period outside 5 ms to 20 s or one that does not divide 60,000 ms, an on-time that is not whole milliseconds or gives a duty outside 5% to 95%, a P1 or P10 outside its range, an added relaxation other than 0 or 100 ms, two chains on one seed and stream, and a file without exactly 24 periodic cases and 8 chains. Numbers with leading zeros are read as decimal.
 
 The counts were set by measurement: PSB on the grid against PSB through the exact conversions, over one day of 30 s / 30 s and of the worst case, in development runs with the H axis to 15 decades. With 32 x 64 x 16 points the worst grid error was 2.0% and 7.6%, with 64 x 64 x 16 points 1.3% and 2.7%, and doubling the H or scaled axis instead changed little. The grid error of each run is reported beside its scenario. Every point of one stress-time row shares its capture profile and steps to the same next stress time. The construction therefore folds the step into each emission column once a row (a column's next transient shift is its emission profile times the sum of T a times the capture profile over the column, plus the sum of T b), keeps the last two capture profiles, and converts the next permanent shift to t_c once a row. With the false-position search for t_e, a phase space of 65,536 points takes about 0.9 s to build on one core of this machine, and about 0.9 s more to write and read back (`reports/benchmark.md`), where it took about 6 s before. Against the earlier construction, which applied the step to every bin, its values moved by at most 5.4e-11 relative on t_c, 1.1e-11 relative on the scaled shift and 1.7e-9 decade on H, over all points of the 30 s / 30 s phase space.
 
@@ -249,9 +255,13 @@ The results are in `reports/scenarios.md`. Misses are listed there and in `signo
 
 ## Runs and outputs
 
-Every ngspice session prints one line when it ends, for example `ngspice char_cell 12/40 fresh_tt_125C_1v80 nand3_1 B-Y_A1_C1: 64 transients, exit 0, 58.2 s`. The line gives the command (and the pass of `refine_grid`), the sessions done against those planned in the command's pool, the tag (corner, cell, and arc or step), the points that the session ran, its exit status and its seconds. A full-engine run longer than a simulated day prints a line a day from the extension (see "Integration"). A scenario run prints `scenario 3/38 ...` against the runs that `run_scenarios` planned, after every duration and CELL MISSION pair has been checked (a ten-year mission is refused before the first scenario runs), and a phase space prints `psb phase space 2/7 ...` against the spaces that the walks of the process have planned so far. Nothing on these lines enters a report.
+Every ngspice session prints one line when it ends, for example `ngspice char_cell 12/40 fresh_tt_125C_1v80 nand3_1 B-Y_A1_C1: 64 transients, exit 0, 58.2 s`. The line gives the command (and the pass of `refine_grid`), the sessions done against those planned in the command's pool, the tag (corner, cell, and arc or step), the points that the session ran, its exit status and its seconds. A full-engine run longer than a simulated day prints a line a day from the extension (see "Integration"). A scenario run prints `scenario 3/38 ...` against the runs that `run_scenarios` planned, after every duration and CELL MISSION pair has been checked (a ten-year mission, and a duration, scenario or pair named twice, is refused before the first scenario runs), and a phase space prints `psb phase space 2/7 ...` against the spaces that the walks of the process have planned so far. Nothing on these lines enters a report.
 
 Each build folder lists what the project wrote into it in `outputs.txt`, one line an output with the run, the flow script and the corner it was made from. When a run first touches the folder, it removes what earlier runs of the same flow wrote. `char_cell` removes, before its first simulation, every earlier Liberty file of its corners wherever it was written, and its own netlists and tables. A simulating command removes its own report or results file before it runs (`check_path`, `check_disable`, `age_cell`, `discover_arcs`), and a failed characterisation removes the netlists it wrote. So a run that fails leaves no older Liberty file, netlist or report where its own would have been. Every output is written beside its path and renamed onto it, so a failed write leaves no part of a file. Files tracked in the repository (`grids/`, `reports/`) are written only by a command that succeeded and are never removed, since git keeps the last good copy and shows whether a run changed it.
+
+The ledger only ever removes a regular file. A folder, link or device that stands where a listed output was is refused with its path, and a file that cannot be removed (a read-only build folder, say) is named with the removal that failed, before the command that first touched the folder does any work. A command refuses an output path that is a folder, and one whose folder does not exist outside the build folder, before it runs; folders inside the build folder are the tool's own and are made. A phase-space file is written under a part name that carries the writer's process number, and the first write of a process into a space folder removes part files left there by a process that no longer runs.
+
+Numbers read from a script, a mission, a grid, a map, an axes file or a phase-space file reach the arithmetic as the decimal value that the reader accepted, so `010min` is ten minutes and `0125` is 125 C, as SPICE would read them, and never octal. A format line must match exactly (`format 02` is refused), and so must an end line (`end` with words after it is refused). The tool writes UTF-8 on its console and in its files whatever the locale. Without one (`env -i`), Tcl's system encoding would be iso8859-1 and ΔVth_perm would print as ?Vth_perm.
 
 ## Checks that the project owns
 
