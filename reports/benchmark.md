@@ -14,6 +14,18 @@ Refining all six cells from the namesakes' grids, as plain `make library` does, 
 
 The CI sample still lacks the aged 125 C corner of the architecture. At about 80 s for one 169-point arc session on one core, the aged corner of the three sample cells adds 9 arc sessions, some 15 minutes on two cores, before the scenario runs and the MIS sweep, which are budgeted when they are built.
 
+## Test files in parallel and refinement from the committed grids
+
+The review at 0fc9eef found that the tests characterised the CI sample again and ran one after another, and that plain `make library` refined every grid again from the namesakes' 7 x 7 indices (91.1 min on six cores at 75b0ad3). Both were changed at bee0084. The rows below are runs of this machine on clean clones with an empty HOME under `env -i` (PATH and PDK_ROOT only), each held to its cores by `taskset` while another run used the other cores.
+
+| run | commit | cores | ngspice sessions (build) | transients (build) | tcltest | ngspice sessions in tcltest | whole run |
+|---|---|---|---|---|---|---|---|
+| `.ci/run` | 0fc9eef | 0, 1 | 30 | 4,247 | 449 s, one file at a time | 65 | 26 min 58 s, 674 passed and 2 failed (`fst-2.15` and `fst-2.17` without a locale) |
+| `.ci/run` | bee0084 | 0, 1 | 30 | 4,247 | 155 s, two files at once | 41 | 20 min 6 s, 720 passed and 0 failed |
+| `make library` | bee0084 | 2 to 7 | 114 | 36,063 | not run | not run | 55 min 43 s, SIGNOFF PASS |
+
+The plain main job now costs what `make library GRIDS=committed` costs: its sessions and transients equal the main-job row above, because `refine_grid` took its one pass from the characterisation's midpoints and ran no session of its own. Every grid was at its axis limit or met the bound, so no grid file changed. The tcltest suites of `.ci/run` at bee0084 ran in 168 s on cores 4 and 5 of this machine in a run of their own.
+
 ## Full switching-trap engine
 
 One device on one core (`taskset -c 0`), each run in a process of its own so that its peak resident set is its own, from a fresh device on the project's trap map. Each run also tracks the largest shift of its last minute, as `age_cell` does. A bin update is one occupancy update of one of the 2,970 bins. Periodic waveforms are raised a cycle at a time and then step only their last minute, so their update counts do not grow with the duration, while a lumped waveform is drawn and applied run by run.
