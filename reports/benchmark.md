@@ -24,7 +24,7 @@ The review at 0fc9eef found that the tests characterised the CI sample again and
 | `.ci/run` | bee0084 | 0, 1 | 30 | 4,247 | 155 s, two files at once | 41 | 20 min 6 s, 720 passed and 0 failed |
 | `make library` | bee0084 | 2 to 7 | 114 | 36,063 | not run | not run | 55 min 43 s, SIGNOFF PASS |
 
-The plain main job now costs what `make library GRIDS=committed` costs: its sessions and transients equal the main-job row above, because `refine_grid` took its one pass from the characterisation's midpoints and ran no session of its own. Every grid was at its axis limit or met the bound, so no grid file changed. The tcltest suites of `.ci/run` at bee0084 ran in 168 s on cores 4 and 5 of this machine in a run of their own.
+The plain main job now costs what `make library GRIDS=committed` costs: its sessions and transients equal the main-job row above, because `refine_grid` took its one pass from the characterisation's midpoints and ran no session of its own. Every grid was at its axis limit or met the bound, so no grid file changed. The same tcltest suites, run on their own from the working tree that became bee0084 (cores 4 and 5, ZD_JOBS=2, no locale), took 168 s.
 
 ## Full switching-trap engine
 
