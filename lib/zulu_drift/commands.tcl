@@ -224,19 +224,16 @@ proc ::zd::commands::require_script_programs {path} {
 
 proc ::zd::commands::check_value {kind value} {
     switch -- $kind {
-        word - text - folder {
+        word - text - folder - output {
             if {[string trim $value] eq ""} {
                 error "an empty value"
             }
             if {$kind eq "folder" && [file exists $value] && ![file isdirectory $value]} {
                 error "'$value' is not a folder"
             }
-        }
-        output {
-            if {[string trim $value] eq ""} {
-                error "an empty value"
+            if {$kind eq "output"} {
+                ::zd::output::check_path $value
             }
-            ::zd::output::check_path $value
         }
         file {
             if {![file isfile $value]} {
@@ -625,18 +622,18 @@ proc refine_grid {args} {
     set checked {}
     for {set pass 1} {$pass <= $::zd::table::refine_passes} {incr pass} {
         set errors {}
-        set torun {}
+        set unsimulated {}
         foreach cellname $cellnames {
             set found [::zd::char::characterised_errors $cellname $cornernames [dict get $grids $cellname]]
             if {[llength $found]} {
                 dict set errors $cellname $found
             } else {
-                lappend torun $cellname
+                lappend unsimulated $cellname
             }
         }
-        if {[llength $torun]} {
-            set collected [::zd::char::run $torun $cornernames [dict filter $grids key {*}$torun] 1 "refine_grid pass $pass"]
-            foreach cellname $torun {
+        if {[llength $unsimulated]} {
+            set collected [::zd::char::run $unsimulated $cornernames [dict filter $grids key {*}$unsimulated] 1 "refine_grid pass $pass"]
+            foreach cellname $unsimulated {
                 set grid [dict get $grids $cellname]
                 dict set errors $cellname {}
                 foreach cornername $cornernames {
