@@ -2,6 +2,7 @@ ZULU := bin/zulu-drift
 SIGNOFF_CONFIG := signoff/zulu-drift.toml
 LIBRARY_CONFIG := signoff/zulu-drift-library.toml
 GRIDS := refined
+CORNERS := fresh_tt_025C_1v80 fresh_tt_125C_1v80 aged_balanced_tt_125C_1v80 aged_idle_low_tt_125C_1v80 aged_clock_10hz_25pct_tt_125C_1v80
 
 .PHONY: library check tests nbti axes calibration clean
 
@@ -17,8 +18,8 @@ library: nbti
 	$(ZULU) flows/path.tcl designs/path_chain.v
 	cat build/reports/path_fresh_tt_025C_1v80.txt build/reports/path_fresh_tt_125C_1v80.txt > reports/path.txt
 	$(ZULU) flows/map.tcl
-	$(ZULU) flows/disable.tcl
-	cat build/reports/disable_fresh_tt_025C_1v80.txt build/reports/disable_fresh_tt_125C_1v80.txt > reports/disable.txt
+	$(ZULU) flows/disable.tcl $(CORNERS)
+	cat $(foreach corner,$(CORNERS),build/reports/disable_$(corner).txt) > reports/disable.txt
 	signoff run $(LIBRARY_CONFIG)
 	tclsh flows/signoff_report.tcl build/signoff/zulu-drift-library/report.json reports/signoff.md "make library$(if $(filter committed,$(GRIDS)), GRIDS=committed)"
 

@@ -1,5 +1,5 @@
 set cells {inv_1 nand3_1 ebufn_2}
-set corners {fresh_tt_025C_1v80 fresh_tt_125C_1v80}
+set corners {fresh_tt_025C_1v80 fresh_tt_125C_1v80 aged_clock_10hz_25pct_tt_125C_1v80}
 
 foreach cell $cells {
     read_netlist cells/$cell.sp
@@ -23,19 +23,22 @@ foreach cell $cells {
 
 # PHASE-SPACE AGEING AND THE SCENARIO STUDY
 # The ten-year balanced mission runs here, which the full engine refuses.
+# The phase-space engine runs last, so the aged netlists are its own.
 source missions/period_80s.tcl
 foreach cell $cells {
     foreach mission {clock_10hz_25pct balanced_1h balanced} {
         age_cell $cell -mission $mission -engine psb
     }
 }
-write_ageing_report build/reports/ageing_ci.md "make check"
 run_scenarios -durations 1h -missions {inv_1 period_80s}
 write_scenario_report build/reports/scenarios_ci.md "make check"
 
+# CHARACTERISATION
+# The aged corner simulates the netlists that age_cell wrote above.
 char_cell $cells -corner $corners -grid committed
 foreach corner $corners {
     write_liberty build/lib/$corner/zulu_drift__$corner.lib -corner $corner
 }
+write_ageing_report build/reports/ageing_ci.md "make check"
 write_counts build/reports/counts_ci.txt "make check"
 puts [report_counts]

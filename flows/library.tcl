@@ -1,6 +1,7 @@
 set cells {inv_1 inv_4 nand3_1 aoi22_1 mux2_1 ebufn_2}
 set sample {inv_1 nand3_1 ebufn_2}
 set corners {fresh_tt_025C_1v80 fresh_tt_125C_1v80}
+set aged {aged_balanced_tt_125C_1v80 aged_idle_low_tt_125C_1v80 aged_clock_10hz_25pct_tt_125C_1v80}
 
 # Grids are refined again unless the committed ones are asked for.
 set grids [expr {[llength $argv] ? [lindex $argv 0] : "refined"}]
@@ -46,11 +47,24 @@ if {$grids eq "refined"} {
     }
 }
 
+# AGED CORNERS
+# Each library mission ages every cell on the phase-space engine, and the
+# aged netlists are characterised on the same grids as the fresh corners.
+foreach mission {balanced idle_low clock_10hz_25pct} {
+    source missions/$mission.tcl
+    foreach cell $cells {
+        age_cell $cell -mission $mission
+    }
+}
+char_cell $cells -corner $aged -grid committed
+
 # LIBERTY
 # The CI sample is written from the same runs, so the committed samples can be
 # held to what CI builds on the committed grids.
-foreach corner $corners {
+foreach corner [concat $corners $aged] {
     write_liberty build/lib/$corner/zulu_drift__$corner.lib -corner $corner
+}
+foreach corner [concat $corners aged_clock_10hz_25pct_tt_125C_1v80] {
     write_liberty build/sample/$corner/zulu_drift__$corner.lib -corner $corner -cells $sample
 }
 

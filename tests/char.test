@@ -13,10 +13,13 @@ set inverting [lindex [::zd::discover::arcs_of A Y {1 0}] 0]
 set following [lindex [::zd::discover::arcs_of A Y {0 1}] 0]
 
 # Block set of one point (slew 0.1 ns, load 0.01 pF) whose first output
-# edge falls. An override with an empty value drops that name.
+# edge falls, each edge a transient of its own that stopped 1.0667 ns after
+# the edge. Enable arcs run both edges in one transient and read the supply
+# current at each window's end. An override with an empty value drops that name.
 proc synthetic_blocks {overrides} {
     set values {d1 30e-12 d2 40e-12 s1 20e-12 s2 35e-12 q1 -4e-15 q2 3.8e-15
-                e1 -2e-15 e2 -9e-14 i1 -2e-10 i2 -2e-12 v1 0.001 v2 1.799}
+                e1 -2e-15 e2 -9e-14 o1 -2e-12 o2 -2e-10 w1 1.1167e-9 w2 1.1167e-9
+                i1 -2e-10 i2 -2e-12 v1 0.001 v2 1.799}
     dict for {name value} $overrides {
         if {$value eq ""} {
             dict unset values $name
@@ -53,9 +56,20 @@ test char-1.3 {windows hold the ramp, settling and 60 ns per pF} -body {
     pick $times {t0 t1 t2}
 } -match near -result {0.05 1.1167 2.1834}
 
+test char-1.4 {the step limit follows the ramp, and the load up to 2 ps} -body {
+    concat {*}[lmap point {{0.1 0.01} {0.1 0.18} {0.01 0.05} {0.01 0.0005} {1.5 0.5}} {
+        pick [::zd::char::point_times {*}$point $thresholds] {step limit}
+    }]
+} -match near -result [list [expr {0.1 / 0.6 / 100}] [expr {0.1 / 0.6 / 100}] [expr {0.1 / 0.6 / 100}] 0.002 \
+                          0.0002 0.001 0.0002 0.0002 0.002 0.002]
+
+test char-1.5 {a ramp is cut into collinear pieces, each corner a PWL point} -body {
+    list [::zd::char::Ramp 0 0.05 0.1 0 1.8 4] [::zd::char::Ramp 0.05 1.1 0.1 1.8 0 1]
+} -result {{0 0 0.05n 0 0.075n 0.45 0.1n 0.9 0.125n 1.35 0.15n 1.8} {1.1n 1.8 1.2n 0.0}}
+
 # ARC AND LEAKAGE DECKS
 
-test char-2.1 {arc deck: one tran per point, both input edges in each PWL} -body {
+test char-2.1 {arc deck: one tran per edge, each from its own starting level over a ramp in 20 pieces} -body {
     set points {{0.01 0.0005} {0.1 0.01} {1.5 0.18}}
     set deck [::zd::char::arc_deck $cell $inverting $corner $points]
     set trans [regexp -all -line {^tran\s} $deck]
@@ -71,16 +85,20 @@ test char-2.1 {arc deck: one tran per point, both input edges in each PWL} -body
             set previous $time
             lappend levels $level
         }
-        lappend edges $levels
+        lappend edges [list [lindex $levels 0] [lindex $levels end] [llength $levels]]
     }
     list $trans $edges
-} -result {3 {{0 0 1.8 1.8 0} {0 0 1.8 1.8 0} {0 0 1.8 1.8 0}}}
+} -result {6 {{0 1.8 22} {1.8 0.0 22} {0 1.8 22} {1.8 0.0 22} {0 1.8 22} {1.8 0.0 22}}}
 
-test char-2.2 {arc deck measures the first edge before the second} -body {
+test char-2.2 {arc deck measures each edge from its own start and stops once the output has settled} -body {
     set deck [::zd::char::arc_deck $cell $inverting $corner {{0.1 0.01}}]
     list [regexp -line {^meas tran d1 trig v\(a\) val=0.9 rise=1 targ v\(y\) val=0.9 fall=1$} $deck] \
-        [regexp -line {^meas tran d2 trig v\(a\) val=0.9 td=1.1167n fall=1 targ v\(y\) val=0.9 td=1.1167n rise=1$} $deck]
-} -result {1 1}
+        [regexp -line {^meas tran d2 trig v\(a\) val=0.9 fall=1 targ v\(y\) val=0.9 rise=1$} $deck] \
+        [regexp -all -line {^stop when time > 0.516667n when v\(y\) < 0.00018$} $deck] \
+        [regexp -all -line {^stop when time > 0.516667n when v\(y\) > 1.79982$} $deck] \
+        [regexp -all -line {^tran 0.000166667n 1.1167n 0 0.00166667n$} $deck] \
+        [regexp -all -line {^delete all$} $deck]
+} -result {1 1 1 1 2 2}
 
 test char-2.3 {leakage deck has no resistor and no source on the output} -body {
     set deck [::zd::char::leakage_deck $cell $corner]
@@ -115,7 +133,7 @@ test char-3.2 {positive_unate: d1 is cell_rise, d2 is cell_fall} -body {
 } -match near -result {0.030 0.040 0.020 0.035}
 
 test char-3.3 {energy less static power, load CV2 only on the rising edge} -body {
-    # windows 1.0667 ns each
+    # windows 1.0667 ns each, the static current of one edge from the other's operating point
     # fall: 2e-15*1.8 - 2e-10*1.8*1.0667e-9
     # rise: 9e-14*1.8 - 2e-12*1.8*1.0667e-9 - 0.01e-12*1.8*1.8
     pick [figures [synthetic_blocks {}] $inverting] {fall_power rise_power}
@@ -126,8 +144,15 @@ test char-3.4 {input capacitance from the charge of each edge} -body {
 } -match near -result [list [expr {4e-15 / 1.8 * 1e12}] [expr {3.8e-15 / 1.8 * 1e12}]]
 
 test char-3.5 {missing measurement fails} -body {
-    figures [synthetic_blocks {e2 {}}] $inverting
-} -returnCodes error -result {measurement 'e2' missing in block 'p0'}
+    list [catch {figures [synthetic_blocks {e2 {}}] $inverting} message] $message \
+        [catch {figures [synthetic_blocks {o1 {}}] $inverting} message] $message
+} -result {1 {measurement 'e2' missing in block 'p0'} 1 {measurement 'o1' missing in block 'p0'}}
+
+test char-3.5b {a shorter transient gives less static energy to take off} -body {
+    set long [dict get [figures [synthetic_blocks {}] $inverting] fall_power]
+    set short [dict get [figures [synthetic_blocks {w1 0.5667e-9}] $inverting] fall_power]
+    expr {($short - $long) * 1e-12}
+} -match near -result [expr {2e-10 * 1.8 * 0.55e-9}]
 
 test char-3.6 {failed measurement fails} -body {
     set blocks [synthetic_blocks {}]
@@ -238,10 +263,26 @@ test char-6.12 {enable energy: load CV2 taken from the enabling window only} -bo
     pick [figures [synthetic_blocks {v1 1.799 v2 1.799 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1)] {rise_power fall_power}
 } -match near -result {-0.028800384012 0.16199999615988}
 
-test char-6.13 {disable figures: Z pulled to the other rail in window 1, driven again in window 2} -body {
+test char-6.7b {enable deck: both edges in one transient over ramps in 20 pieces, the step limit from the load} -body {
+    set deck [::zd::char::arc_deck $ebufn $three(three_state_enable,1) $corner {{0.01 0.05}}]
+    regexp -line {^alter @vin\[pwl\] = \[ (.*) \]$} $deck - pwl
+    list [regexp -all -line {^tran } $deck] [regexp -all -line {^tran \S+ \S+ 0 0.001n$} $deck] [llength $pwl] \
+        [regexp -all -line {^stop when} $deck]
+} -result {1 1 86 0}
+
+test char-6.8b {disable deck: the release alone, stopped at the pulled rail, a ramp in one piece at the ramp's own step} -body {
+    set deck [::zd::char::arc_deck $ebufn $three(three_state_disable,1) $corner {{0.01 0.05}}]
+    list [regexp -all -line {^tran \S+ \S+ 0 0.0002n$} $deck] \
+        [regexp -line {^alter @vin\[pwl\] = \[ 0 0 0.05n 0 0.0666667n 1.8 \]$} $deck] \
+        [regexp -all -line {^stop when time > 0.366667n when v\(z\) < 0.00018$} $deck] \
+        [regexp -all -line {^meas tran d2 } $deck]
+} -result {1 1 1 0}
+
+test char-6.13 {disable figures: Z pulled to the other rail in window 1, no second window} -body {
     list [pick [figures [synthetic_blocks {v1 0.001 v2 1.799}] $three(three_state_disable,1)] {cell_fall fall_transition}] \
-        [catch {figures [synthetic_blocks {v1 0.05 v2 1.799}] $three(three_state_disable,1)}]
-} -match glob -result {{0.03* 0.02*} 1}
+        [catch {figures [synthetic_blocks {v1 0.05 v2 1.799}] $three(three_state_disable,1)}] \
+        [llength [figures [synthetic_blocks {v2 {} d2 {} s2 {} q2 {} e2 {} w2 {} o2 {}}] $three(three_state_disable,1)]]
+} -match glob -result {{0.03* 0.02*} 1 *}
 
 # GRIDS
 
@@ -538,25 +579,28 @@ test char-8.4 {floating states of ebufn_2 from its truth table} -body {
 
 # ABORTED TRANSIENTS
 
-# inv_4 at 0.32025025 pF puts the falling input edge at 21.565 ns for a
-# 1.2 ns slew and at 22.065 ns for 1.5 ns, where ngspice 45 aborts both
-# transients with "timestep too small". At 1.5 ns, a deck that moved only the
-# falling edge by 0.1 ps gave cell_rise 1.03707 ns.
+# ebufn_2's TE_B edge into Z from 1.0 at 25 C aborts with "timestep too
+# small" at 1.5 ns and 5.43 fF, and the point is run again with windows
+# 0.3 ps longer.
 test char-9.1 {an aborted transient is run again once with longer windows} -body {
-    read_netlist [file join $root cells inv_4.sp]
-    dict set ::zd::discovered inv_4 [dict create inputs A outputs Y functions {Y !A} three_states {} \
-        arcs [::zd::discover::arcs_of A Y {1 0}]]
+    discover_arcs ebufn_2
+    set enable [lmap arc [dict get $::zd::discovered ebufn_2 arcs] {
+        expr {[dict get $arc timing_type] eq "three_state_enable" && [dict get $arc driven] == 0 ? $arc : [continue]}
+    }]
+    dict set ::zd::discovered ebufn_2 arcs $enable
     set before [dict get [::zd::spice::counts] retried]
-    set grid4 {slews {1.2 1.5} loads {0.3 0.32025025}}
-    set collected [::zd::char::run inv_4 fresh_tt_025C_1v80 [dict create inv_4 $grid4] 0]
-    foreach item [dict get $collected "fresh_tt_025C_1v80 inv_4"] {
+    set grid {slews {1.287686 1.5} loads {0.004958275 0.005432722}}
+    set collected [::zd::char::run ebufn_2 fresh_tt_025C_1v80 [dict create ebufn_2 $grid] 0]
+    foreach item [dict get $collected "fresh_tt_025C_1v80 ebufn_2"] {
         if {[lindex $item 0] eq "arc"} {
             set figures [lindex $item 2]
         }
     }
-    set rise [dict get [::zd::char::figure_at $figures 1.5 0.32025025] cell_rise]
+    set fall [lmap point {{1.5 0.005432722} {1.5 0.004958275} {1.287686 0.005432722}} {
+        dict get [::zd::char::figure_at $figures {*}$point] cell_fall
+    }]
     list [expr {[dict get [::zd::spice::counts] retried] - $before}] [llength $figures] \
-        [expr {abs($rise - 1.03707) <= 0.0005}]
-} -result {2 4 1}
+        [expr {[lindex $fall 0] > [lindex $fall 1] && [lindex $fall 0] > [lindex $fall 2]}]
+} -result {1 4 1}
 
 cleanupTests

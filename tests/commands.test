@@ -59,7 +59,7 @@ usage: check_disable -corner CORNERS}
 
 test commands-2.3 {a mistyped corner is refused and the declared corners listed} -body {
     check_disable -corner fresh_tt_027C_1v80
-} -returnCodes error -result {check_disable: -corner: corner 'fresh_tt_027C_1v80' is not declared (declared: fresh_tt_025C_1v80, fresh_tt_125C_1v80)
+} -returnCodes error -result {check_disable: -corner: corner 'fresh_tt_027C_1v80' is not declared (declared: fresh_tt_025C_1v80, fresh_tt_125C_1v80, aged_balanced_tt_125C_1v80, aged_idle_low_tt_125C_1v80, aged_clock_10hz_25pct_tt_125C_1v80)
 usage: check_disable -corner CORNERS}
 
 test commands-2.4 {-points 1 is one short of the least} -body {

@@ -52,11 +52,11 @@ test kit-2.4 {corner names} -body {
 
 test kit-2.5 {a mistyped corner is refused and the declared ones listed} -body {
     ::zd::kit::corner fresh_tt_027C_1v80
-} -returnCodes error -result {corner 'fresh_tt_027C_1v80' is not declared (declared: fresh_tt_025C_1v80, fresh_tt_125C_1v80)}
+} -returnCodes error -result {corner 'fresh_tt_027C_1v80' is not declared (declared: fresh_tt_025C_1v80, fresh_tt_125C_1v80, aged_balanced_tt_125C_1v80, aged_idle_low_tt_125C_1v80, aged_clock_10hz_25pct_tt_125C_1v80)}
 
 test kit-2.6 {every declared corner's name spells its own fields} -body {
     lmap name [::zd::kit::corner_names] {expr {[::zd::kit::corner_label [::zd::kit::corner $name]] eq $name}}
-} -result {1 1}
+} -result {1 1 1 1 1}
 
 test kit-2.7 {corner names of aged and cold corners} -body {
     list [::zd::kit::corner_label {process tt vdd 1.8 temp 125 mission office}] \

@@ -625,7 +625,7 @@ test psb-8.1 {age_cell -engine psb gives the columns of -engine fst and lies nea
     set fst [lindex [age_cell inv_1 -mission period_80s -engine fst] 0]
     list [lsort [dict keys $fst]] [expr {abs([dict get $psb total] / [dict get $fst total] - 1) < 0.05}] \
         [file exists [file join $::zd::builddir ageing inv_1 period_80s.psb.csv]]
-} -match glob -result {{class device function peak permanent seconds total transient updates} 1 1}
+} -match glob -result {{class device function healability peak permanent seconds total transient updates} 1 1}
 
 test psb-8.5 {the phase-space engine is the default} -body {
     dict exists [lindex [age_cell inv_1 -mission period_80s] 0] clamps

@@ -112,7 +112,7 @@ proc ::zd::char::arc_plan {arc} {
         error "arc [arc_name $arc] has the sense '$sense'"
     }
     set positive [expr {$sense eq "positive_unate"}]
-    set plan [dict create type $type initial "" pull ""]
+    set plan [dict create type $type initial "" pull "" split 1 segmented 1]
     switch -- $type {
         combinational {
             set out1 [expr {$positive ? "rise" : "fall"}]
@@ -132,6 +132,8 @@ proc ::zd::char::arc_plan {arc} {
             # 76 mV into 5 fF on ebufn_2, so its level is not checked
             dict set plan levels [list $driven ""]
             dict set plan initial [expr {1 - $driven}]
+            # the initial level holds for the first edge only, so both edges share one transient
+            dict set plan split 0
             # window 2 releases the output, which the pure capacitor holds
             dict set plan windows [list \
                 [dict create edge $out delay cell_$out slew ${out}_transition power ${out}_power charged $driven] \
@@ -142,8 +144,11 @@ proc ::zd::char::arc_plan {arc} {
             set off [expr {$positive ? "rise" : "fall"}]
             set table [expr {$driven ? "fall" : "rise"}]
             dict set plan inputs [list $off [Opposite $off]]
-            dict set plan levels [list [expr {1 - $driven}] $driven]
+            dict set plan levels [list [expr {1 - $driven}] ""]
             dict set plan pull [expr {1 - $driven}]
+            # the pull switch closes as the input crosses its threshold, and the
+            # release time then follows the time points on the ramp
+            dict set plan segmented 0
             dict set plan windows [list [dict create edge release delay cell_$table slew ${table}_transition \
                                              driven $driven pulled [expr {$driven ? "fall" : "rise"}]] \
                                        [dict create edge [expr {$driven ? "rise" : "fall"}]]]
@@ -216,7 +221,8 @@ proc ::zd::char::point_times {slew load thresholds {extend 0}} {
     set t1 [expr {round(($t0 + $window) * 1e4) / 1e4}]
     set t2 [expr {round(($t1 + $window) * 1e4) / 1e4}]
     set step [expr {min(0.002, max(0.0002, $ramp / 100.0))}]
-    return [dict create ramp $ramp t0 $t0 t1 $t1 t2 $t2 step $step]
+    set limit [expr {max($step, min(0.002, $::zd::timing::arc_step_ns_per_pf * $load))}]
+    return [dict create ramp $ramp t0 $t0 t1 $t1 t2 $t2 step $step limit $limit]
 }
 
 proc ::zd::char::Levels {thresholds vdd} {
@@ -294,17 +300,25 @@ proc ::zd::char::arc_deck {cell arc corner points} {
         lassign $point slew load extend
         set times [point_times $slew $load $thresholds $extend]
         dict with times {}
+        if {![dict get $plan segmented]} {
+            set limit $step
+        }
+        set segments [expr {[dict get $plan segmented] ? $::zd::timing::arc_ramp_segments : 1}]
         set start [expr {$in1 eq "rise" ? 0 : $vdd}]
         set other [expr {$vdd - $start}]
         set ramp1 [ramp_ns $slew $thresholds $in1]
         set ramp2 [ramp_ns $slew $thresholds $in2]
-        set pwl [list 0 $start ${t0}n $start [Ns [expr {$t0 + $ramp1}]] $other ${t1}n $other \
-                     [Ns [expr {$t1 + $ramp2}]] $start]
         # the mark goes before the tran, so an aborted transient lands in its own block
+        lappend steps "alter cload = [expr {$load * 1e-12}]" "echo ZD-MARK p$index"
+        if {[dict get $plan split]} {
+            lappend steps {*}[split_steps $plan $levels $innode $outnode $vdd [list $in1 $in2] \
+                                  [list $start $other] [list $ramp1 $ramp2] $times $limit $segments]
+            incr index
+            continue
+        }
+        set pwl [concat [Ramp 0 $t0 $ramp1 $start $other $segments] [Ramp $t0 $t1 $ramp2 $other $start $segments]]
         lappend steps "alter @vin\[pwl\] = \[ [join $pwl] \]" \
-            "alter cload = [expr {$load * 1e-12}]" \
-            "echo ZD-MARK p$index" \
-            "tran [Ns [expr {$step / 10.0}]] [Ns [expr {$t2 + 0.01}]] 0 [Ns $step]"
+            "tran [Ns [expr {$step / 10.0}]] [Ns [expr {$t2 + 0.01}]] 0 [Ns $limit]"
         foreach window [dict get $plan windows] number {1 2} inedge [list $in1 $in2] delay [list 0 $t1] {
             set td [expr {$delay > 0 ? "td=${delay}n " : ""}]
             set edge [dict get $window edge]
@@ -333,7 +347,67 @@ proc ::zd::char::arc_deck {cell arc corner points} {
         MODELS [::zd::kit::models] PROCESS [dict get $corner process] \
         NETLIST [netlist_path $cell $corner] TEMP [dict get $corner temp] VDD $vdd \
         INNODE $innode SIDES [join $sides \n] NODES [join $nodes] LIBCELL [dict get $cell libcell] \
-        OUTNODE $outnode EXTRAS [join $extras \n] STEPS [join $steps \n]]]
+        OUTNODE $outnode EXTRAS [join $extras \n] STEPS [join [concat $steps [::zd::aged::readback_steps $cell $corner]] \n]]]
+}
+
+# PWL points of an input held at FROM until BEGIN + DELAY ns and then
+# ramped to TO over RAMP ns, the ramp cut into SEGMENTS collinear pieces.
+# Each corner is a breakpoint, which holds ngspice's step down on the ramp.
+proc ::zd::char::Ramp {previous begin ramp from to segments} {
+    set points {}
+    if {$previous == 0 && $begin > 0} {
+        lappend points 0 $from
+    }
+    lappend points [Ns $begin] $from
+    for {set piece 1} {$piece <= $segments} {incr piece} {
+        set share [expr {double($piece) / $segments}]
+        lappend points [Ns [expr {$begin + $ramp * $share}]] [expr {$from + ($to - $from) * $share}]
+    }
+    return $points
+}
+
+# Steps of a point whose edges run as transients of their own, each from the
+# operating point at its starting input level, so that no edge waits out the
+# settling of the one before. A transient stops once its output is within
+# arc_stop_fraction of VDD of the rail it settles at, and not before the
+# ramp and arc_settle_ns have passed, so that the crowbar current of a slow
+# ramp into a light load is still integrated. The static current of an edge
+# is the supply current at the other edge's operating point, which holds the
+# same input level. The supply current where a transient ends is no static
+# figure: nand3_1's stack node still draws 2 nA 20 ns after C falls.
+proc ::zd::char::split_steps {plan levels innode outnode vdd inedges starts ramps times limit segments} {
+    set fraction $::zd::timing::arc_stop_fraction
+    lassign [lmap key {t0 t1 step} {dict get $times $key}] t0 t1 step
+    set steps {}
+    foreach window [dict get $plan windows] number {1 2} inedge $inedges from $starts ramp $ramps level [dict get $plan levels] {
+        if {![dict exists $window delay] && ![dict exists $window power]} {
+            continue
+        }
+        set to [expr {$vdd - $from}]
+        lappend steps "alter @vin\[pwl\] = \[ [join [Ramp 0 $t0 $ramp $from $to $segments]] \]"
+        set after "time > [Ns [expr {$t0 + $ramp + $::zd::timing::arc_settle_ns}]]"
+        if {$level eq "1"} {
+            lappend steps "stop when $after when v($outnode) > [format %.9g [expr {$vdd * (1.0 - $fraction)}]]"
+        } elseif {$level eq "0"} {
+            lappend steps "stop when $after when v($outnode) < [format %.9g [expr {$vdd * $fraction}]]"
+        }
+        lappend steps "tran [Ns [expr {$step / 10.0}]] [Ns $t1] 0 [Ns $limit]" "delete all"
+        set edge [dict get $window edge]
+        if {$edge in {rise fall}} {
+            lappend steps "meas tran d$number trig v($innode) val=[dict get $levels inhalf_$inedge] $inedge=1 targ v($outnode) val=[dict get $levels outhalf_$edge] $edge=1"
+            lappend steps [SlewMeasure s$number $outnode $edge [dict get $levels low_$edge] [dict get $levels high_$edge] 0]
+        } elseif {$edge eq "release"} {
+            set pulled [dict get $window pulled]
+            lappend steps [release_measure d$number $innode $outnode $inedge [dict get $window driven] $vdd [thresholds] 0]
+            lappend steps [SlewMeasure s$number $outnode $pulled [dict get $levels low_$pulled] [dict get $levels high_$pulled] 0]
+        }
+        lappend steps "let w$number = time\[length(time)-1\]" "print w$number" \
+            "let o$number = vvpwr#branch\[0\]" "print o$number" \
+            "let v$number = v($outnode)\[length(time)-1\]" "print v$number" \
+            "meas tran q$number integ i(vin) from=${t0}n to=\$&w$number" \
+            "meas tran e$number integ i(vvpwr) from=${t0}n to=\$&w$number"
+    }
+    return $steps
 }
 
 proc ::zd::char::SlewMeasure {name node edge low high delay} {
@@ -356,8 +430,26 @@ proc ::zd::char::arc_figures {blocks arc corner points} {
         set label p$index
         set get [list ::zd::spice::value $blocks $label]
         set times [point_times $slew $load $thresholds $extend]
-        set spans [list [expr {([dict get $times t1] - [dict get $times t0]) * 1e-9}] \
-                        [expr {([dict get $times t2] - [dict get $times t1]) * 1e-9}]]
+        set split [dict get $plan split]
+        if {$split} {
+            # each edge ends where its transient stopped, and its static
+            # current is the other edge's operating point
+            set spans {}
+            set statics {}
+            foreach window [dict get $plan windows] number {1 2} other {2 1} {
+                if {[dict exists $window power]} {
+                    lappend spans [expr {[{*}$get w$number] - [dict get $times t0] * 1e-9}]
+                    lappend statics [expr {-[{*}$get o$other] * $vdd}]
+                } else {
+                    lappend spans {}
+                    lappend statics {}
+                }
+            }
+        } else {
+            set spans [list [expr {([dict get $times t1] - [dict get $times t0]) * 1e-9}] \
+                            [expr {([dict get $times t2] - [dict get $times t1]) * 1e-9}]]
+            set statics [lmap number {1 2} {expr {-[{*}$get i$number] * $vdd}}]
+        }
 
         # settled levels before each next edge
         foreach name {v1 v2} level [dict get $plan levels] {
@@ -373,7 +465,10 @@ proc ::zd::char::arc_figures {blocks arc corner points} {
         }
 
         set record [dict create slew $slew load $load]
-        foreach window [dict get $plan windows] number {1 2} span $spans inedge [dict get $plan inputs] {
+        foreach window [dict get $plan windows] number {1 2} span $spans static $statics inedge [dict get $plan inputs] {
+            if {$split && ![dict exists $window delay] && ![dict exists $window power]} {
+                continue
+            }
             if {[dict exists $window delay]} {
                 dict set record [dict get $window delay] [expr {[{*}$get d$number] * 1e9}]
             }
@@ -389,7 +484,6 @@ proc ::zd::char::arc_figures {blocks arc corner points} {
             # supply energy less static power and the load's CV2
             if {[dict exists $window power]} {
                 set charge [{*}$get e$number]
-                set static [expr {-[{*}$get i$number] * $vdd}]
                 set energy [expr {-$charge * $vdd - $static * $span}]
                 if {[dict get $window charged]} {
                     set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
@@ -445,7 +539,7 @@ proc ::zd::char::tristate_deck {cell corner output vectors slew} {
         CELL [dict get $cell name] OUTPUT $output CORNER [dict get $corner name] MODELS [::zd::kit::models] \
         PROCESS [dict get $corner process] NETLIST [netlist_path $cell $corner] \
         TEMP [dict get $corner temp] VDD $vdd SOURCES [join $sources \n] OUTNODE $outnode \
-        PWL [join $pwl] NODES [join $nodes] LIBCELL [dict get $cell libcell] STEPS [join $steps \n]]]
+        PWL [join $pwl] NODES [join $nodes] LIBCELL [dict get $cell libcell] STEPS [join [concat $steps [::zd::aged::readback_steps $cell $corner]] \n]]]
 }
 
 # Rise and fall capacitance (pF), each the mean over the listed states.
@@ -483,10 +577,12 @@ proc ::zd::char::netlist_path {cell corner} {
     return [file join $::zd::builddir netlist [dict get $corner name] [dict get $cell libcell].sp]
 }
 
+# A fresh corner copies the cell's netlist. An aged corner simulates the
+# netlist that age_cell wrote, and returns its per-device targets.
 proc ::zd::char::write_netlist {cell corner} {
     set path [netlist_path $cell $corner]
-    if {[dict get $corner state] ne "fresh"} {
-        error "aged netlists are not built yet"
+    if {[dict get $corner state] eq "aged"} {
+        return [::zd::aged::targets $cell $corner]
     }
     set text [::zd::read_text [dict get $cell file] "netlist"]
     return [::zd::output::write $path \
@@ -513,7 +609,7 @@ proc ::zd::char::leakage_deck {cell corner} {
         CELL [dict get $cell name] CORNER [dict get $corner name] MODELS [::zd::kit::models] \
         PROCESS [dict get $corner process] NETLIST [netlist_path $cell $corner] \
         TEMP [dict get $corner temp] VDD $vdd SOURCES [join $sources \n] \
-        NODES [join $nodes] LIBCELL [dict get $cell libcell] STEPS [join $steps \n]]]
+        NODES [join $nodes] LIBCELL [dict get $cell libcell] STEPS [join [concat $steps [::zd::aged::readback_steps $cell $corner]] \n]]]
 }
 
 # Leakage power (nW) per input state, keyed by its Liberty condition.
@@ -575,7 +671,8 @@ proc ::zd::char::run {cellnames cornernames grids midpoints {stage char_cell}} {
 proc ::zd::char::remove_netlists {cellnames cornernames} {
     foreach cornername $cornernames {
         foreach cellname $cellnames {
-            if {[dict exists $::zd::cells $cellname] && ![catch {::zd::kit::corner $cornername} corner]} {
+            if {[dict exists $::zd::cells $cellname] && ![catch {::zd::kit::corner $cornername} corner]
+                && [dict get $corner state] eq "fresh"} {
                 file delete -force [netlist_path [dict get $::zd::cells $cellname] $corner]
             }
         }
@@ -585,6 +682,7 @@ proc ::zd::char::remove_netlists {cellnames cornernames} {
 proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
     set jobs {}
     set plan {}
+    set ageing {}
     foreach cornername $cornernames {
         set corner [::zd::kit::corner $cornername]
         foreach cellname $cellnames {
@@ -592,7 +690,10 @@ proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
             if {![dict exists $::zd::discovered $cellname]} {
                 error "discover_arcs $cellname must run before its characterisation"
             }
-            write_netlist $cell $corner
+            set targets [write_netlist $cell $corner]
+            if {[dict get $corner state] eq "aged"} {
+                dict set ageing "$cornername $cellname" $targets
+            }
             set grid [dict get $grids $cellname]
             set points [grid_points $grid]
             if {$midpoints} {
@@ -634,6 +735,9 @@ proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
         set corner [::zd::kit::corner $cornername]
         if {[catch {
             set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag [expr {$kind eq "arc"}]]]
+            if {[dict exists $ageing "$cornername $cellname"]} {
+                ::zd::aged::check_readback $blocks [dict get $ageing "$cornername $cellname"]
+            }
             switch -- $kind {
                 arc {
                     lassign $item kind tag cornername cellname arc points
@@ -665,6 +769,9 @@ proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
     }
     if {[llength $failures]} {
         error "characterisation failed:\n[join $failures \n]"
+    }
+    dict for {key targets} $ageing {
+        dict lappend collected $key [list ageing [dict remove $targets devices]]
     }
     return $collected
 }
@@ -782,6 +889,7 @@ proc ::zd::char::assemble {cellname cornername grid items} {
     set pincaps {}
     set outcaps {}
     set leakage {}
+    set ageing {}
     foreach item $items {
         switch -- [lindex $item 0] {
             leakage {
@@ -790,6 +898,10 @@ proc ::zd::char::assemble {cellname cornername grid items} {
             }
             tristate {
                 dict set outcaps [lindex $item 1] [lindex $item 2]
+                continue
+            }
+            ageing {
+                set ageing [lindex $item 1]
                 continue
             }
         }
@@ -815,7 +927,7 @@ proc ::zd::char::assemble {cellname cornername grid items} {
         }
     }
     return [dict create cell $cellname corner $cornername grid $grid arcs $arcs \
-                pincaps $pincaps outcaps $outcaps leakage $leakage]
+                pincaps $pincaps outcaps $outcaps leakage $leakage ageing $ageing]
 }
 
 proc ::zd::char::result_path {cornername cellname} {

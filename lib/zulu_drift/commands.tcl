@@ -59,6 +59,7 @@ namespace eval ::zd::commands {
                 -engine {psb|fst engine psb}
                 -list_refused {{} flag 0}
             }
+            programs ngspice
         }
         char_cell {
             summary {NLDM tables, pin capacitance, leakage and internal power of read cells}
@@ -261,7 +262,10 @@ proc ::zd::commands::check_value {kind value} {
             }
             foreach name $value {
                 if {$noun eq "corner"} {
-                    ::zd::kit::corner $name
+                    set mission [dict get [::zd::kit::corner $name] mission]
+                    if {$mission ne "" && ![dict exists $::zd::missions $mission]} {
+                        error "corner $name is aged under mission $mission, which is not defined (define_mission $mission first)"
+                    }
                 } elseif {![dict exists $::zd::cells $name]} {
                     set read [expr {[dict size $::zd::cells] ? [join [dict keys $::zd::cells] {, }] : "none"}]
                     error "cell '$name' is not read (read_netlist reads it first; read: $read)"
@@ -537,19 +541,25 @@ proc report_stress {args} {
 proc age_cell {args} {
     set values [::zd::commands::parse age_cell $args]
     set cellname [dict get $values cell]
-    file delete -force [::zd::fst::results_path $cellname [dict get $values mission] [dict get $values engine]]
-    if {[dict get $values engine] eq "psb"} {
-        return [::zd::psb::age $cellname [dict get $values mission]]
+    set missionname [dict get $values mission]
+    set engine [dict get $values engine]
+    file delete -force [::zd::fst::results_path $cellname $missionname $engine]
+    if {[dict exists $::zd::cells $cellname] && ![catch {::zd::aged::corner_of $missionname} corner]} {
+        set cell [dict get $::zd::cells $cellname]
+        file delete -force [::zd::char::netlist_path $cell $corner] [::zd::aged::devices_path $cell $corner]
     }
-    # a mission that the engine refuses is kept for write_ageing_report
-    if {[catch {::zd::fst::age $cellname [dict get $values mission]} result options]} {
+    if {$engine eq "psb"} {
+        set rows [::zd::psb::age $cellname $missionname]
+    } elseif {[catch {::zd::fst::age $cellname $missionname} rows options]} {
+        # a mission that the engine refuses is kept for write_ageing_report
         if {![dict get $values list_refused] || [dict get $options -errorcode] ne {ZD FST LUMPED_TOO_LONG}} {
-            return -options $options $result
+            return -options $options $rows
         }
-        puts "fst $cellname [dict get $values mission]: refused, $result"
+        puts "fst $cellname $missionname: refused, $rows"
         return {}
     }
-    return $result
+    ::zd::aged::write $cellname $missionname $engine $rows
+    return $rows
 }
 
 proc char_cell {args} {

@@ -550,7 +550,7 @@ proc ::zd::fst::waveforms {discovery applied} {
 
 proc ::zd::fst::never_row {devicename entry counter} {
     return [dict create device $devicename function [dict get $entry function] class never \
-                permanent 0.0 transient 0.0 total 0.0 peak 0.0 seconds 0.0 $counter 0]
+                permanent 0.0 transient 0.0 healability 0.0 total 0.0 peak 0.0 seconds 0.0 $counter 0]
 }
 
 proc ::zd::fst::device_row {devicename entry waveform figures} {
@@ -604,8 +604,10 @@ proc ::zd::fst::age {cellname missionname} {
             set result [::nbti::run $map $waveform 0 $duration -track $minute_ms \
                             -progress "fst $cellname $devicename $missionname"]
             set seconds [expr {([clock microseconds] - $started) / 1e6}]
+            set measured [::nbti::psb measure $map [dict get $result occupancy]]
             dict set done $waveform [dict create permanent [dict get $result permanent] \
                 transient [dict get $result transient] peak [dict get $result peak] \
+                healability [dict get $measured healability] \
                 seconds $seconds updates [dict get $result updates]]
             puts [format "fst %s %s %s: %s waveform, %.3f s" $cellname $devicename $missionname \
                       [dict get $waveform class] $seconds]

@@ -102,6 +102,9 @@ namespace eval ::zd::kit {
     variable corners {
         fresh_tt_025C_1v80 {process tt vdd 1.80 temp 25 mission {}}
         fresh_tt_125C_1v80 {process tt vdd 1.80 temp 125 mission {}}
+        aged_balanced_tt_125C_1v80 {process tt vdd 1.80 temp 125 mission balanced}
+        aged_idle_low_tt_125C_1v80 {process tt vdd 1.80 temp 125 mission idle_low}
+        aged_clock_10hz_25pct_tt_125C_1v80 {process tt vdd 1.80 temp 125 mission clock_10hz_25pct}
     }
 }
 

@@ -230,6 +230,22 @@ proc ::zd::liberty::cell_lines {result} {
     return $lines
 }
 
+# An aged library names its mission and the engine of each cell, and says
+# that its corner was simulated and that the trap map is synthetic.
+proc ::zd::liberty::aged_lines {corner results} {
+    set engines {}
+    foreach result $results {
+        if {![dict exists $result ageing engine] || [dict get $result ageing mission] ne [dict get $corner mission]} {
+            error "[dict get $result cell] at [dict get $corner name] was not characterised on a netlist aged under [dict get $corner mission]"
+        }
+        dict lappend engines [dict get $result ageing engine] [dict get $result cell]
+    }
+    set names {psb "phase-space engine" fst "full switching-trap engine"}
+    set parts [lmap {engine cells} $engines {format "%s (%s)" [dict get $names $engine] [join $cells {, }]}]
+    return [list "/* Aged under mission [dict get $corner mission] by the [join $parts {, and the }], with each PMOS threshold raised by its permanent plus transient shift at the end of the mission. */" \
+                "/* Every table was simulated by ngspice at [dict get $corner temp] C on the aged netlists. The trap map is synthetic, not measured data. */"]
+}
+
 proc ::zd::liberty::write {path cornername results} {
     set corner [::zd::kit::corner $cornername]
     if {![llength $results]} {
@@ -250,6 +266,9 @@ proc ::zd::liberty::write {path cornername results} {
     }
     set libname "zulu_drift__$cornername"
     set lines [header_lines $libname $corner $templates]
+    if {[dict get $corner state] eq "aged"} {
+        set lines [linsert $lines 1 {*}[aged_lines $corner $results]]
+    }
     foreach result $results {
         lappend lines "" {*}[cell_lines $result]
     }

@@ -456,6 +456,7 @@ proc ::zd::psb::age {cellname missionname} {
             lassign [shifts [dict get $last state]] permanent transient
             set seconds [expr {([clock microseconds] - $started) / 1e6}]
             dict set done $patterns [dict create permanent $permanent transient $transient \
+                healability [lindex [dict get $last state] 2] \
                 peak [expr {max($permanent + $transient, [tcl::mathop::+ {*}$before])}] seconds $seconds \
                 clamps [expr {[dict get $walked clamps] + [dict get $last clamps]}]]
             puts [format "psb %s %s %s: %d minute patterns, %.3f s" $cellname $devicename $missionname \

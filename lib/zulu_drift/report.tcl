@@ -383,14 +383,14 @@ proc ::zd::report::ageing {path command} {
         if {$engine eq "fst"} {
             lappend lines "" "## Full switching-trap engine" "" \
                 "The last column is the largest total shift at any millisecond boundary of the mission's last minute." "" \
-                "| cell | mission | device | stressed when | waveform | ΔVth_perm (mV) | ΔVth_tran (mV) | total (mV) | largest total in the last minute (mV) |" \
-                "|---|---|---|---|---|---|---|---|---|"
+                "| cell | mission | device | stressed when | waveform | ΔVth_perm (mV) | ΔVth_tran (mV) | H (decades) | total (mV) | largest total in the last minute (mV) |" \
+                "|---|---|---|---|---|---|---|---|---|---|"
         } else {
             lappend lines "" "## Phase-space engine" "" \
                 "The engine sees only the 60 s boundaries, so the last column is the larger total at the two ends of the last minute." \
                 "A lumped waveform is stepped by its expected minute. Clamps count the steps held at the top of the scaled transient axis." "" \
-                "| cell | mission | device | stressed when | waveform | ΔVth_perm (mV) | ΔVth_tran (mV) | total (mV) | larger total at the ends of the last minute (mV) | clamps |" \
-                "|---|---|---|---|---|---|---|---|---|---|"
+                "| cell | mission | device | stressed when | waveform | ΔVth_perm (mV) | ΔVth_tran (mV) | H (decades) | total (mV) | larger total at the ends of the last minute (mV) | clamps |" \
+                "|---|---|---|---|---|---|---|---|---|---|---|"
         }
         set count 0
         dict for {cellname missions} $::zd::aged {
@@ -405,9 +405,9 @@ proc ::zd::report::ageing {path command} {
                 }
                 foreach row [dict get $outcome rows] {
                     incr count
-                    set line [format "| %s | %s | %s | `%s` | %s | %s | %s | %s | %s |" $cellname $missionname \
+                    set line [format "| %s | %s | %s | `%s` | %s | %s | %s | %s | %s | %s |" $cellname $missionname \
                                   [dict get $row device] [string map {| \\|} [dict get $row function]] [dict get $row class] \
-                                  {*}[lmap key {permanent transient total peak} {figure [dict get $row $key] 4}]]
+                                  {*}[lmap key {permanent transient healability total peak} {figure [dict get $row $key] [expr {$key eq "healability" ? 2 : 4}]}]]
                     if {$engine eq "psb"} {
                         append line " [dict get $row clamps] |"
                     }
@@ -417,7 +417,7 @@ proc ::zd::report::ageing {path command} {
             }
         }
         if {!$count} {
-            lappend lines "| none run | | | | | | | | |"
+            lappend lines "| none run | | | | | | | | | |"
         }
     }
     if {[llength $refusals]} {
@@ -440,7 +440,60 @@ proc ::zd::report::ageing {path command} {
             "Total shift at the end of the mission where both engines ran. A lumped mission is drawn by FST and taken as its expected minute by PSB." "" \
             "| cell | mission | device | FST total (mV) | PSB total (mV) | PSB against FST |" "|---|---|---|---|---|---|" {*}$both
     }
+    lappend lines {*}[aged_delay_lines]
     return [WriteLines $path $lines]
+}
+
+# Aged minus fresh delay at 125 C, the least and greatest over each arc's
+# grid, for every aged corner characterised in this run or on disk.
+proc ::zd::report::aged_delay_lines {} {
+    set lines [list "" "## Aged libraries" "" \
+        "Every aged corner is simulated by ngspice at 125 C on the aged netlists, where each PMOS carries its total shift at the end of the mission and NMOS devices carry none. The figures are the least and greatest aged minus fresh delay over the grid of each arc and table, both at 125 C, in ps." ""]
+    set rows {}
+    foreach cornername [::zd::kit::corner_names] {
+        set corner [::zd::kit::corner $cornername]
+        if {[dict get $corner state] ne "aged"} {
+            continue
+        }
+        foreach cellname [dict keys $::zd::aged] {
+            set aged [Characterised $cornername $cellname]
+            set fresh [Characterised fresh_tt_125C_1v80 $cellname]
+            if {$aged eq "" || $fresh eq ""} {
+                continue
+            }
+            if {[dict get $aged grid] ne [dict get $fresh grid]} {
+                error "$cellname is characterised on different grids at $cornername and fresh_tt_125C_1v80"
+            }
+            foreach agedarc [dict get $aged arcs] freshtables [lmap arc [dict get $fresh arcs] {dict get $arc tables}] {
+                foreach table {cell_rise cell_fall} {
+                    if {![dict exists $agedarc tables $table]} {
+                        continue
+                    }
+                    set changes [concat {*}[lmap agedrow [dict get $agedarc tables $table] freshrow [dict get $freshtables $table] {
+                        lmap agedvalue $agedrow freshvalue $freshrow {expr {($agedvalue - $freshvalue) * 1000.0}}
+                    }]]
+                    lappend rows [format "| %s | %s | %s | %s | %s | %s | %s |" [dict get $corner mission] $cellname \
+                        [::zd::char::arc_name $agedarc] $table [dict get $aged ageing engine] \
+                        [figure [tcl::mathfunc::min {*}$changes] 2 +] [figure [tcl::mathfunc::max {*}$changes] 2 +]]
+                }
+            }
+        }
+    }
+    if {![llength $rows]} {
+        return [concat $lines [list "No aged corner was characterised in this run."]]
+    }
+    return [concat $lines [list "| mission | cell | arc | table | engine | least change (ps) | greatest change (ps) |" \
+                               "|---|---|---|---|---|---|---|"] $rows]
+}
+
+proc ::zd::report::Characterised {cornername cellname} {
+    if {[dict exists $::zd::characterised $cornername $cellname]} {
+        return [dict get $::zd::characterised $cornername $cellname]
+    }
+    if {[file isfile [::zd::char::result_path $cornername $cellname]]} {
+        return [::zd::char::load $cornername $cellname]
+    }
+    return {}
 }
 
 proc ::zd::report::counts {path command} {
