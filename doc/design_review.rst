@@ -34,7 +34,7 @@ First review
      - NMOS-fault test would fail a correct build at slow slew, where a weaker PMOS moves the switching point
      - serious
      - judge at the fastest slew and second-largest load, fall change under a fifth of the rise change, in ps
-     - issue for ``age_cell``; ``spec:fault:nmos_shift`` is pending
+     - ``aged-5.1`` and the ``nmos_shift`` fault of ``signoff/zulu-drift.toml``; see the last sections
    * - 5
      - H-zero fault rests on a listed miss, and the Markov chains were too fast for the 0.1 s relaxation to matter
      - serious
@@ -640,3 +640,59 @@ Main at 0fc9eef was tried as a new user would, with 27 probes on the ageing comm
      - serious
      - the mapping and path tests read the committed sample ``reports/liberty/zulu_drift__fresh_tt_025C_1v80.lib`` (held to the build by sign-off's ``rebuilt`` check) and write the netlists that ``check_path`` simulates without characterising; ``tests/all.tcl`` runs every test file as a process of its own, ``ZD_JOBS`` at once (two in CI), prints each file's output whole with its counts and the totals, and counts a crash, a non-zero status, output on stderr, a missing count line or a pattern that matches no file as a failure. ``path-missing-5.1`` had run ``check_path`` against the default build folder and removed the build's own path report; the file now sets its scratch build folder first
      - ``runner-1.1`` to ``runner-1.4`` (made-up files that pass, fail, crash, exit non-zero after their counts, write to stderr, print no counts, and a pattern that matches nothing); tcltest on cores 2 and 3 of this machine: 471 s and 65 ngspice sessions one file at a time at 0fc9eef, 190 s and 41 sessions two files at once, 671 tests passing both ways; ``.ci/run`` times in the closing note
+
+Review of the aged libraries, before building them
+--------------------------------------------------
+
+Rows 26, 29 and 31 of the review of the remaining scenarios, the aged libraries and MIS, with the tests and runs that now stand for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 26
+     - ``delvto`` on the kit's ``sky130_fd_pr__pfet_01v8`` subcircuit instance is accepted without a warning and never reaches the inner device, so a second route built on it passes a missing, halved or correct shift alike
+     - serious
+     - the aged netlist sets the kit's ``sw_vth0_sky130_fd_pr__pfet_01v8_mc`` in a wrapper, every aged deck reads back the inner delvto within 0.1 mV, and the second route sets the inner device with ``alter @m.xdut.xmp.msky130_fd_pr__pfet_01v8[delvto]``
+     - ``aged-2.2`` (read-back on W = 0.64, 0.94 and 1 against the target; 0.09 mV off passes, 0.11 mV off fails, in both directions), ``aged-2.3`` (the measured factor for W = 1 equals the kit's expression within 1e-5), ``aged-4.1`` (inv_1 under ``idle_low``, 10 ps slew and 0.125 pF: aged minus fresh rise +26.48 ps on the aged netlist and +26.48 ps by ``alter``, for a target of -40.93 mV)
+   * - 29
+     - CI would break its budget at the aged corner
+     - serious
+     - each edge of a combinational arc is a transient of its own that stops once the output has settled, with the step limit held on the input ramp by PWL points and grown with the load after it; a disable arc runs its releasing edge only. Fresh and aged 125 C were not put in one session: sourcing a second circuit into an ngspice session cost more than a new session (three sources of the inv_1 deck took 39.2 s against 4.9 s for one), and one circuit holding both netlists would share its time steps, so the fresh tables would depend on the aged netlist beside them
+     - ``reports/benchmark.md`` (CI before and after); ``char-1.4``, ``char-1.5``, ``char-2.1``, ``char-2.2``, ``char-6.7b``, ``char-6.8b``
+   * - 31
+     - the NMOS-fault criterion needs magnitudes, because a PMOS shift on the NMOS moves inv_1's rise by +0.06 ps and its fall by -24.5 ps
+     - minor
+     - the rise must grow by at least 1% of its fresh value, and the magnitude of the fall change must be under a fifth of the rise change, both in ps
+     - ``aged-5.1``: on the clean build the rise grew by 26.48 ps (4.2% of 634.26 ps) and the fall moved by -0.089 ps; with ``tests/faults/nmos_shift.patch`` the rise moved by +0.063 ps and the fall by -25.07 ps, and the test failed
+
+Findings while building the aged libraries
+------------------------------------------
+
+These were found by runs of the characteriser against its former decks (commit 6a93381) and by a time-step study of those decks, not by a separate reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - internal power took as static the supply current at the end of the edge's window, while nand3_1's stack node still draws 2 nA 20 ns after C falls; nand3_1's C to Y rise energy at 0.863 ns and 0.5 fF read 0.01412 pJ against 0.01479 pJ over a 20 ns transient
+     - minor
+     - the static current of an edge is taken from the other edge's operating point, which holds the same input level; the same point now reads 0.01449 pJ. Internal power moved by up to 2.6% on the CI sample, and the committed samples were written again by the main job
+     - ``char-3.3``, ``char-3.5b``; the committed samples in ``reports/liberty/``
+   * - 2
+     - the disable delays are not converged at the ramp's own step: ebufn_2's 0 to Z delay at 125 C, 1.288 ns and 3.25 fF is 9.05 ps at the 2 ps step and 7.82 ps at 0.25 ps, and any change of the time points moves it by about 1 ps
+     - minor
+     - none yet; the error stays inside the 2 ps of the disable check's bound, and a finer step for the disable arcs is left for a later change, because it moves the committed disable tables by about 1 ps
+     - ``char-9.2`` (listed miss, ``char:disable_step``)
+

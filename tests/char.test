@@ -603,4 +603,23 @@ test char-9.1 {an aborted transient is run again once with longer windows} -body
         [expr {[lindex $fall 0] > [lindex $fall 1] && [lindex $fall 0] > [lindex $fall 2]}]
 } -result {1 4 1}
 
+# ebufn_2's disable delay is not converged at the ramp's own step. The case
+# holds the miss as measured and fails once it is mended, and the pending
+# row char:disable_step goes with it.
+test char-9.2 {listed miss: the disable delay at 125 C, 1.288 ns and 3.25 fF moves by more than 1 ps from a 2 ps to a 0.25 ps step} -body {
+    set arc $three(three_state_disable,0)
+    set hot [::zd::kit::corner fresh_tt_125C_1v80]
+    ::zd::char::write_netlist $ebufn $hot
+    set deck [::zd::char::arc_deck $ebufn $arc $hot {{1.287686 0.0032537}}]
+    set fine [regsub -line {^(tran \S+ \S+ 0) 0.002n$} $deck {\1 0.00025n}]
+    set delays {}
+    foreach {tag text} [list coarse $deck fine $fine] {
+        set results [::zd::spice::run_jobs [list [dict create tag $tag dir [file join $::zd::builddir runs disable_step $tag] \
+                                                      deck $text transients 1]] test]
+        lappend delays [expr {[::zd::spice::value [::zd::spice::blocks [::zd::spice::output_of $results $tag]] p0 d1] * 1e12}]
+    }
+    lassign $delays coarse fine
+    list [expr {$fine ne $coarse}] [expr {$coarse - $fine > 1.0}] [format %.2f $coarse] [format %.2f $fine]
+} -result {1 1 9.05 7.82}
+
 cleanupTests

@@ -188,4 +188,52 @@ test report-6.1 {report_stress prints 0.025 transitions a second for inv_1 at 0.
     dict unset ::zd::discovered inv_1
 } -result {  XMP    periodic  A 0.500             0.5000          0.025  one period of 80000 ms   !A}
 
+# CHARACTERISATION AGAINST ANOTHER RUN
+
+proc char_result {dir rise energy} {
+    set arc [dict create related_pin A pin Y timing_type combinational side {} \
+                 tables [dict create cell_rise $rise rise_power $energy]]
+    set path [file join $dir char fresh_tt_025C_1v80 inv_1.dict]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [dict create cell inv_1 grid {slews {0.1 1} loads {0.01 0.1}} arcs [list $arc]]
+    close $handle
+    return $dir
+}
+
+set movesdir [use_test_build $root report_moves]
+set first [char_result [file join $movesdir a] {{0.010 0.020} {0.030 0.040}} {{-0.001 0.002} {0.004 0.010}}]
+set second [char_result [file join $movesdir b] {{0.010 0.0203} {0.0299 0.040}} {{-0.0011 0.002} {0.004 0.0102}}]
+
+test report-7.1 {the largest move of a delay table in ps, and of an energy table against its largest magnitude} -body {
+    lmap row [::zd::report::char_moves $first $second fresh_tt_025C_1v80 inv_1] {
+        lassign $row corner cell arc table unit worst at
+        list $arc $table $unit [format %.4f $worst] $at
+    }
+} -result {{A-Y cell_rise ps 0.3000 {0.020 0.0203}} {A-Y rise_power % 2.0000 {0.010 0.0102}}}
+
+test report-7.2 {the same largest moves with the runs swapped} -body {
+    lmap row [::zd::report::char_moves $second $first fresh_tt_025C_1v80 inv_1] {
+        format %.4f [lindex $row 5]
+    }
+} -result {0.3000 1.9608}
+
+test report-7.3 {a missing result fails with its path} -body {
+    ::zd::report::char_moves $first [file join $movesdir none] fresh_tt_025C_1v80 inv_1
+} -returnCodes error -match glob -result {characterisation result '*none/char/fresh_tt_025C_1v80/inv_1.dict' does not exist}
+
+test report-7.4 {a garbled result fails with its path} -body {
+    set bad [file join $movesdir bad char fresh_tt_025C_1v80 inv_1.dict]
+    file mkdir [file dirname $bad]
+    set handle [open $bad w]
+    puts $handle "cell inv_1 grid"
+    close $handle
+    ::zd::report::char_moves $first [file join $movesdir bad] fresh_tt_025C_1v80 inv_1
+} -returnCodes error -match glob -result {characterisation result *bad/char/fresh_tt_025C_1v80/inv_1.dict is garbled}
+
+test report-7.5 {a table of another size fails} -body {
+    set third [char_result [file join $movesdir c] {{0.010 0.020}} {{-0.001 0.002} {0.004 0.010}}]
+    ::zd::report::char_moves $first $third fresh_tt_025C_1v80 inv_1
+} -returnCodes error -result "inv_1 at fresh_tt_025C_1v80: A-Y cell_rise has 4 entries in $first and 2 in [file join $movesdir c]"
+
 cleanupTests

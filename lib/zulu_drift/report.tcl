@@ -534,3 +534,59 @@ proc ::zd::report::gnuplot {script settings picture} {
     }
     return [::zd::output::record $picture]
 }
+
+# CHARACTERISATION AGAINST ANOTHER RUN
+# The largest move of every table of every arc between the characterisation
+# results in two build folders: delays and slews in ps, the other tables
+# (energy) as a share of the table's largest magnitude in the first run,
+# since internal energy crosses zero at slow ramps into light loads.
+
+proc ::zd::report::char_moves {before after cornernames cellnames} {
+    set rows {}
+    foreach cornername $cornernames {
+        foreach cellname $cellnames {
+            set results {}
+            foreach dir [list $before $after] {
+                set path [file join $dir char $cornername $cellname.dict]
+                set text [::zd::read_text $path "characterisation result"]
+                if {[catch {dict get $text arcs} arcs] || [catch {dict get $text grid}]} {
+                    error "characterisation result $path is garbled"
+                }
+                lappend results $arcs
+            }
+            lassign $results first second
+            if {[llength $first] != [llength $second]} {
+                error "$cellname at $cornername has [llength $first] arcs in $before and [llength $second] in $after"
+            }
+            foreach one $first two $second {
+                set name [::zd::char::arc_name $one]
+                if {[::zd::char::arc_name $two] ne $name} {
+                    error "$cellname at $cornername: arc $name in $before meets [::zd::char::arc_name $two] in $after"
+                }
+                dict for {table values} [dict get $one tables] {
+                    if {![dict exists $two tables $table]} {
+                        error "$cellname at $cornername: arc $name has no $table in $after"
+                    }
+                    set flat [concat {*}$values]
+                    set other [concat {*}[dict get $two tables $table]]
+                    if {[llength $flat] != [llength $other]} {
+                        error "$cellname at $cornername: $name $table has [llength $flat] entries in $before and [llength $other] in $after"
+                    }
+                    set timing [expr {$table in {cell_rise cell_fall rise_transition fall_transition}}]
+                    set scale [expr {$timing ? 1000.0 : 100.0 / max(1e-300, [tcl::mathfunc::max {*}[lmap value $flat {expr {abs($value)}}]])}]
+                    set worst 0.0
+                    set at {}
+                    foreach value $flat moved $other {
+                        set change [expr {abs($moved - $value) * $scale}]
+                        if {$change > $worst} {
+                            set worst $change
+                            set at [list $value $moved]
+                        }
+                    }
+                    lappend rows [list $cornername $cellname $name $table [expr {$timing ? "ps" : "%"}] $worst $at]
+                }
+            }
+        }
+    }
+    return $rows
+}

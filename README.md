@@ -1,6 +1,6 @@
 # zulu-drift
 
-zulu-drift reads a standard cell's transistor netlist, finds its timing arcs by simulating every input state, characterises the cell with ngspice and writes Liberty that OpenSTA and Yosys read. It is being built to age those arcs with NBTI, using the switching-trap model and its three-parameter phase-space abstraction, so that a research group can test whether the abstraction predicts aged cell delays as well as the full trap model. Every number in a written library comes from the project's own ngspice runs on sky130A.
+zulu-drift reads a standard cell's transistor netlist, finds its timing arcs by simulating every input state, characterises the cell with ngspice and writes Liberty that OpenSTA and Yosys read. It ages those arcs with NBTI, using the switching-trap model and its three-parameter phase-space abstraction, and writes an aged Liberty file per mission, so that a research group can test whether the abstraction predicts aged cell delays as well as the full trap model. Every number in a written library comes from the project's own ngspice runs on sky130A.
 
 The tool is a Tcl 8.6 package driven by scripts of characteriser-style commands:
 
@@ -10,21 +10,21 @@ The tool is a Tcl 8.6 package driven by scripts of characteriser-style commands:
 | `discover_arcs CELL` | one ngspice session with an operating point for every input vector and both output pulls; gives the truth table, function, arcs with `when`, the per-state bias table and each PMOS's stress function |
 | `define_mission NAME -duration TIME -temperature C ...` | a mission profile: signal probabilities, or per-input frequency and duty cycle, with float_high and a seed; the duration is whole minutes (in ms, s, min, h, d, w or y), and a name is defined again only with the same mission |
 | `report_stress CELL -mission NAME` | each PMOS's waveform class, rounded duty cycle, stress probability and transition density under a mission |
-| `age_cell CELL -mission NAME ?-engine psb\|fst?` | runs every PMOS through the phase-space engine (the default) or the full switching-trap engine and gives ΔVth_perm, ΔVth_tran and the largest shift of the mission's last minute |
+| `age_cell CELL -mission NAME ?-engine psb\|fst?` | runs every PMOS through the phase-space engine (the default) or the full switching-trap engine, gives ΔVth_perm, ΔVth_tran, H and the largest shift of the mission's last minute, and writes the aged netlist of the mission, in which each PMOS carries its total shift as delvto through a wrapper of the kit's parameter |
 | `run_scenarios ?-durations TIMES? ?-scenarios NAMES? ?-missions {CELL MISSION ...}? ?-map NAME?` | the scenario study: one device on both engines up to a day and on the phase-space engine beyond, compared at every 60 s boundary; every scenario of the documents by default (frequency and duty, binary Markov with and without 0.1 s added relaxation, their quasi-frequency references, tri-state power gating). On the project's map a random scenario also runs 16 chains on the full engine, and the phase-space engine is held to the chain of seed 1 and to their mean |
-| `char_cell CELLS -corner CORNERS` | NLDM delay, slew and internal power tables, pin capacitance and leakage per state, on the committed grids |
+| `char_cell CELLS -corner CORNERS` | NLDM delay, slew and internal power tables, pin capacitance and leakage per state, on the committed grids; on an aged corner, on the aged netlist, with every PMOS's delvto read back within 0.1 mV of its target |
 | `refine_grid CELLS -corner CORNERS` | adds grid points to the committed grid (the namesake's for a cell without one) where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, taking the first pass from a characterisation that already simulated the midpoints (main job only) |
-| `write_liberty FILE -corner NAME ?-cells CELLS?` | one Liberty file per corner, header matched to the kit's tt Liberty |
+| `write_liberty FILE -corner NAME ?-cells CELLS?` | one Liberty file per corner and mission, header matched to the kit's tt Liberty |
 | `write_arc_report FILE LABEL` | discovered arcs against each namesake's Liberty, structure only |
 | `write_stress_report FILE LABEL` | stress functions of the discovered cells and their figures under every defined mission |
 | `write_trap_map_report FILE LABEL` | the figures of the three synthetic trap maps side by side (correlation, the documents' description, relaxation after stress, ten-year shift, exponent), with a heat map of each drawn by gnuplot |
-| `write_ageing_report FILE LABEL` | every device's shifts from `age_cell` on each engine, side by side where both ran, and the missions that the full engine refused |
+| `write_ageing_report FILE LABEL` | every device's shifts and H from `age_cell` on each engine, side by side where both ran, the missions that the full engine refused, and the aged minus fresh delay range of every arc of the aged libraries |
 | `write_scenario_report FILE LABEL` | the scenario study's errors against the 5% and 0.1 mV targets on each map run, the ensembles and the Markov chains beside their references, misses and run times, and every scenario's worst error on each map, with plots drawn by gnuplot |
 | `check_path`, `check_mapping`, `check_disable` | the timed-path check against transistor-level runs, the Yosys mapping check, and the second simulation of three-state disable tables |
 
 Every command's usage, options and the programs it runs are kept in one table in `lib/zulu_drift/commands.tcl`. `help` in a script, or `bin/zulu-drift -help`, prints them. Options and cell and corner names are checked before any run, an option given twice is refused, and the programs that a script's commands need are looked up on PATH before the script starts. An error gives the script and the line of the failing command (`Error: flows/ci.tcl line 9, ...`). Each ngspice session prints one progress line when it ends, with its count against the sessions planned, as do scenario runs and phase spaces, and a full-engine run longer than a simulated day prints a line a day. A run first removes what an earlier run of its flow, or of its corners, wrote into the build folder (listed in `build/outputs.txt`), so a failed run leaves no older Liberty file, netlist or report behind. It removes only regular files, and an output path that is a folder is refused. The tool writes UTF-8 on its console and in its files whatever the locale.
 
-The missions `balanced`, `idle_low` and `clock_10hz_25pct` (ten years each), `balanced_1h` and `period_80s` are committed in `missions/` as `define_mission` scripts. Both ageing engines are built. The trap maps are synthetic, drawn by the project with a fixed seed, and are not measured data. The project's map, whose capture and emission times share one density and are weakly correlated, ages every library, and the generator refuses it outside the documents' description. Two study maps, `uniform_emission` (the former map) and `offset`, show how the abstraction depends on the map and never age a library. The full engine refuses a lumped mission longer than a week, and the phase-space engine serves it. The phase-space axes are generated files, `psb/axes.txt` for the project's map and `psb/axes_MAP.txt` for each study map, made by `make axes` and committed. Every scenario of the specification is run on the three maps (`reports/scenarios.md`), and the misses of the phase-space engine against its 5% target are listed there and in `signoff/pending`, by map and scenario group. Aged netlists and aged Liberty are not built yet. `signoff/pending` lists them with every other part of the specification that is still open.
+The missions `balanced`, `idle_low` and `clock_10hz_25pct` (ten years each), `balanced_1h` and `period_80s` are committed in `missions/` as `define_mission` scripts. Both ageing engines are built. The trap maps are synthetic, drawn by the project with a fixed seed, and are not measured data. The project's map, whose capture and emission times share one density and are weakly correlated, ages every library, and the generator refuses it outside the documents' description. Two study maps, `uniform_emission` (the former map) and `offset`, show how the abstraction depends on the map and never age a library. The full engine refuses a lumped mission longer than a week, and the phase-space engine serves it. The phase-space axes are generated files, `psb/axes.txt` for the project's map and `psb/axes_MAP.txt` for each study map, made by `make axes` and committed. Every scenario of the specification is run on the three maps (`reports/scenarios.md`), and the misses of the phase-space engine against its 5% target are listed there and in `signoff/pending`, by map and scenario group. The main job writes an aged library for each of the three ten-year missions, aged on the phase-space engine, and CI writes the sample's under `clock_10hz_25pct`. The per-arc ageing derate table, aged timed paths and the multiple-input switching sweep are not built yet. `signoff/pending` lists them with every other part of the specification that is still open.
 
 ## Requirements
 
@@ -42,8 +42,8 @@ Every package named in the specification is served on this machine, so no substi
 Two commands do all the work on a fresh machine:
 
 ```
-make library    # main job: refined grids, all six cells at both fresh corners, stress, ageing and scenario reports, checks, sign-off, reports
-make check      # tests: the CI sample on committed grids, its ageing on both engines and the 1 hour scenarios, tcltest, path, disable and mapping checks, signoff run
+make library    # main job: refined grids, all six cells at both fresh corners and the three aged corners, stress, ageing and scenario reports, checks, sign-off, reports
+make check      # tests: the CI sample on committed grids at both fresh corners and aged under clock_10hz_25pct, its ageing on both engines and the 1 hour scenarios, tcltest, path, disable and mapping checks, signoff run
 ```
 
 Both build the NBTI extension first (`make nbti`). `make library` refines the committed grids in `grids/`, taking the first pass from the midpoints of the characterisation, so a grid that already meets the bound costs no further runs and its file is left as it is. `make library GRIDS=committed` characterises on the committed grids without refining them. `make axes` calibrates the phase-space axes of each map on the full engine, over the committed calibration set `psb/calibration.txt` (24 periodic waveforms and 8 Markov chains, none of them a judged scenario by design; one periodic case has the parameters of `freq_100hz_90pct` by draw), and writes `psb/axes.txt` and `psb/axes_MAP.txt`. `make calibration` draws that set again from its fixed seed and gives the same file. Neither of the two commands above runs them.
@@ -60,6 +60,9 @@ Corners are declared once, in `lib/zulu_drift/kit.tcl`, and every command refuse
 |---|---|---|---|
 | fresh_tt_025C_1v80 | 1.80 V | 25 C | yes, median within 25% (plain netlist) |
 | fresh_tt_125C_1v80 | 1.80 V | 125 C | no, the kit ships no 125 C tt library |
+| aged_balanced_tt_125C_1v80 | 1.80 V | 125 C | no, aged under `balanced` (`unlike_kit` says so) |
+| aged_idle_low_tt_125C_1v80 | 1.80 V | 125 C | no, aged under `idle_low` |
+| aged_clock_10hz_25pct_tt_125C_1v80 | 1.80 V | 125 C | no, aged under `clock_10hz_25pct` |
 
 Every cell is named as its sky130_fd_sc_hd namesake, with the namesake's port order and transistor sizes. The cells use `sky130_fd_pr__pfet_01v8` where the namesakes use the high-threshold PMOS, so rise arcs are faster than the kit's tables.
 

@@ -22,7 +22,11 @@ The same session prints every net for every vector and pull. Those voltages are 
 
 Thresholds, units, derate and table templates are read from the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. Delay is taken at 50%, slew from 20% to 80% with a derate of 1.0, so a table slew `s` is driven as a straight ramp of `s/0.6` from rail to rail. The namesake's slew and load indices (never its values) seed the grid.
 
-Each arc is one ngspice session. Every grid point is one transient with both input edges: the input rises at 0.05 ns, waits for the output to settle, falls, and waits again. The settling window is the ramp plus 0.3 ns plus 60 ns/pF of load. Before each edge the output must be within 1% of its rail, or the cell fails. The time step is limited to a hundredth of the input ramp, between 0.2 ps and 2 ps. Against runs with a ten times smaller step this moved delays by under 0.02 ps and slews by under 0.1 ps (inv_1, 25 C, 7 x 7 grid).
+Each arc is one ngspice session. At every grid point each input edge of a combinational arc is a transient of its own, which starts from the operating point at the edge's starting input level and ramps the input at 0.05 ns. The transient stops once the ramp and 0.3 ns have passed and the output is within 0.01% of VDD of the rail it settles at, or at the end of the settling window (the ramp plus 0.3 ns plus 60 ns/pF of load). At its end the output must be within 1% of its rail, or the cell fails. The time step is limited to a hundredth of the input ramp, between 0.2 ps and 2 ps, while the ramp lasts, which 20 collinear PWL points hold ngspice to. After the ramp the limit grows with the load, 0.02 ns/pF, up to 2 ps.
+
+A transient that ran both edges one after the other, each with the whole settling window at the ramp's step, cost about twice as much (see `reports/benchmark.md`). On the CI sample at both fresh corners, the present decks moved no delay or slew by 0.08 ps or more against those of commit 6a93381. Internal power moved by up to 2.6% (nand3_1's C to Y rise at the lightest load), because the static current is now taken from the other edge's operating point. It was taken from the supply current at the window's end, and nand3_1's stack node still draws 2 nA from VPWR 20 ns after C falls, so that figure was no static current. At 0.863 ns and 0.5 fF the static current of the operating point gives 0.01453 pJ over a 2 ns transient and 0.01479 pJ over 20 ns, where the old window-end current gave 0.01412 pJ.
+
+Three-state arcs keep one transient with both edges. An enable arc holds the released output at its starting rail by `.ic`, which would also act on the operating point of a second transient. The pull switch of a disable arc closes as the input crosses its threshold, and the release delay follows the time points there. Extra PWL points or a longer step moved it by up to 1.7 ps. So a disable arc keeps the ramp's own step and a ramp in one piece, and only its releasing edge is simulated, since the edge that drives the output again gives no table. Note that the disable delays are not converged at this step: ebufn_2's 0 to Z delay at 125 C, 1.288 ns and 3.25 fF is 9.05 ps at the 2 ps step and 7.82 ps at 0.25 ps (`char-9.2`, a listed miss).
 
 From each transient we take:
 
@@ -30,7 +34,7 @@ From each transient we take:
 |---|---|
 | cell_rise, cell_fall | input 50% to output 50% |
 | rise_transition, fall_transition | output 20% to 80% |
-| rise_power, fall_power | energy from VPWR (VPB included) over the edge's window, less the static power at the window's end, and less C_L·VDD² on the rising edge |
+| rise_power, fall_power | energy from VPWR (VPB included) over the edge's transient, less the static power times its length, and less C_L·VDD² on the rising edge. The static power is that of the other edge's operating point, which holds the same input level (three-state arcs: the supply current at the window's end) |
 | rise and fall capacitance | input source charge over the swing, at the middle slew and smallest load of the first arc of that pin |
 
 ## Three-state arcs
@@ -170,7 +174,7 @@ The transient and permanent shifts are the amplitude-weighted sums of the occupa
 
 ### age_cell
 
-`age_cell CELL -mission NAME -engine fst` builds every PMOS's waveform from its stress function and the mission, checks all of them, and only then runs the engine on each, from a fresh device to the end of the mission. A device whose stress function is never true gets zero. Devices with identical waveforms (the four fingers of inv_4) are run once. The mission must be at 125 C, the map's corner. A lumped mission longer than a week is refused for the whole cell and names the lumped devices. With `-list_refused` the refusal is kept for `write_ageing_report` and the script goes on, while any other error still stops it. Results go to `build/ageing/CELL/MISSION.fst.csv`, and the committed report `reports/ageing.md` holds every cell under the three committed missions and `balanced_1h`, on both engines.
+`age_cell CELL -mission NAME ?-engine psb|fst?` ages on the phase-space engine unless `-engine fst` is given, and writes the aged netlist of the mission (see "Aged netlists"). `age_cell CELL -mission NAME -engine fst` builds every PMOS's waveform from its stress function and the mission, checks all of them, and only then runs the engine on each, from a fresh device to the end of the mission. A device whose stress function is never true gets zero. Devices with identical waveforms (the four fingers of inv_4) are run once. The mission must be at 125 C, the map's corner. A lumped mission longer than a week is refused for the whole cell and names the lumped devices. With `-list_refused` the refusal is kept for `write_ageing_report` and the script goes on, while any other error still stops it. Results go to `build/ageing/CELL/MISSION.fst.csv`, and the committed report `reports/ageing.md` holds every cell under the three committed missions and `balanced_1h`, on both engines.
 
 ## Phase-space engine
 
@@ -253,6 +257,20 @@ On the project's map 64 of the 77 runs compared on both engines meet both target
 
 The results are in `reports/scenarios.md`. Misses are listed there and in `signoff/pending`, one row a map and group that names each missed scenario with its worst run, and do not fail CI. `flows/scenarios.tcl` writes those rows to `build/reports/scenario_pending.txt`. CI runs the 1 hour cases on the project's map, with the ensembles, and `flows/scenarios.tcl` in the main job runs all three durations on all three maps.
 
+## Aged netlists
+
+`age_cell` writes `build/netlist/aged_MISSION_tt_125C_1v80/CELL.sp` and the per-device file `CELL.devices.csv` beside it, where CELL is the namesake's name. Each PMOS gets its total shift ΔVth_perm + ΔVth_tran at the end of the mission as a raised threshold magnitude. The FST's largest total in the last minute stays in the per-device file and the ageing report, and is not applied. NMOS lines are copied as they are, and a PMOS that the mission never stresses gets a shift of zero.
+
+The kit's `sky130_fd_pr__pfet_01v8` is a subcircuit whose inner BSIM4 instance `msky130_fd_pr__pfet_01v8` takes its delvto from the parameter `sw_vth0_sky130_fd_pr__pfet_01v8_mc`, times a factor of W and L. The aged netlist instantiates each PMOS through a wrapper subcircuit (`zd_aged_CELL_DEVICE`) that sets this parameter locally, and ngspice's parameter scoping hands it to the inner instance. Note that `delvto` given on the kit's subcircuit instance is accepted without a warning and never reaches the inner device. The factor is measured once a process for every size in use, by reading back `@m.….msky130_fd_pr__pfet_01v8[delvto]` with the parameter at zero and at 0.01, and never retyped from the model file. It is 3.0531 for W = 1 and L = 0.15, 3.6370 for W = 0.64 and 3.1168 for W = 0.94. The per-device file holds, for every PMOS, its size, both shifts, H, the total and the last-minute peak in mV, the factor, the parameter and the target delvto (V), under a first line that names the engine, mission and corner.
+
+Every deck that `char_cell` runs on an aged netlist (arcs, leakage, three-state capacitance) ends by reading back each PMOS's delvto. A device more than 0.1 mV from its target fails the cell. The aged corners are declared with the fresh ones, each naming its mission, and a command refuses an aged corner whose mission is not defined. `char_cell` on an aged corner simulates the netlist that `age_cell` wrote in the same run, on the same committed grids as the fresh corners, and refuses a cell that has none. A failed characterisation leaves the aged netlist, which is `age_cell`'s output. `write_liberty` on an aged corner names the mission and each cell's engine in the library's comments, and says that every table was simulated at 125 C and that the trap map is synthetic. The sign-off command re-simulates the same netlist file.
+
+| corner | mission | written by |
+|---|---|---|
+| aged_balanced_tt_125C_1v80 | balanced | main job |
+| aged_idle_low_tt_125C_1v80 | idle_low | main job |
+| aged_clock_10hz_25pct_tt_125C_1v80 | clock_10hz_25pct | main job, and CI for inv_1, nand3_1 and ebufn_2 |
+
 ## Runs and outputs
 
 Every ngspice session prints one line when it ends, for example `ngspice char_cell 12/40 fresh_tt_125C_1v80 nand3_1 B-Y_A1_C1: 64 transients, exit 0, 58.2 s`. The line gives the command (and the pass of `refine_grid`), the sessions done against those planned in the command's pool, the tag (corner, cell, and arc or step), the points that the session ran, its exit status and its seconds. A full-engine run longer than a simulated day prints a line a day from the extension (see "Integration"). A scenario run prints `scenario 3/38 ...` against the runs that `run_scenarios` planned, after every duration and CELL MISSION pair has been checked (a ten-year mission, and a duration, scenario or pair named twice, is refused before the first scenario runs), and a phase space prints `psb phase space 2/7 ...` against the spaces that the walks of the process have planned so far. Nothing on these lines enters a report.
@@ -272,3 +290,4 @@ The sign-off command reads every Liberty file, checks the logic, re-simulates de
 - `write_arc_report` compares the discovered arcs with each namesake's Liberty (`reports/arcs.md`). Every namesake arc must have discovered arcs of the same related pin, sense and type that cover the side states its `when` allows. Our arcs outnumber the namesake's only where we split an arc by side state.
 - Yosys maps `designs/map_small.v` onto each written library, and the mapped netlist is proved equal to the RTL. ABC in Yosys 0.69 refuses a library of only an inverter and a three-input NAND, which is still what the CI sample offers it (ABC ignores the three-state buffer), so the copy that ABC reads adds a two-input view of nand3_1 (its A and B arcs, C tied high) and a buffer too slow and large to be picked. After mapping, the two-input view is put back as nand3_1 with C tied high, a buffer left in the netlist fails the check, and the proof uses only the written library's functions.
 - The refinement's midpoint error is compared at one point with an independent deck (`tests/char.test`).
+- The aged minus fresh rise delay of inv_1 under `idle_low` (fastest slew, second-largest load) is compared with a fresh-netlist deck that sets the inner PMOS's delvto by `alter @m.xdut.xmp.msky130_fd_pr__pfet_01v8[delvto]`, within 1 ps (`aged-4.1`). Both gave +26.48 ps for a target of -40.93 mV.
