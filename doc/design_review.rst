@@ -686,10 +686,10 @@ These were found by runs of the characteriser against its former decks (commit 6
      - fix, or reason for none
      - test or run
    * - 1
-     - internal power took as static the supply current at the end of the edge's window, while nand3_1's stack node still draws 2 nA 20 ns after C falls; nand3_1's C to Y rise energy at 0.863 ns and 0.5 fF read 0.01412 pJ against 0.01479 pJ over a 20 ns transient
+     - internal power took as static the supply current at the end of the edge's window, while nand3_1's stack node still draws 2 nA 20 ns after C falls; nand3_1's C to Y rise energy at 25 C, 0.863 ns and 0.5 fF read 0.01412 pJ at commit 6a93381 against 0.01479 pJ over a 20 ns transient
      - minor
-     - the static current of an edge is taken from the other edge's operating point, which holds the same input level; the same point now reads 0.01449 pJ. Internal power moved by up to 2.6% on the CI sample, and the committed samples were written again by the main job
-     - ``char-3.3``, ``char-3.5b``; the committed samples in ``reports/liberty/``
+     - the static current of an edge is taken from the other edge's operating point, which holds the same input level; the same point now reads 0.01449 pJ. Internal energy moved by up to 2.4% of its table's largest value on the CI sample (``reports/char_moves.md``), and the committed samples were written again by the main job
+     - ``char-3.3``, ``char-3.5b``, ``char-9.3`` (0.01449 pJ against 0.01479 pJ run on to 20 ns); the committed samples in ``reports/liberty/``
    * - 2
      - the disable delays are not converged at the ramp's own step: ebufn_2's 0 to Z delay at 125 C, 1.288 ns and 3.25 fF is 9.05 ps at the 2 ps step and 7.82 ps at 0.25 ps, and any change of the time points moves it by about 1 ps
      - minor

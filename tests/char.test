@@ -57,11 +57,11 @@ test char-1.3 {windows hold the ramp, settling and 60 ns per pF} -body {
 } -match near -result {0.05 1.1167 2.1834}
 
 test char-1.4 {the step limit follows the ramp, and the load up to 2 ps} -body {
-    concat {*}[lmap point {{0.1 0.01} {0.1 0.18} {0.01 0.05} {0.01 0.0005} {1.5 0.5}} {
+    concat {*}[lmap point {{0.1 0.01} {0.1 0.18} {0.01 0.02} {0.01 0.05} {0.01 0.0005} {1.5 0.5}} {
         pick [::zd::char::point_times {*}$point $thresholds] {step limit}
     }]
 } -match near -result [list [expr {0.1 / 0.6 / 100}] [expr {0.1 / 0.6 / 100}] [expr {0.1 / 0.6 / 100}] 0.002 \
-                          0.0002 0.001 0.0002 0.0002 0.002 0.002]
+                          0.0002 0.001 0.0002 0.002 0.0002 0.0002 0.002 0.002]
 
 test char-1.5 {a ramp is cut into collinear pieces, each corner a PWL point} -body {
     list [::zd::char::Ramp 0 0.05 0.1 0 1.8 4] [::zd::char::Ramp 0.05 1.1 0.1 1.8 0 1]
@@ -94,8 +94,8 @@ test char-2.2 {arc deck measures each edge from its own start and stops once the
     set deck [::zd::char::arc_deck $cell $inverting $corner {{0.1 0.01}}]
     list [regexp -line {^meas tran d1 trig v\(a\) val=0.9 rise=1 targ v\(y\) val=0.9 fall=1$} $deck] \
         [regexp -line {^meas tran d2 trig v\(a\) val=0.9 fall=1 targ v\(y\) val=0.9 rise=1$} $deck] \
-        [regexp -all -line {^stop when time > 0.516667n when v\(y\) < 0.00018$} $deck] \
-        [regexp -all -line {^stop when time > 0.516667n when v\(y\) > 1.79982$} $deck] \
+        [regexp -all -line {^stop when time > 0.516667n when time < 1.1157n when v\(y\) < 0.00018$} $deck] \
+        [regexp -all -line {^stop when time > 0.516667n when time < 1.1157n when v\(y\) > 1.79982$} $deck] \
         [regexp -all -line {^tran 0.000166667n 1.1167n 0 0.00166667n$} $deck] \
         [regexp -all -line {^delete all$} $deck]
 } -result {1 1 1 1 2 2}
@@ -251,30 +251,30 @@ test char-6.9 {a falling disabling edge closes the switch below the threshold} -
 } -result {{Spull z vpwr 0 en zd_pull} {.model zd_pull sw vt=-0.9 vh=0 ron=10000 roff=1e12}}
 
 test char-6.10 {enable figures: d1 is cell_rise, the released window is not held to a rail} -body {
-    pick [figures [synthetic_blocks {v1 1.799 v2 1.72 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1)] {cell_rise rise_transition}
+    pick [figures [synthetic_blocks {v1 1.799 v2 1.72 q1 3.8e-15 q2 -4e-15 w2 2.1834e-9}] $three(three_state_enable,1)] {cell_rise rise_transition}
 } -match near -result {0.030 0.020}
 
 test char-6.11 {enable figures: Z short of its driven rail at the end of window 1 fails} -body {
-    figures [synthetic_blocks {v1 1.75 v2 1.799 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1)
+    figures [synthetic_blocks {v1 1.75 v2 1.799 q1 3.8e-15 q2 -4e-15 w2 2.1834e-9}] $three(three_state_enable,1)
 } -returnCodes error -match glob -result {output at 1.7500 V, not settled to 1.80 V at the end of window v1*}
 
 test char-6.12 {enable energy: load CV2 taken from the enabling window only} -body {
     # rise: 2e-15*1.8 - 2e-10*1.8*1.0667e-9 - 0.01e-12*1.8*1.8; fall: 9e-14*1.8 - 2e-12*1.8*1.0667e-9
-    pick [figures [synthetic_blocks {v1 1.799 v2 1.799 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1)] {rise_power fall_power}
+    pick [figures [synthetic_blocks {v1 1.799 v2 1.799 q1 3.8e-15 q2 -4e-15 w2 2.1834e-9}] $three(three_state_enable,1)] {rise_power fall_power}
 } -match near -result {-0.028800384012 0.16199999615988}
 
-test char-6.7b {enable deck: both edges in one transient over ramps in 20 pieces, the step limit from the load} -body {
+test char-6.7b {enable deck: both edges in one transient over plain ramps at the ramp's step, ended after the second ramp} -body {
     set deck [::zd::char::arc_deck $ebufn $three(three_state_enable,1) $corner {{0.01 0.05}}]
     regexp -line {^alter @vin\[pwl\] = \[ (.*) \]$} $deck - pwl
-    list [regexp -all -line {^tran } $deck] [regexp -all -line {^tran \S+ \S+ 0 0.001n$} $deck] [llength $pwl] \
-        [regexp -all -line {^stop when} $deck]
-} -result {1 1 86 0}
+    list [regexp -all -line {^tran \S+ 6.6934n 0 0.0002n$} $deck] [llength $pwl] \
+        [regexp -all -line {^stop when time > 3.68337n when time < 6.6924n$} $deck]
+} -result {1 10 1}
 
 test char-6.8b {disable deck: the release alone, stopped at the pulled rail, a ramp in one piece at the ramp's own step} -body {
     set deck [::zd::char::arc_deck $ebufn $three(three_state_disable,1) $corner {{0.01 0.05}}]
     list [regexp -all -line {^tran \S+ \S+ 0 0.0002n$} $deck] \
         [regexp -line {^alter @vin\[pwl\] = \[ 0 0 0.05n 0 0.0666667n 1.8 \]$} $deck] \
-        [regexp -all -line {^stop when time > 0.366667n when v\(z\) < 0.00018$} $deck] \
+        [regexp -all -line {^stop when time > 0.366667n when time < 3.3657n when v\(z\) < 0.00018$} $deck] \
         [regexp -all -line {^meas tran d2 } $deck]
 } -result {1 1 1 0}
 
@@ -579,29 +579,24 @@ test char-8.4 {floating states of ebufn_2 from its truth table} -body {
 
 # ABORTED TRANSIENTS
 
-# ebufn_2's TE_B edge into Z from 1.0 at 25 C aborts with "timestep too
-# small" at 1.5 ns and 5.43 fF, and the point is run again with windows
-# 0.3 ps longer.
+# A session whose output says that ngspice aborted the transient of a
+# point has that point run once more, alone, with windows 0.3 ps longer.
+# The aborted output stands in for one of ngspice's rare "timestep too
+# small" aborts at a PWL corner, which no grid point of the present decks
+# is known to give.
 test char-9.1 {an aborted transient is run again once with longer windows} -body {
-    discover_arcs ebufn_2
-    set enable [lmap arc [dict get $::zd::discovered ebufn_2 arcs] {
-        expr {[dict get $arc timing_type] eq "three_state_enable" && [dict get $arc driven] == 0 ? $arc : [continue]}
-    }]
-    dict set ::zd::discovered ebufn_2 arcs $enable
+    ::zd::char::write_netlist $cell $corner
+    set points {{0.1 0.01} {0.2 0.02}}
+    set tag "fresh_tt_025C_1v80 inv_1 A-Y"
+    set output "ZD-MARK p0\nd1 = 3e-11\nZD-MARK p1\ndoAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 2.5e-24\nZD-END\n"
+    set results [dict create $tag [dict create status 1 output $output log none]]
+    set plan [list [list arc $tag fresh_tt_025C_1v80 inv_1 $inverting $points]]
     set before [dict get [::zd::spice::counts] retried]
-    set grid {slews {1.287686 1.5} loads {0.004958275 0.005432722}}
-    set collected [::zd::char::run ebufn_2 fresh_tt_025C_1v80 [dict create ebufn_2 $grid] 0]
-    foreach item [dict get $collected "fresh_tt_025C_1v80 ebufn_2"] {
-        if {[lindex $item 0] eq "arc"} {
-            set figures [lindex $item 2]
-        }
-    }
-    set fall [lmap point {{1.5 0.005432722} {1.5 0.004958275} {1.287686 0.005432722}} {
-        dict get [::zd::char::figure_at $figures {*}$point] cell_fall
-    }]
-    list [expr {[dict get [::zd::spice::counts] retried] - $before}] [llength $figures] \
-        [expr {[lindex $fall 0] > [lindex $fall 1] && [lindex $fall 0] > [lindex $fall 2]}]
-} -result {1 4 1}
+    set retried [::zd::char::retry_aborted $plan $results test]
+    lassign [dict get $retried $tag] indices again blocks
+    list $indices $again [expr {[dict get [::zd::spice::counts] retried] - $before}] \
+        [expr {[::zd::spice::value $blocks p0 d1] > 0}]
+} -result {1 {{0.2 0.02 0.0003}} 1 1}
 
 # ebufn_2's disable delay is not converged at the ramp's own step. The case
 # holds the miss as measured and fails once it is mended, and the pending
@@ -621,5 +616,30 @@ test char-9.2 {listed miss: the disable delay at 125 C, 1.288 ns and 3.25 fF mov
     lassign $delays coarse fine
     list [expr {$fine ne $coarse}] [expr {$coarse - $fine > 1.0}] [format %.2f $coarse] [format %.2f $fine]
 } -result {1 1 9.05 7.82}
+
+# nand3_1's stack node goes on drawing from VPWR for tens of ns after C
+# falls. Internal energy takes its static current from the operating point,
+# so running the transient on to 20 ns adds only that slow tail.
+test char-9.3 {nand3_1's C to Y rise energy agrees within 3% with a transient run on to 20 ns} -body {
+    load_cell nand3_1
+    set nand [dict get $::zd::cells nand3_1]
+    set arc [lindex [lmap item [dict get $::zd::discovered nand3_1 arcs] {
+        expr {[dict get $item related_pin] eq "C" ? $item : [continue]}
+    }] 0]
+    ::zd::char::write_netlist $nand $corner
+    set point {{0.8630572 0.0005}}
+    set deck [::zd::char::arc_deck $nand $arc $corner $point]
+    set long [regsub -all -line {^stop when time > \S+ when} $deck {stop when time > 20.05n when}]
+    set long [regsub -all -line {^(tran \S+) \S+ 0} $long {\1 20.1n 0}]
+    set energies {}
+    foreach {tag text} [list short $deck long $long] {
+        set results [::zd::spice::run_jobs [list [dict create tag $tag dir [file join $::zd::builddir runs tail $tag] \
+                                                      deck $text transients 2]] test]
+        set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag]]
+        lappend energies [dict get [lindex [::zd::char::arc_figures $blocks $arc $corner $point] 0] rise_power]
+    }
+    lassign $energies short long
+    list [expr {$long > $short}] [expr {($long - $short) / $long < 0.03}] [format %.5f $short] [format %.5f $long]
+} -result {1 1 0.01449 0.01479}
 
 cleanupTests

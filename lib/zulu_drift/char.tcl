@@ -132,8 +132,11 @@ proc ::zd::char::arc_plan {arc} {
             # 76 mV into 5 fF on ebufn_2, so its level is not checked
             dict set plan levels [list $driven ""]
             dict set plan initial [expr {1 - $driven}]
-            # the initial level holds for the first edge only, so both edges share one transient
+            # the initial level holds for the first edge only, so both edges
+            # share one transient; extra PWL points there let ngspice abort
+            # with "timestep too small" at a corner of the second ramp
             dict set plan split 0
+            dict set plan segmented 0
             # window 2 releases the output, which the pure capacitor holds
             dict set plan windows [list \
                 [dict create edge $out delay cell_$out slew ${out}_transition power ${out}_power charged $driven] \
@@ -316,9 +319,13 @@ proc ::zd::char::arc_deck {cell arc corner points} {
             incr index
             continue
         }
+        # the released output of an enable arc's second edge settles nowhere,
+        # so that transient ends once the ramp and arc_settle_ns have passed
         set pwl [concat [Ramp 0 $t0 $ramp1 $start $other $segments] [Ramp $t0 $t1 $ramp2 $other $start $segments]]
+        set end [expr {$t2 + 0.01}]
         lappend steps "alter @vin\[pwl\] = \[ [join $pwl] \]" \
-            "tran [Ns [expr {$step / 10.0}]] [Ns [expr {$t2 + 0.01}]] 0 [Ns $limit]"
+            "stop when time > [Ns [expr {$t1 + $ramp2 + $::zd::timing::arc_settle_ns}]] when time < [Ns [expr {$end - 0.001}]]" \
+            "tran [Ns [expr {$step / 10.0}]] [Ns $end] 0 [Ns $limit]" "delete all"
         foreach window [dict get $plan windows] number {1 2} inedge [list $in1 $in2] delay [list 0 $t1] {
             set td [expr {$delay > 0 ? "td=${delay}n " : ""}]
             set edge [dict get $window edge]
@@ -332,14 +339,15 @@ proc ::zd::char::arc_deck {cell arc corner points} {
             }
         }
         lappend steps \
+            "let w2 = time\[length(time)-1\]" "print w2" \
             "meas tran q1 integ i(vin) from=${t0}n to=${t1}n" \
-            "meas tran q2 integ i(vin) from=${t1}n to=${t2}n" \
+            "meas tran q2 integ i(vin) from=${t1}n to=\$&w2" \
             "meas tran e1 integ i(vvpwr) from=${t0}n to=${t1}n" \
-            "meas tran e2 integ i(vvpwr) from=${t1}n to=${t2}n" \
+            "meas tran e2 integ i(vvpwr) from=${t1}n to=\$&w2" \
             "meas tran i1 find i(vvpwr) at=${t1}n" \
-            "meas tran i2 find i(vvpwr) at=${t2}n" \
+            "let i2 = vvpwr#branch\[length(time)-1\]" "print i2" \
             "meas tran v1 find v($outnode) at=${t1}n" \
-            "meas tran v2 find v($outnode) at=${t2}n"
+            "let v2 = v($outnode)\[length(time)-1\]" "print v2"
         incr index
     }
     return [::zd::spice::fill arc.sp [dict create \
@@ -349,6 +357,11 @@ proc ::zd::char::arc_deck {cell arc corner points} {
         INNODE $innode SIDES [join $sides \n] NODES [join $nodes] LIBCELL [dict get $cell libcell] \
         OUTNODE $outnode EXTRAS [join $extras \n] STEPS [join [concat $steps [::zd::aged::readback_steps $cell $corner]] \n]]]
 }
+
+# A stop that ngspice meets at a transient's last time point leaves its pause
+# pending, and the next tran is then interrupted at its start (aoi22_1 and
+# mux2_1 in the main job). Each stop condition therefore ends 1 ps before
+# its transient does.
 
 # PWL points of an input held at FROM until BEGIN + DELAY ns and then
 # ramped to TO over RAMP ns, the ramp cut into SEGMENTS collinear pieces.
@@ -385,7 +398,7 @@ proc ::zd::char::split_steps {plan levels innode outnode vdd inedges starts ramp
         }
         set to [expr {$vdd - $from}]
         lappend steps "alter @vin\[pwl\] = \[ [join [Ramp 0 $t0 $ramp $from $to $segments]] \]"
-        set after "time > [Ns [expr {$t0 + $ramp + $::zd::timing::arc_settle_ns}]]"
+        set after "time > [Ns [expr {$t0 + $ramp + $::zd::timing::arc_settle_ns}]] when time < [Ns [expr {$t1 - 0.001}]]"
         if {$level eq "1"} {
             lappend steps "stop when $after when v($outnode) > [format %.9g [expr {$vdd * (1.0 - $fraction)}]]"
         } elseif {$level eq "0"} {
@@ -447,7 +460,7 @@ proc ::zd::char::arc_figures {blocks arc corner points} {
             }
         } else {
             set spans [list [expr {([dict get $times t1] - [dict get $times t0]) * 1e-9}] \
-                            [expr {([dict get $times t2] - [dict get $times t1]) * 1e-9}]]
+                            [expr {[{*}$get w2] - [dict get $times t1] * 1e-9}]]
             set statics [lmap number {1 2} {expr {-[{*}$get i$number] * $vdd}}]
         }
 

@@ -5,7 +5,7 @@ namespace eval ::zd::timing {
     # arc decks, one cell
     variable arc_start_ns 0.05
     variable arc_settle_ns 0.3
-    variable arc_step_ns_per_pf 0.02 ;# step limit after the input ramp grows with the load, up to the ramp rule's 2 ps
+    variable arc_step_ns_per_pf 0.05 ;# step limit after the input ramp grows with the load, up to the ramp rule's 2 ps
     variable arc_ramp_segments 20    ;# collinear PWL points that hold the step down on each input ramp
     variable arc_stop_fraction 1e-4  ;# an edge's transient ends once its output is this close to its rail
 

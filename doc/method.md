@@ -22,9 +22,9 @@ The same session prints every net for every vector and pull. Those voltages are 
 
 Thresholds, units, derate and table templates are read from the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. Delay is taken at 50%, slew from 20% to 80% with a derate of 1.0, so a table slew `s` is driven as a straight ramp of `s/0.6` from rail to rail. The namesake's slew and load indices (never its values) seed the grid.
 
-Each arc is one ngspice session. At every grid point each input edge of a combinational arc is a transient of its own, which starts from the operating point at the edge's starting input level and ramps the input at 0.05 ns. The transient stops once the ramp and 0.3 ns have passed and the output is within 0.01% of VDD of the rail it settles at, or at the end of the settling window (the ramp plus 0.3 ns plus 60 ns/pF of load). At its end the output must be within 1% of its rail, or the cell fails. The time step is limited to a hundredth of the input ramp, between 0.2 ps and 2 ps, while the ramp lasts, which 20 collinear PWL points hold ngspice to. After the ramp the limit grows with the load, 0.02 ns/pF, up to 2 ps.
+Each arc is one ngspice session. At every grid point each input edge of a combinational arc is a transient of its own, which starts from the operating point at the edge's starting input level and ramps the input at 0.05 ns. The transient stops once the ramp and 0.3 ns have passed and the output is within 0.01% of VDD of the rail it settles at, or at the end of the settling window (the ramp plus 0.3 ns plus 60 ns/pF of load). At its end the output must be within 1% of its rail, or the cell fails. The time step is limited to a hundredth of the input ramp, between 0.2 ps and 2 ps, while the ramp lasts, which 20 collinear PWL points hold ngspice to. After the ramp the limit grows with the load, 0.05 ns/pF, up to 2 ps.
 
-A transient that ran both edges one after the other, each with the whole settling window at the ramp's step, cost about twice as much (see `reports/benchmark.md`). On the CI sample at both fresh corners, the present decks moved no delay or slew by 0.08 ps or more against those of commit 6a93381. Internal power moved by up to 2.6% (nand3_1's C to Y rise at the lightest load), because the static current is now taken from the other edge's operating point. It was taken from the supply current at the window's end, and nand3_1's stack node still draws 2 nA from VPWR 20 ns after C falls, so that figure was no static current. At 0.863 ns and 0.5 fF the static current of the operating point gives 0.01453 pJ over a 2 ns transient and 0.01479 pJ over 20 ns, where the old window-end current gave 0.01412 pJ.
+A transient that ran both edges one after the other, each with the whole settling window at the ramp's step, cost about twice as much (see `reports/benchmark.md`). On the CI sample at both fresh corners, the present decks moved no delay or slew by more than 0.077 ps against those of commit 6a93381 (`reports/char_moves.md`). Internal energy moved by up to 2.4% of its table's largest value (nand3_1's C to Y rise at 25 C), because the static current is now taken from the other edge's operating point. It was taken from the supply current at the window's end, and nand3_1's stack node still draws 2 nA from VPWR 20 ns after C falls, so that figure was no static current. At 25 C, 0.863 ns and 0.5 fF the characteriser now gives 0.01449 pJ for that edge and a transient run on to 20 ns gives 0.01479 pJ (`char-9.3`), where commit 6a93381 gave 0.01412 pJ (the earlier run of `reports/char_moves.md`).
 
 Three-state arcs keep one transient with both edges. An enable arc holds the released output at its starting rail by `.ic`, which would also act on the operating point of a second transient. The pull switch of a disable arc closes as the input crosses its threshold, and the release delay follows the time points there. Extra PWL points or a longer step moved it by up to 1.7 ps. So a disable arc keeps the ramp's own step and a ramp in one piece, and only its releasing edge is simulated, since the edge that drives the output again gives no table. Note that the disable delays are not converged at this step: ebufn_2's 0 to Z delay at 125 C, 1.288 ns and 3.25 fF is 9.05 ps at the 2 ps step and 7.82 ps at 0.25 ps (`char-9.2`, a listed miss).
 
