@@ -2,7 +2,8 @@
 .lib @MODELS@ @PROCESS@
 .include @NETLIST@
 .temp @TEMP@
-.option method=gear reltol=1e-4
+* noinit leaves out the printed initial solution of every transient
+.option method=gear reltol=1e-4 noinit
 
 Vvpwr vpwr 0 @VDD@
 Vvgnd vgnd 0 0

@@ -107,18 +107,23 @@ proc ::zd::spice::Start {job} {
     fconfigure $pipe -blocking 0 -translation auto
     incr running
     dict set job started [clock milliseconds]
-    fileevent $pipe readable [list ::zd::spice::Collect $pipe $job ""]
+    set ::zd::spice::buffers($pipe) ""
+    fileevent $pipe readable [list ::zd::spice::Collect $pipe $job]
 }
 
-proc ::zd::spice::Collect {pipe job sofar} {
+# Output is gathered in a buffer of its own rather than handed on in the
+# callback, which copied the whole output at every read; a session of 1,089
+# points then kept the pool's process busy for half a core.
+proc ::zd::spice::Collect {pipe job} {
     variable results
     variable running
-    variable queue
-    append sofar [read $pipe]
+    variable buffers
+    append buffers($pipe) [read $pipe]
     if {![eof $pipe]} {
-        fileevent $pipe readable [list ::zd::spice::Collect $pipe $job $sofar]
         return
     }
+    set sofar $buffers($pipe)
+    unset buffers($pipe)
     fconfigure $pipe -blocking 1
     set status 0
     if {[catch {close $pipe} message options]} {
