@@ -251,24 +251,23 @@ test char-6.9 {a falling disabling edge closes the switch below the threshold} -
 } -result {{Spull z vpwr 0 en zd_pull} {.model zd_pull sw vt=-0.9 vh=0 ron=10000 roff=1e12}}
 
 test char-6.10 {enable figures: d1 is cell_rise, the released window is not held to a rail} -body {
-    pick [figures [synthetic_blocks {v1 1.799 v2 1.72 q1 3.8e-15 q2 -4e-15 w2 2.1834e-9}] $three(three_state_enable,1)] {cell_rise rise_transition}
+    pick [figures [synthetic_blocks {v1 1.799 v2 1.72 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1)] {cell_rise rise_transition}
 } -match near -result {0.030 0.020}
 
 test char-6.11 {enable figures: Z short of its driven rail at the end of window 1 fails} -body {
-    figures [synthetic_blocks {v1 1.75 v2 1.799 q1 3.8e-15 q2 -4e-15 w2 2.1834e-9}] $three(three_state_enable,1)
+    figures [synthetic_blocks {v1 1.75 v2 1.799 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1)
 } -returnCodes error -match glob -result {output at 1.7500 V, not settled to 1.80 V at the end of window v1*}
 
 test char-6.12 {enable energy: load CV2 taken from the enabling window only} -body {
     # rise: 2e-15*1.8 - 2e-10*1.8*1.0667e-9 - 0.01e-12*1.8*1.8; fall: 9e-14*1.8 - 2e-12*1.8*1.0667e-9
-    pick [figures [synthetic_blocks {v1 1.799 v2 1.799 q1 3.8e-15 q2 -4e-15 w2 2.1834e-9}] $three(three_state_enable,1)] {rise_power fall_power}
+    pick [figures [synthetic_blocks {v1 1.799 v2 1.799 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1)] {rise_power fall_power}
 } -match near -result {-0.028800384012 0.16199999615988}
 
-test char-6.7b {enable deck: both edges in one transient over plain ramps at the ramp's step, ended after the second ramp} -body {
+test char-6.7b {enable deck: both edges in one transient over plain ramps at the ramp's step, each in its whole window} -body {
     set deck [::zd::char::arc_deck $ebufn $three(three_state_enable,1) $corner {{0.01 0.05}}]
     regexp -line {^alter @vin\[pwl\] = \[ (.*) \]$} $deck - pwl
-    list [regexp -all -line {^tran \S+ 6.6934n 0 0.0002n$} $deck] [llength $pwl] \
-        [regexp -all -line {^stop when time > 3.68337n when time < 6.6924n$} $deck]
-} -result {1 10 1}
+    list [regexp -all -line {^tran \S+ 6.6934n 0 0.0002n$} $deck] [llength $pwl] [regexp -all -line {^stop when} $deck]
+} -result {1 10 0}
 
 test char-6.8b {disable deck: the release alone, stopped at the pulled rail, a ramp in one piece at the ramp's own step} -body {
     set deck [::zd::char::arc_deck $ebufn $three(three_state_disable,1) $corner {{0.01 0.05}}]

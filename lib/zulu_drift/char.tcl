@@ -319,13 +319,11 @@ proc ::zd::char::arc_deck {cell arc corner points} {
             incr index
             continue
         }
-        # the released output of an enable arc's second edge settles nowhere,
-        # so that transient ends once the ramp and arc_settle_ns have passed
+        # an enable arc's second edge runs its whole window: ended 0.3 ns after
+        # the ramp, the static current taken there moved its energy by 9%
         set pwl [concat [Ramp 0 $t0 $ramp1 $start $other $segments] [Ramp $t0 $t1 $ramp2 $other $start $segments]]
-        set end [expr {$t2 + 0.01}]
         lappend steps "alter @vin\[pwl\] = \[ [join $pwl] \]" \
-            "stop when time > [Ns [expr {$t1 + $ramp2 + $::zd::timing::arc_settle_ns}]] when time < [Ns [expr {$end - 0.001}]]" \
-            "tran [Ns [expr {$step / 10.0}]] [Ns $end] 0 [Ns $limit]" "delete all"
+            "tran [Ns [expr {$step / 10.0}]] [Ns [expr {$t2 + 0.01}]] 0 [Ns $limit]"
         foreach window [dict get $plan windows] number {1 2} inedge [list $in1 $in2] delay [list 0 $t1] {
             set td [expr {$delay > 0 ? "td=${delay}n " : ""}]
             set edge [dict get $window edge]
@@ -339,15 +337,14 @@ proc ::zd::char::arc_deck {cell arc corner points} {
             }
         }
         lappend steps \
-            "let w2 = time\[length(time)-1\]" "print w2" \
             "meas tran q1 integ i(vin) from=${t0}n to=${t1}n" \
-            "meas tran q2 integ i(vin) from=${t1}n to=\$&w2" \
+            "meas tran q2 integ i(vin) from=${t1}n to=${t2}n" \
             "meas tran e1 integ i(vvpwr) from=${t0}n to=${t1}n" \
-            "meas tran e2 integ i(vvpwr) from=${t1}n to=\$&w2" \
+            "meas tran e2 integ i(vvpwr) from=${t1}n to=${t2}n" \
             "meas tran i1 find i(vvpwr) at=${t1}n" \
-            "let i2 = vvpwr#branch\[length(time)-1\]" "print i2" \
+            "meas tran i2 find i(vvpwr) at=${t2}n" \
             "meas tran v1 find v($outnode) at=${t1}n" \
-            "let v2 = v($outnode)\[length(time)-1\]" "print v2"
+            "meas tran v2 find v($outnode) at=${t2}n"
         incr index
     }
     return [::zd::spice::fill arc.sp [dict create \
@@ -460,7 +457,7 @@ proc ::zd::char::arc_figures {blocks arc corner points} {
             }
         } else {
             set spans [list [expr {([dict get $times t1] - [dict get $times t0]) * 1e-9}] \
-                            [expr {[{*}$get w2] - [dict get $times t1] * 1e-9}]]
+                            [expr {([dict get $times t2] - [dict get $times t1]) * 1e-9}]]
             set statics [lmap number {1 2} {expr {-[{*}$get i$number] * $vdd}}]
         }
 
