@@ -664,7 +664,7 @@ Rows 26, 29 and 31 of the review of the remaining scenarios, the aged libraries 
      - CI would break its budget at the aged corner
      - serious
      - each edge of a combinational arc is a transient of its own that stops once the output has settled, with the step limit held on the input ramp by PWL points and grown with the load after it; a disable arc runs its releasing edge only. Fresh and aged 125 C were not put in one session: sourcing a second circuit into an ngspice session cost more than a new session (three sources of the inv_1 deck took 39.2 s against 4.9 s for one), and one circuit holding both netlists would share its time steps, so the fresh tables would depend on the aged netlist beside them
-     - ``reports/benchmark.md`` (CI before and after); ``char-1.4``, ``char-1.5``, ``char-2.1``, ``char-2.2``, ``char-6.7b``, ``char-6.8b``
+     - ``reports/benchmark.md``: the sample's characterisation became 1.41 times faster (1,256 s against 892 s of ngspice on one core each), short of the 1.5 asked, which stands in ``signoff/pending`` as ``ci:char_speed``; ``reports/char_moves.md`` (delays and slews within 0.077 ps); ``char-1.4``, ``char-1.5``, ``char-2.1``, ``char-2.2``, ``char-6.7b``, ``char-6.8b``
    * - 31
      - the NMOS-fault criterion needs magnitudes, because a PMOS shift on the NMOS moves inv_1's rise by +0.06 ps and its fall by -24.5 ps
      - minor
@@ -695,4 +695,9 @@ These were found by runs of the characteriser against its former decks (commit 6
      - minor
      - none yet; the error stays inside the 2 ps of the disable check's bound, and a finer step for the disable arcs is left for a later change, because it moves the committed disable tables by about 1 ps
      - ``char-9.2`` (listed miss, ``char:disable_step``)
+   * - 3
+     - starting the second edge from the operating point instead of from the state the first edge left moves aoi22_1's rise: the node between its pull-up pairs sits at 0.39 V in the operating point with A1 and A2 high, B2 low and Y low, and it had not come down that far by the end of the first edge's window, so a rise through it now starts lower. At 25 C the rise delays moved by up to 3.55 ps (A1 to Y with A2 high, B1 and B2 low: 80.91 ps against 84.46 ps) and the rise energy by up to 16.7% of its table's largest value; inv_4 and mux2_1 moved by at most 0.26 ps
+     - serious
+     - none: the tables now hold the state of an input held long before its edge, and the former ones held whatever the first edge left after a window of 60 ns/pF, which no user's waveform repeats. Both pass the sign-off arcs check (``make library`` at 496f774, 1,202 items), and the path chain moved from +3.99% to +4.43% against ngspice at 25 C. The change stands beside the speed miss in ``signoff/pending`` (``ci:char_speed``), because the CI sample, on which the decks were chosen, moved by 0.077 ps at most and did not show it
+     - ``reports/char_moves_others.md``; ``reports/path.txt``
 

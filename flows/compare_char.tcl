@@ -1,9 +1,11 @@
-if {[llength $argv] != 4} {
-    error "flows/compare_char.tcl: BEFORE AFTER OUTPUT LABEL, two build folders, the report file and the runs they hold"
+if {[llength $argv] ni {4 6}} {
+    error "flows/compare_char.tcl: BEFORE AFTER OUTPUT LABEL ?CELLS CORNERS?, two build folders, the report file, the runs they hold, and the cells and corners (the CI sample at both fresh corners by default)"
 }
-lassign $argv before after output label
-set cells {inv_1 nand3_1 ebufn_2}
-set corners {fresh_tt_025C_1v80 fresh_tt_125C_1v80}
+lassign $argv before after output label cells corners
+if {$cells eq ""} {
+    set cells {inv_1 nand3_1 ebufn_2}
+    set corners {fresh_tt_025C_1v80 fresh_tt_125C_1v80}
+}
 
 set rows [::zd::report::char_moves $before $after $corners $cells]
 set lines [list "# Characterisation against an earlier run" "" \
