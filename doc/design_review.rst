@@ -663,7 +663,7 @@ Rows 26, 29 and 31 of the review of the remaining scenarios, the aged libraries 
    * - 29
      - CI would break its budget at the aged corner
      - serious
-     - each edge of a combinational arc is a transient of its own that stops once the output has settled, with the step limit held on the input ramp by PWL points and grown with the load after it; a disable arc runs its releasing edge only. Fresh and aged 125 C were not put in one session: sourcing a second circuit into an ngspice session cost more than a new session (three sources of the inv_1 deck took 39.2 s against 4.9 s for one), and one circuit holding both netlists would share its time steps, so the fresh tables would depend on the aged netlist beside them
+     - each edge of a combinational arc is a transient of its own that stops once the output has settled, with the step limit held on the input ramp by PWL points and grown with the load after it; a disable arc runs its releasing edge only. Fresh and aged 125 C were not put in one session: sourcing a second circuit into an ngspice session cost more than a new session (a trial, not kept, took 39.2 s for three sources of a small inv_1 deck against 4.9 s for one), and one circuit holding both netlists would share its time steps, so the fresh tables would depend on the aged netlist beside them
      - ``reports/benchmark.md``: the sample's characterisation became 1.41 times faster (1,256 s against 892 s of ngspice on one core each), short of the 1.5 asked, which stands in ``signoff/pending`` as ``ci:char_speed``; ``reports/char_moves.md`` (delays and slews within 0.077 ps); ``char-1.4``, ``char-1.5``, ``char-2.1``, ``char-2.2``, ``char-6.7b``, ``char-6.8b``
    * - 31
      - the NMOS-fault criterion needs magnitudes, because a PMOS shift on the NMOS moves inv_1's rise by +0.06 ps and its fall by -24.5 ps

@@ -26,7 +26,7 @@ Each arc is one ngspice session. At every grid point each input edge of a combin
 
 A transient that ran both edges one after the other, each with the whole settling window at the ramp's step, cost about twice as much (see `reports/benchmark.md`). On the CI sample at both fresh corners, the present decks moved no delay or slew by more than 0.077 ps against those of commit 6a93381 (`reports/char_moves.md`). Outside it they did: aoi22_1's rise delays moved by up to 3.55 ps at 25 C, because the node between its pull-up pairs now starts each edge at its operating-point level (`reports/char_moves_others.md`). Internal energy moved by up to 2.4% of its table's largest value (nand3_1's C to Y rise at 25 C), because the static current is now taken from the other edge's operating point. It was taken from the supply current at the window's end, and nand3_1's stack node still draws 2 nA from VPWR 20 ns after C falls, so that figure was no static current. At 25 C, 0.863 ns and 0.5 fF the characteriser now gives 0.01449 pJ for that edge and a transient run on to 20 ns gives 0.01479 pJ (`char-9.3`), where commit 6a93381 gave 0.01412 pJ (the earlier run of `reports/char_moves.md`).
 
-An enable arc keeps one transient with both edges, because it holds the released output at its starting rail by `.ic`, which would also act on the operating point of a second transient. Its ramps stay in one piece at the ramp's own step, since extra PWL points let ngspice abort at a corner of the second ramp, and its second edge keeps the whole window: ended 0.3 ns after the ramp, the supply current taken as static there moved ebufn_2's energy on that edge by up to 9% of its table's largest value. Its decks are as they were. The pull switch of a disable arc closes as the input crosses its threshold, and the release delay follows the time points there. Extra PWL points or a longer step moved it by up to 1.7 ps. So a disable arc keeps the ramp's own step and a ramp in one piece, and only its releasing edge is simulated, since the edge that drives the output again gives no table. A stop condition ends 1 ps before its transient, because a stop that ngspice meets at the last time point leaves a pause pending that interrupts the next transient at its start. Note that the disable delays are not converged at this step: ebufn_2's 0 to Z delay at 125 C, 1.288 ns and 3.25 fF is 9.05 ps at the 2 ps step and 7.82 ps at 0.25 ps (`char-9.2`, a listed miss).
+An enable arc keeps one transient with both edges, because it holds the released output at its starting rail by `.ic`, which would also act on the operating point of a second transient. Its ramps stay in one piece at the ramp's own step, since extra PWL points let ngspice abort at a corner of the second ramp, and its second edge keeps the whole window: ended 0.3 ns after the ramp (commit 16e08a6), the supply current taken as static there moved ebufn_2's energy on that edge by up to 9.1% of its table's largest value, by `flows/compare_char.tcl` against 6a93381. Its decks are as they were. The pull switch of a disable arc closes as the input crosses its threshold, and the release delay follows the time points there, by more than a picosecond between a 2 ps and a 0.25 ps step (`char-9.2`). So a disable arc keeps the ramp's own step and a ramp in one piece, and only its releasing edge is simulated, since the edge that drives the output again gives no table. A stop condition ends 1 ps before its transient, because a stop that ngspice meets at the last time point leaves a pause pending that interrupts the next transient at its start. Note that the disable delays are not converged at this step: ebufn_2's 0 to Z delay at 125 C, 1.288 ns and 3.25 fF is 9.05 ps at the 2 ps step and 7.82 ps at 0.25 ps (`char-9.2`, a listed miss).
 
 From each transient we take:
 

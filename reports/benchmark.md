@@ -28,7 +28,7 @@ The plain main job now costs what `make library GRIDS=committed` costs: its sess
 
 ## Characterisation decks and the aged corner
 
-The aged corner adds a third corner of the CI sample, so the decks were made cheaper first. Each edge of a combinational arc is now a transient of its own that starts from the operating point and stops once its output has settled, the step limit is held on the input ramp by PWL points and grows with the load after it, and a disable arc runs only its releasing edge (see the method notes). Sourcing a second circuit into an ngspice session cost more than a new session, three sources of the inv_1 deck taking 39.2 s against 4.9 s for one, so fresh and aged 125 C were not put into one session.
+The aged corner adds a third corner of the CI sample, so the decks were made cheaper first. Each edge of a combinational arc is now a transient of its own that starts from the operating point and stops once its output has settled, the step limit is held on the input ramp by PWL points and grows with the load after it, and a disable arc runs only its releasing edge (see the method notes). Sourcing a second circuit into an ngspice session cost more than a new session, so fresh and aged 125 C were not put into one session. In a trial with a small inv_1 deck (an operating point only), three `source` commands in one session took 39.2 s against 4.9 s for one; the trial's deck is not kept.
 
 | run | commit | what it simulates | ngspice sessions | transients | workers | ngspice wall time | whole run |
 |---|---|---|---|---|---|---|---|
@@ -36,9 +36,10 @@ The aged corner adds a third corner of the CI sample, so the decks were made che
 | the same, after | 496f774 | the same | 29 | 4,246 | 1 (core 1) | 892 s | 14 min 55 s |
 | CI build step | 16e08a6 | the sample at both fresh corners and aged under clock_10hz_25pct, ageing, scenarios | 44 | 6,369 | 2 | 751 s | 21 min 22 s for all of `.ci/run` |
 | CI build step | 848deb4 | the same | 44 | 6,369 | 2 | 660 s | 19 min 27 s for all of `.ci/run`, 748 passed and 0 failed, SIGNOFF OPEN (h_zero only) |
+| CI build step | 08c0d8b | the same | 44 | 6,369 | 2 | 672 s | 19 min 45 s for all of `.ci/run` (tcltest 214 s), 748 passed and 0 failed, SIGNOFF OPEN (h_zero only) |
 | main job | aa175e8, reports naming 496f774 | all six cells at both fresh corners with every midpoint, and at the three aged corners | 188 | 50,604 | 6 | 2,741 s | 67 min 5 s for all of `make library`, SIGNOFF PASS |
 
-The two characterisation rows ran side by side on one core each, from clean clones with an empty HOME, while the main job used cores 2 to 7, so the ratio of 1.41 holds for the load of that day and the minutes do not. The aim was 1.5, and the miss stands in `signoff/pending` as `ci:char_speed`. Combinational arcs gained 1.4 to 1.8 times, disable arcs 1.1 to 1.7 times, and enable arcs nothing, because they keep their decks. The results of the two rows are compared table by table in `reports/char_moves.md`: no delay or slew moved by more than 0.077 ps, and energy tables moved by up to 2.4% of their largest value, where the static current is now taken from the operating point. The other three cells, run the same way at 25 C, are compared in `reports/char_moves_others.md`: inv_4 and mux2_1 moved by at most 0.26 ps, and aoi22_1's rise by up to 3.55 ps, because its second edge now starts from the operating point (design review, last section). The CI row at 16e08a6 is a run of a commit whose enable arcs ended their second edge early (reverted at aa175e8, see the method notes), made while the main job ran on the other six cores. The CI row at 848deb4 is `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, and the main job used the other six cores for its first 18 minutes. The main-job row is `make library` on a clean clone of aa175e8 under `taskset -c 2-7`, while the two characterisation rows and the CI runs used cores 0 and 1. The clone was moved to 496f774 during its first characterisation, which changed only `flows/disable.tcl` (it now defines the mission of each aged corner it checks), so its reports name 496f774. The three aged corners added 105 sessions and about 14,600 transients to the main job, and it took 67 minutes against the aim of 45 on six cores.
+The two characterisation rows ran side by side on one core each, from clean clones with an empty HOME, while the main job used cores 2 to 7, so the ratio of 1.41 holds for the load of that day and the minutes do not. The aim was 1.5, and the miss stands in `signoff/pending` as `ci:char_speed`. Combinational arcs gained 1.4 to 1.8 times, disable arcs 1.1 to 1.7 times, and enable arcs nothing, because they keep their decks. The results of the two rows are compared table by table in `reports/char_moves.md`: no delay or slew moved by more than 0.077 ps, and energy tables moved by up to 2.4% of their largest value, where the static current is now taken from the operating point. The other three cells, run the same way at 25 C, are compared in `reports/char_moves_others.md`: inv_4 and mux2_1 moved by at most 0.26 ps, and aoi22_1's rise by up to 3.55 ps, because its second edge now starts from the operating point (design review, last section). The CI row at 16e08a6 is a run of a commit whose enable arcs ended their second edge early (reverted at aa175e8, see the method notes), made while the main job ran on the other six cores. The CI rows at 848deb4 and 08c0d8b are `.ci/run` on clean clones with an empty HOME under `taskset -c 0,1`. The main job used the other six cores for the first 18 minutes of the first, and the second had the machine to itself. The main-job row is `make library` on a clean clone of aa175e8 under `taskset -c 2-7`, while the two characterisation rows and the CI runs used cores 0 and 1. The clone was moved to 496f774 during its first characterisation, which changed only `flows/disable.tcl` (it now defines the mission of each aged corner it checks), so its reports name 496f774. The three aged corners added 105 sessions and about 14,600 transients to the main job, and it took 67 minutes against the aim of 45 on six cores.
 
 ## Full switching-trap engine
 
