@@ -64,8 +64,8 @@ test char-1.4 {the step limit follows the ramp, and the load up to 2 ps} -body {
                           0.0002 0.001 0.0002 0.002 0.0002 0.0002 0.002 0.002]
 
 test char-1.5 {a ramp is cut into collinear pieces, each corner a PWL point} -body {
-    list [::zd::char::Ramp 0 0.05 0.1 0 1.8 4] [::zd::char::Ramp 0.05 1.1 0.1 1.8 0 1]
-} -result {{0 0 0.05n 0 0.075n 0.45 0.1n 0.9 0.125n 1.35 0.15n 1.8} {1.1n 1.8 1.2n 0.0}}
+    list [::zd::char::Ramp 0.05 0.1 0 1.8 4] [::zd::char::Ramp 1.1 0.1 1.8 0 1]
+} -result {{0.05n 0 0.075n 0.45 0.1n 0.9 0.125n 1.35 0.15n 1.8} {1.1n 1.8 1.2n 0.0}}
 
 # ARC AND LEAKAGE DECKS
 

@@ -321,20 +321,11 @@ proc ::zd::char::arc_deck {cell arc corner points} {
         }
         # an enable arc's second edge runs its whole window: ended 0.3 ns after
         # the ramp, the static current taken there moved its energy by 9%
-        set pwl [concat [Ramp 0 $t0 $ramp1 $start $other $segments] [Ramp $t0 $t1 $ramp2 $other $start $segments]]
+        set pwl [concat [list 0 $start] [Ramp $t0 $ramp1 $start $other $segments] [Ramp $t1 $ramp2 $other $start $segments]]
         lappend steps "alter @vin\[pwl\] = \[ [join $pwl] \]" \
             "tran [Ns [expr {$step / 10.0}]] [Ns [expr {$t2 + 0.01}]] 0 [Ns $limit]"
         foreach window [dict get $plan windows] number {1 2} inedge [list $in1 $in2] delay [list 0 $t1] {
-            set td [expr {$delay > 0 ? "td=${delay}n " : ""}]
-            set edge [dict get $window edge]
-            if {$edge in {rise fall}} {
-                lappend steps "meas tran d$number trig v($innode) val=[dict get $levels inhalf_$inedge] $td$inedge=1 targ v($outnode) val=[dict get $levels outhalf_$edge] $td$edge=1"
-                lappend steps [SlewMeasure s$number $outnode $edge [dict get $levels low_$edge] [dict get $levels high_$edge] $delay]
-            } elseif {$edge eq "release"} {
-                set pulled [dict get $window pulled]
-                lappend steps [release_measure d$number $innode $outnode $inedge [dict get $window driven] $vdd $thresholds $delay]
-                lappend steps [SlewMeasure s$number $outnode $pulled [dict get $levels low_$pulled] [dict get $levels high_$pulled] $delay]
-            }
+            lappend steps {*}[edge_measures $window $number $innode $outnode $inedge $levels $vdd $delay]
         }
         lappend steps \
             "meas tran q1 integ i(vin) from=${t0}n to=${t1}n" \
@@ -355,20 +346,11 @@ proc ::zd::char::arc_deck {cell arc corner points} {
         OUTNODE $outnode EXTRAS [join $extras \n] STEPS [join [concat $steps [::zd::aged::readback_steps $cell $corner]] \n]]]
 }
 
-# A stop that ngspice meets at a transient's last time point leaves its pause
-# pending, and the next tran is then interrupted at its start (aoi22_1 and
-# mux2_1 in the main job). Each stop condition therefore ends 1 ps before
-# its transient does.
-
-# PWL points of an input held at FROM until BEGIN + DELAY ns and then
-# ramped to TO over RAMP ns, the ramp cut into SEGMENTS collinear pieces.
-# Each corner is a breakpoint, which holds ngspice's step down on the ramp.
-proc ::zd::char::Ramp {previous begin ramp from to segments} {
-    set points {}
-    if {$previous == 0 && $begin > 0} {
-        lappend points 0 $from
-    }
-    lappend points [Ns $begin] $from
+# PWL points of an input ramp from FROM at BEGIN ns to TO over RAMP ns, cut
+# into SEGMENTS collinear pieces. Each corner is a breakpoint, which holds
+# ngspice's step down on the ramp.
+proc ::zd::char::Ramp {begin ramp from to segments} {
+    set points [list [Ns $begin] $from]
     for {set piece 1} {$piece <= $segments} {incr piece} {
         set share [expr {double($piece) / $segments}]
         lappend points [Ns [expr {$begin + $ramp * $share}]] [expr {$from + ($to - $from) * $share}]
@@ -384,7 +366,10 @@ proc ::zd::char::Ramp {previous begin ramp from to segments} {
 # ramp into a light load is still integrated. The static current of an edge
 # is the supply current at the other edge's operating point, which holds the
 # same input level. The supply current where a transient ends is no static
-# figure: nand3_1's stack node still draws 2 nA 20 ns after C falls.
+# figure: nand3_1's stack node still draws 2 nA 20 ns after C falls. A stop
+# that ngspice meets at a transient's last time point leaves its pause
+# pending and interrupts the next tran at its start (aoi22_1 and mux2_1 in
+# the main job), so each stop condition ends 1 ps before its transient.
 proc ::zd::char::split_steps {plan levels innode outnode vdd inedges starts ramps times limit segments} {
     set fraction $::zd::timing::arc_stop_fraction
     lassign [lmap key {t0 t1 step} {dict get $times $key}] t0 t1 step
@@ -394,7 +379,7 @@ proc ::zd::char::split_steps {plan levels innode outnode vdd inedges starts ramp
             continue
         }
         set to [expr {$vdd - $from}]
-        lappend steps "alter @vin\[pwl\] = \[ [join [Ramp 0 $t0 $ramp $from $to $segments]] \]"
+        lappend steps "alter @vin\[pwl\] = \[ [join [concat [list 0 $from] [Ramp $t0 $ramp $from $to $segments]]] \]"
         set after "time > [Ns [expr {$t0 + $ramp + $::zd::timing::arc_settle_ns}]] when time < [Ns [expr {$t1 - 0.001}]]"
         if {$level eq "1"} {
             lappend steps "stop when $after when v($outnode) > [format %.9g [expr {$vdd * (1.0 - $fraction)}]]"
@@ -402,22 +387,30 @@ proc ::zd::char::split_steps {plan levels innode outnode vdd inedges starts ramp
             lappend steps "stop when $after when v($outnode) < [format %.9g [expr {$vdd * $fraction}]]"
         }
         lappend steps "tran [Ns [expr {$step / 10.0}]] [Ns $t1] 0 [Ns $limit]" "delete all"
-        set edge [dict get $window edge]
-        if {$edge in {rise fall}} {
-            lappend steps "meas tran d$number trig v($innode) val=[dict get $levels inhalf_$inedge] $inedge=1 targ v($outnode) val=[dict get $levels outhalf_$edge] $edge=1"
-            lappend steps [SlewMeasure s$number $outnode $edge [dict get $levels low_$edge] [dict get $levels high_$edge] 0]
-        } elseif {$edge eq "release"} {
-            set pulled [dict get $window pulled]
-            lappend steps [release_measure d$number $innode $outnode $inedge [dict get $window driven] $vdd [thresholds] 0]
-            lappend steps [SlewMeasure s$number $outnode $pulled [dict get $levels low_$pulled] [dict get $levels high_$pulled] 0]
-        }
-        lappend steps "let w$number = time\[length(time)-1\]" "print w$number" \
+        lappend steps {*}[edge_measures $window $number $innode $outnode $inedge $levels $vdd 0] "let w$number = time\[length(time)-1\]" "print w$number" \
             "let o$number = vvpwr#branch\[0\]" "print o$number" \
             "let v$number = v($outnode)\[length(time)-1\]" "print v$number" \
             "meas tran q$number integ i(vin) from=${t0}n to=\$&w$number" \
             "meas tran e$number integ i(vvpwr) from=${t0}n to=\$&w$number"
     }
     return $steps
+}
+
+# Delay and slew measures of window NUMBER, whose input edge starts DELAY ns
+# into the transient.
+proc ::zd::char::edge_measures {window number innode outnode inedge levels vdd delay} {
+    set td [expr {$delay > 0 ? "td=${delay}n " : ""}]
+    set edge [dict get $window edge]
+    if {$edge in {rise fall}} {
+        return [list "meas tran d$number trig v($innode) val=[dict get $levels inhalf_$inedge] $td$inedge=1 targ v($outnode) val=[dict get $levels outhalf_$edge] $td$edge=1" \
+                     [SlewMeasure s$number $outnode $edge [dict get $levels low_$edge] [dict get $levels high_$edge] $delay]]
+    }
+    if {$edge eq "release"} {
+        set pulled [dict get $window pulled]
+        return [list [release_measure d$number $innode $outnode $inedge [dict get $window driven] $vdd [thresholds] $delay] \
+                     [SlewMeasure s$number $outnode $pulled [dict get $levels low_$pulled] [dict get $levels high_$pulled] $delay]]
+    }
+    return {}
 }
 
 proc ::zd::char::SlewMeasure {name node edge low high delay} {

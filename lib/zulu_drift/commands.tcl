@@ -52,7 +52,7 @@ namespace eval ::zd::commands {
             }
         }
         age_cell {
-            summary {ΔVth_perm, ΔVth_tran and the last minute's largest shift of every PMOS of a discovered cell under a mission}
+            summary {ΔVth_perm, ΔVth_tran, H and the last minute's largest shift of every PMOS of a discovered cell under a mission, and the aged netlist of the mission}
             arguments {CELL cell}
             options {
                 -mission {NAME mission required}
