@@ -2,7 +2,8 @@ ZULU := bin/zulu-drift
 SIGNOFF_CONFIG := signoff/zulu-drift.toml
 LIBRARY_CONFIG := signoff/zulu-drift-library.toml
 GRIDS := refined
-CORNERS := fresh_tt_025C_1v80 fresh_tt_125C_1v80 aged_balanced_tt_125C_1v80 aged_idle_low_tt_125C_1v80 aged_clock_10hz_25pct_tt_125C_1v80
+AGED := aged_balanced_tt_125C_1v80 aged_idle_low_tt_125C_1v80 aged_clock_10hz_25pct_tt_125C_1v80
+CORNERS := fresh_tt_025C_1v80 fresh_tt_125C_1v80 $(AGED)
 
 .PHONY: library check tests nbti axes calibration clean
 
@@ -15,9 +16,13 @@ library: nbti
 	$(ZULU) flows/scenarios.tcl
 	mkdir -p reports/liberty
 	cp build/sample/*/*.lib reports/liberty/
-	$(ZULU) flows/path.tcl designs/path_chain.v
-	cat build/reports/path_fresh_tt_025C_1v80.txt build/reports/path_fresh_tt_125C_1v80.txt > reports/path.txt
-	$(ZULU) flows/map.tcl
+	$(ZULU) flows/path.tcl designs/path_chain.v $(CORNERS)
+	cat $(foreach corner,$(CORNERS),build/reports/path_$(corner).txt) build/reports/path_ageing_path_chain.txt > reports/path.txt
+	$(ZULU) flows/sdf.tcl designs/path_chain.v $(AGED)
+	cat $(foreach corner,$(AGED),build/reports/sdf_$(corner).txt) > reports/sdf.txt
+	$(ZULU) flows/map.tcl $(CORNERS)
+	$(ZULU) flows/derate.tcl $(AGED)
+	cat $(foreach corner,$(AGED),build/reports/derate_$(corner).txt) > reports/derate.txt
 	$(ZULU) flows/disable.tcl $(CORNERS)
 	cat $(foreach corner,$(CORNERS),build/reports/disable_$(corner).txt) > reports/disable.txt
 	signoff run $(LIBRARY_CONFIG)

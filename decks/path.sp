@@ -20,6 +20,7 @@ meas tran delay_fall trig v(@INNODE@) val=@INHALF_FALL@ td=@T1@ fall=1 targ v(@O
 meas tran level_rise find v(@OUTNODE@) at=@T1@
 meas tran level_fall find v(@OUTNODE@) at=@T2@
 @STAGES@
+@READBACK@
 echo ZD-END
 .endc
 .end

@@ -1,4 +1,4 @@
-set corners {fresh_tt_025C_1v80 fresh_tt_125C_1v80}
+set corners [expr {[llength $argv] ? $argv : {fresh_tt_025C_1v80 fresh_tt_125C_1v80}}]
 
 set failures {}
 foreach corner $corners {

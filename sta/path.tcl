@@ -4,6 +4,7 @@ link_design @TOP@
 
 set_input_transition @SLEW@ [get_ports @INPUT@]
 set_load @LOAD@ [get_ports @OUTPUT@]
+@SDF@
 
 # Pin, edge and arrival of every point of the path, as JSON. The JSON of
 # report_checks has no edges and gives arrivals in seconds to four significant

@@ -37,7 +37,7 @@ test commands-1.2 {usage of one command from the table} -body {
 
 test commands-1.3 {help of an unknown command lists the known ones} -body {
     help nosuch_command
-} -returnCodes error -match glob -result {unknown command 'nosuch_command' (commands: age_cell, char_cell, check_disable, *)}
+} -returnCodes error -match glob -result {unknown command 'nosuch_command' (commands: age_cell, char_cell, check_derate, check_disable, *)}
 
 test commands-1.4 {every table command is defined} -body {
     lmap name [dict keys $::zd::commands::table] {

@@ -1,9 +1,7 @@
-package require tcltest
-namespace import ::tcltest::*
-
 set home [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $home lib]
 package require zulu_drift
+source [file join $home tests support.tcl]
 
 # SCRATCH AREA
 
@@ -23,13 +21,6 @@ proc write_text {path text} {
     return $path
 }
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # The committed sample Liberty of the corner, with the netlists of its cells,
 # where check_path looks for them. Sign-off's rebuilt check holds the sample to
 # the build, so no cell is characterised here. A missing sample fails every
@@ -45,6 +36,30 @@ proc sample_liberty {} {
         file copy [file join $home reports liberty [file tail $liberty]] $liberty
     }
     return $liberty
+}
+
+# The committed aged sample Liberty, with the aged netlists and devices
+# files that age_cell writes from the committed discoveries.
+set aged aged_clock_10hz_25pct_tt_125C_1v80
+proc aged_sample {} {
+    global aged home scratch
+    set path [file join $scratch build lib $aged zulu_drift__$aged.lib]
+    if {![file isfile $path]} {
+        if {![dict exists $::zd::missions clock_10hz_25pct]} {
+            source [file join $home missions clock_10hz_25pct.tcl]
+        }
+        foreach cellname {inv_1 nand3_1 ebufn_2} {
+            load_cell $cellname
+            age_cell $cellname -mission clock_10hz_25pct
+        }
+        file mkdir [file dirname $path]
+        file copy [file join $home reports liberty [file tail $path]] $path
+    }
+    return $path
+}
+
+proc sessions {} {
+    return [dict get [::zd::spice::counts] sessions]
 }
 
 # Slew, load and entry at ROW, COLUMN of one delay table of CELL, read from
@@ -232,6 +247,98 @@ test path-check-7.1 {the CI path passes at 25C and writes its report} -body {
     set text [read_text [file join $scratch build reports path_$corner.txt]]
     list [dict get $outcome $corner pass] [regexp {path_ci fresh_tt_025C_1v80: pass} $text]
 } -result {1 1}
+
+test path-check-7.2 {the CI path passes on the aged corner after reading back every aged PMOS of every instance} -body {
+    aged_sample
+    set outcome [check_path [file join $home designs path_ci.v] -corner $aged]
+    set text [read_text [file join $scratch build reports path_$aged.txt]]
+    set log [read_text [file join $scratch build runs path path_ci $aged spice run.log]]
+    list [dict get $outcome $aged pass] [regexp "path_ci $aged: pass" $text] \
+        [regexp -all -line {^ZD-MARK delvto \S+$} $log] [regexp -all -line {^delvto_x\S+ = } $log]
+} -result {1 1 12 27}
+
+# AGEING CHANGE
+
+# Hand calculation: sta 0.400 to 0.412 ns is +12 ps, spice 0.390 to 0.4035 ns
+# is +13.5 ps, and the difference is 12 - 13.5 = -1.5 ps.
+test path-ageing-8.1 {fresh-to-aged changes in ps and their difference against a hand calculation} -body {
+    set change [::zd::path::ageing_change 0.400 0.412 0.390 0.4035]
+    lmap key {sta_ps spice_ps difference_ps} {format %.4f [dict get $change $key]}
+} -result {12.0000 13.5000 -1.5000}
+
+test path-ageing-8.2 {a garbled delay fails} -body {
+    ::zd::path::ageing_change 0.4 0.41 n/a 0.4
+} -returnCodes error -result {path delay 'n/a' is not a number}
+
+test path-ageing-8.3 {an aged corner is paired with the fresh corner at its temperature only} -body {
+    list [::zd::path::ageing_pairs [list fresh_tt_025C_1v80 $aged]] \
+         [::zd::path::ageing_pairs [list $aged fresh_tt_025C_1v80 fresh_tt_125C_1v80]]
+} -result {{} {aged_clock_10hz_25pct_tt_125C_1v80 fresh_tt_125C_1v80}}
+
+test path-ageing-8.4 {the change report lists each aged corner and edge with both changes} -body {
+    set outcome {}
+    foreach {corner sta rise fall} {fresh_tt_125C_1v80 sta 0.400 0.450 fresh_tt_125C_1v80 spice 0.390 0.440
+                                    aged_clock_10hz_25pct_tt_125C_1v80 sta 0.412 0.459 aged_clock_10hz_25pct_tt_125C_1v80 spice 0.4035 0.451} {
+        dict set outcome $corner $sta [dict create rise [dict create arrival $rise] fall [dict create arrival $fall]]
+    }
+    set path [file join $scratch ageing.txt]
+    ::zd::path::WriteAgeing $path {module two file two.v} [list fresh_tt_125C_1v80 $aged] \
+        [list $aged fresh_tt_125C_1v80] $outcome 0.1 0.005 2
+    lrange [split [read_text $path] \n] 5 end
+} -result {{aged_clock_10hz_25pct_tt_125C_1v80 against fresh_tt_125C_1v80} {input   sta fresh   sta aged  spice fresh   spice aged  sta change  spice change  difference} {rise      0.40000    0.41200      0.39000      0.40350      +12.00        +13.50       -1.50} {fall      0.45000    0.45900      0.44000      0.45100       +9.00        +11.00       -2.00} {}}
+
+# AGED READ-BACK
+
+test path-aged-9.1 {the read-back lines of one instance go through its wrapper's inner instance} -body {
+    aged_sample
+    set models [::zd::path::aged_models [::zd::path::netlist_file $aged sky130_fd_sc_hd__nand3_1] sky130_fd_sc_hd__nand3_1]
+    ::zd::path::readback_steps U4 $models
+} -result {{echo ZD-MARK delvto u4} {let delvto_xpa = @m.xu4.xpa.xd.msky130_fd_pr__pfet_01v8[delvto]} {print delvto_xpa} {let delvto_xpb = @m.xu4.xpb.xd.msky130_fd_pr__pfet_01v8[delvto]} {print delvto_xpb} {let delvto_xpc = @m.xu4.xpc.xd.msky130_fd_pr__pfet_01v8[delvto]} {print delvto_xpc}}
+
+test path-aged-9.2 {a read-back 0.09 mV off passes and one 0.11 mV off fails, naming the instance} -body {
+    set blocks {{delvto u1} {values {delvto_xmp -0.03670} failed {} aborted 0}}
+    list [catch {::zd::path::check_readback $blocks u1 {devices {XMP {delvto_V -0.03679}}}}] \
+         [catch {::zd::path::check_readback $blocks u1 {devices {XMP {delvto_V -0.03659}}}} message] $message
+} -result {0 1 {instance u1: PMOS XMP reads back delvto -36.700000 mV against its target -36.590000 mV, more than 0.1 mV off}}
+
+test path-aged-9.3 {a missing devices file on an aged corner fails with its path before any run} -setup {
+    aged_sample
+    set bare [file join $scratch bare]
+    file mkdir [file join $bare lib $aged]
+    file copy [file join $scratch build lib $aged zulu_drift__$aged.lib] [file join $bare lib $aged]
+    set_build_dir $bare
+    set before [sessions]
+} -body {
+    list [catch {check_path [file join $home designs path_ci.v] -corner $aged} message] $message \
+        [expr {[sessions] - $before}] [file exists [file join $bare runs]]
+} -cleanup {
+    set_build_dir [file join $scratch build]
+} -result [list 1 "no per-device ageing file of sky130_fd_sc_hd__inv_1 at $aged: [file join $scratch bare netlist $aged sky130_fd_sc_hd__inv_1.devices.csv] does not exist" 0 0]
+
+test path-aged-9.4 {a devices file of another corner fails on line 1 when the cell is not read} -setup {
+    aged_sample
+    set saved $::zd::cells
+    set ::zd::cells {}
+    set devices [::zd::path::devices_file $aged sky130_fd_sc_hd__inv_1]
+    set kept [read_text $devices]
+    write_text $devices [string map [list ",$aged\n" ",aged_clock_10hz_25pct_tt_025C_1v80\n"] $kept]
+} -body {
+    ::zd::path::aged_cell [::zd::kit::corner $aged] sky130_fd_sc_hd__inv_1
+} -cleanup {
+    write_text $devices $kept
+    set ::zd::cells $saved
+} -returnCodes error -match glob -result "per-device ageing file *sky130_fd_sc_hd__inv_1.devices.csv line 1: written for aged_clock_10hz_25pct_tt_025C_1v80 under clock_10hz_25pct, not for $aged under clock_10hz_25pct"
+
+test path-aged-9.5 {a cell that is not read takes its targets from its devices file} -setup {
+    aged_sample
+    set saved $::zd::cells
+    set ::zd::cells {}
+} -body {
+    lassign [::zd::path::aged_cell [::zd::kit::corner $aged] sky130_fd_sc_hd__ebufn_2] targets models
+    list [lsort [dict keys [dict get $targets devices]]] [lsort -unique [dict values $models]]
+} -cleanup {
+    set ::zd::cells $saved
+} -result {{X10 X2 X3 X4 X6 X8} sky130_fd_pr__pfet_01v8}
 
 file delete -force $scratch
 cleanupTests

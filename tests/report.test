@@ -30,8 +30,10 @@ test report-2.2 {a garbled value fails} -body {
 
 # SIGN-OFF REPORT READING
 
-proc arc_errors_of {items classes} {
-    ::zd::report::arc_errors [dict create checks [dict create arcs [dict create items $items]]] $classes
+# Arc classes of one Liberty at corner k.
+proc arc_errors_of {items arcs} {
+    ::zd::report::arc_errors [dict create checks [dict create arcs [dict create items $items]]] \
+        [dict create k [dict create liberty k.lib arcs $arcs]]
 }
 
 proc write_case {name text} {
@@ -43,14 +45,16 @@ proc write_case {name text} {
 }
 
 test report-3.1 {arc errors against the slowest ngspice value, sign kept} {
-    set errors [dict get [::zd::report::arc_errors [::zd::report::read_json [file join $cases report_small.json]] {cellx/A-Y combinational}] combinational]
+    set classes {fresh_tt_025C_1v80 {liberty x.lib arcs {cellx/A-Y combinational}}}
+    set errors [dict get [::zd::report::arc_errors [::zd::report::read_json [file join $cases report_small.json]] $classes] \
+                    combinational fresh_tt_025C_1v80]
     lmap item $errors {format %.3f [lindex $item 1]}
 } {3.000 -4.000}
 test report-3.2 {a report without an arcs check fails} -body {
     ::zd::report::arc_errors {verdict PASS checks {} figures {}} {}
 } -returnCodes error -match glob -result {*no arcs items}
 test report-3.3 {a delay item without figures fails} -body {
-    ::zd::report::arc_errors {checks {arcs {items {{name c/k/delay/A-Y/rise status pass}}}}} {c/A-Y combinational}
+    arc_errors_of {{name c/k/delay/A-Y/rise status pass}} {c/A-Y combinational}
 } -returnCodes error -match glob -result {*no table_ps or ngspice_ps}
 test report-3.6 {items go to the class of their arc, when included} -body {
     set items {
@@ -58,7 +62,7 @@ test report-3.6 {items go to the class of their arc, when included} -body {
         {name c/k/slew/TE_B-Z@!A/fall/bend2 table_ps 48 ngspice_ps {50}}
     }
     set errors [arc_errors_of $items {c/A-Z combinational c/TE_B-Z@!A {three_state_enable three_state_disable}}]
-    lmap {class list} $errors {list $class [format %.1f [lindex $list 0 1]]}
+    lmap {class bycorner} $errors {list $class [format %.1f [lindex [dict get $bycorner k] 0 1]]}
 } -result {{combinational 3.0} {three_state_enable -4.0}}
 test report-3.11 {an enable arc is found whichever order its disable twin was read in} -body {
     set items {{name c/k/delay/TE_B-Z@A/rise table_ps 103 ngspice_ps {100}}}
@@ -68,8 +72,8 @@ test report-3.11 {an enable arc is found whichever order its disable twin was re
 test report-3.12 {an item whose key holds only a disable arc fails} -body {
     arc_errors_of {{name c/k/delay/TE_B-Z@A/rise table_ps 1 ngspice_ps {1}}} {c/TE_B-Z@A three_state_disable}
 } -returnCodes error -result {arcs item 'c/k/delay/TE_B-Z@A/rise' names 0 simulated arc types ()}
-test report-3.13 {arc classes of a written Liberty keep both types of a shared key} -body {
-    set path [write_case classes.lib {library ("l") {
+test report-3.13 {arc classes of a written Liberty keep both types of a shared key, under its corner} -body {
+    set path [write_case classes.lib {library ("zulu_drift__fresh_tt_125C_1v80") {
     cell ("c") {
         pin ("Z") {
             direction : "output" ;
@@ -89,37 +93,170 @@ test report-3.13 {arc classes of a written Liberty keep both types of a shared k
         }
     }
 }}]
+    set classes [::zd::report::arc_classes [list $path]]
+    list [dict keys $classes] [dict get $classes fresh_tt_125C_1v80 arcs] \
+        [::zd::report::corner_types $classes fresh_tt_125C_1v80]
+} -cleanup {
+    file delete $path
+} -result {fresh_tt_125C_1v80 {c/TE_B-Z@A {three_state_enable three_state_disable} c/A-Z combinational} {combinational three_state_disable three_state_enable}}
+test report-3.14 {a Liberty whose library names no declared corner fails} -body {
+    set path [write_case unknown.lib {library ("zulu_drift__fresh_tt_099C_1v80") {
+}}]
     ::zd::report::arc_classes [list $path]
 } -cleanup {
     file delete $path
-} -result {c/TE_B-Z@A {three_state_enable three_state_disable} c/A-Z combinational}
-test report-3.7 {an item of an arc that no Liberty holds fails} -body {
-    ::zd::report::arc_errors {checks {arcs {items {{name c/k/delay/B-Z/rise table_ps 1 ngspice_ps {1}}}}}} {c/A-Z combinational}
-} -returnCodes error -result {arcs item 'c/k/delay/B-Z/rise' names an arc that no Liberty file holds}
+} -returnCodes error -match glob -result {Liberty '*unknown.lib' is library 'zulu_drift__fresh_tt_099C_1v80', which names no declared corner}
+test report-3.7 {an item of an arc that its corner's Liberty does not hold fails} -body {
+    arc_errors_of {{name c/k/delay/B-Z/rise table_ps 1 ngspice_ps {1}}} {c/A-Z combinational}
+} -returnCodes error -result {arcs item 'c/k/delay/B-Z/rise' names an arc that the Liberty of k does not hold}
+test report-3.15 {an item of a corner whose Liberty is not given fails} -body {
+    arc_errors_of {{name c/j/delay/A-Z/rise table_ps 1 ngspice_ps {1}}} {c/A-Z combinational}
+} -returnCodes error -result {arcs item 'c/j/delay/A-Z/rise' is of j, whose Liberty is not given}
 
 # DISABLE CHECK TABLES
 
-test report-3.8 {disable rows read with their error} -body {
-    set path [write_case disable_good.csv "arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct\nebufn when A cell_fall,delay,1.5,0.01,0.0166,0.0165,0.6061"]
-    lmap item [::zd::report::disable_errors [list $path]] {lindex $item 1}
-} -cleanup {
-    file delete $path
-} -result 0.6061
+set disabledir [file join $root build tests report_disable]
+file delete -force $disabledir
+file mkdir $disabledir
+set header arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct
+set disable_classes {
+    fresh_tt_025C_1v80 {liberty a.lib arcs {c/TE_B-Z@A {three_state_enable three_state_disable}}}
+    fresh_tt_125C_1v80 {liberty b.lib arcs {c/A-Z combinational}}
+}
+
+proc disable_case {name text} {
+    set path [file join $::disabledir $name]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+
+test report-3.8 {disable rows read with their error, under the corner of the file name} -body {
+    set path [disable_case disable_fresh_tt_025C_1v80.csv "$header\nebufn when A cell_fall,delay,1.5,0.01,0.0166,0.0165,0.6061"]
+    set errors [::zd::report::disable_errors [list $path] $disable_classes]
+    list [dict keys $errors] [lmap item [dict get $errors fresh_tt_025C_1v80] {lindex $item 1}]
+} -result {fresh_tt_025C_1v80 0.6061}
 test report-3.9 {a garbled disable row fails} -body {
-    set path [write_case disable_bad.csv "arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct\nebufn,delay,1.5,0.01,0.0166,0.0165,n/a"]
-    ::zd::report::disable_errors [list $path]
-} -cleanup {
-    file delete $path
+    set path [disable_case disable_fresh_tt_025C_1v80.csv "$header\nebufn,delay,1.5,0.01,0.0166,0.0165,n/a"]
+    ::zd::report::disable_errors [list $path] $disable_classes
 } -returnCodes error -match glob -result {disable check table row does not parse*}
 test report-3.10 {a missing disable table fails} -body {
-    ::zd::report::disable_errors [list [file join $cases no_such.csv]]
-} -returnCodes error -match glob -result {*does not exist}
+    ::zd::report::disable_errors [list [file join $cases no_such disable_fresh_tt_025C_1v80.csv]] $disable_classes
+} -returnCodes error -match glob -result {*no_such/disable_fresh_tt_025C_1v80.csv' does not exist}
+test report-3.16 {a disable table whose name gives no declared corner fails} -body {
+    set path [disable_case disable_fresh_tt_099C_1v80.csv "$header\nebufn when A cell_fall,delay,1.5,0.01,0.0166,0.0165,0.6061"]
+    ::zd::report::disable_errors [list $path] $disable_classes
+} -returnCodes error -result "disable check table '[file join $disabledir disable_fresh_tt_099C_1v80.csv]' names no declared corner"
+test report-3.17 {a disable table of a corner whose Liberty holds no disable arc fails} -body {
+    set path [disable_case disable_fresh_tt_125C_1v80.csv "$header\nebufn when A cell_fall,delay,1.5,0.01,0.0166,0.0165,0.6061"]
+    ::zd::report::disable_errors [list $path] $disable_classes
+} -returnCodes error -result "disable check table '[file join $disabledir disable_fresh_tt_125C_1v80.csv]' is of fresh_tt_125C_1v80, whose Liberty 'b.lib' holds no three_state_disable arc"
 test report-3.4 {a missing report fails} -body {
     ::zd::report::read_json [file join $cases no_such_report.json]
 } -returnCodes error -match glob -result {*does not exist}
 test report-3.5 {a report that is not JSON fails} -body {
     ::zd::report::read_json [file join $cases reference_small.csv]
 } -returnCodes error -match glob -result {*not JSON*}
+
+# HISTOGRAM ROWS PER CORNER
+
+set aged aged_clock_10hz_25pct_tt_125C_1v80
+set row_classes [dict create $aged {liberty aged.lib arcs {c/A-Y combinational}} \
+                     fresh_tt_025C_1v80 {liberty fresh.lib arcs {c/A-Y combinational}}]
+
+# Row of CLASS at CORNER: items, counts, worst item and its magnitude.
+proc row_of {rows class corner} {
+    foreach row $rows {
+        if {[lindex $row 0] eq $class && [lindex $row 1] eq $corner} {
+            return [list [lindex $row 2] [lindex $row 3] [lindex $row 4] [format %.2f [lindex $row 5]]]
+        }
+    }
+    error "no row of $class at $corner"
+}
+
+test report-8.1 {items of two corners go to their own rows, fresh before aged} -body {
+    set items [list \
+        [list name c/$aged/delay/A-Y/rise table_ps 110 ngspice_ps {100}] \
+        {name c/fresh_tt_025C_1v80/delay/A-Y/rise table_ps 100.2 ngspice_ps {100}} \
+        [list name c/$aged/slew/A-Y/fall table_ps 97 ngspice_ps {100}]]
+    set errors [::zd::report::arc_errors [dict create checks [dict create arcs [dict create items $items]]] $row_classes]
+    set rows [::zd::report::histogram_rows $row_classes $errors {0.5 1 2 3 4 5}]
+    list [lmap row $rows {lrange $row 0 2}] [row_of $rows combinational fresh_tt_025C_1v80] [row_of $rows combinational $aged]
+} -result [list [list {combinational fresh_tt_025C_1v80 1} [list combinational $aged 2]] \
+               {1 {1 0 0 0 0 0 0} c/fresh_tt_025C_1v80/delay/A-Y/rise 0.20} \
+               [list 2 {0 0 0 0 1 0 1} c/$aged/delay/A-Y/rise 10.00]]
+
+test report-8.2 {the worst item of each corner is the larger one, in both orders} -body {
+    set results {}
+    foreach order {0 1} {
+        set freshitems [list {f-small 1.5 0 0} {f-large -2.5 0 0}]
+        set ageditems [list {a-large 4.0 0 0} {a-small -3.0 0 0}]
+        if {$order} {
+            set freshitems [lreverse $freshitems]
+            set ageditems [lreverse $ageditems]
+        }
+        set errors [dict create combinational [dict create fresh_tt_025C_1v80 $freshitems $aged $ageditems]]
+        set rows [::zd::report::histogram_rows $row_classes $errors {0.5 1 2 3 4 5}]
+        lappend results [lrange [row_of $rows combinational fresh_tt_025C_1v80] 2 3] [lrange [row_of $rows combinational $aged] 2 3]
+    }
+    set results
+} -result {{f-large 2.50} {a-large 4.00} {f-large 2.50} {a-large 4.00}}
+
+test report-8.3 {a corner with a Liberty but no entries of a class that its Liberty holds fails} -body {
+    set errors [dict create combinational [dict create fresh_tt_025C_1v80 {{f 1.0 0 0}}]]
+    ::zd::report::histogram_rows $row_classes $errors {0.5 1 2 3 4 5}
+} -returnCodes error -result "Liberty 'aged.lib' holds combinational arcs, but $aged has no checked entry of that class"
+
+test report-8.4 {corners are ordered fresh first in the kit's order, aged after} -body {
+    ::zd::report::corner_order [list $aged fresh_tt_125C_1v80 aged_balanced_tt_125C_1v80 fresh_tt_025C_1v80]
+} -result [list fresh_tt_025C_1v80 fresh_tt_125C_1v80 aged_balanced_tt_125C_1v80 $aged]
+
+test report-8.5 {the summary has a row per class and corner, with disable entries from each corner's table} -body {
+    set dir [file join $root build tests report_summary]
+    file delete -force $dir
+    file mkdir [file join $dir models]
+    file copy [file join $cases reference_small.csv] [file join $dir models reference.fresh_tt_025C_1v80.csv]
+    set libraries {}
+    set disables {}
+    foreach corner [list $aged fresh_tt_025C_1v80] {
+        set path [file join $dir zulu_drift__$corner.lib]
+        set handle [open $path w]
+        puts $handle "library (\"zulu_drift__$corner\") {
+    cell (\"c\") {
+        pin (\"Z\") {
+            direction : \"output\" ;
+            timing () { related_pin : \"TE_B\" ; timing_type : \"three_state_disable\" ; }
+            timing () { related_pin : \"A\" ; }
+        }
+    }
+}"
+        close $handle
+        lappend libraries $path
+        set path [file join $dir disable_$corner.csv]
+        set handle [open $path w]
+        puts $handle "$header\nc TE_B to Z cell_fall,delay,1.5,0.01,0.0166,0.0165,[expr {$corner eq $aged ? 0.7 : -0.3}]"
+        close $handle
+        lappend disables $path
+    }
+    set handle [open [file join $dir report.json] w]
+    puts $handle [string map [list AGED $aged] {{"verdict": "PASS", "figures": {"kit_median_error_fresh_tt_025C_1v80_plain_pct": 12.0},
+ "checks": {"arcs": {"status": "pass", "items": [
+  {"name": "c/AGED/delay/A-Z/fall", "status": "pass", "table_ps": 103.0, "ngspice_ps": [100.0]},
+  {"name": "c/fresh_tt_025C_1v80/delay/A-Z/fall", "status": "pass", "table_ps": 99.0, "ngspice_ps": [100.0]}
+ ]}}}}]
+    close $handle
+    ::zd::report::signoff_summary [file join $dir report.json] [file join $dir models] $libraries $disables \
+        [file join $dir signoff.md] test
+    set lines [split [read_text [file join $dir signoff.md]] \n]
+    lrange $lines [lsearch $lines {| class *}] end-1
+} -result [list \
+    "| class | corner | items | <0.5 | 0.5-1 | 1-2 | 2-3 | 3-4 | 4-5 | >=5 | worst item | worst (%) |" \
+    "|---|---|---|---|---|---|---|---|---|---|---|---|" \
+    "| combinational | fresh_tt_025C_1v80 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | c/fresh_tt_025C_1v80/delay/A-Z/fall | 1.00 |" \
+    "| combinational | $aged | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | c/$aged/delay/A-Z/fall | 3.00 |" \
+    "| three_state_disable | fresh_tt_025C_1v80 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | c TE_B to Z cell_fall delay 1.5 0.01 | 0.30 |" \
+    "| three_state_disable | $aged | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | c TE_B to Z cell_fall delay 1.5 0.01 | 0.70 |"]
 
 # KIT MEDIAN BREAKDOWN
 

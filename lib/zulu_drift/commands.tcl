@@ -81,7 +81,7 @@ namespace eval ::zd::commands {
             programs ngspice
         }
         write_liberty {
-            summary {one Liberty file of the cells characterised at a corner}
+            summary {one Liberty file of the cells characterised at a corner, and beside an aged corner's file its per-arc ageing table (FILE.derate.csv)}
             arguments {FILE output}
             options {
                 -corner {CORNER corner required}
@@ -104,6 +104,25 @@ namespace eval ::zd::commands {
                 -corner {CORNERS corners required}
             }
             programs ngspice
+        }
+        check_derate {
+            summary {play back each aged corner's per-arc ageing table, the fresh 125 C table plus the interpolated ageing, against the aged netlist in ngspice at points off the grid}
+            options {
+                -corner {CORNERS corners required}
+                -points {N count ::zd::derate::points_per_arc}
+                -seed {N seed ::zd::derate::seed}
+            }
+            programs ngspice
+        }
+        check_sdf {
+            summary {write an SDF of a timed path with OpenSTA, read it back in a second OpenSTA and compare each arc's delay with the library's}
+            arguments {DESIGN file}
+            options {
+                -corner {CORNERS corners required}
+                -slew {NS positive ::zd::path::slew}
+                -load {PF positive ::zd::path::load}
+            }
+            programs sta
         }
         check_mapping {
             summary {map an RTL design with a written Liberty in Yosys and prove it equivalent}
@@ -722,7 +741,17 @@ proc write_liberty {args} {
         }
         lappend results [dict get $characterised $cellname]
     }
-    return [::zd::liberty::write [dict get $values file] $cornername $results]
+
+    # an aged corner's ageing table is made first, so that a cell without its
+    # fresh tables leaves neither file
+    set path [dict get $values file]
+    if {[dict get [::zd::kit::corner $cornername] state] eq "aged"} {
+        set table [::zd::derate::text_for $path $cornername $results "write_liberty $path -corner $cornername"]
+        set written [::zd::liberty::write $path $cornername $results]
+        ::zd::derate::write $path $cornername $table
+        return $written
+    }
+    return [::zd::liberty::write $path $cornername $results]
 }
 
 proc check_path {args} {
@@ -740,6 +769,20 @@ proc check_disable {args} {
         file delete -force {*}[lmap suffix {txt csv} {file join $::zd::builddir reports disable_$cornername.$suffix}]
     }
     return [::zd::disable::check [dict get $values corner]]
+}
+
+proc check_derate {args} {
+    set values [::zd::commands::parse check_derate $args]
+    foreach cornername [dict get $values corner] {
+        file delete -force [file join $::zd::builddir reports derate_$cornername.txt]
+    }
+    return [::zd::derate::check [dict get $values corner] [dict get $values points] [dict get $values seed]]
+}
+
+proc check_sdf {args} {
+    set values [::zd::commands::parse check_sdf $args]
+    return [::zd::sdf::check [dict get $values design] [dict get $values corner] \
+                [dict get $values slew] [dict get $values load]]
 }
 
 proc check_mapping {args} {

@@ -229,6 +229,133 @@ proc ::zd::path::instance_lines {design cells cornername} {
     return [list $includes $lines]
 }
 
+# AGED CORNERS
+
+proc ::zd::path::devices_file {cornername cellname} {
+    return "[file rootname [netlist_file $cornername $cellname]].devices.csv"
+}
+
+# Model of the inner instance Xd of every wrapped PMOS of an aged netlist,
+# by device name.
+proc ::zd::path::aged_models {path cellname} {
+    set text [::zd::read_text $path netlist]
+    if {[catch {::zd::netlist::numbered_lines $text} lines]} {
+        error "$path $lines"
+    }
+    set inner {}
+    set devices {}
+    set subckt ""
+    foreach item $lines {
+        lassign $item number line
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set subckt [lindex $words 1]
+            continue
+        }
+        if {$head eq ".ends"} {
+            set subckt ""
+            continue
+        }
+        if {$subckt eq "" || [string index $head 0] ne "x"} {
+            continue
+        }
+        if {$subckt eq $cellname} {
+            set masters [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+            dict set devices [lindex $words 0] [lindex $masters end]
+        } elseif {$head eq "xd"} {
+            if {[llength $words] < 6} {
+                error "$path line $number: the inner instance of $subckt has no model"
+            }
+            dict set inner $subckt [lindex $words 5]
+        }
+    }
+    set models {}
+    dict for {devicename master} $devices {
+        if {[dict exists $inner $master]} {
+            dict set models $devicename [dict get $inner $master]
+        }
+    }
+    if {![llength $models]} {
+        error "aged netlist $path wraps no device of $cellname"
+    }
+    return $models
+}
+
+# Targets and models of a cell at an aged corner: {targets models}. A cell
+# that is not read is checked against its devices file and aged netlist
+# alone, because check_path can run without read_netlist.
+proc ::zd::path::aged_cell {corner cellname} {
+    set cornername [dict get $corner name]
+    set netlist [netlist_file $cornername $cellname]
+    set path [devices_file $cornername $cellname]
+    if {![file isfile $path]} {
+        error "no per-device ageing file of $cellname at $cornername: $path does not exist"
+    }
+    set cell {}
+    dict for {name item} $::zd::cells {
+        if {[dict get $item libcell] eq $cellname} {
+            set cell $item
+        }
+    }
+    if {[llength $cell]} {
+        set targets [::zd::aged::targets $cell $corner]
+    } else {
+        set targets [::zd::aged::read_devices $path]
+        if {[dict get $targets corner] ne $cornername || [dict get $targets mission] ne [dict get $corner mission]} {
+            error "per-device ageing file $path line 1: written for [dict get $targets corner] under [dict get $targets mission], not for $cornername under [dict get $corner mission]"
+        }
+    }
+    set models [aged_models $netlist $cellname]
+    foreach devicename [dict keys [dict get $targets devices]] {
+        if {![dict exists $models $devicename]} {
+            error "aged netlist $netlist does not wrap $devicename, which $path lists"
+        }
+    }
+    foreach devicename [dict keys $models] {
+        if {![dict exists $targets devices $devicename]} {
+            error "per-device ageing file $path has no row for $devicename, which $netlist wraps"
+        }
+    }
+    return [list $targets $models]
+}
+
+# Targets and models of every instance of the design: instance -> {targets models}.
+proc ::zd::path::aged_instances {design corner} {
+    set bycell {}
+    set result {}
+    dict for {instance item} [dict get $design instances] {
+        set cellname [dict get $item cell]
+        if {![dict exists $bycell $cellname]} {
+            dict set bycell $cellname [aged_cell $corner $cellname]
+        }
+        dict set result $instance [dict get $bycell $cellname]
+    }
+    return $result
+}
+
+proc ::zd::path::readback_steps {instance models} {
+    set lower [string tolower $instance]
+    set steps [list "echo ZD-MARK delvto $lower"]
+    dict for {devicename model} $models {
+        set name [string tolower $devicename]
+        lappend steps "let delvto_$name = @m.x$lower.$name.xd.m[string tolower $model]\[delvto\]" "print delvto_$name"
+    }
+    return $steps
+}
+
+# Read-back of one instance against its targets, by the tolerance of the
+# characterisation decks.
+proc ::zd::path::check_readback {blocks instance targets} {
+    set label "delvto [string tolower $instance]"
+    if {![dict exists $blocks $label]} {
+        error "ngspice output has no block '$label'"
+    }
+    if {[catch {::zd::aged::check_readback [dict create delvto [dict get $blocks $label]] $targets} message]} {
+        error "instance $instance: $message"
+    }
+}
+
 proc ::zd::path::times {stages slew load} {
     namespace upvar ::zd::timing path_start_ns start_ns path_settle_ns settle_ns \
         path_settle_ns_per_stage settle_ns_per_stage settle_ns_per_pf settle_ns_per_pf
@@ -242,7 +369,7 @@ proc ::zd::path::times {stages slew load} {
     return [dict create t0 $start_ns t1 $t1 t2 $t2 rise $rise fall $fall step $step]
 }
 
-proc ::zd::path::deck {design cells stages cornername slew load} {
+proc ::zd::path::deck {design cells stages cornername slew load {readback {}}} {
     set corner [::zd::kit::corner $cornername]
     set vdd [dict get $corner vdd]
     set thresholds [::zd::char::thresholds]
@@ -276,15 +403,15 @@ proc ::zd::path::deck {design cells stages cornername slew load} {
         MAXSTEP [Ns $step] T1 [Ns $t1] T2 [Ns $t2] \
         INHALF_RISE $inhalf(rise) INHALF_FALL $inhalf(fall) \
         OUTHALF_RISE $outhalf($final(rise)) OUTHALF_FALL $outhalf($final(fall)) \
-        OUTEDGE_RISE $final(rise) OUTEDGE_FALL $final(fall) STAGES [join $measures \n]]]
+        OUTEDGE_RISE $final(rise) OUTEDGE_FALL $final(fall) STAGES [join $measures \n] \
+        READBACK [join $readback \n]]]
 }
 
 # Simulated delays (ns) per input edge, with the output settled before the
 # next edge.
-proc ::zd::path::spice_delays {output stages cornername} {
+proc ::zd::path::spice_delays {blocks stages cornername} {
     namespace upvar ::zd::timing settle_fraction settle_fraction
     set vdd [dict get [::zd::kit::corner $cornername] vdd]
-    set blocks [::zd::spice::blocks $output]
     set result {}
     foreach edge {rise fall} {
         set final [lindex [edges $stages $edge] end]
@@ -363,11 +490,10 @@ proc ::zd::path::check {verilog cornernames slew load} {
     set design [::zd::verilog::read_verilog $verilog]
     set designname [dict get $design module]
 
-    # STA and decks
-    set jobs {}
-    set plans {}
+    # Liberty, stages and ageing targets of every corner, ahead of any run
+    set prepared {}
     foreach cornername $cornernames {
-        ::zd::kit::corner $cornername
+        set corner [::zd::kit::corner $cornername]
         set liberty [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]
         if {![file isfile $liberty]} {
             error "no Liberty for $cornername: $liberty does not exist"
@@ -382,12 +508,33 @@ proc ::zd::path::check {verilog cornernames slew load} {
         if {![dict exists $last loads] || $load < [lindex [dict get $last loads] 0] || $load > [lindex [dict get $last loads] 1]} {
             error "load $load pF lies outside the tables of [dict get [lindex $stages end] cell] in $liberty"
         }
+        set aged {}
+        if {[dict get $corner state] eq "aged"} {
+            set aged [aged_instances $design $corner]
+        }
+        dict set prepared $cornername [dict create liberty $liberty cells $cells stages $stages aged $aged]
+    }
+    set pairs [ageing_pairs $cornernames]
+    set ageingpath [file join $::zd::builddir reports path_ageing_$designname.txt]
+    if {[llength $pairs]} {
+        file delete -force $ageingpath
+    }
+
+    # STA and decks
+    set jobs {}
+    set plans {}
+    dict for {cornername item} $prepared {
+        dict with item {}
         set rundir [file join $::zd::builddir runs path $designname $cornername]
         set timed [::zd::sta::delays $design $stages $liberty $slew $load $rundir]
         set tag "path $designname $cornername"
+        set readback {}
+        dict for {instance pair} $aged {
+            lappend readback {*}[readback_steps $instance [lindex $pair 1]]
+        }
         lappend jobs [dict create tag $tag dir [file join $rundir spice] transients 1 \
-            deck [deck $design $cells $stages $cornername $slew $load]]
-        lappend plans [list $cornername $tag $stages $timed $liberty]
+            deck [deck $design $cells $stages $cornername $slew $load $readback]]
+        lappend plans [list $cornername $tag $stages $timed $liberty $aged]
     }
 
     # simulation, one session per corner
@@ -396,8 +543,14 @@ proc ::zd::path::check {verilog cornernames slew load} {
     set outcome {}
     set failures {}
     foreach plan $plans {
-        lassign $plan cornername tag stages timed liberty
-        set simulated [spice_delays [::zd::spice::output_of $results $tag] $stages $cornername]
+        lassign $plan cornername tag stages timed liberty aged
+        set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag]]
+        dict for {instance pair} $aged {
+            if {[catch {check_readback $blocks $instance [lindex $pair 0]} message]} {
+                error "$tag: $message"
+            }
+        }
+        set simulated [spice_delays $blocks $stages $cornername]
         set errors {}
         foreach edge {rise fall} {
             set sta [dict get $timed $edge arrival]
@@ -420,10 +573,70 @@ proc ::zd::path::check {verilog cornernames slew load} {
         dict set outcome $cornername [dict create errors $errors worst [list $worstedge $worsterror] \
             pass $pass sta $timed spice $simulated]
     }
+    if {[llength $pairs]} {
+        WriteAgeing $ageingpath $design $cornernames $pairs $outcome $slew $load [llength $stages]
+    }
     if {[llength $failures]} {
         error "path check failed:\n[join $failures \n]"
     }
     return $outcome
+}
+
+# AGEING CHANGE
+
+# Aged corners of the list whose fresh corner, at the same process, supply
+# and temperature, is also in the list: {aged fresh ...}.
+proc ::zd::path::ageing_pairs {cornernames} {
+    set pairs {}
+    foreach cornername $cornernames {
+        set corner [::zd::kit::corner $cornername]
+        if {[dict get $corner state] ne "aged"} {
+            continue
+        }
+        set fresh [::zd::kit::corner_label [dict replace $corner mission {}]]
+        if {$fresh in $cornernames} {
+            lappend pairs $cornername $fresh
+        }
+    }
+    return $pairs
+}
+
+# Fresh-to-aged change of a path delay in STA and in ngspice, and the STA
+# change less the ngspice one. Delays are in ns, the results in ps.
+proc ::zd::path::ageing_change {sta_fresh sta_aged spice_fresh spice_aged} {
+    foreach value [list $sta_fresh $sta_aged $spice_fresh $spice_aged] {
+        if {![string is double -strict $value]} {
+            error "path delay '$value' is not a number"
+        }
+    }
+    set sta [expr {1000.0 * ($sta_aged - $sta_fresh)}]
+    set spice [expr {1000.0 * ($spice_aged - $spice_fresh)}]
+    return [dict create sta_ps $sta spice_ps $spice difference_ps [expr {$sta - $spice}]]
+}
+
+proc ::zd::path::WriteAgeing {path design cornernames pairs outcome slew load count} {
+    set file [dict get $design file]
+    set lines [list "path ageing of [dict get $design module] ($file), aged corners against fresh" \
+        "run: [::zd::report::run_label [list check_path $file -corner $cornernames]]" \
+        "input slew $slew ns, output load $load pF, $count stages" \
+        "delays in ns, changes from fresh to aged and their difference (sta less spice) in ps" ""]
+    set format "%-6s %10s %10s %12s %12s %11s %13s %11s"
+    foreach {aged fresh} $pairs {
+        lappend lines "$aged against $fresh" \
+            [format $format input "sta fresh" "sta aged" "spice fresh" "spice aged" "sta change" "spice change" "difference"]
+        foreach edge {rise fall} {
+            set delays [lmap {corner tool} [list $fresh sta $aged sta $fresh spice $aged spice] {
+                dict get $outcome $corner $tool $edge arrival
+            }]
+            lassign $delays stafresh staaged spicefresh spiceaged
+            set change [ageing_change $stafresh $staaged $spicefresh $spiceaged]
+            lappend lines [format $format $edge {*}[lmap delay $delays {::zd::report::figure $delay 5}] \
+                [::zd::report::figure [dict get $change sta_ps] 2 +] [::zd::report::figure [dict get $change spice_ps] 2 +] \
+                [::zd::report::figure [dict get $change difference_ps] 2 +]]
+        }
+        lappend lines ""
+    }
+    ::zd::report::WriteLines $path [lrange $lines 0 end-1]
 }
 
 proc ::zd::path::WriteReport {cornername design stages liberty slew load timed simulated errors verdict} {

@@ -56,41 +56,67 @@ proc ::zd::report::read_json {path} {
     return $report
 }
 
-# Timing types of the arcs of the Liberty files, keyed as sign-off names an
-# arc: CELL/RELATED-PIN, with @WHEN where the arc has a when. An enable and a
-# disable arc of the same side state share a key.
+# Timing types of the arcs of each Liberty file, by the corner that its
+# library name zulu_drift__CORNER gives: CORNER -> {liberty PATH arcs ARCS}.
+# ARCS is keyed as sign-off names an arc, CELL/RELATED-PIN with @WHEN where
+# the arc has a when. An enable and a disable arc of the same side state
+# share a key.
 proc ::zd::report::arc_classes {paths} {
     if {![llength $paths]} {
         error "no Liberty file to take the arc classes from"
     }
-    set classes {}
+    set result {}
     foreach path $paths {
-        foreach library [list [lindex [::zd::kit::read_liberty $path] 1]] {
-            foreach cell [::zd::kit::find_groups [lindex $library 3] cell] {
-                foreach pin [::zd::kit::find_groups [lindex $cell 3] pin] {
-                    foreach timing [::zd::kit::find_groups [lindex $pin 3] timing] {
-                        set statements [lindex $timing 3]
-                        set type combinational
-                        catch {set type [::zd::kit::attribute $statements timing_type]}
-                        set when ""
-                        catch {set when [::zd::kit::attribute $statements when]}
-                        set key "[lindex $cell 2 0]/[::zd::kit::attribute $statements related_pin]-[lindex $pin 2 0]"
-                        if {$when ne ""} {
-                            append key @$when
-                        }
-                        if {![dict exists $classes $key] || $type ni [dict get $classes $key]} {
-                            dict lappend classes $key $type
-                        }
+        set library [lindex [::zd::kit::read_liberty $path] 1]
+        set name [lindex $library 2 0]
+        if {![regexp {^zulu_drift__(.+)$} $name -> corner] || $corner ni [::zd::kit::corner_names]} {
+            error "Liberty '$path' is library '$name', which names no declared corner"
+        }
+        if {[dict exists $result $corner]} {
+            error "Liberty files '[dict get $result $corner liberty]' and '$path' are both of $corner"
+        }
+        set classes {}
+        foreach cell [::zd::kit::find_groups [lindex $library 3] cell] {
+            foreach pin [::zd::kit::find_groups [lindex $cell 3] pin] {
+                foreach timing [::zd::kit::find_groups [lindex $pin 3] timing] {
+                    set statements [lindex $timing 3]
+                    set type combinational
+                    catch {set type [::zd::kit::attribute $statements timing_type]}
+                    set when ""
+                    catch {set when [::zd::kit::attribute $statements when]}
+                    set key "[lindex $cell 2 0]/[::zd::kit::attribute $statements related_pin]-[lindex $pin 2 0]"
+                    if {$when ne ""} {
+                        append key @$when
+                    }
+                    if {![dict exists $classes $key] || $type ni [dict get $classes $key]} {
+                        dict lappend classes $key $type
                     }
                 }
             }
         }
+        dict set result $corner [dict create liberty $path arcs $classes]
     }
-    return $classes
+    return $result
+}
+
+# Arc classes that one corner's Liberty holds.
+proc ::zd::report::corner_types {classes corner} {
+    return [lsort -unique [concat {*}[dict values [dict get $classes $corner arcs]]]]
+}
+
+proc ::zd::report::AddItem {resultvar class corner item} {
+    upvar 1 $resultvar result
+    set items {}
+    if {[dict exists $result $class $corner]} {
+        set items [dict get $result $class $corner]
+    }
+    lappend items $item
+    dict set result $class $corner $items
 }
 
 # Relative errors (%) of the delay and slew items of the arcs check, by arc
-# class. An item with several ngspice values is taken against the slowest.
+# class and corner, each item checked against its own corner's Liberty. An
+# item with several ngspice values is taken against the slowest.
 proc ::zd::report::arc_errors {report classes} {
     if {![dict exists $report checks arcs items]} {
         error "sign-off report has no arcs items"
@@ -104,11 +130,14 @@ proc ::zd::report::arc_errors {report classes} {
         if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} {
             error "arcs item '$name' has no table_ps or ngspice_ps"
         }
-        if {![dict exists $classes $cell/$arc]} {
-            error "arcs item '$name' names an arc that no Liberty file holds"
+        if {![dict exists $classes $corner]} {
+            error "arcs item '$name' is of $corner, whose Liberty is not given"
+        }
+        if {![dict exists $classes $corner arcs $cell/$arc]} {
+            error "arcs item '$name' names an arc that the Liberty of $corner does not hold"
         }
         # sign-off does not simulate disable arcs
-        set types [lsearch -all -inline -not -exact [dict get $classes $cell/$arc] three_state_disable]
+        set types [lsearch -all -inline -not -exact [dict get $classes $corner arcs $cell/$arc] three_state_disable]
         if {[llength $types] != 1} {
             error "arcs item '$name' names [llength $types] simulated arc types ([join $types {, }])"
         }
@@ -117,7 +146,7 @@ proc ::zd::report::arc_errors {report classes} {
             error "arcs item '$name' has a non-positive ngspice value"
         }
         set error [expr {100.0 * ([dict get $item table_ps] - $reference) / $reference}]
-        dict lappend result [lindex $types 0] [list $name $error [dict get $item table_ps] $reference]
+        AddItem result [lindex $types 0] $corner [list $name $error [dict get $item table_ps] $reference]
     }
     if {![llength $result]} {
         error "sign-off report has no delay or slew items"
@@ -143,22 +172,99 @@ proc ::zd::report::ReadTable {path header description} {
     return $rows
 }
 
-# Relative errors (%) of the disable check's entries, from its CSV files.
-proc ::zd::report::disable_errors {paths} {
+# Relative errors (%) of the disable check's entries by corner, from its
+# CSV files disable_CORNER.csv. The corner's Liberty must be given and hold
+# disable arcs.
+proc ::zd::report::disable_errors {paths classes} {
     set result {}
+    set tables {}
     foreach path $paths {
+        if {![regexp {^disable_(.+)\.csv$} [file tail $path] -> corner] || $corner ni [::zd::kit::corner_names]} {
+            error "disable check table '$path' names no declared corner"
+        }
+        if {[dict exists $tables $corner]} {
+            error "disable check tables '[dict get $tables $corner]' and '$path' are both of $corner"
+        }
+        dict set tables $corner $path
+        if {![dict exists $classes $corner]} {
+            error "disable check table '$path' is of $corner, whose Liberty is not given"
+        }
+        if {"three_state_disable" ni [corner_types $classes $corner]} {
+            error "disable check table '$path' is of $corner, whose Liberty '[dict get $classes $corner liberty]' holds no three_state_disable arc"
+        }
+        set items {}
         foreach fields [ReadTable $path arc,figure,slew_ns,load_pf,liberty_ns,simulated_ns,error_pct "disable check table"] {
             lassign $fields arc figure slew load table simulated error
             if {![string is double -strict $error]} {
                 error "disable check table row does not parse: '[join $fields ,]'"
             }
-            lappend result [list "[file rootname [file tail $path]] $arc $figure $slew $load" $error $table $simulated]
+            lappend items [list "$arc $figure $slew $load" $error $table $simulated]
         }
-    }
-    if {![llength $result]} {
-        error "the disable check tables hold no entry"
+        if {![llength $items]} {
+            error "disable check table '$path' holds no entry"
+        }
+        dict set result $corner $items
     }
     return $result
+}
+
+# Declared corners of the list, fresh ones first in the kit's order and aged
+# ones after.
+proc ::zd::report::corner_order {cornernames} {
+    set fresh {}
+    set aged {}
+    foreach cornername [::zd::kit::corner_names] {
+        if {$cornername ni $cornernames} {
+            continue
+        }
+        if {[dict get [::zd::kit::corner $cornername] state] eq "fresh"} {
+            lappend fresh $cornername
+        } else {
+            lappend aged $cornername
+        }
+    }
+    return [concat $fresh $aged]
+}
+
+# Histogram rows {class corner items counts worst-item worst-magnitude} of
+# the errors, one for each class and corner. Every class that a corner's
+# Liberty holds must have entries at that corner.
+proc ::zd::report::histogram_rows {classes errors edges} {
+    dict for {corner entry} $classes {
+        set types [corner_types $classes $corner]
+        if {![llength $types]} {
+            error "Liberty '[dict get $entry liberty]' of $corner holds no timing arc"
+        }
+        foreach class $types {
+            if {![dict exists $errors $class $corner]} {
+                error "Liberty '[dict get $entry liberty]' holds $class arcs, but $corner has no checked entry of that class"
+            }
+        }
+    }
+    set order {}
+    foreach class [concat {combinational three_state_enable three_state_disable} [lsort [dict keys $errors]]] {
+        if {[dict exists $errors $class] && $class ni $order} {
+            lappend order $class
+        }
+    }
+    set rows {}
+    foreach class $order {
+        foreach corner [corner_order [dict keys $classes]] {
+            if {![dict exists $errors $class $corner]} {
+                continue
+            }
+            set items [dict get $errors $class $corner]
+            set magnitudes [lmap item $items {expr {abs([lindex $item 1])}}]
+            set worst {}
+            foreach item $items magnitude $magnitudes {
+                if {![llength $worst] || $magnitude > [lindex $worst 1]} {
+                    set worst [list [lindex $item 0] $magnitude]
+                }
+            }
+            lappend rows [list $class $corner [llength $items] [histogram $magnitudes $edges] {*}$worst]
+        }
+    }
+    return $rows
 }
 
 # Reference rows of one corner: cell -> list of relative errors (%).
@@ -213,24 +319,21 @@ proc ::zd::report::signoff_summary {jsonpath referencedir libraries disables pat
     }
 
     set edges {0.5 1 2 3 4 5}
-    lappend lines "" "## Error histogram per arc class" "" \
+    lappend lines "" "## Error histogram per arc class and corner" "" \
         "Combinational and three_state_enable entries are the delay and slew items of sign-off's arcs check, on grid points, between them and at bends, against its own ngspice runs." \
         "Sign-off does not simulate three_state_disable arcs, so their entries come from the project's disable check (reports/disable.txt), on grid points and between them." \
+        "Each class has a row for every corner whose Liberty holds it, fresh corners first and aged corners after." \
         "Errors are in percent of the ngspice value." "" \
-        "| class | items | <0.5 | 0.5-1 | 1-2 | 2-3 | 3-4 | 4-5 | >=5 | worst item | worst (%) |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|"
+        "| class | corner | items | <0.5 | 0.5-1 | 1-2 | 2-3 | 3-4 | 4-5 | >=5 | worst item | worst (%) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"
     set errors [arc_errors $report $classes]
-    dict set errors three_state_disable [disable_errors $disables]
-    foreach class [lsort -unique [concat {*}[dict values $classes]]] {
-        if {![dict exists $errors $class]} {
-            error "the Liberty files hold $class arcs, but no checked entry of that class"
-        }
+    dict for {corner items} [disable_errors $disables $classes] {
+        dict set errors three_state_disable $corner $items
     }
-    dict for {class items} $errors {
-        set magnitudes [lmap item $items {expr {abs([lindex $item 1])}}]
-        set worst [lindex [lsort -real -decreasing -index 1 [lmap item $items {list [lindex $item 0] [expr {abs([lindex $item 1])}]}]] 0]
-        lappend lines [format "| %s | %d | %s | %s | %s |" $class [llength $items] \
-            [join [histogram $magnitudes $edges] " | "] [lindex $worst 0] [figure [lindex $worst 1] 2]]
+    foreach row [histogram_rows $classes $errors $edges] {
+        lassign $row class corner count counts worstitem worst
+        lappend lines [format "| %s | %s | %d | %s | %s | %s |" $class $corner $count \
+            [join $counts " | "] $worstitem [figure $worst 2]]
     }
     WriteLines $path $lines
 }

@@ -9,13 +9,15 @@ namespace eval ::zd::sta {
 
 # SCRIPT AND RUN
 
-proc ::zd::sta::script {design liberty slew load} {
+# SDF holds the lines of check_sdf that write or read back an SDF after the
+# constraints, and is empty for check_path.
+proc ::zd::sta::script {design liberty slew load {sdf ""}} {
     variable scriptdir
     set template [file join $scriptdir path.tcl]
     return [::zd::spice::fill_file $template [dict create \
         LIBERTY [file normalize $liberty] VERILOG [file normalize [dict get $design file]] \
         TOP [dict get $design module] INPUT [lindex [dict get $design inputs] 0] \
-        OUTPUT [lindex [dict get $design outputs] 0] SLEW $slew LOAD $load] "template '$template'"]
+        OUTPUT [lindex [dict get $design outputs] 0] SLEW $slew LOAD $load SDF $sdf] "template '$template'"]
 }
 
 proc ::zd::sta::run {script rundir} {

@@ -271,6 +271,12 @@ Every deck that `char_cell` runs on an aged netlist (arcs, leakage, three-state 
 | aged_idle_low_tt_125C_1v80 | idle_low | main job |
 | aged_clock_10hz_25pct_tt_125C_1v80 | clock_10hz_25pct | main job, and CI for inv_1, nand3_1 and ebufn_2 |
 
+## Per-arc ageing table
+
+Beside each aged Liberty file, `write_liberty` writes the ageing of every table entry as `zulu_drift__CORNER.derate.csv`. A row gives the cell, the arc (related pin, output, timing type and `when`), the table (cell_rise, cell_fall, rise_transition or fall_transition), the index point, the fresh value at the same temperature (fresh_tt_125C_1v80) and the aged minus fresh value in ps. The ratio of aged over fresh is given only where the fresh value is at least 10 ps, because slow inputs into light loads give delays near zero or below it, where a ratio has a pole (inv_4's fall is -54 ps at 1.5 ns and the smallest load in the kit). Both values are taken as the two Liberty files print them, so the fresh table plus the ageing gives the aged table to the printed digits. Comment lines above the header name the mission, each cell's engine, the run and the fresh corner, and say that the trap map is synthetic. The file ends with a line that counts its entries, so a cut file is refused. The table is computed before the Liberty file is written, and a cell without its fresh tables fails `write_liberty` with neither file written.
+
+Neither OpenSTA nor Yosys reads this table, so `check_derate` plays it back. At points off the grid in both axes, the fresh table value plus the ageing, each read by bilinear interpolation, is compared with a direct ngspice run of the aged netlist at the same point, within 5% or 2 ps, whichever is larger. The runs use the characterisation's own arc decks and read back every aged PMOS's delvto. Before any run, the check refuses a table whose arcs, tables or grid differ from the aged Liberty file's, and a fresh value that differs from the fresh Liberty file's by more than 0.001 ps. Three points an arc are drawn from seed 18, each in a drawn interval of each axis and at least a tenth of the interval from its ends. The report (`build/reports/derate_CORNER.txt`, `reports/derate.txt` from the main job) lists every point with its ageing, the played-back and simulated values and the error. CI plays back every arc of the sample on its aged corner, and the main job every arc of the six cells on the three aged corners.
+
 ## Runs and outputs
 
 Every ngspice session prints one line when it ends, for example `ngspice char_cell 12/40 fresh_tt_125C_1v80 nand3_1 B-Y_A1_C1: 64 transients, exit 0, 58.2 s`. The line gives the command (and the pass of `refine_grid`), the sessions done against those planned in the command's pool, the tag (corner, cell, and arc or step), the points that the session ran, its exit status and its seconds. A full-engine run longer than a simulated day prints a line a day from the extension (see "Integration"). A scenario run prints `scenario 3/38 ...` against the runs that `run_scenarios` planned, after every duration and CELL MISSION pair has been checked (a ten-year mission, and a duration, scenario or pair named twice, is refused before the first scenario runs), and a phase space prints `psb phase space 2/7 ...` against the spaces that the walks of the process have planned so far. Nothing on these lines enters a report.
