@@ -79,7 +79,7 @@ First review
      - derate ratio has a pole where fresh delay is near zero or negative
      - minor
      - ageing stored in ps, ratio only where the fresh delay is at least 10 ps
-     - issue for the aged library; inv_1 at 1.5 ns and 0.5 fF already has a fall delay of -6 ps
+     - ``derate-1.1`` to ``derate-1.3`` (9.99 ps has no ratio, 10 ps has one), ``derate-2.7``, ``derate-2.8`` (a ratio below 10 ps, or none from 10 ps up, is refused); ``check_derate`` in ``make check`` and ``make library``; inv_1 at 1.5 ns and 0.5 fF already has a fall delay of -6 ps
    * - 14
      - fast periodic inputs lose their duty cycle on a 1 ms base
      - minor
@@ -701,3 +701,32 @@ These were found by runs of the characteriser against its former decks (commit 6
      - none: the tables now hold the state of an input held long before its edge, and the former ones held whatever the first edge left after a window of 60 ns/pF, which no user's waveform repeats. Both pass the sign-off arcs check (``make library`` at 496f774, 1,202 items), and the path chain moved from +3.99% to +4.43% against ngspice at 25 C. The change stands beside the speed miss in ``signoff/pending`` (``ci:char_speed``), because the CI sample, on which the decks were chosen, moved by 0.077 ps at most and did not show it
      - ``reports/char_moves_others.md``; ``reports/path.txt``
 
+Review of the ageing table, the aged paths and SDF, before building them
+------------------------------------------------------------------------
+
+Rows 13, 26 and 32 of the review of the remaining scenarios, the aged libraries and MIS, with the tests and runs that stand for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 13
+     - aged over fresh has a pole where the fresh delay is near zero or negative (inv_4's fall is -54 ps at 1.5 ns and the smallest load in the kit)
+     - minor
+     - the ageing table holds aged minus fresh in ps for every entry, and the ratio only where the fresh value is at least 10 ps; the playback reads the ps column
+     - ``derate-1.1`` to ``derate-1.4``, ``derate-2.7`` to ``derate-2.9``; ``derate-4.6`` to ``derate-4.8`` (a playback that reads the ratio as ps, or the fresh table for the aged one, fails); ``check_derate`` on the CI sample in ``make check`` and on the six cells at the three aged corners in ``make library`` (``reports/derate.txt``)
+   * - 26
+     - a second route for aged delays built on ``delvto`` at the kit's subcircuit instance applies no shift
+     - serious
+     - the second simulation of the ageing table sets the inner device with ``alter @m.xdut.xmp.msky130_fd_pr__pfet_01v8[delvto]`` in a deck of the test's own, and the aged timed path reads back every aged PMOS of every instance within 0.1 mV
+     - ``derate-6.2`` (inv_1 under ``clock_10hz_25pct``, 0.2023925 ns and 6.54 fF: rise ageing +4.206 ps from the table, +4.205 ps by ``alter``, and the fall ageing under half of it); ``path-check-7.2``, ``path-aged-9.2`` (0.09 mV passes, 0.11 mV fails, naming the instance)
+   * - 32
+     - OpenSTA's ``write_sdf`` writes three digits, so path_ci at 125 C read back 0.455000 ns against 0.455746 ns over 8 arcs
+     - minor
+     - the SDF is written with ``-digits 6`` and each arc read back is compared with the library's delay within 0.01 ps; every cell arc of the path must be annotated, because OpenSTA times an arc that the SDF leaves out from the Liberty without a warning
+     - ``sdf-read-4.2`` (the same SDF rounded to three decimals fails), ``sdf-compare-2.1`` to ``sdf-compare-2.5``, ``sdf-read-4.3``, ``sdf-read-4.4`` (a wrong instance name, and CELL blocks left out with no warning, fail the annotation proof), ``sdf-hand-5.1`` (the IOPATH values of one inverter equal its cell_rise and cell_fall at the slew and load); ``check_sdf`` on the CI aged corner in ``make check`` and on the three aged corners in ``make library`` (``reports/sdf.txt``)

@@ -291,9 +291,12 @@ Numbers read from a script, a mission, a grid, a map, an axes file or a phase-sp
 
 The sign-off command reads every Liberty file, checks the logic, re-simulates delays and slews on and between grid points, compares capacitance, leakage and energy within a factor of 1.35, and computes the kit median. We add the checks it leaves to the project:
 
-- A timed path is timed in OpenSTA and simulated at transistor level at both corners. The worst path delay error must be at most 10%. CI times `designs/path_ci.v` through inv_1, nand3_1 and ebufn_2, and the main job times `designs/path_chain.v` through all six cells, with side inputs tied to non-controlling levels. The STA side is read from `report_checks -format json`. OpenSTA 3.1.0 writes those arrivals in seconds to four significant digits and without edges, so the script also lists every point of the same path from `find_timing_paths`, with its edge and its arrival in ns to six decimals, and the parser fails unless the two agree.
+- A timed path is timed in OpenSTA and simulated at transistor level on the same corner's netlists, at every corner. The worst path delay error must be at most 10%. CI times `designs/path_ci.v` through inv_1, nand3_1 and ebufn_2 at both fresh corners and its aged corner, and the main job times `designs/path_chain.v` through all six cells at all five corners, with side inputs tied to non-controlling levels. On an aged corner the deck reads back the delvto of every aged PMOS in every instance, and one more than 0.1 mV off its target fails the check. Where the fresh 125 C corner is checked with aged ones, `check_path` also writes the fresh-to-aged change of the path delay from OpenSTA and from ngspice side by side (`build/reports/path_ageing_DESIGN.txt`, appended to `reports/path.txt`). The STA side is read from `report_checks -format json`. OpenSTA 3.1.0 writes those arrivals in seconds to four significant digits and without edges, so the script also lists every point of the same path from `find_timing_paths`, with its edge and its arrival in ns to six decimals, and the parser fails unless the two agree.
 - `check_disable` compares the disable tables with a second simulation, as described above.
+- `check_derate` plays back the per-arc ageing table, as described above.
+- `check_sdf` has OpenSTA write an SDF of the path design on each aged corner with `write_sdf -digits 6 -no_timestamp`, because the default of three digits rounds every arc to 1 ps. A second OpenSTA reads the same Liberty and netlist, reads the SDF back and must print no warning or error. OpenSTA quietly times an arc that the SDF leaves out from the Liberty, so `report_annotated_delay` must list every cell arc of the path as annotated. Each arc's delay from the SDF must then equal the library's within 0.01 ps, for both input edges. The report is `build/reports/sdf_CORNER.txt` (`reports/sdf.txt` from the main job), and `reports/sdf/path_ci__aged_clock_10hz_25pct_tt_125C_1v80.sdf` is the SDF that CI writes, committed as a sample.
 - `write_arc_report` compares the discovered arcs with each namesake's Liberty (`reports/arcs.md`). Every namesake arc must have discovered arcs of the same related pin, sense and type that cover the side states its `when` allows. Our arcs outnumber the namesake's only where we split an arc by side state.
-- Yosys maps `designs/map_small.v` onto each written library, and the mapped netlist is proved equal to the RTL. ABC in Yosys 0.69 refuses a library of only an inverter and a three-input NAND, which is still what the CI sample offers it (ABC ignores the three-state buffer), so the copy that ABC reads adds a two-input view of nand3_1 (its A and B arcs, C tied high) and a buffer too slow and large to be picked. After mapping, the two-input view is put back as nand3_1 with C tied high, a buffer left in the netlist fails the check, and the proof uses only the written library's functions.
+- Yosys maps `designs/map_small.v` onto each written library, fresh and aged, and the mapped netlist is proved equal to the RTL. ABC in Yosys 0.69 refuses a library of only an inverter and a three-input NAND, which is still what the CI sample offers it (ABC ignores the three-state buffer), so the copy that ABC reads adds a two-input view of nand3_1 (its A and B arcs, C tied high) and a buffer too slow and large to be picked. After mapping, the two-input view is put back as nand3_1 with C tied high, a buffer left in the netlist fails the check, and the proof uses only the written library's functions.
 - The refinement's midpoint error is compared at one point with an independent deck (`tests/char.test`).
 - The aged minus fresh rise delay of inv_1 under `idle_low` (fastest slew, second-largest load) is compared with a fresh-netlist deck that sets the inner PMOS's delvto by `alter @m.xdut.xmp.msky130_fd_pr__pfet_01v8[delvto]`, within 1 ps (`aged-4.1`). Both gave +26.48 ps for a target of -40.93 mV.
+- The rise ageing of inv_1 under `clock_10hz_25pct` at one point of its committed grid (0.2023925 ns, 6.54 fF) is read from the ageing table and compared with the difference of two runs of a deck of the test's own, the aged one setting the inner PMOS's delvto by `alter`, within 1 ps (`derate-6.2`). The table gave +4.206 ps and the two runs +4.205 ps.
