@@ -41,6 +41,23 @@ The aged corner adds a third corner of the CI sample, so the decks were made che
 
 The two characterisation rows ran side by side on one core each, from clean clones with an empty HOME, while the main job used cores 2 to 7, so the ratio of 1.41 holds for the load of that day and the minutes do not. The aim was 1.5, and the miss stands in `signoff/pending` as `ci:char_speed`. Combinational arcs gained 1.4 to 1.8 times, disable arcs 1.1 to 1.7 times, and enable arcs nothing, because they keep their decks. The results of the two rows are compared table by table in `reports/char_moves.md`: no delay or slew moved by more than 0.077 ps, and energy tables moved by up to 2.4% of their largest value, where the static current is now taken from the operating point. The other three cells, run the same way at 25 C, are compared in `reports/char_moves_others.md`: inv_4 and mux2_1 moved by at most 0.26 ps, and aoi22_1's rise by up to 3.55 ps, because its second edge now starts from the operating point (design review, last section). The CI row at 16e08a6 is a run of a commit whose enable arcs ended their second edge early (reverted at aa175e8, see the method notes), made while the main job ran on the other six cores. The CI rows at 848deb4 and 08c0d8b are `.ci/run` on clean clones with an empty HOME under `taskset -c 0,1`. The main job used the other six cores for the first 18 minutes of the first, and the second had the machine to itself. The main-job row is `make library` on a clean clone of aa175e8 under `taskset -c 2-7`, while the two characterisation rows and the CI runs used cores 0 and 1. The clone was moved to 496f774 during its first characterisation, which changed only `flows/disable.tcl` (it now defines the mission of each aged corner it checks), so its reports name 496f774. The three aged corners added 105 sessions and about 14,600 transients to the main job, and it took 67 minutes against the aim of 45 on six cores.
 
+## Ageing table, aged paths and SDF
+
+The ageing table's playback, the path check on the aged corners, the SDF read-back and the aged mapping check were added at 55e41e6. Their steps in both runs below:
+
+| run | step | ngspice sessions | transients | other tools | step time |
+|---|---|---|---|---|---|
+| CI | path, both fresh corners and the aged one | 3 | 3 | 3 OpenSTA | 7 s |
+| CI | SDF read-back, aged corner | 0 | 0 | 2 OpenSTA | under 1 s |
+| CI | ageing-table playback, aged corner, 3 points an arc | 9 | 27 | | 17 s |
+| CI | mapping, three corners | 0 | 0 | 6 Yosys | 1 s |
+| main job | path, five corners | 5 | 5 | 5 OpenSTA | |
+| main job | SDF read-back, three aged corners | 0 | 0 | 6 OpenSTA | |
+| main job | ageing-table playback, three aged corners | 84 | 252 | | 56 s of ngspice |
+| main job | mapping, five corners | 0 | 0 | 10 Yosys | |
+
+`.ci/run` on a clean clone of 55e41e6 (cores 0 and 1, empty HOME, env -i) took 16 min 19 s: the build step 705 s (44 sessions, 6,369 transients, 535 s of ngspice), tcltest 160 s, disable 40 s and `signoff run` 47 s, with 836 passed and 0 failed and SIGNOFF OPEN (h_zero only). The tcltest suites gained `derate.test`, `sdf.test` and the aged cases of `path.test`. `make library` on a clean clone of 55e41e6 (cores 2 to 7) took 49 min 3 s with SIGNOFF PASS. Its characterisation flow ran 188 sessions and 50,604 transients (1,954 s of ngspice), the same counts as at aa175e8, in 18 minutes less, which is the load of the machine rather than the change: CI ran on cores 0 and 1 for 16 of those minutes, and a development run of the skew sweep shared cores 2 and 3 for a few.
+
 ## Full switching-trap engine
 
 One device on one core (`taskset -c 0`), each run in a process of its own so that its peak resident set is its own, from a fresh device on the project's trap map. Each run also tracks the largest shift of its last minute, as `age_cell` does. A bin update is one occupancy update of one of the 2,970 bins. Periodic waveforms are raised a cycle at a time and then step only their last minute, so their update counts do not grow with the duration, while a lumped waveform is drawn and applied run by run.
