@@ -25,6 +25,8 @@ library: nbti
 	cat $(foreach corner,$(AGED),build/reports/derate_$(corner).txt) > reports/derate.txt
 	$(ZULU) flows/disable.tcl $(CORNERS)
 	cat $(foreach corner,$(CORNERS),build/reports/disable_$(corner).txt) > reports/disable.txt
+	$(ZULU) flows/mis.tcl reports/mis.md "make library" $(CORNERS)
+	cat $(foreach corner,$(CORNERS),build/reports/mis_check_$(corner).txt) > reports/mis_check.txt
 	signoff run $(LIBRARY_CONFIG)
 	tclsh flows/signoff_report.tcl build/signoff/zulu-drift-library/report.json reports/signoff.md "make library$(if $(filter committed,$(GRIDS)), GRIDS=committed)"
 

@@ -730,3 +730,51 @@ Rows 13, 26 and 32 of the review of the remaining scenarios, the aged libraries 
      - minor
      - the SDF is written with ``-digits 6`` and each arc read back is compared with the library's delay within 0.01 ps; every cell arc of the path must be annotated, because OpenSTA times an arc that the SDF leaves out from the Liberty without a warning
      - ``sdf-read-4.2`` (the same SDF rounded to three decimals fails), ``sdf-compare-2.1`` to ``sdf-compare-2.5``, ``sdf-read-4.3``, ``sdf-read-4.4`` (a wrong instance name, and CELL blocks left out with no warning, fail the annotation proof), ``sdf-hand-5.1`` (the IOPATH values of one inverter equal its cell_rise and cell_fall at the slew and load); ``check_sdf`` on the CI aged corner in ``make check`` and on the three aged corners in ``make library`` (``reports/sdf.txt``)
+
+Review of multiple-input switching, before building it
+------------------------------------------------------
+
+Rows 9 and 27 of the reviews above, with the tests and runs that stand for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 9
+     - the skew window never closes when every delay is taken from one input: on nand3_1 at +300 ps the delay from A grows with the skew, and the delay from C is 35% off A's
+     - serious
+     - the delay is taken from the later input on the series edge and from the earlier one on the parallel edge, each against its own single-input delay, and a window that reaches an end of the sweep is reported as open there
+     - ``mis-2.1`` to ``mis-2.3`` (the later and the earlier input on either side of zero), ``mis-3.1`` to ``mis-3.3`` (window edges, a point just past and just inside 5%, open at either end); ``reports/mis.md`` from ``make library``
+   * - 27
+     - on nand3_1's series edge at the smallest load, node sa charges through XNA as a source follower after A switches, so C's delay stays under its table delay at +300 ps and the window would stay open on every corner for an NMOS effect that NBTI does not touch
+     - serious
+     - the window is judged against the sweep's own end delay on each side, and the gap from each end delay to the table delay is reported on its own
+     - ``mis-3.4`` (the window of the measured 125 C curve at 0.5 fF closes at -73.1 ps and +135.8 ps against its end delays); the end gaps in ``reports/mis.md``
+
+Findings while building multiple-input switching
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - skew tables at the smallest, middle and largest load only: the ratio read between 8.6 fF and 146 fF missed direct two-input runs by up to 9.4% on nand3_1's parallel edge (``check_mis``, seed 19, 5 of 36 entries over three corners), because the ratio bends with load
+     - serious
+     - the load axis is the cell's grid, whose loads the grid refinement chose on the single-input tables; the windows are still reported at the three loads; the same points then passed at every corner, worst -0.65%
+     - ``check_mis`` in ``make check`` and ``make library`` (``reports/mis_check.txt``)
+   * - 2
+     - a sweep left on disk from an earlier characterisation would scale tables it was not taken against
+     - minor
+     - a sweep records the single-input delays it used, and ``write_liberty`` refuses one that differs from the characterisation by more than 1 fs
+     - ``mis-check-1.4``

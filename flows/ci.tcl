@@ -36,6 +36,11 @@ write_scenario_report build/reports/scenarios_ci.md "make check"
 # CHARACTERISATION
 # The aged corner simulates the netlists that age_cell wrote above.
 char_cell $cells -corner $corners -grid committed
+
+# MULTIPLE-INPUT SWITCHING
+# The sweep is taken against each corner's single-input tables, and its skew
+# tables go into the Liberty written below.
+sweep_skew nand3_1 -pair {A C} -corner $corners
 foreach corner $corners {
     write_liberty build/lib/$corner/zulu_drift__$corner.lib -corner $corner
 }

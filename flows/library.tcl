@@ -58,6 +58,10 @@ foreach mission {balanced idle_low clock_10hz_25pct} {
 }
 char_cell $cells -corner $aged -grid committed
 
+# MULTIPLE-INPUT SWITCHING
+sweep_skew nand3_1 -pair {A C} -corner [concat $corners $aged]
+sweep_skew aoi22_1 -pair {A1 B1} -corner [concat $corners $aged]
+
 # LIBERTY
 # The CI sample is written from the same runs, so the committed samples can be
 # held to what CI builds on the committed grids.

@@ -99,6 +99,33 @@ test report-3.13 {arc classes of a written Liberty keep both types of a shared k
 } -cleanup {
     file delete $path
 } -result {fresh_tt_125C_1v80 {c/TE_B-Z@A {three_state_enable three_state_disable} c/A-Z combinational} {combinational three_state_disable three_state_enable}}
+test report-3.18 {arc classes mark a Liberty whose timing groups hold skew tables} -body {
+    set with [write_case skewed.lib {library ("zulu_drift__fresh_tt_125C_1v80") {
+    define ("zd_mis_partner", "timing", "string") ;
+    cell ("c") {
+        pin ("Y") {
+            direction : "output" ;
+            timing () {
+                related_pin : "A" ;
+                zd_mis_partner : "B" ;
+            }
+        }
+    }
+}}]
+    set without [write_case plain.lib {library ("zulu_drift__fresh_tt_025C_1v80") {
+    cell ("c") {
+        pin ("Y") {
+            direction : "output" ;
+            timing () { related_pin : "A" ; }
+        }
+    }
+}}]
+    set classes [::zd::report::arc_classes [list $with $without]]
+    list [dict get $classes fresh_tt_125C_1v80 mis] [dict get $classes fresh_tt_025C_1v80 mis] \
+        [dict get $classes fresh_tt_125C_1v80 arcs]
+} -cleanup {
+    file delete $with $without
+} -result {1 0 {c/A-Y combinational}}
 test report-3.14 {a Liberty whose library names no declared corner fails} -body {
     set path [write_case unknown.lib {library ("zulu_drift__fresh_tt_099C_1v80") {
 }}]
@@ -152,6 +179,31 @@ test report-3.17 {a disable table of a corner whose Liberty holds no disable arc
     set path [disable_case disable_fresh_tt_125C_1v80.csv "$header\nebufn when A cell_fall,delay,1.5,0.01,0.0166,0.0165,0.6061"]
     ::zd::report::disable_errors [list $path] $disable_classes
 } -returnCodes error -result "disable check table '[file join $disabledir disable_fresh_tt_125C_1v80.csv]' is of fresh_tt_125C_1v80, whose Liberty 'b.lib' holds no three_state_disable arc"
+# SKEW TABLE CHECK TABLES
+
+set mis_header arc,figure,skew_ns,load_pf,liberty_ns,simulated_ns,error_pct
+set mis_classes {
+    fresh_tt_025C_1v80 {liberty a.lib arcs {c/A-Y combinational} mis 1}
+    fresh_tt_125C_1v80 {liberty b.lib arcs {c/A-Y combinational} mis 0}
+}
+
+test report-3.19 {skew table rows read with their error, under the corner of the file name} -body {
+    set path [disable_case mis_check_fresh_tt_025C_1v80.csv "$mis_header\nnand3_1 A to Y with C,cell_rise,0.0123,0.004,0.081,0.08,1.25\nnand3_1 C to Y with A,cell_fall,-0.05,0.02,0.27,0.276,-2.1739"]
+    set errors [::zd::report::mis_errors [list $path] $mis_classes]
+    list [dict keys $errors] [lmap item [dict get $errors fresh_tt_025C_1v80] {lrange $item 0 1}]
+} -result {fresh_tt_025C_1v80 {{{nand3_1 A to Y with C cell_rise 0.0123 0.004} 1.25} {{nand3_1 C to Y with A cell_fall -0.05 0.02} -2.1739}}}
+test report-3.20 {a garbled skew table row fails} -body {
+    set path [disable_case mis_check_fresh_tt_025C_1v80.csv "$mis_header\nnand3_1 A to Y with C,cell_rise,0.0123,0.004,0.081,0.08,-"]
+    ::zd::report::mis_errors [list $path] $mis_classes
+} -returnCodes error -result {skew table check table row does not parse: 'nand3_1 A to Y with C,cell_rise,0.0123,0.004,0.081,0.08,-'}
+test report-3.21 {a skew table check of a corner whose Liberty holds no skew table fails} -body {
+    set path [disable_case mis_check_fresh_tt_125C_1v80.csv "$mis_header\nnand3_1 A to Y with C,cell_rise,0.0123,0.004,0.081,0.08,1.25"]
+    ::zd::report::mis_errors [list $path] $mis_classes
+} -returnCodes error -result "skew table check table '[file join $disabledir mis_check_fresh_tt_125C_1v80.csv]' is of fresh_tt_125C_1v80, whose Liberty 'b.lib' holds no skew table"
+test report-3.22 {a skew table check with a header only fails} -body {
+    set path [disable_case mis_check_fresh_tt_025C_1v80.csv $mis_header]
+    ::zd::report::mis_errors [list $path] $mis_classes
+} -returnCodes error -result "skew table check table '[file join $disabledir mis_check_fresh_tt_025C_1v80.csv]' holds no entry"
 test report-3.4 {a missing report fails} -body {
     ::zd::report::read_json [file join $cases no_such_report.json]
 } -returnCodes error -match glob -result {*does not exist}
@@ -208,17 +260,28 @@ test report-8.3 {a corner with a Liberty but no entries of a class that its Libe
     ::zd::report::histogram_rows $row_classes $errors {0.5 1 2 3 4 5}
 } -returnCodes error -result "Liberty 'aged.lib' holds combinational arcs, but $aged has no checked entry of that class"
 
+test report-8.6 {mis rows come after every other class} -body {
+    set classes [dict create fresh_tt_025C_1v80 {liberty fresh.lib arcs {c/A-Y combinational c/TE_B-Z three_state_disable} mis 1}]
+    set errors [dict create mis {fresh_tt_025C_1v80 {{m 1.0 0 0}}} three_state_disable {fresh_tt_025C_1v80 {{d 0.2 0 0}}} \
+                    combinational {fresh_tt_025C_1v80 {{c 0.1 0 0}}} zeta {fresh_tt_025C_1v80 {{z 0.3 0 0}}}]
+    lmap row [::zd::report::histogram_rows $classes $errors {0.5 1 2 3 4 5}] {lindex $row 0}
+} -result {combinational three_state_disable zeta mis}
+test report-8.7 {a corner whose Liberty holds skew tables but has no mis entries fails} -body {
+    set classes [dict create fresh_tt_025C_1v80 {liberty fresh.lib arcs {c/A-Y combinational} mis 1}]
+    ::zd::report::histogram_rows $classes {combinational {fresh_tt_025C_1v80 {{c 0.1 0 0}}}} {0.5 1 2 3 4 5}
+} -returnCodes error -result {Liberty 'fresh.lib' holds skew tables, but fresh_tt_025C_1v80 has no checked mis entry}
 test report-8.4 {corners are ordered fresh first in the kit's order, aged after} -body {
     ::zd::report::corner_order [list $aged fresh_tt_125C_1v80 aged_balanced_tt_125C_1v80 fresh_tt_025C_1v80]
 } -result [list fresh_tt_025C_1v80 fresh_tt_125C_1v80 aged_balanced_tt_125C_1v80 $aged]
 
-test report-8.5 {the summary has a row per class and corner, with disable entries from each corner's table} -body {
+test report-8.5 {the summary has a row per class and corner, with disable and mis entries from each corner's tables} -body {
     set dir [file join $root build tests report_summary]
     file delete -force $dir
     file mkdir [file join $dir models]
     file copy [file join $cases reference_small.csv] [file join $dir models reference.fresh_tt_025C_1v80.csv]
     set libraries {}
     set disables {}
+    set mischecks {}
     foreach corner [list $aged fresh_tt_025C_1v80] {
         set path [file join $dir zulu_drift__$corner.lib]
         set handle [open $path w]
@@ -227,7 +290,7 @@ test report-8.5 {the summary has a row per class and corner, with disable entrie
         pin (\"Z\") {
             direction : \"output\" ;
             timing () { related_pin : \"TE_B\" ; timing_type : \"three_state_disable\" ; }
-            timing () { related_pin : \"A\" ; }
+            timing () { related_pin : \"A\" ; [expr {$corner eq $aged ? "" : "zd_mis_partner : \"B\" ;"}] }
         }
     }
 }"
@@ -239,6 +302,11 @@ test report-8.5 {the summary has a row per class and corner, with disable entrie
         close $handle
         lappend disables $path
     }
+    set path [file join $dir mis_check_fresh_tt_025C_1v80.csv]
+    set handle [open $path w]
+    puts $handle "$mis_header\nc A to Z with B,cell_rise,0.012,0.004,0.081,0.08,1.25"
+    close $handle
+    lappend mischecks $path
     set handle [open [file join $dir report.json] w]
     puts $handle [string map [list AGED $aged] {{"verdict": "PASS", "figures": {"kit_median_error_fresh_tt_025C_1v80_plain_pct": 12.0},
  "checks": {"arcs": {"status": "pass", "items": [
@@ -246,7 +314,7 @@ test report-8.5 {the summary has a row per class and corner, with disable entrie
   {"name": "c/fresh_tt_025C_1v80/delay/A-Z/fall", "status": "pass", "table_ps": 99.0, "ngspice_ps": [100.0]}
  ]}}}}]
     close $handle
-    ::zd::report::signoff_summary [file join $dir report.json] [file join $dir models] $libraries $disables \
+    ::zd::report::signoff_summary [file join $dir report.json] [file join $dir models] $libraries $disables $mischecks \
         [file join $dir signoff.md] test
     set lines [split [read_text [file join $dir signoff.md]] \n]
     lrange $lines [lsearch $lines {| class *}] end-1
@@ -256,7 +324,8 @@ test report-8.5 {the summary has a row per class and corner, with disable entrie
     "| combinational | fresh_tt_025C_1v80 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | c/fresh_tt_025C_1v80/delay/A-Z/fall | 1.00 |" \
     "| combinational | $aged | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | c/$aged/delay/A-Z/fall | 3.00 |" \
     "| three_state_disable | fresh_tt_025C_1v80 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | c TE_B to Z cell_fall delay 1.5 0.01 | 0.30 |" \
-    "| three_state_disable | $aged | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | c TE_B to Z cell_fall delay 1.5 0.01 | 0.70 |"]
+    "| three_state_disable | $aged | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | c TE_B to Z cell_fall delay 1.5 0.01 | 0.70 |" \
+    "| mis | fresh_tt_025C_1v80 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | c A to Z with B cell_rise 0.012 0.004 | 1.25 |"]
 
 # KIT MEDIAN BREAKDOWN
 

@@ -265,6 +265,6 @@ test spice-6.8 {every deck template ends its control block with the end marker} 
         set close [lsearch -exact $lines .endc]
         list [file tail $path] [lindex $lines [expr {$close - 1}]]
     }
-} -result {{arc.sp {echo ZD-END}} {delvto.sp {echo ZD-END}} {disable.sp {echo ZD-END}} {discover.sp {echo ZD-END}} {leakage.sp {echo ZD-END}} {path.sp {echo ZD-END}} {tristate.sp {echo ZD-END}}}
+} -result {{arc.sp {echo ZD-END}} {delvto.sp {echo ZD-END}} {disable.sp {echo ZD-END}} {discover.sp {echo ZD-END}} {leakage.sp {echo ZD-END}} {mis.sp {echo ZD-END}} {path.sp {echo ZD-END}} {tristate.sp {echo ZD-END}}}
 
 cleanupTests

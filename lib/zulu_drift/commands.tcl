@@ -71,6 +71,15 @@ namespace eval ::zd::commands {
             }
             programs ngspice
         }
+        sweep_skew {
+            summary {sweep the arrival skew between two inputs of a characterised cell, both edges at the namesake's middle slew and three loads, one session a corner}
+            arguments {CELL cell}
+            options {
+                -pair {{{REF PARTNER}} pinpair required}
+                -corner {CORNERS corners required}
+            }
+            programs ngspice
+        }
         refine_grid {
             summary {grow each cell's committed grid where bilinear interpolation misses its midpoints}
             arguments {CELLS cells}
@@ -124,6 +133,16 @@ namespace eval ::zd::commands {
             }
             programs sta
         }
+        check_mis {
+            summary {play back the skew tables of the written Liberty, the interpolated ratio times the single-input table delay, against direct two-input ngspice runs between the sweep's skews and loads}
+            options {
+                -corner {CORNERS corners required}
+                -cells {CELLS cells {}}
+                -points {N count ::zd::mischeck::points_per_table}
+                -seed {N seed ::zd::mischeck::seed}
+            }
+            programs ngspice
+        }
         check_mapping {
             summary {map an RTL design with a written Liberty in Yosys and prove it equivalent}
             arguments {DESIGN file}
@@ -159,6 +178,11 @@ namespace eval ::zd::commands {
         write_ageing_report {
             summary {write every device's shifts from age_cell, with the missions that the engine refused}
             arguments {FILE output LABEL text}
+        }
+        write_mis_report {
+            summary {write the skew windows of every sweep, their ends against the single-input tables and how ageing moves them, with a plot of delay against skew drawn by gnuplot}
+            arguments {FILE output LABEL text}
+            programs gnuplot
         }
         run_scenarios {
             summary {run the scenario study on one device with a synthetic map (the project's by default), on both engines, and compare them at every 60 s boundary; on the project's map a drawn waveform also runs 16 chains on the full engine}
@@ -310,6 +334,11 @@ proc ::zd::commands::check_value {kind value} {
         pairs {
             if {[catch {llength $value} count] || $count == 0 || $count % 2} {
                 error "'$value' is not a list of pin and value pairs"
+            }
+        }
+        pinpair {
+            if {[catch {llength $value} count] || $count != 2} {
+                error "'$value' is not a pair of input pins"
             }
         }
         missions {
@@ -723,6 +752,12 @@ proc refine_grid {args} {
     return $history
 }
 
+proc sweep_skew {args} {
+    set values [::zd::commands::parse sweep_skew $args]
+    lassign [dict get $values pair] reference partner
+    return [::zd::mis::sweep [dict get $values cell] $reference $partner [dict get $values corner]]
+}
+
 proc write_liberty {args} {
     set values [::zd::commands::parse write_liberty $args]
     set cornername [dict get $values corner]
@@ -785,6 +820,12 @@ proc check_sdf {args} {
                 [dict get $values slew] [dict get $values load]]
 }
 
+proc check_mis {args} {
+    set values [::zd::commands::parse check_mis $args]
+    return [::zd::mischeck::check [dict get $values corner] [dict get $values cells] \
+                [dict get $values points] [dict get $values seed]]
+}
+
 proc check_mapping {args} {
     set values [::zd::commands::parse check_mapping $args]
     return [::zd::mapping::check [dict get $values design] [dict get $values liberty]]
@@ -814,6 +855,7 @@ apply {{} {
         write_trap_map_report trap_map
         write_ageing_report ageing
         write_scenario_report scenarios
+        write_mis_report mis
     } {
         proc ::$command {args} [format {
             set values [::zd::commands::parse %s $args]

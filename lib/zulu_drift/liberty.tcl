@@ -139,7 +139,7 @@ proc ::zd::liberty::mean {values} {
     return [expr {$sum / [llength $values]}]
 }
 
-proc ::zd::liberty::cell_lines {result} {
+proc ::zd::liberty::cell_lines {result {skewed {}}} {
     set cellname [dict get $result cell]
     set cell [dict get $::zd::cells $cellname]
     set discovery [dict get $::zd::discovered $cellname]
@@ -206,6 +206,7 @@ proc ::zd::liberty::cell_lines {result} {
             if {[dict get $arc when] ne ""} {
                 lappend lines "                when : \"[dict get $arc when]\" ;"
             }
+            lappend lines {*}[::zd::mischeck::group_lines $skewed $cellname $arc]
             foreach key [::zd::char::table_keys $arc] {
                 lappend lines {*}[table_lines $key $delay_template $grid [dict get $tables $key] 16]
             }
@@ -264,13 +265,15 @@ proc ::zd::liberty::write {path cornername results} {
         lappend templates [template lu_table_template del_1_7_7 "del_1_${rows}_${columns}" $rows $columns]
         lappend templates [template power_lut_template power_outputs_1 "power_outputs_${rows}_${columns}" $rows $columns]
     }
+    set skewed [::zd::mischeck::attributes $cornername $results]
     set libname "zulu_drift__$cornername"
     set lines [header_lines $libname $corner $templates]
+    lappend lines {*}[::zd::mischeck::define_lines $skewed]
     if {[dict get $corner state] eq "aged"} {
         set lines [linsert $lines 1 {*}[aged_lines $corner $results]]
     }
     foreach result $results {
-        lappend lines "" {*}[cell_lines $result]
+        lappend lines "" {*}[cell_lines $result $skewed]
     }
     lappend lines "\}"
     return [::zd::output::write $path "[join $lines \n]\n" $cornername]

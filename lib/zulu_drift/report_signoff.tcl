@@ -57,10 +57,10 @@ proc ::zd::report::read_json {path} {
 }
 
 # Timing types of the arcs of each Liberty file, by the corner that its
-# library name zulu_drift__CORNER gives: CORNER -> {liberty PATH arcs ARCS}.
-# ARCS is keyed as sign-off names an arc, CELL/RELATED-PIN with @WHEN where
-# the arc has a when. An enable and a disable arc of the same side state
-# share a key.
+# library name zulu_drift__CORNER gives: CORNER -> {liberty PATH arcs ARCS
+# mis 0|1}. ARCS is keyed as sign-off names an arc, CELL/RELATED-PIN with
+# @WHEN where the arc has a when. An enable and a disable arc of the same
+# side state share a key. mis is 1 where a timing group holds skew tables.
 proc ::zd::report::arc_classes {paths} {
     if {![llength $paths]} {
         error "no Liberty file to take the arc classes from"
@@ -76,10 +76,16 @@ proc ::zd::report::arc_classes {paths} {
             error "Liberty files '[dict get $result $corner liberty]' and '$path' are both of $corner"
         }
         set classes {}
+        set skewed 0
         foreach cell [::zd::kit::find_groups [lindex $library 3] cell] {
             foreach pin [::zd::kit::find_groups [lindex $cell 3] pin] {
                 foreach timing [::zd::kit::find_groups [lindex $pin 3] timing] {
                     set statements [lindex $timing 3]
+                    foreach statement $statements {
+                        if {[lindex $statement 0] eq "attr" && [string match zd_mis_* [lindex $statement 1]]} {
+                            set skewed 1
+                        }
+                    }
                     set type combinational
                     catch {set type [::zd::kit::attribute $statements timing_type]}
                     set when ""
@@ -94,7 +100,7 @@ proc ::zd::report::arc_classes {paths} {
                 }
             }
         }
-        dict set result $corner [dict create liberty $path arcs $classes]
+        dict set result $corner [dict create liberty $path arcs $classes mis $skewed]
     }
     return $result
 }
@@ -208,6 +214,46 @@ proc ::zd::report::disable_errors {paths classes} {
     return $result
 }
 
+# Relative errors (%) of the skew table check's entries by corner, from its
+# CSV files mis_check_CORNER.csv. The corner's Liberty must be given and
+# hold skew tables.
+proc ::zd::report::mis_errors {paths classes} {
+    set result {}
+    set tables {}
+    foreach path $paths {
+        if {![regexp {^mis_check_(.+)\.csv$} [file tail $path] -> corner] || $corner ni [::zd::kit::corner_names]} {
+            error "skew table check table '$path' names no declared corner"
+        }
+        if {[dict exists $tables $corner]} {
+            error "skew table check tables '[dict get $tables $corner]' and '$path' are both of $corner"
+        }
+        dict set tables $corner $path
+        if {![dict exists $classes $corner]} {
+            error "skew table check table '$path' is of $corner, whose Liberty is not given"
+        }
+        if {![Skewed $classes $corner]} {
+            error "skew table check table '$path' is of $corner, whose Liberty '[dict get $classes $corner liberty]' holds no skew table"
+        }
+        set items {}
+        foreach fields [ReadTable $path arc,figure,skew_ns,load_pf,liberty_ns,simulated_ns,error_pct "skew table check table"] {
+            lassign $fields arc figure skew load table simulated error
+            if {![string is double -strict $error]} {
+                error "skew table check table row does not parse: '[join $fields ,]'"
+            }
+            lappend items [list "$arc $figure $skew $load" $error $table $simulated]
+        }
+        if {![llength $items]} {
+            error "skew table check table '$path' holds no entry"
+        }
+        dict set result $corner $items
+    }
+    return $result
+}
+
+proc ::zd::report::Skewed {classes corner} {
+    return [expr {[dict exists $classes $corner mis] && [dict get $classes $corner mis]}]
+}
+
 # Declared corners of the list, fresh ones first in the kit's order and aged
 # ones after.
 proc ::zd::report::corner_order {cornernames} {
@@ -227,8 +273,9 @@ proc ::zd::report::corner_order {cornernames} {
 }
 
 # Histogram rows {class corner items counts worst-item worst-magnitude} of
-# the errors, one for each class and corner. Every class that a corner's
-# Liberty holds must have entries at that corner.
+# the errors, one for each class and corner, with the mis class last. Every
+# class that a corner's Liberty holds must have entries at that corner, and
+# so must skew tables.
 proc ::zd::report::histogram_rows {classes errors edges} {
     dict for {corner entry} $classes {
         set types [corner_types $classes $corner]
@@ -240,9 +287,12 @@ proc ::zd::report::histogram_rows {classes errors edges} {
                 error "Liberty '[dict get $entry liberty]' holds $class arcs, but $corner has no checked entry of that class"
             }
         }
+        if {[Skewed $classes $corner] && ![dict exists $errors mis $corner]} {
+            error "Liberty '[dict get $entry liberty]' holds skew tables, but $corner has no checked mis entry"
+        }
     }
     set order {}
-    foreach class [concat {combinational three_state_enable three_state_disable} [lsort [dict keys $errors]]] {
+    foreach class [concat {combinational three_state_enable three_state_disable} [lsort [dict keys [dict remove $errors mis]]] mis] {
         if {[dict exists $errors $class] && $class ni $order} {
             lappend order $class
         }
@@ -280,7 +330,7 @@ proc ::zd::report::reference_errors {path} {
     return $result
 }
 
-proc ::zd::report::signoff_summary {jsonpath referencedir libraries disables path command} {
+proc ::zd::report::signoff_summary {jsonpath referencedir libraries disables mischecks path command} {
     set report [read_json $jsonpath]
     set classes [arc_classes $libraries]
     set lines [list "# Sign-off summary" "" \
@@ -322,6 +372,7 @@ proc ::zd::report::signoff_summary {jsonpath referencedir libraries disables pat
     lappend lines "" "## Error histogram per arc class and corner" "" \
         "Combinational and three_state_enable entries are the delay and slew items of sign-off's arcs check, on grid points, between them and at bends, against its own ngspice runs." \
         "Sign-off does not simulate three_state_disable arcs, so their entries come from the project's disable check (reports/disable.txt), on grid points and between them." \
+        "The mis entries come from the project's skew table check (reports/mis_check.txt), which compares the interpolated ratio times the single-input table delay with two-input ngspice runs off the grid in skew and load." \
         "Each class has a row for every corner whose Liberty holds it, fresh corners first and aged corners after." \
         "Errors are in percent of the ngspice value." "" \
         "| class | corner | items | <0.5 | 0.5-1 | 1-2 | 2-3 | 3-4 | 4-5 | >=5 | worst item | worst (%) |" \
@@ -329,6 +380,9 @@ proc ::zd::report::signoff_summary {jsonpath referencedir libraries disables pat
     set errors [arc_errors $report $classes]
     dict for {corner items} [disable_errors $disables $classes] {
         dict set errors three_state_disable $corner $items
+    }
+    dict for {corner items} [mis_errors $mischecks $classes] {
+        dict set errors mis $corner $items
     }
     foreach row [histogram_rows $classes $errors $edges] {
         lassign $row class corner count counts worstitem worst

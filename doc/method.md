@@ -277,6 +277,35 @@ Beside each aged Liberty file, `write_liberty` writes the ageing of every table 
 
 Neither OpenSTA nor Yosys reads this table, so `check_derate` plays it back. At points off the grid in both axes, the fresh table value plus the ageing, each read by bilinear interpolation, is compared with a direct ngspice run of the aged netlist at the same point, within 5% or 2 ps, whichever is larger. The runs use the characterisation's own arc decks and read back every aged PMOS's delvto. Before any run, the check refuses a table whose arcs, tables or grid differ from the aged Liberty file's, and a fresh value that differs from the fresh Liberty file's by more than 0.001 ps. Three points an arc are drawn from seed 18, each in a drawn interval of each axis and at least a tenth of the interval from its ends. The report (`build/reports/derate_CORNER.txt`, `reports/derate.txt` from the main job) lists every point with its ageing, the played-back and simulated values and the error. CI plays back every arc of the sample on its aged corner, and the main job every arc of the six cells on the three aged corners.
 
+## Multiple-input switching
+
+`sweep_skew CELL -pair {REF PARTNER} -corner CORNERS` moves the 50% crossing of one input of a pair (the partner) against the other (the reference), with the remaining inputs at the levels that let both switch the output. Skew is the partner's crossing minus the reference's, so a positive skew means that the partner arrives later. The side levels are read from the discovered truth table: under them the pair must form a two-input gate whose output changes only with both inputs high or only with both low, and exactly one side state may do so. A pin the cell lacks, a pin named twice, a three-state output and side inputs that cannot be held non-controlling are refused before any run.
+
+| cell | reference | partner | side inputs | series edge | parallel edge |
+|---|---|---|---|---|---|
+| nand3_1 | A | C | B high | Y fall (A and C rise) | Y rise (A and C fall) |
+| aoi22_1 | A1 | B1 | A2 and B2 high | Y rise (A1 and B1 fall) | Y fall (A1 and B1 rise) |
+
+The sweep covers -300 ps to +300 ps every 20 ps and every 5 ps within 50 ps of zero (47 skews), at the namesake's middle slew (0.122474 ns) and at every load of the cell's grid. Both inputs ramp at that slew, and both output edges are taken in one transient, first with both inputs rising and then with both falling. One ngspice session covers a cell at one corner. On the series edge the output moves only once both inputs have switched, so its delay is taken from the later input. On the parallel edge it moves on the first, so its delay is taken from the earlier one. Each delay is compared with the single-input delay of the input it is measured from, read from the same corner's tables at the same slew and load, with the other input of the pair at its holding level. A sweep needs the corner's characterisation, and on an aged corner its deck reads back every aged PMOS's delvto.
+
+The skew window is the range of skew over which the delay differs by more than 5% from the delay at the sweep's own end on the same side (-300 ps or +300 ps). Its edges are interpolated linearly to the 5% crossing. A window whose outermost differing point lies next to an end is reported as open at that end. The window is not judged against the table delay, because an internal node keeps a history. On nand3_1's series edge at the smallest load, node sa charges through XNA as a source follower after A has switched, so C's delay at +300 ps is 7.5% under its table delay at 125 C (`reports/mis.md`). The gap from each end delay to the table delay is reported as a figure of its own. `write_mis_report` writes the windows at the smallest, middle and largest load of each corner, how ageing moves each edge and the width against the fresh corner at the same temperature, and a plot of delay against skew at the middle load drawn by gnuplot (`reports/mis.gp`).
+
+The skew tables go into the Liberty file of their corner as user-defined timing attributes, declared with `define()` in the library header. The timing group from each input P of the pair, with the partner Q at its holding level, carries:
+
+| attribute | value |
+|---|---|
+| `zd_mis_partner` | Q |
+| `zd_mis_slew` | slew of both inputs (ns) |
+| `zd_mis_loads` | load index (pF) |
+| `zd_mis_EDGE_kind` | series or parallel, for output edge EDGE (rise, fall) |
+| `zd_mis_EDGE_skews` | skew index (ns), Q's crossing less P's |
+| `zd_mis_EDGE_ratios` | delay from P over P's own cell_EDGE delay, rows by skew, values by load |
+| `zd_mis_EDGE_scaled_pin` | P, the input whose delay the ratio scales |
+
+On the series edge P's table covers skews up to zero, where P is the later input, and on the parallel edge skews from zero up, where P is the earlier one. OpenSTA and Yosys read these attributes without a warning and use none of them for timing. `check_mis` therefore plays them back. At points drawn from seed 19, three a table, with a skew between two sweep skews and a load between two table loads, each at least a tenth of the interval from its ends, the ratio read by bilinear interpolation times P's table delay at that slew and load is compared with a direct two-input ngspice run, within 5% or 2 ps. The report (`build/reports/mis_check_CORNER.txt`, `reports/mis_check.txt` from the main job) lists every point. The entries join the error histogram of `reports/signoff.md` as the class `mis`.
+
+The tables first held only the smallest, middle and largest load. There the ratio read between 8.6 fF and 146 fF missed the direct runs by up to 9.4% on nand3_1's parallel edge at 25 C (12 entries a corner, 5 misses over three corners, seed 19), because the ratio bends with load. The load axis was then set to the cell's grid, whose loads the grid refinement chose on the single-input tables, and the same points were run again.
+
 ## Runs and outputs
 
 Every ngspice session prints one line when it ends, for example `ngspice char_cell 12/40 fresh_tt_125C_1v80 nand3_1 B-Y_A1_C1: 64 transients, exit 0, 58.2 s`. The line gives the command (and the pass of `refine_grid`), the sessions done against those planned in the command's pool, the tag (corner, cell, and arc or step), the points that the session ran, its exit status and its seconds. A full-engine run longer than a simulated day prints a line a day from the extension (see "Integration"). A scenario run prints `scenario 3/38 ...` against the runs that `run_scenarios` planned, after every duration and CELL MISSION pair has been checked (a ten-year mission, and a duration, scenario or pair named twice, is refused before the first scenario runs), and a phase space prints `psb phase space 2/7 ...` against the spaces that the walks of the process have planned so far. Nothing on these lines enters a report.
@@ -294,6 +323,7 @@ The sign-off command reads every Liberty file, checks the logic, re-simulates de
 - A timed path is timed in OpenSTA and simulated at transistor level on the same corner's netlists, at every corner. The worst path delay error must be at most 10%. CI times `designs/path_ci.v` through inv_1, nand3_1 and ebufn_2 at both fresh corners and its aged corner, and the main job times `designs/path_chain.v` through all six cells at all five corners, with side inputs tied to non-controlling levels. On an aged corner the deck reads back the delvto of every aged PMOS in every instance, and one more than 0.1 mV off its target fails the check. Where the fresh 125 C corner is checked with aged ones, `check_path` also writes the fresh-to-aged change of the path delay from OpenSTA and from ngspice side by side (`build/reports/path_ageing_DESIGN.txt`, appended to `reports/path.txt`). The STA side is read from `report_checks -format json`. OpenSTA 3.1.0 writes those arrivals in seconds to four significant digits and without edges, so the script also lists every point of the same path from `find_timing_paths`, with its edge and its arrival in ns to six decimals, and the parser fails unless the two agree.
 - `check_disable` compares the disable tables with a second simulation, as described above.
 - `check_derate` plays back the per-arc ageing table, as described above.
+- `check_mis` plays back the skew tables, as described above. The sweep deck's delays of nand3_1 at +40 ps and 8.6 fF are compared with a deck of the test's own whose two input sources are written out, within 0.5 ps (`mis-5.1`: 130.212 ps against 130.214 ps on the series edge, 77.624 ps against 77.629 ps on the parallel edge, and 139.513 ps at -40 ps).
 - `check_sdf` has OpenSTA write an SDF of the path design on each aged corner with `write_sdf -digits 6 -no_timestamp`, because the default of three digits rounds every arc to 1 ps. A second OpenSTA reads the same Liberty and netlist, reads the SDF back and must print no warning or error. OpenSTA quietly times an arc that the SDF leaves out from the Liberty, so `report_annotated_delay` must list every cell arc of the path as annotated. Each arc's delay from the SDF must then equal the library's within 0.01 ps, for both input edges. The report is `build/reports/sdf_CORNER.txt` (`reports/sdf.txt` from the main job), and `reports/sdf/path_ci__aged_clock_10hz_25pct_tt_125C_1v80.sdf` is the SDF that CI writes, committed as a sample.
 - `write_arc_report` compares the discovered arcs with each namesake's Liberty (`reports/arcs.md`). Every namesake arc must have discovered arcs of the same related pin, sense and type that cover the side states its `when` allows. Our arcs outnumber the namesake's only where we split an arc by side state.
 - Yosys maps `designs/map_small.v` onto each written library, fresh and aged, and the mapped netlist is proved equal to the RTL. ABC in Yosys 0.69 refuses a library of only an inverter and a three-input NAND, which is still what the CI sample offers it (ABC ignores the three-state buffer), so the copy that ABC reads adds a two-input view of nand3_1 (its A and B arcs, C tied high) and a buffer too slow and large to be picked. After mapping, the two-input view is put back as nand3_1 with C tied high, a buffer left in the netlist fails the check, and the proof uses only the written library's functions.
