@@ -271,3 +271,18 @@ proc ::zd::aged::check_readback {blocks targets} {
         }
     }
 }
+
+# Blocks of a session's output, failed where ngspice aborted a transient or
+# where an aged PMOS reads back off its target (TARGETS is empty on a fresh
+# corner).
+proc ::zd::aged::session_blocks {results tag targets} {
+    set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag 1]]
+    if {[llength [::zd::spice::aborted $blocks]]} {
+        error "ngspice aborted the transients [join [::zd::spice::aborted $blocks] {, }]"
+    }
+    if {[llength $targets]} {
+        check_readback $blocks $targets
+    }
+    return $blocks
+}
+

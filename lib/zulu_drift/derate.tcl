@@ -326,46 +326,14 @@ proc ::zd::derate::Finite {value} {
 proc ::zd::derate::worst {entries} {
     variable bound
     variable floor
-    set result {}
-    set most -Inf
-    foreach entry $entries {
-        set difference [dict get $entry difference]
-        set simulated [dict get $entry simulated]
-        if {![Finite $difference] || ![Finite $simulated]} {
-            error "derate entry '$difference' against '$simulated' is not a number"
-        }
-        set share [expr {abs($difference) / max($bound * abs($simulated), $floor)}]
-        if {$share > $most} {
-            set most $share
-            set result [dict replace $entry share $share]
-        }
-    }
-    if {$result eq ""} {
-        error "no derate entries to compare"
-    }
-    return $result
+    return [::zd::table::furthest $entries $bound $floor derate]
 }
 
-# Points off the grid, COUNT per arc: a seeded interval of each axis and a
-# seeded place in it, clear of both its ends.
+# Points off the grid, COUNT per arc, clear of the grid by a tenth of an
+# interval.
 proc ::zd::derate::draw_points {slews loads count key start} {
     variable margin
-    set points {}
-    set index $start
-    for {set number 0} {$number < $count} {incr number} {
-        set point {}
-        foreach axis [list $slews $loads] {
-            set intervals [expr {[llength $axis] - 1}]
-            set interval [expr {min($intervals - 1, int([::zd::waveform::uniform $key $index] * $intervals))}]
-            set share [expr {$margin + (1.0 - 2.0 * $margin) * [::zd::waveform::uniform $key [expr {$index + 1}]]}]
-            incr index 2
-            set low [lindex $axis $interval]
-            set high [lindex $axis [expr {$interval + 1}]]
-            lappend point [format %.6g [expr {$low + $share * ($high - $low)}]]
-        }
-        lappend points $point
-    }
-    return [list $points $index]
+    return [::zd::table::draw_points $slews $loads $count $key $start $margin]
 }
 
 # CHECK
@@ -429,11 +397,7 @@ proc ::zd::derate::check {cornernames count seed} {
         lassign $item arckey cell arc targets tablesof
         set corner [::zd::kit::corner $cornername]
         if {[catch {
-            set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag 1]]
-            if {[llength [::zd::spice::aborted $blocks]]} {
-                error "ngspice aborted the transients [join [::zd::spice::aborted $blocks] {, }]"
-            }
-            ::zd::aged::check_readback $blocks $targets
+            set blocks [::zd::aged::session_blocks $results $tag $targets]
             set figures [::zd::char::arc_figures $blocks $arc $corner $points]
         } message]} {
             lappend failures "$tag: $message"

@@ -326,13 +326,7 @@ proc ::zd::mis::sweep {cellname reference partner cornernames} {
         lassign $input tag slew loads single points targets
         set corner [::zd::kit::corner $cornername]
         if {[catch {
-            set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag 1]]
-            if {[llength [::zd::spice::aborted $blocks]]} {
-                error "ngspice aborted the transients [join [::zd::spice::aborted $blocks] {, }]"
-            }
-            if {[llength $targets]} {
-                ::zd::aged::check_readback $blocks $targets
-            }
+            set blocks [::zd::aged::session_blocks $results $tag $targets]
             set figures [figures $blocks $plan $corner $slew $points]
         } message]} {
             lappend failures "$tag: $message"

@@ -352,41 +352,14 @@ proc ::zd::mischeck::compare {predicted simulated} {
 proc ::zd::mischeck::worst {entries} {
     variable bound
     variable floor
-    set result {}
-    set most -1.0
-    foreach entry $entries {
-        set share [expr {abs([dict get $entry difference]) / max($bound * [dict get $entry simulated], $floor)}]
-        if {$share > $most} {
-            set most $share
-            set result [dict replace $entry share $share]
-        }
-    }
-    if {$result eq ""} {
-        error "no skew table entries to compare"
-    }
-    return $result
+    return [::zd::table::furthest $entries $bound $floor "skew table"]
 }
 
-# COUNT points {skew load} off both axes of a table: a seeded interval of
-# each axis and a seeded place in it, clear of both its ends by the margin.
+# COUNT points {skew load} off both axes of a table, clear of every grid
+# point by the margin.
 proc ::zd::mischeck::draw_points {skews loads count key start} {
     variable margin
-    set points {}
-    set index $start
-    for {set number 0} {$number < $count} {incr number} {
-        set point {}
-        foreach axis [list $skews $loads] {
-            set intervals [expr {[llength $axis] - 1}]
-            set interval [expr {min($intervals - 1, int([::zd::waveform::uniform $key $index] * $intervals))}]
-            set share [expr {$margin + (1.0 - 2.0 * $margin) * [::zd::waveform::uniform $key [expr {$index + 1}]]}]
-            incr index 2
-            set low [lindex $axis $interval]
-            set high [lindex $axis [expr {$interval + 1}]]
-            lappend point [format %.6g [expr {$low + $share * ($high - $low)}]]
-        }
-        lappend points $point
-    }
-    return [list $points $index]
+    return [::zd::table::draw_points $skews $loads $count $key $start $margin]
 }
 
 # CHECK
@@ -524,13 +497,7 @@ proc ::zd::mischeck::check {cornernames cellnames count seed} {
         lassign $session cornername tag cellname targets group plan points expected
         set corner [::zd::kit::corner $cornername]
         if {[catch {
-            set blocks [::zd::spice::blocks [::zd::spice::output_of $results $tag 1]]
-            if {[llength [::zd::spice::aborted $blocks]]} {
-                error "ngspice aborted the transients [join [::zd::spice::aborted $blocks] {, }]"
-            }
-            if {[llength $targets]} {
-                ::zd::aged::check_readback $blocks $targets
-            }
+            set blocks [::zd::aged::session_blocks $results $tag $targets]
             set records [::zd::mis::figures $blocks $plan $corner [dict get $group slew] $points]
             set compared {}
             foreach record $records item $expected {

@@ -470,8 +470,8 @@ proc ::zd::path::within {error bound} {
 
 # CHECK
 
-proc ::zd::path::check {verilog cornernames slew load} {
-    variable bound
+# OpenSTA, a positive slew and load and at least one corner, ahead of any run.
+proc ::zd::path::require_inputs {command cornernames slew load} {
     set program $::zd::sta::program
     if {[auto_execok $program] eq ""} {
         error "OpenSTA ('$program') is not on PATH"
@@ -482,8 +482,13 @@ proc ::zd::path::check {verilog cornernames slew load} {
         }
     }
     if {![llength $cornernames]} {
-        error "check_path needs at least one corner"
+        error "$command needs at least one corner"
     }
+}
+
+proc ::zd::path::check {verilog cornernames slew load} {
+    variable bound
+    require_inputs check_path $cornernames $slew $load
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }

@@ -243,18 +243,7 @@ proc ::zd::sdf::within {difference} {
 
 proc ::zd::sdf::check {verilog cornernames slew load} {
     variable tolerance
-    set program $::zd::sta::program
-    if {[auto_execok $program] eq ""} {
-        error "OpenSTA ('$program') is not on PATH"
-    }
-    foreach {label value} [list slew $slew load $load] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$label must be a positive number, not '$value'"
-        }
-    }
-    if {![llength $cornernames]} {
-        error "check_sdf needs at least one corner"
-    }
+    ::zd::path::require_inputs check_sdf $cornernames $slew $load
     foreach cornername $cornernames {
         file delete -force [report_file $cornername]
     }

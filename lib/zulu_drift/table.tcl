@@ -128,3 +128,55 @@ proc ::zd::table::refine_axis {axis candidates {limit {}}} {
     }
     return [lsort -real $result]
 }
+
+# PLAYBACK
+
+# COUNT points off both axes of a table, from draw START of the seeded
+# stream KEY: a drawn interval of each axis and a drawn place in it, clear of
+# both its ends by MARGIN of the interval. Returns the points and the next
+# draw.
+proc ::zd::table::draw_points {xs ys count key start margin} {
+    set points {}
+    set index $start
+    for {set number 0} {$number < $count} {incr number} {
+        set point {}
+        foreach axis [list $xs $ys] {
+            set intervals [expr {[llength $axis] - 1}]
+            set interval [expr {min($intervals - 1, int([::zd::waveform::uniform $key $index] * $intervals))}]
+            set share [expr {$margin + (1.0 - 2.0 * $margin) * [::zd::waveform::uniform $key [expr {$index + 1}]]}]
+            incr index 2
+            set low [lindex $axis $interval]
+            set high [lindex $axis [expr {$interval + 1}]]
+            lappend point [format %.6g [expr {$low + $share * ($high - $low)}]]
+        }
+        lappend points $point
+    }
+    return [list $points $index]
+}
+
+# The entry whose difference from its simulated value lies furthest beyond
+# BOUND of that value or FLOOR, whichever is larger, with that share. WHAT
+# names the entries in an error.
+proc ::zd::table::furthest {entries bound floor what} {
+    set result {}
+    set most -Inf
+    foreach entry $entries {
+        set difference [dict get $entry difference]
+        set simulated [dict get $entry simulated]
+        foreach value [list $difference $simulated] {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+                error "$what entry '$difference' against '$simulated' is not a number"
+            }
+        }
+        set share [expr {abs($difference) / max($bound * abs($simulated), $floor)}]
+        if {$share > $most} {
+            set most $share
+            set result [dict replace $entry share $share]
+        }
+    }
+    if {$result eq ""} {
+        error "no $what entries to compare"
+    }
+    return $result
+}
+
