@@ -58,6 +58,17 @@ The ageing table's playback, the path check on the aged corners, the SDF read-ba
 
 `.ci/run` on a clean clone of 55e41e6 (cores 0 and 1, empty HOME, env -i) took 16 min 19 s: the build step 705 s (44 sessions, 6,369 transients, 535 s of ngspice), tcltest 160 s, disable 40 s and `signoff run` 47 s, with 836 passed and 0 failed and SIGNOFF OPEN (h_zero only). The tcltest suites gained `derate.test`, `sdf.test` and the aged cases of `path.test`. `make library` on a clean clone of 55e41e6 (cores 2 to 7) took 49 min 3 s with SIGNOFF PASS. Its characterisation flow ran 188 sessions and 50,604 transients (1,954 s of ngspice), the same counts as at aa175e8, in 18 minutes less, which is the load of the machine rather than the change: CI ran on cores 0 and 1 for 16 of those minutes, and a development run of the skew sweep shared cores 2 and 3 for a few.
 
+## Multiple-input switching
+
+The skew sweep, its Liberty tables and their playback were added at 0a36e21 (and c0358ce before it was rebased). A sweep is one session a cell and corner of 47 skews by every load of the grid, 611 transients on nand3_1 and on aoi22_1, about 46 s to 53 s each on one core.
+
+| run | commit | what the sweep adds | ngspice sessions | transients | whole run |
+|---|---|---|---|---|---|
+| CI | c0358ce | nand3_1 at three corners in the build, then `check_mis` (12 points a corner) after discovering nand3_1 again | 3 + 7 | 1,833 + 36 | 17 min 21 s for all of `.ci/run`: build 747 s (47 sessions, 8,202 transients, 587 s of ngspice), tcltest 170 s, skew-table step 13 s, sign-off 55 s with the skew-sign fault; 915 passed and 0 failed, SIGNOFF OPEN (h_zero only) |
+| main job | aa4f888 | nand3_1 and aoi22_1 at five corners, then `check_mis` (24 points a corner) | 10 + 22 | 6,110 + 120 | 51 min 28 s for all of `make library`, SIGNOFF PASS; the characterisation flow ran 198 sessions and 56,714 transients (1,652 s of ngspice) |
+
+The CI row ran on cores 0 and 1 while the main job of 55e41e6 used cores 2 to 7, and the main-job row on cores 2 to 7 while CI and the engine comparison used cores 0 and 1. Against 55e41e6, CI's build step grew by 42 s and the whole run by about a minute.
+
 ## Full switching-trap engine
 
 One device on one core (`taskset -c 0`), each run in a process of its own so that its peak resident set is its own, from a fresh device on the project's trap map. Each run also tracks the largest shift of its last minute, as `age_cell` does. A bin update is one occupancy update of one of the 2,970 bins. Periodic waveforms are raised a cycle at a time and then step only their last minute, so their update counts do not grow with the duration, while a lumped waveform is drawn and applied run by run.
