@@ -27,6 +27,7 @@ library: nbti
 	cat $(foreach corner,$(CORNERS),build/reports/disable_$(corner).txt) > reports/disable.txt
 	$(ZULU) flows/mis.tcl reports/mis.md "make library" $(CORNERS)
 	cat $(foreach corner,$(CORNERS),build/reports/mis_check_$(corner).txt) > reports/mis_check.txt
+	$(ZULU) flows/engines.tcl reports/engines.md "make library" "clock_mixed balanced_1d" inv_1 inv_4 nand3_1 aoi22_1 mux2_1 ebufn_2
 	signoff run $(LIBRARY_CONFIG)
 	tclsh flows/signoff_report.tcl build/signoff/zulu-drift-library/report.json reports/signoff.md "make library$(if $(filter committed,$(GRIDS)), GRIDS=committed)"
 

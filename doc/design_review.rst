@@ -778,3 +778,58 @@ Findings while building multiple-input switching
      - minor
      - a sweep records the single-input delays it used, and ``write_liberty`` refuses one that differs from the characterisation by more than 1 fs
      - ``mis-check-1.4``
+
+Review of the cell-level comparison of the engines, before building it
+----------------------------------------------------------------------
+
+Rows 44 to 51 of the review of the cell-level comparison, with the tests and runs that stand for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 44
+     - ebufn_2 cannot be compared under ``clock_10hz_25pct``, because FST refuses its floating output's lumped ten-year waveform
+     - serious
+     - the comparison runs ``clock_mixed`` with float_high 1, and the refusal under ``clock_10hz_25pct`` stands and is stated
+     - ``engines-1.3`` (the refusal names mission, cell and devices before any run); ``fst_pool-3.3``, ``fst_pool-3.4`` (both engines accept both missions on all six cells); ebufn_2 rows of ``reports/engines.md``
+   * - 45
+     - a perfect PSB would read as unresolved, because the 0.1 mV read-back of the library cannot resolve a 0.04 mV difference
+     - serious
+     - study netlists read back within 0.001 mV; r is the change of d with the step halved; pass, miss and unresolved by \|d\| and r against the target
+     - ``engines-1.2`` (0.0009 mV off passes, 0.0011 mV fails); ``report-engines-1.1`` to ``report-engines-1.4`` (each verdict just inside and just past its edge); counts in ``reports/engines.md``
+   * - 46
+     - the main-job aim could not be met by the plan's own counts
+     - serious
+     - the comparison runs nine points an arc, every device under test in one circuit, one session an arc
+     - benchmark report rows of the comparison
+   * - 47
+     - entries that ageing speeds up were never judged
+     - minor
+     - judged where the magnitude of FST's ageing is at least 0.5 ps
+     - ``report-engines-2.1`` to ``report-engines-2.3`` (0.49 ps not judged, 0.5 ps judged, -0.6 ps judged by its magnitude)
+   * - 48
+     - a delay target looser than the transient target it carries
+     - minor
+     - 5% times the smallest transient share among the cell's aged devices
+     - ``report-engines-3.1`` to ``report-engines-3.3``; target column of ``reports/engines.md``
+   * - 49
+     - the clock mission ages every stack device alike
+     - minor
+     - ``clock_mixed`` puts C, B1, S and TE_B at 1 Hz and 50%
+     - ``fst_pool-4.1``; nand3_1's XPC under ``clock_mixed`` (32.66 mV on FST against 36.45 mV for XPA and XPB); MIS rows of ``reports/engines.md``
+   * - 50
+     - one chain's draw judged at the cell
+     - minor
+     - FST's spread among devices of equal stress statistics, times the entry's sensitivities, is part of r under a lumped mission
+     - ``report-engines-4.1`` to ``report-engines-4.4``; r column of ``reports/engines.md``
+   * - 51
+     - the CI part of the comparison was not counted
+     - minor
+     - CI compares inv_1 under ``clock_mixed``, 18 transients in one session
+     - benchmark report CI row; ``engines-2.1`` (d +0.3230 ps against the first-order +0.3235 ps)

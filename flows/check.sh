@@ -26,6 +26,7 @@ step sdf bin/zulu-drift flows/sdf.tcl designs/path_ci.v $aged
 step derate bin/zulu-drift flows/derate.tcl $aged
 step disable bin/zulu-drift flows/disable.tcl fresh_tt_025C_1v80 fresh_tt_125C_1v80 $aged
 step mis bin/zulu-drift flows/mis.tcl build/reports/mis_ci.md "make check" fresh_tt_025C_1v80 fresh_tt_125C_1v80 $aged
+step engines bin/zulu-drift flows/engines.tcl build/reports/engines_ci.md "make check" clock_mixed inv_1
 step mapping bin/zulu-drift flows/map.tcl fresh_tt_025C_1v80 fresh_tt_125C_1v80 $aged
 step signoff sh -c 'signoff run signoff/zulu-drift.toml > build/check/signoff.txt 2>&1; status=$?; cat build/check/signoff.txt; exit $status'
 tclsh flows/summary.tcl "$summary" build/check/tcltest.txt

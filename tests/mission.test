@@ -274,6 +274,11 @@ test mission-3.1 {a pin that the cell lacks is refused when applied} -body {
     applied {-duration 1h -temperature 125 -probability {B 0.5} -default_probability 0.5}
 } -returnCodes error -result {mission test names pin B, which is not an input of cellx (inputs: A)}
 
+test mission-3.1b {a mission with a frequency for every input leaves out the pins a cell lacks} -body {
+    set applied [applied {-duration 1h -temperature 125 -frequency {* 10 C 1} -duty {* 0.25 C 0.5}}]
+    list [dict keys [dict get $applied sources]] [dict get $applied sources A frequency] [dict get $applied sources A duty]
+} -result {A 10.0 0.25}
+
 test mission-3.2 {an input with neither probability nor frequency is refused when applied} -body {
     applied {-duration 1h -temperature 125 -probability {A 0.5}} {A B}
 } -returnCodes error -result {mission test gives input B of cellx neither a probability nor a frequency, and has no default probability}

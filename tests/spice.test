@@ -165,6 +165,42 @@ test spice-3.4 {a progress line gives transients and operating points, and says 
         [::zd::spice::progress_line {tag {x y z}} 1 0.04]
 } -result {{ngspice char_cell 7/9 fresh_tt_025C_1v80 inv_1 A-Y: 64 transients, 1 operating point, exit 0, 28.9 s} {ngspice char_cell 8/9 fresh_tt_025C_1v80 inv_1 leakage: no points counted, exit 0, 6.0 s} {ngspice char_cell 9/9 x y z: no points counted, exit 1, 0.0 s}}
 
+test spice-3.5 {a command job runs beside a deck in its own folder with its files, and is counted apart from the sessions} -setup {
+    set dir [use_test_build $root spice_command]
+    set before [::zd::spice::counts]
+    set jobs [::zd::spice::command_counts]
+    set before_jobs [expr {[dict exists $jobs fst] ? [dict get $jobs fst jobs] : 0}]
+} -body {
+    set mixed [::zd::spice::run_jobs [list \
+        [dict create tag deck dir [file join $dir deck] deck $good_deck ops 1] \
+        [dict create tag "inv_1 XMP" dir [file join $dir command] command [list [info nameofexecutable] where.tcl] \
+             files {where.tcl {puts [file tail [pwd]]}} program fst summary "periodic waveform"]]]
+    set after [::zd::spice::counts]
+    list [dict get $mixed "inv_1 XMP" status] [dict get $mixed "inv_1 XMP" output] \
+        [file isfile [file join $dir command run.log]] [file exists [file join $dir command deck.sp]] \
+        [expr {[dict get $after sessions] - [dict get $before sessions]}] \
+        [expr {[dict get $after operating_points] - [dict get $before operating_points]}] \
+        [expr {[dict get [::zd::spice::command_counts] fst jobs] - $before_jobs}]
+} -result [list 0 "command\n" 1 0 1 1 1]
+
+test spice-3.6 {a command job's progress line names its program, stage, count, tag and summary} -setup {
+    set dir [use_test_build $root spice_command_progress]
+} -body {
+    ::zd::spice::run_jobs [list [dict create tag "nand3_1 XPA balanced_1h" dir [file join $dir failing] \
+        command [list [info nameofexecutable] fails.tcl] files {fails.tcl {exit 4}} program fst summary "lumped waveform"]] age_pool
+    return
+} -match regexp -output {^fst age_pool 1/1 nand3_1 XPA balanced_1h: lumped waveform, exit 4, [0-9]+\.[0-9] s
+$}
+
+test spice-3.7 {a command job without a program is refused before any job starts} -setup {
+    set dir [use_test_build $root spice_command_refused]
+} -body {
+    list [catch {::zd::spice::run_jobs [list \
+        [dict create tag deck dir [file join $dir deck] deck $good_deck ops 1] \
+        [dict create tag lost dir [file join $dir lost] command {true}]]} message] $message \
+        [file exists [file join $dir deck]]
+} -result {1 {a command job (true) has no program} 0}
+
 test spice-3.2 {failed deck reports its log} -body {
     ::zd::spice::output_of $results broken
 } -returnCodes error -match glob -result {ngspice failed for 'broken' (exit 1), see *broken*run.log}
@@ -265,6 +301,6 @@ test spice-6.8 {every deck template ends its control block with the end marker} 
         set close [lsearch -exact $lines .endc]
         list [file tail $path] [lindex $lines [expr {$close - 1}]]
     }
-} -result {{arc.sp {echo ZD-END}} {delvto.sp {echo ZD-END}} {disable.sp {echo ZD-END}} {discover.sp {echo ZD-END}} {leakage.sp {echo ZD-END}} {mis.sp {echo ZD-END}} {path.sp {echo ZD-END}} {tristate.sp {echo ZD-END}}}
+} -result {{arc.sp {echo ZD-END}} {delvto.sp {echo ZD-END}} {disable.sp {echo ZD-END}} {discover.sp {echo ZD-END}} {engines.sp {echo ZD-END}} {leakage.sp {echo ZD-END}} {mis.sp {echo ZD-END}} {path.sp {echo ZD-END}} {tristate.sp {echo ZD-END}}}
 
 cleanupTests

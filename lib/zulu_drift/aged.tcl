@@ -29,10 +29,6 @@ proc ::zd::aged::devices_path {cell corner} {
     return "[file rootname [::zd::char::netlist_path $cell $corner]].devices.csv"
 }
 
-proc ::zd::aged::wrapper_name {cell devicename} {
-    return "zd_aged_[dict get $cell name]_$devicename"
-}
-
 proc ::zd::aged::pmos_names {cell} {
     set names {}
     dict for {devicename device} [dict get $cell devices] {
@@ -120,12 +116,31 @@ proc ::zd::aged::measure_scales {sizes} {
 # and a PMOS that is never stressed gets a shift of zero.
 
 proc ::zd::aged::write {cellname missionname engine rows} {
-    variable columns
     if {![dict exists $::zd::cells $cellname]} {
         error "cell '$cellname' is not read, so its aged netlist cannot be written"
     }
     set cell [dict get $::zd::cells $cellname]
     set corner [corner_of $missionname]
+    lassign [texts $cell $missionname $engine $rows [dict get $corner name]] netlisttext devicestext
+    set netlist [::zd::char::netlist_path $cell $corner]
+    set text "* aged netlist of $cellname under mission $missionname ($engine engine), written by age_cell from cells/[file tail [dict get $cell file]]\n"
+    append text "* each PMOS is wrapped to set the kit's sw_vth0 parameter of its model, which the model turns into delvto (targets in [file tail [devices_path $cell $corner]])\n"
+    append text $netlisttext
+    ::zd::output::write [devices_path $cell $corner] $devicestext [dict get $corner name]
+    ::zd::output::write $netlist $text [dict get $corner name]
+    return $netlist
+}
+
+# Aged netlist and per-device text of a cell from an engine's rows: the
+# subcircuit named SUBCKT (the cell's own name by default), its wrappers
+# named zd_PREFIX_CELL_DEVICE, and each PMOS's total shift plus the mV that
+# EXTRA gives it.
+proc ::zd::aged::texts {cell missionname engine rows cornername {subckt ""} {prefix aged} {extra {}}} {
+    variable columns
+    set cellname [dict get $cell name]
+    if {$subckt eq ""} {
+        set subckt [dict get $cell libcell]
+    }
     set byname {}
     foreach row $rows {
         dict set byname [dict get $row device] $row
@@ -139,38 +154,33 @@ proc ::zd::aged::write {cellname missionname engine rows} {
     set scales [measure_scales [lmap devicename $pmos {size_of [dict get $cell devices $devicename]}]]
 
     set wrappers {}
-    set lines [list "$engine,$missionname,[dict get $corner name]" [join $columns ,]]
-    set targets {}
+    set lines [list "$engine,$missionname,$cornername" [join $columns ,]]
     foreach devicename $pmos {
         set device [dict get $cell devices $devicename]
         set row [dict get $byname $devicename]
         set size [size_of $device]
         lassign [dict get $scales $size] base scale
-        set shift [expr {[dict get $row total] / 1000.0}]
+        set added [expr {[dict exists $extra $devicename] ? [dict get $extra $devicename] : 0.0}]
+        set shift [expr {([dict get $row total] + $added) / 1000.0}]
         set value [expr {-$shift / $scale}]
         set delvto [expr {$base - $shift}]
-        lappend wrappers ".subckt [wrapper_name $cell $devicename] d g s b" ".param [parameter [dict get $device model]]=[format %.12g $value]" \
+        set wrapper "zd_${prefix}_${cellname}_$devicename"
+        lappend wrappers ".subckt $wrapper d g s b" ".param [parameter [dict get $device model]]=[format %.12g $value]" \
             [device_line Xd {d g s b} $size] ".ends"
         lappend lines [join [list $devicename {*}[lmap number [list {*}[lrange $size 1 end] [dict get $row permanent] [dict get $row transient] \
-            [dict get $row healability] [dict get $row total] [dict get $row peak] $scale $value $delvto] {format %.12g $number}]] ,]
+            [dict get $row healability] [expr {[dict get $row total] + $added}] [dict get $row peak] $scale $value $delvto] {format %.12g $number}]] ,]
     }
-    set body [list ".subckt [dict get $cell libcell] [join [dict get $cell ports]]"]
+    set body [list ".subckt $subckt [join [dict get $cell ports]]"]
     dict for {devicename device} [dict get $cell devices] {
         set nodes [lmap terminal {d g s b} {dict get $device $terminal}]
         if {$devicename in $pmos} {
-            lappend body "$devicename [join $nodes] [wrapper_name $cell $devicename]"
+            lappend body "$devicename [join $nodes] zd_${prefix}_${cellname}_$devicename"
         } else {
             lappend body [device_line $devicename $nodes [size_of $device]]
         }
     }
     lappend body ".ends"
-    set netlist [::zd::char::netlist_path $cell $corner]
-    set text "* aged netlist of $cellname under mission $missionname ($engine engine), written by age_cell from cells/[file tail [dict get $cell file]]\n"
-    append text "* each PMOS is wrapped to set the kit's sw_vth0 parameter of its model, which the model turns into delvto (targets in [file tail [devices_path $cell $corner]])\n"
-    append text [join [concat $wrappers $body] \n]\n
-    ::zd::output::write [devices_path $cell $corner] "[join $lines \n]\n" [dict get $corner name]
-    ::zd::output::write $netlist $text [dict get $corner name]
-    return $netlist
+    return [list "[join [concat $wrappers $body] \n]\n" "[join $lines \n]\n"]
 }
 
 # TARGETS
@@ -260,8 +270,10 @@ proc ::zd::aged::readback_steps {cell corner} {
 
 # Every aged PMOS's read-back delvto within tolerance_mv of its target, or
 # an error naming the device, its target and what ngspice read.
-proc ::zd::aged::check_readback {blocks targets} {
-    variable tolerance_mv
+proc ::zd::aged::check_readback {blocks targets {tolerance_mv {}}} {
+    if {$tolerance_mv eq ""} {
+        set tolerance_mv $::zd::aged::tolerance_mv
+    }
     dict for {devicename row} [dict get $targets devices] {
         set read [::zd::spice::value $blocks delvto delvto_[string tolower $devicename]]
         set target [dict get $row delvto_V]

@@ -398,17 +398,17 @@ proc ::zd::char::split_steps {plan levels innode outnode vdd inedges starts ramp
 
 # Delay and slew measures of window NUMBER, whose input edge starts DELAY ns
 # into the transient.
-proc ::zd::char::edge_measures {window number innode outnode inedge levels vdd delay} {
+proc ::zd::char::edge_measures {window number innode outnode inedge levels vdd delay {suffix ""}} {
     set td [expr {$delay > 0 ? "td=${delay}n " : ""}]
     set edge [dict get $window edge]
     if {$edge in {rise fall}} {
-        return [list "meas tran d$number trig v($innode) val=[dict get $levels inhalf_$inedge] $td$inedge=1 targ v($outnode) val=[dict get $levels outhalf_$edge] $td$edge=1" \
-                     [SlewMeasure s$number $outnode $edge [dict get $levels low_$edge] [dict get $levels high_$edge] $delay]]
+        return [list "meas tran d$number$suffix trig v($innode) val=[dict get $levels inhalf_$inedge] $td$inedge=1 targ v($outnode) val=[dict get $levels outhalf_$edge] $td$edge=1" \
+                     [SlewMeasure s$number$suffix $outnode $edge [dict get $levels low_$edge] [dict get $levels high_$edge] $delay]]
     }
     if {$edge eq "release"} {
         set pulled [dict get $window pulled]
-        return [list [release_measure d$number $innode $outnode $inedge [dict get $window driven] $vdd [thresholds] $delay] \
-                     [SlewMeasure s$number $outnode $pulled [dict get $levels low_$pulled] [dict get $levels high_$pulled] $delay]]
+        return [list [release_measure d$number$suffix $innode $outnode $inedge [dict get $window driven] $vdd [thresholds] $delay] \
+                     [SlewMeasure s$number$suffix $outnode $pulled [dict get $levels low_$pulled] [dict get $levels high_$pulled] $delay]]
     }
     return {}
 }

@@ -97,6 +97,18 @@ namespace eval ::zd::commands {
                 -cells {CELLS cells {}}
             }
         }
+        compare_engines {
+            summary {age discovered cells on both engines under a mission, write each engine's study netlist, and characterise nine points of every arc on the fresh and both aged netlists at 125 C, at the step limit and at half of it, with each PMOS's sensitivity; nand3_1 and aoi22_1 under clock_mixed also get their skew windows on both engines}
+            arguments {CELLS cells}
+            options {
+                -mission {NAME mission required}
+            }
+            programs ngspice
+        }
+        write_engines_report {
+            summary {write the cell-level comparison of the engines from the records of compare_engines, and its misses and unresolved arcs as rows for signoff/pending (build/reports/engines_pending.txt)}
+            arguments {FILE output LABEL text}
+        }
         check_path {
             summary {time a single-input path in OpenSTA and simulate it in ngspice}
             arguments {DESIGN file}
@@ -787,6 +799,20 @@ proc write_liberty {args} {
         return $written
     }
     return [::zd::liberty::write $path $cornername $results]
+}
+
+proc compare_engines {args} {
+    set values [::zd::commands::parse compare_engines $args]
+    return [::zd::engines::compare [dict get $values cells] [dict get $values mission]]
+}
+
+proc write_engines_report {args} {
+    set values [::zd::commands::parse write_engines_report $args]
+    set paths [lsort [glob -nocomplain [file join $::zd::builddir engines * *.dict]]]
+    set written [::zd::report::engines [dict get $values file] [dict get $values label] $paths]
+    set rows [::zd::engines::pending_rows [lmap path $paths {::zd::engines::read $path}]]
+    ::zd::report::WriteLines [file join $::zd::builddir reports engines_pending.txt] $rows
+    return $written
 }
 
 proc check_path {args} {

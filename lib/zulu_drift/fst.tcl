@@ -39,6 +39,8 @@ namespace eval ::zd::fst {
     variable minute_ms 60000
     variable loaded {}              ;# map file -> the map read from it
     variable map_format 2
+    variable worker [file join [file dirname [file normalize [info script]]] fst_worker.tcl]
+    variable result_keys {permanent transient peak healability updates seconds}   ;# of a worker's result line, in order
 }
 
 # ENGINE LIBRARY
@@ -514,9 +516,6 @@ proc ::zd::fst::ageing_map {} {
 
 # AGEING
 
-# Every PMOS of a discovered cell through the engine under a mission. A
-# never-stressed device gets zero. All waveforms are built and checked
-# before any run, so a refused mission runs nothing.
 # A discovered cell under a mission at the map's corner: the mission, the
 # discovery and the mission applied to the cell's inputs.
 proc ::zd::fst::prepare {cellname missionname} {
@@ -548,6 +547,87 @@ proc ::zd::fst::waveforms {discovery applied} {
     return $result
 }
 
+# The mission, the discovery and the waveform of every PMOS.
+proc ::zd::fst::plan {cellname missionname} {
+    lassign [prepare $cellname $missionname] mission discovery applied
+    return [list $mission $discovery [waveforms $discovery $applied]]
+}
+
+proc ::zd::fst::lumped_past_week {mission plans} {
+    variable week_ms
+    if {[dict get $mission duration] <= $week_ms} {
+        return {}
+    }
+    set refused {}
+    dict for {devicename waveform} $plans {
+        if {$waveform ne "" && [dict get $waveform class] eq "lumped"} {
+            lappend refused $devicename
+        }
+    }
+    return $refused
+}
+
+# Devices of a cell that the full engine refuses under a mission, because
+# it draws at most one week of lumped milliseconds.
+proc ::zd::fst::refusals {cellname missionname} {
+    lassign [plan $cellname $missionname] mission - plans
+    return [lumped_past_week $mission $plans]
+}
+
+# The plan of a cell for the full engine. A refused mission is kept for the
+# ageing report and fails with its own error code.
+proc ::zd::fst::checked_plan {cellname missionname} {
+    variable week_ms
+    set planned [plan $cellname $missionname]
+    lassign $planned mission - plans
+    set refused [lumped_past_week $mission $plans]
+    if {[llength $refused]} {
+        set message [format "%s under %s: %s %s a lumped waveform, and the mission's %s (%s ms) is longer than one week (%s ms), as far as the full switching-trap engine draws lumped milliseconds; the phase-space engine serves longer missions" \
+                         $cellname $missionname [join $refused {, }] [expr {[llength $refused] > 1 ? "have" : "has"}] \
+                         [dict get $mission duration_text] [dict get $mission duration] $week_ms]
+        dict set ::zd::aged $cellname $missionname fst [dict create refused $refused rows {}]
+        return -code error -errorcode {ZD FST LUMPED_TOO_LONG} $message
+    }
+    return $planned
+}
+
+# CHECK BEFORE A RUN
+# Nothing is run and nothing is recorded. The phase-space engine refuses a
+# mission that is not whole minutes, although define_mission already
+# refuses one, and the full engine refuses lumped waveforms past one week.
+proc ::zd::fst::check_accepted {cellnames missionname} {
+    variable week_ms
+    set minute_ms $::zd::mission::pattern_ms
+    set lumped {}
+    set partial {}
+    foreach cellname $cellnames {
+        lassign [plan $cellname $missionname] mission - plans
+        foreach devicename [lumped_past_week $mission $plans] {
+            lappend lumped "$cellname $devicename"
+        }
+        if {[dict get $mission duration] % $minute_ms} {
+            foreach devicename [dict keys $plans] {
+                lappend partial "$cellname $devicename"
+            }
+        }
+    }
+    set reasons {}
+    if {[llength $lumped]} {
+        lappend reasons [format "The full switching-trap engine refuses the lumped waveforms of %s, because the mission's %s is longer than one week (%s ms)." \
+                             [join $lumped {, }] [dict get $mission duration_text] $week_ms]
+    }
+    if {[llength $partial]} {
+        lappend reasons [format "The phase-space engine refuses %s, because the mission's %s ms are not a whole number of %s ms minutes." \
+                             [join $partial {, }] [dict get $mission duration] $minute_ms]
+    }
+    if {[llength $reasons]} {
+        return -code error -errorcode {ZD ENGINE REFUSED} "mission $missionname is refused before any run. [join $reasons { }]"
+    }
+    return $cellnames
+}
+
+# ROWS
+
 proc ::zd::fst::never_row {devicename entry counter} {
     return [dict create device $devicename function [dict get $entry function] class never \
                 permanent 0.0 transient 0.0 healability 0.0 total 0.0 peak 0.0 seconds 0.0 $counter 0]
@@ -557,6 +637,34 @@ proc ::zd::fst::device_row {devicename entry waveform figures} {
     return [dict merge [dict create device $devicename function [dict get $entry function] \
                             class [::zd::waveform::class_label $waveform]] $figures \
                 [dict create total [expr {[dict get $figures permanent] + [dict get $figures transient]}]]]
+}
+
+# The first device of each distinct waveform, as device and waveform pairs.
+proc ::zd::fst::distinct {plans} {
+    set seen {}
+    set result {}
+    dict for {devicename waveform} $plans {
+        if {$waveform eq "" || [dict exists $seen $waveform]} {
+            continue
+        }
+        dict set seen $waveform 1
+        lappend result $devicename $waveform
+    }
+    return $result
+}
+
+# One row per PMOS from DONE, the figures of each distinct waveform.
+proc ::zd::fst::rows_of {discovery plans done} {
+    set rows {}
+    dict for {devicename waveform} $plans {
+        set entry [dict get $discovery stress $devicename]
+        if {$waveform eq ""} {
+            lappend rows [never_row $devicename $entry updates]
+        } else {
+            lappend rows [device_row $devicename $entry $waveform [dict get $done $waveform]]
+        }
+    }
+    return $rows
 }
 
 proc ::zd::fst::results_path {cellname missionname engine} {
@@ -570,52 +678,144 @@ proc ::zd::fst::record {cellname missionname engine rows} {
     return $rows
 }
 
-proc ::zd::fst::age {cellname missionname} {
-    variable week_ms
+# IN-PROCESS RUNS
+
+# Shifts, last-minute peak, H, updates and seconds of one waveform from
+# time 0. A worker process runs exactly this.
+proc ::zd::fst::run_waveform {map waveform duration label} {
     variable minute_ms
+    set started [clock microseconds]
+    set result [::nbti::run $map $waveform 0 $duration -track $minute_ms -progress $label]
+    set seconds [expr {([clock microseconds] - $started) / 1e6}]
+    set measured [::nbti::psb measure $map [dict get $result occupancy]]
+    return [dict create permanent [dict get $result permanent] transient [dict get $result transient] \
+                peak [dict get $result peak] healability [dict get $measured healability] \
+                seconds $seconds updates [dict get $result updates]]
+}
+
+# Every PMOS of a discovered cell through the engine under a mission, one
+# run for each distinct waveform. A never-stressed device gets zero. All
+# waveforms are built and checked before any run, so a refused mission
+# runs nothing.
+proc ::zd::fst::age {cellname missionname} {
     set map [dict get [ageing_map] name]
-    lassign [prepare $cellname $missionname] mission discovery applied
-    set duration [dict get $mission duration]
-    set plans [waveforms $discovery $applied]
-    set refused {}
-    dict for {devicename waveform} $plans {
-        if {$waveform ne "" && [dict get $waveform class] eq "lumped" && $duration > $week_ms} {
-            lappend refused $devicename
-        }
+    lassign [checked_plan $cellname $missionname] mission discovery plans
+    set done {}
+    foreach {devicename waveform} [distinct $plans] {
+        set figures [run_waveform $map $waveform [dict get $mission duration] "fst $cellname $devicename $missionname"]
+        puts [format "fst %s %s %s: %s waveform, %.3f s" $cellname $devicename $missionname \
+                  [dict get $waveform class] [dict get $figures seconds]]
+        flush stdout
+        dict set done $waveform $figures
     }
-    if {[llength $refused]} {
-        set message [format "%s under %s: %s %s a lumped waveform, and the mission's %s (%s ms) is longer than one week (%s ms), as far as the full switching-trap engine draws lumped milliseconds; the phase-space engine serves longer missions" \
-                         $cellname $missionname [join $refused {, }] [expr {[llength $refused] > 1 ? "have" : "has"}] \
-                         [dict get $mission duration_text] $duration $week_ms]
-        dict set ::zd::aged $cellname $missionname fst [dict create refused $refused rows {}]
-        return -code error -errorcode {ZD FST LUMPED_TOO_LONG} $message
+    return [record $cellname $missionname fst [rows_of $discovery $plans $done]]
+}
+
+# RUNS IN THE WORKER POOL
+
+# Every PMOS of each cell under a mission, as age gives it, with each
+# distinct waveform run once by a worker process of the ngspice pool,
+# whichever cell has it. All cells are planned and checked before any run,
+# and nothing is recorded unless every worker's result reads. Returns the
+# rows of each cell.
+proc ::zd::fst::age_pool {cellnames missionname {stage age_pool}} {
+    variable worker
+    variable in_use
+    set map [ageing_map]
+    set planned {}
+    foreach cellname $cellnames {
+        if {[dict exists $planned $cellname]} {
+            error "cell $cellname is named twice"
+        }
+        dict set planned $cellname [checked_plan $cellname $missionname]
     }
 
-    set done {}
-    set rows {}
-    dict for {devicename waveform} $plans {
-        set entry [dict get $discovery stress $devicename]
-        if {$waveform eq ""} {
-            lappend rows [never_row $devicename $entry updates]
-            continue
+    # one job a distinct waveform
+    set tags {}
+    set jobs {}
+    dict for {cellname planning} $planned {
+        lassign $planning mission - plans
+        foreach {devicename waveform} [distinct $plans] {
+            if {[dict exists $tags $waveform]} {
+                continue
+            }
+            set tag "$cellname $devicename $missionname"
+            dict set tags $waveform $tag
+            set order [dict create builddir $::zd::builddir map $in_use digest [dict get $map digest] \
+                           waveform $waveform duration [dict get $mission duration] label "fst $tag"]
+            lappend jobs [dict create tag $tag dir [file join $::zd::builddir runs fst $missionname $cellname $devicename] \
+                              command [list [info nameofexecutable] $worker job.tcl] files [dict create job.tcl $order] \
+                              program fst summary "[dict get $waveform class] waveform"]
         }
-        if {![dict exists $done $waveform]} {
-            set started [clock microseconds]
-            set result [::nbti::run $map $waveform 0 $duration -track $minute_ms \
-                            -progress "fst $cellname $devicename $missionname"]
-            set seconds [expr {([clock microseconds] - $started) / 1e6}]
-            set measured [::nbti::psb measure $map [dict get $result occupancy]]
-            dict set done $waveform [dict create permanent [dict get $result permanent] \
-                transient [dict get $result transient] peak [dict get $result peak] \
-                healability [dict get $measured healability] \
-                seconds $seconds updates [dict get $result updates]]
-            puts [format "fst %s %s %s: %s waveform, %.3f s" $cellname $devicename $missionname \
-                      [dict get $waveform class] $seconds]
-            flush stdout
-        }
-        lappend rows [device_row $devicename $entry $waveform [dict get $done $waveform]]
     }
-    return [record $cellname $missionname fst $rows]
+    set results [::zd::spice::run_jobs $jobs $stage]
+
+    set done {}
+    dict for {waveform tag} $tags {
+        dict set done $waveform [worker_result $results $tag]
+    }
+    set aged {}
+    dict for {cellname planning} $planned {
+        lassign $planning mission discovery plans
+        dict set aged $cellname [rows_of $discovery $plans $done]
+    }
+    dict for {cellname rows} $aged {
+        record $cellname $missionname fst $rows
+    }
+    return $aged
+}
+
+# The line a worker prints after its run. Every figure but the seconds is
+# printed to 17 significant digits, which read back to the same double.
+proc ::zd::fst::result_line {figures} {
+    return [format "ZD-FST permanent %.17g transient %.17g peak %.17g healability %.17g updates %.17g seconds %.6f" \
+                [dict get $figures permanent] [dict get $figures transient] [dict get $figures peak] \
+                [dict get $figures healability] [dict get $figures updates] [dict get $figures seconds]]
+}
+
+# Figures of one worker from the pool's results, read strictly: exit 0,
+# one result line with every key in order and a number for each, and the
+# end marker as the last line. Anything else fails with the tag and log.
+proc ::zd::fst::worker_result {results tag} {
+    variable result_keys
+    set marker $::zd::spice::end_marker
+    if {![dict exists $results $tag]} {
+        error "no fst worker result for '$tag'"
+    }
+    set result [dict get $results $tag]
+    set log [dict get $result log]
+    if {[dict get $result status] != 0} {
+        error "fst worker failed for '$tag' (exit [dict get $result status]), see $log"
+    }
+    set lines [split [dict get $result output] \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    set ends [llength [lsearch -all -exact $lines $marker]]
+    if {$ends != 1 || [lindex $lines end] ne $marker} {
+        set what [expr {$ends > 1 ? "repeats its end marker $marker"
+                        : $ends ? "goes on past its end marker $marker" : "has no end marker $marker, so it is cut or empty"}]
+        error "fst worker output for '$tag' $what, see $log"
+    }
+    set found [lsearch -all -regexp $lines {^ZD-FST(\s|$)}]
+    if {[llength $found] != 1 || [lindex $found 0] != [llength $lines] - 2} {
+        error "fst worker output for '$tag' has [llength $found] result lines where one comes just before $marker, see $log"
+    }
+    set line [lindex $lines end-1]
+    if {[catch {lrange $line 1 end} words] || [llength $words] != 2 * [llength $result_keys]} {
+        error "fst worker result line for '$tag' does not parse: '$line', see $log"
+    }
+    set figures {}
+    foreach {key value} $words expected $result_keys {
+        if {$key ne $expected} {
+            error "fst worker result line for '$tag' gives '$key' where '$expected' comes, see $log"
+        }
+        if {![::zd::spice::is_number $value]} {
+            error "fst worker result line for '$tag' gives $key '$value', which is not a number, see $log"
+        }
+        dict set figures $key [expr {double([::zd::spice::decimal $value])}]
+    }
+    return $figures
 }
 
 proc ::zd::fst::write_results {path rows} {

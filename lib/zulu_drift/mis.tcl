@@ -152,7 +152,15 @@ proc ::zd::mis::crossing {begin ramp thresholds edge} {
     return [expr {$begin + $share * $ramp}]
 }
 
-proc ::zd::mis::deck {cell corner plan slew points} {
+# NETLIST and SUBCKT, where given, put another netlist of the cell in place
+# of the corner's (a study netlist of one engine).
+proc ::zd::mis::deck {cell corner plan slew points {netlist ""} {subckt ""}} {
+    if {$netlist eq ""} {
+        set netlist [::zd::char::netlist_path $cell $corner]
+    }
+    if {$subckt eq ""} {
+        set subckt [dict get $cell libcell]
+    }
     set thresholds [::zd::char::thresholds]
     set vdd [dict get $corner vdd]
     set output [dict get $plan output]
@@ -191,8 +199,8 @@ proc ::zd::mis::deck {cell corner plan slew points} {
     return [::zd::spice::fill mis.sp [dict create \
         CELL [dict get $cell name] PAIR "[dict get $plan reference] [dict get $plan partner]" \
         CORNER [dict get $corner name] MODELS [::zd::kit::models] PROCESS [dict get $corner process] \
-        NETLIST [::zd::char::netlist_path $cell $corner] TEMP [dict get $corner temp] VDD $vdd \
-        SOURCES [join $sources \n] NODES [join $nodes] LIBCELL [dict get $cell libcell] OUTNODE $outnode \
+        NETLIST $netlist TEMP [dict get $corner temp] VDD $vdd \
+        SOURCES [join $sources \n] NODES [join $nodes] LIBCELL $subckt OUTNODE $outnode \
         STEPS [join [concat $steps [::zd::aged::readback_steps $cell $corner]] \n]]]
 }
 

@@ -245,8 +245,11 @@ proc ::zd::mission::apply {mission cellname inputs floating_outputs} {
     set probabilities [dict get $mission probabilities]
     set frequencies [dict get $mission frequencies]
     set duties [dict get $mission duties]
+    # a mission that gives every input a default serves cells of other pins
+    # too, and leaves out the pins a cell lacks
+    set library [expr {[dict exists $frequencies *] || [dict exists $probabilities *]}]
     foreach pin [concat [dict keys $probabilities] [dict keys $frequencies] [dict keys $duties]] {
-        if {$pin ne "*" && $pin ni $inputs} {
+        if {$pin ne "*" && $pin ni $inputs && !$library} {
             error "mission $name names pin $pin, which is not an input of $cellname (inputs: [join $inputs {, }])"
         }
     }

@@ -4,6 +4,7 @@ namespace eval ::zd::spice {
     variable queue {}
     variable results {}
     variable counts {sessions 0 transients 0 operating_points 0 seconds 0.0 retried 0}
+    variable command_counts {}      ;# program -> jobs and their summed seconds
     variable progress {stage pool done 0 planned 0}
     variable end_marker ZD-END      ;# last line of every deck's control block
     variable deckdir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] decks]
@@ -65,12 +66,27 @@ proc ::zd::spice::fill {templatename mapping} {
 # Each job is a dict: tag, dir, deck, transients, ops. Every job gets a fresh
 # run folder and one ngspice process with one thread. STAGE names the
 # command in the one progress line of each session.
+#
+# A job may carry a command in place of a deck: tag, dir, command (the
+# program and its arguments), program (the name in its progress line and
+# counts), and optionally files (name -> text, written into the fresh
+# folder) and summary (text for its progress line). Such jobs share the
+# workers with the ngspice sessions and are counted apart from them.
 proc ::zd::spice::run_jobs {jobs {stage pool}} {
     variable queue
     variable running
     variable results
     variable counts
     variable progress
+    foreach job $jobs {
+        if {[dict exists $job command]} {
+            foreach key {tag dir program} {
+                if {![dict exists $job $key]} {
+                    error "a command job ([dict get $job command]) has no $key"
+                }
+            }
+        }
+    }
     set queue $jobs
     set results {}
     set running 0
@@ -85,11 +101,18 @@ proc ::zd::spice::run_jobs {jobs {stage pool}} {
         }
         vwait ::zd::spice::running
     }
-    dict incr counts sessions [llength $jobs]
-    dict set counts seconds [expr {[dict get $counts seconds] + ([clock milliseconds] - $started) / 1000.0}]
+    set sessions 0
     foreach job $jobs {
+        if {[dict exists $job command]} {
+            continue
+        }
+        incr sessions
         dict incr counts transients [expr {[dict exists $job transients] ? [dict get $job transients] : 0}]
         dict incr counts operating_points [expr {[dict exists $job ops] ? [dict get $job ops] : 0}]
+    }
+    if {$sessions} {
+        dict incr counts sessions $sessions
+        dict set counts seconds [expr {[dict get $counts seconds] + ([clock milliseconds] - $started) / 1000.0}]
     }
     return $results
 }
@@ -99,10 +122,21 @@ proc ::zd::spice::Start {job} {
     set dir [dict get $job dir]
     file delete -force $dir
     file mkdir $dir
-    set handle [open [file join $dir deck.sp] w]
-    puts -nonewline $handle [dict get $job deck]
-    close $handle
-    set command [list env OMP_NUM_THREADS=1 sh -c "cd '$dir' && exec ngspice -b deck.sp 2>&1"]
+    if {[dict exists $job command]} {
+        if {[dict exists $job files]} {
+            dict for {name text} [dict get $job files] {
+                set handle [open [file join $dir $name] w]
+                puts -nonewline $handle $text
+                close $handle
+            }
+        }
+        set command [list sh -c {cd "$0" && exec "$@" 2>&1} $dir {*}[dict get $job command]]
+    } else {
+        set handle [open [file join $dir deck.sp] w]
+        puts -nonewline $handle [dict get $job deck]
+        close $handle
+        set command [list env OMP_NUM_THREADS=1 sh -c "cd '$dir' && exec ngspice -b deck.sp 2>&1"]
+    }
     set pipe [open |$command r]
     fconfigure $pipe -blocking 0 -translation auto
     incr running
@@ -137,10 +171,24 @@ proc ::zd::spice::Collect {pipe job} {
     set handle [open $log w]
     puts -nonewline $handle $sofar
     close $handle
+    set seconds [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]
     dict set results [dict get $job tag] [dict create status $status output $sofar log $log]
-    puts [progress_line $job $status [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]]
+    if {[dict exists $job command]} {
+        CountCommand [dict get $job program] $seconds
+    }
+    puts [progress_line $job $status $seconds]
     flush stdout
     incr running -1
+}
+
+proc ::zd::spice::CountCommand {program seconds} {
+    variable command_counts
+    set jobs 1
+    if {[dict exists $command_counts $program]} {
+        set jobs [expr {[dict get $command_counts $program jobs] + 1}]
+        set seconds [expr {[dict get $command_counts $program seconds] + $seconds}]
+    }
+    dict set command_counts $program [dict create jobs $jobs seconds $seconds]
 }
 
 # One line a finished session: the stage, sessions done of those planned in
@@ -148,6 +196,12 @@ proc ::zd::spice::Collect {pipe job} {
 proc ::zd::spice::progress_line {job status seconds} {
     variable progress
     dict incr progress done
+    if {[dict exists $job command]} {
+        set summary [expr {[dict exists $job summary] ? "[dict get $job summary], " : ""}]
+        return [format "%s %s %d/%d %s: %sexit %d, %.1f s" [dict get $job program] [dict get $progress stage] \
+                    [dict get $progress done] [dict get $progress planned] [dict get $job tag] \
+                    $summary $status $seconds]
+    }
     set points {}
     foreach {key noun} {transients transient ops {operating point}} {
         if {[dict exists $job $key] && [dict get $job $key]} {
@@ -316,4 +370,9 @@ proc ::zd::spice::count_retries {count} {
 proc ::zd::spice::counts {} {
     variable counts
     return $counts
+}
+
+proc ::zd::spice::command_counts {} {
+    variable command_counts
+    return $command_counts
 }

@@ -63,6 +63,6 @@ proc ::zd::records {path missing kind} {
     return $records
 }
 
-foreach part {output kit netlist spice timing discover stress mission waveform scenario calibration fst psb table char aged mis mis_check liberty report report_signoff report_scenarios report_mis verilog sta path sdf disable derate mapping commands} {
+foreach part {output kit netlist spice timing discover stress mission waveform scenario calibration fst psb table char aged mis mis_check liberty report report_signoff report_scenarios report_mis report_engines verilog sta path sdf disable derate engines mapping commands} {
     source -encoding utf-8 [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

@@ -1,0 +1,2 @@
+puts "fst worker: no trap map"
+exit 3

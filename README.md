@@ -24,12 +24,14 @@ The tool is a Tcl 8.6 package driven by scripts of characteriser-style commands:
 | `sweep_skew CELL -pair {REF PARTNER} -corner CORNERS` | the multiple-input switching sweep of a characterised cell: both edges against the skew between two inputs, at the namesake's middle slew and every load of the grid, one ngspice session a corner; the skew tables go into the Liberty of each corner as `define()` attributes |
 | `check_mis -corner CORNERS` | the playback of the skew tables of the written Liberty against direct two-input ngspice runs between the sweep's skews and loads |
 | `write_mis_report FILE LABEL` | the skew windows at three loads on every corner swept, their end delays against the single-input tables, how ageing moves them, and a plot of delay against skew drawn by gnuplot |
+| `compare_engines CELLS -mission NAME` | the cell-level comparison of the two engines: both engines' study netlists, nine points of every arc on the fresh and both aged netlists at 125 C, at the step limit and half of it, each PMOS's sensitivity, and the skew windows of nand3_1 and aoi22_1 under `clock_mixed` |
+| `write_engines_report FILE LABEL` | PSB's error on every aged delay and slew against FST's, its target, resolution and verdict, the first-order estimate, and the rows for `signoff/pending` |
 | `check_derate -corner CORNERS` | the playback of each aged corner's per-arc ageing table against the aged netlists in ngspice, at points off the grid |
 | `check_sdf DESIGN -corner CORNERS` | an SDF of a timed path written by OpenSTA with six digits, read back by a second OpenSTA and compared arc by arc with the library's delays |
 
 Every command's usage, options and the programs it runs are kept in one table in `lib/zulu_drift/commands.tcl`. `help` in a script, or `bin/zulu-drift -help`, prints them. Options and cell and corner names are checked before any run, an option given twice is refused, and the programs that a script's commands need are looked up on PATH before the script starts. An error gives the script and the line of the failing command (`Error: flows/ci.tcl line 9, ...`). Each ngspice session prints one progress line when it ends, with its count against the sessions planned, as do scenario runs and phase spaces, and a full-engine run longer than a simulated day prints a line a day. A run first removes what an earlier run of its flow, or of its corners, wrote into the build folder (listed in `build/outputs.txt`), so a failed run leaves no older Liberty file, netlist or report behind. It removes only regular files, and an output path that is a folder is refused. The tool writes UTF-8 on its console and in its files whatever the locale.
 
-The missions `balanced`, `idle_low` and `clock_10hz_25pct` (ten years each), `balanced_1h` and `period_80s` are committed in `missions/` as `define_mission` scripts. Both ageing engines are built. The trap maps are synthetic, drawn by the project with a fixed seed, and are not measured data. The project's map, whose capture and emission times share one density and are weakly correlated, ages every library, and the generator refuses it outside the documents' description. Two study maps, `uniform_emission` (the former map) and `offset`, show how the abstraction depends on the map and never age a library. The full engine refuses a lumped mission longer than a week, and the phase-space engine serves it. The phase-space axes are generated files, `psb/axes.txt` for the project's map and `psb/axes_MAP.txt` for each study map, made by `make axes` and committed. Every scenario of the specification is run on the three maps (`reports/scenarios.md`), and the misses of the phase-space engine against its 5% target are listed there and in `signoff/pending`, by map and scenario group. The main job writes an aged library for each of the three ten-year missions, aged on the phase-space engine, and CI writes the sample's under `clock_10hz_25pct`. Beside each aged library, `write_liberty` writes the per-arc ageing table (`zulu_drift__CORNER.derate.csv`, aged minus fresh in ps, and the ratio where the fresh value is at least 10 ps), and `check_derate` plays it back. The timed path, the mapping check and an SDF read-back run on the aged corners as on the fresh ones. The main job sweeps nand3_1 (A with C) and aoi22_1 (A1 with B1) on every corner, and CI sweeps nand3_1 on its three corners (`reports/mis.md`). `signoff/pending` lists every part of the specification that is still open.
+The missions `balanced`, `idle_low`, `clock_10hz_25pct` and `clock_mixed` (ten years each), `balanced_1d`, `balanced_1h` and `period_80s` are committed in `missions/` as `define_mission` scripts. Both ageing engines are built. The trap maps are synthetic, drawn by the project with a fixed seed, and are not measured data. The project's map, whose capture and emission times share one density and are weakly correlated, ages every library, and the generator refuses it outside the documents' description. Two study maps, `uniform_emission` (the former map) and `offset`, show how the abstraction depends on the map and never age a library. The full engine refuses a lumped mission longer than a week, and the phase-space engine serves it. The phase-space axes are generated files, `psb/axes.txt` for the project's map and `psb/axes_MAP.txt` for each study map, made by `make axes` and committed. Every scenario of the specification is run on the three maps (`reports/scenarios.md`), and the misses of the phase-space engine against its 5% target are listed there and in `signoff/pending`, by map and scenario group. The main job writes an aged library for each of the three ten-year missions, aged on the phase-space engine, and CI writes the sample's under `clock_10hz_25pct`. Beside each aged library, `write_liberty` writes the per-arc ageing table (`zulu_drift__CORNER.derate.csv`, aged minus fresh in ps, and the ratio where the fresh value is at least 10 ps), and `check_derate` plays it back. The timed path, the mapping check and an SDF read-back run on the aged corners as on the fresh ones. The main job sweeps nand3_1 (A with C) and aoi22_1 (A1 with B1) on every corner, and CI sweeps nand3_1 on its three corners (`reports/mis.md`). The research question itself, PSB-aged against FST-aged cells, is answered per arc class in `reports/engines.md` under the missions `clock_mixed` and `balanced_1d`. `signoff/pending` lists every part of the specification that is still open.
 
 ## Requirements
 
@@ -48,7 +50,7 @@ Two commands do all the work on a fresh machine:
 
 ```
 make library    # main job: refined grids, all six cells at both fresh corners and the three aged corners, stress, ageing and scenario reports, checks, sign-off, reports
-make check      # tests: the CI sample on committed grids at both fresh corners and aged under clock_10hz_25pct, its ageing on both engines and the 1 hour scenarios, tcltest, path, SDF, ageing-table, disable, skew-table and mapping checks, signoff run
+make check      # tests: the CI sample on committed grids at both fresh corners and aged under clock_10hz_25pct, its ageing on both engines and the 1 hour scenarios, tcltest, path, SDF, ageing-table, disable, skew-table and mapping checks, the engine comparison on inv_1, signoff run
 ```
 
 Both build the NBTI extension first (`make nbti`). `make library` refines the committed grids in `grids/`, taking the first pass from the midpoints of the characterisation, so a grid that already meets the bound costs no further runs and its file is left as it is. `make library GRIDS=committed` characterises on the committed grids without refining them. `make axes` calibrates the phase-space axes of each map on the full engine, over the committed calibration set `psb/calibration.txt` (24 periodic waveforms and 8 Markov chains, none of them a judged scenario by design; one periodic case has the parameters of `freq_100hz_90pct` by draw), and writes `psb/axes.txt` and `psb/axes_MAP.txt`. `make calibration` draws that set again from its fixed seed and gives the same file. Neither of the two commands above runs them.

@@ -83,7 +83,7 @@ A duration must be whole minutes because the phase-space engine steps 60 s and h
 
 Every number of a script, a mission, a map, an axes file or a phase-space file must be finite: `1e308` is a number and `1e400`, which Tcl would read as Inf, is refused as lying past the largest double. An option given twice to any command is refused with both values named, before either is checked, so `age_cell inv_1 -mission one -mission two` no longer takes the second.
 
-A pin given both a probability and a frequency, a frequency without a duty cycle or the reverse, a default probability beside a frequency for `*`, and a mission with no probability or frequency at all are refused when the mission is defined. A pin that the cell lacks, and an input that the mission leaves without a source, are refused when the mission is applied to a cell.
+A pin given both a probability and a frequency, a frequency without a duty cycle or the reverse, a default probability beside a frequency for `*`, and a mission with no probability or frequency at all are refused when the mission is defined. A pin that the cell lacks, and an input that the mission leaves without a source, are refused when the mission is applied to a cell. A mission that gives `*` a frequency or a probability serves cells with other pins, and leaves out the pins that a cell lacks (`clock_mixed` names C, B1, S and TE_B for all six cells).
 
 The three committed missions in `missions/` are ten years at 125 C with float_high 0.5:
 
@@ -306,6 +306,23 @@ On the series edge P's table covers skews up to zero, where P is the later input
 
 The tables first held only the smallest, middle and largest load. There the ratio read between 8.6 fF and 146 fF missed the direct runs by up to 9.4% on nand3_1's parallel edge at 25 C (12 entries a corner, 5 misses over three corners, seed 19), because the ratio bends with load. The load axis was then set to the cell's grid, whose loads the grid refinement chose on the single-input tables, and the same points were run again.
 
+## Cell-level comparison of the engines
+
+`compare_engines CELLS -mission NAME` asks the project's question of each cell: does the cell aged by the phase-space engine time like the cell aged by the full switching-trap engine. Before any run, both engines must accept the mission for every cell, or the command fails naming the mission, cell and device. FST runs each distinct waveform once, in a tclsh worker of the pool that also runs the ngspice sessions (`::zd::fst::age_pool`), and its rows equal those of an in-process run to the bit. PSB runs in process.
+
+| mission | what it applies | why it is compared |
+|---|---|---|
+| `clock_mixed` | ten years at 125 C, every input at 10 Hz and 25% duty, except C, B1, S and TE_B at 1 Hz and 50%, float_high 1 | both engines accept it for all six cells, because every waveform is periodic, and the MIS partners age differently |
+| `balanced_1d` | `balanced` shortened to one day, same seed and probabilities | the lumped waveforms of the library mission, at a length that FST runs (about 30 s a waveform) |
+
+ebufn_2 under `clock_10hz_25pct` is not compared, because its floating output's ten-year waveform is lumped and FST refuses it.
+
+Each engine's shifts go into a study netlist of the cell (`build/engines/MISSION/ENGINE/CELL.sp`), whose subcircuit and wrappers carry the engine's name. One more copy of the FST netlist is made for each PMOS, with that device 1 mV further. For every arc, one ngspice session at 125 C holds the fresh cell, both study netlists and the moved copies side by side, each driven by the same input and loaded by a capacitor of its own. It runs nine points of the committed grid (the smallest, middle and largest slew by the same three loads), both edges in one transient, at the characteriser's step limit and again at half of it. Every aged device of every copy is read back within 0.001 mV, because the two engines' shifts under `balanced_1d` differ by about 0.04 mV. On nand3_1 and aoi22_1 under `clock_mixed`, the skew sweep runs on both engines' study netlists at the three window loads.
+
+For cell_rise, cell_fall, rise_transition and fall_transition at each point, an engine's ageing is aged minus fresh in ps, and PSB's error d is its ageing minus FST's. An entry is judged where FST's ageing is at least 0.5 ps in magnitude. Its target is 5% of that magnitude times the smallest transient share (FST's ΔVth_tran over its total) among the cell's aged devices, so that the specification's 5% on ΔVth_tran is carried to the delay. Its resolution r is the change of d with the step halved, plus, under a lumped mission, the spread of FST's totals among devices of equal stress statistics times the entry's sensitivities to them. An entry passes when |d| + r is within the target, misses when |d| - r exceeds it, and is unresolved otherwise. Beside each arc's worst entry, a first-order estimate gives the sum of each device's sensitivity times the difference of the two engines' shifts.
+
+`write_engines_report` writes `reports/engines.md`: every device's shifts on both engines, each arc's FST ageing range with its worst entry, d, target, r, verdict and estimate, the counts per mission, the median and worst per arc class, and the skew windows on both engines. Misses and unresolved arcs are written as rows for `signoff/pending` (`build/reports/engines_pending.txt`). CI compares inv_1 under `clock_mixed` (18 transients), and the main job all six cells under both missions.
+
 ## Runs and outputs
 
 Every ngspice session prints one line when it ends, for example `ngspice char_cell 12/40 fresh_tt_125C_1v80 nand3_1 B-Y_A1_C1: 64 transients, exit 0, 58.2 s`. The line gives the command (and the pass of `refine_grid`), the sessions done against those planned in the command's pool, the tag (corner, cell, and arc or step), the points that the session ran, its exit status and its seconds. A full-engine run longer than a simulated day prints a line a day from the extension (see "Integration"). A scenario run prints `scenario 3/38 ...` against the runs that `run_scenarios` planned, after every duration and CELL MISSION pair has been checked (a ten-year mission, and a duration, scenario or pair named twice, is refused before the first scenario runs), and a phase space prints `psb phase space 2/7 ...` against the spaces that the walks of the process have planned so far. Nothing on these lines enters a report.
@@ -323,6 +340,7 @@ The sign-off command reads every Liberty file, checks the logic, re-simulates de
 - A timed path is timed in OpenSTA and simulated at transistor level on the same corner's netlists, at every corner. The worst path delay error must be at most 10%. CI times `designs/path_ci.v` through inv_1, nand3_1 and ebufn_2 at both fresh corners and its aged corner, and the main job times `designs/path_chain.v` through all six cells at all five corners, with side inputs tied to non-controlling levels. On an aged corner the deck reads back the delvto of every aged PMOS in every instance, and one more than 0.1 mV off its target fails the check. Where the fresh 125 C corner is checked with aged ones, `check_path` also writes the fresh-to-aged change of the path delay from OpenSTA and from ngspice side by side (`build/reports/path_ageing_DESIGN.txt`, appended to `reports/path.txt`). The STA side is read from `report_checks -format json`. OpenSTA 3.1.0 writes those arrivals in seconds to four significant digits and without edges, so the script also lists every point of the same path from `find_timing_paths`, with its edge and its arrival in ns to six decimals, and the parser fails unless the two agree.
 - `check_disable` compares the disable tables with a second simulation, as described above.
 - `check_derate` plays back the per-arc ageing table, as described above.
+- The first-order estimate of the engine comparison is compared with its simulated d at one point (`engines-2.1`): inv_1's cell_rise under `clock_mixed` at 1.5 ns and 0.181 pF, d +0.3230 ps against +0.3235 ps from XMP's sensitivity times the shift difference of +0.2570 mV.
 - `check_mis` plays back the skew tables, as described above. The sweep deck's delays of nand3_1 at +40 ps and 8.6 fF are compared with a deck of the test's own whose two input sources are written out, within 0.5 ps (`mis-5.1`: 130.212 ps against 130.214 ps on the series edge, 77.624 ps against 77.629 ps on the parallel edge, and 139.513 ps at -40 ps).
 - `check_sdf` has OpenSTA write an SDF of the path design on each aged corner with `write_sdf -digits 6 -no_timestamp`, because the default of three digits rounds every arc to 1 ps. A second OpenSTA reads the same Liberty and netlist, reads the SDF back and must print no warning or error. OpenSTA quietly times an arc that the SDF leaves out from the Liberty, so `report_annotated_delay` must list every cell arc of the path as annotated. Each arc's delay from the SDF must then equal the library's within 0.01 ps, for both input edges. The report is `build/reports/sdf_CORNER.txt` (`reports/sdf.txt` from the main job), and `reports/sdf/path_ci__aged_clock_10hz_25pct_tt_125C_1v80.sdf` is the SDF that CI writes, committed as a sample.
 - `write_arc_report` compares the discovered arcs with each namesake's Liberty (`reports/arcs.md`). Every namesake arc must have discovered arcs of the same related pin, sense and type that cover the side states its `when` allows. Our arcs outnumber the namesake's only where we split an arc by side state.
