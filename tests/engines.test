@@ -34,6 +34,11 @@ test engines-1.3 {a mission that the full engine refuses fails before any run, n
     list [catch {compare_engines ebufn_2 -mission clock_10hz_25pct} message] [expr {[sessions] - $before}] $message
 } -match glob -result {1 0 {*clock_10hz_25pct*ebufn_2 X4*}}
 
+test engines-1.4 {aborted points are read from either step's block, each once and in order} -body {
+    set blocks [dict create p0_0 {aborted 0} p3_1 {aborted 1} p1_0 {aborted 1} p1_1 {aborted 1} p2_0 {aborted 0} {delvto fst} {aborted 0}]
+    ::zd::engines::AbortedPoints $blocks
+} -result {1 3}
+
 # ONE ENTRY AGAINST A FIRST-ORDER ESTIMATE
 # inv_1 under clock_mixed at the largest slew and load: PSB's error on the
 # rise delay's ageing against the sensitivity of the delay to XMP (a run with

@@ -1,6 +1,8 @@
 namespace eval ::zd::engines {
     variable tolerance_mv 0.001     ;# read-back of a study netlist
     variable sensitivity_mv 1.0     ;# extra shift of one device for its sensitivity
+    variable segments 1             ;# PWL pieces of each input ramp
+    variable retries {{1 0.0003} {5 0} {5 0.0003}} ;# ramp pieces and longer windows for a point that ngspice aborted, tried in turn
     variable corner fresh_tt_125C_1v80
     variable mis_pairs {nand3_1 {A C} aoi22_1 {A1 B1}}
     variable mis_mission clock_mixed
@@ -63,7 +65,10 @@ proc ::zd::engines::Three {axis} {
 # One session for an arc: every point at the characteriser's step limit and
 # again at half of it, both input edges in one transient, with every device
 # under test in the circuit at once.
-proc ::zd::engines::deck {cell arc corner duts points} {
+proc ::zd::engines::deck {cell arc corner duts points {segments ""}} {
+    if {$segments eq ""} {
+        set segments $::zd::engines::segments
+    }
     set thresholds [::zd::char::thresholds]
     set vdd [dict get $corner vdd]
     set plan [::zd::char::arc_plan $arc]
@@ -102,14 +107,14 @@ proc ::zd::engines::deck {cell arc corner duts points} {
     foreach half {0 1} {
         set index 0
         foreach point $points {
-            lassign $point slew load
-            set times [::zd::char::point_times $slew $load $thresholds]
+            lassign $point slew load extend
+            set times [::zd::char::point_times $slew $load $thresholds $extend]
             dict with times {}
             set limit [expr {$half ? $step / 2.0 : $step}]
             set ramp1 [::zd::char::ramp_ns $slew $thresholds $in1]
             set ramp2 [::zd::char::ramp_ns $slew $thresholds $in2]
-            set pwl [concat [list 0 $start] [::zd::char::Ramp $t0 $ramp1 $start [expr {$vdd - $start}] 1] \
-                         [::zd::char::Ramp $t1 $ramp2 [expr {$vdd - $start}] $start 1]]
+            set pwl [concat [list 0 $start] [::zd::char::Ramp $t0 $ramp1 $start [expr {$vdd - $start}] $segments] \
+                         [::zd::char::Ramp $t1 $ramp2 [expr {$vdd - $start}] $start $segments]]
             foreach name [dict keys $duts] {
                 lappend steps "alter cload_$name = [expr {$load * 1e-12}]"
             }
@@ -226,6 +231,92 @@ proc ::zd::engines::lumped {cellname missionname} {
     return 0
 }
 
+# ngspice now and then aborts a transient with "timestep too small" where a
+# time point falls within rounding of a PWL corner (the largest loads of
+# mux2_1 and ebufn_2, with their many devices under test). The points of such
+# a transient run again, first with their windows 0.3 ps longer as in
+# char_cell, then with each input ramp cut into five pieces, which moves the
+# corners further: mux2_1's middle slew at its largest load aborted at every
+# window up to 1.1 ps longer and passed with five pieces. A point that
+# aborts at every retry fails the arc. Returns tag -> blocks with the points
+# replaced.
+proc ::zd::engines::Retry {plans results corner} {
+    variable retries
+    set pending {}
+    dict for {cellname plan} $plans {
+        lassign $plan rows duts points arcplans
+        foreach arcplan $arcplans {
+            lassign $arcplan tag arc
+            if {[catch {::zd::spice::blocks [::zd::spice::output_of $results $tag 1]} blocks]} {
+                continue
+            }
+            set indices [AbortedPoints $blocks]
+            if {[llength $indices]} {
+                dict set pending $tag [dict create cell $cellname arc $arc duts $duts points $points blocks $blocks indices $indices]
+            }
+        }
+    }
+    set retried 0
+    foreach retry $retries {
+        lassign $retry pieces extend
+        if {![dict size $pending]} {
+            break
+        }
+        set jobs {}
+        dict for {tag item} $pending {
+            dict with item {}
+            set again [lmap index $indices {list {*}[lrange [lindex $points $index] 0 1] $extend}]
+            lappend jobs [dict create tag "$tag again" transients [expr {2 * [llength $again]}] \
+                dir [file join $::zd::builddir runs engines again [string map {" " _} $tag]] \
+                deck [deck [dict get $::zd::cells $cell] $arc $corner $duts $again $pieces]]
+            puts "$tag: ngspice aborted a transient at [llength $indices] points, run again with ramps of $pieces pieces and windows [expr {$extend * 1000}] ps longer"
+            incr retried [llength $indices]
+        }
+        set again [::zd::spice::run_jobs $jobs "compare_engines, run again"]
+        dict for {tag item} $pending {
+            set fresh [::zd::spice::blocks [::zd::spice::output_of $again "$tag again" 1]]
+            set blocks [dict get $item blocks]
+            set left {}
+            set number 0
+            foreach index [dict get $item indices] {
+                if {"p${number}_0" in [::zd::spice::aborted $fresh] || "p${number}_1" in [::zd::spice::aborted $fresh]} {
+                    lappend left $index
+                } else {
+                    foreach half {0 1} {
+                        dict set blocks p${index}_$half [dict get $fresh p${number}_$half]
+                    }
+                }
+                incr number
+            }
+            dict set pending $tag blocks $blocks
+            dict set pending $tag indices $left
+        }
+        dict for {tag item} $pending {
+            if {![llength [dict get $item indices]]} {
+                dict set done $tag [dict get $item blocks]
+                dict unset pending $tag
+            }
+        }
+    }
+    ::zd::spice::count_retries $retried
+    set result [expr {[info exists done] ? $done : {}}]
+    dict for {tag item} $pending {
+        dict set result $tag [dict get $item blocks]
+    }
+    return $result
+}
+
+# Indices of the points whose transient at either step ngspice aborted.
+proc ::zd::engines::AbortedPoints {blocks} {
+    set indices {}
+    foreach label [::zd::spice::aborted $blocks] {
+        if {[regexp {^p([0-9]+)_[01]$} $label -> index]} {
+            lappend indices $index
+        }
+    }
+    return [lsort -integer -unique $indices]
+}
+
 # SKEW WINDOWS ON BOTH ENGINES
 
 # Window edges and zero-skew delay of each output edge at the three window
@@ -320,6 +411,7 @@ proc ::zd::engines::compare {cellnames missionname} {
         dict set plans $cellname [list $rows $duts $points [dict get $plans $cellname]]
     }
     set results [::zd::spice::run_jobs $jobs compare_engines]
+    set retried [Retry $plans $results $cornerdict]
 
     set failures {}
     set records {}
@@ -330,7 +422,15 @@ proc ::zd::engines::compare {cellnames missionname} {
         foreach arcplan $arcplans {
             lassign $arcplan tag arc
             if {[catch {
-                set tables [figures [::zd::aged::session_blocks $results $tag {}] $arc $cornerdict $duts $points]
+                if {[dict exists $retried $tag]} {
+                    set blocks [dict get $retried $tag]
+                    if {[llength [AbortedPoints $blocks]]} {
+                        error "ngspice aborted the transients of points [join [AbortedPoints $blocks] {, }] at every window length tried"
+                    }
+                } else {
+                    set blocks [::zd::aged::session_blocks $results $tag {}]
+                }
+                set tables [figures $blocks $arc $cornerdict $duts $points]
             } message]} {
                 lappend failures "$tag: $message"
                 continue

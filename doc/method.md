@@ -317,7 +317,7 @@ The tables first held only the smallest, middle and largest load. There the rati
 
 ebufn_2 under `clock_10hz_25pct` is not compared, because its floating output's ten-year waveform is lumped and FST refuses it.
 
-Each engine's shifts go into a study netlist of the cell (`build/engines/MISSION/ENGINE/CELL.sp`), whose subcircuit and wrappers carry the engine's name. One more copy of the FST netlist is made for each PMOS, with that device 1 mV further. For every arc, one ngspice session at 125 C holds the fresh cell, both study netlists and the moved copies side by side, each driven by the same input and loaded by a capacitor of its own. It runs nine points of the committed grid (the smallest, middle and largest slew by the same three loads), both edges in one transient, at the characteriser's step limit and again at half of it. Every aged device of every copy is read back within 0.001 mV, because the two engines' shifts under `balanced_1d` differ by about 0.04 mV. On nand3_1 and aoi22_1 under `clock_mixed`, the skew sweep runs on both engines' study netlists at the three window loads.
+Each engine's shifts go into a study netlist of the cell (`build/engines/MISSION/ENGINE/CELL.sp`), whose subcircuit and wrappers carry the engine's name. One more copy of the FST netlist is made for each PMOS, with that device 1 mV further. For every arc, one ngspice session at 125 C holds the fresh cell, both study netlists and the moved copies side by side, each driven by the same input and loaded by a capacitor of its own. It runs nine points of the committed grid (the smallest, middle and largest slew by the same three loads), both edges in one transient, at the characteriser's step limit and again at half of it. Every aged device of every copy is read back within 0.001 mV, because the two engines' shifts under `balanced_1d` differ by about 0.04 mV. With that many devices in one circuit, ngspice aborts a transient now and then with "timestep too small" at a PWL corner (the largest loads of mux2_1 and ebufn_2). Such a point runs again, first with its windows 0.3 ps longer, then with each input ramp cut into five collinear pieces, and a point that aborts at every retry fails the arc. mux2_1's aborted points aborted again at windows up to 1.1 ps longer and passed with five pieces. On nand3_1 and aoi22_1 under `clock_mixed`, the skew sweep runs on both engines' study netlists at the three window loads.
 
 For cell_rise, cell_fall, rise_transition and fall_transition at each point, an engine's ageing is aged minus fresh in ps, and PSB's error d is its ageing minus FST's. An entry is judged where FST's ageing is at least 0.5 ps in magnitude. Its target is 5% of that magnitude times the smallest transient share (FST's ΔVth_tran over its total) among the cell's aged devices, so that the specification's 5% on ΔVth_tran is carried to the delay. Its resolution r is the change of d with the step halved, plus, under a lumped mission, the spread of FST's totals among devices of equal stress statistics times the entry's sensitivities to them. An entry passes when |d| + r is within the target, misses when |d| - r exceeds it, and is unresolved otherwise. Beside each arc's worst entry, a first-order estimate gives the sum of each device's sensitivity times the difference of the two engines' shifts.
 
