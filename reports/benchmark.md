@@ -69,6 +69,17 @@ The skew sweep, its Liberty tables and their playback were added at 0a36e21 (and
 
 The CI row ran on cores 0 and 1 while the main job of 55e41e6 used cores 2 to 7, and the main-job row on cores 2 to 7 while CI and the engine comparison used cores 0 and 1. Against 55e41e6, CI's build step grew by 42 s and the whole run by about a minute.
 
+## Cell-level comparison of the engines
+
+The comparison runs every device under test of an arc in one circuit (the fresh cell, both study netlists and one FST copy a PMOS), nine points at the step limit and nine at half of it, so an arc is one session of 18 transients. FST's waveforms run in tclsh workers of the same pool: the six cells need 5 distinct waveforms under `clock_mixed` (periodic, under 0.01 s each) and 15 under `balanced_1d` (lumped days, 23 s to 32 s each on one core).
+
+| run | commit | what it simulates | ngspice sessions | transients | reruns after an abort | whole run |
+|---|---|---|---|---|---|---|
+| CI engine step | 1a0fc46 | inv_1 under `clock_mixed` | 1 arc session, plus discovery and the delvto scale | 18 | 0 | 31 s |
+| engine step of the main job | 1a0fc46 | the six cells under `clock_mixed` and `balanced_1d`, with the skew windows of nand3_1 and aoi22_1 on both engines | 103 | 1,640 | 34 | 33 min 17 s on cores 2 to 7 (`flows/engines.tcl` run on its own) |
+
+The arc sessions cost 15 s (inv_1) to 358 s (inv_4) each on one core, and inv_4's, mux2_1's and ebufn_2's are the slowest, with seven, nine and nine devices under test. `.ci/run` took 17 min 21 s at c0358ce before the comparison and 26 min 10 s on a clean clone of 1a0fc46 after it, while the engine step of the main job ran on the other six cores. Of the added time, the engine step takes 31 s, `engines.test` and `fst_pool.test` about 40 s, and the rest is the load of the machine: the build step took 1,035 s against 747 s at c0358ce for the same 47 sessions and 8,202 transients.
+
 ## Full switching-trap engine
 
 One device on one core (`taskset -c 0`), each run in a process of its own so that its peak resident set is its own, from a fresh device on the project's trap map. Each run also tracks the largest shift of its last minute, as `age_cell` does. A bin update is one occupancy update of one of the 2,970 bins. Periodic waveforms are raised a cycle at a time and then step only their last minute, so their update counts do not grow with the duration, while a lumped waveform is drawn and applied run by run.
