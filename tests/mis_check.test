@@ -33,7 +33,7 @@ proc liberty_case {name {mapping {}}} {
 }
 
 # HAND-MADE SWEEP
-# nand3_1 A with C at three skews and two loads. Reading the rows by hand:
+# nand3_1 A with C at three skews and two loads. What the rows give:
 # the series fall from A takes skews -0.02 and 0, with delays 0.05 and 0.06
 # at 1 fF against A's own 0.05; from C it takes skews +0.02 and 0, which
 # become -0.02 and 0, and the delay at +0.02 is 0.07 - 0.02 = 0.05. The

@@ -34,7 +34,7 @@ proc sweep_result {cornername fall rise {scale 1.0}} {
                 }]]
 }
 
-# Windows worked by hand (ps):
+# Windows the curves give, as hand calculations (ps):
 #   fresh fall, 1 fF: -150 (half way to the 10% point at -100) to +152.5
 #   fresh fall, 10 fF: -250, open, since -200 already differs, to +180
 #   fresh rise, 1 fF: none, 4% at most
