@@ -5,12 +5,7 @@ set corners [expr {[llength $argv] ? $argv : {aged_clock_10hz_25pct_tt_125C_1v80
 foreach cell {inv_1 inv_4 nand3_1 aoi22_1 mux2_1 ebufn_2} {
     read_netlist cells/$cell.sp
 }
-foreach corner $corners {
-    set mission [dict get [::zd::kit::corner $corner] mission]
-    if {$mission ne ""} {
-        source missions/$mission.tcl
-    }
-}
+source flows/corner_missions.tcl
 
 check_derate -corner $corners
 puts [report_counts]

@@ -11,12 +11,7 @@ foreach cell {nand3_1 aoi22_1} {
         discover_arcs $cell
     }
 }
-foreach corner $corners {
-    set mission [dict get [::zd::kit::corner $corner] mission]
-    if {$mission ne ""} {
-        source missions/$mission.tcl
-    }
-}
+source flows/corner_missions.tcl
 
 write_mis_report $report $label
 check_mis -corner $corners

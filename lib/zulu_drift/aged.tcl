@@ -259,23 +259,33 @@ proc ::zd::aged::readback_steps {cell corner} {
     if {[dict get $corner state] ne "aged"} {
         return {}
     }
-    set steps [list "echo ZD-MARK delvto"]
+    set models {}
     foreach devicename [pmos_names $cell] {
+        dict set models $devicename [dict get $cell devices $devicename model]
+    }
+    return [readback_lines delvto xdut $models]
+}
+
+# Read-back lines of the wrapped PMOS devices (device -> model) inside
+# subcircuit instance INSTANCE, in a block named LABEL.
+proc ::zd::aged::readback_lines {label instance models} {
+    set steps [list "echo ZD-MARK $label"]
+    dict for {devicename model} $models {
         set name [string tolower $devicename]
-        set model [dict get $cell devices $devicename model]
-        lappend steps "let delvto_$name = @m.xdut.$name.xd.m$model\[delvto\]" "print delvto_$name"
+        lappend steps "let delvto_$name = @m.[string tolower $instance].$name.xd.m[string tolower $model]\[delvto\]" \
+            "print delvto_$name"
     }
     return $steps
 }
 
 # Every aged PMOS's read-back delvto within tolerance_mv of its target, or
 # an error naming the device, its target and what ngspice read.
-proc ::zd::aged::check_readback {blocks targets {tolerance_mv {}}} {
+proc ::zd::aged::check_readback {blocks targets {tolerance_mv {}} {label delvto}} {
     if {$tolerance_mv eq ""} {
         set tolerance_mv $::zd::aged::tolerance_mv
     }
     dict for {devicename row} [dict get $targets devices] {
-        set read [::zd::spice::value $blocks delvto delvto_[string tolower $devicename]]
+        set read [::zd::spice::value $blocks $label delvto_[string tolower $devicename]]
         set target [dict get $row delvto_V]
         if {abs($read - $target) * 1000.0 > $tolerance_mv} {
             error [format "PMOS %s reads back delvto %.6f mV against its target %.6f mV, more than %g mV off" \

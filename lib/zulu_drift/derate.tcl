@@ -351,8 +351,8 @@ proc ::zd::derate::check {cornernames count seed} {
             error "check_derate: $cornername is a fresh corner, which has no ageing table"
         }
         set freshname [fresh_corner $corner]
-        set liberty [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]
-        set freshliberty [file join $::zd::builddir lib $freshname zulu_drift__$freshname.lib]
+        set liberty [::zd::output::liberty_path $cornername]
+        set freshliberty [::zd::output::liberty_path $freshname]
         set table [path_of $liberty]
         foreach path [list $liberty $freshliberty $table] {
             if {![file isfile $path]} {

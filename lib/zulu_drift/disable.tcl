@@ -284,7 +284,7 @@ proc ::zd::disable::check {cornernames} {
     set inputs {}
     foreach cornername $cornernames {
         ::zd::kit::corner $cornername
-        set liberty [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]
+        set liberty [::zd::output::liberty_path $cornername]
         lassign [liberty_arcs $liberty] header arcs
         if {![llength $arcs]} {
             error "$liberty holds no three_state_disable arc to check"

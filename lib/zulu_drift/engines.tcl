@@ -134,12 +134,11 @@ proc ::zd::engines::deck {cell arc corner duts points {segments ""}} {
         if {![llength $targets]} {
             continue
         }
-        lappend steps "echo ZD-MARK delvto $name"
+        set models {}
         foreach devicename [dict keys [dict get $targets devices]] {
-            set lower [string tolower $devicename]
-            set devicemodel [dict get $cell devices $devicename model]
-            lappend steps "let delvto_$lower = @m.xd_$name.$lower.xd.m$devicemodel\[delvto\]" "print delvto_$lower"
+            dict set models $devicename [dict get $cell devices $devicename model]
         }
+        lappend steps {*}[::zd::aged::readback_lines "delvto $name" xd_$name $models]
     }
     return [::zd::spice::fill engines.sp [dict create \
         CELL [dict get $cell name] ARC [::zd::char::arc_name $arc] CORNER [dict get $corner name] \
@@ -161,7 +160,7 @@ proc ::zd::engines::figures {blocks arc corner duts points} {
             if {![dict exists $blocks "delvto $name"]} {
                 error "ngspice output has no read-back of $name"
             }
-            if {[catch {::zd::aged::check_readback [dict create delvto [dict get $blocks "delvto $name"]] $targets $tolerance_mv} message]} {
+            if {[catch {::zd::aged::check_readback $blocks $targets $tolerance_mv "delvto $name"} message]} {
                 error "$name: $message"
             }
         }

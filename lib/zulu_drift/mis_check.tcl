@@ -416,7 +416,7 @@ proc ::zd::mischeck::check {cornernames cellnames count seed} {
     set inputs {}
     foreach cornername $cornernames {
         set corner [::zd::kit::corner $cornername]
-        set liberty [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]
+        set liberty [::zd::output::liberty_path $cornername]
         if {![file isfile $liberty]} {
             error "check_mis: $liberty does not exist"
         }

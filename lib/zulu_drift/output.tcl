@@ -126,13 +126,18 @@ proc ::zd::output::begin {} {
     return $removed
 }
 
+# The project's own Liberty file of a corner, which the checks read.
+proc ::zd::output::liberty_path {cornername} {
+    return [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]
+}
+
 # What earlier runs made from CORNER: its Liberty files wherever they were
 # written, and the project's own Liberty path of the corner.
 proc ::zd::output::clear_corner {cornername} {
     if {[catch {Remove 2 $cornername} removed]} {
         error "removing the outputs of an earlier run at $cornername failed: $removed"
     }
-    set own [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]
+    set own [liberty_path $cornername]
     if {[file exists $own]} {
         Delete $own "the Liberty file of $cornername"
         lappend removed $own

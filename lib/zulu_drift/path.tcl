@@ -336,12 +336,7 @@ proc ::zd::path::aged_instances {design corner} {
 
 proc ::zd::path::readback_steps {instance models} {
     set lower [string tolower $instance]
-    set steps [list "echo ZD-MARK delvto $lower"]
-    dict for {devicename model} $models {
-        set name [string tolower $devicename]
-        lappend steps "let delvto_$name = @m.x$lower.$name.xd.m[string tolower $model]\[delvto\]" "print delvto_$name"
-    }
-    return $steps
+    return [::zd::aged::readback_lines "delvto $lower" x$lower $models]
 }
 
 # Read-back of one instance against its targets, by the tolerance of the
@@ -351,7 +346,7 @@ proc ::zd::path::check_readback {blocks instance targets} {
     if {![dict exists $blocks $label]} {
         error "ngspice output has no block '$label'"
     }
-    if {[catch {::zd::aged::check_readback [dict create delvto [dict get $blocks $label]] $targets} message]} {
+    if {[catch {::zd::aged::check_readback $blocks $targets {} $label} message]} {
         error "instance $instance: $message"
     }
 }
@@ -499,7 +494,7 @@ proc ::zd::path::check {verilog cornernames slew load} {
     set prepared {}
     foreach cornername $cornernames {
         set corner [::zd::kit::corner $cornername]
-        set liberty [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]
+        set liberty [::zd::output::liberty_path $cornername]
         if {![file isfile $liberty]} {
             error "no Liberty for $cornername: $liberty does not exist"
         }

@@ -254,7 +254,7 @@ proc ::zd::sdf::check {verilog cornernames slew load} {
     set plans {}
     foreach cornername $cornernames {
         ::zd::kit::corner $cornername
-        set liberty [file join $::zd::builddir lib $cornername zulu_drift__$cornername.lib]
+        set liberty [::zd::output::liberty_path $cornername]
         if {![file isfile $liberty]} {
             error "no Liberty for $cornername: $liberty does not exist"
         }

@@ -60,7 +60,7 @@ The ageing table's playback, the path check on the aged corners, the SDF read-ba
 
 ## Multiple-input switching
 
-The skew sweep, its Liberty tables and their playback were added at 0a36e21 (and c0358ce before it was rebased). A sweep is one session a cell and corner of 47 skews by every load of the grid, 611 transients on nand3_1 and on aoi22_1, about 46 s to 53 s each on one core.
+The skew sweep, its Liberty tables and their playback were added at 0a36e21. The CI row below ran on c0358ce, a commit that is not in the history: it held the tree of aa4f888 before that was rebased onto the reports of a2527dc, which changed no code. A sweep is one session a cell and corner of 47 skews by every load of the grid, 611 transients on nand3_1 and on aoi22_1, about 46 s to 53 s each on one core.
 
 | run | commit | what the sweep adds | ngspice sessions | transients | whole run |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ The comparison runs every device under test of an arc in one circuit (the fresh 
 | CI engine step | 1a0fc46 | inv_1 under `clock_mixed` | 1 arc session, plus discovery and the delvto scale | 18 | 0 | 31 s |
 | engine step of the main job | 1a0fc46 | the six cells under `clock_mixed` and `balanced_1d`, with the skew windows of nand3_1 and aoi22_1 on both engines | 103 | 1,640 | 34 | 33 min 17 s on cores 2 to 7 (`flows/engines.tcl` run on its own) |
 
-The arc sessions cost 15 s (inv_1) to 358 s (inv_4) each on one core, and inv_4's, mux2_1's and ebufn_2's are the slowest, with seven, nine and nine devices under test. `.ci/run` took 17 min 21 s at c0358ce before the comparison and 26 min 10 s on a clean clone of 1a0fc46 after it, while the engine step of the main job ran on the other six cores. Of the added time, the engine step takes 31 s, `engines.test` and `fst_pool.test` about 40 s, and the rest is the load of the machine: the build step took 1,035 s against 747 s at c0358ce for the same 47 sessions and 8,202 transients.
+The arc sessions cost 15 s (inv_1) to 358 s (inv_4) each on one core, and inv_4's, mux2_1's and ebufn_2's are the slowest, with seven, nine and nine devices under test. `.ci/run` took 17 min 21 s at c0358ce (the tree of aa4f888) before the comparison and 26 min 10 s on a clean clone of 1a0fc46 after it, while the engine step of the main job ran on the other six cores. Of the added time, the engine step takes 31 s, `engines.test` and `fst_pool.test` about 40 s, and the rest is the load of the machine: the build step took 1,035 s against 747 s at c0358ce for the same 47 sessions and 8,202 transients.
 
 ## Full switching-trap engine
 
