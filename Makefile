@@ -4,6 +4,7 @@ LIBRARY_CONFIG := signoff/zulu-drift-library.toml
 GRIDS := refined
 AGED := aged_balanced_tt_125C_1v80 aged_idle_low_tt_125C_1v80 aged_clock_10hz_25pct_tt_125C_1v80
 CORNERS := fresh_tt_025C_1v80 fresh_tt_125C_1v80 $(AGED)
+PATHS := path_chain path_ebufn_chain path_ebufn_enable
 
 .PHONY: library check tests nbti axes calibration clean
 
@@ -16,8 +17,8 @@ library: nbti
 	$(ZULU) flows/scenarios.tcl
 	mkdir -p reports/liberty
 	cp build/sample/*/*.lib reports/liberty/
-	$(ZULU) flows/path.tcl designs/path_chain.v $(CORNERS)
-	cat $(foreach corner,$(CORNERS),build/reports/path_$(corner).txt) build/reports/path_ageing_path_chain.txt > reports/path.txt
+	$(foreach design,$(PATHS),$(ZULU) flows/path.tcl designs/$(design).v $(CORNERS) &&) true
+	cat $(foreach design,$(PATHS),$(foreach corner,$(CORNERS),build/reports/path_$(design)_$(corner).txt) build/reports/path_ageing_$(design).txt) > reports/path.txt
 	$(ZULU) flows/sdf.tcl designs/path_chain.v $(AGED)
 	cat $(foreach corner,$(AGED),build/reports/sdf_$(corner).txt) > reports/sdf.txt
 	$(ZULU) flows/map.tcl $(CORNERS)

@@ -251,10 +251,10 @@ These cases were found by simulating the plan's methods on the six cells.
      - every type under a key is kept, and sign-off's items take the simulated one
      - ``report-3.11`` to ``report-3.13``
    * - 8
-     - OpenSTA adds the driver-off capacitance of ebufn_2's Z (2.8 fF) to the load of the net it drives, while the tables take the index as the external load, as sign-off's re-simulation does, so STA reads them 2.8 fF high. The CI path gained +6.7% (rise, 25 C) with one ebufn_2 stage, against under 1% for the inverter and NAND3 path alone
+     - OpenSTA adds Z's driver-off capacitance (2.8 fF) to the net, while ebufn_2's tables took the index as Z's external load
      - serious
-     - none yet. Indexing by total load, as the kit indexes its ebufn_2 (first load 3.25 fF, which is 0.5 fF plus its Z capacitance of 2.75 fF), would move the tables away from what sign-off's arcs check simulates. This was reasoned, not run. ``signoff/pending`` holds the row
-     - the path check in ``make check`` and ``make library`` (``reports/path.txt``) bounds the effect at 10%
+     - tables indexed by total net capacitance, as the kit's; sign-off's arcs check disagrees (tool row)
+     - ``char-6.14`` to ``char-6.18``, ``path-sta-6.6``, ``path_ebufn_chain``, ``path_ebufn_enable``
 
 Review of the first landing
 ---------------------------
@@ -691,7 +691,7 @@ These were found by runs of the characteriser against its former decks (commit 6
      - the static current of an edge is taken from the other edge's operating point, which holds the same input level; the same point now reads 0.01449 pJ. Internal energy moved by up to 2.4% of its table's largest value on the CI sample (``reports/char_moves.md``), and the committed samples were written again by the main job
      - ``char-3.3``, ``char-3.5b``, ``char-9.3`` (0.01449 pJ against 0.01479 pJ run on to 20 ns); the committed samples in ``reports/liberty/``
    * - 2
-     - the disable delays are not converged at the ramp's own step: ebufn_2's 0 to Z delay at 125 C, 1.288 ns and 3.25 fF is 9.05 ps at the 2 ps step and 7.82 ps at 0.25 ps, and any change of the time points moves it by about 1 ps
+     - the disable delays are not converged at the ramp's own step: ebufn_2's 0 to Z delay at 125 C, 1.288 ns and an index of 3.25 fF is 4.39 ps at the 2 ps step and 3.06 ps at 0.25 ps, and any change of the time points moves it by about 1 ps
      - minor
      - none yet; the error stays inside the 2 ps of the disable check's bound, and a finer step for the disable arcs is left for a later change, because it moves the committed disable tables by about 1 ps
      - ``char-9.2`` (listed miss, ``char:disable_step``)

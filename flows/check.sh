@@ -22,6 +22,8 @@ step() {
 step build bin/zulu-drift flows/ci.tcl
 step tests tclsh tests/all.tcl
 step path bin/zulu-drift flows/path.tcl designs/path_ci.v fresh_tt_025C_1v80 fresh_tt_125C_1v80 $aged
+step path_ebufn_chain bin/zulu-drift flows/path.tcl designs/path_ebufn_chain.v fresh_tt_025C_1v80 fresh_tt_125C_1v80 $aged
+step path_ebufn_enable bin/zulu-drift flows/path.tcl designs/path_ebufn_enable.v fresh_tt_025C_1v80 fresh_tt_125C_1v80 $aged
 step sdf bin/zulu-drift flows/sdf.tcl designs/path_ci.v $aged
 step derate bin/zulu-drift flows/derate.tcl $aged
 step disable bin/zulu-drift flows/disable.tcl fresh_tt_025C_1v80 fresh_tt_125C_1v80 $aged

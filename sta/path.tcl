@@ -4,6 +4,7 @@ link_design @TOP@
 
 set_input_transition @SLEW@ [get_ports @INPUT@]
 set_load @LOAD@ [get_ports @OUTPUT@]
+@WIRES@
 @SDF@
 
 # Pin, edge and arrival of every point of the path, as JSON. The JSON of
@@ -20,7 +21,7 @@ proc zd_points {edge} {
         [sta::format_time [$end data_arrival_time] 6]]
 }
 
-foreach edge {rise fall} {
+foreach edge {@EDGES@} {
     puts "ZD-PATH $edge checks"
     report_checks -${edge}_from [get_ports @INPUT@] -to [get_ports @OUTPUT@] -unconstrained -format json
     puts "ZD-PATH $edge points"

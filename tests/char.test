@@ -30,8 +30,8 @@ proc synthetic_blocks {overrides} {
     return [dict create p0 [dict create values $values failed {}]]
 }
 
-proc figures {blocks arc} {
-    lindex [::zd::char::arc_figures $blocks $arc $::corner {{0.1 0.01}}] 0
+proc figures {blocks arc {own {}}} {
+    lindex [::zd::char::arc_figures $blocks $arc $::corner {{0.1 0.01}} $own] 0
 }
 
 proc pick {record keys} {
@@ -187,8 +187,13 @@ set ebufn [dict get $::zd::cells ebufn_2]
 foreach item [::zd::discover::arcs_of {A TE_B} Z {0 z 1 z}] {
     if {[dict get $item timing_type] ne "combinational"} {
         set three([dict get $item timing_type],[dict get $item driven]) $item
+    } else {
+        set follower $item
     }
 }
+
+# driver-off capacitance of Z, rise and fall unequal
+set own {rise 0.0028 fall 0.0027}
 
 proc plan_summary {arc} {
     set plan [::zd::char::arc_plan $arc]
@@ -231,14 +236,14 @@ test char-6.6 {tables of each arc type, in writing order} -body {
 } -result {{cell_rise rise_transition cell_fall fall_transition} {cell_rise rise_transition} {cell_fall fall_transition} {rise_power fall_power} {}}
 
 test char-6.7 {enable deck: Z starts at the other rail, TE_B starts high, no pull} -body {
-    set deck [::zd::char::arc_deck $ebufn $three(three_state_enable,1) $corner {{0.1 0.01}}]
+    set deck [::zd::char::arc_deck $ebufn $three(three_state_enable,1) $corner {{0.1 0.01}} $own]
     list [regexp -line {^\.ic v\(z\)=0\.0$} $deck] [regexp -line {^alter @vin\[pwl\] = \[ 0 1.8 0.05n 1.8 } $deck] \
         [regexp -line {^Spull} $deck] \
         [regexp -line {^meas tran d1 trig v\(te_b\) val=0.9 fall=1 targ v\(z\) val=0.9 rise=1$} $deck]
 } -result {1 1 0 1}
 
 test char-6.8 {disable deck: switch to ground closes at TE_B's 50% crossing, 10% move from VDD} -body {
-    set deck [::zd::char::arc_deck $ebufn $three(three_state_disable,1) $corner {{0.1 0.01}}]
+    set deck [::zd::char::arc_deck $ebufn $three(three_state_disable,1) $corner {{0.1 0.01}} $own]
     list [regexp -line {^Spull z vgnd te_b 0 zd_pull$} $deck] \
         [regexp -line {^\.model zd_pull sw vt=0\.9 vh=0 ron=10000 roff=1e12$} $deck] \
         [regexp -line {^meas tran d1 trig v\(te_b\) val=0.9 rise=1 targ v\(z\) val=1.62 fall=1$} $deck] \
@@ -258,19 +263,19 @@ test char-6.11 {enable figures: Z short of its driven rail at the end of window 
     figures [synthetic_blocks {v1 1.75 v2 1.799 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1)
 } -returnCodes error -match glob -result {output at 1.7500 V, not settled to 1.80 V at the end of window v1*}
 
-test char-6.12 {enable energy: load CV2 taken from the enabling window only} -body {
-    # rise: 2e-15*1.8 - 2e-10*1.8*1.0667e-9 - 0.01e-12*1.8*1.8; fall: 9e-14*1.8 - 2e-12*1.8*1.0667e-9
-    pick [figures [synthetic_blocks {v1 1.799 v2 1.799 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1)] {rise_power fall_power}
-} -match near -result {-0.028800384012 0.16199999615988}
+test char-6.12 {enable energy: the CV2 of the deck's capacitor, index less Z's rise capacitance, taken from the enabling window only} -body {
+    # rise: 2e-15*1.8 - 2e-10*1.8*1.0667e-9 - (0.01 - 0.0028)e-12*1.8*1.8; fall: 9e-14*1.8 - 2e-12*1.8*1.0667e-9
+    pick [figures [synthetic_blocks {v1 1.799 v2 1.799 q1 3.8e-15 q2 -4e-15}] $three(three_state_enable,1) $own] {rise_power fall_power}
+} -match near -result {-0.019728384012 0.16199999615988}
 
 test char-6.7b {enable deck: both edges in one transient over plain ramps at the ramp's step, each in its whole window} -body {
-    set deck [::zd::char::arc_deck $ebufn $three(three_state_enable,1) $corner {{0.01 0.05}}]
+    set deck [::zd::char::arc_deck $ebufn $three(three_state_enable,1) $corner {{0.01 0.05}} $own]
     regexp -line {^alter @vin\[pwl\] = \[ (.*) \]$} $deck - pwl
     list [regexp -all -line {^tran \S+ 6.6934n 0 0.0002n$} $deck] [llength $pwl] [regexp -all -line {^stop when} $deck]
 } -result {1 10 0}
 
 test char-6.8b {disable deck: the release alone, stopped at the pulled rail, a ramp in one piece at the ramp's own step} -body {
-    set deck [::zd::char::arc_deck $ebufn $three(three_state_disable,1) $corner {{0.01 0.05}}]
+    set deck [::zd::char::arc_deck $ebufn $three(three_state_disable,1) $corner {{0.01 0.05}} $own]
     list [regexp -all -line {^tran \S+ \S+ 0 0.0002n$} $deck] \
         [regexp -line {^alter @vin\[pwl\] = \[ 0 0 0.05n 0 0.0666667n 1.8 \]$} $deck] \
         [regexp -all -line {^stop when time > 0.366667n when time < 3.3657n when v\(z\) < 0.00018$} $deck] \
@@ -282,6 +287,48 @@ test char-6.13 {disable figures: Z pulled to the other rail in window 1, no seco
         [catch {figures [synthetic_blocks {v1 0.05 v2 1.799}] $three(three_state_disable,1)}] \
         [llength [figures [synthetic_blocks {v2 {} d2 {} s2 {} q2 {} e2 {} w2 {} o2 {}}] $three(three_state_disable,1)]]
 } -match glob -result {{0.03* 0.02*} 1 *}
+
+# TOTAL NET CAPACITANCE
+
+# OpenSTA adds Z's own pin capacitance to the net, so a deck places the index
+# less the capacitance of the table's edge.
+test char-6.14 {the deck's capacitor is the index less the edge's own capacitance, also just above it} -body {
+    list [::zd::char::external_load 0.0032537 $own rise] [::zd::char::external_load 0.0032537 $own fall] \
+        [::zd::char::external_load 0.0028001 $own rise] [::zd::char::external_load 0.0027999 {} rise]
+} -match near -result {0.0004537 0.0005537 1e-07 0.0027999}
+
+test char-6.14b {an index at or just under the own capacitance fails} -body {
+    list [catch {::zd::char::external_load 0.0028 $own rise} message] $message \
+        [catch {::zd::char::external_load 0.0027999 $own rise}]
+} -result {1 {load index 0.0028 pF is not above the output's own rise capacitance 0.0028 pF} 1}
+
+test char-6.15 {A to Z deck: rise edge over the index less the rise capacitance, fall edge less the fall capacitance} -body {
+    set deck [::zd::char::arc_deck $ebufn $follower $corner {{0.1 0.01}} $own]
+    set lines [lsearch -all -inline -regexp [split $deck \n] {^(alter cload|tran|meas tran (d1|d2) )}]
+    lmap line $lines {lrange $line 0 3}
+} -result {{alter cload = 7.2e-15} {tran 0.000166667n 1.1167n 0} {meas tran d1 trig} {alter cload = 7.3e-15} {tran 0.000166667n 1.1167n 0} {meas tran d2 trig}}
+
+test char-6.16 {enable and disable decks place the index less the capacitance of their own table's edge} -body {
+    set enable [::zd::char::arc_deck $ebufn $three(three_state_enable,0) $corner {{0.1 0.01}} $own]
+    set disable [::zd::char::arc_deck $ebufn $three(three_state_disable,0) $corner {{0.1 0.01}} $own]
+    list [lsearch -all -inline -regexp [split $enable \n] {^alter cload}] [lsearch -all -inline -regexp [split $disable \n] {^alter cload}]
+} -result {{{alter cload = 7.3e-15}} {{alter cload = 7.2e-15}}}
+
+test char-6.17 {a three-state output without its driver-off capacitance fails, and so does a garbled one} -setup {
+    set saved $::zd::discovered
+    dict set ::zd::discovered ebufn_2 three_states Z TE_B
+} -body {
+    list [catch {::zd::char::arc_deck $ebufn $follower $corner {{0.1 0.01}}} message] $message \
+        [catch {::zd::char::arc_deck $ebufn $follower $corner {{0.1 0.01}} {rise 0.0028}} message] $message \
+        [catch {::zd::char::arc_deck $ebufn $follower $corner {{0.1 0.01}} {rise 0.0028 fall -1}}] \
+        [catch {::zd::char::arc_deck $ebufn $follower $corner {{0.1 0.01}} {rise 0.0028 fall x}}]
+} -cleanup {
+    set ::zd::discovered $saved
+} -result {1 {ebufn_2 arc A-Z_TE_B0: three-state output Z has no driver-off capacitance, which its tables are indexed by} 1 {ebufn_2 arc A-Z_TE_B0: driver-off capacitance 'rise 0.0028' of Z has no positive fall value} 1 1}
+
+test char-6.18 {an index at or under the own capacitance fails before any run} -body {
+    ::zd::char::arc_deck $ebufn $follower $corner {{0.1 0.0027}} $own
+} -returnCodes error -result {load index 0.0027 pF is not above the output's own rise capacitance 0.0028 pF}
 
 # GRIDS
 
@@ -604,7 +651,9 @@ test char-9.2 {listed miss: the disable delay at 125 C, 1.288 ns and 3.25 fF mov
     set arc $three(three_state_disable,0)
     set hot [::zd::kit::corner fresh_tt_125C_1v80]
     ::zd::char::write_netlist $ebufn $hot
-    set deck [::zd::char::arc_deck $ebufn $arc $hot {{1.287686 0.0032537}}]
+    set sample [file join $root reports liberty zulu_drift__fresh_tt_125C_1v80.lib]
+    set owncaps [::zd::kit::three_state_capacitances $sample [lindex [::zd::kit::read_liberty $sample] 1]]
+    set deck [::zd::char::arc_deck $ebufn $arc $hot {{1.287686 0.0032537}} [dict get $owncaps sky130_fd_sc_hd__ebufn_2 Z]]
     set fine [regsub -line {^(tran \S+ \S+ 0) 0.002n$} $deck {\1 0.00025n}]
     set delays {}
     foreach {tag text} [list coarse $deck fine $fine] {
@@ -614,7 +663,7 @@ test char-9.2 {listed miss: the disable delay at 125 C, 1.288 ns and 3.25 fF mov
     }
     lassign $delays coarse fine
     list [expr {$fine ne $coarse}] [expr {$coarse - $fine > 1.0}] [format %.2f $coarse] [format %.2f $fine]
-} -result {1 1 9.05 7.82}
+} -result {1 1 4.39 3.06}
 
 # nand3_1's stack node goes on drawing from VPWR for tens of ns after C
 # falls. Internal energy takes its static current from the operating point,

@@ -118,7 +118,7 @@ test output-1.8 {a file that cannot be removed is named, with the removal that f
 test output-2.1 {check_path removes its old report before any run} -setup {
     set dir [use_test_build $root output_path]
     file mkdir [file join $dir reports]
-    set report [file join $dir reports path_fresh_tt_025C_1v80.txt]
+    set report [file join $dir reports path_path_ci_fresh_tt_025C_1v80.txt]
     close [open $report w]
 } -body {
     list [catch {check_path [file join $root designs path_ci.v] -corner fresh_tt_025C_1v80} message] [file exists $report]

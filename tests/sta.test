@@ -99,4 +99,43 @@ test sta-3.6 {JSON times that disagree with the points fail} -body {
     parse_report [change $report {"arrival": 8.533e-11} {"arrival": 8.733e-11}]
 } -returnCodes error -result {OpenSTA rise checks have 8.733e-11 s at u2/Y where the points have 0.085330 ns}
 
+# ONE EDGE
+
+# Sections of the report for the edges given, in that order, and the end.
+proc sections {edges} {
+    set text ""
+    foreach edge $edges {
+        set first [string first "ZD-PATH $edge checks" $::report]
+        set last [string first "ZD-PATH [expr {$edge eq "rise" ? "fall checks" : "end"}]" $::report]
+        append text [string range $::report $first $last-1]
+    }
+    return "${text}ZD-PATH end\n"
+}
+
+test sta-4.1 {one edge's sections are taken alone, for either edge} -body {
+    set rise [::zd::sta::parse [sections rise] in out $stages rise]
+    set fall [::zd::sta::parse [sections fall] in out $stages fall]
+    list [dict keys $rise] [dict get $rise rise arrival] [dict keys $fall] [dict get $fall fall arrival]
+} -result {rise 0.08533 fall 0.117054}
+
+test sta-4.2 {the other edge's sections are refused} -body {
+    ::zd::sta::parse [sections fall] in out $stages rise
+} -returnCodes error -result {OpenSTA output holds the sections 'fall checks, fall points, end', not the checks and points of rise and the end, so it is truncated or garbled}
+
+test sta-4.3 {both edges' sections are refused where one is expected, in either order} -body {
+    list [catch {::zd::sta::parse [sections {rise fall}] in out $stages fall} one] $one \
+         [catch {::zd::sta::parse [sections {fall rise}] in out $stages rise} two] $two
+} -result {1 {OpenSTA output holds the sections 'rise checks, rise points, fall checks, fall points, end', not the checks and points of fall and the end, so it is truncated or garbled} 1 {OpenSTA output holds the sections 'fall checks, fall points, rise checks, rise points, end', not the checks and points of rise and the end, so it is truncated or garbled}}
+
+test sta-4.4 {an edge's missing points are refused} -body {
+    set text [sections rise]
+    ::zd::sta::parse [string range $text 0 [string first "ZD-PATH rise points" $text]-1]ZD-PATH\ end\n in out $stages rise
+} -returnCodes error -result {OpenSTA output holds the sections 'rise checks, end', not the checks and points of rise and the end, so it is truncated or garbled}
+
+test sta-4.5 {an edge list other than rise and fall is refused} -body {
+    list [catch {::zd::sta::parse [sections rise] in out $stages {}} one] $one \
+         [catch {::zd::sta::parse [sections rise] in out $stages {rise rise}} two] $two \
+         [catch {::zd::sta::parse [sections rise] in out $stages up} three] $three
+} -result {1 {'' is not a list of distinct rise and fall edges} 1 {'rise rise' is not a list of distinct rise and fall edges} 1 {'up' is not a list of distinct rise and fall edges}}
+
 cleanupTests

@@ -228,6 +228,69 @@ proc ::zd::char::point_times {slew load thresholds {extend 0}} {
     return [dict create ramp $ramp t0 $t0 t1 $t1 t2 $t2 step $step limit $limit]
 }
 
+# Capacitor that a deck places on the output for a table index LOAD (pF) and
+# output EDGE. OpenSTA adds a three-state output's own pin capacitance to the
+# net it drives, so that output's tables are indexed by the total net
+# capacitance, as the kit's are, and the deck places the index less OWN, the
+# output's driver-off capacitance ({rise pF fall pF}). Other outputs have no
+# pin capacitance and an empty OWN.
+proc ::zd::char::external_load {load own edge} {
+    if {![llength $own]} {
+        return $load
+    }
+    set pin [dict get $own $edge]
+    set external [expr {$load - $pin}]
+    if {$external <= 0} {
+        error [format "load index %g pF is not above the output's own %s capacitance %.6g pF" $load $edge $pin]
+    }
+    return $external
+}
+
+# Output edge of the table a window gives.
+proc ::zd::char::window_edge {window} {
+    foreach key {delay power} {
+        if {[dict exists $window $key]} {
+            regexp {(rise|fall)} [dict get $window $key] -> edge
+            return $edge
+        }
+    }
+    error "window '$window' gives no table"
+}
+
+# Driver-off capacitance that an arc's deck places its capacitor by: OWN as
+# given, checked, or empty for an output that discovery did not find
+# three-state.
+proc ::zd::char::arc_own {cell arc own} {
+    set cellname [dict get $cell name]
+    set output [dict get $arc pin]
+    if {![llength $own]} {
+        if {[dict exists $::zd::discovered $cellname three_states $output]} {
+            error "$cellname arc [arc_name $arc]: three-state output $output has no driver-off capacitance, which its tables are indexed by"
+        }
+        return {}
+    }
+    foreach edge {rise fall} {
+        if {[catch {dict get $own $edge} value] || ![string is double -strict $value] || $value <= 0} {
+            error "$cellname arc [arc_name $arc]: driver-off capacitance '$own' of $output has no positive $edge value"
+        }
+    }
+    return $own
+}
+
+# Output capacitor of each window of a point; a window that gives no table
+# shares the first window's transient.
+proc ::zd::char::window_loads {plan load own} {
+    set externals {}
+    foreach window [dict get $plan windows] {
+        if {[dict exists $window delay] || [dict exists $window power]} {
+            lappend externals [external_load $load $own [window_edge $window]]
+        } else {
+            lappend externals [lindex $externals 0]
+        }
+    }
+    return $externals
+}
+
 proc ::zd::char::Levels {thresholds vdd} {
     foreach edge {rise fall} {
         dict set levels inhalf_$edge [expr {[dict get $thresholds input_threshold_pct_$edge] * $vdd}]
@@ -274,7 +337,8 @@ proc ::zd::char::pull_lines {plan innode outnode vdd thresholds} {
                 ".model zd_pull sw vt=[format %.6g $vt] vh=0 ron=[format %g $pull_ohms] roff=1e12"]
 }
 
-proc ::zd::char::arc_deck {cell arc corner points} {
+proc ::zd::char::arc_deck {cell arc corner points {own {}}} {
+    set own [arc_own $cell $arc $own]
     set thresholds [thresholds]
     set vdd [dict get $corner vdd]
     set plan [arc_plan $arc]
@@ -311,11 +375,12 @@ proc ::zd::char::arc_deck {cell arc corner points} {
         set other [expr {$vdd - $start}]
         set ramp1 [ramp_ns $slew $thresholds $in1]
         set ramp2 [ramp_ns $slew $thresholds $in2]
+        set externals [window_loads $plan $load $own]
         # the mark goes before the tran, so an aborted transient lands in its own block
-        lappend steps "alter cload = [expr {$load * 1e-12}]" "echo ZD-MARK p$index"
+        lappend steps "alter cload = [format %.9g [expr {[lindex $externals 0] * 1e-12}]]" "echo ZD-MARK p$index"
         if {[dict get $plan split]} {
             lappend steps {*}[split_steps $plan $levels $innode $outnode $vdd [list $in1 $in2] \
-                                  [list $start $other] [list $ramp1 $ramp2] $times $limit $segments]
+                                  [list $start $other] [list $ramp1 $ramp2] $times $limit $segments $externals]
             incr index
             continue
         }
@@ -370,13 +435,18 @@ proc ::zd::char::Ramp {begin ramp from to segments} {
 # that ngspice meets at a transient's last time point leaves its pause
 # pending and interrupts the next tran at its start (aoi22_1 and mux2_1 in
 # the main job), so each stop condition ends 1 ps before its transient.
-proc ::zd::char::split_steps {plan levels innode outnode vdd inedges starts ramps times limit segments} {
+proc ::zd::char::split_steps {plan levels innode outnode vdd inedges starts ramps times limit segments externals} {
     set fraction $::zd::timing::arc_stop_fraction
     lassign [lmap key {t0 t1 step} {dict get $times $key}] t0 t1 step
     set steps {}
-    foreach window [dict get $plan windows] number {1 2} inedge $inedges from $starts ramp $ramps level [dict get $plan levels] {
+    set placed [lindex $externals 0]
+    foreach window [dict get $plan windows] number {1 2} inedge $inedges from $starts ramp $ramps level [dict get $plan levels] external $externals {
         if {![dict exists $window delay] && ![dict exists $window power]} {
             continue
+        }
+        if {$external != $placed} {
+            lappend steps "alter cload = [format %.9g [expr {$external * 1e-12}]]"
+            set placed $external
         }
         set to [expr {$vdd - $from}]
         lappend steps "alter @vin\[pwl\] = \[ [join [concat [list 0 $from] [Ramp $t0 $ramp $from $to $segments]]] \]"
@@ -421,7 +491,7 @@ proc ::zd::char::SlewMeasure {name node edge low high delay} {
 }
 
 # Per-point figures from an arc session, in library units (ns, pF, pJ).
-proc ::zd::char::arc_figures {blocks arc corner points} {
+proc ::zd::char::arc_figures {blocks arc corner points {own {}}} {
     namespace upvar ::zd::timing settle_fraction settle_fraction
     set vdd [dict get $corner vdd]
     set thresholds [thresholds]
@@ -468,7 +538,8 @@ proc ::zd::char::arc_figures {blocks arc corner points} {
         }
 
         set record [dict create slew $slew load $load]
-        foreach window [dict get $plan windows] number {1 2} span $spans static $statics inedge [dict get $plan inputs] {
+        foreach window [dict get $plan windows] number {1 2} span $spans static $statics inedge [dict get $plan inputs] \
+                external [window_loads $plan $load $own] {
             if {$split && ![dict exists $window delay] && ![dict exists $window power]} {
                 continue
             }
@@ -484,12 +555,12 @@ proc ::zd::char::arc_figures {blocks arc corner points} {
                 dict set record $key $value
             }
 
-            # supply energy less static power and the load's CV2
+            # supply energy less static power and the CV2 of the deck's capacitor
             if {[dict exists $window power]} {
                 set charge [{*}$get e$number]
                 set energy [expr {-$charge * $vdd - $static * $span}]
                 if {[dict get $window charged]} {
-                    set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+                    set energy [expr {$energy - $external * 1e-12 * $vdd * $vdd}]
                 }
                 dict set record [dict get $window power] [expr {$energy * 1e12}]
             }
@@ -682,41 +753,39 @@ proc ::zd::char::remove_netlists {cellnames cornernames} {
     }
 }
 
+# Three-state capacitance and leakage run first, because a three-state
+# output's arc decks place their capacitor by its driver-off capacitance.
 proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
+    set ageing {}
+    set cells {}
+    foreach cornername $cornernames {
+        set corner [::zd::kit::corner $cornername]
+        foreach cellname $cellnames {
+            if {![dict exists $::zd::discovered $cellname]} {
+                error "discover_arcs $cellname must run before its characterisation"
+            }
+            set targets [write_netlist [dict get $::zd::cells $cellname] $corner]
+            if {[dict get $corner state] eq "aged"} {
+                dict set ageing "$cornername $cellname" $targets
+            }
+        }
+    }
+
+    # leakage and three-state outputs, driver off
     set jobs {}
     set plan {}
-    set ageing {}
     foreach cornername $cornernames {
         set corner [::zd::kit::corner $cornername]
         foreach cellname $cellnames {
             set cell [dict get $::zd::cells $cellname]
-            if {![dict exists $::zd::discovered $cellname]} {
-                error "discover_arcs $cellname must run before its characterisation"
-            }
-            set targets [write_netlist $cell $corner]
-            if {[dict get $corner state] eq "aged"} {
-                dict set ageing "$cornername $cellname" $targets
-            }
-            set grid [dict get $grids $cellname]
-            set points [grid_points $grid]
-            if {$midpoints} {
-                lappend points {*}[midpoint_points $grid]
-            }
-            foreach arc [dict get $::zd::discovered $cellname arcs] {
-                set tag "$cornername $cellname [arc_name $arc]"
-                set dir [file join $::zd::builddir runs $cornername $cellname [arc_name $arc]]
-                lappend jobs [dict create tag $tag dir $dir transients [llength $points] \
-                    deck [arc_deck $cell $arc $corner $points]]
-                lappend plan [list arc $tag $cornername $cellname $arc $points]
-            }
             set tag "$cornername $cellname leakage"
             set dir [file join $::zd::builddir runs $cornername $cellname leakage]
             lappend jobs [dict create tag $tag dir $dir ops [expr {1 << [llength [::zd::netlist::ports_by_direction $cell input]]}] \
                 deck [leakage_deck $cell $corner]]
             lappend plan [list leakage $tag $cornername $cellname]
 
-            # three-state outputs, driver off
             set discovery [dict get $::zd::discovered $cellname]
+            set grid [dict get $grids $cellname]
             set capslew [lindex [dict get $grid slews] [expr {[llength [dict get $grid slews]] / 2}]]
             foreach output [dict keys [dict get $discovery three_states]] {
                 set vectors [floating_vectors $discovery $output]
@@ -728,9 +797,55 @@ proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
             }
         }
     }
+    set collected [Collect $plan [::zd::spice::run_jobs $jobs $stage] {} $ageing]
+    set own {}
+    dict for {key items} $collected {
+        foreach item $items {
+            if {[lindex $item 0] eq "tristate"} {
+                dict set own $key [lindex $item 1] [dict filter [lindex $item 2] key rise fall]
+            }
+        }
+    }
+
+    # arcs
+    set jobs {}
+    set plan {}
+    foreach cornername $cornernames {
+        set corner [::zd::kit::corner $cornername]
+        foreach cellname $cellnames {
+            set cell [dict get $::zd::cells $cellname]
+            set grid [dict get $grids $cellname]
+            set points [grid_points $grid]
+            if {$midpoints} {
+                lappend points {*}[midpoint_points $grid]
+            }
+            foreach arc [dict get $::zd::discovered $cellname arcs] {
+                set owncap {}
+                if {[dict exists $own "$cornername $cellname" [dict get $arc pin]]} {
+                    set owncap [dict get $own "$cornername $cellname" [dict get $arc pin]]
+                }
+                set tag "$cornername $cellname [arc_name $arc]"
+                set dir [file join $::zd::builddir runs $cornername $cellname [arc_name $arc]]
+                lappend jobs [dict create tag $tag dir $dir transients [llength $points] \
+                    deck [arc_deck $cell $arc $corner $points $owncap]]
+                lappend plan [list arc $tag $cornername $cellname $arc $points $owncap]
+            }
+        }
+    }
     set results [::zd::spice::run_jobs $jobs $stage]
     set retried [retry_aborted $plan $results $stage]
+    dict for {key items} [Collect $plan $results $retried $ageing] {
+        dict lappend collected $key {*}$items
+    }
 
+    dict for {key targets} $ageing {
+        dict lappend collected $key [list ageing [dict remove $targets devices]]
+    }
+    return $collected
+}
+
+# Figures of every job of PLAN, by "corner cell"; one failure fails them all.
+proc ::zd::char::Collect {plan results retried ageing} {
     set collected {}
     set failures {}
     foreach item $plan {
@@ -743,7 +858,7 @@ proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
             }
             switch -- $kind {
                 arc {
-                    lassign $item kind tag cornername cellname arc points
+                    lassign $item kind tag cornername cellname arc points own
                     if {[dict exists $retried $tag]} {
                         lassign [dict get $retried $tag] indices again againblocks
                         set number 0
@@ -753,7 +868,7 @@ proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
                             incr number
                         }
                     }
-                    set figures [arc_figures $blocks $arc $corner $points]
+                    set figures [arc_figures $blocks $arc $corner $points $own]
                     dict lappend collected "$cornername $cellname" [list arc $arc $figures]
                 }
                 leakage {
@@ -773,9 +888,6 @@ proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
     if {[llength $failures]} {
         error "characterisation failed:\n[join $failures \n]"
     }
-    dict for {key targets} $ageing {
-        dict lappend collected $key [list ageing [dict remove $targets devices]]
-    }
     return $collected
 }
 
@@ -788,7 +900,7 @@ proc ::zd::char::retry_aborted {plan results stage} {
     set jobs {}
     set pending {}
     foreach item $plan {
-        lassign $item kind tag cornername cellname arc points
+        lassign $item kind tag cornername cellname arc points own
         if {$kind ne "arc" || [catch {::zd::spice::blocks [::zd::spice::output_of $results $tag 1]} blocks]} {
             continue
         }
@@ -801,7 +913,7 @@ proc ::zd::char::retry_aborted {plan results stage} {
         set corner [::zd::kit::corner $cornername]
         lappend jobs [dict create tag "$tag again" transients [llength $again] \
             dir [file join $::zd::builddir runs $cornername $cellname "[arc_name $arc]_again"] \
-            deck [arc_deck $cell $arc $corner $again]]
+            deck [arc_deck $cell $arc $corner $again $own]]
         dict set pending $tag [list $indices $again]
         puts "$tag: ngspice aborted [llength $indices] transients, run again with windows [expr {$retry_extend_ns * 1000}] ps longer"
     }

@@ -116,6 +116,7 @@ namespace eval ::zd::commands {
                 -corner {CORNERS corners required}
                 -slew {NS positive ::zd::path::slew}
                 -load {PF positive ::zd::path::load}
+                -wire {PF number ::zd::path::wire}
             }
             programs {ngspice sta}
         }
@@ -815,13 +816,16 @@ proc write_engines_report {args} {
     return $written
 }
 
+# The table has no kind for a number of at least 0, so ::zd::path::check
+# refuses a negative -wire before any run.
 proc check_path {args} {
     set values [::zd::commands::parse check_path $args]
+    set designname [dict get [::zd::verilog::read_verilog [dict get $values design]] module]
     foreach cornername [dict get $values corner] {
-        file delete -force [file join $::zd::builddir reports path_$cornername.txt]
+        file delete -force [::zd::path::report_file $designname $cornername]
     }
     return [::zd::path::check [dict get $values design] [dict get $values corner] \
-                [dict get $values slew] [dict get $values load]]
+                [dict get $values slew] [dict get $values load] [dict get $values wire]]
 }
 
 proc check_disable {args} {

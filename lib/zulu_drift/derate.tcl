@@ -366,25 +366,30 @@ proc ::zd::derate::check {cornernames count seed} {
         set aged [liberty_tables $liberty]
         set fresh [liberty_tables $freshliberty]
         set arcs [Arcs $table $corner [dict get $read arcs] $aged $fresh]
-        dict set inputs $cornername [list $corner $liberty $freshliberty $table $arcs]
+        set owncaps [::zd::kit::three_state_capacitances $liberty [lindex [::zd::kit::read_liberty $liberty] 1]]
+        dict set inputs $cornername [list $corner $liberty $freshliberty $table $arcs $owncaps]
     }
 
     # decks
     set jobs {}
     set plans {}
     dict for {cornername input} $inputs {
-        lassign $input corner liberty freshliberty table arcs
+        lassign $input corner liberty freshliberty table arcs owncaps
         set key [::zd::waveform::stream_key $seed 0]
         set index 0
         foreach item $arcs {
             lassign $item arckey cell arc targets tablesof
             set ageing [lindex [dict values $tablesof] 0 1]
             lassign [draw_points [dict get $ageing slews] [dict get $ageing loads] $count $key $index] points index
+            set own {}
+            if {[dict exists $owncaps [dict get $cell libcell] [dict get $arc pin]]} {
+                set own [dict get $owncaps [dict get $cell libcell] [dict get $arc pin]]
+            }
             set tag "derate $cornername [dict get $cell name] [::zd::char::arc_name $arc]"
             set dir [file join $::zd::builddir runs derate $cornername [dict get $cell name] [::zd::char::arc_name $arc]]
             lappend jobs [dict create tag $tag dir $dir transients [llength $points] \
-                deck [::zd::char::arc_deck $cell $arc $corner $points]]
-            lappend plans [list $cornername $tag $item $points]
+                deck [::zd::char::arc_deck $cell $arc $corner $points $own]]
+            lappend plans [list $cornername $tag $item $points $own]
         }
     }
     set results [::zd::spice::run_jobs $jobs check_derate]
@@ -393,12 +398,12 @@ proc ::zd::derate::check {cornernames count seed} {
     set entries {}
     set failures {}
     foreach plan $plans {
-        lassign $plan cornername tag item points
+        lassign $plan cornername tag item points own
         lassign $item arckey cell arc targets tablesof
         set corner [::zd::kit::corner $cornername]
         if {[catch {
             set blocks [::zd::aged::session_blocks $results $tag $targets]
-            set figures [::zd::char::arc_figures $blocks $arc $corner $points]
+            set figures [::zd::char::arc_figures $blocks $arc $corner $points $own]
         } message]} {
             lappend failures "$tag: $message"
             continue

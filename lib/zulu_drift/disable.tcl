@@ -9,16 +9,18 @@ namespace eval ::zd::disable {
 # LIBERTY TABLES
 
 # Disable arcs of every cell in a Liberty file: a list of dicts with cell,
-# pin, related_pin, sense, when, table (cell_rise or cell_fall), slews, loads,
-# delays and transitions.
+# pin, related_pin, sense, when, table (cell_rise or cell_fall), own (the
+# pin's capacitance of the table's edge), slews, loads, delays and transitions.
 proc ::zd::disable::liberty_arcs {path} {
-    set library [lindex [::zd::kit::read_liberty $path] 1 3]
+    set group [lindex [::zd::kit::read_liberty $path] 1]
+    set library [lindex $group 3]
     set header {}
     foreach key {input_threshold_pct_rise input_threshold_pct_fall slew_lower_threshold_pct_rise
                  slew_upper_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall
                  slew_derate_from_library} {
         dict set header $key [::zd::kit::attribute $library $key]
     }
+    set owncaps [::zd::kit::three_state_capacitances $path $group]
     set arcs {}
     foreach cell [::zd::kit::find_groups $library cell] {
         set cellname [lindex $cell 2 0]
@@ -39,7 +41,11 @@ proc ::zd::disable::liberty_arcs {path} {
                     if {![llength $transitions]} {
                         error "$path: cell $cellname pin [lindex $pin 2 0] has a disable $table without ${edge}_transition"
                     }
+                    if {![dict exists $owncaps $cellname [lindex $pin 2 0]]} {
+                        error "$path: cell $cellname pin [lindex $pin 2 0] has a disable arc but is not three-state"
+                    }
                     lappend arcs [dict create cell $cellname pin [lindex $pin 2 0] \
+                        own [dict get $owncaps $cellname [lindex $pin 2 0] $edge] \
                         related_pin [::zd::kit::attribute $statements related_pin] \
                         sense [::zd::kit::attribute $statements timing_sense] when $when table $table \
                         slews [lindex $delays 0] loads [lindex $delays 1] delays [lindex $delays 2] \
@@ -168,12 +174,13 @@ proc ::zd::disable::deck {arc header corner points} {
     set index 0
     foreach point $points {
         lassign $point slew load
+        set external [::zd::char::external_load $load [dict create $outedge [dict get $arc own]] $outedge]
         set ramp [expr {$slew / [dict get $header slew_derate_from_library] / $inspan}]
         set crossing [expr {$start_ns + $threshold * $ramp}]
         set stop [expr {$start_ns + $ramp + 1.0 + 80.0 * $load}]
         set step [expr {min(0.002, max(0.0002, $ramp / 100.0))}]
         lappend steps "alter @vin\[pwl\] = \[ 0 $start ${start_ns}n $start [format %.6g [expr {$start_ns + $ramp}]]n [expr {$vdd - $start}] \]" \
-            "alter cload = [expr {$load * 1e-12}]" \
+            "alter cload = [format %.9g [expr {$external * 1e-12}]]" \
             "alter vton dc = [format %.9g [expr {$crossing * 1e-9}]]" \
             "echo ZD-MARK p$index" \
             "tran [format %.6g [expr {$step / 10.0}]]n [format %.6g $stop]n 0 [format %.6g $step]n" \

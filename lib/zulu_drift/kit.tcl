@@ -278,6 +278,29 @@ proc ::zd::kit::read_liberty {path} {
     return [list $text [lindex $libraries 0]]
 }
 
+# Rise and fall capacitance (pF) of every three-state output of a Liberty
+# library group: cell -> pin -> {rise C fall C}. OpenSTA adds them to the
+# net that the pin drives.
+proc ::zd::kit::three_state_capacitances {path library} {
+    set result {}
+    foreach cell [find_groups [lindex $library 3] cell] {
+        set cellname [lindex $cell 2 0]
+        foreach pin [find_groups [lindex $cell 3] pin] {
+            set statements [lindex $pin 3]
+            if {[catch {attribute $statements three_state}]} {
+                continue
+            }
+            foreach edge {rise fall} {
+                if {[catch {attribute $statements ${edge}_capacitance} value] || ![string is double -strict $value] || $value <= 0} {
+                    error "$path: cell $cellname three-state pin [lindex $pin 2 0] has no positive ${edge}_capacitance"
+                }
+                dict set result $cellname [lindex $pin 2 0] $edge [expr {double($value)}]
+            }
+        }
+    }
+    return $result
+}
+
 proc ::zd::kit::find_groups {statements groupname {argument *}} {
     set found {}
     foreach statement $statements {

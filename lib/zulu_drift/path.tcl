@@ -2,12 +2,15 @@ namespace eval ::zd::path {
     variable bound 0.10             ;# whole timed paths
     variable slew 0.1               ;# ns
     variable load 0.005             ;# pF
+    variable wire 0                 ;# pF on each net between stages
     namespace import ::zd::timing::Ns
 }
 
 # LIBERTY CELLS
 
-# Pins, arc senses and table index ranges of every cell in a Liberty file.
+# Pins, arc senses, three-state enable arcs and table index ranges of every
+# cell in a Liberty file. An enable arc is kept as its when, the output edges
+# that its delay tables give and its timing_sense.
 proc ::zd::path::liberty_cells {path} {
     set library [lindex [::zd::kit::read_liberty $path] 1]
     set cells {}
@@ -16,6 +19,7 @@ proc ::zd::path::liberty_cells {path} {
         set inputs {}
         set outputs {}
         set senses {}
+        set enables {}
         set slews {}
         set loads {}
         foreach pin [::zd::kit::find_groups [lindex $cell 3] pin] {
@@ -34,6 +38,21 @@ proc ::zd::path::liberty_cells {path} {
                     set sense non_unate
                 }
                 dict set senses $pinname $related $sense
+                if {[Optional $statements timing_type] eq "three_state_enable"} {
+                    set edges {}
+                    foreach key {cell_rise cell_fall} edge {rise fall} {
+                        if {[llength [::zd::kit::find_groups $statements $key]]} {
+                            lappend edges $edge
+                        }
+                    }
+                    set arcs {}
+                    if {[dict exists $enables $pinname $related]} {
+                        set arcs [dict get $enables $pinname $related]
+                    }
+                    lappend arcs [dict create when [Optional $statements when] edges $edges \
+                        sense [::zd::kit::attribute $statements timing_sense]]
+                    dict set enables $pinname $related $arcs
+                }
                 foreach key {cell_rise cell_fall} {
                     foreach table [::zd::kit::find_groups $statements $key] {
                         foreach statement [lindex $table 3] {
@@ -49,7 +68,7 @@ proc ::zd::path::liberty_cells {path} {
                 }
             }
         }
-        set record [dict create inputs $inputs outputs $outputs senses $senses]
+        set record [dict create inputs $inputs outputs $outputs senses $senses enables $enables]
         if {[llength $slews] && [llength $loads]} {
             dict set record slews [list [tcl::mathfunc::min {*}$slews] [tcl::mathfunc::max {*}$slews]]
             dict set record loads [list [tcl::mathfunc::min {*}$loads] [tcl::mathfunc::max {*}$loads]]
@@ -57,6 +76,13 @@ proc ::zd::path::liberty_cells {path} {
         dict set cells $cellname $record
     }
     return $cells
+}
+
+proc ::zd::path::Optional {statements attrname} {
+    if {[catch {::zd::kit::attribute $statements $attrname} value]} {
+        return ""
+    }
+    return $value
 }
 
 # PATH TRACE
@@ -129,12 +155,20 @@ proc ::zd::path::trace {design cells} {
         if {![dict exists $cells $cell senses $outpin $pin]} {
             error "$path: $cell has no arc from $pin to $outpin"
         }
-        set sense [dict get $cells $cell senses $outpin $pin]
-        if {$sense ni {positive_unate negative_unate}} {
-            error "$path: the arc $pin to $outpin of $cell is $sense, so the path edge is not defined"
+        set stage [dict create instance $instance cell $cell pin $pin outpin $outpin net $net]
+        if {[dict exists $cells $cell enables $outpin $pin]} {
+            set arc [EnableArc $path $instance $cell [dict get $design instances $instance pins] \
+                $pin $outpin [dict get $cells $cell enables $outpin $pin]]
+            dict set stage sense [dict get $arc sense]
+            dict set stage enable [dict create when [dict get $arc when] edge [dict get $arc edges]]
+        } else {
+            set sense [dict get $cells $cell senses $outpin $pin]
+            if {$sense ni {positive_unate negative_unate}} {
+                error "$path: the arc $pin to $outpin of $cell is $sense, so the path edge is not defined"
+            }
+            dict set stage sense $sense
         }
-        set stages [linsert $stages 0 [dict create instance $instance cell $cell pin $pin \
-            outpin $outpin net $net sense $sense]]
+        set stages [linsert $stages 0 $stage]
         set net $source
     }
     if {![llength $stages]} {
@@ -143,17 +177,92 @@ proc ::zd::path::trace {design cells} {
     return $stages
 }
 
-# Edge at each stage output for an input edge.
-proc ::zd::path::edges {stages first} {
+# The one enable arc of a three-state stage whose when holds with the tied
+# inputs of the instance. Its disable arcs are not timed.
+proc ::zd::path::EnableArc {path instance cell pins pin outpin arcs} {
+    set tied {}
+    dict for {side net} $pins {
+        if {[::zd::verilog::constant $net]} {
+            dict set tied $side [string index $net end]
+        }
+    }
+    set matches {}
+    foreach arc $arcs {
+        if {[catch {::zd::disable::side_levels [dict get $arc when]} levels]} {
+            error "$path: instance '$instance' ($cell) enable arc $pin to $outpin: $levels"
+        }
+        set holds 1
+        dict for {side level} $levels {
+            if {![dict exists $tied $side] || [dict get $tied $side] != $level} {
+                set holds 0
+            }
+        }
+        if {$holds} {
+            lappend matches $arc
+        }
+    }
+    set levels [expr {[dict size $tied] ? [join [lmap {side level} $tied {format "%s=%s" $side $level}] {, }] : "no input"}]
+    if {[llength $matches] != 1} {
+        set whens [join [lmap arc $arcs {format '%s' [dict get $arc when]}] {, }]
+        error "$path: instance '$instance' ($cell) has [llength $matches] enable arcs from $pin to $outpin whose when holds with $levels tied, not one (whens $whens)"
+    }
+    set arc [lindex $matches 0]
+    if {[dict get $arc sense] ni {positive_unate negative_unate}} {
+        error "$path: the enable arc $pin to $outpin of $cell when '[dict get $arc when]' is [dict get $arc sense], so the enabling edge is not defined"
+    }
+    if {[llength [dict get $arc edges]] != 1} {
+        error "$path: the enable arc $pin to $outpin of $cell when '[dict get $arc when]' has tables for [expr {[llength [dict get $arc edges]] ? [join [dict get $arc edges] { and }] : "no edge"}], so the output edge of instance '$instance' is not defined"
+    }
+    return $arc
+}
+
+# Input edge at the switching pin that enables a three-state stage.
+proc ::zd::path::enabling_edge {stage} {
+    return [expr {[dict get $stage sense] eq "positive_unate" ? "rise" : "fall"}]
+}
+
+# Edge at each stage output for an input edge, up to the first enable stage
+# that the edge disables: {edges instance}, the instance empty when the edge
+# enables every such stage.
+proc ::zd::path::Propagate {stages first} {
     set edge $first
     set result {}
     foreach stage $stages {
-        if {[dict get $stage sense] eq "negative_unate"} {
+        if {[dict exists $stage enable]} {
+            if {$edge ne [enabling_edge $stage]} {
+                return [list $result [dict get $stage instance]]
+            }
+            set edge [dict get $stage enable edge]
+        } elseif {[dict get $stage sense] eq "negative_unate"} {
             set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
         }
         lappend result $edge
     }
+    return [list $result ""]
+}
+
+# Edge at each stage output for an input edge.
+proc ::zd::path::edges {stages first} {
+    lassign [Propagate $stages $first] result instance
+    if {$instance ne ""} {
+        set stage [lindex $stages [llength $result]]
+        set edge [expr {[llength $result] ? [lindex $result end] : $first}]
+        error "the $first input edge reaches [dict get $stage pin] of instance '$instance' ([dict get $stage cell]) as a $edge, which disables it, so that edge is not timed"
+    }
     return $result
+}
+
+# Three-state stage that an input edge disables, or empty.
+proc ::zd::path::disabled {stages first} {
+    return [lindex [Propagate $stages $first] 1]
+}
+
+# Input edges that enable every three-state stage of the path.
+proc ::zd::path::timed_edges {stages} {
+    return [lmap edge {rise fall} {
+        if {[disabled $stages $edge] ne ""} continue
+        set edge
+    }]
 }
 
 # SPICE DECK
@@ -351,64 +460,103 @@ proc ::zd::path::check_readback {blocks instance targets} {
     }
 }
 
-proc ::zd::path::times {stages slew load} {
+proc ::zd::path::times {stages slew load {wire 0}} {
     namespace upvar ::zd::timing path_start_ns start_ns path_settle_ns settle_ns \
         path_settle_ns_per_stage settle_ns_per_stage settle_ns_per_pf settle_ns_per_pf
     set thresholds [::zd::char::thresholds]
     set rise [::zd::char::ramp_ns $slew $thresholds rise]
     set fall [::zd::char::ramp_ns $slew $thresholds fall]
-    set window [expr {max($rise, $fall) + $settle_ns + $settle_ns_per_stage * [llength $stages] + $settle_ns_per_pf * $load}]
+    set capacitance [expr {$load + $wire * ([llength $stages] - 1)}]
+    set window [expr {max($rise, $fall) + $settle_ns + $settle_ns_per_stage * [llength $stages] + $settle_ns_per_pf * $capacitance}]
     set t1 [expr {round(($start_ns + $window) * 1e4) / 1e4}]
     set t2 [expr {round(($t1 + $window) * 1e4) / 1e4}]
     set step [expr {min(0.002, max(0.0002, min($rise, $fall) / 100.0))}]
     return [dict create t0 $start_ns t1 $t1 t2 $t2 rise $rise fall $fall step $step]
 }
 
-proc ::zd::path::deck {design cells stages cornername slew load {readback {}}} {
+# Nets between stages, which take the wire capacitance.
+proc ::zd::path::inner_nets {stages} {
+    return [lmap stage [lrange $stages 0 end-1] {dict get $stage net}]
+}
+
+# Deck of the timed input edges, the first at t0 and a second at t1. An
+# enable stage's output is held by .ic at the rail it leaves, because while
+# the stage is disabled the operating point leaves it floating.
+proc ::zd::path::deck {design cells stages cornername slew load wire {readback {}}} {
     set corner [::zd::kit::corner $cornername]
     set vdd [dict get $corner vdd]
     set thresholds [::zd::char::thresholds]
-    set times [times $stages $slew $load]
+    set times [times $stages $slew $load $wire]
     dict with times {}
     set innode [node [lindex [dict get $design inputs] 0]]
     set outnode [node [lindex [dict get $design outputs] 0]]
     lassign [instance_lines $design $cells $cornername] includes instances
+    set edges [timed_edges $stages]
+    if {![llength $edges]} {
+        error "[dict get $design file]: neither input edge enables every three-state stage, so no edge is timed"
+    }
 
     foreach edge {rise fall} {
         set inhalf($edge) [expr {[dict get $thresholds input_threshold_pct_$edge] * $vdd}]
         set outhalf($edge) [expr {[dict get $thresholds output_threshold_pct_$edge] * $vdd}]
+        set rail($edge) [expr {$edge eq "rise" ? $vdd : 0}]
     }
+
+    # input ramps and measures
+    set level [expr {[lindex $edges 0] eq "rise" ? 0 : $vdd}]
+    set pwl [list 0 $level]
     set measures {}
-    foreach edge {rise fall} after [list "" "td=[Ns $t1] "] {
+    foreach edge $edges start [list $t0 $t1] settle [list $t1 $t2] after [list "" "td=[Ns $t1] "] {
+        if {$edge eq ""} {
+            break
+        }
+        lappend pwl [Ns $start] $level [Ns [expr {$start + [set $edge]}]] $rail($edge)
+        set level $rail($edge)
+        set outedges [edges $stages $edge]
+        lappend measures [format "meas tran delay_%s trig v(%s) val=%s %s%s=1 targ v(%s) val=%s %s%s=1" \
+                $edge $innode $inhalf($edge) $after $edge $outnode $outhalf([lindex $outedges end]) $after [lindex $outedges end]] \
+            "meas tran level_$edge find v($outnode) at=[Ns $settle]"
         set index 1
-        foreach stage $stages outedge [edges $stages $edge] {
+        foreach stage $stages outedge $outedges {
             lappend measures [format "meas tran stage_%s_%d trig v(%s) val=%s %s%s=1 targ v(%s) val=%s %s%s=1" \
                 $edge $index $innode $inhalf($edge) $after $edge [node [dict get $stage net]] \
                 $outhalf($outedge) $after $outedge]
             incr index
         }
-        set final($edge) $outedge
+        set stop $settle
     }
-    set pwl [list 0 0 [Ns $t0] 0 [Ns [expr {$t0 + $rise}]] $vdd [Ns $t1] $vdd [Ns [expr {$t1 + $fall}]] 0]
+
+    # wires and enable outputs
+    set wires {}
+    if {$wire > 0} {
+        foreach net [inner_nets $stages] {
+            lappend wires "Cwire_[node $net] [node $net] 0 [format %.6gp $wire]"
+        }
+    }
+    set initial {}
+    foreach stage $stages {
+        if {[dict exists $stage enable]} {
+            set from [expr {[dict get $stage enable edge] eq "rise" ? 0 : $vdd}]
+            lappend initial ".ic v([node [dict get $stage net]])=$from"
+        }
+    }
+
     return [::zd::spice::fill path.sp [dict create \
         DESIGN [dict get $design module] CORNER $cornername MODELS [::zd::kit::models] \
         PROCESS [dict get $corner process] INCLUDES [join $includes \n] TEMP [dict get $corner temp] \
         VDD $vdd INNODE $innode OUTNODE $outnode PWL [join $pwl] LOAD [format %.6gp $load] \
-        INSTANCES [join $instances \n] STEP [Ns [expr {$step / 10.0}]] STOP [Ns [expr {$t2 + 0.01}]] \
-        MAXSTEP [Ns $step] T1 [Ns $t1] T2 [Ns $t2] \
-        INHALF_RISE $inhalf(rise) INHALF_FALL $inhalf(fall) \
-        OUTHALF_RISE $outhalf($final(rise)) OUTHALF_FALL $outhalf($final(fall)) \
-        OUTEDGE_RISE $final(rise) OUTEDGE_FALL $final(fall) STAGES [join $measures \n] \
-        READBACK [join $readback \n]]]
+        WIRES [join $wires \n] INSTANCES [join $instances \n] INITIAL [join $initial \n] \
+        STEP [Ns [expr {$step / 10.0}]] STOP [Ns [expr {$stop + 0.01}]] MAXSTEP [Ns $step] \
+        MEASURES [join $measures \n] READBACK [join $readback \n]]]
 }
 
-# Simulated delays (ns) per input edge, with the output settled before the
-# next edge.
+# Simulated delays (ns) per timed input edge, with the output settled before
+# the next edge.
 proc ::zd::path::spice_delays {blocks stages cornername} {
     namespace upvar ::zd::timing settle_fraction settle_fraction
     set vdd [dict get [::zd::kit::corner $cornername] vdd]
     set result {}
-    foreach edge {rise fall} {
+    foreach edge [timed_edges $stages] {
         set final [lindex [edges $stages $edge] end]
         set level [expr {$final eq "rise" ? $vdd : 0.0}]
         set settled [::zd::spice::value $blocks path level_$edge]
@@ -465,8 +613,9 @@ proc ::zd::path::within {error bound} {
 
 # CHECK
 
-# OpenSTA, a positive slew and load and at least one corner, ahead of any run.
-proc ::zd::path::require_inputs {command cornernames slew load} {
+# OpenSTA, a positive slew and load, a wire capacitance of at least 0 and at
+# least one corner, ahead of any run.
+proc ::zd::path::require_inputs {command cornernames slew load {wire 0}} {
     set program $::zd::sta::program
     if {[auto_execok $program] eq ""} {
         error "OpenSTA ('$program') is not on PATH"
@@ -476,21 +625,28 @@ proc ::zd::path::require_inputs {command cornernames slew load} {
             error "$label must be a positive number, not '$value'"
         }
     }
+    if {![string is double -strict $wire] || $wire < 0} {
+        error "wire must be a number of at least 0, not '$wire'"
+    }
     if {![llength $cornernames]} {
         error "$command needs at least one corner"
     }
 }
 
-proc ::zd::path::check {verilog cornernames slew load} {
+proc ::zd::path::report_file {designname cornername} {
+    return [file join $::zd::builddir reports path_${designname}_$cornername.txt]
+}
+
+proc ::zd::path::check {verilog cornernames slew load {wire 0}} {
     variable bound
-    require_inputs check_path $cornernames $slew $load
+    require_inputs check_path $cornernames $slew $load $wire
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
     set design [::zd::verilog::read_verilog $verilog]
     set designname [dict get $design module]
 
-    # Liberty, stages and ageing targets of every corner, ahead of any run
+    # Liberty, stages, timed edges and ageing targets of every corner, ahead of any run
     set prepared {}
     foreach cornername $cornernames {
         set corner [::zd::kit::corner $cornername]
@@ -500,6 +656,10 @@ proc ::zd::path::check {verilog cornernames slew load} {
         }
         set cells [liberty_cells $liberty]
         set stages [trace $design $cells]
+        if {![llength [timed_edges $stages]]} {
+            set blocked [lmap edge {rise fall} {format "the %s disables %s" $edge [disabled $stages $edge]}]
+            error "$verilog: neither input edge enables every three-state stage ([join $blocked {, }]), so no edge is timed"
+        }
         set first [dict get $cells [dict get [lindex $stages 0] cell]]
         set last [dict get $cells [dict get [lindex $stages end] cell]]
         if {![dict exists $first slews] || $slew < [lindex [dict get $first slews] 0] || $slew > [lindex [dict get $first slews] 1]} {
@@ -526,14 +686,14 @@ proc ::zd::path::check {verilog cornernames slew load} {
     dict for {cornername item} $prepared {
         dict with item {}
         set rundir [file join $::zd::builddir runs path $designname $cornername]
-        set timed [::zd::sta::delays $design $stages $liberty $slew $load $rundir]
+        set timed [::zd::sta::delays $design $stages $liberty $slew $load $rundir $wire]
         set tag "path $designname $cornername"
         set readback {}
         dict for {instance pair} $aged {
             lappend readback {*}[readback_steps $instance [lindex $pair 1]]
         }
         lappend jobs [dict create tag $tag dir [file join $rundir spice] transients 1 \
-            deck [deck $design $cells $stages $cornername $slew $load $readback]]
+            deck [deck $design $cells $stages $cornername $slew $load $wire $readback]]
         lappend plans [list $cornername $tag $stages $timed $liberty $aged]
     }
 
@@ -552,7 +712,7 @@ proc ::zd::path::check {verilog cornernames slew load} {
         }
         set simulated [spice_delays $blocks $stages $cornername]
         set errors {}
-        foreach edge {rise fall} {
+        foreach edge [timed_edges $stages] {
             set sta [dict get $timed $edge arrival]
             set spice [dict get $simulated $edge arrival]
             dict set errors $edge [relative_error $sta $spice]
@@ -566,7 +726,7 @@ proc ::zd::path::check {verilog cornernames slew load} {
             $designname $cornername [expr {$pass ? "pass" : "FAIL"}] [::zd::report::figure [expr {100 * abs($worsterror)}] 2] \
             $worstedge [expr {100 * $bound}]]
         puts $verdict
-        WriteReport $cornername $design $stages $liberty $slew $load $timed $simulated $errors $verdict
+        WriteReport $cornername $design $stages $liberty $slew $load $wire $timed $simulated $errors $verdict
         if {!$pass} {
             lappend failures $verdict
         }
@@ -574,7 +734,7 @@ proc ::zd::path::check {verilog cornernames slew load} {
             pass $pass sta $timed spice $simulated]
     }
     if {[llength $pairs]} {
-        WriteAgeing $ageingpath $design $cornernames $pairs $outcome $slew $load [llength $stages]
+        WriteAgeing $ageingpath $design $cornernames $pairs $outcome $slew $load $wire [llength $stages]
     }
     if {[llength $failures]} {
         error "path check failed:\n[join $failures \n]"
@@ -614,17 +774,34 @@ proc ::zd::path::ageing_change {sta_fresh sta_aged spice_fresh spice_aged} {
     return [dict create sta_ps $sta spice_ps $spice difference_ps [expr {$sta - $spice}]]
 }
 
-proc ::zd::path::WriteAgeing {path design cornernames pairs outcome slew load count} {
+proc ::zd::path::conditions {slew load wire count} {
+    return "input slew $slew ns, output load $load pF, wire $wire pF on each inner net, $count stages"
+}
+
+proc ::zd::path::command {file slew load wire cornernames} {
+    return [list check_path $file -corner $cornernames -slew $slew -load $load -wire $wire]
+}
+
+# An edge that is timed at neither corner of a pair gets a row that says so.
+proc ::zd::path::WriteAgeing {path design cornernames pairs outcome slew load wire count} {
     set file [dict get $design file]
     set lines [list "path ageing of [dict get $design module] ($file), aged corners against fresh" \
-        "run: [::zd::report::run_label [list check_path $file -corner $cornernames]]" \
-        "input slew $slew ns, output load $load pF, $count stages" \
+        "run: [::zd::report::run_label [command $file $slew $load $wire $cornernames]]" \
+        [conditions $slew $load $wire $count] \
         "delays in ns, changes from fresh to aged and their difference (sta less spice) in ps" ""]
     set format "%-6s %10s %10s %12s %12s %11s %13s %11s"
     foreach {aged fresh} $pairs {
         lappend lines "$aged against $fresh" \
             [format $format input "sta fresh" "sta aged" "spice fresh" "spice aged" "sta change" "spice change" "difference"]
         foreach edge {rise fall} {
+            set timed [lmap corner [list $fresh $aged] {dict exists $outcome $corner sta $edge}]
+            if {$timed eq {0 0}} {
+                lappend lines [format "%-6s %s" $edge "not timed"]
+                continue
+            }
+            if {$timed ne {1 1}} {
+                error "the $edge input edge is timed at [expr {[lindex $timed 0] ? $fresh : $aged}] only"
+            }
             set delays [lmap {corner tool} [list $fresh sta $aged sta $fresh spice $aged spice] {
                 dict get $outcome $corner $tool $edge arrival
             }]
@@ -639,14 +816,19 @@ proc ::zd::path::WriteAgeing {path design cornernames pairs outcome slew load co
     ::zd::report::WriteLines $path [lrange $lines 0 end-1]
 }
 
-proc ::zd::path::WriteReport {cornername design stages liberty slew load timed simulated errors verdict} {
+proc ::zd::path::WriteReport {cornername design stages liberty slew load wire timed simulated errors verdict} {
     set designname [dict get $design module]
-    set lines [list "path check of $designname ([dict get $design file]) at $cornername" \
-        "run: [::zd::report::run_label "check_path [dict get $design file] -corner $cornername"]" \
+    set file [dict get $design file]
+    set lines [list "path check of $designname ($file) at $cornername" \
+        "run: [::zd::report::run_label [command $file $slew $load $wire $cornername]]" \
         "Liberty: [::zd::report::relative $liberty]" \
-        "input slew $slew ns, output load $load pF, [llength $stages] stages" "" \
+        [conditions $slew $load $wire [llength $stages]] "" \
         [format "%-6s %12s %12s %10s" "input" "sta (ns)" "spice (ns)" "error (%)"]]
     foreach edge {rise fall} {
+        if {![dict exists $errors $edge]} {
+            lappend lines [format "%-6s not timed, disables %s" $edge [disabled $stages $edge]]
+            continue
+        }
         lappend lines [format "%-6s %12s %12s %10s" $edge [::zd::report::figure [dict get $timed $edge arrival] 5] \
             [::zd::report::figure [dict get $simulated $edge arrival] 5] [::zd::report::figure [expr {100 * [dict get $errors $edge]}] 2 +]]
     }
@@ -654,13 +836,19 @@ proc ::zd::path::WriteReport {cornername design stages liberty slew load timed s
         [format "%-10s %-6s %-18s %-18s" "instance" "pin" "rising input" "falling input"]
     set index 0
     foreach stage $stages {
-        set arrivals [lmap column [list [dict get $timed rise stages] [dict get $simulated rise stages] \
-                                     [dict get $timed fall stages] [dict get $simulated fall stages]] {
-            ::zd::report::figure [lindex $column $index] 5
-        }]
+        set arrivals {}
+        foreach edge {rise fall} {
+            foreach result [list $timed $simulated] {
+                if {[dict exists $result $edge]} {
+                    lappend arrivals [::zd::report::figure [lindex [dict get $result $edge stages] $index] 5]
+                } else {
+                    lappend arrivals -
+                }
+            }
+        }
         lappend lines [format "%-10s %-6s %8s %8s  %8s %8s" [dict get $stage instance] [dict get $stage pin] {*}$arrivals]
         incr index
     }
     lappend lines "" $verdict
-    ::zd::report::WriteLines [file join $::zd::builddir reports path_$cornername.txt] $lines
+    ::zd::report::WriteLines [report_file $designname $cornername] $lines
 }

@@ -10,14 +10,17 @@ namespace eval ::zd::sta {
 # SCRIPT AND RUN
 
 # SDF holds the lines of check_sdf that write or read back an SDF after the
-# constraints, and is empty for check_path.
-proc ::zd::sta::script {design liberty slew load {sdf ""}} {
+# constraints, and is empty for check_path. EDGES are the input edges that
+# are reported, and WIRES maps inner nets to their capacitance in pF.
+proc ::zd::sta::script {design liberty slew load {sdf ""} {edges {rise fall}} {wires {}}} {
     variable scriptdir
     set template [file join $scriptdir path.tcl]
+    set lines [lmap {net capacitance} $wires {format "set_load %s \[get_nets %s\]" $capacitance $net}]
     return [::zd::spice::fill_file $template [dict create \
         LIBERTY [file normalize $liberty] VERILOG [file normalize [dict get $design file]] \
         TOP [dict get $design module] INPUT [lindex [dict get $design inputs] 0] \
-        OUTPUT [lindex [dict get $design outputs] 0] SLEW $slew LOAD $load SDF $sdf] "template '$template'"]
+        OUTPUT [lindex [dict get $design outputs] 0] SLEW $slew LOAD $load WIRES [join $lines \n] \
+        SDF $sdf EDGES $edges] "template '$template'"]
 }
 
 proc ::zd::sta::run {script rundir} {
@@ -45,18 +48,29 @@ proc ::zd::sta::run {script rundir} {
     return $output
 }
 
-# STA delays of a design: dict rise/fall -> {arrival stages}.
-proc ::zd::sta::delays {design stages liberty slew load rundir} {
-    set output [run [script $design $liberty $slew $load] $rundir]
-    return [parse $output [lindex [dict get $design inputs] 0] [lindex [dict get $design outputs] 0] $stages]
+# STA delays of a design for each timed input edge: dict edge -> {arrival
+# stages}. WIRE (pF) is set on every net between stages.
+proc ::zd::sta::delays {design stages liberty slew load rundir {wire 0}} {
+    set edges [::zd::path::timed_edges $stages]
+    set wires {}
+    if {$wire > 0} {
+        foreach net [::zd::path::inner_nets $stages] {
+            dict set wires $net $wire
+        }
+    }
+    set output [run [script $design $liberty $slew $load "" $edges $wires] $rundir]
+    return [parse $output [lindex [dict get $design inputs] 0] [lindex [dict get $design outputs] 0] $stages $edges]
 }
 
 # OUTPUT
 
-# Rise and fall paths of an OpenSTA run: arrival (ns) and the arrival at each
-# stage output. Each edge has the JSON of report_checks and the points that
-# the script lists, and every other line fails.
-proc ::zd::sta::parse {text input output stages} {
+# Paths of an OpenSTA run for each of EDGES: arrival (ns) and the arrival at
+# each stage output. Each edge has the JSON of report_checks and the points
+# that the script lists, and every other line fails.
+proc ::zd::sta::parse {text input output stages {edges {rise fall}}} {
+    if {[lsort $edges] ni {rise fall {fall rise}}} {
+        error "'$edges' is not a list of distinct rise and fall edges"
+    }
     set sections {}
     set order {}
     set current ""
@@ -79,11 +93,12 @@ proc ::zd::sta::parse {text input output stages} {
         }
         dict append sections $current $line\n
     }
-    if {$order ne {{rise checks} {rise points} {fall checks} {fall points} end}} {
-        error "OpenSTA output holds the sections '[join $order {, }]', not the checks and points of rise and fall and the end, so it is truncated or garbled"
+    set expected [concat {*}[lmap edge $edges {list "$edge checks" "$edge points"}] end]
+    if {$order ne $expected} {
+        error "OpenSTA output holds the sections '[join $order {, }]', not the checks and points of [join $edges { and }] and the end, so it is truncated or garbled"
     }
     set result {}
-    foreach edge {rise fall} {
+    foreach edge $edges {
         set checks [Json [dict get $sections "$edge checks"] "OpenSTA $edge checks"]
         set points [Json [dict get $sections "$edge points"] "OpenSTA $edge points"]
         dict set result $edge [Path $edge $checks $points $input $output $stages]

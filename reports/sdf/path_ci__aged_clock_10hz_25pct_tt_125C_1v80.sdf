@@ -135,7 +135,7 @@
   (INSTANCE u7)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.092168::0.092168) (0.092842::0.092842))
+    (IOPATH A Z (0.073359::0.073359) (0.078938::0.078938))
     (IOPATH TE_B Z (0.000000::0.000000))
     (IOPATH TE_B Z () (0.000000::0.000000))
    )
@@ -146,7 +146,7 @@
   (INSTANCE u8)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.045706::0.045706) (0.045257::0.045257))
+    (IOPATH A Y (0.041465::0.041465) (0.037656::0.037656))
    )
   )
  )

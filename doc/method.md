@@ -26,7 +26,7 @@ Each arc is one ngspice session. At every grid point each input edge of a combin
 
 A transient that ran both edges one after the other, each with the whole settling window at the ramp's step, cost about twice as much (see `reports/benchmark.md`). On the CI sample at both fresh corners, the present decks moved no delay or slew by more than 0.077 ps against those of commit 6a93381 (`reports/char_moves.md`). Outside it they did: aoi22_1's rise delays moved by up to 3.55 ps at 25 C, because the node between its pull-up pairs now starts each edge at its operating-point level (`reports/char_moves_others.md`). Internal energy moved by up to 2.4% of its table's largest value (nand3_1's C to Y rise at 25 C), because the static current is now taken from the other edge's operating point. It was taken from the supply current at the window's end, and nand3_1's stack node still draws 2 nA from VPWR 20 ns after C falls, so that figure was no static current. At 25 C, 0.863 ns and 0.5 fF the characteriser now gives 0.01449 pJ for that edge and a transient run on to 20 ns gives 0.01479 pJ (`char-9.3`), where commit 6a93381 gave 0.01412 pJ (the earlier run of `reports/char_moves.md`).
 
-An enable arc keeps one transient with both edges, because it holds the released output at its starting rail by `.ic`, which would also act on the operating point of a second transient. Its ramps stay in one piece at the ramp's own step, since extra PWL points let ngspice abort at a corner of the second ramp, and its second edge keeps the whole window: ended 0.3 ns after the ramp (commit 16e08a6), the supply current taken as static there moved ebufn_2's energy on that edge by up to 9.1% of its table's largest value, by `flows/compare_char.tcl` against 6a93381. Its decks are as they were. The pull switch of a disable arc closes as the input crosses its threshold, and the release delay follows the time points there, by more than a picosecond between a 2 ps and a 0.25 ps step (`char-9.2`). So a disable arc keeps the ramp's own step and a ramp in one piece, and only its releasing edge is simulated, since the edge that drives the output again gives no table. A stop condition ends 1 ps before its transient, because a stop that ngspice meets at the last time point leaves a pause pending that interrupts the next transient at its start. Note that the disable delays are not converged at this step: ebufn_2's 0 to Z delay at 125 C, 1.288 ns and 3.25 fF is 9.05 ps at the 2 ps step and 7.82 ps at 0.25 ps (`char-9.2`, a listed miss).
+An enable arc keeps one transient with both edges, because it holds the released output at its starting rail by `.ic`, which would also act on the operating point of a second transient. Its ramps stay in one piece at the ramp's own step, since extra PWL points let ngspice abort at a corner of the second ramp, and its second edge keeps the whole window: ended 0.3 ns after the ramp (commit 16e08a6), the supply current taken as static there moved ebufn_2's energy on that edge by up to 9.1% of its table's largest value, by `flows/compare_char.tcl` against 6a93381. Its decks are as they were. The pull switch of a disable arc closes as the input crosses its threshold, and the release delay follows the time points there, by more than a picosecond between a 2 ps and a 0.25 ps step (`char-9.2`). So a disable arc keeps the ramp's own step and a ramp in one piece, and only its releasing edge is simulated, since the edge that drives the output again gives no table. A stop condition ends 1 ps before its transient, because a stop that ngspice meets at the last time point leaves a pause pending that interrupts the next transient at its start. Note that the disable delays are not converged at this step: ebufn_2's 0 to Z delay at 125 C, 1.288 ns and an index of 3.25 fF is 4.39 ps at the 2 ps step and 3.06 ps at 0.25 ps (`char-9.2`, a listed miss).
 
 From each transient we take:
 
@@ -43,9 +43,9 @@ ebufn_2 gives two enable and two disable arcs from TE_B, one for each level of A
 
 - An enable arc starts with TE_B high and Z held at the other rail by `.ic`, so the output starts where sign-off starts it. The first edge enables and is measured like a combinational edge (50% to 50%, 20% to 80%). The second edge releases Z onto the capacitor, and only its energy is used, because the turning-off driver moves the floating node (76 mV into 5 fF).
 - A disable arc starts enabled. A 10 kOhm switch to the opposite rail closes as TE_B crosses its 50% threshold on the disabling edge, and the delay runs from that crossing to Z moving 10% of VDD away from its driven rail. A resistor held on throughout would not do, because the enabled driver holds Z at 1.176 V against it (0.251 V when driving low), already past the 10% move. The transition is the released output's 20% to 80% time under the pull. It describes the test load as much as the cell, but OpenSTA warns about a disable table without one.
-- The capacitance of Z is taken with the driver off. A ramp source drives Z in every input state in which discovery found it floating, and the charge over the swing is averaged over those states. OpenSTA adds this capacitance to the load of the net that Z drives, while the tables, like sign-off's re-simulation, take their index as the external load. STA therefore reads ebufn_2's tables 2.8 fF high, which added 6.7% to the CI path. This stands open in `signoff/pending`.
+- The capacitance of Z is taken with the driver off. A ramp source drives Z in every input state in which discovery found it floating, and the charge over the swing is averaged over those states. OpenSTA adds this capacitance to the load of the net that Z drives, as it does for every pin on a net, so Z's tables are indexed by the total net capacitance, as the kit indexes its ebufn_2 (first load 3.2537 fF, which is 0.5 fF plus its Z capacitance of 2.754 fF). The driver-off capacitance is therefore measured first at each corner, and every arc deck of Z places the index less Z's capacitance of the table's edge as its capacitor: the rise capacitance for cell_rise and rise_transition, the fall capacitance for the fall tables, and the same for the energy measured in that transient. An index at or below Z's own capacitance is refused before any run. Internal energy takes off the CV² of the deck's capacitor.
 
-Sign-off simulates the enable arcs but not the disable arcs. `check_disable` therefore simulates every disable table again with a deck of its own (`decks/disable.sp`). There the pull is a behavioural current switched in at the computed crossing time, and the delay is read from the output's own crossing time. It compares the row of the largest slew and the column of the middle load, on grid points and between them, against 5% or 2 ps. Against a 10 uA current-source charge of Z, the driver-off capacitance agrees within 5% (`char-8.1`).
+Sign-off simulates the enable arcs but not the disable arcs. Its arcs check places the table index as Z's own capacitor, 2.8 fF above the total net capacitance that the tables hold, so on ebufn_2 it gives slower delays and slews than the tables. That check is open in `signoff/pending` as a tool row, and the timed paths through ebufn_2 stand in for it (below). `check_disable` simulates every disable table again with a deck of its own (`decks/disable.sp`), which also places the index less Z's capacitance of the table's edge, read from the Liberty being checked. There the pull is a behavioural current switched in at the computed crossing time, and the delay is read from the output's own crossing time. It compares the row of the largest slew and the column of the middle load, on grid points and between them, against 5% or 2 ps. Against a 10 uA current-source charge of Z, the driver-off capacitance agrees within 5% (`char-8.1`).
 
 Leakage is an operating point per input state at the corner's temperature, with the output open and no pull. Its deck lowers gmin to 1e-15 S. At ngspice's default of 1e-12 S, the conductance across each junction gave inv_1 3.46 pW with A low at 25 C, where the cell itself leaks 0.225 pW. A missing crossing, a failed measurement or a non-converged run fails the cell. Nothing is defaulted. Every deck echoes `ZD-END` as the last line of its control block, and output that lacks it is taken as cut and refused, even when ngspice exits 0. A value must be a whole decimal number, so `nan`, `inf`, a cut exponent or an empty field fails.
 
@@ -337,7 +337,7 @@ Numbers read from a script, a mission, a grid, a map, an axes file or a phase-sp
 
 The sign-off command reads every Liberty file, checks the logic, re-simulates delays and slews on and between grid points, compares capacitance, leakage and energy within a factor of 1.35, and computes the kit median. We add the checks it leaves to the project:
 
-- A timed path is timed in OpenSTA and simulated at transistor level on the same corner's netlists, at every corner. The worst path delay error must be at most 10%. CI times `designs/path_ci.v` through inv_1, nand3_1 and ebufn_2 at both fresh corners and its aged corner, and the main job times `designs/path_chain.v` through all six cells at all five corners, with side inputs tied to non-controlling levels. On an aged corner the deck reads back the delvto of every aged PMOS in every instance, and one more than 0.1 mV off its target fails the check. Where the fresh 125 C corner is checked with aged ones, `check_path` also writes the fresh-to-aged change of the path delay from OpenSTA and from ngspice side by side (`build/reports/path_ageing_DESIGN.txt`, appended to `reports/path.txt`). The STA side is read from `report_checks -format json`. OpenSTA 3.1.0 writes those arrivals in seconds to four significant digits and without edges, so the script also lists every point of the same path from `find_timing_paths`, with its edge and its arrival in ns to six decimals, and the parser fails unless the two agree.
+- A timed path is timed in OpenSTA and simulated at transistor level on the same corner's netlists, at every corner. The worst path delay error must be at most 10%. CI times `designs/path_ci.v` through inv_1, nand3_1 and ebufn_2 at both fresh corners and its aged corner, and the main job times `designs/path_chain.v` through all six cells at all five corners, with side inputs tied to non-controlling levels. Both also time two paths in which ebufn_2 carries the delay, each with its own conditions in `flows/path.tcl`: four ebufn_2 in a chain (`designs/path_ebufn_chain.v`, 50 ps input slew, 3.3 fF output load), and inv_1 into TE_B of an ebufn_2 whose A is tied high, then two inv_1 (`designs/path_ebufn_enable.v`, 50 ps, 1 fF on each net between stages by `-wire`, 5 fF output load). At a three-state stage only the input edge that enables it is timed, its output edge is set by the enable arc whose `when` holds with the tied inputs, and the deck starts that output at the other rail by `.ic`, because the disabled output would float at whatever the operating point gives. On an aged corner the deck reads back the delvto of every aged PMOS in every instance, and one more than 0.1 mV off its target fails the check. Where the fresh 125 C corner is checked with aged ones, `check_path` also writes the fresh-to-aged change of the path delay from OpenSTA and from ngspice side by side (`build/reports/path_ageing_DESIGN.txt`, appended to `reports/path.txt`). The STA side is read from `report_checks -format json`. OpenSTA 3.1.0 writes those arrivals in seconds to four significant digits and without edges, so the script also lists every point of the same path from `find_timing_paths`, with its edge and its arrival in ns to six decimals, and the parser fails unless the two agree.
 - `check_disable` compares the disable tables with a second simulation, as described above.
 - `check_derate` plays back the per-arc ageing table, as described above.
 - The first-order estimate of the engine comparison is compared with its simulated d at one point (`engines-2.1`): inv_1's cell_rise under `clock_mixed` at 1.5 ns and 0.181 pF, d +0.3230 ps against +0.3235 ps from XMP's sensitivity times the shift difference of +0.2570 mV.
