@@ -254,7 +254,7 @@ These cases were found by simulating the plan's methods on the six cells.
      - OpenSTA adds Z's driver-off capacitance (2.8 fF) to the net, while ebufn_2's tables took the index as Z's external load
      - serious
      - tables indexed by total net capacitance, as the kit's; sign-off's arcs check disagrees (tool row)
-     - ``char-6.14`` to ``char-6.18``, ``path-sta-6.6``, ``path_ebufn_chain``, ``path_ebufn_enable``
+     - ``char-6.14`` to ``char-6.19``, ``path-sta-6.6``, ``path_ebufn_chain``, ``path_ebufn_enable``
 
 Review of the first landing
 ---------------------------

@@ -330,6 +330,41 @@ test char-6.18 {an index at or under the own capacitance fails before any run} -
     ::zd::char::arc_deck $ebufn $follower $corner {{0.1 0.0027}} $own
 } -returnCodes error -result {load index 0.0027 pF is not above the output's own rise capacitance 0.0028 pF}
 
+# Second simulation: ebufn_2's A to Z rise entry of the committed 25 C
+# sample at 1.075 ns and an index of 5.907 fF, against a deck of this
+# test's own with the index less Z's rise capacitance on Z, and with the
+# whole index on Z as sign-off's arcs check places it.
+proc own_buffer_rise {slew load} {
+    set corner [::zd::kit::corner fresh_tt_025C_1v80]
+    set vdd [dict get $corner vdd]
+    set deck [::zd::spice::fill_file [file join $::root tests cases ebufn_2_total_load.sp] [dict create \
+        MODELS [::zd::kit::models] PROCESS [dict get $corner process] NETLIST [file join $::root cells ebufn_2.sp] \
+        TEMP [dict get $corner temp] VDD $vdd END [format %.6gn [expr {0.5 + [::zd::char::ramp_ns $slew $::thresholds rise]}]] \
+        LOAD [format %.9gp $load] HALF [expr {$vdd / 2}]] "own deck"]
+    set tag "own buffer [format %.6g $load]"
+    set results [::zd::spice::run_jobs [list [dict create tag $tag dir [file join $::zd::builddir runs [string map {" " _} $tag]] \
+        deck $deck transients 1]] test]
+    return [expr {[::zd::spice::value [::zd::spice::blocks [::zd::spice::output_of $results $tag]] delay rise] * 1e12}]
+}
+
+test char-6.19 {the A to Z rise entry of the sample is the delay at the index less Z's rise capacitance, not at the whole index} -body {
+    set sample [file join $root reports liberty zulu_drift__fresh_tt_025C_1v80.lib]
+    set group [lindex [::zd::kit::read_liberty $sample] 1]
+    set own [dict get [::zd::kit::three_state_capacitances $sample $group] sky130_fd_sc_hd__ebufn_2 Z rise]
+    set cell [lindex [::zd::kit::find_groups [lindex $group 3] cell sky130_fd_sc_hd__ebufn_2] 0]
+    set pin [lindex [::zd::kit::find_groups [lindex $cell 3] pin Z] 0]
+    set timing [lindex [::zd::kit::find_groups [lindex $pin 3] timing] 0]
+    lassign [::zd::kit::table_data [lindex [::zd::kit::find_groups [lindex $timing 3] cell_rise] 0]] slews loads values
+    set slew [lindex $slews 14]
+    set load [lindex $loads 5]
+    set table [expr {[lindex $values 14 5] * 1000.0}]
+    set total [own_buffer_rise $slew [expr {$load - $own}]]
+    set whole [own_buffer_rise $slew $load]
+    puts [format "char-6.19: table %.2f ps at %g ns and %g pF; own deck %.2f ps less Z's %.4g pF, %.2f ps at the whole index" \
+        $table $slew $load $total $own $whole]
+    list [::zd::kit::attribute [lindex $timing 3] related_pin] [expr {abs($total - $table) <= 2.0}] [expr {$whole - $table > 10.0}]
+} -result {A 1 1}
+
 # GRIDS
 
 test char-4.1 {grid file reads} -body {

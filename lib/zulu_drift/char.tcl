@@ -757,7 +757,7 @@ proc ::zd::char::remove_netlists {cellnames cornernames} {
 # output's arc decks place their capacitor by its driver-off capacitance.
 proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
     set ageing {}
-    set cells {}
+    set pairs {}
     foreach cornername $cornernames {
         set corner [::zd::kit::corner $cornername]
         foreach cellname $cellnames {
@@ -768,33 +768,32 @@ proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
             if {[dict get $corner state] eq "aged"} {
                 dict set ageing "$cornername $cellname" $targets
             }
+            lappend pairs $cornername $cellname
         }
     }
 
     # leakage and three-state outputs, driver off
     set jobs {}
     set plan {}
-    foreach cornername $cornernames {
+    foreach {cornername cellname} $pairs {
         set corner [::zd::kit::corner $cornername]
-        foreach cellname $cellnames {
-            set cell [dict get $::zd::cells $cellname]
-            set tag "$cornername $cellname leakage"
-            set dir [file join $::zd::builddir runs $cornername $cellname leakage]
-            lappend jobs [dict create tag $tag dir $dir ops [expr {1 << [llength [::zd::netlist::ports_by_direction $cell input]]}] \
-                deck [leakage_deck $cell $corner]]
-            lappend plan [list leakage $tag $cornername $cellname]
+        set cell [dict get $::zd::cells $cellname]
+        set tag "$cornername $cellname leakage"
+        set dir [file join $::zd::builddir runs $cornername $cellname leakage]
+        lappend jobs [dict create tag $tag dir $dir ops [expr {1 << [llength [::zd::netlist::ports_by_direction $cell input]]}] \
+            deck [leakage_deck $cell $corner]]
+        lappend plan [list leakage $tag $cornername $cellname]
 
-            set discovery [dict get $::zd::discovered $cellname]
-            set grid [dict get $grids $cellname]
-            set capslew [lindex [dict get $grid slews] [expr {[llength [dict get $grid slews]] / 2}]]
-            foreach output [dict keys [dict get $discovery three_states]] {
-                set vectors [floating_vectors $discovery $output]
-                set tag "$cornername $cellname tristate $output"
-                set dir [file join $::zd::builddir runs $cornername $cellname tristate_$output]
-                lappend jobs [dict create tag $tag dir $dir transients [llength $vectors] \
-                    deck [tristate_deck $cell $corner $output $vectors $capslew]]
-                lappend plan [list tristate $tag $cornername $cellname $output $vectors]
-            }
+        set discovery [dict get $::zd::discovered $cellname]
+        set grid [dict get $grids $cellname]
+        set capslew [lindex [dict get $grid slews] [expr {[llength [dict get $grid slews]] / 2}]]
+        foreach output [dict keys [dict get $discovery three_states]] {
+            set vectors [floating_vectors $discovery $output]
+            set tag "$cornername $cellname tristate $output"
+            set dir [file join $::zd::builddir runs $cornername $cellname tristate_$output]
+            lappend jobs [dict create tag $tag dir $dir transients [llength $vectors] \
+                deck [tristate_deck $cell $corner $output $vectors $capslew]]
+            lappend plan [list tristate $tag $cornername $cellname $output $vectors]
         }
     }
     set collected [Collect $plan [::zd::spice::run_jobs $jobs $stage] {} $ageing]
@@ -810,26 +809,24 @@ proc ::zd::char::Run {cellnames cornernames grids midpoints stage} {
     # arcs
     set jobs {}
     set plan {}
-    foreach cornername $cornernames {
+    foreach {cornername cellname} $pairs {
         set corner [::zd::kit::corner $cornername]
-        foreach cellname $cellnames {
-            set cell [dict get $::zd::cells $cellname]
-            set grid [dict get $grids $cellname]
-            set points [grid_points $grid]
-            if {$midpoints} {
-                lappend points {*}[midpoint_points $grid]
+        set cell [dict get $::zd::cells $cellname]
+        set grid [dict get $grids $cellname]
+        set points [grid_points $grid]
+        if {$midpoints} {
+            lappend points {*}[midpoint_points $grid]
+        }
+        foreach arc [dict get $::zd::discovered $cellname arcs] {
+            set owncap {}
+            if {[dict exists $own "$cornername $cellname" [dict get $arc pin]]} {
+                set owncap [dict get $own "$cornername $cellname" [dict get $arc pin]]
             }
-            foreach arc [dict get $::zd::discovered $cellname arcs] {
-                set owncap {}
-                if {[dict exists $own "$cornername $cellname" [dict get $arc pin]]} {
-                    set owncap [dict get $own "$cornername $cellname" [dict get $arc pin]]
-                }
-                set tag "$cornername $cellname [arc_name $arc]"
-                set dir [file join $::zd::builddir runs $cornername $cellname [arc_name $arc]]
-                lappend jobs [dict create tag $tag dir $dir transients [llength $points] \
-                    deck [arc_deck $cell $arc $corner $points $owncap]]
-                lappend plan [list arc $tag $cornername $cellname $arc $points $owncap]
-            }
+            set tag "$cornername $cellname [arc_name $arc]"
+            set dir [file join $::zd::builddir runs $cornername $cellname [arc_name $arc]]
+            lappend jobs [dict create tag $tag dir $dir transients [llength $points] \
+                deck [arc_deck $cell $arc $corner $points $owncap]]
+            lappend plan [list arc $tag $cornername $cellname $arc $points $owncap]
         }
     }
     set results [::zd::spice::run_jobs $jobs $stage]

@@ -80,7 +80,7 @@ Every cell is named as its sky130_fd_sc_hd namesake, with the namesake's port or
 | nand3_1 | sky130_fd_sc_hd__nand3_1 | Y = !(A&B&C) | 3 | A nearest the output |
 | aoi22_1 | sky130_fd_sc_hd__a22oi_1 | Y = !((A1&A2)\|(B1&B2)) | 12 | the hd library's AND-OR-INVERT 2-2 cell |
 | mux2_1 | sky130_fd_sc_hd__mux2_1 | X = S ? A1 : A0 | 6 | own transmission-gate topology |
-| ebufn_2 | sky130_fd_sc_hd__ebufn_2 | Z = A, three_state TE_B | 5 | enable and disable arcs, Z capacitance with the driver off |
+| ebufn_2 | sky130_fd_sc_hd__ebufn_2 | Z = A, three_state TE_B | 5 | enable and disable arcs, Z capacitance with the driver off, tables indexed by the total net capacitance |
 
 ## Layout
 

@@ -346,5 +346,6 @@ The sign-off command reads every Liberty file, checks the logic, re-simulates de
 - `write_arc_report` compares the discovered arcs with each namesake's Liberty (`reports/arcs.md`). Every namesake arc must have discovered arcs of the same related pin, sense and type that cover the side states its `when` allows. Our arcs outnumber the namesake's only where we split an arc by side state.
 - Yosys maps `designs/map_small.v` onto each written library, fresh and aged, and the mapped netlist is proved equal to the RTL. ABC in Yosys 0.69 refuses a library of only an inverter and a three-input NAND, which is still what the CI sample offers it (ABC ignores the three-state buffer), so the copy that ABC reads adds a two-input view of nand3_1 (its A and B arcs, C tied high) and a buffer too slow and large to be picked. After mapping, the two-input view is put back as nand3_1 with C tied high, a buffer left in the netlist fails the check, and the proof uses only the written library's functions.
 - The refinement's midpoint error is compared at one point with an independent deck (`tests/char.test`).
+- ebufn_2's A to Z rise entry of the 25 C sample at 1.075 ns and an index of 5.907 fF is compared with a deck of the test's own (`char-6.19`). The table gives 206.38 ps, the deck 206.38 ps with the index less Z's rise capacitance (2.869 fF) on Z, and 227.98 ps with the whole index on Z, which is where sign-off's arcs check places it.
 - The aged minus fresh rise delay of inv_1 under `idle_low` (fastest slew, second-largest load) is compared with a fresh-netlist deck that sets the inner PMOS's delvto by `alter @m.xdut.xmp.msky130_fd_pr__pfet_01v8[delvto]`, within 1 ps (`aged-4.1`). Both gave +26.48 ps for a target of -40.93 mV.
 - The rise ageing of inv_1 under `clock_10hz_25pct` at one point of its committed grid (0.2023925 ns, 6.54 fF) is read from the ageing table and compared with the difference of two runs of a deck of the test's own, the aged one setting the inner PMOS's delvto by `alter`, within 1 ps (`derate-6.2`). The table gave +4.206 ps and the two runs +4.205 ps.
