@@ -350,19 +350,19 @@ proc own_buffer_rise {slew load} {
 test char-6.19 {the A to Z rise entry of the sample is the delay at the index less Z's rise capacitance, not at the whole index} -body {
     set sample [file join $root reports liberty zulu_drift__fresh_tt_025C_1v80.lib]
     set group [lindex [::zd::kit::read_liberty $sample] 1]
-    set own [dict get [::zd::kit::three_state_capacitances $sample $group] sky130_fd_sc_hd__ebufn_2 Z rise]
-    set cell [lindex [::zd::kit::find_groups [lindex $group 3] cell sky130_fd_sc_hd__ebufn_2] 0]
-    set pin [lindex [::zd::kit::find_groups [lindex $cell 3] pin Z] 0]
-    set timing [lindex [::zd::kit::find_groups [lindex $pin 3] timing] 0]
+    set zrise [dict get [::zd::kit::three_state_capacitances $sample $group] sky130_fd_sc_hd__ebufn_2 Z rise]
+    set cellgroup [lindex [::zd::kit::find_groups [lindex $group 3] cell sky130_fd_sc_hd__ebufn_2] 0]
+    set pingroup [lindex [::zd::kit::find_groups [lindex $cellgroup 3] pin Z] 0]
+    set timing [lindex [::zd::kit::find_groups [lindex $pingroup 3] timing] 0]
     lassign [::zd::kit::table_data [lindex [::zd::kit::find_groups [lindex $timing 3] cell_rise] 0]] slews loads values
-    set slew [lindex $slews 14]
-    set load [lindex $loads 5]
-    set table [expr {[lindex $values 14 5] * 1000.0}]
-    set total [own_buffer_rise $slew [expr {$load - $own}]]
-    set whole [own_buffer_rise $slew $load]
+    set entryslew [lindex $slews 14]
+    set entryload [lindex $loads 5]
+    set entry [expr {[lindex $values 14 5] * 1000.0}]
+    set total [own_buffer_rise $entryslew [expr {$entryload - $zrise}]]
+    set whole [own_buffer_rise $entryslew $entryload]
     puts [format "char-6.19: table %.2f ps at %g ns and %g pF; own deck %.2f ps less Z's %.4g pF, %.2f ps at the whole index" \
-        $table $slew $load $total $own $whole]
-    list [::zd::kit::attribute [lindex $timing 3] related_pin] [expr {abs($total - $table) <= 2.0}] [expr {$whole - $table > 10.0}]
+        $entry $entryslew $entryload $total $zrise $whole]
+    list [::zd::kit::attribute [lindex $timing 3] related_pin] [expr {abs($total - $entry) <= 2.0}] [expr {$whole - $entry > 10.0}]
 } -result {A 1 1}
 
 # GRIDS
