@@ -261,11 +261,11 @@ proc ::zd::derate::SameAxis {one other} {
     return 1
 }
 
-# Delay and transition tables of every timing group of a Liberty file: dict
+# Delay and transition tables of every timing group of the library group read from PATH: dict
 # arc key -> table -> {slews loads values}, values in ns.
-proc ::zd::derate::liberty_tables {path} {
+proc ::zd::derate::liberty_tables {path group} {
     variable tables
-    set library [lindex [::zd::kit::read_liberty $path] 1 3]
+    set library [lindex $group 3]
     set result {}
     foreach cell [::zd::kit::find_groups $library cell] {
         set cellname [lindex $cell 2 0]
@@ -363,10 +363,11 @@ proc ::zd::derate::check {cornernames count seed} {
         if {[dict get $read meta mission] ne [dict get $corner mission]} {
             error "ageing table $table names the mission [dict get $read meta mission], not [dict get $corner mission]"
         }
-        set aged [liberty_tables $liberty]
-        set fresh [liberty_tables $freshliberty]
+        set agedgroup [lindex [::zd::kit::read_liberty $liberty] 1]
+        set aged [liberty_tables $liberty $agedgroup]
+        set fresh [liberty_tables $freshliberty [lindex [::zd::kit::read_liberty $freshliberty] 1]]
         set arcs [Arcs $table $corner [dict get $read arcs] $aged $fresh]
-        set owncaps [::zd::kit::three_state_capacitances $liberty [lindex [::zd::kit::read_liberty $liberty] 1]]
+        set owncaps [::zd::kit::three_state_capacitances $liberty $agedgroup]
         dict set inputs $cornername [list $corner $liberty $freshliberty $table $arcs $owncaps]
     }
 
