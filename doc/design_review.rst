@@ -243,7 +243,7 @@ These cases were found by simulating the plan's methods on the six cells.
    * - 6
      - at 13 points an axis, 18 midpoints of ebufn_2's enable arc (A high) at 125 C missed 5% or 2 ps, up to 12.8% (4.4 ps) at 0.863 ns and 7.1 fF, because the pull-up turns on before TE_B's 50% crossing at slow edges; sign-off's own between-point samples passed
      - serious
-     - ebufn_2's axes may hold 17 points (``refine_grid -points``), with the reason in ``flows/library.tcl``
+     - ebufn_2's axes may hold more than 13 points (``refine_grid -points``), with the reason in ``flows/library.tcl``
      - ``reports/refinement.md``; ``char-4.6``, ``char-4.8``
    * - 7
      - an enable and a disable arc of the same side state share sign-off's item name (``TE_B-Z@A``), so the histogram counted the enable items as disable ones and dropped the enable class
@@ -255,6 +255,11 @@ These cases were found by simulating the plan's methods on the six cells.
      - serious
      - tables indexed by total net capacitance, as the kit's; sign-off's arcs check disagrees (tool row)
      - ``char-6.14`` to ``char-6.19``, ``path-sta-6.6``, ``path_ebufn_chain``, ``path_ebufn_enable``
+   * - 9
+     - ebufn_2 at 25 C near 3.6 fF: released Z stalls at 10%, so 0 to Z delay falls 3 ps over 1.5 ps of slew, missing 2 ps by 0.30 ps
+     - minor
+     - axes hold 20, adding 13.26 ps
+     - ``char-9.4``
 
 Review of the first landing
 ---------------------------

@@ -32,8 +32,15 @@ if {$grids eq "refined"} {
 
     # ebufn_2's enable arc bends at slow TE_B edges, where the pull-up turns
     # on before the 50% crossing. At 13 points an axis, 18 of its midpoints at
-    # 125 C missed 5% or 2 ps (up to 12.8%, 4.4 ps), so its axes may hold 17.
-    lappend history {*}[refine_grid ebufn_2 -corner $corners -points 17]
+    # 125 C missed 5% or 2 ps (up to 12.8%, 4.4 ps).
+    # Its 0 to Z disable delay at 25 C drops by 3 ps between TE_B slews of
+    # 10 and 11.5 ps at total loads near 3.6 fF, where Z first rises to the
+    # 10% release level against the still-driving pull-down, and without a
+    # point between 10 and 16.5 ps that table misses 2 ps by up to 0.30 ps.
+    # The midpoint 13.26 ps ranks third among the slew midpoints over the
+    # refinement tolerance, after two of the enable arc at 125 C, so its
+    # axes may hold 20.
+    lappend history {*}[refine_grid ebufn_2 -corner $corners -points 20]
     foreach item $history {
         lassign $item pass cell slews loads worst
         puts [format "refine pass %d %s: %d x %d grid, worst excess %s ps" $pass $cell $slews $loads [::zd::report::figure [expr {$worst * 1000}] 2]]

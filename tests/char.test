@@ -419,11 +419,11 @@ test char-4.15 {a written grid reads back, and no partial file stays} -setup {
 set ci_flow [read_text [file join $root flows ci.tcl]]
 regexp -line {^set cells \{(.*)\}$} $ci_flow -> ci_cells
 
-test char-4.5 {every CI cell has a committed grid of at most 17 points an axis} -body {
+test char-4.5 {every CI cell has a committed grid of at most 20 points an axis} -body {
     set result {}
     foreach cellname $ci_cells {
         set grid [::zd::char::read_grid [::zd::char::grid_file $cellname]]
-        lappend result [expr {[llength [dict get $grid slews]] <= 17 && [llength [dict get $grid loads]] <= 17}]
+        lappend result [expr {[llength [dict get $grid slews]] <= 20 && [llength [dict get $grid loads]] <= 20}]
     }
     list [llength $ci_cells] [lsort -unique $result]
 } -result {3 1}
@@ -724,5 +724,40 @@ test char-9.3 {nand3_1's C to Y rise energy agrees within 3% with a transient ru
     lassign $energies short long
     list [expr {$long > $short}] [expr {($long - $short) / $long < 0.03}] [format %.5f $short] [format %.5f $long]
 } -result {1 1 0.01449 0.01479}
+
+# At 25 C and total loads near 3.6 fF, 0 to Z of ebufn_2 first rises to the
+# level where the 10 kOhm pull meets the still-driving pull-down, about
+# 0.18 V, which is the 10% release level; the release delay therefore
+# drops by 3 ps over 1 ps of TE_B slew between the grid's first two slews.
+# The case plays back the committed 25 C table inside that bend against the
+# characterisation's own deck at a 0.05 ps step, against 5% or 2 ps.
+test char-9.4 {ebufn_2's 25 C disable table (0 to Z, cell_rise) is within 5% or 2 ps inside the bend of its first slew interval} -body {
+    set bendarc $three(three_state_disable,0)
+    ::zd::char::write_netlist $ebufn $corner
+    set bendsample [file join $root reports liberty zulu_drift__fresh_tt_025C_1v80.lib]
+    set bendtable {}
+    foreach item [lindex [::zd::disable::liberty_arcs $bendsample] 1] {
+        if {[dict get $item cell] eq "sky130_fd_sc_hd__ebufn_2" && [dict get $item when] eq "!A"} {
+            set bendtable $item
+        }
+    }
+    set bendpoints {{0.01125 0.0036315} {0.0115 0.0036315} {0.012 0.0036315}}
+    set bendowns [::zd::kit::three_state_capacitances $bendsample [lindex [::zd::kit::read_liberty $bendsample] 1]]
+    set benddeck [::zd::char::arc_deck $ebufn $bendarc $corner $bendpoints [dict get $bendowns sky130_fd_sc_hd__ebufn_2 Z]]
+    set bendfine [regsub -all -line {^(tran \S+ \S+ 0) \S+$} $benddeck {\1 0.00005n}]
+    set bendresults [::zd::spice::run_jobs [list [dict create tag bend dir [file join $::zd::builddir runs disable_bend] \
+                                                    deck $bendfine transients 3]] test]
+    set bendblocks [::zd::spice::blocks [::zd::spice::output_of $bendresults bend]]
+    set bendverdicts {}
+    foreach point $bendpoints index {0 1 2} {
+        lassign $point slew load
+        set simulated [::zd::spice::value $bendblocks p$index d1]
+        set interpolated [::zd::table::bilinear [dict get $bendtable slews] [dict get $bendtable loads] \
+                              [dict get $bendtable delays] $slew $load]
+        lassign [::zd::disable::compare $interpolated [expr {$simulated * 1e9}]] - within
+        lappend bendverdicts [expr {$within ? "ok" : [format "%+.2f ps at %g ns" [expr {($interpolated - $simulated * 1e9) * 1000}] $slew]}]
+    }
+    list [dict get $bendtable table] [llength [regexp -all -inline -line {^tran .* 0.00005n$} $bendfine]] $bendverdicts
+} -result {cell_rise 3 {ok ok ok}}
 
 cleanupTests

@@ -42,7 +42,7 @@ From each transient we take:
 ebufn_2 gives two enable and two disable arcs from TE_B, one for each level of A. Each is written with its side state as `when` and holds the tables of its own output edge, following Liberty's convention: an enable arc's rise tables are Z to 1 and its fall tables Z to 0, and a disable arc's rise tables are 0 to Z and its fall tables 1 to Z.
 
 - An enable arc starts with TE_B high and Z held at the other rail by `.ic`, so the output starts where sign-off starts it. The first edge enables and is measured like a combinational edge (50% to 50%, 20% to 80%). The second edge releases Z onto the capacitor, and only its energy is used, because the turning-off driver moves the floating node (76 mV into 5 fF).
-- A disable arc starts enabled. A 10 kOhm switch to the opposite rail closes as TE_B crosses its 50% threshold on the disabling edge, and the delay runs from that crossing to Z moving 10% of VDD away from its driven rail. A resistor held on throughout would not do, because the enabled driver holds Z at 1.176 V against it (0.251 V when driving low), already past the 10% move. The transition is the released output's 20% to 80% time under the pull. It describes the test load as much as the cell, but OpenSTA warns about a disable table without one.
+- A disable arc starts enabled. A 10 kOhm switch to the opposite rail closes as TE_B crosses its 50% threshold on the disabling edge, and the delay runs from that crossing to Z moving 10% of VDD away from its driven rail. A resistor held on throughout would not do, because the enabled driver holds Z at 1.176 V against it (0.251 V when driving low), already past the 10% move. The transition is the released output's 20% to 80% time under the pull. It describes the test load as much as the cell, but OpenSTA warns about a disable table without one. At 25 C and total loads near 3.6 fF (under 1 fF outside Z), the released Z of the 0 to Z arc first rises under the pull to about 0.18 V, where the pull meets the pull-down that TE_B's inverter has not yet turned off. That is the 10% level itself, so the delay depends on whether Z passes it then or only once the pull-down lets go, and it falls by about 3 ps between TE_B slews of 10 and 11.5 ps. Without a slew point between 10 and 16.5 ps the table misses 5% or 2 ps there by up to 0.30 ps, so ebufn_2's slew axis also holds 13.26 ps (see "Grid refinement"). `char-9.4` plays the table back inside the bend against the characterisation's deck at a 0.05 ps step.
 - The capacitance of Z is taken with the driver off. A ramp source drives Z in every input state in which discovery found it floating, and the charge over the swing is averaged over those states. OpenSTA adds this capacitance to the load of the net that Z drives, as it does for every pin on a net, so Z's tables are indexed by the total net capacitance, as the kit indexes its ebufn_2 (first load 3.2537 fF, which is 0.5 fF plus its Z capacitance of 2.754 fF). The driver-off capacitance is therefore measured first at each corner, and every arc deck of Z places the index less Z's capacitance of the table's edge as its capacitor: the rise capacitance for cell_rise and rise_transition, the fall capacitance for the fall tables, and the same for the energy measured in that transient. An index at or below Z's own capacitance is refused before any run. Internal energy takes off the CV² of the deck's capacitor.
 
 Sign-off simulates the enable arcs but not the disable arcs. Its arcs check places the table index as Z's own capacitor, 2.8 fF above the total net capacitance that the tables hold, so on ebufn_2 it gives slower delays and slews than the tables. That check is open in `signoff/pending` as a tool row, and the timed paths through ebufn_2 stand in for it (below). `check_disable` simulates every disable table again with a deck of its own (`decks/disable.sp`), which also places the index less Z's capacitance of the table's edge, read from the Liberty being checked. There the pull is a behavioural current switched in at the computed crossing time, and the delay is read from the output's own crossing time. It compares the row of the largest slew and the column of the middle load, on grid points and between them, against 5% or 2 ps. Against a 10 uA current-source charge of Z, the driver-off capacitance agrees within 5% (`char-8.1`).
@@ -53,7 +53,7 @@ ngspice 45 now and then aborts a transient with "timestep too small" where a tim
 
 ## Grid refinement
 
-Sign-off compares tables between grid points as well as on them, so the grid gains points where bilinear interpolation would miss. In the main job, `refine_grid` simulates the midpoint of every slew interval, every load interval and every cell of the grid, for every arc at both fresh corners. A midpoint whose delay or slew differs from the interpolated value by more than 2.5% or 1 ps, whichever is larger, is added to its axis. The largest misses are added first, with at most two passes and at most 13 points an axis. ebufn_2 may have 17, because its enable arc bends at slow TE_B edges, where the pull-up turns on before the 50% crossing. With 13 points, 18 of its midpoints at 125 C missed 5% or 2 ps. The resulting index lists are committed in `grids/`, and CI characterises on them without refining again.
+Sign-off compares tables between grid points as well as on them, so the grid gains points where bilinear interpolation would miss. In the main job, `refine_grid` simulates the midpoint of every slew interval, every load interval and every cell of the grid, for every arc at both fresh corners. A midpoint whose delay or slew differs from the interpolated value by more than 2.5% or 1 ps, whichever is larger, is added to its axis. The largest misses are added first, with at most two passes and at most 13 points an axis. ebufn_2 may have 20, for two bends. Its enable arc bends at slow TE_B edges, where the pull-up turns on before the 50% crossing, and at 13 points an axis 18 of its midpoints at 125 C miss 5% or 2 ps. Its 0 to Z disable delay at 25 C bends between TE_B slews of 10 and 16.5 ps (see "Three-state arcs"). That interval's midpoint, 13.26 ps, ranks third among the slew midpoints over the refinement tolerance, after two of the enable arc at 125 C, and 20 points is the least limit that adds it. The resulting index lists are committed in `grids/`, and CI characterises on them without refining again.
 
 Refinement starts from the committed grid, and from the namesake's indices only for a cell that has none. The main job first characterises every cell on its committed grid with midpoints, and `refine_grid` takes its first pass from those midpoints wherever the characterisation ran on the same grid at the same corners. A grid that already meets the bound, or has reached its axis limit, therefore costs no runs beyond the characterisation, and its file is left as it is. A cell whose grid grows is characterised again on the new grid before its Liberty is written. The residual midpoint errors of the final grid are in `reports/refinement.md`. Signoff's `rebuilt` check holds the committed Liberty samples in `reports/liberty/` to what CI builds, within 1% or 0.5 ps.
 
