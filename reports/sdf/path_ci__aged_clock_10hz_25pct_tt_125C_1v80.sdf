@@ -126,7 +126,7 @@
   (INSTANCE u6)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.032103::0.032103) (0.026026::0.026026))
+    (IOPATH A Y (0.032104::0.032104) (0.026026::0.026026))
    )
   )
  )
