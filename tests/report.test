@@ -50,6 +50,19 @@ test report-3.1 {arc errors against the slowest ngspice value, sign kept} {
                     combinational fresh_tt_025C_1v80]
     lmap item $errors {format %.3f [lindex $item 1]}
 } {3.000 -4.000}
+test report-3.19 {a negative enable delay is taken against the slowest run, relative to its magnitude, in either order} -body {
+    lmap runs {{-93.77 -93.07} {-93.07 -93.77}} {
+        set items [list [list name c/k/delay/TE_B-Z@A/rise table_ps -199.44 ngspice_ps $runs]]
+        format %.2f [lindex [dict get [arc_errors_of $items {c/TE_B-Z@A {three_state_enable three_state_disable}}] three_state_enable k] 0 1]
+    }
+} -result {-114.29 -114.29}
+test report-3.20 {a table above a negative run gives a positive error} -body {
+    set items {{name c/k/delay/TE_B-Z@A/rise table_ps -90 ngspice_ps {-100}}}
+    format %.1f [lindex [dict get [arc_errors_of $items {c/TE_B-Z@A {three_state_enable}}] three_state_enable k] 0 1]
+} -result 10.0
+test report-3.21 {an ngspice value of zero fails} -body {
+    arc_errors_of {{name c/k/delay/A-Y/rise table_ps 1 ngspice_ps {0}}} {c/A-Y combinational}
+} -returnCodes error -result {arcs item 'c/k/delay/A-Y/rise' has an ngspice value of zero}
 test report-3.2 {a report without an arcs check fails} -body {
     ::zd::report::arc_errors {verdict PASS checks {} figures {}} {}
 } -returnCodes error -match glob -result {*no arcs items}

@@ -122,7 +122,10 @@ proc ::zd::report::AddItem {resultvar class corner item} {
 
 # Relative errors (%) of the delay and slew items of the arcs check, by arc
 # class and corner, each item checked against its own corner's Liberty. An
-# item with several ngspice values is taken against the slowest.
+# item with several ngspice values is taken against the slowest. An enable
+# delay is negative where a slow TE_B ramp lets Z cross 50% before TE_B
+# does, so the error is taken relative to the run's magnitude, and its
+# sign says whether the table lies above or below the run.
 proc ::zd::report::arc_errors {report classes} {
     if {![dict exists $report checks arcs items]} {
         error "sign-off report has no arcs items"
@@ -148,10 +151,10 @@ proc ::zd::report::arc_errors {report classes} {
             error "arcs item '$name' names [llength $types] simulated arc types ([join $types {, }])"
         }
         set reference [tcl::mathfunc::max {*}[dict get $item ngspice_ps]]
-        if {$reference <= 0} {
-            error "arcs item '$name' has a non-positive ngspice value"
+        if {$reference == 0} {
+            error "arcs item '$name' has an ngspice value of zero"
         }
-        set error [expr {100.0 * ([dict get $item table_ps] - $reference) / $reference}]
+        set error [expr {100.0 * ([dict get $item table_ps] - $reference) / abs($reference)}]
         AddItem result [lindex $types 0] $corner [list $name $error [dict get $item table_ps] $reference]
     }
     if {![llength $result]} {
