@@ -728,7 +728,8 @@ test char-9.3 {nand3_1's C to Y rise energy agrees within 3% with a transient ru
 # At 25 C and total loads near 3.6 fF, 0 to Z of ebufn_2 first rises to the
 # level where the 10 kOhm pull meets the still-driving pull-down, about
 # 0.18 V, which is the 10% release level; the release delay therefore
-# drops by 3 ps over 1 ps of TE_B slew between the grid's first two slews.
+# drops by about 3 ps between TE_B slews of 10 and 11.5 ps, which is why
+# ebufn_2's slew axis holds 13.26 ps.
 # The case plays back the committed 25 C table inside that bend against the
 # characterisation's own deck at a 0.05 ps step, against 5% or 2 ps.
 test char-9.4 {ebufn_2's 25 C disable table (0 to Z, cell_rise) is within 5% or 2 ps inside the bend of its first slew interval} -body {
